@@ -1,0 +1,87 @@
+# sky130A layout rules used by the ucharge-tiles generators: the one place rule values live.
+# Values in nanometres (integers, so geometry stays on the 5 nm grid). Each entry: {value rule_id note}.
+# Source: SkyWater SKY130 periphery rules (sky130A), as enforced by sky130A_mr.drc and Magic drc(full).
+namespace eval ::uct::rules {
+    variable R [dict create \
+        grid            {5    grid       "manufacturing grid"} \
+        diff_w          {150  difftap.1  "diff/tap min width"} \
+        diff_s          {270  difftap.3  "diff to diff spacing"} \
+        tap_diff_s      {130  difftap.5  "tap to non-abutting diff spacing (use 0.13 min)"} \
+        nwell_enc_pdiff {180  difftap.8  "nwell enclosure of p+ diff"} \
+        nwell_enc_ntap  {180  difftap.10 "nwell enclosure of n+ tap"} \
+        nwell_s_ndiff   {340  difftap.9  "n+ diff to nwell spacing"} \
+        nwell_s_ptap    {130  difftap.11 "p+ tap to nwell spacing"} \
+        nwell_w         {840  nwell.1    "nwell min width"} \
+        nwell_s         {1270 nwell.2a   "nwell to nwell spacing"} \
+        poly_w          {150  poly.1a    "poly min width = min L"} \
+        poly_s          {210  poly.2     "poly to poly spacing"} \
+        poly_s_diff     {75   poly.4     "poly to diff spacing"} \
+        poly_endcap     {130  poly.8     "poly extension beyond diff (gate endcap)"} \
+        diff_ext_gate   {250  poly.7     "diff extension beyond gate"} \
+        licon_w         {170  licon.1    "licon exact size"} \
+        licon_s         {170  licon.2    "licon to licon spacing"} \
+        diff_enc_licon  {40   licon.5a   "diff enclosure of licon"} \
+        diff_enc_licon1 {60   licon.5c   "diff enclosure of licon, one of two adjacent sides"} \
+        poly_enc_licon  {50   licon.8    "poly enclosure of poly licon"} \
+        poly_enc_licon1 {80   licon.8a   "poly enclosure of poly licon, one of two adjacent sides"} \
+        licon_s_gate    {55   licon.11   "diff licon to gate spacing"} \
+        plicon_s_diff   {190  licon.14   "poly licon to diff spacing"} \
+        npc_enc_plicon  {100  npc.5      "npc enclosure of poly licon"} \
+        li_w            {170  li.1       "local interconnect min width"} \
+        li_s            {170  li.3       "local interconnect spacing"} \
+        li_enc_licon1   {80   li.5       "li enclosure of licon, one of two adjacent sides"} \
+        mcon_w          {170  ct.1       "mcon exact size"} \
+        mcon_s          {190  ct.2       "mcon spacing"} \
+        m1_w            {140  m1.1       "metal1 min width"} \
+        m1_s            {140  m1.2       "metal1 spacing"} \
+        m1_enc_mcon     {30   m1.4       "metal1 enclosure of mcon"} \
+        m1_enc_mcon1    {60   m1.5       "metal1 enclosure of mcon, one of two adjacent sides"} \
+        m1_area         {83000 m1.6      "metal1 min area, nm^2/1000 (0.083 um^2)"} \
+        via_w           {150  via.1a     "via1 exact size"} \
+        via_s           {170  via.2      "via1 spacing"} \
+        m1_enc_via      {55   via.4a     "metal1 enclosure of via1"} \
+        m1_enc_via1     {85   via.5a     "metal1 enclosure of via1, one of two adjacent sides"} \
+        m2_w            {140  m2.1       "metal2 min width"} \
+        m2_s            {140  m2.2       "metal2 spacing"} \
+        m2_enc_via      {55   m2.4       "metal2 enclosure of via1"} \
+        m2_enc_via1     {85   m2.5       "metal2 enclosure of via1, one of two adjacent sides"} \
+        m3_w            {300  m3.1       "metal3 min width"} \
+        m3_s            {300  m3.2       "metal3 spacing"} \
+        cap_w_min       {2000 capm.1     "MIM cap (capm) min width"} \
+        cap_s           {840  capm.2a    "capm to capm spacing"} \
+        m3_enc_cap      {140  capm.3     "metal3 enclosure of capm"} \
+        cap_enc_via3    {140  capm.4     "capm enclosure of via3 (mimcc)"} \
+        cap_w_max       {30000 capm.11   "capm max side (kit model range)"} \
+        via3_w          {200  via3.1     "via3 exact size"} \
+        via3_s          {200  via3.2     "via3 spacing"} \
+        m4_w            {300  m4.1       "metal4 min width"} \
+        m4_s            {300  m4.2       "metal4 spacing"} \
+        m4_enc_via3     {65   m4.3       "metal4 enclosure of via3"} \
+        m3_s_cap        {500  capm.8     "metal3 (other net) to capm spacing"} \
+        mos_w_min       {420  device     "sky130_fd_pr MOS min W per finger (model range)"} \
+        mos_w_max       {100000 device   "MOS max W per finger used here (100 um)"} \
+        mos_l_max       {100000 device   "MOS max L used here (100 um)"} \
+        mos_nf_max      {64   device     "max fingers per device in this library"} \
+    ]
+    # Minimum L per device flavour (model bins, sky130_fd_pr).
+    variable LMIN [dict create nfet_01v8 150 nfet_01v8_lvt 150 pfet_01v8 150 pfet_01v8_hvt 150]
+
+    proc get {name} {
+        variable R
+        if {![dict exists $R $name]} { error "uct::rules: unknown rule '$name'" }
+        return [lindex [dict get $R $name] 0]
+    }
+    proc id {name} {
+        variable R
+        return [lindex [dict get $R $name] 1]
+    }
+    # "poly.1a (0.150 um)" for error messages
+    proc cite {name} {
+        return "[id $name] ([format %.3f [expr {[get $name]/1000.0}]] um)"
+    }
+    proc lmin {model} {
+        variable LMIN
+        if {![dict exists $LMIN $model]} { error "uct::rules: unknown device model '$model'" }
+        return [dict get $LMIN $model]
+    }
+}
