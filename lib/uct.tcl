@@ -14,3 +14,6 @@ proc uct::generate {family name params outroot} {
     file mkdir $outroot
     return [::uct::${family}::generate $name $params $outroot]
 }
+
+# Memory blocks built from the primitives (blocks/*.tcl) load after the library.
+foreach f [lsort [glob -nocomplain [file join $::uct_lib_dir .. blocks *.tcl]]] { source $f }

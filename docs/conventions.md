@@ -30,3 +30,16 @@
 - `make test` runs `tests/run.sh`, which runs every `tests/t_NN_*.sh`; a test prints `PASS: what` or
   `FAIL: what - why` lines. Keep all of `make test` under 15 minutes on 2 cores (ngspice in short form,
   fixed seeds). `$JOBS` holds the parallelism to use.
+
+## Fuzz and illegal inputs
+- Each family provides `proc fuzz_params {}` returning one random *legal* parameter dict using Tcl's
+  `rand()` (the caller seeds with `srand`). `make fuzz` (50 per family) and the short form in `make test`
+  generate and sign off such cells from a fixed seed.
+- `tests/cases/illegal/FAMILY.tsv` (columns: params, expect): each row must be rejected by
+  `uct::FAMILY::check` with an error containing `expect` (e.g. the rule id), and leave no file behind.
+
+## Layout intent metadata (read by signoff/layoutcheck.tcl)
+`.meta` may hold `intent` (a dict): `ringed 1` (guard ring must be present, closed, contacted),
+`dummies row_ends|all_sides` (every row of the matched structure starts/ends with a dummy; all_sides also
+top/bottom dummy rows), `pattern CC|ID|plain`, `array {rows R cols C dummy_edges 1}`. The check reads the
+layout (extracted devices and their positions, ring geometry), never the generator's parameters.
