@@ -23,9 +23,9 @@ namespace eval ::uct::mos {
         need_oneof mos model [dict get $p model] $models
         set w [nm mos w [dict get $p w]]
         set l [nm mos l [dict get $p l]]
-        need_range mos w $w [rules::get mos_w_min] [rules::get mos_w_max] mos_w_min
-        need_range mos l $l [rules::lmin [dict get $p model]] [rules::get mos_l_max] poly_w
-        need_int mos nf [dict get $p nf] 1 [rules::get mos_nf_max] " (library limit)"
+        need_range mos w $w [rules::get mos_w_min] [rules::get mos_w_max] mos_w_min mos_w_max
+        need_range mos l $l [rules::lmin [dict get $p model]] [rules::get mos_l_max] poly_w mos_l_max
+        need_int mos nf [dict get $p nf] 1 [rules::get mos_nf_max] " (rule [rules::id mos_nf_max])"
         need_oneof mos gate_ends [dict get $p gate_ends] {1 2}
         need_bool mos tap [dict get $p tap]
         dict set p w $w
@@ -180,6 +180,17 @@ namespace eval ::uct::mos {
             [dict create W [um [dict get $p w]] L [um [dict get $p l]] nf 1 mult [dict get $p nf] model $model spiceprefix X] \
             [dict create D D G G S S B $body]]
         return [dict create pins $pins devices [list $dev]]
+    }
+
+    # One random legal parameter set (caller seeds rand() with srand). Grid-exact W/L.
+    proc fuzz_params {} {
+        variable models
+        set model [lindex $models [expr {int(rand()*4)}]]
+        set w [format %.3f [expr {(84 + int(rand()*600)) * 0.005}]]   ;# 0.42 .. 3.415 um
+        set lsteps {30 36 50 70 100 200 400 800}
+        set l [format %.3f [expr {[lindex $lsteps [expr {int(rand()*8)}]] * 0.005 + 0.005*int(rand()*10)}]]
+        set nf [expr {1 + int(rand()*8)}]
+        return [dict create model $model w $w l $l nf $nf gate_ends [expr {1 + int(rand()*2)}] tap 1]
     }
 
     proc generate {name user outroot} {

@@ -58,10 +58,18 @@ namespace eval ::uct::rules {
         m4_s            {300  m4.2       "metal4 spacing"} \
         m4_enc_via3     {65   m4.3       "metal4 enclosure of via3"} \
         m3_s_cap        {500  capm.8     "metal3 (other net) to capm spacing"} \
-        mos_w_min       {420  device     "sky130_fd_pr MOS min W per finger (model range)"} \
-        mos_w_max       {100000 device   "MOS max W per finger used here (100 um)"} \
-        mos_l_max       {100000 device   "MOS max L used here (100 um)"} \
-        mos_nf_max      {64   device     "max fingers per device in this library"} \
+        via3_border     {60   via3.4     "Magic mimcc contact border: via3 cut inset (m3/capm enclosure of via3)"} \
+        tap_w_min       {270  licon.7    "guard-ring tap width: licon 0.17 + 2 x 0.05 across"} \
+        tap_enc_licon   {120  licon.7    "tap enclosure of tap licon along the row (one direction)"} \
+        tap_enc_licon0  {50   licon.7    "tap enclosure of tap licon across the row (used here)"} \
+        tap_s_box       {270  difftap.3  "guard-ring tap inner edge to box contents (diff/tap 0.27, poly licon 0.235, li 0.17, m1 0.14, nwell 0.13)"} \
+        ring_box_min    {340  li.1       "guard-ring inner box min side (li/m1 ring hole, 2 x li.3)"} \
+        ring_w_max      {5000 library    "guard-ring tap width max used here"} \
+        ring_box_max    {200000 library  "guard-ring inner box max side used here"} \
+        mos_w_min       {420  model.wmin     "sky130_fd_pr MOS min W per finger (model range)"} \
+        mos_w_max       {100000 lib.wmax   "MOS max W per finger used here (100 um)"} \
+        mos_l_max       {100000 lib.lmax   "MOS max L used here (100 um)"} \
+        mos_nf_max      {64   lib.nfmax     "max fingers per device in this library"} \
     ]
     # Minimum L per device flavour (model bins, sky130_fd_pr).
     variable LMIN [dict create nfet_01v8 150 nfet_01v8_lvt 150 pfet_01v8 150 pfet_01v8_hvt 150]
@@ -70,6 +78,10 @@ namespace eval ::uct::rules {
         variable R
         if {![dict exists $R $name]} { error "uct::rules: unknown rule '$name'" }
         return [lindex [dict get $R $name] 0]
+    }
+    proc note {name} {
+        variable R
+        return [lindex [dict get $R $name] 2]
     }
     proc id {name} {
         variable R

@@ -34,12 +34,14 @@ namespace eval ::uct {
         if {![string is boolean -strict $value]} { error "$what: $key='$value' must be 0 or 1" }
         return [expr {$value ? 1 : 0}]
     }
-    proc need_range {what key nmval lo hi rulename} {
+    # lorule/hirule: rule-table names cited in the message (hirule defaults to lorule)
+    proc need_range {what key nmval lo hi lorule {hirule ""}} {
+        if {$hirule eq ""} { set hirule $lorule }
         if {$nmval < $lo} {
-            error "$what: $key=[um $nmval] um below minimum [um $lo] um (rule [rules::id $rulename])"
+            error "$what: $key=[um $nmval] um below minimum [um $lo] um (rule [rules::id $lorule]: [rules::note $lorule])"
         }
         if {$nmval > $hi} {
-            error "$what: $key=[um $nmval] um above maximum [um $hi] um (rule [rules::id $rulename])"
+            error "$what: $key=[um $nmval] um above maximum [um $hi] um (rule [rules::id $hirule]: [rules::note $hirule])"
         }
     }
     proc need_oneof {what key value choices} {
