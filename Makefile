@@ -34,7 +34,7 @@ $(B)/reports/signoff.tsv: $(CELLS:%=$(B)/signoff/%.row)
 # Random legal parameter sets, fixed seed; every cell must be DRC/LVS clean.
 fuzz:
 	@signoff/fuzz.sh $(FUZZ_SEED) $(FUZZ_N) $(B)/fuzz
-fuzz-short:
+fuzz-short:  # the form `make test` runs (tests/t_12_fuzz.sh uses seed 7, 2 per family)
 	@signoff/fuzz.sh $(FUZZ_SEED) 4 $(B)/fuzz-short
 
 faults: $(B)/reports/faults.tsv

@@ -66,6 +66,17 @@ namespace eval ::uct::rules {
         ring_box_min    {340  li.1       "guard-ring inner box min side (li/m1 ring hole, 2 x li.3)"} \
         ring_w_max      {5000 library    "guard-ring tap width max used here"} \
         ring_box_max    {200000 library  "guard-ring inner box max side used here"} \
+        pat_nf_even     {2    pattern.1  "ID and CC patterns: fingers per device must be even"} \
+        pat_cc_rows     {2    pattern.2  "CC pattern: even row count >= 2 that divides every device's finger count"} \
+        pat_rows_div    {1    pattern.3  "pattern rows must divide every device's finger count (equal rows)"} \
+        pat_plain_rows  {1    pattern.4  "plain (side by side) pattern is one row"} \
+        body_tap        {1    LU.2       "a lone cell needs its own body tap: tap=1 or ring=1"} \
+        pair_nf_max     {32   lib.pairnf "max fingers per matched device (pair/mirror input side)"} \
+        mirror_n_max    {8    lib.mirrorn "max current-mirror ratio 1:N"} \
+        mirror_fingers_max {64 lib.mirrorfingers "max output fingers of a mirror (N x nf)"} \
+        lu_tap_dist     {15000 LU.2      "max distance n-diff to p-tap contact (Magic drc(full) grows psc by 15 um)"} \
+        plicon_s_ptap   {235  licon.9    "poly licon to p+ tap (licon.9 + psdm.5a, 0.235 um)"} \
+        array_dim_max   {64   lib.arraydim "max array rows / columns used here"} \
         mos_w_min       {420  model.wmin     "sky130_fd_pr MOS min W per finger (model range)"} \
         mos_w_max       {100000 lib.wmax   "MOS max W per finger used here (100 um)"} \
         mos_l_max       {100000 lib.lmax   "MOS max L used here (100 um)"} \

@@ -34,6 +34,12 @@ if [ -f "$work/${name}_lay.spice" ] && [ -f "$work/${name}_sch.spice" ]; then
   if grep -q "Circuits match uniquely" "$work/lvs.txt" 2>/dev/null && \
      ! grep -qi "property errors were found\|There were property errors" "$work/lvs.txt" "$work/netgen.log"; then
     lvs=match
+  elif grep -q "has no elements and/or nodes.  Not checked" "$work/lvs.txt" 2>/dev/null && \
+       grep -q "Cell pin lists are equivalent" "$work/lvs.txt" && \
+       ! grep -qv '^\s*$\|^\*\|^\.subckt\|^\.ends\|^\.end\|^+' "$work/${name}_lay.spice" "$work/${name}_sch.spice"; then
+    # Deviceless cell (e.g. a standalone guard ring): netgen does not compare circuits without
+    # elements; both netlists hold no device line and netgen found the pin lists equivalent.
+    lvs=match
   fi
 fi
 area=$(awk '{printf "%.3f", ($3-$1)*($4-$2)}' "$work/bbox.txt" 2>/dev/null || echo 0)
