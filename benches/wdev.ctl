@@ -38,6 +38,20 @@ foreach tc 27 85
       end
       destroy all
     end
+    * --- hold with WBL at VDD (other rows on the WBL being written '1': worst case for a stored '0')
+    alter vwwl dc = $vd
+    alter vwbl dc = $vd
+    dc vsnx 0 2.3 0.1
+    let k = 0
+    while k < nL
+      let kk = k + 1
+      let l = Ls[k]
+      let iv = i(vm$&kk)
+      echo "IV $tc $vd $&l wblhi $&iv"
+      let k = k + 1
+    end
+    destroy all
+    alter vwbl dc = 0
     * --- SN-terminal capacitance of the write device in hold (junction + overlap), SN = 0.5 V and VDD
     alter vwwl dc = $vd
     foreach vx 0.5 $vd

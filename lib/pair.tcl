@@ -156,8 +156,9 @@ namespace eval ::uct::pair {
             K [dict create c $c g $g sd $sd iw $iw P $P RW $RW] xl $xl xr $xr ybot $ybot ytop $ytop rowp $rowp]
     }
 
+    # Magic's via1 paint is the cut plus its metal enclosure (via.1a + 2 x via.4a = 0.26 um square).
     proc via1_at {xc yc} {
-        set h [expr {[rules::get via_w] / 2}]
+        set h [expr {[rules::get via_w] / 2 + [rules::get m1_enc_via]}]
         paint via1 [expr {$xc-$h}] [expr {$yc-$h}] [expr {$xc+$h}] [expr {$yc+$h}]
     }
 
@@ -175,7 +176,8 @@ namespace eval ::uct::pair {
         set gx $sd
         set kx0 [expr {$gx + 5*int(floor(($l - $c) / 10.0))}]
         set kx1 [expr {$kx0 + $c}]
-        set gky1 -225; set gky0 [expr {$gky1 - $c}]
+        set gky1 -240;   ;# poly licon to p+ diff/tap 0.235 um (licon.9 + psdm.5a)
+        set gky0 [expr {$gky1 - $c}]
         set pe1 [rules::get poly_enc_licon1]
         # rail y lists per row
         set rails [dict get $pl rails]
@@ -293,6 +295,7 @@ namespace eval ::uct::pair {
         }
         return [dict create pins [concat $pins {B inout}] devices $devs]
     }
+    proc draw {p} { return [draw_array $p [pattern_of $p] [nets_of $p]] }
     proc schematic {p} {
         return [schematic_of $p [pattern_of $p] [nets_of $p] [port_order $p]]
     }

@@ -26,6 +26,8 @@ namespace eval ::uct::rules {
         poly_enc_licon1 {80   licon.8a   "poly enclosure of poly licon, one of two adjacent sides"} \
         licon_s_gate    {55   licon.11   "diff licon to gate spacing"} \
         plicon_s_diff   {190  licon.14   "poly licon to diff spacing"} \
+        plicon_s_pdiff  {235  licon.9    "poly licon to p+ diff spacing (licon.9 + psdm.5a, Magic)"} \
+        sram_beta       {1    sram.beta  "6T cell: pull-down W must be >= pass-gate W (read stability)"} \
         npc_enc_plicon  {100  npc.5      "npc enclosure of poly licon"} \
         li_w            {170  li.1       "local interconnect min width"} \
         li_s            {170  li.3       "local interconnect spacing"} \
@@ -51,7 +53,7 @@ namespace eval ::uct::rules {
         cap_s           {840  capm.2a    "capm to capm spacing"} \
         m3_enc_cap      {140  capm.3     "metal3 enclosure of capm"} \
         cap_enc_via3    {140  capm.4     "capm enclosure of via3 (mimcc)"} \
-        cap_w_max       {30000 capm.11   "capm max side (kit model range)"} \
+        cap_w_max       {30000 lib.capmax "capm max side used here (kit model range)"} \
         via3_w          {200  via3.1     "via3 exact size"} \
         via3_s          {200  via3.2     "via3 spacing"} \
         m4_w            {300  m4.1       "metal4 min width"} \
@@ -63,9 +65,9 @@ namespace eval ::uct::rules {
         tap_enc_licon   {120  licon.7    "tap enclosure of tap licon along the row (one direction)"} \
         tap_enc_licon0  {50   licon.7    "tap enclosure of tap licon across the row (used here)"} \
         tap_s_box       {270  difftap.3  "guard-ring tap inner edge to box contents (diff/tap 0.27, poly licon 0.235, li 0.17, m1 0.14, nwell 0.13)"} \
-        ring_box_min    {340  li.1       "guard-ring inner box min side (li/m1 ring hole, 2 x li.3)"} \
-        ring_w_max      {5000 library    "guard-ring tap width max used here"} \
-        ring_box_max    {200000 library  "guard-ring inner box max side used here"} \
+        ring_box_min    {340  lib.ring_box "guard-ring inner box min side (library limit)"} \
+        ring_w_max      {5000 lib.ring_w "guard-ring tap width max (library limit)"} \
+        ring_box_max    {200000 lib.ring_box "guard-ring inner box max side (library limit)"} \
         pat_nf_even     {2    pattern.1  "ID and CC patterns: fingers per device must be even"} \
         pat_cc_rows     {2    pattern.2  "CC pattern: even row count >= 2 that divides every device's finger count"} \
         pat_rows_div    {1    pattern.3  "pattern rows must divide every device's finger count (equal rows)"} \
