@@ -2,7 +2,7 @@
 # Mismatch Monte Carlo of generated pairs, driven by the EXTRACTED layout (issue #4 step 6).
 #
 #   tclsh analysis/mismatch_mc.tcl -cells {LABEL CELLDIR LABEL CELLDIR ...} -out FILE.tsv \
-#         [-n 200] [-seed 1] [-grad 0.1] [-edge 1.0] [-eyratio 0.5] [-fault none|cc_split] \
+#         [-n 200] [-seed 1] [-grad 0.1] [-edge 1.0] [-eyratio 0.5] [-fault none|cc_split|nodummy] \
 #         [-ibias 10e-6] [-run DIR] [-jobs 2] [-samples FILE]
 #
 # CELLDIR holds NAME.ext (Magic extraction written by signoff/check_cell.sh beside the .mag) and the
@@ -19,8 +19,8 @@
 #       (random direction, Rayleigh magnitude), xc, yc = centre of all fingers.
 #   (c) edge shift: a finger side without another device (finger or dummy) within the window (x: kit
 #       LOD reference length saref; y: EDGE_YWIN) is exposed; each exposed side gets EDGE_E*u, u ~ U(0,1)
-#       per sample (the outside neighbour is unknown: from diffusion at minimum spacing (u=0) to open
-#       field oxide (u=1)). EDGE_E(x) = EDGE * (kit BSIM4 LOD shift, see calibrate), EDGE_E(y) =
+#       (the outside neighbour is unknown: from diffusion at minimum spacing (u=0) to open field oxide
+#       (u=1)); x sides draw u per finger side, y sides per row side (one structure above/below a row). EDGE_E(x) = EDGE * (kit BSIM4 LOD shift, see calibrate), EDGE_E(y) =
 #       EYRATIO * EDGE_E(x). Shifts are applied as gate-voltage shifts (Vgs equivalent at the bias
 #       current; the kit LOD shift is calibrated as a Vgs shift at equal current, so it includes the
 #       mobility part of LOD).
@@ -30,7 +30,8 @@
 # Output TSV: layout n sigma_vos_mV mean_vos_mV sigma_sys_mV sigma_kit_mV grad_mV_um edge_x_mV edge_y_mV
 #             fault seed
 # -fault cc_split (planted fault): active fingers re-assigned A = left half, B = right half (by x),
-# dummies unchanged - a broken centroid on the same geometry.
+# dummies unchanged - a broken centroid on the same geometry. -fault nodummy: the dummies are dropped (as
+# if removed from the layout), so the end fingers become exposed.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
@@ -201,6 +202,12 @@ proc prepare {label lay cal} {
         set h [expr {[llength $act] / 2}]; set j 0
         foreach a $act { lset fingers [lindex $a 0] [dict replace [lindex $fingers [lindex $a 0]] role [expr {$j < $h ? "A" : "B"}]]; incr j }
     }
+    if {$opt(-fault) eq "nodummy"} {
+        # planted fault: the dummies removed (neither devices nor neighbours any more)
+        set keep {}
+        foreach f $fingers { if {[dict get $f role] ne "D"} { lappend keep $f } }
+        set fingers $keep
+    }
     # order: A fingers, B fingers, dummies (each by y then x) -> same kit draw order in every layout
     set ord {}
     foreach r {A B D} {
@@ -223,13 +230,20 @@ proc prepare {label lay cal} {
     for {set k 0} {$k < $opt(-n)} {incr k} {
         expr {srand(1000003 * ($opt(-seed) + $k) + 17)}
         set gx [expr {$opt(-grad) * [gauss]}]; set gy [expr {$opt(-grad) * [gauss]}]
-        # edge draws: one U(0,1) per side of every finger (finger order above), used where exposed
-        set i 0
+        # edge draws: x sides (along L, LOD direction): one U(0,1) per side of every finger, each exposed
+        # x side being a different place; y sides (along W): one U(0,1) per row and side (above/below a
+        # row lies one neighbouring structure, shared by the fingers of that row)
+        set i 0; set uy [dict create]
         foreach f $fingers e $exp {
             set s [expr {$gx*([dict get $f x]-$xc) + $gy*([dict get $f y]-$yc)}]
-            foreach side {xl xr yb yt} {
+            foreach side {xl xr} {
                 set u [expr {rand()}]
-                if {[dict get $e $side]} { set s [expr {$s + ($side in {xl xr} ? $ex : $ey) * $u}] }
+                if {[dict get $e $side]} { set s [expr {$s + $ex * $u}] }
+            }
+            foreach side {yb yt} {
+                set key "$side[format %.2f [dict get $f y]]"
+                if {![dict exists $uy $key]} { dict set uy $key [expr {rand()}] }
+                if {[dict get $e $side]} { set s [expr {$s + $ey * [dict get $uy $key]}] }
             }
             if {[dict get $f role] ne "D"} { lset sh $i [concat [lindex $sh $i] [list $s]]; incr i }
         }
@@ -258,7 +272,7 @@ proc prepare {label lay cal} {
     set vec ""; set zero ""; set samp ""
     for {set j 1} {$j <= $nact} {incr j} {
         set vals {}
-        foreach s [lindex $sh [expr {$j-1}]] { lappend vals [format %.6e [expr {-$s/1000.0}]] }
+        foreach s [lindex $sh [expr {$j-1}]] { lappend vals "([format %.6e [expr {-$s/1000.0}]])" }
         append vec "compose sh$j values [join $vals]\n"
         append zero "  alter v.x1.vsh$j dc = 0\n"
         append samp "  let t = sh$j\[k\]\n  alter v.x1.vsh$j dc = \$&t\n"

@@ -9,17 +9,21 @@
 #  feedthrough at WWL release (WWL -> VDD): '0': +Qft(V0)*W/0.42 / C_SN (charge measured with the channel
 #             held at V0: channel mostly off, overlap dominated); '1': the channel restores SN to WBL until
 #             WWL passes VDD-|Vtp|, so only +Cov*|Vtp|/C_SN with Cov = Qft(0.3 V)/(VDD+0.3).
-#  hold: WWL = VDD, WBL idle = 0, nwell = VDD: dV/dt = -Ih(V) * W/0.42 * f / C_SN(V), Ih = table hold
-#        curve (subthreshold to WBL for a '1', GIDL + junction from the nwell for a '0'); f = mc40_leak1
-#        (worst of 40 tt_mm draws) where Ih > 0 (the '1' side), 1 elsewhere (GIDL/junction carry no
-#        mismatch in the models).
+#  hold: WWL = VDD, nwell = VDD, WBL at the level worst for the stored data (WBL is shared by the rows
+#        of a column and can sit at the opposite data for a whole retention period while other rows are
+#        written): '1' with WBL = 0 (idle level): Ih = hold curve (subthreshold to WBL, junction from nwell);
+#        '0' with WBL = VDD: hold curve (GIDL + junction) + subthreshold from WBL (hold_wblhi - hold).
+#        dV/dt = -I(V) * W/0.42 / C_SN(V); the subthreshold part is multiplied by mc40_leak1 (worst of 40
+#        tt_mm draws); GIDL/junction carry no mismatch in the models.
 #  criteria: voltage: droop <= dV (0.3 V) from the written level ('1' counted from min(V1w, VDD)), and the
-#            written '0' must lie at or below Vref - 0.2 V (Vref = VDD/2) or retention is zero;
-#            read current: Ird(V1(t)) >= Iref + dI and Ird(V0(t)) <= Iref - dI, Iref = Ird(VDD/2),
+#            written '0' must lie at or below Vref - 0.2 V or retention is zero; Vref = VDD - 0.55 V is the
+#            SN-equivalent level of the read reference (Release 3 replica generator), midway between the
+#            weak written '0' (0.45-0.85 V over corners) and the '1', which settles near VDD - 0.15 V;
+#            read current: Ird(V1(t)) >= Iref + dI and Ird(V0(t)) <= Iref - dI, Iref = Ird(Vref),
 #            dI = C_RBL * 50 mV / t_sense (the SA's 50 mV on a 16-row RBL within the read window).
 #  availability = 1 - Tclk/Tret * Nr, Tclk = 10 ns, Nr = 128.
 #
-# usage: tclsh analysis/size_write.tcl [-L um -W um] [-cextra F] [-cwire F] [-wwl -0.24|-0.3]
+# usage: tclsh analysis/size_write.tcl [-L um -W um] [-cextra F] [-cwire F] [-wwl -0.24|-0.3] [-nomc 1]
 #                                      [-measured FILE] [-detail]
 #   without -L/-W it searches L (non-physical bins excluded) and W; with -L/-W it evaluates that size and
 #   exits 2 if it misses the retention limits (the planted fault: -L 0.15).
@@ -29,7 +33,7 @@ namespace eval sw {
   variable P
   array set P {
     tw 9.6e-9 cwire 0.2e-15 cextra 0 wwl -0.24 dv 0.3 vsep 0.2 crbl 10e-15 tsense 2e-9 dvsa 0.05
-    tclk 10e-9 nr 128 tend 2e-3 ret27 200e-6 ret85 20e-6
+    nomc 0 vrefoff 0.55 tclk 10e-9 nr 128 tend 2e-3 ret27 200e-6 ret85 20e-6
   }
   variable corners {tt ss ff sf fs}
   variable temps {27 85}
@@ -135,6 +139,13 @@ proc sw::ihold {key L W f1 v} {
   set i [igrid $IV($key,$L,hold) $v]
   expr {$i * $W/0.42 * ($i > 0 ? $f1 : 1.0)}
 }
+# stored '0' with WBL at VDD (worst-case write disturb): GIDL/junction as in hold plus the subthreshold
+# current from WBL, the latter scaled by the worst-of-40 factor
+proc sw::ihold0 {key L W f1 v} {
+  variable IV
+  set ih [igrid $IV($key,$L,hold) $v]; set iw [igrid $IV($key,$L,hold_wblhi) $v]
+  expr {($ih + $f1*($iw - $ih)) * $W/0.42}
+}
 proc sw::iwrite {key L W fw curve v} {
   variable IV
   expr {[igrid $IV($key,$L,$curve) $v] * $W/0.42 * $fw}
@@ -153,6 +164,7 @@ proc sw::cell {c tc vd L W} {
   # worst-of-40 mismatch factors from the tt_mm draws at this temperature
   set m $T(tt,$tc,1.8,$L)
   set f1 [dict get $m mc40_leak1]; set fw [dict get $m mc40_write]
+  if {$P(nomc)} { set f1 1.0; set fw 1.0 }
   set curve [expr {$P(wwl) > -0.27 ? "write240" : "write300"}]
   # write '0' from VDD for tw
   lassign [integrate [list sw::iwrite $key $L $W $fw $curve] [list sw::csn $key $L $W] $vd $P(tw) sw::never] - v0
@@ -167,10 +179,10 @@ proc sw::cell {c tc vd L W} {
   set cov [expr {[dict get $r qft_0p3_C]/($vd+0.3)*$W/0.42}]
   set v1w [expr {$vd + $cov*$vt/[csn $key $L $W $vd]}]
   # criteria
-  set vref [expr {$vd/2.0}]
+  set vref [expr {$vd - $P(vrefoff)}]
   set di [expr {$P(crbl)*$P(dvsa)/$P(tsense)}]
   set iref [iread $key $vref]
-  set i1 [list sw::ihold $key $L $W $f1]; set i0 [list sw::ihold $key $L $W 1.0]; set cc [list sw::csn $key $L $W]
+  set i1 [list sw::ihold $key $L $W $f1]; set i0 [list sw::ihold0 $key $L $W $f1]; set cc [list sw::csn $key $L $W]
   set v1lim [expr {min($v1w,$vd) - $P(dv)}]
   set t1v [lindex [integrate $i1 $cc $v1w $P(tend) [list sw::below $v1lim]] 0]
   if {$v0w > $vref - $P(vsep)} { set t0v 0.0 } else {
@@ -214,7 +226,7 @@ proc sw::main {argv} {
   foreach {k v} $argv {
     switch -- $k {
       -L { set L $v } -W { set W $v } -cextra { set P(cextra) $v } -cwire { set P(cwire) $v }
-      -wwl { set P(wwl) $v } -measured { set meas $v } -detail { set detail $v }
+      -wwl { set P(wwl) $v } -nomc { set P(nomc) $v } -measured { set meas $v } -detail { set detail $v }
       -tables { set ::here $v }
       default { puts stderr "unknown option $k"; exit 1 }
     }

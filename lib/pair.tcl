@@ -152,7 +152,10 @@ namespace eval ::uct::pair {
         set xr [expr {$xe + 300 + ($n-1)*$RP + $RW + 30}]
         set ybot [expr {$ylo}]
         set ytop [expr {($nr-1)*$rowp + $yhi}]
-        return [dict create fingers $fingers rails $rails cols $cols top $top bot $bot \
+        # body-tap strip centre lines between rows (in the 140 nm metal1 gap, under the rails' ends)
+        set gaps {}
+        for {set j 0} {$j < $nr - 1} {incr j} { lappend gaps [expr {$j*$rowp + $yhi + 70}] }
+        return [dict create gaps $gaps fingers $fingers rails $rails cols $cols top $top bot $bot \
             K [dict create c $c g $g sd $sd iw $iw P $P RW $RW] xl $xl xr $xr ybot $ybot ytop $ytop rowp $rowp]
     }
 
@@ -241,44 +244,72 @@ namespace eval ::uct::pair {
 
     # Body connection: guard ring (ring=1) or tap strips above and below joined by metal1 bars (tap=1);
     # nwell for p devices. Labels port B. Call after all other ports are labelled.
-    proc draw_body {p pl} {
-        set pdev [mos::is_p [dict get $p model]]
-        set t [mos::types [dict get $p model]]
-        if {[dict get $p ring]} {
-            if {![namespace exists ::uct::guardring]} { error "ring=1 needs lib/guardring.tcl (uct::guardring::ring)" }
-            set r [guardring::ring [bbox] [expr {$pdev ? "ntap" : "ptap"}] B]
-            return $r
-        }
-        set xl [dict get $pl xl]; set xr [dict get $pl xr]
-        set tx0 [expr {$xl - 600}]; set tx1 [expr {$xr + 600}]
-        lassign [dict get $pl m1y] ymin ymax
-        set th [rules::get tap_w_min]
+    # One horizontal tap strip (tap, licon, li) from x0 to x1, y0..y0+tap_w_min; mcon + metal1 over the
+    # whole strip (m1 = full) or only over the given x spans (m1 = list of {xa xb}). Returns the metal1 box.
+    proc tap_strip {t x0 x1 y0 m1} {
+        set th [rules::get tap_w_min]; set y1 [expr {$y0 + $th}]
         set lie1 [rules::get li_enc_licon1]
         set ea [rules::get tap_enc_licon]; set e0 [rules::get tap_enc_licon0]
         set m1e [rules::get m1_enc_mcon]; set m1e1 [rules::get m1_enc_mcon1]
-        set strips {}
-        foreach {ty0} [list [expr {$ymin - 300 - $th}] [expr {$ymax + 300}]] {
-            set ty1 [expr {$ty0 + $th}]
-            paint [dict get $t tap] $tx0 $ty0 $tx1 $ty1
-            set a [expr {$tx0+$ea}]; set b [expr {$tx1-$ea}]
-            paint [dict get $t tc] $a [expr {$ty0+$e0}] $b [expr {$ty1-$e0}]
-            paint locali [expr {$a-$lie1}] [expr {$ty0+$e0}] [expr {$b+$lie1}] [expr {$ty1-$e0}]
-            paint mcon $a [expr {$ty0+$e0}] $b [expr {$ty1-$e0}]
-            set m [list [expr {$a-$m1e1}] [expr {$ty0+$e0-$m1e}] [expr {$b+$m1e1}] [expr {$ty1-$e0+$m1e}]]
+        paint [dict get $t tap] $x0 $y0 $x1 $y1
+        set a [expr {$x0+$ea}]; set b [expr {$x1-$ea}]
+        set ky0 [expr {$y0+$e0}]; set ky1 [expr {$y1-$e0}]
+        paint [dict get $t tc] $a $ky0 $b $ky1
+        paint locali [expr {$a-$lie1}] $ky0 [expr {$b+$lie1}] $ky1
+        if {$m1 eq "full"} {
+            paint mcon $a $ky0 $b $ky1
+            set m [list [expr {$a-$m1e1}] [expr {$ky0-$m1e}] [expr {$b+$m1e1}] [expr {$ky1+$m1e}]]
             paint metal1 {*}$m
-            lappend strips $m
+            return $m
         }
-        lassign [lindex $strips 0] bx0 by0 bx1 by1
-        lassign [lindex $strips 1] ux0 uy0 ux1 uy1
-        paint metal1 $bx0 $by0 [expr {$bx0 + 300}] $uy1
-        paint metal1 [expr {$bx1 - 300}] $by0 $bx1 $uy1
+        foreach span $m1 {
+            lassign $span xa xb
+            paint mcon $xa $ky0 $xb $ky1
+        }
+        return {}
+    }
+
+    # Body connection: body-tap strips between the rows (LU.2: every diffusion within 15 um of a tap,
+    # whatever the row count and width), plus a guard ring (ring=1) or tap strips above and below joined
+    # by metal1 bars at both ends (tap=1); nwell for p devices. Labels port B; call after the other ports.
+    proc draw_body {p pl} {
+        set pdev [mos::is_p [dict get $p model]]
+        set t [mos::types [dict get $p model]]
+        set xl [dict get $pl xl]; set xr [dict get $pl xr]
+        set th [rules::get tap_w_min]
+        set ea [rules::get tap_enc_licon]; set lie1 [rules::get li_enc_licon1]; set e0 [rules::get tap_enc_licon0]
+        if {[dict get $p ring]} {
+            if {![namespace exists ::uct::guardring]} { error "ring=1 needs lib/guardring.tcl (uct::guardring::ring)" }
+            foreach yc [dict get $pl gaps] { tap_strip $t $xl $xr [expr {$yc - $th/2}] {} }
+            set r [guardring::ring [bbox] [expr {$pdev ? "ntap" : "ptap"}] B]
+            # inter-row strips: li runs on to the ring's closed li
+            lassign [dict get $r hole] hx0 hy0 hx1 hy1
+            foreach yc [dict get $pl gaps] {
+                set ky0 [expr {$yc - $th/2 + $e0}]; set ky1 [expr {$ky0 + [rules::get licon_w]}]
+                paint locali [expr {$hx0 - $e0}] $ky0 [expr {$xl + $ea - $lie1}] $ky1
+                paint locali [expr {$xr - $ea + $lie1}] $ky0 [expr {$hx1 + $e0}] $ky1
+            }
+            return $r
+        }
+        set tx0 [expr {$xl - 600}]; set tx1 [expr {$xr + 600}]
+        lassign [dict get $pl m1y] ymin ymax
+        set sb [tap_strip $t $tx0 $tx1 [expr {$ymin - 300 - $th}] full]
+        set st [tap_strip $t $tx0 $tx1 [expr {$ymax + 300}] full]
+        # metal1 bars at both ends, 300 wide, over the strips' first/last 170 nm of contact
+        set bx0 [lindex $sb 0]; set bx1 [lindex $sb 2]
+        set k0 [expr {$tx0 + $ea}]; set k1 [expr {$tx1 - $ea}]
+        foreach yc [dict get $pl gaps] {
+            tap_strip $t $tx0 $tx1 [expr {$yc - $th/2}] [list [list $k0 [expr {$k0+170}]] [list [expr {$k1-170}] $k1]]
+        }
+        paint metal1 $bx0 [lindex $sb 1] [expr {$bx0 + 300}] [lindex $st 3]
+        paint metal1 [expr {$bx1 - 300}] [lindex $sb 1] $bx1 [lindex $st 3]
         if {$pdev} {
             set e [rules::get nwell_enc_pdiff]
             lassign [bbox] a b c d
             paint nwell [expr {$a-$e}] [expr {$b-$e}] [expr {$c+$e}] [expr {$d+$e}]
         }
-        port B metal1 {*}[lindex $strips 0]
-        return [dict create port [lindex $strips 0]]
+        port B metal1 {*}$sb
+        return [dict create port $sb]
     }
 
     # Schematic: one device per letter (m = finger count), dummies one device with D=G=S=S.

@@ -3,7 +3,12 @@
 source [file join [file dirname [file normalize [info script]]] .. lib uct.tcl]
 lassign $argv seed n out
 set fams [lrange $argv 3 end]
-if {![llength $fams]} { set fams {mos mimcap guardring pair mirror array} }
+# default: every loaded generator family that offers fuzz_params
+if {![llength $fams]} {
+    foreach ns [lsort [namespace children ::uct]] {
+        if {[llength [info commands ${ns}::fuzz_params]]} { lappend fams [namespace tail $ns] }
+    }
+}
 expr {srand($seed)}
 set f [open $out.tmp w]
 puts $f "name\tfamily\tparams"
