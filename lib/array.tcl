@@ -263,8 +263,8 @@ namespace eval ::uct::array {
         for {set c 0} {$c < $C} {incr c} { lappend pins BL$c inout }
         lappend pins VSS inout
         set devs {}
-        for {set r -$d} {$r < $R + $d} {incr r} {
-            for {set c -$d} {$c < $C + $d} {incr c} {
+        for {set r [expr {-$d}]} {$r < $R + $d} {incr r} {
+            for {set c [expr {-$d}]} {$c < $C + $d} {incr c} {
                 set dr [expr {$r < 0 || $r >= $R}]; set dc [expr {$c < 0 || $c >= $C}]
                 set g [expr {$dr || $dc ? "VSS" : "WL$r"}]
                 set dn [expr {$dc ? "VSS" : "BL$c"}]
