@@ -6,7 +6,8 @@ B := build
 CELLSETS := $(sort $(wildcard signoff/cellsets/*.tsv))
 CELLSET := $(B)/cellset.tsv
 CELLS := $(shell awk -F'\t' 'FNR>1 && $$1 !~ /^\#/ && NF>=3 {print $$1}' $(CELLSETS))
-LIBSRC := $(wildcard lib/*.tcl) $(wildcard signoff/*.sh signoff/*.tcl)
+# What a cell's sign-off depends on: generators and the sign-off pipeline itself (not reports/checks).
+LIBSRC := $(wildcard lib/*.tcl blocks/*.tcl) $(addprefix signoff/,gen.tcl gen_cell.sh magic_check.tcl check_cell.sh signoff_one.sh collect.sh)
 FUZZ_SEED ?= 1
 FUZZ_N ?= 50
 

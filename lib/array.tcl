@@ -314,7 +314,7 @@ namespace eval ::uct::array::cells::nacc {
         set l [nm "array bit cell nacc" l [dict get $p l]]
         need_range "array bit cell nacc" w $w [rules::get mos_w_min] 5000 mos_w_min
         need_range "array bit cell nacc" l $l [rules::lmin [dict get $p model]] 2000 poly_w
-        if {$w % 10 || $l % 10} { error "array bit cell nacc: w and l must be multiples of 0.01 um (contacts centred, [rules::id grid] grid)" }
+        if {$w % 10 || $l % 10} { error "array bit cell nacc: w and l must be multiples of 0.01 um (word-line and bit-line contacts are centred on the 5 nm grid)" }
         dict set p w $w; dict set p l $l
         return $p
     }

@@ -18,6 +18,7 @@
 #                 them, as Magic stores them); ring_metal1: metal1 encloses every device
 #   dummies row_ends|all_sides   dummies: every row starts and ends with a dummy; all_sides also the
 #                 bottom and top rows are all dummies
+#   (always)      extract: the flat cell extracted; reports device and dummy counts
 #   pattern CC    centroid: the area-weighted centroids of all matched device groups coincide within one
 #                 grid step (5 nm) in x and in y
 #   pattern ID    interdigitated: >= 2 matched groups, each row holds every group
@@ -205,14 +206,9 @@ proc lc_layers {R pat} {
     return $o
 }
 
-proc lc_check_cell {dir work} {
-    global CONT_GAP
-    set name [file tail [file normalize $dir]]
-    set intent [lc_meta $dir $name]
-    if {$intent eq {}} { return {} }
-    set rows {}
-    set emit {apply {{rv chk ok det} { upvar 1 $rv rows; lappend rows [list $chk [expr {$ok ? "pass" : "fail"}] $det] }}}
-    set w [file join $work $name]
+# Flatten + extract one cell; returns dict R (rects per layer), devs, um (um per unit), u5, nm2u, bb.
+proc lc_analyze {dir name w} {
+    set w [file normalize $w]; set dir [file normalize $dir]
     file delete -force $w; file mkdir $w
     # fresh copies in memory
     foreach c [list $name lcflat_$name] {
@@ -242,12 +238,27 @@ proc lc_check_cell {dir work} {
         foreach r $all { lassign $r a b c d; lassign $bb e f g h
             set bb [list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]] }
     }
+    return [dict create R $R devs $devs um $um u5 $u5 nm2u $nm2u bb $bb]
+}
+
+proc lc_check_cell {dir work} {
+    global CONT_GAP
+    set name [file tail [file normalize $dir]]
+    set intent [lc_meta $dir $name]
+    if {$intent eq {}} { return {} }
+    set rows {}
+    set emit {apply {{rv chk ok det} { upvar 1 $rv rows; lappend rows [list $chk [expr {$ok ? "pass" : "fail"}] $det] }}}
+    set A [lc_analyze $dir $name [file join $work $name]]
+    dict with A {}
     set targets {}
     foreach d $devs { lappend targets [list [expr {round([dict get $d cx])}] [expr {round([dict get $d cy])}]] }
     if {![llength $targets]} {
         lassign $bb a b c d; lappend targets [list [expr {($a+$c)/2}] [expr {($b+$d)/2}]]
     }
     set ndev [llength $devs]
+    set nd 0; foreach d $devs { incr nd [dict get $d dummy] }
+    {*}$emit rows extract [file exists [file join $work $name lcflat_$name.ext]] \
+        "$ndev devices extracted ($nd dummies); intent keys: [join [dict keys $intent] {, }]"
 
     # ---- guard ring ----
     if {[dict exists $intent ringed] && [dict get $intent ringed]} {
@@ -365,6 +376,7 @@ proc lc_check_cell {dir work} {
     return $out
 }
 
+if {![info exists env(UCT_LC_CELLS)]} return
 set outf $env(UCT_LC_OUT)
 set work $env(UCT_LC_WORK)
 file mkdir $work
