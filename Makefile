@@ -39,7 +39,7 @@ fuzz-short:  # the form `make test` runs (tests/t_12_fuzz.sh uses seed 7, 2 per 
 	@signoff/fuzz.sh $(FUZZ_SEED) 4 $(B)/fuzz-short
 
 faults: $(B)/reports/faults.tsv
-$(B)/reports/faults.tsv: $(LIBSRC) signoff/faults.sh
+$(B)/reports/faults.tsv: $(LIBSRC) $(wildcard signoff/fault*.sh signoff/fault*.tcl signoff/layoutcheck.*)
 	@mkdir -p $(@D)
 	@signoff/faults.sh $(B)/faults $@
 
