@@ -23,7 +23,19 @@ kit under `$PDK_ROOT` (default `/opt/pdk`). Every package named in the brief is 
 (`docs/conventions.md` for contributors), `tests/` the test suite (`tests/cases/` our own inputs,
 `tests/fixtures/` files from elsewhere). Generated output goes under `build/` only.
 
+## Main targets
+`make signoff` (all cells of `signoff/cellsets/*.tsv`), `make fuzz` (50 fixed-seed random legal parameter
+sets per generator family; `FUZZ_SEED=`, `FUZZ_N=`), `make faults` (planted faults), `make layoutcheck`,
+`make device-table` / `size-write` / `spec-check` (hand analysis, `analysis/`), `make mismatch`
+(N=200 offset Monte Carlo), `make area-table` (6T reference vs 2T floorplan).
+
+## Benchmark
+`make test` on a clean clone restricted to 2 cores (`taskset -c 0,1`, JOBS=2): see `docs/benchmark.md`.
+
 ## Reports
 - `build/reports/signoff.tsv`: cell, klayout_drc, magic_drc, lvs, area_um2
 - `build/reports/faults.tsv`: fault, expected_catcher, caught
 - `build/reports/spec.tsv`: parameter, corner, temp_C, brief_limit, limit, measured, unit, pass
+- `build/reports/layoutcheck.tsv`: cell, check, result, detail
+- `build/reports/mismatch.tsv`: layout, n, sigma_vos_mV, mean_vos_mV
+- `build/reports/size_write.txt`, `build/reports/area.txt`: hand-analysis results

@@ -41,5 +41,8 @@
 ## Layout intent metadata (read by signoff/layoutcheck.tcl)
 `.meta` may hold `intent` (a dict): `ringed 1` (guard ring must be present, closed, contacted),
 `dummies row_ends|all_sides` (every row of the matched structure starts/ends with a dummy; all_sides also
-top/bottom dummy rows), `pattern CC|ID|plain`, `array {rows R cols C dummy_edges 1}`. The check reads the
+top/bottom dummy rows), `pattern CC|ID|plain`, `array {rows R cols C dummy_edges 1}`. Pairs and mirrors
+also record `rows` (the pattern, first row = top row as drawn), `nets` (letter -> terminal nets) and
+`unit` (finger W/L) for reports; the check itself still derives devices, nets and positions from the
+extracted layout. The check reads the
 layout (extracted devices and their positions, ring geometry), never the generator's parameters.
