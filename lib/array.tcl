@@ -77,7 +77,7 @@ namespace eval ::uct::array {
         return [lsort $out]
     }
     # tap-contact centre to tap-contact centre span of a one-column group, minus nothing: 2*(TW/2 + G) + diff w
-    proc strap_g {fr} { return [expr {[rules::get plicon_s_ptap] + [rules::get licon_w] + [dict get $fr strap_d]}] }
+    proc strap_g {fr} { return [expr {[rules::get plicon_s_pdiff] + [rules::get licon_w] + [dict get $fr strap_d]}] }
     proc reach_fixed {fr} {
         variable TW
         lassign [dict get $fr diff] d0 d1

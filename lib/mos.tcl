@@ -131,19 +131,22 @@ namespace eval ::uct::mos {
         set ybot [lindex $S 1]
         # body tap row below the source rail
         if {[dict get $p tap]} {
-            set th [expr {$c + 2*50}]
+            set te0 [rules::get tap_enc_licon0]
+            set th [expr {$c + 2*$te0}]
             set ty1 [expr {$ybot - [rules::get m1_s] + $m1e}]
             # poly licon to p+ tap: licon.9 + psdm.5a (0.235 um)
-            set ty1 [expr {min($ty1, [lindex [dict get $ports Gcbot] 1] - 235)}]
+            set ty1 [expr {min($ty1, [lindex [dict get $ports Gcbot] 1] - [rules::get plicon_s_pdiff])}]
             set ty0 [expr {$ty1 - $th}]
             set tx0 $px0; set tx1 [expr {max($xend, $lastg)}]
             paint [dict get $t tap] $tx0 $ty0 $tx1 $ty1
             # tap enclosure of its contact: 0.12 um along the row (licon.7), 0.05 across
-            set kx0 [expr {$tx0 + 120}]; set kx1 [expr {$tx1 - 120}]
-            paint [dict get $t tc] $kx0 [expr {$ty0+50}] $kx1 [expr {$ty1-50}]
-            paint locali [expr {$kx0-$lie1}] [expr {$ty0+50}] [expr {$kx1+$lie1}] [expr {$ty1-50}]
-            paint mcon $kx0 [expr {$ty0+50}] $kx1 [expr {$ty1-50}]
-            set B [list [expr {$kx0 - $m1e1}] [expr {$ty0+50-$m1e}] [expr {$kx1 + $m1e1}] [expr {$ty1-50+$m1e}]]
+            set te [rules::get tap_enc_licon]
+            set kx0 [expr {$tx0 + $te}]; set kx1 [expr {$tx1 - $te}]
+            set ky0 [expr {$ty0 + $te0}]; set ky1 [expr {$ty1 - $te0}]
+            paint [dict get $t tc] $kx0 $ky0 $kx1 $ky1
+            paint locali [expr {$kx0-$lie1}] $ky0 [expr {$kx1+$lie1}] $ky1
+            paint mcon $kx0 $ky0 $kx1 $ky1
+            set B [list [expr {$kx0 - $m1e1}] [expr {$ky0-$m1e}] [expr {$kx1 + $m1e1}] [expr {$ky1+$m1e}]]
             paint metal1 {*}$B
             dict set ports B $B
         }

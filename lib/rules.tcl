@@ -26,7 +26,7 @@ namespace eval ::uct::rules {
         poly_enc_licon1 {80   licon.8a   "poly enclosure of poly licon, one of two adjacent sides"} \
         licon_s_gate    {55   licon.11   "diff licon to gate spacing"} \
         plicon_s_diff   {190  licon.14   "poly licon to diff spacing"} \
-        plicon_s_pdiff  {235  licon.9    "poly licon to p+ diff spacing (licon.9 + psdm.5a, Magic)"} \
+        plicon_s_pdiff  {235  licon.9    "poly licon to p+ diff or p+ tap spacing (licon.9 + psdm.5a, Magic)"} \
         sram_beta       {1    sram.beta  "6T cell: pull-down W must be >= pass-gate W (read stability)"} \
         npc_enc_plicon  {100  npc.5      "npc enclosure of poly licon"} \
         li_w            {170  li.1       "local interconnect min width"} \
@@ -77,7 +77,6 @@ namespace eval ::uct::rules {
         mirror_n_max    {8    lib.mirrorn "max current-mirror ratio 1:N"} \
         mirror_fingers_max {64 lib.mirrorfingers "max output fingers of a mirror (N x nf)"} \
         lu_tap_dist     {15000 LU.2      "max distance n-diff to p-tap contact (Magic drc(full) grows psc by 15 um)"} \
-        plicon_s_ptap   {235  licon.9    "poly licon to p+ tap (licon.9 + psdm.5a, 0.235 um)"} \
         array_dim_max   {64   lib.arraydim "max array rows / columns used here"} \
         mos_w_min       {420  model.wmin     "sky130_fd_pr MOS min W per finger (model range)"} \
         mos_w_max       {100000 lib.wmax   "MOS max W per finger used here (100 um)"} \
