@@ -59,7 +59,7 @@ namespace eval ::uct::mirror {
     }
 
     proc fuzz_params {} {
-        set model [lindex {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt} [expr {int(rand()*4)}]]
+        set model [lindex $::uct::mos::models [expr {int(rand()*4)}]]
         set style [lindex {id cc} [expr {int(rand()*2)}]]
         set n [lindex {1 2 3 4 8} [expr {int(rand()*5)}]]
         set nf [expr {$style eq "cc" ? 2 : 1 + int(rand()*2)}]

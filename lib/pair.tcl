@@ -24,16 +24,14 @@
 namespace eval ::uct::pair {
     namespace path ::uct
     variable defaults [dict create model nfet_01v8 w 1.0 l 0.15 nf 2 style id rows auto ring 0 tap 1]
-    variable models {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt}
 
     # ---- shared parameter checks (pair and mirror) ----
     proc check_common {fam p} {
-        variable models
-        need_oneof $fam model [dict get $p model] $models
+        need_oneof $fam model [dict get $p model] $::uct::mos::models
         set w [nm $fam w [dict get $p w]]
         set l [nm $fam l [dict get $p l]]
-        need_range $fam w $w [rules::get mos_w_min] [rules::get mos_w_max] mos_w_min
-        need_range $fam l $l [rules::lmin [dict get $p model]] [rules::get mos_l_max] poly_w
+        need_range $fam w $w [rules::get mos_w_min] [rules::get mos_w_max] mos_w_min mos_w_max
+        need_range $fam l $l [rules::lmin [dict get $p model]] [rules::get mos_l_max] poly_w mos_l_max
         dict set p w $w; dict set p l $l
         dict set p ring [need_bool $fam ring [dict get $p ring]]
         dict set p tap [need_bool $fam tap [dict get $p tap]]
@@ -98,7 +96,7 @@ namespace eval ::uct::pair {
     # cols {{net x0 x1 side} ...}, K (unit constants), extents.
     proc plan {p pat nets} {
         set w [dict get $p w]; set l [dict get $p l]
-        set c [rules::get licon_w]; set g 60; set sd [expr {$c + 2*$g}]
+        set K [mos::k]; dict with K {}   ;# c g sd: the same contact/gate unit as uct::mos
         set iw [expr {2*$sd + $l}]
         set P [expr {$iw + [rules::get diff_s]}]
         set RW 260; set RP 400          ;# metal2 rail height and pitch (via1 0.15 + 2 x m2.4; m2.2)
@@ -295,11 +293,11 @@ namespace eval ::uct::pair {
         lassign [dict get $pl m1y] ymin ymax
         set sb [tap_strip $t $tx0 $tx1 [expr {$ymin - 300 - $th}] full]
         set st [tap_strip $t $tx0 $tx1 [expr {$ymax + 300}] full]
-        # metal1 bars at both ends, 300 wide, over the strips' first/last 170 nm of contact
+        # metal1 bars at both ends, 300 wide, over the strips' first/last mcon (ct.1, 0.17 um) of contact
         set bx0 [lindex $sb 0]; set bx1 [lindex $sb 2]
-        set k0 [expr {$tx0 + $ea}]; set k1 [expr {$tx1 - $ea}]
+        set k0 [expr {$tx0 + $ea}]; set k1 [expr {$tx1 - $ea}]; set mc [rules::get mcon_w]
         foreach yc [dict get $pl gaps] {
-            tap_strip $t $tx0 $tx1 [expr {$yc - $th/2}] [list [list $k0 [expr {$k0+170}]] [list [expr {$k1-170}] $k1]]
+            tap_strip $t $tx0 $tx1 [expr {$yc - $th/2}] [list [list $k0 [expr {$k0+$mc}]] [list [expr {$k1-$mc}] $k1]]
         }
         paint metal1 $bx0 [lindex $sb 1] [expr {$bx0 + 300}] [lindex $st 3]
         paint metal1 [expr {$bx1 - 300}] [lindex $sb 1] $bx1 [lindex $st 3]
@@ -377,8 +375,7 @@ namespace eval ::uct::pair {
     }
 
     proc fuzz_params {} {
-        variable models
-        set model [lindex $models [expr {int(rand()*4)}]]
+        set model [lindex $::uct::mos::models [expr {int(rand()*4)}]]
         set style [lindex {plain id cc} [expr {int(rand()*3)}]]
         set nf [lindex {2 4 6 8} [expr {int(rand()*4)}]]
         if {$style eq "plain"} { set nf [expr {1 + int(rand()*6)}] }
