@@ -24,6 +24,7 @@ set root [file normalize [file join [file dirname [file normalize [info script]]
 namespace eval ::uct {}
 source [file join $root lib rules.tcl]
 source [file join $root lib util.tcl]
+source [file join $root lib mos.tcl]
 source [file join $root blocks sram6t.tcl]
 
 proc R {n} { ::uct::rules::get $n }

@@ -25,21 +25,17 @@
 namespace eval ::uct::sram6t {
     namespace path ::uct
     variable defaults [dict create wpd 0.64 wpg 0.42 wpu 0.42 l 0.15 tap 1 nx 1 ny 1]
-    variable wmax 2000
-    variable lmax 1000
 
     proc check {user} {
-        variable defaults; variable wmax; variable lmax
+        variable defaults
         set p [params sram6t $defaults $user]
         foreach k {wpd wpg wpu} {
             set v [nm sram6t $k [dict get $p $k]]
-            need_range sram6t $k $v [rules::get mos_w_min] $v mos_w_min
-            if {$v > $wmax} { error "sram6t: $k=[um $v] um above maximum [um $wmax] um (bit-cell generator limit)" }
+            need_range sram6t $k $v [rules::get mos_w_min] [rules::get sram6t_w_max] mos_w_min sram6t_w_max
             dict set p $k $v
         }
         set l [nm sram6t l [dict get $p l]]
-        need_range sram6t l $l [rules::lmin nfet_01v8] $l poly_w
-        if {$l > $lmax} { error "sram6t: l=[um $l] um above maximum [um $lmax] um (bit-cell generator limit)" }
+        need_range sram6t l $l [rules::lmin nfet_01v8] [rules::get sram6t_l_max] poly_w sram6t_l_max
         dict set p l $l
         if {[dict get $p wpd] < [dict get $p wpg]} {
             error "sram6t: wpd=[um [dict get $p wpd]] um below wpg=[um [dict get $p wpg]] um (rule [rules::id sram_beta]: pull-down must be at least as wide as the pass gate)"
@@ -52,27 +48,24 @@ namespace eval ::uct::sram6t {
 
     # Cell frame: every coordinate derived from the rule table. Returns a dict (nm).
     proc frame {p} {
-        set R {apply {{n} {::uct::rules::get $n}}}
         set wpd [dict get $p wpd]; set wpg [dict get $p wpg]; set wpu [dict get $p wpu]; set l [dict get $p l]
-        set c   [{*}$R licon_w]                       ;# 170
-        set g   60                                    ;# licon to gate (>= licon.11 0.055, keeps licon.5c)
-        set sd  [expr {$c + 2*$g}]                    ;# 290 contact region between gates
+        set K [mos::k]; dict with K {}                ;# c 170, g 60 (licon to gate), sd 290 (as uct::mos)
         set hs  [expr {$sd/2}]                        ;# 145: shared edge contact, half in each cell
-        set dh  [expr {[{*}$R diff_s]/2}]             ;# 135: half diff spacing at unshared edges
+        set dh  [expr {[rules::get diff_s]/2}]             ;# 135: half diff spacing at unshared edges
         # Boundary gap: WL poly licon centred on x=0, licon.14 to the n diff on both sides
-        set xo  [expr {$c/2 + [{*}$R plicon_s_diff]}]  ;# 275
+        set xo  [expr {$c/2 + [rules::get plicon_s_diff]}]  ;# 275
         # n diff to nwell (difftap.9) + nwell enclosure of p diff (difftap.8)
-        set np  [expr {[{*}$R nwell_s_ndiff] + [{*}$R nwell_enc_pdiff]}]  ;# 520
+        set np  [expr {[rules::get nwell_s_ndiff] + [rules::get nwell_enc_pdiff]}]  ;# 520
         set xp  [expr {$xo + $wpd + $np}]
         # middle column: the gate-poly licons, licon.9 (0.235) to the p diffs on both sides
-        set mid [expr {2*[{*}$R plicon_s_pdiff] + $c}] ;# 640
+        set mid [expr {2*[rules::get plicon_s_pdiff] + $c}] ;# 640
         set W   [expr {2*($xp + $wpu) + $mid}]
         # jog of the n strip from wpd to wpg inside the Q region: >= poly.7 from the PD gate, >= poly.4
         # from the PG gate
         set jog [expr {$wpd > $wpg}]
-        set q   [expr {$jog ? max($sd, [{*}$R diff_ext_gate] + [{*}$R poly_s_diff]) : $sd}]
+        set q   [expr {$jog ? max($sd, [rules::get diff_ext_gate] + [rules::get poly_s_diff]) : $sd}]
         # poly pads: licon + 0.08 (licon.8a) in x, 0.05 (licon.8) in y; >= poly.2/2 from the row edge
-        set pe1 [{*}$R poly_enc_licon1]; set pe [{*}$R poly_enc_licon]; set ps [{*}$R poly_s]
+        set pe1 [rules::get poly_enc_licon1]; set pe [rules::get poly_enc_licon]; set ps [rules::get poly_s]
         set padlo [expr {$ps/2}]                       ;# 105
         set ya  [expr {$padlo + $pe}]                  ;# A licon bottom (155)
         set padtop [expr {max($ya + $c + $pe, $hs + $l)}] ;# top of A pad/line in the middle column
@@ -88,7 +81,7 @@ namespace eval ::uct::sram6t {
         if {$H % 10} { incr H 5 }                      ;# keep H/2 on grid
         if {$W % 10} { incr W 5 }
         set ypg [expr {$H - $hs - $l}]                 ;# PG gate bottom
-        set yj  [expr {$hs + $l + [{*}$R diff_ext_gate]}] ;# jog y (only when wpd > wpg)
+        set yj  [expr {$hs + $l + [rules::get diff_ext_gate]}] ;# jog y (only when wpd > wpg)
         return [dict create c $c g $g sd $sd hs $hs dh $dh xo $xo xp $xp W $W H $H ypg $ypg yj $yj \
             jog $jog ya $ya wlc1 $wlc1 wpd $wpd wpg $wpg wpu $wpu l $l pe $pe pe1 $pe1]
     }

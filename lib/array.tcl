@@ -312,8 +312,8 @@ namespace eval ::uct::array::cells::nacc {
         need_oneof "array bit cell nacc" model [dict get $p model] {nfet_01v8 nfet_01v8_lvt}
         set w [nm "array bit cell nacc" w [dict get $p w]]
         set l [nm "array bit cell nacc" l [dict get $p l]]
-        need_range "array bit cell nacc" w $w [rules::get mos_w_min] 5000 mos_w_min
-        need_range "array bit cell nacc" l $l [rules::lmin [dict get $p model]] 2000 poly_w
+        need_range "array bit cell nacc" w $w [rules::get mos_w_min] [rules::get nacc_w_max] mos_w_min nacc_w_max
+        need_range "array bit cell nacc" l $l [rules::lmin [dict get $p model]] [rules::get nacc_l_max] poly_w nacc_l_max
         if {$w % 10 || $l % 10} { error "array bit cell nacc: w and l must be multiples of 0.01 um (word-line and bit-line contacts are centred on the 5 nm grid)" }
         dict set p w $w; dict set p l $l
         return $p

@@ -82,6 +82,10 @@ namespace eval ::uct::rules {
         mos_w_max       {100000 lib.wmax   "MOS max W per finger used here (100 um)"} \
         mos_l_max       {100000 lib.lmax   "MOS max L used here (100 um)"} \
         mos_nf_max      {64   lib.nfmax     "max fingers per device in this library"} \
+        sram6t_w_max    {2000 lib.sram6t_w "6T reference cell: max device W (bit-cell generator limit)"} \
+        sram6t_l_max    {1000 lib.sram6t_l "6T reference cell: max gate L (bit-cell generator limit)"} \
+        nacc_w_max      {5000 lib.nacc_w  "array bit cell nacc: max access-device W (bit-cell generator limit)"} \
+        nacc_l_max      {2000 lib.nacc_l  "array bit cell nacc: max access-device L (bit-cell generator limit)"} \
     ]
     # Minimum L per device flavour (model bins, sky130_fd_pr).
     variable LMIN [dict create nfet_01v8 150 nfet_01v8_lvt 150 pfet_01v8 150 pfet_01v8_hvt 150]

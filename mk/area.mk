@@ -6,7 +6,7 @@
 # (a passing size_write.tcl result), else the script's default (L 0.35 um).
 .PHONY: area area-table
 ALL_EXTRA += $(B)/reports/area.txt
-AREA_IN := analysis/floorplan_2t.tcl lib/rules.tcl lib/util.tcl blocks/sram6t.tcl \
+AREA_IN := analysis/floorplan_2t.tcl lib/rules.tcl lib/util.tcl lib/mos.tcl blocks/sram6t.tcl \
   $(wildcard analysis/write_device.tsv $(B)/reports/size_write.txt)
 
 area: $(B)/reports/area.txt
