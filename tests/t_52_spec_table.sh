@@ -4,11 +4,11 @@ cd "$(dirname "$0")/.."
 s=spec/spec.tsv
 [ "$(sha256sum $s | cut -d' ' -f1)" = "$(cat tests/cases/spec.sha256)" ] && echo "PASS: spec.tsv matches tests/cases/spec.sha256" \
   || echo "FAIL: spec.tsv changed - a limit is fixed after Release 1; revise only with a reason and update the checksum in review"
-h=$(head -1 $s)
+h=$(head -1 $s); bad=0
 for c in parameter brief_limit limit unit conditions bench reason; do
-  [[ $'\t'"$h"$'\t' == *$'\t'$c$'\t'* ]] || echo "FAIL: spec.tsv column $c missing"
+  [[ $'\t'"$h"$'\t' == *$'\t'$c$'\t'* ]] || { echo "FAIL: spec.tsv column $c missing"; bad=1; }
 done
-echo "PASS: spec.tsv has the required columns"
+[ $bad = 0 ] && echo "PASS: spec.tsv has the required columns"
 for p in vdd_nominal vdd_range retention_voltage retention_read sa_resolve sa_offset_3sigma read_cycle wwl_underdrive bitcell_area_ratio; do
   grep -q "^$p"$'\t' $s && echo "PASS: brief row $p present" || echo "FAIL: brief row $p missing"
 done
