@@ -14,7 +14,8 @@ foreach tsv [lsort [glob -nocomplain [file join $root tests cases illegal *.tsv]
         incr i
         set name bad_${fam}_$i
         set rc [catch {uct::generate $fam $name $params $out} err]
-        set left [glob -nocomplain -directory $out *]
+        # everything left behind, hidden files too (cell_write's .tmp.NAME.PID staging directory)
+        set left [lsearch -all -inline -not -regexp [glob -nocomplain -directory $out * .*] {/\.\.?$}]
         if {!$rc} {
             puts "FAIL: $fam illegal #$i {$params} - accepted"
         } elseif {[string first $expect $err] < 0} {
@@ -26,5 +27,6 @@ foreach tsv [lsort [glob -nocomplain [file join $root tests cases illegal *.tsv]
         }
         foreach f $left { file delete -force $f }
     }
+    if {$i < 1} { puts "FAIL: no rows in [file tail $tsv]" }
 }
 quit -noprompt

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # MIM cap and guard ring families: sign-off rows clean, the extracted MIM devices carry the cell's W/L
 # (top plate = first terminal = TOP, not floating), the extracted capacitance from the kit model is
-# ~2 fF/um^2 of drawn capm, and the illegal-input tables are rejected with the expected message.
+# ~2 fF/um^2 of drawn capm. (Their illegal-input tables run in t_15_illegal.sh with every family's.)
 cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 JOBS=${JOBS:-$(nproc)}
@@ -67,30 +67,4 @@ EOF
 else
   echo "FAIL: $cell - no extracted netlist"
 fi
-
-# illegal inputs: rejected by check with the expected text, and no cell written
-t=build/test-logs/t_20_illegal; rm -rf $t; mkdir -p $t
-cat >$t/ill.tcl <<EOF
-source $PWD/lib/uct.tcl
-foreach fam {mimcap guardring} {
-  set f [open $PWD/tests/cases/illegal/\$fam.tsv]; gets \$f
-  set i 0
-  while {[gets \$f line] >= 0} {
-    if {[string trim \$line] eq ""} continue
-    lassign [split \$line \t] p e
-    incr i
-    set rc [catch {uct::generate \$fam ill_\${fam}_\$i \$p $PWD/$t/out} err]
-    set left [glob -nocomplain $PWD/$t/out/ill_\${fam}_\$i $PWD/$t/out/.tmp.*]
-    if {\$rc && [string first \$e \$err] >= 0 && \$left eq ""} {
-      puts "PASS: illegal \$fam {\$p} rejected (\$e)"
-    } elseif {!\$rc} {
-      puts "FAIL: illegal \$fam {\$p} - accepted"
-    } else {
-      puts "FAIL: illegal \$fam {\$p} - message '\$err' lacks '\$e' or left files '\$left'"
-    }
-  }
-  close \$f
-}
-quit -noprompt
-EOF
-magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" $t/ill.tcl 2>&1 | grep -E '^(PASS|FAIL):'
+# illegal inputs (tests/cases/illegal/mimcap.tsv, guardring.tsv) are checked by t_15_illegal.sh

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Bit-cell area (issue #4 step 5): the logic-rule 6T reference cells are signed off clean, the 6T pitch box
 # tiles (a 2x2 mirrored block is DRC clean in KLayout and Magic), the 2T floorplan script runs and matches
-# a hand-computed case, the committed analysis/area.tsv agrees with the script, and illegal 6T parameter
-# sets are rejected.
+# a hand-computed case, and the committed analysis/area.tsv agrees with the script. (Illegal 6T parameter
+# sets: t_15_illegal.sh.)
 cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 JOBS=${JOBS:-$(nproc)}
@@ -60,28 +60,5 @@ else
   echo "FAIL: analysis/area.tsv missing"
 fi
 
-# 4. illegal parameter sets
-mkdir -p "$tmp/ill"
-cat >"$tmp/ill.tcl" <<'TCL'
-source [file join $env(UCT_ROOT) lib uct.tcl]
-set out $env(UCT_OUTROOT)
-set fh [open [file join $env(UCT_ROOT) tests cases illegal sram6t.tsv]]; set lines [split [read -nonewline $fh] \n]; close $fh
-set i 0
-foreach line [lrange $lines 1 end] {
-    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-    lassign [split $line \t] params expect
-    incr i
-    set rc [catch {uct::generate sram6t bad_sram6t_$i $params $out} err]
-    set left [glob -nocomplain -directory $out *]
-    if {!$rc} { puts "FAIL: sram6t illegal #$i {$params} - accepted"
-    } elseif {[string first $expect $err] < 0} { puts "FAIL: sram6t illegal #$i {$params} - '$err' lacks '$expect'"
-    } elseif {[llength $left]} { puts "FAIL: sram6t illegal #$i {$params} - left files: $left"
-    } else { puts "PASS: sram6t illegal #$i rejected: $err" }
-    foreach f $left { file delete -force $f }
-}
-if {$i < 1} { puts "FAIL: no rows in tests/cases/illegal/sram6t.tsv" }
-quit -noprompt
-TCL
-UCT_ROOT=$(pwd) UCT_OUTROOT="$tmp/ill" magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-  "$tmp/ill.tcl" 2>&1 | grep -E '^(PASS|FAIL):'
+# 4. illegal parameter sets: tests/cases/illegal/sram6t.tsv runs in t_15_illegal.sh (signoff/illegal_check.tcl)
 exit 0
