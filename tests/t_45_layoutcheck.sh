@@ -19,14 +19,17 @@ done
 for c in $(awk -F'\t' 'NR>1 && $2=="array"{print $1}' build/cellset.tsv); do
   grep -q "^$c	array_grid	pass" $r && echo "PASS: $c array_grid checked" || echo "FAIL: $c - no passing array_grid row"
 done
-# planted faults
-fl=build/faults_layout_test
-rows=$(signoff/faults_layout.sh $fl 2>build/test-logs/t45.faults.log)
-[ -n "$rows" ] || echo "FAIL: faults_layout.sh printed nothing"
+# planted faults: signoff/faults_layout.sh runs inside `make faults` (signoff/faults.sh appends its rows to
+# build/reports/faults.tsv); read its rows from there instead of planting everything a second time
+make -s faults >build/test-logs/t45.faults.log 2>&1   # non-zero when a fault is missed: judged below
+fr=build/reports/faults.tsv
+make -q faults || echo "FAIL: $fr is stale (make faults did not rewrite it; see build/test-logs/t45.faults.log)"
+rows=$(awk -F'\t' 'NR>1 && ($1=="layout_control_clean" || $2 ~ /layoutcheck/)' $fr 2>/dev/null)
+[ -n "$rows" ] || echo "FAIL: no faults_layout.sh rows in $fr"
 while IFS=$'\t' read -r f catcher caught detail; do
   [ -n "$f" ] || continue
   [ "$caught" = yes ] && echo "PASS: fault $f caught by $catcher ($detail)" || echo "FAIL: fault $f - not caught by $catcher ($detail)"
 done <<<"$rows"
 for f in guardring_removed dummy_removed_array dummy_removed_row_end cc_finger_swap; do
-  grep -q "^$f	" <<<"$rows" || echo "FAIL: fault $f missing from faults_layout.sh output"
+  grep -q "^$f	" <<<"$rows" || echo "FAIL: fault $f missing from the faults_layout.sh rows of $fr"
 done
