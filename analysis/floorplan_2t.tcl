@@ -28,7 +28,7 @@ source [file join $root lib mos.tcl]
 source [file join $root blocks sram6t.tcl]
 
 proc R {n} { ::uct::rules::get $n }
-proc um {v} { format %.3f [expr {$v/1000.0}] }
+interp alias {} um {} ::uct::um
 proc nmv {v} { expr {int(round($v*1000.0))} }
 
 # ---- inputs ----

@@ -27,10 +27,9 @@ namespace eval ::uct::mos {
         need_range mos l $l [rules::lmin [dict get $p model]] [rules::get mos_l_max] poly_w mos_l_max
         need_int mos nf [dict get $p nf] 1 [rules::get mos_nf_max] " (rule [rules::id mos_nf_max])"
         need_oneof mos gate_ends [dict get $p gate_ends] {1 2}
-        need_bool mos tap [dict get $p tap]
+        dict set p tap [need_bool mos tap [dict get $p tap]]
         dict set p w $w
         dict set p l $l
-        dict set p tap [expr {[dict get $p tap] ? 1 : 0}]
         return $p
     }
 
