@@ -163,7 +163,7 @@ namespace eval ::uct::array {
         set ty0 -245; set ty1 [expr {$Ytop + 245}]
         set railY0 [expr {$Ytop + 145 + [rules::get m1_s]}]; set railY1 [expr {$railY0 + 300}]
         set straps [dict get $pl straps]
-        set te [rules::get tap_enc_licon]; set cs [rules::get licon_s]
+        set te [rules::get tap_enc_licon]; set cs [rules::get licon_s]; set lie1 [rules::get li_enc_licon1]
         foreach tx0 $straps {
             set tx1 [expr {$tx0 + $TW}]
             set kx0 [expr {$tx0 + $TCI}]; set kx1 [expr {$kx0 + $c}]
@@ -202,7 +202,7 @@ namespace eval ::uct::array {
                 foreach cx [list $cxL $cxR] sp [list $spL $spR] {
                     lappend S [list poly [expr {$cx - 165}] [expr {$gc - 135}] [expr {$cx + 165}] [expr {$gc + 135}]]
                     lappend S [list polycont [expr {$cx - $h}] [expr {$gc - $h}] [expr {$cx + $h}] [expr {$gc + $h}]]
-                    lappend S [list locali [expr {$cx - $h - 80}] [expr {$gc - $h}] [expr {$cx + $h + 80}] [expr {$gc + $h}]]
+                    lappend S [list locali [expr {$cx - $h - $lie1}] [expr {$gc - $h}] [expr {$cx + $h + $lie1}] [expr {$gc + $h}]]
                     if {$active} {
                         lappend S [list mcon [expr {$cx - $h}] [expr {$gc - $h}] [expr {$cx + $h}] [expr {$gc + $h}]]
                         lappend S [list metal1 [expr {$cx - 170}] [expr {$gc - 130}] [expr {$cx + 170}] [expr {$gc + 130}]]
@@ -321,7 +321,7 @@ namespace eval ::uct::array::cells::nacc {
     proc frame {p} {
         set w [dict get $p w]; set l [dict get $p l]
         set c [rules::get licon_w]; set h [expr {$c / 2}]
-        set lsg 60                                              ;# licon to gate (>= licon.11, 55)
+        set lsg [dict get [mos::k] g]                           ;# licon to gate (>= licon.11, 55), as uct::mos
         # gate centre: li gate pad (170) + li.3 above the source li line; licon to gate
         set yc [expr {max($h + [rules::get li_s] + $h, $h + $lsg + $l/2)}]
         set ps [rules::get poly_s]

@@ -172,6 +172,7 @@ namespace eval ::uct::pair {
         set m1e1 [rules::get m1_enc_mcon1]
         set v1e1 [rules::get m1_enc_via1]
         set lie1 [rules::get li_enc_licon1]
+        set de [rules::get diff_enc_licon]
         set RWh [expr {$RW / 2}]
         # gate contact x inside the island (centred on the gate, on the 5 nm grid)
         set gx $sd
@@ -209,10 +210,10 @@ namespace eval ::uct::pair {
             # source (left) and drain (right) contacts and straps up to the top rails
             foreach {cx net} [list [expr {$x0+$g}] S [expr {$x0+$sd+$l+$g}] $dn] {
                 set cx1 [expr {$cx + $c}]
-                paint [dict get $t dc] $cx [expr {$yr+40}] $cx1 [expr {$yr+$w-40}]
-                paint locali $cx [expr {$yr+40-$lie1}] $cx1 [expr {$yr+$w-40+$lie1}]
-                paint mcon $cx [expr {$yr+40}] $cx1 [expr {$yr+$w-40}]
-                paint metal1 [expr {$cx-45}] [expr {$yr+40-$m1e1}] [expr {$cx1+45}] $ytop
+                paint [dict get $t dc] $cx [expr {$yr+$de}] $cx1 [expr {$yr+$w-$de}]
+                paint locali $cx [expr {$yr+$de-$lie1}] $cx1 [expr {$yr+$w-$de+$lie1}]
+                paint mcon $cx [expr {$yr+$de}] $cx1 [expr {$yr+$w-$de}]
+                paint metal1 [expr {$cx-45}] [expr {$yr+$de-$m1e1}] [expr {$cx1+45}] $ytop
                 via1_at [expr {($cx+$cx1)/2}] [dict get $top $net]
             }
         }
@@ -224,7 +225,8 @@ namespace eval ::uct::pair {
             paint metal2 $xl $y0 $xr $y1
             set ymin [expr {min($ymin, $y0)}]; set ymax [expr {max($ymax, $y1)}]
         }
-        set ymin [expr {int($ymin) + 55 - $v1e1}]; set ymax [expr {int($ymax) - 55 + $v1e1}]
+        set v1e [rules::get m1_enc_via]
+        set ymin [expr {int($ymin) + $v1e - $v1e1}]; set ymax [expr {int($ymax) - $v1e + $v1e1}]
         set portbox [dict create]
         foreach col [dict get $pl cols] {
             lassign $col n x0 x1 side
