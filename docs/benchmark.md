@@ -18,3 +18,7 @@ on the 8-core development machine restricted to 2 cores, 2026-12-16. Budget: 15 
 | **total** | **396 passed, 0 failed** | **499 s (8 min 20 s)** |
 
 Sign-off dominates (about 6 core-s per small cell). Regenerate with the command above.
+
+Re-measured after the review pass (9d790b4, duplicate test checks removed, machine otherwise idle):
+`taskset -c 0,1 env JOBS=2 bash .ci/run` -> 369 passed, 0 failed, 5 min 30 s wall.
+The first figure (499 s) was taken while a 350-cell fuzz sweep loaded the other cores.
