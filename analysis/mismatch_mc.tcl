@@ -34,6 +34,7 @@
 # if removed from the layout), so the end fingers become exposed.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root lib extread.tcl]
 
 array set opt {-n 200 -seed 1 -grad 0.1 -edge 1.0 -eyratio 0.5 -eywin 5.0 -fault none -ibias 10e-6
                -run build/mismatch/run -jobs 2 -out {} -cells {} -workroot build/work -samples {}}
@@ -73,20 +74,12 @@ proc read_layout {celldir} {
         }
     }
     if {![llength $lsp]} { error "mismatch_mc: no devices in $lay" }
-    set f [open $ext]; set tx [read $f]; close $f
     set devs {}
-    foreach line [split $tx \n] {
-        if {![string match "device *" $line]} continue
-        set t [string map {\" ""} $line]
-        # device msubckt MODEL x0 y0 x1 y1 {param=..} SUBS GATE glen gattr T1 len attr T2 len attr
-        set model [lindex $t 2]
-        lassign [lrange $t 3 6] x0 y0
-        set i 7; set pl {}
-        while {[string first = [lindex $t $i]] > 0} { lappend pl {*}[split [lindex $t $i] =]; incr i }
-        set subs [lindex $t $i]
-        set gate [lindex $t [expr {$i+1}]]
-        set t1 [lindex $t [expr {$i+4}]]; set t2 [lindex $t [expr {$i+7}]]
-        lappend devs [list $model $x0 $y0 [dict get $pl l] [dict get $pl w] $gate $t1 $t2 $subs]
+    foreach r [uct::extread::devices $ext] {
+        set pl [dict get $r params]
+        lassign [dict get $r terms] t1 t2
+        lappend devs [list [dict get $r model] [dict get $r x0] [dict get $r y0] [dict get $pl l] [dict get $pl w] \
+            [dict get $r gate] $t1 $t2 [dict get $r sub]]
     }
     if {![llength $devs]} { error "mismatch_mc: no device records in $ext" }
     set u [expr {[lindex $lsp 0] / double([lindex $devs 0 3])}]   ;# um per .ext unit

@@ -9,7 +9,7 @@ MM_CELLS := pair_mm_plain pair_mm_id pair_mm_cc
 ALL_EXTRA += $(B)/reports/mismatch.tsv
 mismatch: $(B)/reports/mismatch.tsv
 
-$(B)/reports/mismatch.tsv: $(MM_CELLS:%=$(B)/signoff/%.row) analysis/mismatch_mc.tcl analysis/mismatch_all.sh \
+$(B)/reports/mismatch.tsv: $(MM_CELLS:%=$(B)/signoff/%.row) analysis/mismatch_mc.tcl lib/extread.tcl analysis/mismatch_all.sh \
 		benches/mismatch/offset_bench.sch benches/mismatch/dut_pair.sym benches/mismatch/offset_mc.ctl
 	@analysis/mismatch_all.sh $(B) $(MISMATCH_N) $(MISMATCH_SEED)
 $(B)/reports/mismatch_sensitivity.tsv: $(B)/reports/mismatch.tsv

@@ -24,6 +24,7 @@
 #   pattern ID    interdigitated: >= 2 matched groups, each row holds every group
 #   array {rows R cols C dummy_edges E}   array_grid: devices sit on a full grid of (R+2E) x (C+2E);
 #                 array_dummy_edges: with E=1 every edge-row/column device is a dummy, every inner one not
+source [file join [file dirname [file normalize [info script]]] .. lib extread.tcl]
 set CONT_GAP 300   ;# nm: contacts grown by this much must close the loop (gaps up to 0.6 um allowed)
 
 proc lc_meta {dir name} {
@@ -47,23 +48,15 @@ proc lc_mag_rects {file} {
     return $R
 }
 
-# devices from a flat .ext: list of dicts {x y model gate src drn sub}
+# devices from a flat .ext: list of dicts {x y model gate src drn sub} (records read by lib/extread.tcl)
 proc lc_ext_devices {file} {
-    set h [open $file]; set lines [split [read $h] \n]; close $h
     set out {}
-    foreach l $lines {
-        if {![string match "device *" $l]} continue
-        set t [lrange $l 0 end]
-        set model [lindex $t 2]
-        set x [lindex $t 3]; set y [lindex $t 4]
-        set i 7
-        while {[string first = [lindex $t $i]] >= 0} { incr i }
-        set sub [lindex $t $i]
-        set gate [lindex $t [expr {$i+1}]]
-        set src [lindex $t [expr {$i+4}]]
-        set drn [lindex $t [expr {$i+7}]]
+    foreach r [uct::extread::devices $file] {
+        set src [lindex [dict get $r terms] 0]
+        set drn [lindex [dict get $r terms] 1]
         if {$drn eq ""} { set drn $src }
-        lappend out [dict create x $x y $y model $model gate $gate src $src drn $drn sub $sub]
+        lappend out [dict create x [dict get $r x0] y [dict get $r y0] model [dict get $r model] \
+            gate [dict get $r gate] src $src drn $drn sub [dict get $r sub]]
     }
     return $out
 }

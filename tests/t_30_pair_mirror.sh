@@ -79,17 +79,12 @@ else echo "FAIL: no extracted netlist for $mir"; fi
 # ---- finger_positions against the extracted device positions (flat .ext, 5 nm units) ----
 ext=$(ls "$tmp/cells/$pair/$pair.ext" "$tmp/work/$pair/$pair.ext" 2>/dev/null | head -1)
 cat >"$tmp/fp.tcl" <<EOF
-foreach f {rules util xschem mos pattern pair} { source lib/\$f.tcl }
+foreach f {rules util xschem mos pattern pair extread} { source lib/\$f.tcl }
 set fp [uct::pair::finger_positions {$pp}]
 set ext {}
-set h [open {$ext}]; set lines [split [read \$h] \n]; close \$h
 set s 0.005
-foreach l \$lines {
-    if {![string match "device *" \$l]} continue
-    set t [lrange \$l 0 end]
-    # terminals after the attributes: sub, gate ...
-    set i 7; while {[string first = [lindex \$t \$i]] >= 0} { incr i }
-    lappend ext [list [expr {[lindex \$t 3]*\$s}] [expr {[lindex \$t 4]*\$s}] [lindex \$t [expr {\$i+1}]]]
+foreach r [uct::extread::devices {$ext}] {
+    lappend ext [list [expr {[dict get \$r x0]*\$s}] [expr {[dict get \$r y0]*\$s}] [dict get \$r gate]]
 }
 set gnet {A GA B GB D S}
 set bad 0; set nA 0; set nB 0; set sx [dict create A 0 B 0]; set sy [dict create A 0 B 0]
