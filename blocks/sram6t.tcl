@@ -96,25 +96,29 @@ namespace eval ::uct::sram6t {
         set cxp [expr {$xp + $wpu/2}]                  ;# left p contacts
         set xm  [expr {$W/2}]
         set k2  [expr {$c/2}]                          ;# 85
+        set nwe [rules::get nwell_enc_pdiff]           ;# 180
+        set le  [rules::get li_enc_licon1]             ;# 80: li past licon/mcon, one direction
+        set me  [rules::get m1_enc_mcon]               ;# 30
+        set me1 [rules::get m1_enc_mcon1]              ;# 60
         set yq  [expr {$ypg - $g - $k2}]               ;# Q contact centre (next to PG gate)
         # --- diffusion ---
         lappend S [list ndiff $xo [expr {-$hs}] [expr {$xo+$wpg}] [expr {$H+$hs}]]
         if {$jog} { lappend S [list ndiff $xo [expr {-$hs}] [expr {$xo+$wpd}] $yj] } \
         else { lappend S [list ndiff $xo [expr {-$hs}] [expr {$xo+$wpd}] [expr {$H+$hs}]] }
         lappend S [list pdiff $xp [expr {-$hs}] [expr {$xp+$wpu}] [expr {$H-$dh}]]
-        lappend S [list nwell [expr {$xp-180}] [expr {-$hs-180}] [expr {$W-$xp+180}] [expr {$H+$hs+180}]]
+        lappend S [list nwell [expr {$xp-$nwe}] [expr {-$hs-$nwe}] [expr {$W-$xp+$nwe}] [expr {$H+$hs+$nwe}]]
         # --- poly: A (PD1/PU1 gate, QB) to its pad in the middle column; WL1 over PG1 to the x=0 pad
         set ya0 $hs; set ya1 [expr {$hs+$l}]
         lappend S [list poly [expr {$xo-[rules::get poly_endcap]}] $ya0 [expr {$xm+$k2+$pe1}] $ya1]
         lappend S [list poly [expr {$xm-$k2-$pe1}] [expr {$ya-$pe}] [expr {$xm+$k2+$pe1}] [expr {$ya+$c+$pe}]]
         lappend S [list polycont [expr {$xm-$k2}] $ya [expr {$xm+$k2}] [expr {$ya+$c}]]
-        lappend S [list locali [expr {$xm-$k2-80}] $ya [expr {$W-$cxp+$k2+80}] [expr {$ya+$c}]]
+        lappend S [list locali [expr {$xm-$k2-$le}] $ya [expr {$W-$cxp+$k2+$le}] [expr {$ya+$c}]]
         set ypg1 [expr {$ypg+$l}]
         set wl1 [expr {$H-$wlc1}]; set wl0 [expr {$wl1-$c}]
         lappend S [list poly [expr {-$k2-$pe1}] $ypg [expr {$xo+$wpg+[rules::get poly_endcap]}] $ypg1]
         lappend S [list poly [expr {-$k2-$pe1}] [expr {$wl0-$pe}] [expr {$k2+$pe1}] [expr {max($wl1+$pe,$ypg1)}]]
         lappend S [list polycont [expr {-$k2}] $wl0 $k2 $wl1]
-        lappend S [list locali [expr {-$k2}] [expr {$wl0-80}] $k2 [expr {$wl1+80}]]
+        lappend S [list locali [expr {-$k2}] [expr {$wl0-$le}] $k2 [expr {$wl1+$le}]]
         lappend S [list mcon [expr {-$k2}] $wl0 $k2 $wl1]
         # --- transistors (channel type where poly crosses diff)
         lappend S [list nfet $xo $ya0 [expr {$xo+$wpd}] $ya1]
@@ -123,32 +127,32 @@ namespace eval ::uct::sram6t {
         # --- diffusion contacts: VSS (y=0), BL (y=H), nQ; VDD (y=0), pQ
         foreach {t cx cy} [list ndiffc $cxn 0 ndiffc $cxn $H ndiffc $cxn $yq pdiffc $cxp 0 pdiffc $cxp $yq] {
             lappend S [list $t [expr {$cx-$k2}] [expr {$cy-$k2}] [expr {$cx+$k2}] [expr {$cy+$k2}]]
-            lappend S [list locali [expr {$cx-$k2-80}] [expr {$cy-$k2}] [expr {$cx+$k2+80}] [expr {$cy+$k2}]]
+            lappend S [list locali [expr {$cx-$k2-$le}] [expr {$cy-$k2}] [expr {$cx+$k2+$le}] [expr {$cy+$k2}]]
         }
         # Q node in li: nQ-pQ strap, a block up to the B pad's li (reflection of the A pad's li)
-        lappend S [list locali [expr {$cxn-$k2-80}] [expr {$yq-$k2}] [expr {$cxp+$k2+80}] [expr {$yq+$k2}]]
-        lappend S [list locali [expr {$cxp-$k2-80}] [expr {$yq-$k2}] [expr {$cxp+$k2+80}] [expr {$H-$ya}]]
+        lappend S [list locali [expr {$cxn-$k2-$le}] [expr {$yq-$k2}] [expr {$cxp+$k2+$le}] [expr {$yq+$k2}]]
+        lappend S [list locali [expr {$cxp-$k2-$le}] [expr {$yq-$k2}] [expr {$cxp+$k2+$le}] [expr {$H-$ya}]]
         # --- metal: mcon + metal1 + via1 + metal2 stacks
-        set vh 75; set m1v 85; set m1h 130
+        set vh 75; set m1v [rules::get m1_enc_via1]; set m1h 130
         foreach {cx cy} [list $cxn 0 $cxn $H $cxp 0] {
             lappend S [list mcon [expr {$cx-$k2}] [expr {$cy-$k2}] [expr {$cx+$k2}] [expr {$cy+$k2}]]
         }
         # VSS bar to the x=0 via; VDD bar to the middle via; BL pad
-        lappend S [list metal1 [expr {-$vh-$m1v}] -$m1h [expr {$cxn+$k2+60}] $m1h]
-        lappend S [list metal1 [expr {$cxp-$k2-60}] -$m1h [expr {$xm+$vh+$m1v}] $m1h]
+        lappend S [list metal1 [expr {-$vh-$m1v}] -$m1h [expr {$cxn+$k2+$me1}] $m1h]
+        lappend S [list metal1 [expr {$cxp-$k2-$me1}] -$m1h [expr {$xm+$vh+$m1v}] $m1h]
         lappend S [list metal1 [expr {$cxn-$vh-$m1v}] [expr {$H-$m1h}] [expr {$cxn+$vh+$m1v}] [expr {$H+$m1h}]]
         foreach {cx cy} [list 0 0 $xm 0 $cxn $H] {
             lappend S [list via [expr {$cx-130}] [expr {$cy-130}] [expr {$cx+130}] [expr {$cy+130}]]
         }
         # metal2 lines run 0.085 (via.5a/m2.5) past the edge vias: whole in the stand-alone cell
-        set m2e [expr {$vh + 85}]
+        set m2e [expr {$vh + [rules::get m2_enc_via1]}]
         lappend S [list metal2 -130 -$m2e 130 [expr {$H+$m2e}]]
         lappend S [list metal2 [expr {$xm-130}] -$m2e [expr {$xm+130}] [expr {$H+$m2e}]]
         lappend S [list metal2 [expr {$cxn-130}] -$m2e [expr {$cxn+130}] [expr {$H+$m2e}]]
         # word line metal1 Z: stub at x=0 from the WL pad down to a band across the cell at mid height
         set bh 85
         set ym [expr {$H/2}]
-        lappend S [list metal1 -145 [expr {$ym-$bh}] 145 [expr {$wl1+30}]]
+        lappend S [list metal1 -145 [expr {$ym-$bh}] 145 [expr {$wl1+$me}]]
         lappend S [list metal1 -145 [expr {$ym-$bh}] [expr {$xm}] [expr {$ym+$bh}]]
         # right half: point reflection
         set out $S
@@ -167,6 +171,8 @@ namespace eval ::uct::sram6t {
         set cxn [dict get $geo cxn]; set cxp [dict get $geo cxp]
         set k2 [expr {$c/2}]
         set te [rules::get tap_enc_licon]; set te0 [rules::get tap_enc_licon0]
+        set le [rules::get li_enc_licon1]; set me [rules::get m1_enc_mcon]; set me1 [rules::get m1_enc_mcon1]
+        set nwe [rules::get nwell_enc_pdiff]
         set ty1 [expr {-$hs - [rules::get diff_s]}]
         set ty0 [expr {$ty1 - $c - 2*$te0}]
         set cy [expr {($ty0+$ty1)/2}]
@@ -174,14 +180,14 @@ namespace eval ::uct::sram6t {
         foreach {tap tc cx} [list psubdiff psubdiffcont 0 nsubdiff nsubdiffcont [expr {$W/2}]] {
             lappend T [list $tap [expr {$cx-$k2-$te}] $ty0 [expr {$cx+$k2+$te}] $ty1]
             lappend T [list $tc [expr {$cx-$k2}] [expr {$cy-$k2}] [expr {$cx+$k2}] [expr {$cy+$k2}]]
-            lappend T [list locali [expr {$cx-$k2-80}] [expr {$cy-$k2}] [expr {$cx+$k2+80}] [expr {$cy+$k2}]]
+            lappend T [list locali [expr {$cx-$k2-$le}] [expr {$cy-$k2}] [expr {$cx+$k2+$le}] [expr {$cy+$k2}]]
             lappend T [list mcon [expr {$cx-$k2}] [expr {$cy-$k2}] [expr {$cx+$k2}] [expr {$cy+$k2}]]
-            lappend T [list metal1 [expr {$cx-$k2-60}] [expr {$cy-$k2-30}] [expr {$cx+$k2+60}] 0]
+            lappend T [list metal1 [expr {$cx-$k2-$me1}] [expr {$cy-$k2-$me}] [expr {$cx+$k2+$me1}] 0]
         }
         set ne [rules::get nwell_enc_ntap]
-        lappend T [list nwell [expr {$xp-180}] [expr {$ty0-$ne}] [expr {$W-$xp+180}] 0]
+        lappend T [list nwell [expr {$xp-$nwe}] [expr {$ty0-$ne}] [expr {$W-$xp+$nwe}] 0]
         # VSS strap
-        set sy1 [expr {$cy-$k2-30-[rules::get m1_s]}]
+        set sy1 [expr {$cy-$k2-$me-[rules::get m1_s]}]
         set sy0 [expr {$sy1 - 260}]
         lappend T [list metal1 -160 $sy0 [expr {$W+160}] $sy1]
         foreach x [list 0 $W] {
@@ -228,7 +234,7 @@ namespace eval ::uct::sram6t {
         port WL  metal1 -145 [expr {$ym-85}] 145 [expr {$ym+85}]
         port VDD metal2 [expr {$xm-130}] [expr {$ym-130}] [expr {$xm+130}] [expr {$ym+130}]
         port VSS metal2 -130 [expr {$ym-130}] 130 [expr {$ym+130}]
-        netlabel Q  locali [expr {[dict get $geo cxp]-85}] [expr {$H-$ya-170}] [expr {[dict get $geo cxp]+85}] [expr {$H-$ya}]
+        netlabel Q  locali [expr {[dict get $geo cxp]-85}] [expr {$H-$ya-[rules::get licon_w]}] [expr {[dict get $geo cxp]+85}] [expr {$H-$ya}]
     }
 
     # Schematic: six devices, bodies on the rails.
