@@ -86,6 +86,11 @@ namespace eval ::uct::rules {
         sram6t_l_max    {1000 lib.sram6t_l "6T reference cell: max gate L (bit-cell generator limit)"} \
         nacc_w_max      {5000 lib.nacc_w  "array bit cell nacc: max access-device W (bit-cell generator limit)"} \
         nacc_l_max      {2000 lib.nacc_l  "array bit cell nacc: max access-device L (bit-cell generator limit)"} \
+        lvt_s_hvt_gate  {740  lvtn.9   "nfetlvt gate to pfethvt gate (Magic drc(full): LVTN to HVTP 0.38 + both 0.18 enclosures)"} \
+        gc_w_max        {2000 lib.gc_w    "2T gain cell: max device W (bit-cell generator limit)"} \
+        gc_l_max        {2000 lib.gc_l    "2T gain cell: max device L (bit-cell generator limit)"} \
+        gc_grid10       {10   lib.gc_grid "2T gain cell: W and L in 0.01 um steps (contacts centre on the 5 nm grid)"} \
+        gc_rows_lu      {15000 LU.2      "gain-cell array: taps only in the top and bottom frame rows, so every n diff must lie within 15 um of them"} \
     ]
     # Minimum L per device flavour (model bins, sky130_fd_pr).
     variable LMIN [dict create nfet_01v8 150 nfet_01v8_lvt 150 pfet_01v8 150 pfet_01v8_hvt 150]

@@ -3,7 +3,7 @@ set ::uct_lib_dir [file dirname [file normalize [info script]]]
 foreach f {rules util xschem mos} {
     source [file join $::uct_lib_dir $f.tcl]
 }
-foreach f {mimcap guardring pattern pair mirror array} {
+foreach f {mimcap guardring pattern pair mirror array gc2t gcarray} {
     if {[file exists [file join $::uct_lib_dir $f.tcl]]} { source [file join $::uct_lib_dir $f.tcl] }
 }
 
