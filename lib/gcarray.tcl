@@ -276,7 +276,8 @@ namespace eval ::uct::gcarray {
             for {set k 0} {$k < $C + 2} {incr k} {
                 set dcol [expr {$k == 0 || $k == $C+1}]
                 set i [expr {$r-1}]; set j [expr {$k-1}]
-                set n [dict create VDD VDD VSS VSS SN SN_${r}_$k]
+                # storage nodes named as the layout labels them (SN<i>_<j>; dummies SNd_<r>_<k>)
+                set n [dict create VDD VDD VSS VSS SN [expr {$drow || $dcol ? "SNd_${r}_$k" : "SN${i}_$j"}]]
                 dict set n WWL [expr {$drow ? "VSS" : "WWL$i"}]
                 dict set n RWL [expr {$drow ? "VDD" : "RWL$i"}]
                 dict set n WBL [expr {$drow || $dcol ? "VSS" : "WBL$j"}]
