@@ -151,8 +151,8 @@ namespace eval ::uct::gc2t {
                 [dict create D $RBL G $SN S $RWL B $VSS]] ]
     }
 
-    # One random legal parameter set (caller seeds rand()).
-    proc fuzz_params {} {
+    # Random legal cell parameters, used by gcarray::fuzz_params (a bare cell is a tile, not signed off alone).
+    proc random_params {} {
         set pick {apply {{l} {lindex $l [expr {int(rand()*[llength $l])}]}}}
         return [dict create ww [{*}$pick {0.42 0.5 0.64}] lw [{*}$pick {0.25 0.3 0.6 1.0}] \
             wr [{*}$pick {0.42 0.5 0.84}] lr [{*}$pick {0.15 0.18 0.25}]]

@@ -304,6 +304,6 @@ namespace eval ::uct::gcarray {
 
     proc fuzz_params {} {
         return [dict create rows [expr {1 + int(rand()*3)}] cols [expr {1 + int(rand()*3)}] \
-            cell_params [gc2t::fuzz_params]]
+            cell_params [gc2t::random_params]]
     }
 }

@@ -46,6 +46,4 @@ $(B)/measured/cell_tran.tsv: $(B)/benches/bench_cell.spice benches/cell.ctl anal
 	@mkdir -p $(@D)
 	@tclsh analysis/cell_tran.tcl $(B)/benches/bench_cell.spice $(B)/reports/size_write.txt $(AN)/cell $@
 
-spec-check: $(B)/reports/spec.tsv
-$(B)/reports/spec.tsv: spec/spec.tsv signoff/spec_check.tcl $(B)/reports/size_write.txt $(B)/measured/cell_tran.tsv
-	@tclsh signoff/spec_check.tcl -spec spec/spec.tsv -out $@ $(B)/measured/size_write.tsv $(B)/measured/cell_tran.tsv
+# spec-check: the rule is in mk/zz_spec.mk (after every fragment has added its measured file to SPEC_MEASURED)
