@@ -24,6 +24,18 @@
 #   pattern ID    interdigitated: >= 2 matched groups, each row holds every group
 #   array {rows R cols C dummy_edges E}   array_grid: devices sit on a full grid of (R+2E) x (C+2E);
 #                 array_dummy_edges: with E=1 every edge-row/column device is a dummy, every inner one not
+#   gcarray {rows R cols C}   2T gain-cell array (lib/gcarray.tcl). A cell = a pfet (write) and the nfet
+#                 (read) whose gate is one of the pfet's diffusion nets (SN). An ACTIVE cell has its write
+#                 gate on a WWL* net, its other write terminal on WBL*, read terminals on RBL* and RWL*;
+#                 anything else is a dummy.
+#                 gc_cells: every pfet pairs with exactly one read nfet through an SN net used by nothing else
+#                 gc_grid: the write devices sit on a full (R+2) x (C+2) grid, read devices likewise
+#                 gc_dummy_edges: every edge cell of the grid is a dummy and every inner cell active
+#                 gc_dummy_tied: no dummy gate floats: write gates on VSS, VDD or a WWL*; read gates on an SN
+#                 that a write device drives; a dummy read device sharing an RBL* has its other terminal at VDD
+#                 gc_taps: p-tap contacts above and below the array and every n-channel gate within LU.2
+#                 (15 um, Magic's square growth) of a p-tap contact, every p-channel gate within 15 um of an
+#                 n-tap contact
 source [file join [file dirname [file normalize [info script]]] .. lib extread.tcl]
 set CONT_GAP 300   ;# nm: contacts grown by this much must close the loop (gaps up to 0.6 um allowed)
 
@@ -199,6 +211,100 @@ proc lc_layers {R pat} {
     return $o
 }
 
+# Gain-cell array checks (see the header). Returns {check {ok detail} ...}.
+proc lc_gcarray {intent devs R u5 nm2u} {
+    set a [dict get $intent gcarray]
+    set NR [expr {[dict get $a rows] + 2}]; set NC [expr {[dict get $a cols] + 2}]
+    set W {}; set Rd {}
+    foreach d $devs { if {[string match *pfet* [dict get $d model]]} { lappend W $d } else { lappend Rd $d } }
+    # SN: the write diffusion net that gates a read device
+    set gates [dict create]
+    foreach d $Rd { dict lappend gates [dict get $d gate] $d }
+    set cells {}; set bad {}
+    foreach w $W {
+        set sn ""; set bl ""
+        foreach {x y} [list [dict get $w src] [dict get $w drn] [dict get $w drn] [dict get $w src]] {
+            if {[dict exists $gates $x] && [llength [dict get $gates $x]] == 1} { set sn $x; set bl $y; break }
+        }
+        if {$sn eq ""} { lappend bad "write device at ([expr {round([dict get $w cx])}],[expr {round([dict get $w cy])}]) drives no single read gate"; continue }
+        set r [lindex [dict get $gates $sn] 0]
+        set rt [list [dict get $r src] [dict get $r drn]]
+        set active [expr {[string match WWL* [dict get $w gate]] && [string match WBL* $bl] \
+            && [llength [lsearch -all -glob $rt RBL*]] == 1 && [llength [lsearch -all -glob $rt RWL*]] == 1}]
+        lappend cells [dict create w $w r $r sn $sn bl $bl active $active]
+    }
+    set out {}
+    lappend out gc_cells [list [expr {![llength $bad] && [llength $cells] == [llength $W] && [llength $W] == [llength $Rd]}] \
+        [expr {[llength $bad] ? [join [lrange $bad 0 2] {; }] : "[llength $cells] cells (write/read pairs), [llength $Rd] read devices"}]]
+    # grid of write devices and of read devices
+    set ok 1; set det {}
+    foreach kind {w r} {
+        set xs {}; set ys {}
+        foreach c $cells { lappend xs [expr {round([dict get $c $kind cx]/$u5)}]; lappend ys [expr {round([dict get $c $kind cy]/$u5)}] }
+        set ux [lsort -integer -unique $xs]; set uy [lsort -integer -unique $ys]
+        set occ [dict create]
+        foreach x $xs y $ys { dict set occ $x,$y 1 }
+        if {[llength $ux] != $NC || [llength $uy] != $NR || [dict size $occ] != $NR*$NC || [llength $cells] != $NR*$NC} { set ok 0 }
+        lappend det "[expr {$kind eq "w" ? "write" : "read"}] [llength $uy] rows x [llength $ux] cols ([dict size $occ] sites)"
+        set G($kind) [list $ux $uy]
+    }
+    lappend out gc_grid [list $ok "[join $det {, }]; intent [expr {$NR}] x [expr {$NC}]"]
+    # dummy edges by write-device grid position
+    lassign $G(w) ux uy
+    set bad {}; set nd 0
+    foreach c $cells {
+        set ci [lsearch -sorted -integer $ux [expr {round([dict get $c w cx]/$u5)}]]
+        set ri [lsearch -sorted -integer $uy [expr {round([dict get $c w cy]/$u5)}]]
+        set edge [expr {$ci == 0 || $ri == 0 || $ci == [llength $ux]-1 || $ri == [llength $uy]-1}]
+        if {$edge && [dict get $c active]} { lappend bad "edge cell row $ri col $ci is active" }
+        if {!$edge && ![dict get $c active]} { lappend bad "inner cell row $ri col $ci is not active" }
+        if {$edge} { incr nd }
+    }
+    lappend out gc_dummy_edges [list [expr {$ok && ![llength $bad]}] \
+        [expr {[llength $bad] ? "[llength $bad] misplaced: [join [lrange $bad 0 2] {; }]" : "$nd dummy cells on the edges, every inner cell active"}]]
+    # dummies tied
+    set bad {}
+    foreach c $cells {
+        if {[dict get $c active]} continue
+        set g [dict get $c w gate]
+        if {$g ni {VSS VDD} && ![string match WWL* $g]} { lappend bad "dummy write gate on '$g'" }
+        set rt [list [dict get $c r src] [dict get $c r drn]]
+        if {[lsearch -glob $rt RBL*] >= 0 && "VDD" ni $rt} { lappend bad "dummy read device on [join $rt ,] (not held off)" }
+    }
+    lappend out gc_dummy_tied [list [expr {![llength $bad]}] [expr {[llength $bad] ? [join [lrange $bad 0 2] {; }] : "every dummy gate tied (write: VSS/VDD/WWL, read: SN driven by its write device)"}]]
+    # taps (LU.2): Magic grows tap contacts by 15 um as a square
+    set lu [expr {15000 * $nm2u}]
+    set ok 1; set det {}
+    foreach {kind lay} {n psubdiffcont p nsubdiffcont} {
+        set tc [expr {[dict exists $R $lay] ? [dict get $R $lay] : {}}]
+        set far 0; set worst 0
+        foreach d $devs {
+            if {($kind eq "p") != [string match *pfet* [dict get $d model]]} continue
+            set best 1e18
+            foreach t $tc {
+                lassign $t x0 y0 x1 y1
+                set dx [expr {max(0, max($x0 - [dict get $d cx], [dict get $d cx] - $x1))}]
+                set dy [expr {max(0, max($y0 - [dict get $d cy], [dict get $d cy] - $y1))}]
+                set best [expr {min($best, max($dx, $dy))}]
+            }
+            set worst [expr {max($worst, $best)}]
+            if {$best > $lu} { incr far }
+        }
+        if {![llength $tc] || $far} { set ok 0 }
+        lappend det "[expr {$kind eq "n" ? "n gates to p-tap" : "p gates to n-tap"}]: [llength $tc] contacts, worst [format %.2f [expr {$worst/$nm2u/1000.0}]] um, $far beyond 15 um"
+    }
+    # taps above and below the array
+    set tc [expr {[dict exists $R psubdiffcont] ? [dict get $R psubdiffcont] : {}}]
+    set ymin 1e18; set ymax -1e18
+    foreach c $cells { set ymin [expr {min($ymin, [dict get $c w cy])}]; set ymax [expr {max($ymax, [dict get $c w cy])}] }
+    set below 0; set above 0
+    foreach t $tc { if {[lindex $t 3] < $ymin} { incr below }; if {[lindex $t 1] > $ymax} { incr above } }
+    if {!$below || !$above} { set ok 0 }
+    lappend det "p-tap contacts below/above the array: $below/$above"
+    lappend out gc_taps [list $ok [join $det {; }]]
+    return $out
+}
+
 # Flatten + extract one cell; returns dict R (rects per layer), devs, um (um per unit), u5, nm2u, bb.
 proc lc_analyze {dir name w} {
     set w [file normalize $w]; set dir [file normalize $dir]
@@ -361,6 +467,10 @@ proc lc_check_cell {dir work} {
             {*}$emit rows array_dummy_edges [expr {$ok && ![llength $bad]}] \
                 [expr {[llength $bad] ? "[llength $bad] misplaced: [join [lrange $bad 0 2] {; }]" : ($ok ? "$nd dummies on the edge rows/columns, inner devices active" : "grid mismatch")}]
         }
+    }
+    # ---- gain-cell array ----
+    if {[dict exists $intent gcarray]} {
+        foreach {k v} [lc_gcarray $intent $devs $R $u5 $nm2u] { {*}$emit rows $k {*}$v }
     }
     load __lc_scratch -silent
     foreach c [list lcflat_$name $name] { catch {cellname delete $c} }
