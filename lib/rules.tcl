@@ -90,7 +90,7 @@ namespace eval ::uct::rules {
         gc_w_max        {2000 lib.gc_w    "2T gain cell: max device W (bit-cell generator limit)"} \
         gc_l_max        {2000 lib.gc_l    "2T gain cell: max device L (bit-cell generator limit)"} \
         gc_grid10       {10   lib.gc_grid "2T gain cell: W and L in 0.01 um steps (contacts centre on the 5 nm grid)"} \
-        gc_rows_lu      {15000 LU.2      "gain-cell array: taps only in the top and bottom frame rows, so every n diff must lie within 15 um of them"} \
+        gc_rows_lu      {15000 LU.2      "gain-cell array: taps only in the top and bottom frame rows, so every diff must lie within 15 um of them (LU.2 p tap, LU.3 n tap)"} \
     ]
     # Minimum L per device flavour (model bins, sky130_fd_pr).
     variable LMIN [dict create nfet_01v8 150 nfet_01v8_lvt 150 pfet_01v8 150 pfet_01v8_hvt 150]
