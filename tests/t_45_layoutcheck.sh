@@ -19,6 +19,12 @@ done
 for c in $(awk -F'\t' 'NR>1 && $2=="array"{print $1}' build/cellset.tsv); do
   grep -q "^$c	array_grid	pass" $r && echo "PASS: $c array_grid checked" || echo "FAIL: $c - no passing array_grid row"
 done
+for c in $(awk -F'\t' 'NR>1 && $2=="gcarray"{print $1}' build/cellset.tsv); do
+  for k in gc_cells gc_grid gc_dummy_edges gc_dummy_tied gc_taps; do
+    grep -q "^$c	$k	pass" $r || echo "FAIL: $c - no passing $k row"
+  done
+  echo "PASS: $c gain-cell array checks (cells, grid, dummy edges, dummies tied, taps) present and passing"
+done
 # planted faults: signoff/faults_layout.sh runs inside `make faults` (signoff/faults.sh appends its rows to
 # build/reports/faults.tsv); read its rows from there instead of planting everything a second time
 make -s faults >build/test-logs/t45.faults.log 2>&1   # non-zero when a fault is missed: judged below
