@@ -1,0 +1,105 @@
+# The 2T gain cell and its array (Release 2)
+
+Generators: `lib/gc2t.tcl` (cell frame, shape list, schematic pair), `lib/gcarray.tcl` (tiler). The array
+paints the cell's own shape list, flat, so cell and array never drift apart. `make cell-pitch` prints the
+dimension table below (`analysis/cell_pitch.tcl` reads the generator's frame and cross-checks the
+generated cell's `.meta`).
+
+## Cell
+
+Write device pfet_01v8_hvt W 0.42 / L 0.25 (D = SN, G = WWL, S = WBL, B = VDD nwell); read device
+nfet_01v8_lvt W 0.42 / L 0.15 (D = RBL, G = SN, S = RWL, B = VSS). Defaults from `analysis/size_write.tcl`.
+
+```
+ y ^   write strip (p, in nwell)        gap                 read strip (n)
+ py|                                                       RBL contact (shared with row above)
+   |                                                       read gate  (SN poly) ---+
+   |   SN contact ---- li ------------ SN poly contact ----------------------------+
+   |                                                       RWL contact (metal1 RWL line along the row)
+   |   WWL gate (poly along the whole row) ============================================
+  0|   WBL contact (shared with the row below)
+   +-----------------------------------------------------------------------------------> x
+```
+
+Pitch 1.950 x 1.035 um = 2.018 um^2. What sets each dimension (rule ids from `lib/rules.tcl`):
+
+| dimension | um | set by |
+|---|---|---|
+| half p-p space to the x-mirrored write strip | 0.135 | difftap.3 / 2 (shared nwell) |
+| write strip | 0.420 | W |
+| gap p strip to n strip | 0.740 | **lvtn.9**: read gate (LVTN) to write gate (HVTP) 0.74 um in Magic drc(full); the SN poly contact needs 0.595 (licon.9 + licon.1 + licon.14), the nwell edge 0.52 (difftap.8 + .9) |
+| read strip | 0.420 | W |
+| half space to the x-mirrored read strip | 0.235 | poly.8 endcap + poly.2 / 2 |
+| WBL contact half (shared) | 0.145 | licon.1 + 2 x 0.06 licon-to-gate, halved |
+| WWL gate | 0.250 | write L |
+| read diffusion clear of the WWL poly | 0.075 | poly.4 (WWL runs along the row across the read column) |
+| RWL contact + licon to gate | 0.270 | licon.5a + licon.1 + 0.06 (= poly.7 0.25 diff extension, rounded up) |
+| read gate | 0.150 | read L |
+| RBL contact half (shared) | 0.145 | as WBL |
+
+Area against the brief (`bitcell_area_ratio`, measured row in `build/reports/spec.tsv`):
+2.018 / 4.176 um^2 (our logic-rule 6T, `blocks/sram6t.tcl`) = **48.3 %** (brief <= 60 %). The public SKY130
+2T reference cell is 4.887 um^2: ours is 41 % of it.
+
+Drawn against the Release 1 floorplan (1.805 x 1.035 = 1.868 um^2, 44.7 %): the y pitch is identical; x is
+0.145 um wider because the floorplan missed lvtn.9. Magic's full deck keeps LVTN 0.38 um from HVTP with both
+layers 0.18 um around their gates, i.e. 0.74 um gate to gate, measured as a square (the pair must clear it
+in x or in y). Clearing it in y would add 0.395 um to the pitch height (0.71 um^2), in x it costs 0.145 um
+(0.15 um^2), so the strips move apart in x. The KLayout deck does not flag this spacing; Magic does (16 errors
+on the first 2x2 draw). The issue's aim (<= 45 %) is therefore missed by 3.6 points for a rule reason; the
+brief's 60 % holds with 11.7 points to spare. What would reach 45 %: a read device in nfet_01v8 (no LVTN,
+0.145 um back) at the cost of read current, or HVTP/LVTN sharing rules that SKY130 does not have.
+
+## Array
+
+R x C cells, odd rows mirrored in y (WBL contacts shared on one row edge, RBL contacts on the other), odd
+columns mirrored in x (write strips share one nwell). A dummy row and a dummy column of real cells on every
+edge, then a tap frame: a p-tap row (VSS metal1 rail) and an n-tap row inside the nwell strips (VDD metal1
+rail) above and below. Pins: `WWL<i>` metal1 on the left (poly contact at the row end), `RWL<i>` metal1 on the
+right, `WBL<j>`/`RBL<j>` metal2 at the bottom, `VDD`/`VSS` on the bottom rails. Storage nodes are labelled
+`SN<i>_<j>` in the layout and named so in the schematic (benches probe them in both netlists).
+
+Dummies (nothing floats):
+- dummy rows: WWL = VSS (write device on, SN pulled towards its WBL), their own outer-edge WBL contact to VSS
+  (metal1 into the rail, no via1 onto the column), RWL = VDD: the read device's gate is low and its far
+  terminal sits at VDD, above any RBL level, so it stays off while it shares the RBL contact with the first
+  active row (it loads RBL like an active cell does).
+- dummy columns: WBL = VSS, RBL = VDD (their metal2 columns join the top and bottom rails and so also tie the
+  two frames' rails together); their cells see the rows' real WWL and RWL.
+- with R odd the top dummy row is lifted 0.16 um (li.3 between its SN li and the last row's WBL li) so that it
+  shares no contact it should not; it still shares RBL through a via1.
+
+Latch-up: taps are only in the frame rows, so the row count is bounded by LU.3 (p diff to n tap, 15 um; the
+n-tap row is the farther one): at most 24 rows with the default cell (`gca_24x1_lumax` signs off, 25 rows are
+refused with the rule named). For 128-row sub-arrays (Phase 2) tap rows go inside the array.
+
+Sign-off (`make signoff`, KLayout sky130A_mr.drc feol/beol/offgrid + Magic drc(full) + netgen):
+
+| cell | rows x cols | KLayout | Magic | LVS | area um^2 |
+|---|---|---|---|---|---|
+| gca_1x1 (the cell in its tap frame) | 1 x 1 | 0 | 0 | match | 44.590 |
+| gca_2x2 | 2 x 2 | 0 | 0 | match | 64.566 |
+| gca_4x4 | 4 x 4 | 0 | 0 | match | 118.974 |
+| gca_col16 (Release 3 read-path load) | 16 x 1 | 0 | 0 | match | 157.370 |
+| gca_16x16 | 16 x 16 | 0 | 0 | match | 784.490 |
+| gca_3x5_l04 (lw 0.4, wr 0.5) | 3 x 5 | 0 | 0 | match | 139.651 |
+| gca_24x1_lumax | 24 x 1 | 0 | 0 | match | 218.145 |
+
+The layout check (`signoff/layoutcheck.tcl`, intent `gcarray`) reads the extracted flat layout: every write
+device pairs with one read gate through its own SN, both device grids are (R+2) x (C+2), the edge ring is all
+dummies and every inner cell active (WWL*/WBL*/RWL*/RBL*), every dummy gate is tied, and every gate lies
+within 15 um of a p-tap / n-tap contact (16x16: 9.56 um worst).
+
+## Extraction (`make extract`, `signoff/extract_rc.tcl`)
+
+Magic `extract all`, `extresist tolerance 10`, `ext2spice cthresh 0 extresist on`: every device, every ground
+and coupling capacitance, and series R on the nets extresist splits. Output `build/extract/NAME/NAME_rcx.spice`
+for gca_1x1, gca_4x4, gca_col16 and gca_16x16. Wire capacitance per line in the 16x16 (device capacitance is
+in the models): WWL 10.3 fF, RWL 15.1 fF, WBL 9.2 fF, RBL 9.0 fF; storage-node wiring 0.6-0.7 fF.
+
+Where R matters: WWL is poly along the row (about 35 um x 0.25 um, ~50 ohm/sq: ~7 kohm; with ~25 fF of gates
+and wire the distributed RC is ~0.1 ns, 1 % of the 10 ns cycle, kept in the netlist); RWL (metal1), WBL and
+RBL (metal2) are low-ohmic lines (tens of ohm of wire; what extresist adds on them is mostly the contact
+stacks, licon ~150-250 ohm each, which sit in series with each cell's device and are kept). None of them moves
+retention, which is set by leakage into pF-less nodes over microseconds; they matter for the write and read
+timing benches of Release 3.
