@@ -12,3 +12,10 @@ $(B)/work/$(1)/$(1)_sch.spice: $(B)/signoff/$(1).row
 	@test -s $$@ || { echo "no $$@ (sign-off of $(1) failed?)" >&2; exit 1; }
 endef
 $(foreach c,$(EXTRACT_CELLS),$(eval $(call extract_rule,$(c))))
+
+# Planted circuit fault (issue #7): the real column regenerated with the write-device L cut to the minimum
+# (0.15 um), extracted like the others; the retention bench must fail its row on it (mk/retention.mk).
+GC_SRC := lib/gc2t.tcl lib/gcarray.tcl lib/rules.tcl lib/util.tcl lib/xschem.tcl lib/mos.tcl
+$(B)/extract/gca_col16_lwmin/gca_col16_lwmin_rcx.spice: $(GC_SRC) signoff/extract_rc.sh signoff/extract_rc.tcl
+	@signoff/gen_cell.sh gcarray gca_col16_lwmin "rows 16 cols 1 cell_params {lw 0.15}" $(B)/faultcells
+	@signoff/extract_rc.sh $(B)/faultcells/gca_col16_lwmin gca_col16_lwmin $(B)/extract/gca_col16_lwmin
