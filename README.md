@@ -17,7 +17,8 @@ Magic 8.3.629, netgen 1.5.321, ngspice 45, xschem 3.4.7, KLayout 0.30.8, Icarus 
 kit under `$PDK_ROOT` (default `/opt/pdk`). Every package named in the brief is served here; none is replaced.
 
 ## Layout
-`lib/` primitive generators (Tcl, one file per family; rules in `lib/rules.tcl`), `blocks/` memory blocks,
+`lib/` primitive generators (Tcl, one file per family; rules in `lib/rules.tcl`; the 2T gain cell
+`lib/gc2t.tcl` and its array tiler `lib/gcarray.tcl`, see `docs/gc2t_cell.md`), `blocks/` memory blocks,
 `analysis/` hand analysis, `spec/` specification table, `benches/` xschem benches and ngspice scripts,
 `signoff/` DRC/LVS/extraction/layout checks, `views/` LEF/Liberty/Verilog, `docs/` datasheet and reports
 (`docs/conventions.md` for contributors), `tests/` the test suite (`tests/cases/` our own inputs,
@@ -26,7 +27,8 @@ kit under `$PDK_ROOT` (default `/opt/pdk`). Every package named in the brief is 
 ## Main targets
 `make signoff` (all cells of `signoff/cellsets/*.tsv`), `make fuzz` (50 fixed-seed random legal parameter
 sets per generator family; `FUZZ_SEED=`, `FUZZ_N=`), `make faults` (planted faults), `make layoutcheck`,
-`make device-table` / `size-write` / `spec-check` (hand analysis, `analysis/`), `make mismatch`
+`make device-table` / `size-write` / `spec-check` (hand analysis, `analysis/`), `make extract` (Magic C+R extraction of the gain-cell arrays -> `build/extract/NAME/NAME_rcx.spice`),
+`make cell-pitch` (drawn gain-cell pitch, rule per dimension, area ratio), `make mismatch`
 (N=200 offset Monte Carlo), `make area-table` (6T reference vs 2T floorplan).
 
 ## Benchmark
