@@ -2,5 +2,8 @@
 # (header: parameter corner temp_C measured unit source ...) before this rule is expanded.
 SPEC_MEASURED += $(B)/measured/size_write.tsv $(B)/measured/cell_tran.tsv
 spec-check: $(B)/reports/spec.tsv
-$(B)/reports/spec.tsv: spec/spec.tsv signoff/spec_check.tcl $(B)/reports/size_write.txt $(SPEC_MEASURED)
-	@tclsh signoff/spec_check.tcl -spec spec/spec.tsv -out $@ $(SPEC_MEASURED)
+# Derived rows (not in the brief: op-amp phase margin, settling, ...) live in spec/derived/*.tsv, one table
+# per block, same columns as spec/spec.tsv, each row with its limit and engineering reason.
+SPEC_DERIVED := $(sort $(wildcard spec/derived/*.tsv))
+$(B)/reports/spec.tsv: spec/spec.tsv $(SPEC_DERIVED) signoff/spec_check.tcl $(B)/reports/size_write.txt $(SPEC_MEASURED)
+	@tclsh signoff/spec_check.tcl -spec spec/spec.tsv $(addprefix -derived ,$(SPEC_DERIVED)) -out $@ $(SPEC_MEASURED)

@@ -1,15 +1,17 @@
 #!/usr/bin/env tclsh
 # spec_check.tcl - holds every measured figure against spec/spec.tsv.
-# usage: tclsh signoff/spec_check.tcl [-spec spec/spec.tsv] [-out build/reports/spec.tsv] MEASURED.tsv...
+# usage: tclsh signoff/spec_check.tcl [-spec spec/spec.tsv] [-derived spec/derived/X.tsv ...] [-out build/reports/spec.tsv] MEASURED.tsv...
+# -derived: tables of rows the brief does not give (same columns as spec.tsv; brief_limit "-" and the
+# engineering reason in `reason`), checked exactly like the brief's rows and reported after them.
 # Measured files (written by benches/analysis): header + rows  parameter corner temp_C measured unit [source].
 # Report: parameter corner temp_C brief_limit limit measured unit pass  (tab separated, header line).
 # A row is checked at every measured corner; release-1 rows must be measured at tt and at least two other
 # corners. Rows whose bench comes later print "not measured (Release N)". Exit 1 if a measured figure
 # misses its limit or a release-1 row lacks its corners; exit 0 otherwise.
-set spec spec/spec.tsv; set out build/reports/spec.tsv; set files {}
+set spec spec/spec.tsv; set out build/reports/spec.tsv; set files {}; set derived {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
   set a [lindex $argv $i]
-  switch -- $a { -spec { set spec [lindex $argv [incr i]] } -out { set out [lindex $argv [incr i]] } default { lappend files $a } }
+  switch -- $a { -spec { set spec [lindex $argv [incr i]] } -derived { lappend derived [lindex $argv [incr i]] } -out { set out [lindex $argv [incr i]] } default { lappend files $a } }
 }
 proc rows {file} {
   set f [open $file]; set hdr {}; set r {}
@@ -37,7 +39,9 @@ set o [open $out.tmp w]
 puts $o [join {parameter corner temp_C brief_limit limit measured unit pass} \t]
 set bad 0; set nmeas 0; set nnot 0
 puts [format "%-24s %-6s %-6s %-10s %-12s %-30s %s" parameter corner temp measured limit brief result]
-foreach s [rows $spec] {
+set specrows [rows $spec]
+foreach d $derived { lappend specrows {*}[rows $d] }
+foreach s $specrows {
   dict with s {}
   set hits [lmap m $meas { expr {[dict get $m parameter] eq $parameter && ($temp_C eq "all" || [dict get $m temp_C] eq $temp_C) ? $m : [continue]} }]
   if {$release eq "-"} continue
@@ -65,7 +69,7 @@ foreach s [rows $spec] {
 close $o; file rename -force $out.tmp $out
 foreach m $meas {
   set p [dict get $m parameter]
-  if {![llength [lmap s [rows $spec] {expr {[dict get $s parameter] eq $p ? 1 : [continue]}}]]} { set info($p) 1 }
+  if {![llength [lmap s $specrows {expr {[dict get $s parameter] eq $p ? 1 : [continue]}}]]} { set info($p) 1 }
 }
 if {[array size info]} { puts "info (no spec row, not checked): [lsort [array names info]]" }
 puts "spec check: $nmeas measured figures, $nnot rows not measured yet -> [expr {$bad ? "FAIL" : "PASS"}] ($out)"
