@@ -17,7 +17,7 @@ set worst {}
 foreach line [split $txt \n] {
   set c [split $line \t]
   if {[llength $c] == 11 && [lindex $c 1] eq "85" && [lindex $c 0] ne "tt"} {
-    set k [lindex $c 0]; set t [lindex $c 8]
+    set k [lindex $c 0]; set t [string trimleft [lindex $c 8] >]
     if {![dict exists $worst $k] || $t < [dict get $worst $k]} { dict set worst $k $t }
   }
 }
@@ -65,7 +65,8 @@ foreach c $corners {
       [format %.3f [dict get $m $tc,v0w]] [format %.3f [dict get $p v0w]] \
       [format %.0f [expr {1000*([dict get $p v0w]-[dict get $m $tc,v0w])}]] $t1txt [sw::us $t1s] $t0txt [sw::us $t0s] $diff] \t]
     puts $o [join [list write0_level_tran $c $tc [format %.4f [dict get $m $tc,v0w]] V "bench_cell tran, WWL -0.3 V, VDD 1.8"] \t]
-    puts $o [join [list retention_voltage_tran $c $tc [sw::us [expr {min($t0,$t1)}]] us "bench_cell tran, voltage criterion, capped at 400 us"] \t]
+    set tmin [expr {[dict exists $m $tc,t0] || [dict exists $m $tc,t1] ? [sw::us [expr {min($t0,$t1)}]] : ">400"}]
+    puts $o [join [list retention_voltage_tran $c $tc $tmin us "bench_cell tran, voltage criterion, window 400 us ('>400' = not reached)"] \t]
   }
 }
 close $o

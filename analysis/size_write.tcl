@@ -218,7 +218,8 @@ proc sw::evaluate {L W} {
   }}}
   return [list $ok $res]
 }
-proc sw::us {t} { format %.1f [expr {$t*1e6}] }
+# times at or beyond the integration window are censored: printed ">2000" (not reached), never as the number
+proc sw::us {t} { variable P; if {$t >= $P(tend)} { return ">[format %.0f [expr {$P(tend)*1e6}]]" }; format %.1f [expr {$t*1e6}] }
 
 proc sw::main {argv} {
   variable P; variable Ls; variable NP; variable corners; variable temps; variable vdds
@@ -277,7 +278,9 @@ Cextra=[expr {$P(cextra)*1e15}] fF, droop=$P(dv) V, C_RBL=[expr {$P(crbl)*1e15}]
     dict for {k x} $worst {
       lassign $k c tc q
       set name [dict get {tv retention_voltage tr retention_read tret retention v0w write0_level avail availability} $q]
-      set val [expr {$q in {tv tr tret} ? [format %.1f [expr {$x*1e6}]] : [format %.4f $x]}]
+      set val [expr {$q in {tv tr tret} ? [us $x] : [format %.4f $x]}]
+      # availability of a censored retention is a lower bound
+      if {$q eq "avail" && [dict get $worst "$c $tc tret"] >= $P(tend)} { set val ">[format %.5f $x]" }
       set unit [expr {$q in {tv tr tret} ? "us" : ($q eq "v0w" ? "V" : "-")}]
       puts $f [join [list $name $c $tc $val $unit "size_write.tcl L=$L W=$W worst VDD, worst of 40 (tt_mm factors)"] \t]
     }

@@ -3,7 +3,11 @@
 # usage: tclsh signoff/spec_check.tcl [-spec spec/spec.tsv] [-derived spec/derived/X.tsv ...] [-out build/reports/spec.tsv] MEASURED.tsv...
 # -derived: tables of rows the brief does not give (same columns as spec.tsv; brief_limit "-" and the
 # engineering reason in `reason`), checked exactly like the brief's rows and reported after them.
-# Measured files (written by benches/analysis): header + rows  parameter corner temp_C measured unit [source].
+# Measured files (written by benches/analysis): header + rows  parameter corner temp_C measured unit [source]
+# [replaces]. A censored figure (a bound, not a value: ">2000" = not reached within a 2000 us window) passes a
+# lower-bound limit when the bound meets it and fails any other limit; it is printed as measured, never as
+# the number. A row with a `replaces` glob drops the rows of the same parameter/corner/temp whose `source`
+# matches it (the retention benches replace the hand prediction of size_write.tcl).
 # Report: parameter corner temp_C brief_limit limit measured unit pass  (tab separated, header line).
 # A row is checked at every measured corner; release-1 rows must be measured at tt and at least two other
 # corners. Rows whose bench comes later print "not measured (Release N)". Exit 1 if a measured figure
@@ -24,6 +28,16 @@ proc rows {file} {
   close $f; return $r
 }
 proc check {limit x} {
+  # censored: ">x"/">=x" is a lower bound, "<x"/"<=x" an upper bound of the true figure
+  if {[regexp {^(>=|>|<=|<)(-?[0-9.eE+-]+)$} $x - xop xv] && [string is double -strict $xv]} {
+    if {[regexp {^(>=|>)(-?[0-9.eE+-]+)$} $limit - op v] && [string index $xop 0] eq ">"} {
+      return [expr {$op eq ">=" ? $xv >= $v : ($xv > $v || ($xv == $v && $xop eq ">"))}]
+    }
+    if {[regexp {^(<=|<)(-?[0-9.eE+-]+)$} $limit - op v] && [string index $xop 0] eq "<"} {
+      return [expr {$op eq "<=" ? $xv <= $v : ($xv < $v || ($xv == $v && $xop eq "<"))}]
+    }
+    return 0
+  }
   if {![string is double -strict $x]} { return 0 }
   if {[regexp {^(-?[0-9.eE+-]+)\.\.(-?[0-9.eE+-]+)$} $limit - lo hi]} { return [expr {$x >= $lo && $x <= $hi}] }
   if {[regexp {^(>=|<=|<|>|=)(-?[0-9.eE+-]+)$} $limit - op v]} {
@@ -34,6 +48,20 @@ proc check {limit x} {
 }
 set meas {}
 foreach f $files { foreach r [rows $f] { lappend meas $r } }
+# rows carrying `replaces` supersede matching-source rows of the same parameter/corner/temp
+set drop {}
+foreach m $meas {
+  if {![dict exists $m replaces] || [dict get $m replaces] in {"" -}} continue
+  set i 0
+  foreach n $meas {
+    if {[dict get $n parameter] eq [dict get $m parameter] && [dict get $n corner] eq [dict get $m corner] \
+        && [dict get $n temp_C] eq [dict get $m temp_C] && [dict exists $n source] \
+        && [string match [dict get $m replaces] [dict get $n source]]} { lappend drop $i }
+    incr i
+  }
+}
+set k -1
+set meas [lmap m $meas { if {[lsearch -exact $drop [incr k]] >= 0} continue; set m }]
 file mkdir [file dirname $out]
 set o [open $out.tmp w]
 puts $o [join {parameter corner temp_C brief_limit limit measured unit pass} \t]

@@ -1,0 +1,73 @@
+#!/usr/bin/env bash
+# run.sh - retention benches of gca_col16 (see docs/retention.md).
+# usage: benches/retention/run.sh full|short OUTDIR SCH_NETLIST RCX_NETLIST
+#   NETLIST=sch|rcx|"sch rcx" (default both) picks the netlists; JOBS parallel ngspice processes (xargs -P).
+#   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, seeds 1..40, disturbance window 100 cycles;
+#          one ngspice process per netlist x corner x temperature (3 VDD x 40 seeds inside).
+#   short: corners tt ss ff, 27/85 C, VDD 1.62/1.98, seeds 1..5, window 20 cycles; one process per netlist x
+#          corner; plus the planted fault (write L 0.25 -> 0.15 in a copy of the RCX netlist) at tt ss ff,
+#          27/85 C, VDD 1.98, seeds 1..2.
+# Writes OUTDIR/{flat_*.spice, rd_*.out, ret_*.out, times.tsv, summary.tsv, report.md, seeds.tsv, dist.png,
+# measured.tsv} and, in short form, OUTDIR/fault_measured.tsv, fault_spec.tsv.
+set -u
+mode=$1; out=$2; src_sch=$3; src_rcx=$4
+here=$(cd "$(dirname "$0")" && pwd)
+JOBS=${JOBS:-$(nproc)}
+NETLIST=${NETLIST:-sch rcx}
+HOLD=${RET_HOLD:-2000}
+case $mode in
+  full)  corners="tt ss ff sf fs"; temps="27 85"; vdds="1.62 1.8 1.98"; seeds=$(seq -s' ' 1 40); ncyc=100; split=temp ;;
+  short) corners="tt ss ff"; temps="27 85"; vdds="1.62 1.98"; seeds=$(seq -s' ' 1 5); ncyc=20; split=corner ;;
+  *) echo "run.sh: mode full|short" >&2; exit 2 ;;
+esac
+mkdir -p "$out"; rm -f "$out"/*.out "$out"/jobs_*.txt
+cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$out/.spiceinit"
+for nl in $NETLIST; do
+  src=$([ $nl = sch ] && echo "$src_sch" || echo "$src_rcx")
+  [ -s "$src" ] || { echo "run.sh: netlist $src missing" >&2; exit 1; }
+  tclsh "$here/prep_netlist.tcl" "$src" "$out/flat_$nl.spice" -rows "5 10" || exit 1
+done
+if [ $mode = short ]; then
+  tclsh "$here/prep_netlist.tcl" "$src_rcx" "$out/flat_fault.spice" -rows "5 10" -fault wl_min || exit 1
+fi
+conds() { local l=""; for t in $1; do for v in $2; do l="$l {$t $v}"; done; done; echo "$l"; }
+# read-current thresholds: one deck per corner (shared by both netlists)
+for c in $corners; do
+  tclsh "$here/rd_deck.tcl" $c "$out/rd_$c.spice" -temps "$temps" -vdds "$vdds" -seeds "$seeds" || exit 1
+  echo "rd_$c" >> "$out/jobs_rd.txt"
+done
+run_jobs() {  # file of deck stems; each runs as one ngspice process, wall time logged
+  xargs -P "$JOBS" -I{} sh -c 'cd "$1" && s=$(date +%s.%N) && OMP_NUM_THREADS=1 ngspice -b "$2.spice" > "$2.out" 2> "$2.err"; echo "$2	$(echo "$(date +%s.%N) - $s" | bc)" >> times.tsv' sh "$out" {} < "$1"
+}
+: > "$out/times.tsv"
+t0=$(date +%s.%N)
+run_jobs "$out/jobs_rd.txt"
+for c in $corners; do grep -q '^RD' "$out/rd_$c.out" || { echo "run.sh: rd_$c produced no thresholds (see $out/rd_$c.err)" >&2; exit 1; }; done
+for nl in $NETLIST; do for c in $corners; do
+  if [ $split = temp ]; then
+    for t in $temps; do
+      tclsh "$here/ret_deck.tcl" "$out/flat_$nl.spice" $c "$out/ret_${nl}_${c}_$t.spice" -rd "$out/rd_$c.out" \
+        -conds "$(conds "$t" "$vdds")" -seeds "$seeds" -ncyc $ncyc -hold $HOLD -tag $nl || exit 1
+      echo "ret_${nl}_${c}_$t" >> "$out/jobs_ret.txt"
+    done
+  else
+    tclsh "$here/ret_deck.tcl" "$out/flat_$nl.spice" $c "$out/ret_${nl}_$c.spice" -rd "$out/rd_$c.out" \
+      -conds "$(conds "$temps" "$vdds")" -seeds "$seeds" -ncyc $ncyc -hold $HOLD -tag $nl || exit 1
+    echo "ret_${nl}_$c" >> "$out/jobs_ret.txt"
+  fi
+done; done
+if [ $mode = short ]; then
+  for c in $corners; do
+    tclsh "$here/ret_deck.tcl" "$out/flat_fault.spice" $c "$out/fault_$c.spice" -rd "$out/rd_$c.out" \
+      -conds "$(conds "$temps" 1.98)" -seeds "1 2" -ncyc $ncyc -hold $HOLD -tag fault || exit 1
+    echo "fault_$c" >> "$out/jobs_ret.txt"
+  done
+fi
+# longest jobs first
+sort -r -o "$out/jobs_ret.txt" "$out/jobs_ret.txt"
+run_jobs "$out/jobs_ret.txt"
+echo "total	$(echo "$(date +%s.%N) - $t0" | bc)" >> "$out/times.tsv"
+for j in $(cat "$out/jobs_ret.txt"); do
+  grep -q '^RET' "$out/$j.out" || { echo "run.sh: $j produced no results (see $out/$j.err, $out/$j.out)" >&2; exit 1; }
+done
+echo "run.sh: $mode done in $(awk -F'\t' '$1=="total"{printf "%.0f", $2}' "$out/times.tsv") s on $JOBS processes"
