@@ -253,14 +253,7 @@ namespace eval ::uct::gcarray {
     proc draw {p} {
         variable order
         set L [layout $p]
-        set by [dict create]
-        foreach s [dict get $L shapes] { dict lappend by [lindex $s 0] [lrange $s 1 4] }
-        foreach lay $order {
-            if {![dict exists $by $lay]} continue
-            foreach b [dict get $by $lay] { paint $lay {*}$b }
-            dict unset by $lay
-        }
-        if {[dict size $by]} { error "gcarray: layer(s) not in the paint order: [dict keys $by]" }
+        paint_ordered gcarray $order [dict get $L shapes]
         return $L
     }
 

@@ -66,6 +66,18 @@ namespace eval ::uct {
         set bb [list [expr {min($a,$x1)}] [expr {min($b,$y1)}] [expr {max($c,$x2)}] [expr {max($d,$y2)}]]
     }
     proc bbox {} { variable bb; return $bb }
+    # Paint a shape list {{layer x0 y0 x1 y1 ?tag?} ...} layer by layer in the given order (so that shared
+    # contacts painted by neighbouring tiles land identically); a layer missing from the order is an error.
+    proc paint_ordered {what order shapes} {
+        set by [dict create]
+        foreach s $shapes { dict lappend by [lindex $s 0] [lrange $s 1 4] }
+        foreach lay $order {
+            if {![dict exists $by $lay]} continue
+            foreach b [dict get $by $lay] { paint $lay {*}$b }
+            dict unset by $lay
+        }
+        if {[dict size $by]} { error "$what: layer(s) not in the paint order: [dict keys $by]" }
+    }
     # Port: label NAME on LAYER over the box, made a port (Magic orders ports by creation).
     variable portidx 0
     proc port {name layer x1 y1 x2 y2 {dir inout}} {
