@@ -1,7 +1,12 @@
 # Transistor-level write/read pattern test on the gain-cell array (issue #7 item 5; docs/pattern_test.md).
 #   make pattern        full form: gca_16x16, schematic and extracted netlists, tt/ss/ff at 27 and 85 C
-#                       (plus VDD 1.62/1.98 and WWL -0.24 V where they are worst) -> build/measured/pattern.tsv
+#                       (plus VDD 1.62/1.98 and WWL -0.24 V where they are worst), and gca_4x4 extracted with
+#                       and without its resistors at tt 27 C -> build/measured/pattern.tsv
 #   make pattern-short  CI form: gca_4x4 extracted, tt/ss/ff 27 C and ff 85 C -> build/measured/pattern_short.tsv
+# Netlist labels in the tables: sch = schematic; rcx = extracted, resistor-joined subnodes merged (C only; the
+# deck generator prints the largest net RC bound, ~1 ps for signal nets of the 16x16); rcx-R = extracted with
+# its resistors (the 16x16 takes ~4 h per transient that way, so only gca_4x4 runs it, as the check that the
+# merge does not move the figures).
 # PATTERN_SRC=real uses the array netlists made by mk/extract.mk (build/work/NAME/NAME_sch.spice,
 # build/extract/NAME/NAME_rcx.spice); PATTERN_SRC=standin uses benches/pattern/standin.tcl stand-ins (same
 # subckt name, pins and devices; "rcx" stand-in = estimated wiring C, not an extraction). Default: real when
@@ -40,12 +45,12 @@ PAT_RUNS_S_tt := {27 1.8 -0.3}
 PAT_RUNS_S_ss := {27 1.8 -0.3}
 PAT_RUNS_S_ff := {27 1.8 -0.3} {85 1.8 -0.3}
 
-# $(1) dir, $(2) cell, $(3) sch|rcx, $(4) corner, $(5) runs, $(6) fault
+# $(1) dir, $(2) cell, $(3) sch|rcx|rcx-R, $(4) corner, $(5) runs, $(6) fault
 define pat_run
 	@rm -rf $(1) && mkdir -p $(1)
-	@tclsh benches/pattern/pattern.tcl -net $(call pat_net,$(2),$(3)) -cell $(2) -corner $(4) -out $(1) \
-	  -runs "$(5)" -fault $(6) -pdk $(PDK_ROOT) > $(1)/gen.log
-	@cd $(1) && /usr/bin/time -f '%e s wall' -o time.txt ngspice -b deck.spice > ngspice.out 2> ngspice.err || true
+	@tclsh benches/pattern/pattern.tcl -net $(call pat_net,$(2),$(patsubst rcx-R,rcx,$(3))) -cell $(2) -corner $(4) -out $(1) \
+	  -runs "$(5)" -fault $(6) -rmerge $(if $(filter rcx,$(3)),1,0) -pdk $(PDK_ROOT) > $(1)/gen.log
+	@cd $(1) && /usr/bin/time -f '%e s wall %U s user' -o time.txt ngspice -b deck.spice > ngspice.out 2> ngspice.err || true
 	@tclsh benches/pattern/pattern_eval.tcl -dir $(1) -corner $(4) -netlist $(3)$(if $(filter standin,$(PATTERN_SRC)),-standin) \
 	  -cell $(2) -detail $(1)/detail.txt > $(1)/rows.tsv.tmp && mv $(1)/rows.tsv.tmp $(1)/rows.tsv
 endef
@@ -54,12 +59,17 @@ PAT_FULL := $(foreach n,sch rcx,$(foreach g,$(PAT_GROUPS),$(PAT)/full/$(n)_$(g)/
 $(PAT)/full/%/rows.tsv: $(PAT_TOOLS) $(call pat_net,gca_16x16,sch) $(call pat_net,gca_16x16,rcx)
 	$(call pat_run,$(@D),gca_16x16,$(word 1,$(subst _, ,$*)),$(subst 27,,$(subst 85,,$(word 2,$(subst _, ,$*)))),$(PAT_RUNS_$(word 2,$(subst _, ,$*))),none)
 
+# gca_4x4 extracted with and without resistors, tt 27 C (the merge check)
+PAT_MERGE := $(PAT)/full/4x4_rcx-R/rows.tsv $(PAT)/full/4x4_rcx/rows.tsv
+$(PAT)/full/4x4_%/rows.tsv: $(PAT_TOOLS) $(call pat_net,gca_4x4,rcx)
+	$(call pat_run,$(@D),gca_4x4,$*,tt,{27 1.8 -0.3},none)
+
 PAT_SHORT := $(foreach c,tt ss ff,$(PAT)/short/$(c)/rows.tsv)
 $(PAT)/short/%/rows.tsv: $(PAT_TOOLS) $(call pat_net,gca_4x4,rcx)
 	$(call pat_run,$(@D),gca_4x4,rcx,$*,$(PAT_RUNS_S_$*),none)
 
 pattern: $(B)/measured/pattern.tsv
-$(B)/measured/pattern.tsv: $(PAT_FULL)
+$(B)/measured/pattern.tsv: $(PAT_FULL) $(PAT_MERGE)
 	@mkdir -p $(@D)
 	@(tclsh benches/pattern/pattern_eval.tcl -header 1; cat $^) > $@.tmp
 	@column -t -s$$'\t' $@.tmp

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Pattern-test deck generator for a gain-cell array netlist (issue #7 item 5; docs/pattern_test.md).
 #   tclsh benches/pattern/pattern.tcl -net ARRAY.spice -cell NAME -corner tt -out DIR
-#        ?-temps "27 85"? ?-vdds "1.8"? ?-wwls "-0.3"? ?-runs {{T VDD WWL} ..}? ?-fault none|snshort|wblswap? ?-m 8? ?-pdk /opt/pdk?
+#        ?-temps "27 85"? ?-vdds "1.8"? ?-wwls "-0.3"? ?-runs {{T VDD WWL} ..}? ?-fault none|snshort|wblswap? ?-m 8? ?-rmerge 0|1? ?-pdk /opt/pdk?
 # Writes DIR/deck.spice (one ngspice process: models loaded once, loops over temp, VDD and WWL level),
 # DIR/plan.tsv (the cycle plan read by pattern_eval.tcl), DIR/map.tsv (storage node -> row, column) and
 # DIR/.spiceinit. Raw results: DIR/run_T_VDD_WWL.raw (binary, sampled on a 0.25 ns grid).
@@ -74,6 +74,12 @@ proc node_idx {t} {
     default { error "unsupported element [lindex $t 0]" }
   }
 }
+proc spice_num {v} {
+  set v [string tolower $v]
+  if {![regexp {^([-+0-9.e]+?)(meg|[afpnumkgt])?[a-z]*$} $v -> n sfx]} { return 0 }
+  set mult [dict create a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
+  return [expr {$n * ($sfx eq "" ? 1 : [dict get $mult $sfx])}]
+}
 # flatten: map = dict formal -> actual for this level; prefix for internal nets and element names
 set FLAT {}
 proc flatten {sub map prefix} {
@@ -116,13 +122,26 @@ flatten $top $topmap i_
 # a substrate net of an extraction that is not a pin is the p-substrate: VSS
 foreach t $FLAT { foreach i [node_idx $t] { if {[regexp -nocase {^i_(vsubs|sub|gnd!?|0)$} [lindex $t $i]]} { set SUBS([lindex $t $i]) 1 } } }
 
-# pins -> rows / columns
+# Extracted netlists with resistance split a net into subnodes (NET.tN, NET.nN) joined by resistors: for the
+# mapping, nets joined by resistors are one group (union-find over R elements).
+proc uf_find {n} {
+  global UF
+  while {[info exists UF($n)] && $UF($n) ne $n} { set n $UF($n) }
+  return $n
+}
+foreach t $FLAT {
+  if {[string tolower [string index [lindex $t 0] 0]] ne "r"} continue
+  set a [uf_find [lindex $t 1]]; set b [uf_find [lindex $t 2]]
+  if {$a ne $b} { set UF($a) $b }
+}
+# pins -> rows / columns (by group)
 set R 0; set C 0
 foreach p $PINS {
-  if {[regexp {^WWL(\d+)$} $p -> n]} { set wwlrow($p) $n; set R [expr {max($R, $n + 1)}] }
-  if {[regexp {^RWL(\d+)$} $p -> n]} { set rwlrow($p) $n }
-  if {[regexp {^WBL(\d+)$} $p -> n]} { set wblcol($p) $n; set C [expr {max($C, $n + 1)}] }
-  if {[regexp {^RBL(\d+)$} $p -> n]} { set rblcol($p) $n }
+  set g [uf_find [dict get $topmap $p]]
+  if {[regexp {^WWL(\d+)$} $p -> n]} { set wwlrow($g) $n; set R [expr {max($R, $n + 1)}] }
+  if {[regexp {^RWL(\d+)$} $p -> n]} { set rwlrow($g) $n }
+  if {[regexp {^WBL(\d+)$} $p -> n]} { set wblcol($g) $n; set C [expr {max($C, $n + 1)}]; set wblgrp($n) $g }
+  if {[regexp {^RBL(\d+)$} $p -> n]} { set rblcol($g) $n }
 }
 if {$R == 0 || $C == 0} { puts stderr "no WWL/WBL pins in $top: $PINS"; exit 2 }
 
@@ -132,9 +151,13 @@ foreach t $FLAT {
   if {[string tolower [string index [lindex $t 0] 0]] ne "x"} continue
   set ni [node_idx $t]
   set model [string tolower [lindex $t [expr {[lindex $ni end] + 1}]]]
-  lassign [lmap i $ni {lindex $t $i}] d g s b
+  lassign [lmap i $ni {uf_find [lindex $t $i]}] d g s b
   if {[string match *pfet_01v8_hvt $model]} { lappend wdev [list [lindex $t 0] $d $g $s] }
-  if {[string match *nfet_01v8_lvt $model]} { lappend rdev [list [lindex $t 0] $d $g $s]; set rgate($g) [list $d $s] }
+  if {[string match *nfet_01v8_lvt $model]} {
+    lappend rdev [list [lindex $t 0] $d $g $s]
+    set rgate($g) [list $d $s]
+    set rgnode($g) [lindex $t [lindex $ni 1]] ;# the read device's own gate node: the probe
+  }
 }
 set map {}
 set sncount 0
@@ -152,13 +175,51 @@ foreach w $wdev {
     }
     if {!$ok} { puts stderr "storage node $sn (WWL$r, WBL$c): read device on $rd/$rs, not RBL$c/RWL$r"; exit 2 }
     if {[info exists cellat($r,$c)]} { puts stderr "two cells at row $r column $c"; exit 2 }
-    set cellat($r,$c) $sn
-    lappend map [list $sn $r $c]
+    set cellat($r,$c) $rgnode($sn)
+    lappend map [list $rgnode($sn) $r $c]
     break
   }
 }
 if {[llength $map] != $R * $C} { puts stderr "found [llength $map] array storage nodes, want [expr {$R*$C}]"; exit 2 }
-# rename storage nodes sn_R_C in the flat copy
+# -rmerge 1: merge the resistor-joined subnodes of each net into one node (a C-only extraction), after checking
+# that the Elmore bound of every net (sum of its resistors x sum of its capacitance) is far below the 100-200 ps
+# edges of the bench; prints the largest bound. Used for the full 16x16 (the R-extracted 16x16 runs ~4 h per
+# transient); gca_4x4 is run both ways to show the figures do not move.
+set RMERGE [expr {[dict exists $opt -rmerge] && [dict get $opt -rmerge]}]
+if {$RMERGE} {
+  foreach t $FLAT {
+    set ty [string tolower [string index [lindex $t 0] 0]]
+    if {$ty eq "r"} { set g [uf_find [lindex $t 1]]; set RS($g) [expr {[info exists RS($g)] ? $RS($g) : 0} + [spice_num [lindex $t 3]]] }
+    if {$ty eq "c"} {
+      foreach i {1 2} { set g [uf_find [lindex $t $i]]; set CS($g) [expr {[info exists CS($g)] ? $CS($g) : 0} + [spice_num [lindex $t 3]]] }
+    }
+  }
+  foreach k {sig sup} { set worst($k) 0; set wn($k) - }
+  set supg [list [uf_find vdd] [uf_find 0]]
+  foreach g [array names RS] {
+    set tau [expr {$RS($g) * ([info exists CS($g)] ? $CS($g) : 0)}]
+    set k [expr {$g in $supg ? "sup" : "sig"}]
+    if {$tau > $worst($k)} { set worst($k) $tau; set wn($k) $g }
+  }
+  puts "pattern.tcl: -rmerge: largest Elmore bound sum(R) x sum(C): signal nets\
+ [format %.1f [expr {$worst(sig)*1e12}]] ps ($wn(sig)), supplies [format %.1f [expr {$worst(sup)*1e12}]] ps ($wn(sup))"
+  # representative of each group: its pin, else its storage-node probe, else the root
+  foreach p $PINS { set rep([uf_find [dict get $topmap $p]]) [dict get $topmap $p] }
+  foreach m $map { set rep([uf_find [lindex $m 0]]) [lindex $m 0] }
+  set F2 {}
+  foreach t $FLAT {
+    set ty [string tolower [string index [lindex $t 0] 0]]
+    if {$ty eq "r"} continue
+    foreach i [node_idx $t] {
+      set g [uf_find [lindex $t $i]]
+      lset t $i [expr {[info exists rep($g)] ? $rep($g) : $g}]
+    }
+    if {$ty eq "c" && [lindex $t 1] eq [lindex $t 2]} continue
+    lappend F2 $t
+  }
+  set FLAT $F2
+}
+# rename storage nodes (the read-gate node) sn_R_C in the flat copy; other internal names made ngspice-safe
 foreach m $map { lassign $m sn r c; set ren($sn) sn_${r}_$c }
 set fault [dict get $opt -fault]
 if {$fault eq "snshort"} {
@@ -167,38 +228,39 @@ if {$fault eq "snshort"} {
 }
 for {set k 0} {$k < [llength $FLAT]} {incr k} {
   set t [lindex $FLAT $k]
+  set isw [string match -nocase *pfet_01v8_hvt* $t]
   foreach i [node_idx $t] {
     set n [lindex $t $i]
-    if {[info exists ren($n)]} { lset t $i $ren($n) }
-    if {[info exists SUBS($n)]} { lset t $i 0 }
+    if {$fault eq "wblswap" && $isw} {
+      # crossed bit lines: the write devices of columns 0 and 1 sit on each other's WBL
+      set gr [uf_find $n]
+      if {$gr eq $wblgrp(0)} { lset t $i WBL1; continue }
+      if {$gr eq $wblgrp(1)} { lset t $i WBL0; continue }
+    }
+    if {[info exists ren($n)]} { lset t $i $ren($n) } elseif {[info exists SUBS($n)]} { lset t $i 0 } else {
+      lset t $i [string map {. __ # _h} $n]
+    }
   }
   lset FLAT $k $t
 }
-if {$fault eq "wblswap"} {
-  if {$C < 2} { puts stderr "wblswap needs 2 columns"; exit 2 }
-  for {set k 0} {$k < [llength $FLAT]} {incr k} {
-    set t [lindex $FLAT $k]
-    if {![string match -nocase *pfet_01v8_hvt* $t]} continue
-    foreach i [node_idx $t] {
-      switch -- [lindex $t $i] { WBL0 { lset t $i WBL1 } WBL1 { lset t $i WBL0 } }
-    }
-    lset FLAT $k $t
-  }
-} elseif {$fault ni {none snshort}} { puts stderr "unknown fault $fault"; exit 2 }
+if {$fault eq "wblswap" && $C < 2} { puts stderr "wblswap needs 2 columns"; exit 2 }
+if {$fault ni {none snshort wblswap}} { puts stderr "unknown fault $fault"; exit 2 }
 
 # ---------------------------------------------------------------- cycle plan
-# data: all0, all1, cb (bit = (r+c)%2 == 0 ? 1 : 0), icb (inverse). Per pattern:
+# data: all0, all1, cb (bit = (r+c)%2 == 0 ? 1 : 0), icb (inverse). Per pattern, with rows A, B = 0, R-1
+# (B, A for all1 and icb, so that each corner row is a victim in some pattern):
 #   W  write every row (R cycles; the four corner words are rows 0 and R-1 at columns 0 and C-1)
-#   K  clamp cycle: reference point for the storage-node voltages (see below)
-#   H  M more writes of row 0 (same data): the other rows are half-selected on their WBLs; K
-#   H  M more writes of row R-1; K
-#   R  read every row (R cycles); K
-# Clamp cycle (IDEAL bench switch: a conductance 0..1 mS ramped in 100 ps, exactly 0 when off): every RBL is
-# tied to VDD - 0.35 V and the storage nodes are
-# sampled at 9.5 ns. Outside reads RBL is held by the NMOS precharge device only, and its level depends on the
-# data in the column and drifts (the '1' cells pull it up to SN - Vt); the storage nodes follow it through the
-# read device's gate capacitance. Sampling with every line at the same level removes that reversible coupling,
-# so the difference between two clamp samples is charge lost, not coupling.
+#   C A, K, H A x M, C A, K   the other rows half-selected on their WBLs M+1 times
+#   C B, K, H B x M, C B, K
+#   R  read every row (R cycles), C B, K   (R reads + 1 write)
+# K is a reference point for the storage-node voltages, sampled at 9.5 ns with every RBL tied to VDD - 0.35 V by
+# an IDEAL bench switch (a conductance 0..1 mS ramped in 100 ps, exactly 0 when off); C is a write with that
+# clamp already on, so that the row written last before each reference point is written under identical
+# conditions. Why: outside reads RBL is held by the NMOS precharge device only; its level depends on the
+# column data and drifts (the '1' cells pull it up to SN - Vt). Storage nodes follow RBL through the read
+# device's gate capacitance, and the kick a written '1' gets depends on RBL, and neighbouring storage nodes
+# couple in the extracted array. With every line and the last-written row identical at both reference points,
+# the difference between two K samples is charge lost, not reversible coupling.
 proc bit {p r c} {
   switch $p { all0 { return 0 } all1 { return 1 } cb { return [expr {($r + $c) % 2 == 0}] } icb { return [expr {($r + $c) % 2 == 1}] } }
 }
@@ -207,15 +269,21 @@ set M [expr {[dict exists $opt -m] ? [dict get $opt -m] : 8}]
 set plan {}
 lappend plan [list 0 I - - -]
 set cyc 1
+proc add {ty r p} {
+  global plan cyc
+  if {$r eq "-"} { set d - } else { set d [rowdata $p $r] }
+  lappend plan [list $cyc $ty $r $p $d]; incr cyc
+}
 foreach p {all0 all1 cb icb} {
-  for {set r 0} {$r < $R} {incr r} { lappend plan [list $cyc W $r $p [rowdata $p $r]]; incr cyc }
-  lappend plan [list $cyc K - $p -]; incr cyc
-  foreach r [list 0 [expr {$R - 1}]] {
-    for {set k 0} {$k < $M} {incr k} { lappend plan [list $cyc H $r $p [rowdata $p $r]]; incr cyc }
-    lappend plan [list $cyc K - $p -]; incr cyc
+  set AB [expr {$p in {all0 cb} ? [list 0 [expr {$R - 1}]] : [list [expr {$R - 1}] 0]}]
+  for {set r 0} {$r < $R} {incr r} { add W $r $p }
+  foreach r $AB {
+    add C $r $p; add K - $p
+    for {set k 0} {$k < $M} {incr k} { add H $r $p }
+    add C $r $p; add K - $p
   }
-  for {set r 0} {$r < $R} {incr r} { lappend plan [list $cyc R $r $p [rowdata $p $r]]; incr cyc }
-  lappend plan [list $cyc K - $p -]; incr cyc
+  for {set r 0} {$r < $R} {incr r} { add R $r $p }
+  add C [lindex $AB 1] $p; add K - $p
 }
 set NCYC $cyc
 set TEND [expr {$NCYC * $TCLK}]
@@ -230,7 +298,7 @@ proc addev {key t0 t1 v} { global wv; dict lappend wv $key $t0 $t1 $v }
 foreach row $plan {
   lassign $row cyc ty r p d
   set t [expr {$cyc * $TCLK}]
-  if {$ty in {W H}} {
+  if {$ty in {W H C}} {
     for {set c 0} {$c < $C} {incr c} {
       if {[string index $d $c]} {
         addev wbl$c [expr {$t+0.1e-9}] [expr {$t+0.2e-9}] 1
@@ -239,8 +307,10 @@ foreach row $plan {
     }
     addev wwl$r [expr {$t+0.3e-9}] [expr {$t+0.5e-9}] 0
     addev wwl$r [expr {$t+9.3e-9}] [expr {$t+9.5e-9}] 1
+  }
+  if {$ty eq "C"} {
+    addev clamp [expr {$t+0.0e-9}] [expr {$t+0.1e-9}] 1
   } elseif {$ty eq "K"} {
-    addev clamp [expr {$t+0.1e-9}] [expr {$t+0.2e-9}] 1
     addev clamp [expr {$t+9.7e-9}] [expr {$t+9.8e-9}] 0
   } elseif {$ty eq "R"} {
     addev pre [expr {$t+2.4e-9}] [expr {$t+2.5e-9}] 0
@@ -294,6 +364,9 @@ puts $f "Vucl b_ucl 0 [wave clamp 0]"
 puts $f "Bvcl b_vcl 0 v=v(vdd)-0.35"
 puts $f "Vupre b_upre 0 [wave pre 1]"
 puts $f "Bpre b_pre 0 v=v(vdd)*v(b_upre)"
+# initial storage-node voltages (the operating point has floating storage nodes otherwise; the first pattern
+# writes every cell before anything is read or measured)
+foreach m $map { lassign $m sn r c; puts $f ".ic v(sn_${r}_$c)=0.9" }
 set saves {}
 for {set c 0} {$c < $C} {incr c} { lappend saves v(RBL$c) }
 foreach m $map { lassign $m sn r c; lappend saves v(sn_${r}_$c) }

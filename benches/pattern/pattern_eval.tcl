@@ -12,8 +12,9 @@
 # line at its idle level and every RBL tied to one level, so reversible coupling cancels): a '1' loses
 # min(SN_before, VDD) - SN_after (droop counted from VDD at most: the above-VDD kick of the write release is not
 # retention, as in the retention benches) and a '0' loses SN_after - SN_before, divided by the accesses between
-# the two points. wr = M writes of row 0 (then of row R-1), every other row half-selected on its WBL;
-# rd = the R reads of a pattern (each cell: 1 read of its row, R-1 reads of other rows on its RBL).
+# the two points. wr = M+1 writes of row A (then of row B), every other row half-selected on its WBL;
+# rd = the R reads of a pattern and one write of row B (each cell: 1 read of its row, R-1 reads of other rows
+# on its RBL, 1 half-selected write; row B excluded). Plan: benches/pattern/pattern.tcl.
 # Budget per access = 0.3 V x Tclk / Tret_spec (spec.tsv retention_voltage: 200 us at 27 C, 20 us at 85 C),
 # so a cell half-selected in every cycle for the whole specified retention time stays within the 0.3 V droop.
 # pass: every bit read as written, worst loss per access under budget, read margin >= 50 mV (spec sa_resolve).
@@ -89,7 +90,7 @@ foreach raw [lsort [glob -nocomplain $dir/run_*.raw]] {
       if {[info exists phase]} {
         lassign $phase kind skip n
         for {set rr_ 0} {$rr_ < $R} {incr rr_} {
-          if {$rr_ == $skip} continue
+          if {$rr_ in $skip} continue
           for {set c 0} {$c < $C} {incr c} {
             set a $vref($rr_,$c); set b $vk($rr_,$c)
             if {$state($rr_,$c)} { set loss [expr {min($a, $vdd) - $b}] } else { set loss [expr {$b - $a}] }
@@ -101,14 +102,17 @@ foreach raw [lsort [glob -nocomplain $dir/run_*.raw]] {
       array set vref [array get vk]
       set phase ""
       unset phase
-    } elseif {$ty eq "H"} {
-      if {![info exists phase]} { set phase [list wr $r 0] }
+    } elseif {$ty in {H C} && [info exists phase]} {
+      # a write inside a measured span: its row is not a victim
+      lset phase 1 [lsort -unique [concat [lindex $phase 1] $r]]
       lset phase 2 [expr {[lindex $phase 2] + 1}]
+    } elseif {$ty eq "H"} {
+      set phase [list wr $r 1]
     } elseif {$ty eq "R"} {
-      if {![info exists phase]} { set phase [list rd -1 0] }
+      if {![info exists phase]} { set phase [list rd {} 0] }
       lset phase 2 [expr {[lindex $phase 2] + 1}]
     }
-    if {$ty in {W H}} { for {set c 0} {$c < $C} {incr c} { set state($r,$c) [string index $data $c] } }
+    if {$ty in {W H C}} { for {set c 0} {$c < $C} {incr c} { set state($r,$c) [string index $data $c] } }
   }
   set worst [expr {max($wr, $rd)}]
   set budget [expr {0.3 * $TCLK / [dict get $TRET $tc]}]
