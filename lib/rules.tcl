@@ -118,3 +118,7 @@ namespace eval ::uct::rules {
         return [dict get $LMIN $model]
     }
 }
+# Latch sense amplifier (blocks/sa.tcl)
+dict set ::uct::rules::R sa_nf4   {4 sa.nf4 "sense amplifier: finger count of every device a multiple of 4 (two mirrored rows, each a palindrome)"}
+dict set ::uct::rules::R sa_w_max {10000 lib.sa_w "sense amplifier: max finger W (block generator limit)"}
+dict set ::uct::rules::R sa_l_max {4000 lib.sa_l "sense amplifier: max gate L (block generator limit)"}
