@@ -90,6 +90,10 @@ namespace eval ::uct::rules {
         gc_w_max        {2000 lib.gc_w    "2T gain cell: max device W (bit-cell generator limit)"} \
         gc_l_max        {2000 lib.gc_l    "2T gain cell: max device L (bit-cell generator limit)"} \
         gc_grid10       {10   lib.gc_grid "2T gain cell: W and L in 0.01 um steps (contacts centre on the 5 nm grid)"} \
+        wbl_nf          {1    wbl.nf    "WBL driver: finger counts per group (in_nf, ld_nf, bias_nf, pd_nf even; out_nf, tail_nf, sink_nf multiples of 4: two mirrored rows, M6 on both sides of the load mirror), <= lib.pairnf"} \
+        wbl_w_max       {10000 wbl.wmax  "WBL driver: max finger W (block generator limit)"} \
+        wbl_l_max       {4000 wbl.lmax   "WBL driver: max finger L (block generator limit)"} \
+        wbl_cc_max      {30000 wbl.ccmax "WBL driver: Miller capacitor side max (one cap_mim_m3_1 unit, kit model range)"} \
         gc_rows_lu      {15000 LU.2      "gain-cell array: taps only in the top and bottom frame rows, so every diff must lie within 15 um of them (LU.2 p tap, LU.3 n tap)"} \
     ]
     # Minimum L per device flavour (model bins, sky130_fd_pr).
