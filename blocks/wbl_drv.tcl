@@ -21,8 +21,9 @@
 #   sw_nf                   pass switch fingers (P unit of the P array)
 #   cc_w cc_l               Miller capacitor (one cap_mim_m3_1 unit), um
 #
-# Layout (nm): the input pair is its own sub-cell NAME_inp (uct::pair::generate, so its .meta carries the
-# pair's intent: CC, dummies on all sides, ringed), placed with getcell; the other arrays are painted by the
+# Layout (nm): the input pair is generated as its own cell NAME_inp (uct::pair::generate, so its .meta carries
+# the pair's intent: CC, dummies on all sides, ringed), placed with getcell and flattened in place (the top
+# cell is flat: the sign-off and extraction scripts read one .mag); the other arrays are painted by the
 # library's engine (uct::pair::draw_array / draw_body) into the top cell at an offset (the library's paint
 # is redirected through an offset while they draw). Stack from the bottom: N array, input pair, P array,
 # switch; the capacitor right of the P array. Routing: each exported net leaves its block's left metal1
@@ -221,6 +222,9 @@ namespace eval ::uct::wbl_drv {
         lassign $inpBB a b c d
         ::uct::box [expr {$a+$dx}] [expr {$b+$dy}] [expr {$a+$dx}] [expr {$b+$dy}]
         magic::getcell $sub
+        # flattened in place (the pair cell NAME_inp stays on disk as drawn: its .meta carries the pair's
+        # intent, CC with dummies on all sides and its own ring, for the layout check)
+        magic::flatten -nolabels -doinplace ${sub}_0
         gbb_add [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]
         # --- engine arrays ---
         foreach g {narr parr sarr} {
@@ -367,7 +371,6 @@ namespace eval ::uct::wbl_drv {
             set intent [dict create ringed 1 dummies row_ends]
             set meta [dict create family wbl_drv params $user intent $intent subcells [list $sub]]
             set dir [cell_write $name $outroot [schematic $p] $meta]
-            file copy -force [file join $outroot $sub $sub.mag] [file join $dir $sub.mag]
         } err opts]} {
             file delete -force [file join $outroot $sub] [file join $outroot $name]
             return -options $opts $err
