@@ -3,7 +3,7 @@
 #                          -> build/measured/retention.tsv (held against spec/spec.tsv), build/reports/
 #                          retention.md, docs/retention_seeds.tsv, docs/retention_distribution.png
 #   make retention-short   CI form: tt ss ff x 27/85 C x VDD 1.62/1.98 x seeds 1..5, sch and rcx, plus the
-#                          planted fault (write L 0.25 -> 0.15 in a copy of the rcx netlist)
+#                          planted fault (the extracted column with write L 0.15, gca_col16_lwmin)
 #                          -> build/measured/retention_short.tsv, build/reports/faults_retention.tsv
 # NETLIST=sch|rcx restricts the netlists; RET_STANDIN=1 uses the stand-in column (benches/retention/
 # standin_col16.tcl), which is also used while mk/extract.mk (the layout netlists) does not exist yet.
@@ -11,12 +11,15 @@
 RET := $(B)/retention
 RET_SRC_sch := $(B)/work/gca_col16/gca_col16_sch.spice
 RET_SRC_rcx := $(B)/extract/gca_col16/gca_col16_rcx.spice
+# planted fault: the layout-level column with write L 0.15 (mk/extract.mk); with the stand-in, L substituted
+RET_SRC_fault := $(B)/extract/gca_col16_lwmin/gca_col16_lwmin_rcx.spice
 ifeq ($(wildcard mk/extract.mk),)
 RET_STANDIN ?= 1
 endif
 ifeq ($(RET_STANDIN),1)
 RET_SRC_sch := $(RET)/standin_col16.spice
 RET_SRC_rcx := $(RET)/standin_col16.spice
+RET_SRC_fault :=
 endif
 RET_LABEL := $(if $(filter 1,$(RET_STANDIN)),(stand-in netlist),)
 RET_SCRIPTS := $(wildcard benches/retention/*.tcl benches/retention/*.sh)
@@ -36,16 +39,18 @@ $(B)/measured/retention.tsv: $(RET_NEEDS) $(RET_SCRIPTS) $(B)/reports/size_write
 	@NETLIST="$(or $(NETLIST),sch rcx)" benches/retention/run.sh full $(RET)/full $(RET_SRC_sch) $(RET_SRC_rcx)
 	@$(RET_COLLECT) -summary $(RET)/full/summary.tsv -report $(RET)/full/report.md -seeds docs/retention_seeds.tsv \
 	  -png docs/retention_distribution.png -measured $@ $(RET)/full/ret_*.out
-# the retention figures replace the hand prediction in the spec report (signoff/spec_check.tcl `replaces`)
+# the retention figures replace the hand prediction in the spec report (signoff/spec_check.tcl `replaces`);
+# retention.tsv is not in SPEC_MEASURED so that `make spec-check` (CI) does not run the full set: the full
+# spec report is rewritten here, after mk/zz_spec.mk's, with the retention rows added.
 $(B)/reports/retention.md: $(B)/measured/retention.tsv $(B)/reports/spec.tsv
+	@tclsh signoff/spec_check.tcl -spec spec/spec.tsv $(addprefix -derived ,$(SPEC_DERIVED)) -out $(B)/reports/spec.tsv \
+	  $(SPEC_MEASURED) $(B)/measured/retention.tsv
 	@cp $(RET)/full/report.md $@.tmp && mv $@.tmp $@ && cat $@
-	@tclsh signoff/spec_check.tcl -spec spec/spec.tsv -out $(B)/reports/spec.tsv $(B)/measured/size_write.tsv \
-	  $(wildcard $(B)/measured/cell_tran.tsv) $(B)/measured/retention.tsv
 
 retention-short: $(B)/measured/retention_short.tsv
-$(B)/measured/retention_short.tsv: $(RET_NEEDS) $(RET_SCRIPTS) $(B)/reports/size_write.txt
+$(B)/measured/retention_short.tsv: $(RET_NEEDS) $(RET_SRC_fault) $(RET_SCRIPTS) $(B)/reports/size_write.txt
 	@mkdir -p $(@D) $(B)/reports
-	@NETLIST="$(or $(NETLIST),sch rcx)" benches/retention/run.sh short $(RET)/short $(RET_SRC_sch) $(RET_SRC_rcx)
+	@NETLIST="$(or $(NETLIST),sch rcx)" benches/retention/run.sh short $(RET)/short $(RET_SRC_sch) $(RET_SRC_rcx) $(RET_SRC_fault)
 	@$(RET_COLLECT) -summary $(RET)/short/summary.tsv -report $(RET)/short/report.md -measured $@.tmp \
 	  $(filter-out $(RET)/short/fault_%,$(wildcard $(RET)/short/ret_*.out))
 	@$(RET_COLLECT) -measured $(RET)/short/fault_measured.tsv $(RET)/short/fault_*.out

@@ -23,13 +23,13 @@ proc fmt {x} { if {$x >= $::INF} { return ">$::O(-hold)" }; format %.1f $x }
 proc median {l} { set l [lsort -real $l]; set n [llength $l]; expr {$n % 2 ? [lindex $l [expr {$n/2}]] : ([lindex $l [expr {$n/2-1}]] + [lindex $l [expr {$n/2}]])/2.0} }
 proc avail {t} { if {$t >= $::INF} { return ">[format %.5f [expr {1 - 10e-9*128/($::O(-hold)*1e-6)}]]" }; if {$t <= 0} { return -inf }; format %.5f [expr {1 - 10e-9*128/($t*1e-6)}] }
 
-# RET tag corner tc vd sd cell w W tv X tr X tv_static X tr_static X dcyc X vr X iref X
+# RET tag corner tc vd sd cell w W tv X tr X vr X iref X
 set nls {}; set corners {}; set temps {}; set vdds {}
 foreach f $files {
   set h [open $f]
   foreach l [split [read $h] \n] {
     set l [string trim $l {" }]
-    if {[lindex $l 0] eq "RET" && [llength $l] == 23} {
+    if {[lindex $l 0] eq "RET" && [llength $l] == 17} {
       lassign $l - nl c tc vd sd cell
       foreach {k v} [lrange $l 7 end] { set R($nl,$c,$tc,$vd,$sd,$cell,$k) $v }
       lappend S($nl,$c,$tc,$vd) $sd
@@ -51,10 +51,10 @@ set held [expr {"rcx" in $nls ? "rcx" : [lindex $nls 0]}]
 foreach key [array names S] {
   lassign [split $key ,] nl c tc vd
   set S($key) [lsort -integer -unique $S($key)]
-  foreach q {tv tr tv_static tr_static} { set L($key,$q) {} }
+  foreach q {tv tr} { set L($key,$q) {} }
   set L($key,v1w) {}; set L($key,v0w) {}
   foreach sd $S($key) {
-    foreach q {tv tr tv_static tr_static} {
+    foreach q {tv tr} {
       set t $INF
       foreach cell {a1 b1 a0 b0} { set t [expr {min($t, [tm $R($nl,$c,$tc,$vd,$sd,$cell,$q)])}] }
       set T($key,$sd,$q) $t; lappend L($key,$q) $t
@@ -120,18 +120,14 @@ set rows {}
 foreach nl $nls { foreach c $corners { foreach tc $temps { foreach vd $vdds {
   set key $nl,$c,$tc,$vd
   if {![info exists L($key,tv)]} continue
-  set dc1 [expr {[info exists D($key,b1,dcyc)] ? $D($key,b1,dcyc) : "-"}]
-  set dc0 [expr {[info exists D($key,a0,dcyc)] ? $D($key,a0,dcyc) : "-"}]
+  set dv {}
+  foreach n {b1 a0} { foreach q {step dnbr dtog} { lappend dv [expr {[info exists D($key,$n,$q)] ? [format %.3g $D($key,$n,$q)] : "-"}] } }
   lappend rows [list $nl $c $tc $vd [llength $S($key)] \
     [fmt [::tcl::mathfunc::min {*}$L($key,tv)]] [fmt [median $L($key,tv)]] \
     [fmt [::tcl::mathfunc::min {*}$L($key,tr)]] [fmt [median $L($key,tr)]] \
-    [fmt [::tcl::mathfunc::min {*}$L($key,tv_static)]] [fmt [::tcl::mathfunc::min {*}$L($key,tr_static)]] \
-    [format %.3f [::tcl::mathfunc::min {*}$L($key,v1w)]] [format %.3f [::tcl::mathfunc::max {*}$L($key,v0w)]] \
-    [format %.3g $dc1] [format %.3g $dc0] \
-    [expr {[info exists D($key,b1,dnbr)] ? [format %.2g $D($key,b1,dnbr)] : "-"}] [expr {[info exists D($key,b1,dtog)] ? [format %.2g $D($key,b1,dtog)] : "-"}] \
-    [expr {[info exists D($key,a0,dnbr)] ? [format %.2g $D($key,a0,dnbr)] : "-"}] [expr {[info exists D($key,a0,dtog)] ? [format %.2g $D($key,a0,dtog)] : "-"}]]
+    [format %.3f [::tcl::mathfunc::min {*}$L($key,v1w)]] [format %.3f [::tcl::mathfunc::max {*}$L($key,v0w)]] {*}$dv]
 }}}}
-set shdr {netlist corner temp_C vdd_V seeds tv_worst_us tv_median_us tr_worst_us tr_median_us tv_static_worst_us tr_static_worst_us V1w_min_V V0w_max_V dcyc1_V dcyc0_V d1_nbr_V d1_tog_V d0_nbr_V d0_tog_V}
+set shdr {netlist corner temp_C vdd_V seeds tv_worst_us tv_median_us tr_worst_us tr_median_us V1w_min_V V0w_max_V step1_V rate1_nbr_V rate1_tog_V step0_V rate0_nbr_V rate0_tog_V}
 if {$O(-summary) ne ""} {
   set o [open $O(-summary) w]; puts $o [join $shdr \t]
   foreach r $rows { puts $o [join $r \t] }
@@ -163,15 +159,15 @@ if {$O(-seeds) ne ""} {
 }
 if {$O(-report) ne ""} {
   set o [open $O(-report) w]
-  puts $o "Retention per corner/temp/VDD (us; '>$O(-hold)' = not reached in the $O(-hold) us window; worst and median over seeds; disturbance applied)\n"
-  puts $o "| corner | T | VDD | [join [lmap nl $nls {set nl "$nl volt worst / median | $nl read worst / median"}] { | }] | V0w max ($held) | V1w min ($held) |"
-  puts $o "|[string repeat ---| [expr {5 + 2*[llength $nls]}]]"
+  puts $o "Retention per corner/temp/VDD (us; '>$O(-hold)' = not reached in the $O(-hold) us window; worst and median over seeds; active hold: neighbours written the adverse data continuously)\n"
+  puts $o "| corner | T | VDD | [join [lmap nl $nls {set nl "$nl volt worst / median | $nl read worst / median"}] { | }] | V0w max ($held) | V1w min ($held) | coupling step '0' / '1' ($held, V) |"
+  puts $o "|[string repeat ---| [expr {6 + 2*[llength $nls]}]]"
   foreach c $corners { foreach tc $temps { foreach vd $vdds {
     set line "| $c | $tc | $vd |"
     foreach nl $nls {
       foreach r $rows { if {[lrange $r 0 3] eq [list $nl $c $tc $vd]} { append line " [lindex $r 5] / [lindex $r 6] | [lindex $r 7] / [lindex $r 8] |" } }
     }
-    foreach r $rows { if {[lrange $r 0 3] eq [list $held $c $tc $vd]} { append line " [lindex $r 12] | [lindex $r 11] |" } }
+    foreach r $rows { if {[lrange $r 0 3] eq [list $held $c $tc $vd]} { append line " [lindex $r 10] | [lindex $r 9] | [lindex $r 14] / [lindex $r 11] |" } }
     puts $o $line
   }}}
   puts $o "\nWorst over VDD per corner/temp against the hand prediction (analysis/size_write.tcl, worst VDD, tt_mm worst-of-40 factors)\n"
@@ -187,9 +183,13 @@ if {$O(-report) ne ""} {
     append line " [avail [expr {min([worst $held $c $tc tv], [worst $held $c $tc tr])}]] |"
     puts $o $line
   }}
-  puts $o "\nDisturbance per 10 ns cycle, towards failure, seed 1 (V/cycle; dcyc = max(0, nbr, tog) is applied):"
-  puts $o "largest d ('1', nbr/tog): [format %.2g [::tcl::mathfunc::max {*}[lmap r $rows {expr {[string is double -strict [lindex $r 15]] ? [lindex $r 15] : -1}}]]] / [format %.2g [::tcl::mathfunc::max {*}[lmap r $rows {expr {[string is double -strict [lindex $r 16]] ? [lindex $r 16] : -1}}]]];\
- largest d ('0', nbr/tog): [format %.2g [::tcl::mathfunc::max {*}[lmap r $rows {expr {[string is double -strict [lindex $r 17]] ? [lindex $r 17] : -1}}]]] / [format %.2g [::tcl::mathfunc::max {*}[lmap r $rows {expr {[string is double -strict [lindex $r 18]] ? [lindex $r 18] : -1}}]]]"
+  set mx {}
+  foreach i {11 12 13 14 15 16} { dict set mx $i [::tcl::mathfunc::max {*}[lmap r $rows {expr {[string is double -strict [lindex $r $i]] ? [lindex $r $i] : -1e9}}]] }
+  set mn {}
+  foreach i {12 13 15 16} { dict set mn $i [::tcl::mathfunc::min {*}[lmap r $rows {expr {[string is double -strict [lindex $r $i]] ? [lindex $r $i] : 1e9}}]] }
+  puts $o "\nDisturbance (seed 1, V, towards failure) over all conditions: neighbour-data coupling step '1' up to [format %.3g [dict get $mx 11]], '0' up to [format %.3g [dict get $mx 14]];\
+ per-cycle drift in the periodic state: '1' nbr [format %.2g [dict get $mn 12]]..[format %.2g [dict get $mx 12]], tog [format %.2g [dict get $mn 13]]..[format %.2g [dict get $mx 13]];\
+ '0' nbr [format %.2g [dict get $mn 15]]..[format %.2g [dict get $mx 15]], tog [format %.2g [dict get $mn 16]]..[format %.2g [dict get $mx 16]] V/cycle"
   puts $o "worst condition: [string map {, " "} $wk]"
   close $o
 }

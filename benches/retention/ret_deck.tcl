@@ -8,23 +8,32 @@
 # neighbours on both sides); the 14 other active rows are the neighbours written during the toggling window.
 # Cycle k spans [10k, 10k+10] ns; WBL edge 0-0.2 ns; WWL falls 0.2-0.4 ns to -0.24 V (worst end of the
 # -0.3 V +/- 60 mV band), rises 9.6-9.8 ns (9.6 ns low including edges, 9.2 ns at the level); edges 200 ps.
+#   cycle 0: the 14 neighbour rows written with the data benign for the target of their column (XA: '0',
+#            XB: '1'), so the neighbours' state is defined before the targets are written
 #   cycle 1: WBL=VDD, write R1 and R0 ('1')      cycle 2: WBL=0, write R1 ('0')
 #   cycle 3: WBL=VDD, write R1 ('1' over '0')    -> t0 of R1 = 39.8 ns (end of its WWL release edge)
 #   cycle 4: WBL=0,   write R0 ('0' over '1')    -> t0 of R0 = 49.8 ns
 #   then hold: XA WBL = VDD (worst for the '0' of R0), XB WBL = 0 (worst for the '1' of R1); WWL = VDD;
 #   RWL = RBL = VDD (RBL held at its precharge level by the VDD source); VSS = 0.
-# Disturbance (per condition, seed 1): cycles 5..4+NCYC three ways: static (as the hold), neighbour WWLs
-#   pulsing with WBL static, neighbour WWLs pulsing and both WBLs toggling every cycle (XA ends on VDD, XB on
-#   0). For the worst-bias cells (XA '0', XB '1'): d = (change over the window - static change)/NCYC,
-#   signed towards failure ('0' up, '1' down); dcyc = max(0, d_nbr, d_tog) per data value.
-# Monte Carlo (every seed; the window sources are altered to constants so they add no breakpoints): the
-#   write+hold transient to t0 + HOLD us. Criteria per cell, each time from the cell's own t0 (-1 = not
-#   reached in the window, censored):
+# Disturbance (per condition, seed 1): cycles 5..4+NCYC three ways: static (as the hold), "nbr": neighbour
+#   WWLs pulsing with WBL static at the hold level (the first pulse writes the neighbours the adverse data),
+#   "tog": neighbour WWLs pulsing and both WBLs toggling every cycle (ending on the hold level). For the
+#   worst-bias cells (XA '0', XB '1'), signed towards failure ('0' up, '1' down), against the static run:
+#   step  = change over the first 2 window cycles of "nbr" (the neighbours' SN flipping to the adverse data
+#           couples through the SN-SN and SN-WWL capacitance: a one-time shift, bounded by the data swing);
+#   rate  = change per cycle over the remaining NCYC-2 cycles, "nbr" and "tog" (neighbours in a periodic
+#           state: what is left is a per-access drift).
+#   Both are reported (DIST lines) as evidence, not extrapolated: a drift of 1e-6 V per cycle, about the
+#   bench's numerical resolution, would add 0.2 V over 2 ms.
+# Monte Carlo (every seed): the hold is the "active" worst case: from cycle 5 on the 14 neighbour WWLs stay at
+#   the write level (-0.24 V) with both WBLs at their hold level, i.e. the neighbours are written the adverse
+#   data continuously (the DC equivalent of a neighbour write every cycle at 96 % duty): the coupling step of
+#   the neighbours' data and the bias of written-to neighbours are in the transient itself. The window's
+#   toggling WBL sources are altered to constants (no breakpoints). Transient to t0 + HOLD us. Criteria per
+#   cell, each time from the cell's own t0 (-1 = not reached in the window, censored):
 #   voltage: '1' below min(V1w, VDD) - 0.3 V; '0' above V0w + 0.3 V, and 0 if V0w > VDD-0.55-0.2 V;
 #   read: SN crosses the level where the quasi-static DC read current reaches Iref +/- dI (from rd_deck.tcl,
 #         the same seed's lone read devices; 0 if the written level is already past it).
-#   Reported with the disturbance applied as an extra droop of dcyc per 10 ns cycle over the whole hold
-#   (pessimistic: a neighbour write every cycle, for ever) and plain (static hold only).
 # usage: tclsh ret_deck.tcl FLAT.spice CORNER OUT.spice -rd RD.out -conds {{27 1.62} {85 1.98} ...}
 #        [-seeds {1 .. 40}] [-rows {5 10}] [-ncyc 50] [-hold 2000] [-tag name]
 lassign $argv flat corner out
@@ -53,11 +62,13 @@ proc levels {init seq} {
   return $p
 }
 set win {}; for {set k $c0} {$k < $c0+$ncyc} {incr k} { lappend win $k }
+if {$ncyc % 2 || $ncyc < 6} { puts stderr "ret_deck: -ncyc must be even and >= 6"; exit 1 }
 set seqw {1 1 2 0 3 1 4 0}
 set seqa $seqw; set seqb $seqw
 foreach k $win { lappend seqa $k [expr {($c0+$ncyc-1-$k) % 2 == 0}]; lappend seqb $k [expr {($c0+$ncyc-1-$k) % 2 == 1}] }
 set seqs $seqw; lappend seqs $c0 1
 set seqsb $seqw; lappend seqsb $c0 0
+# cycle 0 (neighbour init): XA WBL 0, XB WBL VDD -> initial levels of the PWLs
 
 # read thresholds of each seed from the rd_deck run of this corner
 set f [open $O(-rd)]; set R {}
@@ -84,15 +95,16 @@ puts $o "Venw enw 0 dc 1"
 puts $o "Venb enb 0 dc 1"
 puts $o "Vu1 u1 0 pwl([pulse {1 3}])"
 puts $o "Vu0 u0 0 pwl([pulse {1 4}])"
+puts $o "Vui ui 0 pwl([pulse 0])"
 puts $o "Vuo uo 0 pwl([pulse $win])"
 puts $o "Vda da 0 pwl([levels 0 $seqa])"
-puts $o "Vdb db 0 pwl([levels 0 $seqb])"
+puts $o "Vdb db 0 pwl([levels 1 $seqb])"
 puts $o "Vdsa dsa 0 pwl([levels 0 $seqs])"
-puts $o "Vdsb dsb 0 pwl([levels 0 $seqsb])"
+puts $o "Vdsb dsb 0 pwl([levels 1 $seqsb])"
 puts $o ".param vwl=-0.24"
 puts $o "Bw1 w1 0 v = v(vdd) - (v(vdd)-vwl)*v(u1)"
 puts $o "Bw0 w0 0 v = v(vdd) - (v(vdd)-vwl)*v(u0)"
-puts $o "Bwo wo 0 v = v(vdd) - (v(vdd)-vwl)*v(uo)*v(enw)"
+puts $o "Bwo wo 0 v = v(vdd) - (v(vdd)-vwl)*(v(ui) + v(uo)*v(enw))"
 puts $o "Bwbla wbla 0 v = v(vdd)*(v(da)*v(enb) + v(dsa)*(1-v(enb)))"
 puts $o "Bwblb wblb 0 v = v(vdd)*(v(db)*v(enb) + v(dsb)*(1-v(enb)))"
 foreach x {a b} {
@@ -117,21 +129,25 @@ setseed 1
 mc_source
 "
 set ci 0
+set wk [expr {($c0+2)*10}]n
 foreach cd $O(-conds) {
   lassign $cd tc vd; incr ci
   append c "option temp=$tc\nalter vvdd dc=$vd\n"
   foreach {run ew eb} {st 0 0 nb 1 0 tg 1 1} {
     append c "alter venw dc=$ew\nalter venb dc=$eb\ntran 1n $tw 0 5n\n"
     foreach n {a0 b1} {
-      append c "meas tran s$n find v(sn$n) at=$ws\nmeas tran e$n find v(sn$n) at=$we\nlet $run$n = e$n - s$n\nset $run$n = \"\$&$run$n\"\n"
+      append c "meas tran s$n find v(sn$n) at=$ws\nmeas tran k$n find v(sn$n) at=$wk\nmeas tran e$n find v(sn$n) at=$we
+let x = k$n - s$n\nset ${run}k$n = \"\$&x\"\nlet x = e$n - k$n\nset ${run}e$n = \"\$&x\"\n"
     }
     append c "destroy all\n"
   }
   foreach n {a0 b1} d {0 1} {
     set sg [expr {$d ? "-" : ""}]
-    append c "let dnb = ${sg}(\$nb$n - \$st$n)/$ncyc\nlet dtg = ${sg}(\$tg$n - \$st$n)/$ncyc
+    append c "let step = ${sg}(\$nbk$n - \$stk$n)
+let dnb = ${sg}(\$nbe$n - \$ste$n)/[expr {$ncyc-2}]\nlet dtg = ${sg}(\$tge$n - \$ste$n)/[expr {$ncyc-2}]
 let dd = dnb\nif dtg > dnb\n  let dd = dtg\nend\nif dd < 0\n  let dd = 0\nend\nset dc${ci}_$d = \"\$&dd\"
-echo DIST $O(-tag) $corner $tc $vd 1 $n static \$st$n nbr \$nb$n tog \$tg$n dnbr \$&dnb dtog \$&dtg dcyc \$&dd ncyc $ncyc
+let ss = step\nif ss < 0\n  let ss = 0\nend\nset st${ci}_$d = \"\$&ss\"
+echo DIST $O(-tag) $corner $tc $vd 1 $n step \$&step dnbr \$&dnb dtog \$&dtg dcyc \$&dd stepa \$&ss static \$ste$n ncyc $ncyc
 destroy all\n"
   }
 }
@@ -139,9 +155,9 @@ append c "* Monte Carlo\n"
 foreach sd $O(-seeds) {
   append c "setseed $sd
 mc_source
-alter venw dc=0
+alter venw dc=1
 alter venb dc=0
-alter @vuo\[pwl\] = \[ 0 0 1 0 \]
+alter @vuo\[pwl\] = \[ 0 0 [expr {$c0*10+0.2}]n 0 [expr {$c0*10+0.4}]n 1 \]
 alter @vda\[pwl\] = \[ 0 0 1 0 \]
 alter @vdb\[pwl\] = \[ 0 0 1 0 \]
 "
@@ -152,11 +168,9 @@ alter @vdb\[pwl\] = \[ 0 0 1 0 \]
     append c "option temp=$tc\nalter vvdd dc=$vd\ntran 1n $tstop 0 20u\nlet vref = $vd - 0.55\nlet vdd = $vd\n"
     foreach n $cells {
       set d [string index $n 1]; set t [dict get $t0 $d]
-      append c "meas tran w$n find v(sn$n) at=$t\nlet dp = \$dc${ci}_$d\nlet vr = [set vr$n]\n"
-      foreach {suf corr} {0 0 {} 1} {
-        # suffix '' = disturbance applied (headline), '0' = static hold only
-        set p [expr {$corr ? "v(sn$n) [expr {$d ? "-" : "+"}] dp*(time - $t)/$tclk" : "v(sn$n)"}]
-        append c "let p = $p\n"
+      append c "meas tran w$n find v(sn$n) at=$t\nlet vr = [set vr$n]\n"
+      foreach suf {{}} {
+        append c "let p = v(sn$n)\n"
         if {$d} {
           append c "let lim = w$n - 0.3\nif w$n > vdd\n  let lim = vdd - 0.3\nend
 let tv$n$suf = -1\nmeas tran tv$n$suf when p=lim fall=1 from=$t
@@ -168,7 +182,7 @@ let tr$n$suf = 0\nif w$n < vr\n  let tr$n$suf = -1\n  meas tran tr$n$suf when p=
         }
         append c "if tv$n$suf > 0\n  let tv$n$suf = tv$n$suf - $t\nend\nif tr$n$suf > 0\n  let tr$n$suf = tr$n$suf - $t\nend\n"
       }
-      append c "echo RET $O(-tag) $corner $tc $vd $sd $n w \$&w$n tv \$&tv$n tr \$&tr$n tv_static \$&tv${n}0 tr_static \$&tr${n}0 dcyc \$dc${ci}_$d vr [set vr$n] iref $iref\n"
+      append c "echo RET $O(-tag) $corner $tc $vd $sd $n w \$&w$n tv \$&tv$n tr \$&tr$n vr [set vr$n] iref $iref\n"
     }
     append c "destroy all\n"
   }

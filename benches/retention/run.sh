@@ -1,22 +1,23 @@
 #!/usr/bin/env bash
 # run.sh - retention benches of gca_col16 (see docs/retention.md).
-# usage: benches/retention/run.sh full|short OUTDIR SCH_NETLIST RCX_NETLIST
+# usage: benches/retention/run.sh full|short OUTDIR SCH_NETLIST RCX_NETLIST [FAULT_NETLIST]
 #   NETLIST=sch|rcx|"sch rcx" (default both) picks the netlists; JOBS parallel ngspice processes (xargs -P).
 #   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, seeds 1..40, disturbance window 100 cycles;
 #          one ngspice process per netlist x corner x temperature (3 VDD x 40 seeds inside).
 #   short: corners tt ss ff, 27/85 C, VDD 1.62/1.98, seeds 1..5, window 20 cycles; one process per netlist x
-#          corner; plus the planted fault (write L 0.25 -> 0.15 in a copy of the RCX netlist) at tt ss ff,
-#          27/85 C, VDD 1.98, seeds 1..2.
+#          corner; plus the planted fault at tt ss ff, 27/85 C, VDD 1.98, seeds 1..2: FAULT_NETLIST (the
+#          layout-level column with write L 0.15, extracted) or, without it, write L 0.25 -> 0.15 substituted
+#          in a copy of the RCX netlist.
 # Writes OUTDIR/{flat_*.spice, rd_*.out, ret_*.out, times.tsv, summary.tsv, report.md, seeds.tsv, dist.png,
 # measured.tsv} and, in short form, OUTDIR/fault_measured.tsv, fault_spec.tsv.
 set -u
-mode=$1; out=$2; src_sch=$3; src_rcx=$4
+mode=$1; out=$2; src_sch=$3; src_rcx=$4; src_fault=${5:-}
 here=$(cd "$(dirname "$0")" && pwd)
 JOBS=${JOBS:-$(nproc)}
 NETLIST=${NETLIST:-sch rcx}
 HOLD=${RET_HOLD:-2000}
 case $mode in
-  full)  corners="tt ss ff sf fs"; temps="27 85"; vdds="1.62 1.8 1.98"; seeds=$(seq -s' ' 1 40); ncyc=100; split=temp ;;
+  full)  corners="tt ss ff sf fs"; temps="27 85"; vdds="1.62 1.8 1.98"; seeds=$(seq -s' ' 1 40); ncyc=40; split=temp ;;
   short) corners="tt ss ff"; temps="27 85"; vdds="1.62 1.98"; seeds=$(seq -s' ' 1 5); ncyc=20; split=corner ;;
   *) echo "run.sh: mode full|short" >&2; exit 2 ;;
 esac
@@ -28,7 +29,11 @@ for nl in $NETLIST; do
   tclsh "$here/prep_netlist.tcl" "$src" "$out/flat_$nl.spice" -rows "5 10" || exit 1
 done
 if [ $mode = short ]; then
-  tclsh "$here/prep_netlist.tcl" "$src_rcx" "$out/flat_fault.spice" -rows "5 10" -fault wl_min || exit 1
+  if [ -n "$src_fault" ]; then
+    tclsh "$here/prep_netlist.tcl" "$src_fault" "$out/flat_fault.spice" -rows "5 10" || exit 1
+  else
+    tclsh "$here/prep_netlist.tcl" "$src_rcx" "$out/flat_fault.spice" -rows "5 10" -fault wl_min || exit 1
+  fi
 fi
 conds() { local l=""; for t in $1; do for v in $2; do l="$l {$t $v}"; done; done; echo "$l"; }
 # read-current thresholds: one deck per corner (shared by both netlists)
