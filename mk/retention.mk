@@ -52,7 +52,7 @@ $(B)/measured/retention_short.tsv: $(RET_NEEDS) $(RET_SRC_fault) $(RET_SCRIPTS) 
 	@mkdir -p $(@D) $(B)/reports
 	@NETLIST="$(or $(NETLIST),sch rcx)" benches/retention/run.sh short $(RET)/short $(RET_SRC_sch) $(RET_SRC_rcx) $(RET_SRC_fault)
 	@$(RET_COLLECT) -summary $(RET)/short/summary.tsv -report $(RET)/short/report.md -measured $@.tmp \
-	  $(filter-out $(RET)/short/fault_%,$(wildcard $(RET)/short/ret_*.out))
+	  $(RET)/short/ret_*.out
 	@$(RET_COLLECT) -measured $(RET)/short/fault_measured.tsv $(RET)/short/fault_*.out
 	@tclsh signoff/spec_check.tcl -spec spec/spec.tsv -out $(RET)/short/fault_spec.tsv $(RET)/short/fault_measured.tsv \
 	  > $(RET)/short/fault_spec.log 2>&1; \
