@@ -126,3 +126,6 @@ namespace eval ::uct::rules {
 dict set ::uct::rules::R sa_nf4   {4 sa.nf4 "sense amplifier: finger count of every device a multiple of 4 (two mirrored rows, each a palindrome)"}
 dict set ::uct::rules::R sa_w_max {10000 lib.sa_w "sense amplifier: max finger W (block generator limit)"}
 dict set ::uct::rules::R sa_l_max {4000 lib.sa_l "sense amplifier: max gate L (block generator limit)"}
+dict set ::uct::rules::R wwl_w_max  {10000 lib.wwl_w  "WWL level shifter: max device W (block generator limit)"}
+dict set ::uct::rules::R wwl_l_max  {10000 lib.wwl_l  "WWL level shifter: max gate L of the delay inverters and the pfet capacitor (block generator limit)"}
+dict set ::uct::rules::R wwl_cc_max {20000 lib.wwl_cc "WWL level shifter: coupling capacitor side max (one cap_mim_m3_1 unit)"}
