@@ -41,14 +41,14 @@ for c in $corners; do
   tclsh "$here/rd_deck.tcl" $c "$out/rd_$c.spice" -temps "$temps" -vdds "$vdds" -seeds "$seeds" || exit 1
   echo "rd_$c" >> "$out/jobs_rd.txt"
 done
-run_jobs() {  # file of deck stems; each runs as one ngspice process, wall time logged
-  xargs -P "$JOBS" -I{} sh -c 'cd "$1" && s=$(date +%s.%N) && OMP_NUM_THREADS=1 ngspice -b "$2.spice" > "$2.out" 2> "$2.err"; echo "$2	$(echo "$(date +%s.%N) - $s" | bc)" >> times.tsv' sh "$out" {} < "$1"
+run_jobs() {  # file of deck stems; each runs as one ngspice process; times.tsv: stem, wall s, user CPU s
+  xargs -P "$JOBS" -I{} sh -c 'cd "$1" && OMP_NUM_THREADS=1 /usr/bin/time -f "%e	%U" -o "$2.time" ngspice -b "$2.spice" > "$2.out" 2> "$2.err"; echo "$2	$(cat "$2.time")" >> times.tsv' sh "$out" {} < "$1"
 }
 : > "$out/times.tsv"
 t0=$(date +%s.%N)
 run_jobs "$out/jobs_rd.txt"
 for c in $corners; do grep -q '^RD' "$out/rd_$c.out" || { echo "run.sh: rd_$c produced no thresholds (see $out/rd_$c.err)" >&2; exit 1; }; done
-for nl in $NETLIST; do for c in $corners; do
+for nl in $(echo $NETLIST | tr " " "\n" | sort -r); do for c in $corners; do
   if [ $split = temp ]; then
     for t in $temps; do
       tclsh "$here/ret_deck.tcl" "$out/flat_$nl.spice" $c "$out/ret_${nl}_${c}_$t.spice" -rd "$out/rd_$c.out" \
@@ -68,10 +68,9 @@ if [ $mode = short ]; then
     echo "fault_$c" >> "$out/jobs_ret.txt"
   done
 fi
-# longest jobs first
-sort -r -o "$out/jobs_ret.txt" "$out/jobs_ret.txt"
+# the longest jobs (rcx) were listed first
 run_jobs "$out/jobs_ret.txt"
-echo "total	$(echo "$(date +%s.%N) - $t0" | bc)" >> "$out/times.tsv"
+echo "total	$(echo "$(date +%s.%N) - $t0" | bc)	load $(cut -d' ' -f1-3 /proc/loadavg)" >> "$out/times.tsv"
 for j in $(cat "$out/jobs_ret.txt"); do
   grep -q '^RET' "$out/$j.out" || { echo "run.sh: $j produced no results (see $out/$j.err, $out/$j.out)" >&2; exit 1; }
 done
