@@ -34,9 +34,9 @@
 # CLK INP INN QP QM OUTP OUTM VDD VSS; TAIL XP XM are labelled.
 namespace eval ::uct::sa {
     namespace path ::uct
-    variable defaults [dict create in_model nfet_01v8_lvt in_w 2.0 in_l 0.5 in_nf 8 \
-        ln_w 2.0 ln_l 0.3 ln_nf 4 tail_w 1.0 tail_l 0.15 tail_nf 4 lp_w 1.0 lp_l 0.3 lp_nf 4 \
-        rst_w 0.42 rst_l 0.15 rst_nf 4 invn_w 0.42 invp_w 0.5 inv_l 0.15 inv_nf 4]
+    variable defaults [dict create in_model nfet_01v8_lvt in_w 4.0 in_l 0.5 in_nf 8 \
+        ln_w 4.0 ln_l 0.3 ln_nf 4 tail_w 4.0 tail_l 0.15 tail_nf 4 lp_w 2.0 lp_l 0.3 lp_nf 4 \
+        rst_w 1.0 rst_l 0.15 rst_nf 4 invn_w 1.0 invp_w 1.5 inv_l 0.15 inv_nf 4]
     variable swap {A B B A C E E C L M M L F G G F H I I H J K K J N O O N T T D D}
     variable pins {CLK in INP in INN in QP out QM out OUTP out OUTM out VDD inout VSS inout}
     # column order (inner to outer) and rail order: pairs adjacent, so the mirrored half swaps neighbours
@@ -149,12 +149,15 @@ namespace eval ::uct::sa {
         }
         return $out
     }
-    proc order_nets {nets} {
+    proc order_nets {nets {order {}}} {
         variable colorder
+        if {$order eq ""} { set order $colorder }
         set o {}
-        foreach n $colorder { if {$n in $nets} { lappend o $n } }
+        foreach n $order { if {$n in $nets} { lappend o $n } }
         return $o
     }
+    # rail order from the islands outwards: the fast differential nets nearest (shortest straps)
+    variable railorder {OUTM VDD VSS CLK OUTP XP TAIL XM INP INN QP QM}
 
     # Plan: rows with their rails and origins, columns, extents. Pure Tcl.
     proc plan {p} {
@@ -186,7 +189,8 @@ namespace eval ::uct::sa {
                 lassign [slot_nets $devs $kind $s] D G S
                 lappend tn $D $S; lappend bn $G
             }
-            set tn [order_nets [lsort -unique $tn]]; set bn [order_nets [lsort -unique $bn]]
+            variable railorder
+            set tn [order_nets [lsort -unique $tn] $railorder]; set bn [order_nets [lsort -unique $bn] $railorder]
             if {$flip} {
                 set sw {XP XM XM XP OUTP OUTM OUTM OUTP QP QM QM QP INP INN INN INP}
                 set tn [lmap n $tn {expr {[dict exists $sw $n] ? [dict get $sw $n] : $n}}]
@@ -219,27 +223,42 @@ namespace eval ::uct::sa {
         set nets {}
         foreach r $R { lappend nets {*}[dict get $r top] {*}[dict get $r bot] }
         set nets [order_nets [lsort -unique $nets]]
+        # Columns: the common nets (VSS VDD CLK TAIL) on both sides; of each differential pair one net on the
+        # left (XP OUTM QP INP) and its partner on the right at the same place. With the bottom half drawn
+        # rotated by 180 degrees, the whole block is point-symmetric with P and M swapped: every parasitic
+        # of a net equals its partner's. A rail of a one-sided net runs from its column to the far edge of
+        # the devices only.
         set cols {}
         set j 0
-        foreach n $nets {
+        set xdev [expr {$half + 100}]
+        set span [dict create]
+        foreach {l r} {VSS VSS VDD VDD CLK CLK TAIL TAIL XP XM OUTM OUTP QP QM INP INN} {
+            if {$l ni $nets && $r ni $nets} continue
             set x1 [expr {-$half - 300 - $j*$RP}]
-            lappend cols [list $n [expr {$x1 - $RW}] $x1 L]
+            lappend cols [list $l [expr {$x1 - $RW}] $x1 L]
             set x0 [expr {$half + 300 + $j*$RP}]
-            lappend cols [list $n $x0 [expr {$x0 + $RW}] R]
+            lappend cols [list $r $x0 [expr {$x0 + $RW}] R]
             incr j
         }
         set xl [expr {-$half - 300 - ($j-1)*$RP - $RW - 30}]
         set xr [expr {-$xl}]
-        return [dict create rows $R cols $cols nets $nets xl $xl xr $xr half $half devs $devs gap $gap]
+        foreach n $nets {
+            set sides [lmap c $cols {expr {[lindex $c 0] eq $n ? [lindex $c 3] : [continue]}}]
+            if {[llength $sides] == 2} { dict set span $n [list $xl $xr] } \
+            elseif {$sides eq "L"} { dict set span $n [list $xl $xdev] } \
+            else { dict set span $n [list [expr {-$xdev}] $xr] }
+        }
+        return [dict create rows $R cols $cols nets $nets xl $xl xr $xr half $half devs $devs gap $gap span $span]
     }
 
     # ---- painting with the current row's y transform ----
     variable Yo 0
     variable flip 0
     proc gy {y} { variable Yo; variable flip; return [expr {$flip ? $Yo - $y : $Yo + $y}] }
+    proc gx {x} { variable flip; return [expr {$flip ? -$x : $x}] }
     proc rp {layer x0 y0 x1 y1} {
-        set a [gy $y0]; set b [gy $y1]
-        paint $layer $x0 [expr {min($a,$b)}] $x1 [expr {max($a,$b)}]
+        set a [gy $y0]; set b [gy $y1]; set c [gx $x0]; set d [gx $x1]
+        paint $layer [expr {min($c,$d)}] [expr {min($a,$b)}] [expr {max($c,$d)}] [expr {max($a,$b)}]
     }
     proc rvia1 {xc yc} {
         set h [expr {[rules::get via_w] / 2 + [rules::get m1_enc_via]}]
@@ -288,29 +307,32 @@ namespace eval ::uct::sa {
             rp polycont $a $gky0 $b $gky1
             rp locali [expr {$a-$lie1}] $gky0 [expr {$b+$lie1}] $gky1
             rp mcon $a $gky0 $b $gky1
-            rp metal1 [expr {$a-45}] $ybot [expr {$b+45}] [expr {$gky1+$m1e1}]
+            # straps end just past their own rail (the rotated half gives every net its partner's strap lengths)
+            rp metal1 [expr {$a-45}] [expr {[dict get $bot $gn] - $v1e1 - 75}] [expr {$b+45}] [expr {$gky1+$m1e1}]
             rvia1 [expr {($a+$b)/2}] [dict get $bot $gn]
             foreach {cx net} [list [expr {$x0+$g}] $sn [expr {$x0+$sd+$l+$g}] $dn] {
                 set cx1 [expr {$cx + $c}]
                 rp [dict get $t dc] $cx $de $cx1 [expr {$w-$de}]
                 rp locali $cx [expr {$de-$lie1}] $cx1 [expr {$w-$de+$lie1}]
                 rp mcon $cx $de $cx1 [expr {$w-$de}]
-                rp metal1 [expr {$cx-45}] [expr {$de-$m1e1}] [expr {$cx1+45}] $ytop
+                rp metal1 [expr {$cx-45}] [expr {$de-$m1e1}] [expr {$cx1+45}] [expr {[dict get $top $net] + $v1e1 + 75}]
                 rvia1 [expr {($cx+$cx1)/2}] [dict get $top $net]
             }
-            lappend fingers [list $s $xc [gy [expr {$w/2.0}]]]
+            lappend fingers [list $s [gx $xc] [gy [expr {$w/2.0}]]]
             incr k
         }
-        # rails across the block, with one via1 at each column of the rail's net
+        # rails (global x: from the net's column(s) across the devices), one via1 at each column of the net
         set rails {}
         foreach {side d} [list top $top bot $bot] {
             dict for {net yc} $d {
-                rp metal2 [dict get $pl xl] [expr {$yc-$RW/2}] [dict get $pl xr] [expr {$yc+$RW/2}]
+                set yg [gy $yc]
+                lassign [dict get $pl span $net] xa xb
+                paint metal2 $xa [expr {$yg-$RW/2}] $xb [expr {$yg+$RW/2}]
                 foreach col [dict get $pl cols] {
                     lassign $col cn cx0 cx1
-                    if {$cn eq $net} { rvia1 [expr {($cx0+$cx1)/2}] $yc }
+                    if {$cn eq $net} { pair::via1_at [expr {($cx0+$cx1)/2}] $yg }
                 }
-                lappend rails [list $net [gy $yc]]
+                lappend rails [list $net $yg]
             }
         }
         return [dict create fingers $fingers rails $rails band [list [gy [dict get $r ylo]] [gy [dict get $r yhi]]]]
@@ -323,26 +345,30 @@ namespace eval ::uct::sa {
         set th [rules::get tap_w_min]
         set drawn {}
         foreach r [dict get $pl rows] { lappend drawn [draw_row $r $pl] }
-        # metal1 columns over the full height
-        set ymin 1e12; set ymax -1e12
+        # metal1 columns: each over the rails of its net (VDD also over the n-tap strips)
+        set yr [dict create]
+        set e1 [expr {130 + [rules::get m1_enc_via1] - [rules::get m1_enc_via]}]
         foreach d $drawn { foreach rl [dict get $d rails] { lassign $rl n y
-            set ymin [expr {min($ymin, $y)}]; set ymax [expr {max($ymax, $y)}] } }
-        set ymin [expr {int($ymin) - 130 - [rules::get m1_enc_via1] + [rules::get m1_enc_via]}]
-        set ymax [expr {int($ymax) + 130 + [rules::get m1_enc_via1] - [rules::get m1_enc_via]}]
-        # n-tap strip of each p row on its outer (diffusion) side; the columns reach over them (VDD contacts)
+            if {![dict exists $yr $n]} { dict set yr $n [list $y $y] }
+            lassign [dict get $yr $n] a b
+            dict set yr $n [list [expr {min($a, $y)}] [expr {max($b, $y)}]] } }
+        dict for {n ab} $yr { lassign $ab a b; dict set yr $n [list [expr {int($a) - $e1}] [expr {int($b) + $e1}]] }
+        # n-tap strip of each p row on its outer (diffusion) side; the VDD columns reach over them
         set nstrips {}
         foreach r [dict get $pl rows] d $drawn {
             if {[dict get $r kind] ne "p"} continue
             lassign [lsort -integer [dict get $d band]] b0 b1
             if {[dict get $r Yo] > 0} { set y0 [expr {$b1 + $gap/2 - $th/2}] } else { set y0 [expr {$b0 - $gap/2 - $th/2}] }
             lappend nstrips [list $y0 $b0 $b1 [expr {[dict get $r Yo] > 0}]]
-            set ymin [expr {min($ymin, $y0 - 10)}]; set ymax [expr {max($ymax, $y0 + $th + 10)}]
+            lassign [dict get $yr VDD] a b
+            dict set yr VDD [list [expr {min($a, $y0 - 10)}] [expr {max($b, $y0 + $th + 10)}]]
         }
         set colbox [dict create]
         foreach col [dict get $pl cols] {
             lassign $col n x0 x1 side
+            lassign [dict get $yr $n] ymin ymax
             paint metal1 $x0 $ymin $x1 $ymax
-            if {$side eq "L"} { dict set colbox $n [list $x0 $ymin $x1 $ymax] }
+            if {$side eq "L" || ![dict exists $colbox $n]} { dict set colbox $n [list $x0 $ymin $x1 $ymax] }
         }
         set xcol [dict create]
         foreach col [dict get $pl cols] { lassign $col n x0 x1; dict lappend xcol $n [expr {($x0+$x1)/2}] }
@@ -447,6 +473,7 @@ namespace eval ::uct::sa {
                 set w [lindex $u 1]
                 set xc [expr {-$n * $P / 2 + $k*$P + $P/2}]
                 set y [expr {[dict get $r flip] ? [dict get $r Yo] - $w/2.0 : [dict get $r Yo] + $w/2.0}]
+                if {[dict get $r flip]} { set xc [expr {-$xc}] }
                 lappend out [list $s [format %.4f [expr {$xc/1000.0}]] [format %.4f [expr {$y/1000.0}]]]
                 incr k
             }
