@@ -35,10 +35,12 @@
 #   read: SN crosses the level where the quasi-static DC read current reaches Iref +/- dI (from rd_deck.tcl,
 #         the same seed's lone read devices; 0 if the written level is already past it).
 # usage: tclsh ret_deck.tcl FLAT.spice CORNER OUT.spice -rd RD.out -conds {{27 1.62} {85 1.98} ...}
-#        [-seeds {1 .. 40}] [-rows {5 10}] [-ncyc 50] [-hold 2000] [-tag name]
+#        [-seeds {1 .. 40}] [-rows {5 10}] [-ncyc 50] [-hold 2000] [-tag name] [-distconds {...}]
+#   -distconds: the conditions of the disturbance runs (default: all of -conds; {} = none)
 lassign $argv flat corner out
 array set O {-seeds {} -rows {5 10} -tag x -hold 2000 -ncyc 50 -rd {} -conds {{27 1.8}}}
 array set O [lrange $argv 3 end]
+if {![info exists O(-distconds)]} { set O(-distconds) $O(-conds) }
 if {$O(-seeds) eq ""} { for {set i 1} {$i <= 40} {incr i} { lappend O(-seeds) $i } }
 foreach s $O(-seeds) { if {$s < 1} { puts stderr "ret_deck: seeds start at 1"; exit 1 } }
 lassign $O(-rows) r1 r0
@@ -128,10 +130,9 @@ save v(sna1) v(sna0) v(snb1) v(snb0)
 setseed 1
 mc_source
 "
-set ci 0
 set wk [expr {($c0+2)*10}]n
-foreach cd $O(-conds) {
-  lassign $cd tc vd; incr ci
+foreach cd $O(-distconds) {
+  lassign $cd tc vd; set ci [string map {. p} $tc$vd]
   append c "option temp=$tc\nalter vvdd dc=$vd\n"
   foreach {run ew eb} {st 0 0 nb 1 0 tg 1 1} {
     append c "alter venw dc=$ew\nalter venb dc=$eb\ntran 1n $tw 0 5n\n"

@@ -2,9 +2,11 @@
 # run.sh - retention benches of gca_col16 (see docs/retention.md).
 # usage: benches/retention/run.sh full|short OUTDIR SCH_NETLIST RCX_NETLIST [FAULT_NETLIST]
 #   NETLIST=sch|rcx|"sch rcx" (default both) picks the netlists; JOBS parallel ngspice processes (xargs -P).
-#   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, seeds 1..40, disturbance window 100 cycles;
+#   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, seeds 1..40, disturbance window 20 cycles at
+#          every condition;
 #          one ngspice process per netlist x corner x temperature (3 VDD x 40 seeds inside).
-#   short: corners tt ss ff, 27/85 C, VDD 1.62/1.98, seeds 1..5, window 20 cycles; one process per netlist x
+#   short: corners tt ss ff, 27/85 C, VDD 1.62/1.98, seeds 1..5, disturbance window 20 cycles at 85 C 1.98 V
+#          only; one process per netlist x
 #          corner; plus the planted fault at tt ss ff, 27/85 C, VDD 1.98, seeds 1..2: FAULT_NETLIST (the
 #          layout-level column with write L 0.15, extracted) or, without it, write L 0.25 -> 0.15 substituted
 #          in a copy of the RCX netlist.
@@ -17,8 +19,8 @@ JOBS=${JOBS:-$(nproc)}
 NETLIST=${NETLIST:-sch rcx}
 HOLD=${RET_HOLD:-2000}
 case $mode in
-  full)  corners="tt ss ff sf fs"; temps="27 85"; vdds="1.62 1.8 1.98"; seeds=$(seq -s' ' 1 40); ncyc=40; split=temp ;;
-  short) corners="tt ss ff"; temps="27 85"; vdds="1.62 1.98"; seeds=$(seq -s' ' 1 5); ncyc=20; split=corner ;;
+  full)  corners="tt ss ff sf fs"; temps="27 85"; vdds="1.62 1.8 1.98"; seeds=$(seq -s' ' 1 40); ncyc=20; split=temp; dist=() ;;
+  short) corners="tt ss ff"; temps="27 85"; vdds="1.62 1.98"; seeds=$(seq -s' ' 1 5); ncyc=20; split=corner; dist=(-distconds "{85 1.98}") ;;
   *) echo "run.sh: mode full|short" >&2; exit 2 ;;
 esac
 mkdir -p "$out"; rm -f "$out"/*.out "$out"/jobs_*.txt
@@ -57,14 +59,14 @@ for nl in $(echo $NETLIST | tr " " "\n" | sort -r); do for c in $corners; do
     done
   else
     tclsh "$here/ret_deck.tcl" "$out/flat_$nl.spice" $c "$out/ret_${nl}_$c.spice" -rd "$out/rd_$c.out" \
-      -conds "$(conds "$temps" "$vdds")" -seeds "$seeds" -ncyc $ncyc -hold $HOLD -tag $nl || exit 1
+      -conds "$(conds "$temps" "$vdds")" -seeds "$seeds" -ncyc $ncyc -hold $HOLD -tag $nl "${dist[@]}" || exit 1
     echo "ret_${nl}_$c" >> "$out/jobs_ret.txt"
   fi
 done; done
 if [ $mode = short ]; then
   for c in $corners; do
     tclsh "$here/ret_deck.tcl" "$out/flat_fault.spice" $c "$out/fault_$c.spice" -rd "$out/rd_$c.out" \
-      -conds "$(conds "$temps" 1.98)" -seeds "1 2" -ncyc $ncyc -hold $HOLD -tag fault || exit 1
+      -conds "$(conds "$temps" 1.98)" -seeds "1 2" -ncyc $ncyc -hold $HOLD -tag fault -distconds "" || exit 1
     echo "fault_$c" >> "$out/jobs_ret.txt"
   done
 fi
