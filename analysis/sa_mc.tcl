@@ -4,13 +4,15 @@
 #
 #   tclsh analysis/sa_mc.tcl -cell NAME -celldir DIR -extdir DIR -run DIR -out RESULTS.tsv
 #        [-views "ext sch"] [-corners "tt ss ff sf fs"] [-temps "27 85"] [-vdds "1.62 1.8 1.98"]
-#        [-n 200] [-seed 1] [-nbis 8] [-range 0.048] [-teval 2e-9] [-cmhi 0.6] [-cmlo 0.95] [-vres 0.05]
+#        [-n 200] [-seed 1] [-nbis 8] [-range 0.048] [-teval 2e-9] [-cmhi 0.6] [-cmlo 0.85] [-vres 0.05]
 #        [-grad 0.1] [-edge 1.0] [-eyratio 0.5] [-eywin 5.0] [-saref 2.75] [-ex 10.6]
-#        [-kit "tt 27 1.8"] [-fault none|halfA] [-rth 50] [-jobs 2] [-measured FILE] [-samples FILE]
+#        [-kit "tt 27 1.8"] [-mm 1|0] [-fault none|halfA] [-rth 1e12] [-merge 1] [-jobs 2] [-measured FILE] [-samples FILE]
 #
 # -celldir holds NAME.sch (the generator's schematic: view sch, netlisted by xschem); -extdir holds
 # NAME_rcx.spice and NAME.res.ext from signoff/extract_rc.sh (view ext). analysis/sa_netlist.tcl turns each
-# into `sa_dut` (one instance per finger, a gate source per finger, resistors below -rth ohm merged).
+# into `sa_dut` (a gate source per instance; resistors below -rth ohm merged; with -merge 1 the identical
+# parallel fingers of a device one instance with mult=N: by default C-only and merged, ~5x faster; the
+# resistor and per-finger form, -rth 50 -merge 0, is the cross-check in docs/sa.md).
 # One ngspice process per view and corner (models loaded once; temperatures, VDDs and samples loop inside
 # benches/sa/sa_mc.ctl); at most -jobs at a time.
 #
@@ -21,7 +23,8 @@
 # neighbouring device within -saref um in its row, and -ex * -edge * -eyratio mV x U(0,1) per exposed row side
 # (no other row within -eywin um), shared by the row. The schematic view has no positions: kit mismatch only.
 # With -kit "CORNER TEMP VDD" the extracted view repeats that condition without the layout shifts (K lines):
-# the layout-induced part is then vos - vos_kit per sample.
+# the layout-induced part is then vos - vos_kit per sample. -mm 0 loads the plain corner (no kit mismatch):
+# the offsets are then the layout-induced part alone (parasitic asymmetry + gradient/edge shifts).
 #
 # Offset = Vd at which the decision flips (INP - INN), bisection at Vcm = VDD - cmhi (near the NMOS precharge
 # level, where the offset is largest). Reported per condition: mean, sigma (n-1), 3 sigma, |mean| + 3 sigma
@@ -38,8 +41,8 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 array set opt {-views {ext sch} -corners {tt ss ff sf fs} -temps {27 85} -vdds {1.62 1.8 1.98} -n 200 -seed 1
-    -nbis 8 -range 0.048 -teval 2e-9 -cmhi 0.6 -cmlo 0.95 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
-    -eywin 5.0 -saref 2.75 -ex 10.6 -kit {} -fault none -rth 50 -jobs 2 -measured {} -samples {}
+    -nbis 8 -range 0.048 -teval 2e-9 -cmhi 0.6 -cmlo 0.85 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
+    -eywin 5.0 -saref 2.75 -ex 10.6 -kit {} -mm 1 -fault none -rth 1e12 -merge 1 -jobs 2 -measured {} -samples {}
     -celldir {} -extdir {} -cell {} -run {} -out {}}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "sa_mc: unknown option $k"; exit 2 }
@@ -85,7 +88,7 @@ foreach v $opt(-views) {
         if {![file exists $d/${NAME}_sim.spice]} { die "xschem did not netlist $sch" }
         set args [list -in $d/${NAME}_sim.spice -cell $NAME]
     } else { die "unknown view '$v' (ext|sch)" }
-    if {[catch {exec tclsh [file join $here sa_netlist.tcl] {*}$args -out $dut -fingers $fing -rth $opt(-rth) -fault $fault} msg]} {
+    if {[catch {exec tclsh [file join $here sa_netlist.tcl] {*}$args -out $dut -fingers $fing -rth $opt(-rth) -merge $opt(-merge) -fault $fault} msg]} {
         die "sa_netlist ($v): $msg"
     }
     lappend views $v
@@ -102,7 +105,8 @@ proc shifts {fingfile} {
     set F [readtsv $fingfile]
     set nf [llength $F]
     if {[dict get [lindex $F 0] x] eq ""} {
-        return [list [lrepeat $nf [lrepeat $opt(-n) 0]] "no positions (schematic): kit mismatch only"]
+        set ns [llength [lsort -unique [lmap f $F {dict get $f src}]]]
+        return [list [lrepeat $ns [lrepeat $opt(-n) 0]] "no positions (schematic): kit mismatch only"]
     }
     set sx 0; set sy 0
     foreach f $F { set sx [expr {$sx + [dict get $f x]}]; set sy [expr {$sy + [dict get $f y]}] }
@@ -175,6 +179,20 @@ proc shifts {fingfile} {
             lset out $i [concat [lindex $out $i] [format %.6g [expr {$sgn * $dv}]]]
         }
     }
+    # per gate source (merged instances: the mean of their fingers' shifts)
+    set bysrc [dict create]
+    foreach f $F s $out { dict lappend bysrc [dict get $f src] $s }
+    set agg {}
+    foreach src [lsort -integer [dict keys $bysrc]] {
+        set l [dict get $bysrc $src]; set m [llength $l]
+        set v {}
+        for {set k 0} {$k < $opt(-n)} {incr k} {
+            set a 0.0; foreach s $l { set a [expr {$a + [lindex $s $k]}] }
+            lappend v [format %.6g [expr {$a / $m}]]
+        }
+        lappend agg $v
+    }
+    set out $agg
     set nx 0; foreach e $fexp f $F { if {![dict get $f dummy]} { incr nx [expr {[lindex $e 0] + [lindex $e 1]}] } }
     set ny 0; foreach e $rexp { incr ny [expr {[lindex $e 0] + [lindex $e 1]}] }
     return [list $out "$nf fingers in $nr rows; active finger sides exposed along L: $nx; row sides exposed: $ny of [expr {2*$nr}]"]
@@ -219,7 +237,7 @@ foreach v $views {
                 RANGE $opt(-range) TSTOPB [expr {0.1e-9 + $teval}] TSTOPR [expr {1.1e-9 + $teval}] TEVAL $teval \
                 CMHI $opt(-cmhi) CMLO $opt(-cmlo) VRES $opt(-vres) KP0 [lindex $kp 0] KP1 [lindex $kp 1] DORES [lindex $kp 2] \
                 @VECTORS@ [string trimright $vec] @SAMPLE@ [string trimright $samp] @ZERO@ [string trimright $zero]] $ctl]
-            set deck [string map [list PDKROOT $PDK CORNER ${corner}_mm DUTFILE [file join $RUN dut_$v.spice]] $bench]
+            set deck [string map [list PDKROOT $PDK CORNER [expr {$opt(-mm) ? "${corner}_mm" : $corner}] DUTFILE [file join $RUN dut_$v.spice]] $bench]
             regsub {\.end\s*$} $deck "" deck
             set f [open [file join $d deck.spice] w]; puts $f $deck; puts $f $c; puts $f ".end"; close $f
             lappend jobs [list $v $corner $pass $d]

@@ -2,7 +2,7 @@
 # Sense-amplifier DUT netlist for the benches (docs/sa.md), written from a netlist of the cell:
 #
 #   tclsh analysis/sa_netlist.tcl -in NET.spice -cell NAME -out DUT.spice -fingers FINGERS.tsv \
-#         [-resext NAME.res.ext] [-rth 50] [-fault none|halfA]
+#         [-resext NAME.res.ext] [-rth 50] [-merge 0|1] [-fault none|halfA]
 #
 # -in is the extracted C+R netlist (signoff/extract_rc.sh: NAME_rcx.spice) or the schematic netlist (xschem,
 # sign-off work dir NAME_sch.spice); the output is `.subckt sa_dut` with the cell's pins in the same order.
@@ -16,9 +16,13 @@
 #    (source value = -dVth). FINGERS.tsv lists i, instance, model, w, l, x, y (um; channel centre from the
 #    extraction's device record, empty for the schematic), the D G S nets (resistor suffixes stripped) and
 #    dummy (gate net = body net or all terminals on one net).
+#  * -merge 1: identical parallel instances (same nodes after the reduction, model and sizes) become one
+#    instance with mult=N m=N (the kit's mismatch formula scales its draw by 1/sqrt(N), as for N fingers);
+#    FINGERS.tsv column src names each finger's gate source. With -rth above every resistor (C only) the
+#    extracted fingers of a device merge into one instance: ~5x faster, used by the benches.
 #  * -fault halfA: planted fault "one sense-pair device halved": every finger of the input device whose gate
 #    is INP gets half its W (and its diffusion areas/perimeters scaled), the rest untouched.
-array set opt {-rth 50 -fault none -resext {} -cell {}}
+array set opt {-rth 50 -fault none -resext {} -cell {} -merge 0}
 foreach {k v} $argv { set opt($k) $v }
 foreach k {-in -out -fingers} { if {![info exists opt($k)]} { puts stderr "sa_netlist: missing $k"; exit 2 } }
 
@@ -98,7 +102,7 @@ if {$opt(-resext) ne ""} {
     close $f
 }
 
-set out {}; set fing {}
+set out {}; set fing {}; set grp [dict create]; set ng 0
 set i 0
 foreach c $body {
     set ty [string tolower [string index $c 0]]
@@ -148,15 +152,43 @@ foreach c $body {
     }
     set ps {}
     dict for {k v} $prm { lappend ps $k=$v }
+    if {$opt(-merge)} {
+        # one instance per set of identical parallel fingers (same nodes, model, sizes): mult=N m=N, the kit
+        # mismatch of N fingers in one draw scaled 1/sqrt(N) (its formula); the bench applies the mean of the
+        # fingers' layout shifts to the group's gate source
+        # source and drain are interchangeable: canonical order (with their areas/perimeters)
+        set dd [find $d]; set ss [find $s]; set pm $prm
+        if {[string compare $dd $ss] > 0} {
+            lassign [list $ss $dd] dd ss
+            foreach {x y} {ad as pd ps nrd nrs} {
+                if {[dict exists $prm $x] && [dict exists $prm $y]} { dict set pm $x [dict get $prm $y]; dict set pm $y [dict get $prm $x] }
+            }
+        }
+        set ps {}
+        dict for {k v} $pm { lappend ps $k=$v }
+        set key [list $dd [find $g] $ss [find $b] $model [join $ps]]
+        if {![dict exists $grp $key]} { dict set grp $key [list [incr ng] 0] }
+        lassign [dict get $grp $key] gi cnt
+        dict set grp $key [list $gi [expr {$cnt + $m}]]
+        for {set j 0} {$j < $m} {incr j} { lappend fing [list [incr i] $name $model $w $l {*}$xy $dn $gn $sn $dummy $gi] }
+        continue
+    }
     for {set j 0} {$j < $m} {incr j} {
         incr i
         lappend out "XF$i [find $d] gf$i [find $s] [find $b] $model [join $ps]"
         lappend out "Vg$i gf$i [find $g] 0"
-        lappend fing [list $i $name $model $w $l {*}$xy $dn $gn $sn $dummy]
+        lappend fing [list $i $name $model $w $l {*}$xy $dn $gn $sn $dummy $i]
     }
 }
+dict for {key v} $grp {
+    lassign $key d g s b model ps
+    lassign $v gi cnt
+    lappend out "XF$gi $d gf$gi $s $b $model $ps mult=$cnt m=$cnt"
+    lappend out "Vg$gi gf$gi $g 0"
+}
 set f [open $opt(-out).tmp w]
-puts $f "* sa_dut from $opt(-in): [llength $fing] device instances with gate sources Vg1..Vg[llength $fing];\
+set nsrc [expr {$opt(-merge) ? $ng : [llength $fing]}]
+puts $f "* sa_dut from $opt(-in): [llength $fing] fingers in $nsrc instances with gate sources Vg1..Vg$nsrc;\
  resistors $nr, kept $nrk (>= $opt(-rth) ohm); fault $opt(-fault)"
 puts $f ".subckt sa_dut [join $pins]"
 foreach o $out { puts $f $o }
@@ -164,8 +196,8 @@ puts $f ".ends sa_dut"
 close $f
 file rename -force $opt(-out).tmp $opt(-out)
 set f [open $opt(-fingers).tmp w]
-puts $f [join {i inst model w l x y d g s dummy} \t]
+puts $f [join {i inst model w l x y d g s dummy src} \t]
 foreach r $fing { puts $f [join $r \t] }
 close $f
 file rename -force $opt(-fingers).tmp $opt(-fingers)
-puts "sa_netlist: [llength $fing] instances, resistors $nr -> $nrk, pins [join $pins]"
+puts "sa_netlist: [llength $fing] fingers in $nsrc instances, resistors $nr -> $nrk, pins [join $pins]"

@@ -54,6 +54,9 @@ namespace eval ::uct::sa {
         foreach l {in_l ln_l tail_l lp_l rst_l inv_l} {
             set v [nm sa $l [dict get $p $l]]
             need_range sa $l $v [rules::get poly_w] [rules::get sa_l_max] poly_w sa_l_max
+            if {$v % [rules::get sa_l10]} {
+                error "sa: $l=[um $v] um is not a multiple of 0.01 um (rule [rules::id sa_l10]: [rules::note sa_l10])"
+            }
             dict set p $l $v
         }
         foreach k {in_nf ln_nf tail_nf lp_nf rst_nf inv_nf} {
@@ -318,7 +321,7 @@ namespace eval ::uct::sa {
                 rp metal1 [expr {$cx-45}] [expr {$de-$m1e1}] [expr {$cx1+45}] [expr {[dict get $top $net] + $v1e1 + 75}]
                 rvia1 [expr {($cx+$cx1)/2}] [dict get $top $net]
             }
-            lappend fingers [list $s [gx $xc] [gy [expr {$w/2.0}]]]
+            lappend fingers [list $s [gx $xc] [gy [expr {$w/2.0}]] $w $l]
             incr k
         }
         # rails (global x: from the net's column(s) across the devices), one via1 at each column of the net
@@ -456,8 +459,9 @@ namespace eval ::uct::sa {
         set geo [draw $p]
         foreach {n d} $pins { port $n metal1 {*}[dict get $geo colbox $n] $d }
         foreach n {TAIL XP XM} { netlabel $n metal1 {*}[dict get $geo colbox $n] }
+        set r [dict get $geo ring]
         set meta [dict create family sa params $user intent [intent_of $p] \
-            fingers [dict get $geo fingers]]
+            ring [dict create tap [dict get $r tap] hole [dict get $r hole]] fingers [dict get $geo fingers]]
         return [cell_write $name $outroot [schematic $p] $meta]
     }
 

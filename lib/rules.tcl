@@ -129,3 +129,4 @@ dict set ::uct::rules::R sa_l_max {4000 lib.sa_l "sense amplifier: max gate L (b
 dict set ::uct::rules::R wwl_w_max  {10000 lib.wwl_w  "WWL level shifter: max device W (block generator limit)"}
 dict set ::uct::rules::R wwl_l_max  {10000 lib.wwl_l  "WWL level shifter: max gate L of the delay inverters and the pfet capacitor (block generator limit)"}
 dict set ::uct::rules::R wwl_cc_max {20000 lib.wwl_cc "WWL level shifter: coupling capacitor side max (one cap_mim_m3_1 unit)"}
+dict set ::uct::rules::R sa_l10   {10 sa.l10 "sense amplifier: gate L in 0.01 um steps (the island, centred on its slot, stays on the 5 nm grid)"}

@@ -47,7 +47,7 @@ foreach t @TEMPS@
           let vnv = vcm - mid / 2
           alter VP dc = $&vpv
           alter VN dc = $&vnv
-          tran 10p TSTOPB
+          tran 10p TSTOPB 0 100p
           let dq = v(outp)[length(v(outp)) - 1] - v(outm)[length(v(outm)) - 1]
           if dq > 0
             let hi = mid
@@ -113,7 +113,7 @@ foreach t @TEMPS@
         let vnv = vcm - $pol * VRES / 2
         alter VP dc = $&vpv
         alter VN dc = $&vnv
-        tran 5p TSTOPR
+        tran 5p TSTOPR 0 50p
         let half = vdv / 2
         let tclk = 0.125e-9
         let tfall = 0.125e-9 + TEVAL
