@@ -218,7 +218,8 @@ foreach v $views {
     foreach s $sh {
         incr j
         if {[llength [lsort -unique $s]] == 1 && [lindex $s 0] == 0} continue
-        append vec "compose sh$j values [join $s]\n"
+        # each value in parentheses: a bare "a -b" is read by compose as the difference a-b
+        append vec "compose sh$j values [join [lmap x $s {format (%s) $x}]]\n"
         append samp "          let shv = sh$j\[k\]\n          alter v.x1.vg$j dc = \$&shv\n"
         append zero "          alter v.x1.vg$j dc = 0\n"
     }
@@ -272,6 +273,11 @@ set S [dict create]; set K [dict create]; set R [dict create]
 foreach job $jobs {
     lassign $job v corner pass d
     set f [open [file join $d out.txt]]; set txt [read $f]; close $f
+    set f [open [file join $d err.txt]]; set etxt [read $f]; close $f
+    # a control-script error (a vector that is not one, a failed alter) must not pass silently
+    foreach e [regexp -all -inline -line {^Error: .*} "$txt\n$etxt"] {
+        if {![regexp {incomplete or empty netlist} $e]} { die "ngspice error in $d: $e" }
+    }
     set nl 0
     foreach line [split $txt \n] {
         if {[regexp {^([SK]) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> tag t vd k vos cen]} {
