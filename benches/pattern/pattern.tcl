@@ -386,6 +386,7 @@ foreach run $runs {
   puts $f "alter vvdd dc=$vd"
   puts $f "alter vwlow dc=$vw"
   puts $f "tran [format %.4gn [expr {$GRID*1e9}]] [format %.6gn [expr {$TEND*1e9}]]"
+  puts $f "rusage time totiter traniter tranpoints trancuriters loadtime lutime solvetime trantime"
   puts $f "write run_${tc}_${vd}_${vw}.raw"
   puts $f "echo DONE $tc $vd $vw"
   puts $f "destroy all"
