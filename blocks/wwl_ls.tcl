@@ -35,7 +35,7 @@
 # (metal1), VDD / VSS on the strips.
 namespace eval ::uct::wwl_ls {
     namespace path ::uct
-    variable defaults [dict create cc_w 3.85 cc_l 3.85 cx_w 4 cx_l 4 drv_w 2 kick_wn 1 kick_wp 2 dly_l 1]
+    variable defaults [dict create cc_w 4.45 cc_l 4.45 cx_w 4 cx_l 4 pd_w 2 drv_w 3 drv_l 0.3 kick_wn 2 kick_wp 4 dly_l 0.3]
     variable pins {WE in SEL in WWL out VDD inout VSS inout}
     # track order in the channel, bottom first (K two tracks below NEG: the cap spans both)
     variable tracks {WE SEL nb ns en d1 K d2 NEG g2 k0 k1 WWL}
@@ -48,50 +48,51 @@ namespace eval ::uct::wwl_ls {
             need_range wwl_ls $k $v [rules::get cap_w_min] [rules::get wwl_cc_max] cap_w_min wwl_cc_max
             dict set p $k $v
         }
-        foreach k {cx_w drv_w kick_wn kick_wp} {
+        foreach k {cx_w pd_w drv_w kick_wn kick_wp} {
             set v [nm wwl_ls $k [dict get $p $k]]
             need_range wwl_ls $k $v [rules::get mos_w_min] [rules::get wwl_w_max] mos_w_min wwl_w_max
             dict set p $k $v
         }
-        foreach {k m} {cx_l pfet_01v8 dly_l nfet_01v8} {
+        foreach {k m} {cx_l pfet_01v8 dly_l nfet_01v8 drv_l pfet_01v8} {
             set v [nm wwl_ls $k [dict get $p $k]]
             need_range wwl_ls $k $v [rules::lmin $m] [rules::get wwl_l_max] poly_w wwl_l_max
             dict set p $k $v
         }
+        if {[dict get $p drv_l] < [rules::get wwl_l_leak]} {
+            error "wwl_ls: drv_l=[um [dict get $p drv_l]] um below [um [rules::get wwl_l_leak]] um (rule [rules::id wwl_l_leak]: [rules::note wwl_l_leak])"
+        }
         return $p
     }
 
-    # Device list: {inst model w l row {D net G net S net B net}}, nm. Row n / p; order = placement order.
-    proc devices {p} {
+    # Device columns: each {NFET PFET} ("-" = empty slot), left to right; a device is
+    # {inst model w l {D net G net S net B net}} (nm). In a column the two devices share the x origin, so a gate
+    # or drain on the same net lines up and shares one metal2 vertical. MNB is drawn with its drain strap on
+    # VSS and source strap on ns (a symmetric nf=1 device): its column partner MPB has its drain on nb.
+    proc columns {p} {
         set lmin [rules::get poly_w]
-        set dw [dict get $p drv_w]; set dl [dict get $p dly_l]
-        set n [list \
-            MNA nfet_01v8 840 $lmin {D nb G WE S ns B VSS} \
-            MNB nfet_01v8 840 $lmin {D ns G SEL S VSS B VSS} \
-            MN0 nfet_01v8 1000 $lmin {D en G nb S VSS B VSS} \
-            MN1 nfet_01v8 420 $dl {D d1 G en S VSS B VSS} \
-            MN2 nfet_01v8 420 $dl {D d2 G d1 S VSS B VSS} \
-            MN3 nfet_01v8 420 $lmin {D g2 G d2 S NEG B VSS} \
-            MNK0 nfet_01v8 420 $lmin {D k0 G d2 S VSS B VSS} \
-            MNK1 nfet_01v8 420 $lmin {D k1 G k0 S VSS B VSS} \
-            MNK2 nfet_01v8 [dict get $p kick_wn] $lmin {D K G k1 S VSS B VSS} \
-            MPD nfet_01v8 $dw $lmin {D WWL G en S NEG B VSS} \
-            MSW nfet_01v8 $dw $lmin {D NEG G g2 S VSS B VSS}]
-        set pp [list \
-            MPA pfet_01v8 840 $lmin {D nb G WE S VDD B VDD} \
-            MPB pfet_01v8 840 $lmin {D nb G SEL S VDD B VDD} \
-            MP0 pfet_01v8 2000 $lmin {D en G nb S VDD B VDD} \
-            MP1 pfet_01v8 420 $dl {D d1 G en S VDD B VDD} \
-            MP2 pfet_01v8 420 $dl {D d2 G d1 S VDD B VDD} \
-            MP3 pfet_01v8 840 $lmin {D g2 G d2 S VDD B VDD} \
-            MPK0 pfet_01v8 840 $lmin {D k0 G d2 S VDD B VDD} \
-            MPK1 pfet_01v8 840 $lmin {D k1 G k0 S VDD B VDD} \
-            MPK2 pfet_01v8 [dict get $p kick_wp] $lmin {D K G k1 S VDD B VDD} \
-            MPU pfet_01v8 $dw $lmin {D WWL G en S VDD B VDD} \
-            MCX pfet_01v8 [dict get $p cx_w] [dict get $p cx_l] {D VDD G NEG S VDD B VDD}]
+        set dw [dict get $p drv_w]; set dl [dict get $p drv_l]; set yl [dict get $p dly_l]
+        set kn [dict get $p kick_wn]; set kp [dict get $p kick_wp]
+        set l3 [rules::get wwl_l_leak]
+        return [list \
+            [list [list MNA nfet_01v8 840 $lmin {D nb G WE S ns B VSS}] [list MPA pfet_01v8 840 $lmin {D nb G WE S VDD B VDD}]] \
+            [list [list MNB nfet_01v8 840 $lmin {D VSS G SEL S ns B VSS}] [list MPB pfet_01v8 840 $lmin {D nb G SEL S VDD B VDD}]] \
+            [list [list MN0 nfet_01v8 1000 $lmin {D en G nb S VSS B VSS}] [list MP0 pfet_01v8 2000 $lmin {D en G nb S VDD B VDD}]] \
+            [list [list MN1 nfet_01v8 840 $yl {D d1 G en S VSS B VSS}] [list MP1 pfet_01v8 1680 $yl {D d1 G en S VDD B VDD}]] \
+            [list [list MN2 nfet_01v8 840 $yl {D d2 G d1 S VSS B VSS}] [list MP2 pfet_01v8 1680 $yl {D d2 G d1 S VDD B VDD}]] \
+            [list [list MNK0 nfet_01v8 840 $lmin {D k0 G d2 S VSS B VSS}] [list MPK0 pfet_01v8 1680 $lmin {D k0 G d2 S VDD B VDD}]] \
+            [list [list MNK1 nfet_01v8 840 $lmin {D k1 G k0 S VSS B VSS}] [list MPK1 pfet_01v8 1680 $lmin {D k1 G k0 S VDD B VDD}]] \
+            [list [list MNK2 nfet_01v8 $kn $lmin {D K G k1 S VSS B VSS}] [list MPK2 pfet_01v8 $kp $lmin {D K G k1 S VDD B VDD}]] \
+            [list [list MN3 nfet_01v8 840 $l3 {D g2 G d2 S NEG B VSS}] [list MP3 pfet_01v8 840 $l3 {D g2 G d2 S VDD B VDD}]] \
+            [list [list MSW nfet_01v8 [dict get $p pd_w] $lmin {D NEG G g2 S VSS B VSS}] -] \
+            [list [list MPD nfet_01v8 [dict get $p pd_w] $lmin {D WWL G en S NEG B VSS}] -] \
+            [list - [list MPU pfet_01v8 $dw $dl {D WWL G en S VDD B VDD}]] \
+            [list - [list MCX pfet_01v8 [dict get $p cx_w] [dict get $p cx_l] {D VDD G NEG S VDD B VDD}]]]
+    }
+    # flat device list {inst model w l row nets}
+    proc devices {p} {
         set out {}
-        foreach {row l} [list n $n p $pp] {
-            foreach {inst model w ll nets} $l { lappend out [list $inst $model $w $ll $row $nets] }
+        foreach c [columns $p] {
+            foreach d $c row {n p} { if {$d ne "-"} { lappend out [list {*}[lrange $d 0 3] $row [lindex $d 4]] } }
         }
         return $out
     }
@@ -162,83 +163,99 @@ namespace eval ::uct::wwl_ls {
         variable tracks
         set devs [devices $p]
         set gap 400
-        set rail {VSS n VDD p}
-        # ---- geometry of every device, n-row placement (diffusion bottom at y = 0) ----
+        set ms [rules::get m1_s]
+        # ---- column placement: both devices of a column share the x origin (diffusion left edge) ----
         set G {}
         set x 0; set ntop 0
-        foreach d $devs {
-            set inst [lindex $d 0]
-            set g [devgeo $d]
-            dict set G $inst $g
-            if {[lindex $d 4] eq "n"} {
-                set ox [expr {$x - [dict get $g x0]}]
-                dict set G $inst ox $ox
-                set x [expr {$ox + [dict get $g x1] + $gap}]
-                set ntop [expr {max($ntop, [lindex [dict get $g ports D] 3] + 30)}]
+        foreach c [columns $p] {
+            set ox {}; set x1 0
+            foreach d $c row {n p} {
+                if {$d eq "-"} continue
+                set d [list {*}[lrange $d 0 3] $row [lindex $d 4]]
+                set g [devgeo $d]
+                if {$ox eq ""} { set ox [expr {$x - [dict get $g x0]}] }
+                dict set g ox $ox
+                dict set G [lindex $d 0] $g
+                set x1 [expr {max($x1, [dict get $g x1])}]
+                if {$row eq "n"} { set ntop [expr {max($ntop, [lindex [dict get $g ports D] 3] + 30)}] }
             }
+            set x [expr {$ox + $x1 + $gap}]
         }
-        set nxend [expr {$x - $gap}]
-        # ---- channel tracks ----
-        set ms [rules::get m1_s]
-        set y0 [expr {$ntop + $ms + 130}]
-        set i 0
-        foreach t $tracks { set TY($t) [expr {$y0 + 400*$i}]; incr i }
-        set ctop [expr {$y0 + 400*($i-1) + 130}]
-        # p row: its metal1 strip bottom (local -880) one spacing above the channel
-        set Yp [expr {$ctop + $ms + 880}]
-        # ---- verticals: {net x ylo yhi}; n row first, then pfets placed greedily ----
+        set nxend [expr {$x - $gap}]; set pxend $nxend
+        # ---- verticals {net x yport row} of every routed port (rail sources join their strip in metal1) ----
         set V {}
-        set vert {}
         foreach d $devs {
             lassign $d inst model w l row nets
-            if {$row ne "n"} continue
             set g [dict get $G $inst]; set ox [dict get $g ox]
             foreach t {G S D} {
                 set net [dict get $nets $t]
-                if {$net eq "VSS"} continue
+                if {$t eq "S" && $net eq [dict get {n VSS p VDD} $row]} continue
                 lassign [dict get $g vias $t] vx vy
-                lappend V [list $net [expr {$vx+$ox}] $vy $TY($net)]
+                lappend V [list $net [expr {$vx+$ox}] $vy $row]
             }
         }
-        set x 0
-        foreach d $devs {
-            lassign $d inst model w l row nets
-            if {$row ne "p"} continue
-            set g [dict get $G $inst]
-            set ox [expr {$x - [dict get $g x0]}]
-            while 1 {
-                set mine {}
-                foreach t {G S D} {
-                    set net [dict get $nets $t]
-                    lassign [dict get $g vias $t] vx vy
-                    if {$net eq "VDD"} {
-                        if {$t eq "S"} continue
-                        # a drain on VDD drops onto the VDD strip (local y -750)
-                        lappend mine [list $net [expr {$vx+$ox}] [expr {$vy+$Yp}] [expr {$Yp - 750}]]
-                        continue
-                    }
-                    lappend mine [list $net [expr {$vx+$ox}] [expr {$vy+$Yp}] $TY($net)]
-                }
-                set clash 0
-                foreach a $mine {
-                    foreach b $V {
-                        lassign $a na xa ya1 ya2; lassign $b nb xb yb1 yb2
-                        # same net: exactly aligned verticals merge; otherwise keep metal2/via1 spacing
-                        if {$na eq $nb && $xa == $xb} continue
-                        if {abs($xa-$xb) >= 400} continue
-                        set alo [expr {min($ya1,$ya2)-160}]; set ahi [expr {max($ya1,$ya2)+160}]
-                        set blo [expr {min($yb1,$yb2)-160}]; set bhi [expr {max($yb1,$yb2)+160}]
-                        if {$alo < $bhi + $ms && $blo < $ahi + $ms} { set clash 1 }
-                    }
-                }
-                if {!$clash} break
-                incr ox 100
-            }
-            dict set G $inst ox $ox
-            lappend V {*}$mine
-            set x [expr {$ox + [dict get $g x1] + $gap}]
+        set lx [dict get [lindex [dict values $G] 0] x0]
+        # ---- capacitor position (right of the rows) and the x extent of every track ----
+        set xr [expr {max($nxend, $pxend) + 600}]
+        set xn [expr {$xr + 400}]
+        # metal3 island of NEG: capm.11 (1.34 um in Magic) from the capm, capm.2b (1.2 um) from the bottom plate
+        set xc [expr {$xn + 1700}]
+        set xk [expr {$xc + 500}]
+        foreach t $tracks {
+            set xs [lmap v $V { if {[lindex $v 0] eq $t} { lindex $v 1 } else continue }]
+            if {![llength $xs]} { error "wwl_ls: net $t has no port on its track" }
+            set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
+            if {$t in {WE SEL}} { set xa [expr {$lx - 400}] }
+            if {$t eq "WWL"} { set xb [expr {$xb + 400}] }
+            if {$t eq "K"} { set xb $xk }
+            if {$t eq "NEG"} { set xb $xn }
+            set TX($t) [list $xa $xb]
         }
-        set pxend [expr {$x - $gap}]
+        # ---- track rows: K in row 0 and NEG in row 2 (the capacitor spans both); the others, by left end,
+        # into the lowest row where they keep metal1 spacing ----
+        set rows [dict create 0 [list $TX(K)] 2 [list $TX(NEG)]]
+        set TR(K) 0; set TR(NEG) 2
+        set rest [lmap t $tracks { if {$t in {K NEG}} continue; list [lindex $TX($t) 0] $t }]
+        foreach it [lsort -integer -index 0 $rest] {
+            set t [lindex $it 1]
+            lassign $TX($t) a b
+            for {set r 0} 1 {incr r} {
+                set ok 1
+                if {[dict exists $rows $r]} {
+                    foreach iv [dict get $rows $r] {
+                        lassign $iv c e
+                        if {$a - 160 < $e + 160 + $ms && $c - 160 < $b + 160 + $ms} { set ok 0 }
+                    }
+                }
+                if {$ok} break
+            }
+            dict lappend rows $r $TX($t)
+            set TR($t) $r
+        }
+        set nrow [expr {[tcl::mathfunc::max {*}[dict keys $rows]] + 1}]
+        set y0 [expr {$ntop + $ms + 130}]
+        foreach t $tracks { set TY($t) [expr {$y0 + 400*$TR($t)}] }
+        set ctop [expr {$y0 + 400*($nrow-1) + 130}]
+        # p row: its metal1 strip bottom (local -880) one spacing above the channel
+        set Yp [expr {$ctop + $ms + 880}]
+        # vertical ends: the track, or for a drain on VDD the VDD strip (local y -750)
+        set V [lmap v $V {
+            lassign $v net x yp row
+            if {$row eq "p"} { set yp [expr {$yp + $Yp}] }
+            list $net $x $yp [expr {$net eq "VDD" ? $Yp - 750 : $net eq "VSS" ? -750 : $TY($net)}]
+        }]
+        # ---- no two verticals closer than metal2 / via1 spacing unless they are one net exactly aligned ----
+        foreach a $V {
+            foreach b $V {
+                if {$a eq $b} continue
+                lassign $a na xa ya1 ya2; lassign $b nb xb yb1 yb2
+                if {$na eq $nb && $xa == $xb} continue
+                if {abs($xa-$xb) >= 400} continue
+                if {min($ya1,$ya2) - 160 < max($yb1,$yb2) + 160 + $ms && min($yb1,$yb2) - 160 < max($ya1,$ya2) + 160 + $ms} {
+                    error "wwl_ls: metal2 verticals of $na and $nb too close at x=[um $xa]/[um $xb] um (rule [rules::id m2_s])"
+                }
+            }
+        }
         # ---- paint the devices ----
         foreach d $devs {
             lassign $d inst model w l row nets
@@ -260,7 +277,6 @@ namespace eval ::uct::wwl_ls {
             }
         }
         # ---- tap strips (continuous diffusion + metal1) and the p-row nwell ----
-        set lx [expr {[dict get [lindex [dict values $G] 0] x0]}]
         foreach {row oy xend tap} [list n 0 $nxend psubdiff p $Yp $pxend nsubdiff] {
             tp $tap $lx [expr {$oy-885}] $xend [expr {$oy-615}]
             tp metal1 $lx [expr {$oy-880}] $xend [expr {$oy-620}]
@@ -277,13 +293,9 @@ namespace eval ::uct::wwl_ls {
             lassign $v net x ya yb
             tp metal2 [expr {$x-130}] [expr {min($ya,$yb)-160}] [expr {$x+130}] [expr {max($ya,$yb)+160}]
             via1 $x $yb
-            if {$net eq "VDD"} { tp metal1 [expr {$x-160}] [expr {$yb-130}] [expr {$x+160}] [expr {$yb+130}] }
+            if {$net in {VDD VSS}} { tp metal1 [expr {$x-160}] [expr {$yb-130}] [expr {$x+160}] [expr {$yb+130}] }
         }
-        # ---- MIM capacitor right of the rows ----
-        set xr [expr {max($nxend, $pxend) + 1500}]
-        set xn [expr {$xr + 400}]
-        # metal3 island of NEG: capm.11 (1.34 um in Magic) from the capm, capm.2b (1.2 um) from the bottom plate
-        set xc [expr {$xn + 1700}]
+        # ---- MIM capacitor right of the rows, its bottom-plate strip centred on the K track ----
         set yc [expr {$TY(K) + 290}]
         if {$TY(NEG) < $yc + 225 || $TY(NEG) > $yc + [dict get $p cc_l] - 225} {
             error "wwl_ls: NEG track outside the capacitor's height (cc_l=[um [dict get $p cc_l]] um)"
@@ -291,13 +303,11 @@ namespace eval ::uct::wwl_ls {
         set cp [mimcap::check [dict create w [um [dict get $p cc_w]] l [um [dict get $p cc_l]] rows 1 cols 1]]
         odraw $xc $yc 0 { mimcap::draw $cp }
         # K: via1 + via2 stack onto the bottom-plate strip
-        set xk [expr {$xc + 500}]
         set yk $TY(K)
         via1 $xk $yk
         tp metal2 [expr {$xk-140}] [expr {$yk-185}] [expr {$xk+140}] [expr {$yk+185}]
         tp via2 [expr {$xk-140}] [expr {$yk-140}] [expr {$xk+140}] [expr {$yk+140}]
         tp metal3 [expr {$xk-200}] [expr {$yk-200}] [expr {$xk+200}] [expr {$yk+200}]
-        lappend V [list K $xk $yk $yk]
         # NEG: via1 .. via3 stack at xn, metal4 bridge onto the top plate
         set yn $TY(NEG)
         via1 $xn $yn
@@ -306,15 +316,12 @@ namespace eval ::uct::wwl_ls {
         tp metal3 [expr {$xn-250}] [expr {$yn-250}] [expr {$xn+250}] [expr {$yn+250}]
         tp via3 [expr {$xn-160}] [expr {$yn-160}] [expr {$xn+160}] [expr {$yn+160}]
         tp metal4 [expr {$xn-225}] [expr {$yn-225}] [expr {$xc+300}] [expr {$yn+225}]
-        lappend V [list NEG $xn $yn $yn]
-        # ---- metal1 tracks: from the leftmost to the rightmost via of each net ----
+        # ---- metal1 tracks ----
         foreach t $tracks {
-            set xs [lmap v $V { if {[lindex $v 0] eq $t} { lindex $v 1 } else continue }]
-            if {![llength $xs]} { error "wwl_ls: net $t has no port on its track" }
-            set xa [tcl::mathfunc::min {*}$xs]; set xb [tcl::mathfunc::max {*}$xs]
-            if {$t in {WE SEL WWL}} { set xa [expr {$lx - 400}] }
-            set TX($t) $xa
+            lassign $TX($t) xa xb
             tp metal1 [expr {$xa-160}] [expr {$TY($t)-130}] [expr {$xb+160}] [expr {$TY($t)+130}]
+            # internal nets named in the layout too (benches probe NEG, K, g2 in both netlists)
+            if {$t ni {WE SEL WWL}} { netlabel $t metal1 [expr {$xb-100}] [expr {$TY($t)-100}] [expr {$xb+100}] [expr {$TY($t)+100}] }
         }
         return [dict create TX [array get TX] TY [array get TY] lx $lx Yp $Yp]
     }
@@ -339,9 +346,12 @@ namespace eval ::uct::wwl_ls {
         cell_begin $name
         set geo [draw $p]
         array set TX [dict get $geo TX]; array set TY [dict get $geo TY]
-        foreach pin {WE SEL WWL} {
-            port $pin metal1 [expr {$TX($pin)-160}] [expr {$TY($pin)-130}] [expr {$TX($pin)+100}] [expr {$TY($pin)+130}] [dict get $pins $pin]
+        foreach pin {WE SEL} {
+            set x [lindex $TX($pin) 0]
+            port $pin metal1 [expr {$x-160}] [expr {$TY($pin)-130}] [expr {$x+100}] [expr {$TY($pin)+130}] [dict get $pins $pin]
         }
+        set x [lindex $TX(WWL) 1]
+        port WWL metal1 [expr {$x-100}] [expr {$TY(WWL)-130}] [expr {$x+160}] [expr {$TY(WWL)+130}] out
         set lx [dict get $geo lx]; set Yp [dict get $geo Yp]
         port VDD metal1 $lx [expr {$Yp-880}] [expr {$lx+260}] [expr {$Yp-620}]
         port VSS metal1 $lx -880 [expr {$lx+260}] -620

@@ -130,3 +130,4 @@ dict set ::uct::rules::R wwl_w_max  {10000 lib.wwl_w  "WWL level shifter: max de
 dict set ::uct::rules::R wwl_l_max  {10000 lib.wwl_l  "WWL level shifter: max gate L of the delay inverters and the pfet capacitor (block generator limit)"}
 dict set ::uct::rules::R wwl_cc_max {20000 lib.wwl_cc "WWL level shifter: coupling capacitor side max (one cap_mim_m3_1 unit)"}
 dict set ::uct::rules::R sa_l10   {10 sa.l10 "sense amplifier: gate L in 0.01 um steps (the island, centred on its slot, stays on the 5 nm grid)"}
+dict set ::uct::rules::R wwl_l_leak {300 wwl.lleak "WWL level shifter: devices that hold VDD against the negative NEG/WWL (MPU, MP3 and their column partners) need L >= 0.3 um: pfet_01v8 at L 0.15 leaks 186 nA at ff 85 C, 1.98 V with 2.3 V across (0.3 pA at L 0.3), which droops the underdrive by ~10 mV per write"}

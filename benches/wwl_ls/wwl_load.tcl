@@ -72,7 +72,7 @@ set wbl [lsort -dictionary [lmap p $ports { if {[regexp {^WBL[0-9]+$} $p]} { set
 set o [open $out.tmp w]
 puts $o "* WWL$r load cut from $in by benches/wwl_ls/wwl_load.tcl (row $r)"
 puts $o ".subckt wwl_load WWL VDD VSS [join $wbl { }]"
-set n 0; set nd 0; set nr 0; set nc 0
+set n 0; set nd 0; set nr 0; set nc 0; set edges {}
 foreach t $els {
   set nn [nodes_of $t]
   set b [lmap x $nn {base $x}]
@@ -83,10 +83,31 @@ foreach t $els {
   set mm [lmap x $nn {mapnode $x}]
   if {$c in {r c} && [lindex $mm 0] eq [lindex $mm 1]} continue
   set rest [lrange $t [expr {[llength $nn]+1}] end]
+  if {$c eq "r" && [lindex $b 0] eq "WWL$r" && [lindex $b 1] eq "WWL$r"} {
+    set rv [lindex $rest 0]; regsub -nocase {[a-z]+$} $rv "" rv
+    lappend edges [list {*}$mm $rv]
+  }
   puts $o "[lindex $t 0] [join $mm { }] [join $rest { }]"
   switch $c { r { incr nr } c { incr nc } default { incr nd } }
 }
 puts $o ".ends wwl_load"
+# far end of the line: the WWL sub-node with the largest resistance from the pin (shortest-path sum of R)
+set dist [dict create WWL 0.0]
+set todo [list WWL]
+while {[llength $todo]} {
+  set u [lindex $todo 0]; set todo [lrange $todo 1 end]
+  foreach e $edges {
+    lassign $e a b rv
+    foreach {x y} [list $a $b $b $a] {
+      if {$x ne $u} continue
+      set d [expr {[dict get $dist $u] + $rv}]
+      if {![dict exists $dist $y] || $d < [dict get $dist $y] - 1e-9} { dict set dist $y $d; lappend todo $y }
+    }
+  }
+}
+set far WWL; set fr 0.0
+dict for {k v} $dist { if {$v > $fr} { set far $k; set fr $v } }
+puts $o "* far: $far [format %.1f $fr] ohm"
 close $o
 file rename -force $out.tmp $out
-puts "wwl_load: WWL$r: $nd devices, $nr resistors, $nc capacitors -> $out"
+puts "wwl_load: WWL$r: $nd devices, $nr resistors, $nc capacitors, far end $far ([format %.0f $fr] ohm) -> $out"

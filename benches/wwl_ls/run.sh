@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+# run.sh - WWL level-shifter bench (docs/wwl_ls.md): netlists -> decks -> ngspice (parallel) -> summary.
+# usage: benches/wwl_ls/run.sh full|short OUTDIR BLOCK_SCH BLOCK_RCX ARRAY_SCH ARRAY_RCX
+#   BLOCK_*: .subckt wwl_ls (xschem LVS netlist / Magic RC extraction of the block)
+#   ARRAY_*: .subckt gca_16x16 (xschem LVS netlist / Magic RC extraction of the array); the WWL0 load is cut
+#            from it by wwl_load.tcl. "sch" runs pair the two schematics, "rcx" the two extractions.
+#   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, both data patterns, seeds 1..40, sch and rcx;
+#          one ngspice process per netlist x corner x temperature.
+#   short: rcx only, corners tt ss ff, 27/85 C, VDD 1.62/1.98 (the extremes), seeds 1..3; one process per
+#          corner.
+# Overrides: NETLIST CORNERS TEMPS VDDS SEEDS (e.g. SEEDS="1 2"), JOBS (parallel processes).
+# Writes OUTDIR/{load_*.spice, *.spice decks, *.out, times.tsv, runs.tsv, summary.tsv, measured.tsv}.
+set -u
+[ $# -eq 6 ] || { echo "usage: run.sh full|short OUTDIR BLOCK_SCH BLOCK_RCX ARRAY_SCH ARRAY_RCX" >&2; exit 2; }
+mode=$1; out=$2
+here=$(cd "$(dirname "$0")" && pwd)
+: "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
+JOBS=${JOBS:-$(nproc)}
+case $mode in
+  full)  d_nl="sch rcx"; d_c="tt ss ff sf fs"; d_t="27 85"; d_v="1.62 1.8 1.98"; d_s=$(seq -s' ' 1 40); split=temp ;;
+  short) d_nl="rcx"; d_c="tt ss ff"; d_t="27 85"; d_v="1.62 1.98"; d_s="1 2 3"; split=corner ;;
+  *) echo "run.sh: mode full|short, not '$mode'" >&2; exit 2 ;;
+esac
+NETLIST=${NETLIST:-$d_nl}; CORNERS=${CORNERS:-$d_c}; TEMPS=${TEMPS:-$d_t}; VDDS=${VDDS:-$d_v}; SEEDS=${SEEDS:-$d_s}
+mkdir -p "$out"; rm -f "$out"/*.out "$out"/jobs.txt "$out"/times.tsv
+cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$out/.spiceinit"
+for nl in $NETLIST; do
+  if [ $nl = sch ]; then blk=$3; arr=$5; else blk=$4; arr=$6; fi
+  [ -s "$blk" ] || { echo "run.sh: block netlist $blk missing" >&2; exit 1; }
+  [ -s "$arr" ] || { echo "run.sh: array netlist $arr missing" >&2; exit 1; }
+  tclsh "$here/wwl_load.tcl" "$arr" "$out/load_$nl.raw.spice" -row 0 >/dev/null || exit 1
+  tclsh "$here/rmerge.tcl" "$out/load_$nl.raw.spice" "$out/load_$nl.spice" >/dev/null || exit 1
+  tclsh "$here/rmerge.tcl" "$blk" "$out/block_$nl.spice" >/dev/null || exit 1
+  for c in $CORNERS; do
+    if [ $split = temp ]; then groups=$TEMPS; else groups="all"; fi
+    for g in $groups; do
+      t=$([ "$g" = all ] && echo "$TEMPS" || echo "$g")
+      stem=${nl}_${c}_$g
+      tclsh "$here/deck.tcl" -block "$out/block_$nl.spice" -load "$out/load_$nl.spice" -corner $c \
+        -temps "$t" -vdds "$VDDS" -dats "0 1" -seeds "$SEEDS" -tag $nl -out "$out/$stem.spice" || exit 1
+      echo $stem >> "$out/jobs.txt"
+    done
+  done
+done
+xargs -P "$JOBS" -I{} sh -c 'cd "$1" && s=$(date +%s) && OMP_NUM_THREADS=1 ngspice -b "$2.spice" > "$2.out" 2> "$2.err"; echo "$2	$(( $(date +%s) - s ))" >> times.tsv' sh "$out" {} < "$out/jobs.txt"
+tclsh "$here/collect.tcl" "$out" || exit 1
