@@ -7,7 +7,8 @@
 #          one ngspice process per netlist x corner x temperature (3 VDD x 40 seeds inside).
 #   short: corners tt ss ff, 27/85 C, VDD 1.62/1.98, seeds 1..5, disturbance window 20 cycles at 85 C 1.98 V
 #          only; one process per netlist x
-#          corner; plus the planted fault at tt ss ff, 27/85 C, VDD 1.98, seeds 1..2: FAULT_NETLIST (the
+#          corner; plus the planted fault at ff and fs, 85 C, VDD 1.98, seeds 1..5 (where the hand analysis
+#          puts the L=0.15 failure; tt/ss 85 C and all 27 C figures stay above the limits): FAULT_NETLIST (the
 #          layout-level column with write L 0.15, extracted) or, without it, write L 0.25 -> 0.15 substituted
 #          in a copy of the RCX netlist.
 # Writes OUTDIR/{flat_*.spice, rd_*.out, ret_*.out, times.tsv, summary.tsv, report.md, seeds.tsv, dist.png,
@@ -43,13 +44,19 @@ for c in $corners; do
   tclsh "$here/rd_deck.tcl" $c "$out/rd_$c.spice" -temps "$temps" -vdds "$vdds" -seeds "$seeds" || exit 1
   echo "rd_$c" >> "$out/jobs_rd.txt"
 done
+if [ $mode = short ]; then
+  for c in ff fs; do
+    tclsh "$here/rd_deck.tcl" $c "$out/rd_fault_$c.spice" -temps 85 -vdds 1.98 -seeds "$seeds" || exit 1
+    echo "rd_fault_$c" >> "$out/jobs_rd.txt"
+  done
+fi
 run_jobs() {  # file of deck stems; each runs as one ngspice process; times.tsv: stem, wall s, user CPU s
   xargs -P "$JOBS" -I{} sh -c 'cd "$1" && OMP_NUM_THREADS=1 /usr/bin/time -f "%e	%U" -o "$2.time" ngspice -b "$2.spice" > "$2.out" 2> "$2.err"; echo "$2	$(cat "$2.time")" >> times.tsv' sh "$out" {} < "$1"
 }
 : > "$out/times.tsv"
 t0=$(date +%s.%N)
 run_jobs "$out/jobs_rd.txt"
-for c in $corners; do grep -q '^RD' "$out/rd_$c.out" || { echo "run.sh: rd_$c produced no thresholds (see $out/rd_$c.err)" >&2; exit 1; }; done
+for j in $(cat "$out/jobs_rd.txt"); do grep -q '^RD' "$out/$j.out" || { echo "run.sh: $j produced no thresholds (see $out/$j.err)" >&2; exit 1; }; done
 for nl in $(echo $NETLIST | tr " " "\n" | sort -r); do for c in $corners; do
   if [ $split = temp ]; then
     for t in $temps; do
@@ -64,9 +71,9 @@ for nl in $(echo $NETLIST | tr " " "\n" | sort -r); do for c in $corners; do
   fi
 done; done
 if [ $mode = short ]; then
-  for c in $corners; do
-    tclsh "$here/ret_deck.tcl" "$out/flat_fault.spice" $c "$out/fault_$c.spice" -rd "$out/rd_$c.out" \
-      -conds "$(conds "$temps" 1.98)" -seeds "1 2" -ncyc $ncyc -hold $HOLD -tag fault -distconds "" || exit 1
+  for c in ff fs; do
+    tclsh "$here/ret_deck.tcl" "$out/flat_fault.spice" $c "$out/fault_$c.spice" -rd "$out/rd_fault_$c.out" \
+      -conds "{85 1.98}" -seeds "$seeds" -ncyc $ncyc -hold $HOLD -tag fault -distconds "" || exit 1
     echo "fault_$c" >> "$out/jobs_ret.txt"
   done
 fi
