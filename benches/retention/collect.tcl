@@ -133,26 +133,34 @@ if {$O(-summary) ne ""} {
   foreach r $rows { puts $o [join $r \t] }
   close $o
 }
-# worst condition of the held netlist: smallest Tret at 85 C (else overall)
-set wk ""; set wt [expr {2*$INF}]
-foreach key [array names S $held,*] {
-  lassign [split $key ,] nl c tc vd
-  set t [expr {min([::tcl::mathfunc::min {*}$L($key,tv)], [::tcl::mathfunc::min {*}$L($key,tr)])}]
-  set t2 [expr {$tc == 85 ? $t : $t + 1e6*$INF}]
-  if {$t2 < $wt || ($t2 == $wt && $key < $wk)} { set wt $t2; set wk $key }
+# worst conditions of the held netlist: smallest worst-of-seeds Tret overall, and at each temperature
+proc tret_min {key} { global L; expr {min([::tcl::mathfunc::min {*}$L($key,tv)], [::tcl::mathfunc::min {*}$L($key,tr)])} }
+set wkeys {}; set wk ""
+foreach sel [concat all $temps] {
+  set best ""; set bt 0
+  foreach key [lsort [array names S $held,*]] {
+    lassign [split $key ,] nl c tc vd
+    if {$sel ne "all" && $tc != $sel} continue
+    set t [tret_min $key]
+    if {$best eq "" || $t < $bt} { set best $key; set bt $t }
+  }
+  if {$sel eq "all"} { set wk $best }
+  if {$best ne "" && $best ni $wkeys} { lappend wkeys $best }
 }
 if {$O(-seeds) ne ""} {
-  lassign [split $wk ,] - c tc vd
   set o [open $O(-seeds) w]
-  puts $o "# per-seed retention at the worst condition ($c, $tc C, VDD $vd V; smallest worst-of-seeds Tret at 85 C on $held); us, '>$O(-hold)' = not reached in the window"
+  puts $o "# per-seed retention at the worst conditions of $held (smallest worst-of-seeds Tret overall and per temperature: [join [lmap k $wkeys {string map {, " "} [join [lrange [split $k ,] 1 end] ,]}] {; }]); us, '>$O(-hold)' = not reached in the window, 0 = written level already past the criterion"
   puts $o [join {netlist corner temp_C vdd_V seed V1w_min_V V0w_max_V tv_1_us tv_0_us tr_1_us tr_0_us Tret_us} \t]
-  foreach nl $nls {
-    set key $nl,$c,$tc,$vd
-    if {![info exists S($key)]} continue
-    foreach sd $S($key) {
-      set v1 [expr {min($R($nl,$c,$tc,$vd,$sd,a1,w), $R($nl,$c,$tc,$vd,$sd,b1,w))}]
-      set v0 [expr {max($R($nl,$c,$tc,$vd,$sd,a0,w), $R($nl,$c,$tc,$vd,$sd,b0,w))}]
-      puts $o [join [list $nl $c $tc $vd $sd [format %.3f $v1] [format %.3f $v0] [fmt $T($key,$sd,tv1)] [fmt $T($key,$sd,tv0)] [fmt $T($key,$sd,tr1)] [fmt $T($key,$sd,tr0)] [fmt $T($key,$sd,tret)]] \t]
+  foreach k $wkeys {
+    lassign [split $k ,] - c tc vd
+    foreach nl $nls {
+      set key $nl,$c,$tc,$vd
+      if {![info exists S($key)]} continue
+      foreach sd $S($key) {
+        set v1 [expr {min($R($nl,$c,$tc,$vd,$sd,a1,w), $R($nl,$c,$tc,$vd,$sd,b1,w))}]
+        set v0 [expr {max($R($nl,$c,$tc,$vd,$sd,a0,w), $R($nl,$c,$tc,$vd,$sd,b0,w))}]
+        puts $o [join [list $nl $c $tc $vd $sd [format %.3f $v1] [format %.3f $v0] [fmt $T($key,$sd,tv1)] [fmt $T($key,$sd,tv0)] [fmt $T($key,$sd,tr1)] [fmt $T($key,$sd,tr0)] [fmt $T($key,$sd,tret)]] \t]
+      }
     }
   }
   close $o

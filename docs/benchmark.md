@@ -22,3 +22,31 @@ Sign-off dominates (about 6 core-s per small cell). Regenerate with the command 
 Re-measured after the review pass (9d790b4, duplicate test checks removed, machine otherwise idle):
 `taskset -c 0,1 env JOBS=2 bash .ci/run` -> 369 passed, 0 failed, 5 min 30 s wall.
 The first figure (499 s) was taken while a 350-cell fuzz sweep loaded the other cores.
+
+## Retention benches (issue #7 item 4; `make retention`, `make retention-short`)
+Measured on the 8-core machine on 2026-12-16 with JOBS=8. The machine was shared: other sessions kept the load
+average at 40-70, so every figure below is inflated several times.
+
+| run | ngspice processes | wall | CPU per process (user s) |
+|---|---|---|---|
+| short form (tt ss ff x 27/85 C x 1.62/1.98 V x 5 seeds, sch + rcx, plus fault) | 3 rd + 6 ret + 3 fault | 1089 s | rd 27; ret sch 234-244, rcx 279-287; fault 45-50 |
+| full set (5 corners x 2 T x 3 VDD x 40 seeds, sch + rcx) | 5 rd + 20 ret | not completed: stopped after 13 min at load 50-70, while still in the first of 9 disturbance transients | - |
+
+Where the time goes:
+- **Per process:** the model load is about 6 s. `mc_source` re-draws the mismatch in 0.45 s per seed.
+- **Read thresholds:** a lone-device DC sweep costs about 0.1 s. These were moved out of the column deck,
+  where one DC sweep of the whole column took 9 s because of the floating storage nodes.
+- **Monte Carlo transient (write plus 2 ms hold):** 450 time points. Unloaded: 0.7 s (stand-in or sch) and
+  about 1.5 s (rcx, R shorted). With all extracted R kept, 2.3x that.
+- **Disturbance transients:** three 22-cycle windows per condition, about 1500 time points each. Most of the
+  points sit at the 200 ps edges.
+- **In the loaded short form:** an rcx MC transient took about 11 s of CPU, about 7x the unloaded cost.
+
+Estimate for the full set on an idle machine (not measured):
+
+    1200 x (0.7 + 1.5) s MC + 60 x 3 x ~2 s disturbance + 25 x 6 s loads ~ 3000 core-s
+
+That is about 6-7 min on 8 cores. The brief's aim is under 5 min; measuring it needs an idle machine. Knobs:
+- `-ncyc` (the disturbance window);
+- the number of column instances (2, one per worst WBL level);
+- transient max step 20 us.
