@@ -34,11 +34,14 @@
 # trunks, at their lower ends.
 namespace eval ::uct::wbl_drv {
     namespace path ::uct
-    variable defaults [dict create in_w 4 in_l 1 in_nf 4 ld_w 4 ld_l 0.18 ld_nf 2 out_nf 12 \
-        bn_w 2 bn_l 2 bias_nf 2 tail_nf 4 sink_nf 12 pd_nf 4 sw_nf 2 cc_w 12 cc_l 12]
+    variable defaults [dict create in_w 4 in_l 0.5 in_nf 4 ld_w 4 ld_l 0.18 ld_nf 2 out_nf 24 \
+        bn_w 2 bn_l 2 bias_nf 2 tail_nf 4 sink_nf 24 pd_w 2 pd_l 0.15 pd_nf 1 sw_nf 1 cc_w 16 cc_l 16]
     variable pins {VIN in VOUT out WBL inout IBIAS in SW0 in SW1B in VDD inout VSS inout}
-    # trunk order in the channel, outermost (left) first
-    variable trunks {VIN IBIAS SW0 SW1B WBL VDD VOUT X2 X1 TAIL VSS}
+    # trunk order in the channel, outermost (left) first: the high-impedance node X2 innermost (shortest
+    # stubs) with VSS beside it, VDD between X1 and VOUT (extracted couplings between X1, X2, VOUT and TAIL
+    # cost phase margin)
+    variable trunks {VIN SW0 SW1B WBL IBIAS TAIL X1 VDD VOUT VSS X2}
+    variable tpitch 1200
 
     proc nf_rule {key v mult} {
         if {![string is integer -strict $v] || $v < $mult || $v > [rules::get pair_nf_max] || $v % $mult} {
@@ -50,14 +53,14 @@ namespace eval ::uct::wbl_drv {
     proc check {user} {
         variable defaults
         set p [params wbl_drv $defaults $user]
-        foreach {w l m} {in_w in_l nfet_01v8_lvt ld_w ld_l pfet_01v8 bn_w bn_l nfet_01v8} {
+        foreach {w l m} {in_w in_l nfet_01v8_lvt ld_w ld_l pfet_01v8 bn_w bn_l nfet_01v8 pd_w pd_l nfet_01v8} {
             set wv [nm wbl_drv $w [dict get $p $w]]
             set lv [nm wbl_drv $l [dict get $p $l]]
             need_range wbl_drv $w $wv [rules::get mos_w_min] [rules::get wbl_w_max] mos_w_min wbl_w_max
             need_range wbl_drv $l $lv [rules::lmin $m] [rules::get wbl_l_max] poly_w wbl_l_max
             dict set p $w $wv; dict set p $l $lv
         }
-        foreach {k m} {in_nf 2 ld_nf 2 out_nf 4 bias_nf 2 tail_nf 4 sink_nf 4 pd_nf 2 sw_nf 1} {
+        foreach {k m} {in_nf 2 ld_nf 2 out_nf 4 bias_nf 2 tail_nf 4 sink_nf 4 pd_nf 1 sw_nf 1} {
             nf_rule $k [dict get $p $k] $m
         }
         foreach k {cc_w cc_l} {
@@ -81,15 +84,17 @@ namespace eval ::uct::wbl_drv {
         set cc [rep C $o4]
         set prow [list [concat $cc $ab $cc] [concat $cc $ba $cc]]
         set b2 [expr {[dict get $p bias_nf] / 2}]; set t4 [expr {[dict get $p tail_nf] / 4}]
-        set s4 [expr {[dict get $p sink_nf] / 4}]; set e2 [expr {[dict get $p pd_nf] / 2}]
-        set nrow [concat [rep E $e2] [rep C $s4] [rep B $t4] [rep A $b2] [rep B $t4] [rep C $s4]]
+        set s4 [expr {[dict get $p sink_nf] / 4}]
+        set nrow [concat [rep C $s4] [rep B $t4] [rep A $b2] [rep B $t4] [rep C $s4]]
         set P [dict create model pfet_01v8 w [dict get $p ld_w] l [dict get $p ld_l] ring 0 tap 1]
         set N [dict create model nfet_01v8 w [dict get $p bn_w] l [dict get $p bn_l] ring 0 tap 1]
         return [dict create \
             parr [dict create p $P pat [pattern::add_dummies $prow] src VDD body VDD \
                 nets {A {D X1 G X1} B {D X2 G X1} C {D VOUT G X2}}] \
             narr [dict create p $N pat [pattern::add_dummies [list $nrow $nrow]] src VSS body VSS \
-                nets {A {D IBIAS G IBIAS} B {D TAIL G IBIAS} C {D VOUT G IBIAS} E {D WBL G SW0}}] \
+                nets {A {D IBIAS G IBIAS} B {D TAIL G IBIAS} C {D VOUT G IBIAS}}] \
+            darr [dict create p [dict create model nfet_01v8 w [dict get $p pd_w] l [dict get $p pd_l] ring 0 tap 1] \
+                pat [pattern::add_dummies [list [rep A [dict get $p pd_nf]]]] src VSS body VSS nets {A {D WBL G SW0}}] \
             sarr [dict create p $P pat [pattern::add_dummies [list [rep A [dict get $p sw_nf]]]] src VOUT body VDD \
                 nets {A {D WBL G SW1B}}]]
     }
@@ -198,14 +203,15 @@ namespace eval ::uct::wbl_drv {
         set inpNets [pair::nets_of $inpP]
         lassign [offset_draw 0 0 1 {
             set pl [pair::draw_array $inpP $inpPat $inpNets]; pair::draw_body $inpP $pl; set pl }] inpPl inpBB
-        foreach g {narr parr sarr} {
+        foreach g {narr darr parr sarr} {
             set gp [dict get $G $g p]; set pat [dict get $G $g pat]; set nets [dict get $G $g nets]
             lassign [offset_draw 0 0 1 { set pl [pair::draw_array $gp $pat $nets]; pair::draw_body $gp $pl; set pl }] pl bb
             dict set G $g pl $pl; dict set G $g bb $bb
         }
-        # --- floorplan: left edges at x = 0, stacked bottom-up with gaps ---
+        # --- floorplan: left edges at x = 0, stacked bottom-up (N array, switch, input pair, P array) with gaps:
+        # the switch next to the N array keeps the WBL trunk short ---
         set y 0
-        foreach g {narr inp parr sarr} {
+        foreach g {narr darr sarr inp parr} {
             set bb [expr {$g eq "inp" ? $inpBB : [dict get $G $g bb]}]
             lassign $bb a b c d
             set off($g) [list [expr {-$a}] [expr {$y - $b}]]
@@ -227,7 +233,7 @@ namespace eval ::uct::wbl_drv {
         magic::flatten -nolabels -doinplace ${sub}_0
         gbb_add [expr {$a+$dx}] [expr {$b+$dy}] [expr {$c+$dx}] [expr {$d+$dy}]
         # --- engine arrays ---
-        foreach g {narr parr sarr} {
+        foreach g {narr darr parr sarr} {
             set gp [dict get $G $g p]; set pat [dict get $G $g pat]; set nets [dict get $G $g nets]
             lassign $off($g) dx dy
             lassign [offset_draw $dx $dy 0 { set pl [pair::draw_array $gp $pat $nets]; set body [pair::draw_body $gp $pl]; list $pl $body }] res bb
@@ -243,7 +249,7 @@ namespace eval ::uct::wbl_drv {
         # --- exports: net -> list of {x y} stack points (global), per block slot assignment ---
         set exp [dict create]
         # N array: VSS on its left tap bar, the rest on left columns
-        foreach g {narr parr sarr} {
+        foreach g {narr darr parr sarr} {
             set pl [dict get $G $g pl]; lassign $off($g) dx dy
             set sl [slots $pl [dict get $G $g p w]]
             set bar [dict get $G $g bodyret port]
@@ -273,9 +279,10 @@ namespace eval ::uct::wbl_drv {
         tp metal1 [expr {$rx0 - 120}] [expr {$ry - 200}] $rx1 [expr {$ry + 200}]
         dict lappend exp VSS [list [expr {($rx0 - 120 + $rx1) / 2}] $ry]
         # --- channel of metal2 trunks left of the stack ---
-        set tx0 [expr {-$gap - 800 * ([llength $trunks] - 1)}]
+        variable tpitch
+        set tx0 [expr {-$gap - $tpitch * ([llength $trunks] - 1)}]
         set i 0
-        foreach t $trunks { set TX($t) [expr {$tx0 + 800*$i}]; incr i }
+        foreach t $trunks { set TX($t) [expr {$tx0 + $tpitch*$i}]; incr i }
         # stubs
         set ylo [dict create]; set yhi [dict create]
         dict for {net pts} $exp {
@@ -339,7 +346,7 @@ namespace eval ::uct::wbl_drv {
                 [dict create W $w L $l nf 1 mult [dict get $cnt $s] model nfet_01v8_lvt spiceprefix X] \
                 [dict create D $dn G $gn S $sn B VSS]]
         }
-        foreach {g insts} {parr {A M3 B M4 C M6 D MDP} narr {A M8 B M5 C M7 E M9 D MDN} sarr {A MS D MDS}} {
+        foreach {g insts} {parr {A M3 B M4 C M6 D MDP} narr {A M8 B M5 C M7 D MDN} darr {A M9 D MD9} sarr {A MS D MDS}} {
             set gp [dict get $G $g p]
             set cnt [pattern::counts [dict get $G $g pat]]
             set src [dict get $G $g src]

@@ -1,27 +1,31 @@
 #!/usr/bin/env tclsh
 # bench.tcl - characterises the WBL driver (blocks/wbl_drv.tcl) at one process corner, in one ngspice run.
 # usage: tclsh bench.tcl -netlist PREP.spice -load LOAD.spice -corner tt -out DIR
-#            [-temps {27 85}] [-vdds {1.62 1.8 1.98}] [-mc 0] [-tag sch|rcx] [-ibias 5e-6] [-dw 0.45]
+#            [-temps {27 85}] [-vdds {1.62 1.8 1.98}] [-mc 0] [-tag sch|rcx] [-ibias 5e-6] [-dw 0.45] [-parts {A B C}]
 # PREP.spice: benches/wbl_drv/prep.tcl output (subckts wbl_drv and wbl_drv_br); LOAD.spice:
 # benches/wbl_drv/load_netlist.tcl output (subckt wbl_load: one WBL column of the extracted 16x16 array).
 #
 # Three copies of the block in one deck, each with its own supply (all set to the same VDD):
-#   A  follower, pass switch on, WBL load attached: op (quiescent supply current, bias branch included) and a
-#      DC sweep of VIN 0..VDD (output vs input, usable range |VOUT - VIN| <= 10 mV)
+#   A  follower, pass switch on: op (quiescent supply current, bias branch included) and a DC sweep of VIN
+#      0..VDD in 10 mV steps (output vs input, usable range |VOUT - VIN| <= 10 mV); the WBL column is left out
+#      of this DC copy (it draws only pA of junction leakage) and is in B and C
+# In MC mode, copy A runs with the MC corner models.
 #   B  loop broken at the feedback device (wbl_drv_br, FB fed from VOUT through 1 Gohm, AC injected through
 #      1 F), pass switch on: loop gain T = -v(VOUT)/v(FB), DC gain, unity-gain frequency, phase margin
 #   C  transient of one write cycle pair (10 ns each): WBL held at 0 by the pull-down until 3 ns, then write '1'
 #      (pull-down off, pass switch on: WBL -> VIN = VDD - dw) and at 13 ns write '0' (pass off, pull-down on);
 #      row 5 of the column has WWL at -0.3 V during both windows (3.0-12.6 ns, 13.0-22.6 ns), storage node
-#      starting at 0.7 V (a written '0'); settling time of WBL to within 10 mV of its level at the end of
-#      the window, counted from the switching edge (3.0 ns / 13.0 ns)
+#      starting at 0.7 V (a written '0'); settling time of WBL to within 10 mV of its target (write '1': the
+#      follower's static output just before the edge; write '0': 0 V), counted from the data edge (3.0 ns /
+#      13.0 ns; pull-down released at 3.0 ns, pass switch on at 3.1 ns: break before make), and the WBL error
+#      at the WWL release (12.5 ns / 22.5 ns)
 # The bias reference is an ideal current source into IBIAS (-ibias); VIN is an ideal source (the write-'1'
 # reference level VDD - dw); switch controls are ideal logic levels 0 / VDD. Everything else is the block.
 # MC (-mc N > 0): corner CORNER_mm (per-instance mismatch), copy A at VIN = VDD - dw, seeds 1..N
 # (setseed k, mc_source, op): offset VOUT - VIN per seed, at every temperature and VDD given.
 # Output: DIR/CORNER.tsv rows  kind corner temp vdd key value   (kind = tag) plus DIR/CORNER_*.dat data.
 set O(-temps) {27 85}; set O(-vdds) {1.62 1.8 1.98}; set O(-mc) 0; set O(-tag) sch
-set O(-ibias) 5e-6; set O(-dw) 0.45
+set O(-ibias) 5e-6; set O(-dw) 0.45; set O(-parts) {A B C}
 array set O $argv
 foreach k {-netlist -load -corner -out} { if {![info exists O($k)]} { puts stderr "bench: $k missing"; exit 2 } }
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
@@ -57,7 +61,7 @@ proc header {f part} {
     puts $f ".include $load"
     puts $f ".option method=gear"
 }
-set parts [expr {$O(-mc) > 0 ? {A} : {A B C}}]
+set parts [expr {$O(-mc) > 0 ? {A} : $O(-parts)}]
 set rows {}
 foreach part $parts {
     set deck [file join $out ${C}_$part.sp]
@@ -68,7 +72,9 @@ foreach part $parts {
             puts $f "* A: follower, switch on"
             puts $f "Vdda vdda 0 1.8\nIba vdda iba $O(-ibias)\nVina vina 0 1.35"
             puts $f "Xa vina outa wbla iba 0 0 vdda 0 wbl_drv"
-            puts $f [load_inst XLa wbla vdda]
+            # DC: the column draws only junction leakage (pA), so the sweep runs without it (10x faster on
+            # the extracted netlist); the capacitor-free column would only add nodes to every DC point
+            puts $f "Cwa wbla 0 1f"
         }
         B {
             puts $f "* B: loop broken at the feedback device"
@@ -101,8 +107,7 @@ foreach part $parts {
                 A/0 {
                     puts $f "alter vdda dc=$V\nalter vina dc=$vin"
                     puts $f "op\necho \"R: $T $V iq \$&i(vdda)\"\necho \"R: $T $V vout_op \$&v(outa)\""
-                    puts $f "echo \"R: $T $V vx2_op \$&v(xa.X2)\""
-                    puts $f "dc vina 0 $V 0.005\nlet err = v(outa) - v(vina)\nwrdata $out/${C}_dc_$tag.dat v(outa) err"
+                    puts $f "dc vina 0 $V 0.01\nlet err = v(outa) - v(vina)\nwrdata $out/${C}_dc_$tag.dat v(outa) err"
                     puts $f "destroy all"
                 }
                 B/0 {
@@ -169,13 +174,14 @@ if {$O(-mc) > 0} {
         lassign $r T V key rest
         switch -- $key {
             iq { put $T $V iq_uA [format %.3f [expr {-$rest*1e6}]] }
-            vout_op - vx2_op { put $T $V $key [format %.4f $rest] }
+            vout_op { put $T $V $key [format %.4f $rest] }
         }
     }
     foreach T $O(-temps) {
         foreach V $O(-vdds) {
             set tag "${T}_$V"
             # follower range: the contiguous |err| <= 10 mV interval around VIN = VDD/2
+            if {"A" in $parts} {
             set d [readdat [file join $out ${C}_dc_$tag.dat]]
             set vs {}; set es {}
             foreach l $d { lappend vs [lindex $l 0]; lappend es [lindex $l 2] }
@@ -192,7 +198,9 @@ if {$O(-mc) > 0} {
             set vw [expr {$V - $O(-dw)}]; set ew ""
             foreach v $vs e $es { if {$v >= $vw - 1e-6} { set ew $e; break } }
             put $T $V err_at_vw1_mV [format %.2f [expr {$ew*1000}]]
+            }
             # loop gain
+            if {"B" in $parts} {
             set d [readdat [file join $out ${C}_ac_$tag.dat]]
             set f0 [lindex $d 0]
             set a0 [expr {20*log10(hypot([lindex $f0 1], [lindex $f0 2]))}]
@@ -221,11 +229,17 @@ if {$O(-mc) > 0} {
             if {$fu eq ""} { set fu 0; set pm -999 }
             put $T $V fu_MHz [format %.2f [expr {$fu/1e6}]]
             put $T $V pm_deg [format %.2f $pm]
+            }
             # transient: settling to within 10 mV of the level at the end of each window
+            if {"C" ni $parts} continue
             set d [readdat [file join $out ${C}_tr_$tag.dat]]
+            # target of a '1': the follower's static output before the edge (v(VOUT) at 2.9 ns); of a '0': 0 V
+            set vref ""
+            foreach l $d { if {[lindex $l 0] >= 2.9e-9} { set vref [lindex $l 2]; break } }
             foreach {w t0 tend} {1 3.0e-9 12.5e-9 0 13.0e-9 22.5e-9} {
-                set vf ""
-                foreach l $d { if {[lindex $l 0] >= $tend} { set vf [lindex $l 1]; break } }
+                set vf [expr {$w ? $vref : 0.0}]
+                set vend ""
+                foreach l $d { if {[lindex $l 0] >= $tend} { set vend [lindex $l 1]; break } }
                 set last $t0
                 foreach l $d {
                     set t [lindex $l 0]
@@ -234,7 +248,8 @@ if {$O(-mc) > 0} {
                     if {abs([lindex $l 1] - $vf) > 0.010} { set last $t }
                 }
                 put $T $V settle${w}_ns [format %.3f [expr {($last - $t0)*1e9}]]
-                put $T $V wbl${w}_V [format %.4f $vf]
+                put $T $V wbl${w}_V [format %.4f $vend]
+                put $T $V err${w}_at_release_mV [format %.2f [expr {($vend - $vf)*1000}]]
                 # storage node of row 5 after the WWL release of this window (release edge 12.5-12.7 ns, next window at 12.9 ns)
                 set ts [expr {$tend + 0.3e-9}]; set sn ""
                 foreach l $d { if {[lindex $l 0] >= $ts} { set sn [lindex $l 3]; break } }
