@@ -331,7 +331,19 @@ namespace eval ::uct::wbl_drv {
         tp metal2 [expr {$xv-185}] [expr {$vy - 215}] [expr {$xv+185}] [expr {$ptop}]
         tp metal1 [expr {$xv-185}] [expr {$vy - 215}] [expr {$xv+185}] [expr {$vy + 215}]
         tp via1 [expr {$xv-130}] [expr {$vy-130}] [expr {$xv+130}] [expr {$vy+130}]
-        return [dict create TX [array get TX] TY [array get TY] ptop $ptop sub $sub]
+        # one input-device finger (M1, letter A) in top-cell nm: its diffusion island and gate x span, for the
+        # planted layout fault (signoff/faults_wbl_drv.sh) and reports
+        lassign $off(inp) dx dy
+        set K [dict get $inpPl K]
+        foreach fg [dict get $inpPl fingers] {
+            lassign $fg s r k x0 y0
+            if {$s ne "A"} continue
+            set gx [expr {$x0 + $dx + [dict get $K sd]}]
+            set site [dict create island [list [expr {$x0+$dx}] [expr {$y0+$dy}] [expr {$x0+$dx+[dict get $K iw]}] [expr {$y0+$dy+[dict get $inpP w]}]] \
+                gate [list $gx [expr {$gx + [dict get $inpP l]}]]]
+            break
+        }
+        return [dict create TX [array get TX] TY [array get TY] ptop $ptop sub $sub site $site]
     }
 
     proc schematic {p} {
@@ -376,7 +388,8 @@ namespace eval ::uct::wbl_drv {
                 ::uct::port $pin metal2 [expr {$TX($pin)-185}] $TY($pin) [expr {$TX($pin)+185}] [expr {$TY($pin)+370}] $dir
             }
             set intent [dict create ringed 1 dummies row_ends]
-            set meta [dict create family wbl_drv params $user intent $intent subcells [list $sub]]
+            set meta [dict create family wbl_drv params $user intent $intent subcells [list $sub] \
+                sites [dict create inp_a [dict get $geo site]]]
             set dir [cell_write $name $outroot [schematic $p] $meta]
         } err opts]} {
             file delete -force [file join $outroot $sub] [file join $outroot $name]

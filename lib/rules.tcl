@@ -90,7 +90,7 @@ namespace eval ::uct::rules {
         gc_w_max        {2000 lib.gc_w    "2T gain cell: max device W (bit-cell generator limit)"} \
         gc_l_max        {2000 lib.gc_l    "2T gain cell: max device L (bit-cell generator limit)"} \
         gc_grid10       {10   lib.gc_grid "2T gain cell: W and L in 0.01 um steps (contacts centre on the 5 nm grid)"} \
-        wbl_nf          {1    wbl.nf    "WBL driver: finger counts per group (in_nf, ld_nf, bias_nf, pd_nf even; out_nf, tail_nf, sink_nf multiples of 4: two mirrored rows, M6 on both sides of the load mirror), <= lib.pairnf"} \
+        wbl_nf          {1    wbl.nf    "WBL driver: finger counts per group (in_nf, ld_nf, bias_nf even; out_nf, tail_nf, sink_nf multiples of 4: two mirrored rows, M6 on both sides of the load mirror; pd_nf, sw_nf >= 1), <= lib.pairnf"} \
         wbl_w_max       {10000 wbl.wmax  "WBL driver: max finger W (block generator limit)"} \
         wbl_l_max       {4000 wbl.lmax   "WBL driver: max finger L (block generator limit)"} \
         wbl_cc_max      {30000 wbl.ccmax "WBL driver: Miller capacitor side max (one cap_mim_m3_1 unit, kit model range)"} \

@@ -130,7 +130,11 @@ foreach part $parts {
     }
     puts $f ".endc\n.end"
     close $f
-    file copy -force $pdk/sky130A/libs.tech/ngspice/spinit [file join $out .spiceinit]
+    if {![file exists [file join $out .spiceinit]]} {
+        # concurrent jobs share OUT: copy under a private name, then rename (atomic)
+        file copy -force $pdk/sky130A/libs.tech/ngspice/spinit [file join $out .spiceinit.[pid]]
+        file rename -force [file join $out .spiceinit.[pid]] [file join $out .spiceinit]
+    }
     set cwd [pwd]; cd $out
     set rc [catch {exec ngspice -b $deck 2>@1} log]
     cd $cwd
