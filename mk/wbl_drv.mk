@@ -7,7 +7,7 @@
 #                           -> build/measured/wbl_drv_short.tsv, build/reports/wbl_drv_short.md
 #   make wbl-drv-hand       hand analysis (analysis/wbl_drv.tcl) -> build/reports/wbl_drv_hand.txt
 #   make wbl-drv-layoutcheck  layout intent of the block and of its input-pair cell -> build/reports/layoutcheck_wbl_drv.tsv
-#   make datasheet-wbl-drv  CACE datasheet (docs/wbl_drv_cace/wbl_drv.yaml) -> docs/wbl_drv_datasheet.md + plots
+#   make datasheet-wbl-drv  CACE datasheet (benches/wbl_drv/cace/wbl_drv.yaml) -> docs/wbl_drv_datasheet.md, docs/wbl_drv_cace/*.png, docs/wbl_drv_follower.png
 # The block itself is signed off with every other cell (signoff/cellsets/wbl_drv.tsv).
 WBLD := $(B)/wbl_drv
 WBLD_TOOLS := benches/wbl_drv/run.sh benches/wbl_drv/bench.tcl benches/wbl_drv/prep.tcl \
@@ -57,4 +57,4 @@ $(B)/reports/layoutcheck_wbl_drv.tsv: $(B)/signoff/wbl_drv.row signoff/layoutche
 
 # CACE datasheet (not part of make / make test; needs `make setup` for the pinned cace and $(B)/measured/wbl_drv.tsv)
 datasheet-wbl-drv: $(B)/measured/wbl_drv.tsv
-	@benches/wbl_drv/cace/run_cace.sh $(B)/measured/wbl_drv.tsv $(B)/reports/wbl_drv_follower.png docs
+	@benches/wbl_drv/cace/run_cace.sh docs rcx
