@@ -4,7 +4,7 @@
 #
 #   tclsh analysis/sa_mc.tcl -cell NAME -celldir DIR -extdir DIR -run DIR -out RESULTS.tsv
 #        [-views "ext sch"] [-corners "tt ss ff sf fs"] [-temps "27 85"] [-vdds "1.62 1.8 1.98"]
-#        [-n 200] [-seed 1] [-nbis 8] [-range 0.048] [-teval 2e-9] [-cmhi 0.6] [-cmlo 0.85] [-vres 0.05]
+#        [-n 200] [-seed 1] [-nbis 6] [-range 0.024] [-tevalb 1.5e-9] [-teval 2e-9] [-cmhi 0.6] [-cmlo 0.85] [-vres 0.05]
 #        [-grad 0.1] [-edge 1.0] [-eyratio 0.5] [-eywin 5.0] [-saref 2.75] [-ex 10.6]
 #        [-kit "tt 27 1.8"] [-mm 1|0] [-fault none|halfA] [-rth 1e12] [-merge 1] [-jobs 2] [-measured FILE] [-samples FILE]
 #
@@ -27,7 +27,9 @@
 # the offsets are then the layout-induced part alone (parasitic asymmetry + gradient/edge shifts).
 #
 # Offset = Vd at which the decision flips (INP - INN), bisection at Vcm = VDD - cmhi (near the NMOS precharge
-# level, where the offset is largest). Reported per condition: mean, sigma (n-1), 3 sigma, |mean| + 3 sigma
+# level, where the offset is largest): -nbis steps over +/- -range (default 6 over +/-24 mV: 0.75 mV steps, a
+# quantisation of 0.22 mV rms against a sigma near 3 mV), each one transient whose decision is read -tevalb
+# after the clock edge (the sign of OUTP - OUTM, settled or still regenerating). Reported per condition: mean, sigma (n-1), 3 sigma, |mean| + 3 sigma
 # (the offset figure: the layout's systematic part is not assumed away), max |Vos|, censored samples.
 # Resolve: the samples with the largest and the smallest Vos get Vd = +vres and -vres at Vcm = VDD - cmhi and
 # VDD - cmlo; all four must decide correctly within the evaluate phase; t_resolve = CLK at VDD/2 to the correct
@@ -41,7 +43,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 array set opt {-views {ext sch} -corners {tt ss ff sf fs} -temps {27 85} -vdds {1.62 1.8 1.98} -n 200 -seed 1
-    -nbis 8 -range 0.048 -teval 2e-9 -cmhi 0.6 -cmlo 0.85 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
+    -nbis 6 -range 0.024 -teval 2e-9 -tevalb 1.5e-9 -cmhi 0.6 -cmlo 0.85 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
     -eywin 5.0 -saref 2.75 -ex 10.6 -kit {} -mm 1 -fault none -rth 1e12 -merge 1 -jobs 2 -measured {} -samples {}
     -celldir {} -extdir {} -cell {} -run {} -out {}}
 foreach {k v} $argv {
@@ -235,7 +237,7 @@ foreach v $views {
             set tt $temps; set vv $vdds; set kp {0 1 1}
             if {$pass eq "kit"} { set tt [lindex $opt(-kit) 1]; set vv [lindex $opt(-kit) 2]; set kp {1 2 0} }
             set c [string map [list @TEMPS@ $tt @VDDS@ $vv NSAMP $opt(-n) SEED0 $opt(-seed) NBIS $opt(-nbis) \
-                RANGE $opt(-range) TSTOPB [expr {0.1e-9 + $teval}] TSTOPR [expr {1.1e-9 + $teval}] TEVAL $teval \
+                RANGE $opt(-range) TSTOPB [expr {0.1e-9 + $opt(-tevalb)}] TSTOPR [expr {1.1e-9 + $teval}] TEVAL $teval \
                 CMHI $opt(-cmhi) CMLO $opt(-cmlo) VRES $opt(-vres) KP0 [lindex $kp 0] KP1 [lindex $kp 1] DORES [lindex $kp 2] \
                 @VECTORS@ [string trimright $vec] @SAMPLE@ [string trimright $samp] @ZERO@ [string trimright $zero]] $ctl]
             set deck [string map [list PDKROOT $PDK CORNER [expr {$opt(-mm) ? "${corner}_mm" : $corner}] DUTFILE [file join $RUN dut_$v.spice]] $bench]

@@ -9,7 +9,7 @@
 #                      parasitic asymmetry + gradient/edge shifts), tt ss ff, 27/85 C, 1.8 V, N = 100, 6 uV steps
 SA_CELL := sa_strongarm
 SA_N ?= 200
-SA_JOBS ?= 4
+SA_JOBS ?= 10
 SA_SRC := analysis/sa_mc.tcl analysis/sa_netlist.tcl benches/sa/sa_bench.sch benches/sa/sa_dut.sym benches/sa/sa_mc.ctl
 .PHONY: sa-mc sa-rcheck sa-extract sa-layout
 sa-extract: $(B)/extract/$(SA_CELL)/$(SA_CELL)_rcx.spice

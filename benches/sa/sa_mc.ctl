@@ -5,7 +5,7 @@
 * For every temperature, VDD and sample k: setseed SEED0+k, mc_source (a new kit mismatch draw for every
 * device instance), layout shifts of sample k, then the input-referred offset by bisection on Vd = V(INP) -
 * V(INN) at Vcm = VDD - CMHI: NBIS steps over [-RANGE, RANGE]; each step one transient (CLK rises at 0.1 ns,
-* evaluates for TEVAL); the decision is the sign of V(OUTP) - V(OUTM) at the end (OUTP high = INP won).
+* read at TSTOPB); the decision is the sign of V(OUTP) - V(OUTM) at the end (OUTP high = INP won).
 * Vos = centre of the final interval; a final interval at the range edge is censored (flag 1).
 * Lines: S temp vdd k vos cens            (kit-only deck: K temp vdd k vos_kit cens, no layout shifts)
 * Then the resolve check on the two extreme samples (largest and smallest Vos), each at Vcm = VDD - CMHI and
