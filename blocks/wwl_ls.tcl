@@ -35,7 +35,7 @@
 # (metal1), VDD / VSS on the strips.
 namespace eval ::uct::wwl_ls {
     namespace path ::uct
-    variable defaults [dict create cc_w 4.45 cc_l 4.45 cx_w 4 cx_l 4 pd_w 2 drv_w 3 drv_l 0.3 kick_wn 2 kick_wp 4 dly_l 0.3]
+    variable defaults [dict create cc_w 4.7 cc_l 4.7 cx_w 4 cx_l 4 pd_w 2 sw_w 4 drv_w 3 drv_l 0.3 kick_wn 2 kick_wp 4 dly_l 0.25]
     variable pins {WE in SEL in WWL out VDD inout VSS inout}
     # track order in the channel, bottom first (K two tracks below NEG: the cap spans both)
     variable tracks {WE SEL nb ns en d1 K d2 NEG g2 k0 k1 WWL}
@@ -48,7 +48,7 @@ namespace eval ::uct::wwl_ls {
             need_range wwl_ls $k $v [rules::get cap_w_min] [rules::get wwl_cc_max] cap_w_min wwl_cc_max
             dict set p $k $v
         }
-        foreach k {cx_w pd_w drv_w kick_wn kick_wp} {
+        foreach k {cx_w pd_w sw_w drv_w kick_wn kick_wp} {
             set v [nm wwl_ls $k [dict get $p $k]]
             need_range wwl_ls $k $v [rules::get mos_w_min] [rules::get wwl_w_max] mos_w_min wwl_w_max
             dict set p $k $v
@@ -76,14 +76,14 @@ namespace eval ::uct::wwl_ls {
         return [list \
             [list [list MNA nfet_01v8 840 $lmin {D nb G WE S ns B VSS}] [list MPA pfet_01v8 840 $lmin {D nb G WE S VDD B VDD}]] \
             [list [list MNB nfet_01v8 840 $lmin {D VSS G SEL S ns B VSS}] [list MPB pfet_01v8 840 $lmin {D nb G SEL S VDD B VDD}]] \
-            [list [list MN0 nfet_01v8 1000 $lmin {D en G nb S VSS B VSS}] [list MP0 pfet_01v8 2000 $lmin {D en G nb S VDD B VDD}]] \
+            [list [list MN0 nfet_01v8 2000 $lmin {D en G nb S VSS B VSS}] [list MP0 pfet_01v8 4000 $lmin {D en G nb S VDD B VDD}]] \
             [list [list MN1 nfet_01v8 840 $yl {D d1 G en S VSS B VSS}] [list MP1 pfet_01v8 1680 $yl {D d1 G en S VDD B VDD}]] \
             [list [list MN2 nfet_01v8 840 $yl {D d2 G d1 S VSS B VSS}] [list MP2 pfet_01v8 1680 $yl {D d2 G d1 S VDD B VDD}]] \
             [list [list MNK0 nfet_01v8 840 $lmin {D k0 G d2 S VSS B VSS}] [list MPK0 pfet_01v8 1680 $lmin {D k0 G d2 S VDD B VDD}]] \
             [list [list MNK1 nfet_01v8 840 $lmin {D k1 G k0 S VSS B VSS}] [list MPK1 pfet_01v8 1680 $lmin {D k1 G k0 S VDD B VDD}]] \
             [list [list MNK2 nfet_01v8 $kn $lmin {D K G k1 S VSS B VSS}] [list MPK2 pfet_01v8 $kp $lmin {D K G k1 S VDD B VDD}]] \
-            [list [list MN3 nfet_01v8 840 $l3 {D g2 G d2 S NEG B VSS}] [list MP3 pfet_01v8 840 $l3 {D g2 G d2 S VDD B VDD}]] \
-            [list [list MSW nfet_01v8 [dict get $p pd_w] $lmin {D NEG G g2 S VSS B VSS}] -] \
+            [list [list MN3 nfet_01v8 1680 $l3 {D g2 G d2 S NEG B VSS}] [list MP3 pfet_01v8 840 $l3 {D g2 G d2 S VDD B VDD}]] \
+            [list [list MSW nfet_01v8 [dict get $p sw_w] $lmin {D NEG G g2 S VSS B VSS}] -] \
             [list [list MPD nfet_01v8 [dict get $p pd_w] $lmin {D WWL G en S NEG B VSS}] -] \
             [list - [list MPU pfet_01v8 $dw $dl {D WWL G en S VDD B VDD}]] \
             [list - [list MCX pfet_01v8 [dict get $p cx_w] [dict get $p cx_l] {D VDD G NEG S VDD B VDD}]]]
