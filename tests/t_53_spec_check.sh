@@ -3,8 +3,9 @@
 # sizing figures, exact report header; a planted bad figure must make the check fail.
 cd "$(dirname "$0")/.."
 rm -f build/measured/cell_tran.tsv
-make -s spec-check > build/test-logs/t53_make.log 2>&1 && echo "PASS: make spec-check passes" || echo "FAIL: make spec-check - $(grep -m1 FAIL build/test-logs/t53_make.log)"
-r=build/reports/spec.tsv
+# the CI form: every block's short-form figures (make spec-short); `make` writes the full build/reports/spec.tsv
+make -s spec-short > build/test-logs/t53_make.log 2>&1 && echo "PASS: make spec-short passes" || echo "FAIL: make spec-short - $(grep -m1 FAIL build/test-logs/t53_make.log)"
+r=build/reports/spec_short.tsv
 head -1 $r | grep -qx $'parameter\tcorner\ttemp_C\tbrief_limit\tlimit\tmeasured\tunit\tpass' && echo "PASS: spec.tsv report header" || echo "FAIL: report header"
 for c in tt ss ff; do grep -qP "^retention_voltage\t$c\t85\t" $r && echo "PASS: retention_voltage checked at $c 85 C" || echo "FAIL: retention_voltage not checked at $c"; done
 grep -q 'not measured (Release 3)' $r && echo "PASS: later-release rows print not measured" || echo "FAIL: no not-measured rows"
