@@ -40,9 +40,15 @@
 #        tclsh analysis/wwl_ls.tcl -table ARRAY_RCX.spice [-caps analysis/wwl_ls_caps.tsv]   (re-characterise)
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+# device sizes: the block generator's defaults (pure Tcl parts of lib/rules.tcl, lib/util.tcl, blocks/wwl_ls.tcl)
+foreach f {lib/rules.tcl lib/util.tcl blocks/wwl_ls.tcl} { source [file join $root $f] }
+set BP [uct::wwl_ls::check {}]
+set DEV {}
+foreach d [uct::wwl_ls::devices $BP] { dict set DEV [lindex $d 0] [list [uct::um [lindex $d 2]] [uct::um [lindex $d 3]]] }
 array set O [list -caps $here/wwl_ls_caps.tsv -block-rcx $root/build/extract/wwl_ls/wwl_ls_rcx.spice \
-    -cc_w 4.5 -cc_l 4.5 -cx_w 4 -cx_l 4 -out ""]
+    -cc_w [uct::um [dict get $BP cc_w]] -cc_l [uct::um [dict get $BP cc_l]] -out ""]
 array set O $argv
+proc wl {inst} { global DEV; lassign [dict get $DEV $inst] w l; return "W=$w L=$l" }
 set PDK [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set corners {tt ss ff sf fs}
 set temps {27 85}
@@ -57,16 +63,16 @@ proc char_deck {corner load out} {
 .option gmin=1e-15 method=gear
 VDD VDD 0 1.8
 VR ramp 0 pwl(0 0 1n 0 2n -0.3 3n -0.3)
-* CX: pfet_01v8 4 x 4 um, gate on the ramp (NEG), channel and well on VDD
+* CX: pfet_01v8, gate on the ramp (NEG), channel and well on VDD
 VCX gcx ramp 0
-XCX VDD gcx VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4
+XCX VDD gcx VDD VDD sky130_fd_pr__pfet_01v8 [wl MCX]
 * C_DRV: MPD (drain = WWL side tied to NEG), MSW (gate g2 = NEG), MN3 (g2 - NEG, on), MP3 drain (g2), MPU drain (WWL)
 VDRV ndrv ramp 0
-XMPD ndrv VDD ndrv 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XMSW ndrv ndrv 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XMN3 ndrv VDD ndrv 0 sky130_fd_pr__nfet_01v8 W=0.84 L=0.3
-XMP3 ndrv VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.3
-XMPU ndrv VDD VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.3
+XMPD ndrv VDD ndrv 0 sky130_fd_pr__nfet_01v8 [wl MPD]
+XMSW ndrv ndrv 0 0 sky130_fd_pr__nfet_01v8 [wl MSW]
+XMN3 ndrv VDD ndrv 0 sky130_fd_pr__nfet_01v8 [wl MN3]
+XMP3 ndrv VDD VDD VDD sky130_fd_pr__pfet_01v8 [wl MP3]
+XMPU ndrv VDD VDD VDD sky130_fd_pr__pfet_01v8 [wl MPU]
 * C_WWL: the WWL0 row with all WBL at 0 (data 0) and all at VDD (data 1)
 VW0 w0 ramp 0
 XL0 w0 VDD 0 [lrepeat 16 0] wwl_load
@@ -127,7 +133,7 @@ if {[info exists O(-table)]} {
   if {[llength $rows] != [llength $corners]*[llength $temps]*[llength $vdds]} { puts stderr "wwl_ls.tcl: characterisation incomplete ([llength $rows] rows)"; exit 1 }
   set f [open $O(-caps) w]
   puts $f "# incremental capacitance over the kick swing (0 -> -0.3 V), fF; written by analysis/wwl_ls.tcl -table [file tail $O(-table)]"
-  puts $f "# c_cx: pfet_01v8 4x4 um; c_drv: MPD+MSW+MN3+MP3+MPU at the kick bias; c_wwl0/1: WWL0 row, WBL all 0 / all VDD"
+  puts $f "# c_cx: MCX [dict get $DEV MCX]; c_drv: MPD+MSW+MN3+MP3+MPU ([lmap i {MPD MSW MN3 MP3 MPU} {list $i {*}[dict get $DEV $i]}]) at the kick bias; c_wwl0/1: WWL0 row, WBL all 0 / all VDD"
   puts $f "# vgs_diode: nfet_01v8 1/1 diode at 1 uA (V); ss: nfet_01v8_lvt 1/1 subthreshold slope 0.27..0.33 V (mV/dec)"
   puts $f [join {corner temp_C vdd c_cx_fF c_drv_fF c_wwl0_fF c_wwl1_fF vgs_diode_V ss_mVdec} \t]
   foreach r $rows { puts $f [join $r \t] }
@@ -154,7 +160,7 @@ set f [open $PDK/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin
 regexp {camimc\s*=\s*([0-9.eE+-]+)} $t - camimc
 set ccA [expr {$O(-cc_w) * $O(-cc_l)}]
 set C_CC [expr {$camimc * 1e15 * $ccA}]
-set cxscale [expr {$O(-cx_w) * $O(-cx_l) / 16.0}]
+set cxscale 1.0
 # wiring from the block extraction: caps touching NEG, g2 or WWL (to anything but K), and K-NEG coupling
 set C_WIRE 0.0; set C_KN 0.0; set wsrc "not extracted yet: 0"
 if {[file exists $O(-block-rcx)]} {
@@ -176,7 +182,7 @@ p ""
 p "dV_NEG = -VDD * C_CC' / (C_CC' + C_CX + C_WWL(data) + C_DRV + C_WIRE)"
 p [format "  C_CC   = camimc %.2f fF/um^2 x %.2f x %.2f um = %.1f fF   (+ K-NEG wiring %.1f fF -> C_CC' = %.1f fF)" [expr {$camimc*1e15}] $O(-cc_w) $O(-cc_l) $C_CC $C_KN [expr {$C_CC+$C_KN}]]
 p [format "  C_WIRE = %.1f fF   (NEG, g2, WWL wiring to every net but K, from %s)" $C_WIRE $wsrc]
-p "  C_CX, C_DRV, C_WWL: $O(-caps) (incremental over 0 -> -0.3 V, scaled to cx_w x cx_l = $O(-cx_w) x $O(-cx_l))"
+p "  C_CX, C_DRV, C_WWL: [file tail $O(-caps)] (incremental over 0 -> -0.3 V; MCX [dict get $DEV MCX] um)"
 p ""
 p [format "%-4s %-4s %-5s %7s %7s %7s %7s %8s %8s %9s" corner T VDD C_CX C_DRV C_WWL0 C_WWL1 "V(d0)" "V(d1)" "ratio d0"]
 set lo 1e9; set hi -1e9; set all {}

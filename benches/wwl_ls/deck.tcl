@@ -13,9 +13,11 @@
 # supply over 14..28 ns (one write and its restore). Unreached crossings print -1.
 # usage: tclsh deck.tcl -block NET -load NET -corner tt -temps {27 85} -vdds {1.62 1.8 1.98} -dats {0 1}
 #        -seeds {1 2 3} -tag rcx -out deck.spice
+#        [-pairs {1.62:1 1.98:0}]   only these VDD:data runs (instead of every VDD x every data pattern)
 array set O {-temps {27 85} -vdds {1.62 1.8 1.98} -dats {0 1} -seeds {1} -tag x -corner tt}
 array set O $argv
 foreach k {-block -load -out} { if {![info exists O($k)]} { puts stderr "deck.tcl: $k missing"; exit 2 } }
+if {[info exists O(-pairs)]} { set O(-vdds) [lsort -unique -real [lmap pr $O(-pairs) { lindex [split $pr :] 0 }]] }
 foreach s $O(-seeds) { if {![string is integer -strict $s] || $s < 1} { puts stderr "deck.tcl: seed '$s' (fixed seeds 1..N, never 0)"; exit 2 } }
 proc subckt_pins {file name} {
   set f [open $file]; set t [read $f]; close $f
@@ -63,7 +65,9 @@ foreach s $O(-seeds) {
     append d "option temp=$t\n"
     foreach v $O(-vdds) {
       append d "alter vvddb dc=$v\nalter vvdda dc=$v\n"
-      foreach dt $O(-dats) {
+      set dats $O(-dats)
+      if {[info exists O(-pairs)]} { set dats [lmap pr $O(-pairs) { lassign [split $pr :] pv pd; if {$pv != $v} continue; set pd }] }
+      foreach dt $dats {
         append d "alter vdat dc=$dt
 tran 40p 28n
 let vmin = 99

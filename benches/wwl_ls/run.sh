@@ -6,9 +6,10 @@
 #            from it by wwl_load.tcl. "sch" runs pair the two schematics, "rcx" the two extractions.
 #   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, both data patterns, seeds 1..40, sch and rcx;
 #          one ngspice process per netlist x corner x temperature.
-#   short: rcx only, corners tt ss ff, 27/85 C, VDD 1.62/1.98 (the extremes), seeds 1..3; one process per
-#          corner.
-# Overrides: NETLIST CORNERS TEMPS VDDS SEEDS (e.g. SEEDS="1 2"), JOBS (parallel processes).
+#   short: rcx only, corners tt ss ff, 27/85 C, seeds 1..3, and only the two runs that bound the band: VDD 1.62 V
+#          writing '1' over '0' (the least negative level) and VDD 1.98 V writing '0' over '1' (the most
+#          negative); one process per corner.
+# Overrides: NETLIST CORNERS TEMPS VDDS SEEDS PAIRS (e.g. SEEDS="1 2"), JOBS (parallel processes).
 # Writes OUTDIR/{load_*.spice, *.spice decks, *.out, times.tsv, runs.tsv, summary.tsv, measured.tsv}.
 set -u
 [ $# -eq 6 ] || { echo "usage: run.sh full|short OUTDIR BLOCK_SCH BLOCK_RCX ARRAY_SCH ARRAY_RCX" >&2; exit 2; }
@@ -18,9 +19,10 @@ here=$(cd "$(dirname "$0")" && pwd)
 JOBS=${JOBS:-$(nproc)}
 case $mode in
   full)  d_nl="sch rcx"; d_c="tt ss ff sf fs"; d_t="27 85"; d_v="1.62 1.8 1.98"; d_s=$(seq -s' ' 1 40); split=temp ;;
-  short) d_nl="rcx"; d_c="tt ss ff"; d_t="27 85"; d_v="1.62 1.98"; d_s="1 2 3"; split=corner ;;
+  short) d_nl="rcx"; d_c="tt ss ff"; d_t="27 85"; d_v="1.62 1.98"; d_s="1 2 3"; split=corner; d_p="1.62:1 1.98:0" ;;
   *) echo "run.sh: mode full|short, not '$mode'" >&2; exit 2 ;;
 esac
+PAIRS=${PAIRS:-${d_p:-}}
 NETLIST=${NETLIST:-$d_nl}; CORNERS=${CORNERS:-$d_c}; TEMPS=${TEMPS:-$d_t}; VDDS=${VDDS:-$d_v}; SEEDS=${SEEDS:-$d_s}
 mkdir -p "$out"; rm -f "$out"/*.out "$out"/jobs.txt "$out"/times.tsv
 cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$out/.spiceinit"
@@ -37,7 +39,8 @@ for nl in $NETLIST; do
       t=$([ "$g" = all ] && echo "$TEMPS" || echo "$g")
       stem=${nl}_${c}_$g
       tclsh "$here/deck.tcl" -block "$out/block_$nl.spice" -load "$out/load_$nl.spice" -corner $c \
-        -temps "$t" -vdds "$VDDS" -dats "0 1" -seeds "$SEEDS" -tag $nl -out "$out/$stem.spice" || exit 1
+        -temps "$t" -vdds "$VDDS" -dats "0 1" -seeds "$SEEDS" -tag $nl -out "$out/$stem.spice" \
+        ${PAIRS:+-pairs "$PAIRS"} || exit 1
       echo $stem >> "$out/jobs.txt"
     done
   done
