@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# mk_template.tcl LOAD.spice OUT.sch [-seeds {1 2}] - the CACE testbench of the WWL level shifter: an xschem
+# schematic holding one code block (devices/code_shown.sym) with the deck of benches/wwl_ls/deck.tcl for one
+# CACE condition (corner, temperature, vdd): models CORNER_mm, mismatch seeds 1..N (setseed k; mc_source),
+# both data patterns; it writes one line "wmin wmax droop tset trst efj" (mV mV mV ns ns fJ, worst over the
+# runs) to CACE{simpath}/CACE{filename}_CACE{N}.data; wwl_underdrive maps both wmin and wmax to its result.
+lassign $argv load out
+array set O {-seeds {1 2}}
+array set O [lrange $argv 2 end]
+set f [open $load]; set lt [read $f]; close $f
+set far WWL
+regexp -line {^\* far: (\S+)} $lt - far
+set farv [expr {$far eq "WWL" ? "v(wwl)" : "v(xl.[string tolower $far])"}]
+set pins {}
+foreach l [split $lt \n] { if {[regexp {^\.subckt wwl_load (.*)$} $l - p]} { set pins $p } }
+set lnodes [lmap p $pins { switch -regexp -- $p { {^WWL$} { set p } {^VDD$} { set x VDDA } {^VSS$} { set x 0 } default { set x WB } } }]
+set d ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}_mm
+.include CACE{DUT_path}
+.include CACE{templates}/wwl_load.spice
+.option gmin=1e-15 method=gear
+.temp CACE{temperature}
+VVDDB VDDB 0 CACE{vdd}
+VVDDA VDDA 0 CACE{vdd}
+VWE01 we01 0 pwl(0 0 0.95n 0 1.05n 1 10.95n 1 11.05n 0 14.95n 0 15.05n 1 24.95n 1 25.05n 0)
+BWE WE 0 V = v(VDDB)*v(we01)
+BSEL SEL 0 V = v(VDDB)
+VDAT dat 0 1
+VPH ph 0 pwl(0 0 12.45n 0 12.55n 1)
+BWB WB 0 V = v(VDDA)*(v(dat)*v(ph) + (1-v(dat))*(1-v(ph)))
+XD WE SEL WWL VDDB 0 wwl_ls
+XL [join $lnodes { }] wwl_load
+.control
+let wmin = 99
+let wmax = -99
+let dr = 0
+let ts = 0
+let trs = 0
+let ef = 0
+"
+foreach s $O(-seeds) {
+  append d "setseed $s\nmc_source\n"
+  foreach dt {0 1} {
+    append d "alter vdat dc=$dt
+tran 40p 28n
+meas tran vmin min $farv from=16.5n to=25n
+meas tran vmax max $farv from=16.5n to=25n
+meas tran vst find $farv at=16.5n
+meas tran vend find $farv at=25n
+let vth = vend + 0.015
+meas tran tb when $farv=\$&vth fall=1 from=15n
+meas tran tr when $farv=CACE\[CACE{vdd} - 0.1\] rise=1 from=25n
+meas tran en integ i(vvddb) from=14n to=28n
+if vmin*1000 < wmin
+  let wmin = vmin*1000
+end
+if vmax*1000 > wmax
+  let wmax = vmax*1000
+end
+if abs(vend - vst)*1000 > dr
+  let dr = abs(vend - vst)*1000
+end
+if (tb - 15e-9)*1e9 > ts
+  let ts = (tb - 15e-9)*1e9
+end
+if (tr - 25e-9)*1e9 > trs
+  let trs = (tr - 25e-9)*1e9
+end
+if -en*CACE{vdd}*1e15 > ef
+  let ef = -en*CACE{vdd}*1e15
+end
+destroy all
+"
+  }
+}
+append d "echo \$&wmin \$&wmax \$&dr \$&ts \$&trs \$&ef > CACE{simpath}/CACE{filename}_CACE{N}.data
+.endc"
+set f [open $out w]
+puts $f "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+puts $f "C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=\"[string map {\" \\\"} $d]\"}"
+close $f
