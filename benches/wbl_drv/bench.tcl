@@ -61,13 +61,26 @@ proc header {f part} {
     puts $f ".include $load"
     puts $f ".option method=gear"
 }
-set parts [expr {$O(-mc) > 0 ? {A} : $O(-parts)}]
+# MC: mc_source re-reads the deck (options and alters are lost), so every temperature/VDD pair is its own deck
+# with the values written into it
+set parts $O(-parts)
+if {$O(-mc) > 0} {
+    set parts {}
+    foreach T $O(-temps) { foreach V $O(-vdds) { lappend parts M_${T}_$V } }
+}
 set rows {}
 foreach part $parts {
     set deck [file join $out ${C}_$part.sp]
     set f [open $deck w]
     header $f $part
-    switch -- $part {
+    switch -glob -- $part {
+        M_* {
+            lassign [split $part _] - T V
+            puts $f "* MC: follower at VIN = VDD - dw, T = $T C, VDD = $V V"
+            puts $f ".option temp=$T"
+            puts $f "Vdda vdda 0 $V\nIba vdda iba $O(-ibias)\nVina vina 0 [format %.4f [expr {$V - $O(-dw)}]]"
+            puts $f "Xa vina outa wbla iba 0 0 vdda 0 wbl_drv\nCwa wbla 0 1f"
+        }
         A {
             puts $f "* A: follower, switch on"
             puts $f "Vdda vdda 0 1.8\nIba vdda iba $O(-ibias)\nVina vina 0 1.35"
@@ -98,12 +111,16 @@ foreach part $parts {
     }
     puts $f ".control"
     puts $f "set wr_singlescale\nset wr_vecnames"
-    foreach T $O(-temps) {
-        foreach V $O(-vdds) {
+    set tvs {}
+    if {[string match M_* $part]} { lassign [split $part _] - T V; set tvs [list $T $V] } else {
+        foreach T $O(-temps) { foreach V $O(-vdds) { lappend tvs $T $V } }
+    }
+    foreach {T V} $tvs {
+        if 1 {
             set vin [format %.4f [expr {$V - $O(-dw)}]]
             set tag "${T}_$V"
-            puts $f "option temp=$T"
-            switch -- $part/[expr {$O(-mc) > 0}] {
+            if {![string match M_* $part]} { puts $f "option temp=$T" }
+            switch -glob -- $part/[expr {$O(-mc) > 0}] {
                 A/0 {
                     puts $f "alter vdda dc=$V\nalter vina dc=$vin"
                     puts $f "op\necho \"R: $T $V iq \$&i(vdda)\"\necho \"R: $T $V vout_op \$&v(outa)\""
@@ -120,8 +137,7 @@ foreach part $parts {
                     puts $f "tran 20p 25n\nwrdata $out/${C}_tr_$tag.dat v(wblc) v(outc) v(xlc.sn5_0) v(wwlc)"
                     puts $f "echo \"R: $T $V tran done\"\ndestroy all"
                 }
-                A/1 {
-                    puts $f "alter vdda dc=$V\nalter vina dc=$vin"
+                M_*/1 {
                     puts $f "let k = 0\nwhile k < $O(-mc)\n  let sd = k + 1\n  setseed \$&sd\n  mc_source\n  op"
                     puts $f "  echo \"R: $T $V vos \$&sd \$&v(outa) $vin\"\n  destroy all\n  let k = k + 1\nend"
                 }
