@@ -29,7 +29,8 @@ average at 40-70, so every figure below is inflated several times.
 
 | run | ngspice processes | wall | CPU per process (user s) |
 |---|---|---|---|
-| short form (tt ss ff x 27/85 C x 1.62/1.98 V x 5 seeds, sch + rcx, plus fault) | 3 rd + 6 ret + 3 fault | 1089 s | rd 27; ret sch 234-244, rcx 279-287; fault 45-50 |
+| short form (tt ss ff x 27/85 C x 1.62/1.98 V x 5 seeds, sch + rcx, plus fault), load 55-60 | 3 rd + 6 ret + 3 fault | 1089 s | rd 27; ret sch 234-244, rcx 279-287; fault 45-50 |
+| same, as `tests/t_62_retention.sh` (planted fault at ff/fs, 5 seeds; includes the gca_col16 sign-off and extraction that make reran), load 80-110 | 5 rd + 6 ret + 2 fault | 1607 s (test 1618 s) | ret sch 266-268, rcx 312-313; fault 52 |
 | full set (5 corners x 2 T x 3 VDD x 40 seeds, sch + rcx) | 5 rd + 20 ret | not completed: stopped after 13 min at load 50-70, while still in the first of 9 disturbance transients | - |
 
 Where the time goes:
@@ -46,7 +47,9 @@ Estimate for the full set on an idle machine (not measured):
 
     1200 x (0.7 + 1.5) s MC + 60 x 3 x ~2 s disturbance + 25 x 6 s loads ~ 3000 core-s
 
-That is about 6-7 min on 8 cores. The brief's aim is under 5 min; measuring it needs an idle machine. Knobs:
+That is about 6-7 min on 8 cores.
+
+The short form on an idle 2-core CI machine, estimated the same way, is about 260 core-s, i.e. 2-3 min. The brief's aim is under 5 min; measuring it needs an idle machine. Knobs:
 - `-ncyc` (the disturbance window);
 - the number of column instances (2, one per worst WBL level);
 - transient max step 20 us.

@@ -103,6 +103,10 @@ Signed towards failure, against static:
   average 40-70. `make retention` writes it to `build/reports/retention.md` and rewrites this section's
   figures, `retention_seeds.tsv` and `retention_distribution.png`.
 - The committed `retention_seeds.tsv` and `retention_distribution.png` come from the short form, 5 seeds.
+  The seeds table covers the worst conditions: ss 27 C 1.62 V, where one seed writes a '0' above Vref - 0.2 V,
+  and ff 85 C 1.98 V.
+- The short form was reproduced by `tests/t_62_retention.sh`: same figures, 24 PASS, and 2 FAIL (the ss
+  27 C rows below).
 
 Short form, from `build/retention/short/report.md`:
 
