@@ -124,7 +124,9 @@ namespace eval ::uct::gc2t {
         lappend S [list locali [expr {$wcx-$h}] [expr {-$h-$li1}] [expr {$wcx+$h}] [expr {$h+$li1}]]
         lappend S [list locali [expr {$rcx-$h-$li1}] [expr {$py-$h}] [expr {$rcx+$h+$li1}] [expr {$py+$h}]]
         lappend S [list locali [expr {$rcx-$h}] [expr {$rw0-$li1}] [expr {$rcx+$h}] [expr {$rw1+$li1}]]
-        lappend S [list locali [expr {$wcx-$h}] [expr {$sn0-$li1}] [expr {$pc1+$li1}] $pcy1 sn]
+        # SN li: li.5 met in x (0.08 left of the SN contact, 0.08 right of the poly contact) so that the li
+        # stays clear of the WWL poly below it (an overlap there adds WWL->SN release feedthrough)
+        lappend S [list locali [expr {$wcx-$h-$li1}] $sn0 [expr {$pc1+$li1}] $pcy1 sn]
         # mcon + metal1: WBL / RBL landings, RWL line along the row
         lappend S [list mcon [expr {$wcx-$h}] -$h [expr {$wcx+$h}] $h]
         lappend S [list mcon [expr {$rcx-$h}] [expr {$py-$h}] [expr {$rcx+$h}] [expr {$py+$h}]]
