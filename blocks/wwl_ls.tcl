@@ -35,7 +35,7 @@
 # (metal1), VDD / VSS on the strips.
 namespace eval ::uct::wwl_ls {
     namespace path ::uct
-    variable defaults [dict create cc_w 4.7 cc_l 4.7 cx_w 4 cx_l 4 pd_w 2 sw_w 4 drv_w 3 drv_l 0.3 kick_wn 2 kick_wp 4 dly_l 0.25]
+    variable defaults [dict create cc_w 4.65 cc_l 4.7 cx_w 4 cx_l 4 pd_w 2 sw_w 4 drv_w 3 drv_l 0.3 kick_wn 2 kick_wp 4 dly_l 0.25]
     variable pins {WE in SEL in WWL out VDD inout VSS inout}
     # track order in the channel, bottom first (K two tracks below NEG: the cap spans both)
     variable tracks {WE SEL nb ns en d1 K d2 NEG g2 k0 k1 WWL}

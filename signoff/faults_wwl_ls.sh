@@ -4,7 +4,7 @@
 #   wwl_control_clean  the block with its default parameters: DRC 0/0, LVS match, and every wwl_underdrive
 #                      row of the bench (extracted block + extracted WWL0 load, tt ss ff at 27 C, VDD 1.62 V
 #                      writing '1' and 1.98 V writing '0', seed 1) passes its limit in signoff/spec_check.tcl
-#   wwl_cc_halved      the same block regenerated with the coupling capacitor's area halved (cc_l 4.7 -> 2.35):
+#   wwl_cc_halved      the same block regenerated with the coupling capacitor's area halved (cc_w x cc_l 4.65 x 4.7 -> 4.65 x 2.35 um):
 #                      still DRC/LVS clean (a circuit fault), and spec_check must fail wwl_underdrive on it
 # Needs the extracted 16x16 array (build/extract/gca_16x16/gca_16x16_rcx.spice; mk/wwl_ls.mk makes the faults
 # report depend on it).
@@ -34,11 +34,11 @@ run_cell() {  # run_cell NAME PARAMS -> prints "signoff-row|spec-exit|rows"
   local rows; rows=$(awk -F'\t' '$1=="wwl_underdrive" {printf "%s%s/%s:%s(%s)", s, $2, $3, $6, $8; s=" "}' "$d/spec.tsv" 2>/dev/null)
   echo "$r|$rc|$rows"
 }
-IFS='|' read -r sr rc rows <<<"$(run_cell wwlf_ctl 'cc_w 4.7 cc_l 4.7')"
+IFS='|' read -r sr rc rows <<<"$(run_cell wwlf_ctl 'cc_w 4.65 cc_l 4.7')"
 ok=no
 [ "$(cut -f2-4 <<<"$sr")" = $'0\t0\tmatch' ] && [ -n "$rows" ] && ! grep -q '(FAIL)' <<<"$rows" && ok=yes
 printf 'wwl_control_clean\tnone\t%s\tsignoff %s; wwl_underdrive rows of spec_check (corner/temp:mV) %s\n' "$ok" "$(cut -f2-4 <<<"$sr" | tr '\t' /)" "$rows"
-IFS='|' read -r sr rc rows <<<"$(run_cell wwlf_cchalf 'cc_w 4.7 cc_l 2.35')"
+IFS='|' read -r sr rc rows <<<"$(run_cell wwlf_cchalf 'cc_w 4.65 cc_l 2.35')"
 caught=no
 # caught: the layout is still clean (the fault is in the circuit) and spec_check fails a wwl_underdrive row
 # (its exit code also counts the brief rows this small run does not measure, so the rows are read instead)

@@ -4,12 +4,13 @@
 #   BLOCK_*: .subckt wwl_ls (xschem LVS netlist / Magic RC extraction of the block)
 #   ARRAY_*: .subckt gca_16x16 (xschem LVS netlist / Magic RC extraction of the array); the WWL0 load is cut
 #            from it by wwl_load.tcl. "sch" runs pair the two schematics, "rcx" the two extractions.
-#   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, both data patterns, seeds 1..40, sch and rcx;
+#   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, both data patterns; rcx with mismatch seeds
+#          1..40 (the figure held against the limit), sch with seeds 1..5 (the figure printed beside it);
 #          one ngspice process per netlist x corner x temperature.
 #   short: rcx only, corners tt ss ff, 27/85 C, seeds 1..3, and only the two runs that bound the band: VDD 1.62 V
 #          writing '1' over '0' (the least negative level) and VDD 1.98 V writing '0' over '1' (the most
 #          negative); one process per corner.
-# Overrides: NETLIST CORNERS TEMPS VDDS SEEDS PAIRS (e.g. SEEDS="1 2"), JOBS (parallel processes).
+# Overrides: NETLIST CORNERS TEMPS VDDS SEEDS SCH_SEEDS PAIRS (e.g. SEEDS="1 2"), JOBS (parallel processes).
 # Writes OUTDIR/{load_*.spice, *.spice decks, *.out, times.tsv, runs.tsv, summary.tsv, measured.tsv}.
 set -u
 [ $# -eq 6 ] || { echo "usage: run.sh full|short OUTDIR BLOCK_SCH BLOCK_RCX ARRAY_SCH ARRAY_RCX" >&2; exit 2; }
@@ -18,11 +19,12 @@ here=$(cd "$(dirname "$0")" && pwd)
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 JOBS=${JOBS:-$(nproc)}
 case $mode in
-  full)  d_nl="sch rcx"; d_c="tt ss ff sf fs"; d_t="27 85"; d_v="1.62 1.8 1.98"; d_s=$(seq -s' ' 1 40); split=temp ;;
+  full)  d_nl="sch rcx"; d_c="tt ss ff sf fs"; d_t="27 85"; d_v="1.62 1.8 1.98"; d_s=$(seq -s' ' 1 40); d_ss="1 2 3 4 5"; split=temp ;;
   short) d_nl="rcx"; d_c="tt ss ff"; d_t="27 85"; d_v="1.62 1.98"; d_s="1 2 3"; split=corner; d_p="1.62:1 1.98:0" ;;
   *) echo "run.sh: mode full|short, not '$mode'" >&2; exit 2 ;;
 esac
 PAIRS=${PAIRS:-${d_p:-}}
+SCH_SEEDS=${SCH_SEEDS:-${SEEDS:-${d_ss:-$d_s}}}
 NETLIST=${NETLIST:-$d_nl}; CORNERS=${CORNERS:-$d_c}; TEMPS=${TEMPS:-$d_t}; VDDS=${VDDS:-$d_v}; SEEDS=${SEEDS:-$d_s}
 mkdir -p "$out"; rm -f "$out"/*.out "$out"/jobs.txt "$out"/times.tsv
 cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$out/.spiceinit"
@@ -39,7 +41,7 @@ for nl in $NETLIST; do
       t=$([ "$g" = all ] && echo "$TEMPS" || echo "$g")
       stem=${nl}_${c}_$g
       tclsh "$here/deck.tcl" -block "$out/block_$nl.spice" -load "$out/load_$nl.spice" -corner $c \
-        -temps "$t" -vdds "$VDDS" -dats "0 1" -seeds "$SEEDS" -tag $nl -out "$out/$stem.spice" \
+        -temps "$t" -vdds "$VDDS" -dats "0 1" -seeds "$([ $nl = sch ] && echo "$SCH_SEEDS" || echo "$SEEDS")" -tag $nl -out "$out/$stem.spice" \
         ${PAIRS:+-pairs "$PAIRS"} || exit 1
       echo $stem >> "$out/jobs.txt"
     done
