@@ -6,7 +6,7 @@
 #            from it by wwl_load.tcl. "sch" runs pair the two schematics, "rcx" the two extractions.
 #   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, both data patterns; rcx with mismatch seeds
 #          1..40 (the figure held against the limit), sch with seeds 1..5 (the figure printed beside it);
-#          one ngspice process per netlist x corner x temperature.
+#          one ngspice process per netlist x corner x temperature x VDD.
 #   short: rcx only, corners tt ss ff, 27/85 C, seeds 1..3, and only the two runs that bound the band: VDD 1.62 V
 #          writing '1' over '0' (the least negative level) and VDD 1.98 V writing '0' over '1' (the most
 #          negative); one process per corner.
@@ -19,7 +19,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 JOBS=${JOBS:-$(nproc)}
 case $mode in
-  full)  d_nl="sch rcx"; d_c="tt ss ff sf fs"; d_t="27 85"; d_v="1.62 1.8 1.98"; d_s=$(seq -s' ' 1 40); d_ss="1 2 3 4 5"; split=temp ;;
+  full)  d_nl="sch rcx"; d_c="tt ss ff sf fs"; d_t="27 85"; d_v="1.62 1.8 1.98"; d_s=$(seq -s' ' 1 40); d_ss="1 2 3 4 5"; split=vdd ;;
   short) d_nl="rcx"; d_c="tt ss ff"; d_t="27 85"; d_v="1.62 1.98"; d_s="1 2 3"; split=corner; d_p="1.62:1 1.98:0" ;;
   *) echo "run.sh: mode full|short, not '$mode'" >&2; exit 2 ;;
 esac
@@ -36,12 +36,12 @@ for nl in $NETLIST; do
   tclsh "$here/rmerge.tcl" "$out/load_$nl.raw.spice" "$out/load_$nl.spice" >/dev/null || exit 1
   tclsh "$here/rmerge.tcl" "$blk" "$out/block_$nl.spice" >/dev/null || exit 1
   for c in $CORNERS; do
-    if [ $split = temp ]; then groups=$TEMPS; else groups="all"; fi
+    if [ $split = vdd ]; then groups=$(for t in $TEMPS; do for v in $VDDS; do echo "${t}_$v"; done; done); else groups="all"; fi
     for g in $groups; do
-      t=$([ "$g" = all ] && echo "$TEMPS" || echo "$g")
+      if [ "$g" = all ]; then t=$TEMPS; v=$VDDS; else t=${g%_*}; v=${g#*_}; fi
       stem=${nl}_${c}_$g
       tclsh "$here/deck.tcl" -block "$out/block_$nl.spice" -load "$out/load_$nl.spice" -corner $c \
-        -temps "$t" -vdds "$VDDS" -dats "0 1" -seeds "$([ $nl = sch ] && echo "$SCH_SEEDS" || echo "$SEEDS")" -tag $nl -out "$out/$stem.spice" \
+        -temps "$t" -vdds "$v" -dats "0 1" -seeds "$([ $nl = sch ] && echo "$SCH_SEEDS" || echo "$SEEDS")" -tag $nl -out "$out/$stem.spice" \
         ${PAIRS:+-pairs "$PAIRS"} || exit 1
       echo $stem >> "$out/jobs.txt"
     done

@@ -21,11 +21,11 @@ set d ".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{co
 .temp CACE{temperature}
 VVDDB VDDB 0 CACE{vdd}
 VVDDA VDDA 0 CACE{vdd}
-VWE01 we01 0 pwl(0 0 0.95n 0 1.05n 1 10.95n 1 11.05n 0 14.95n 0 15.05n 1 24.95n 1 25.05n 0)
+VWE01 we01 0 pwl(0 0 0.95n 0 1.05n 1 6.95n 1 7.05n 0 9.95n 0 10.05n 1 19.95n 1 20.05n 0)
 BWE WE 0 V = v(VDDB)*v(we01)
 BSEL SEL 0 V = v(VDDB)
 VDAT dat 0 1
-VPH ph 0 pwl(0 0 12.45n 0 12.55n 1)
+VPH ph 0 pwl(0 0 7.95n 0 8.05n 1)
 BWB WB 0 V = v(VDDA)*(v(dat)*v(ph) + (1-v(dat))*(1-v(ph)))
 XD WE SEL WWL VDDB 0 wwl_ls
 XL [join $lnodes { }] wwl_load
@@ -41,15 +41,15 @@ foreach s $O(-seeds) {
   append d "setseed $s\nmc_source\n"
   foreach dt {0 1} {
     append d "alter vdat dc=$dt
-tran 40p 28n
-meas tran vmin min $farv from=16.5n to=25n
-meas tran vmax max $farv from=16.5n to=25n
-meas tran vst find $farv at=16.5n
-meas tran vend find $farv at=25n
+tran 40p 22.5n
+meas tran vmin min $farv from=11.5n to=20n
+meas tran vmax max $farv from=11.5n to=20n
+meas tran vst find $farv at=11.5n
+meas tran vend find $farv at=20n
 let vth = vend + 0.015
-meas tran tb when $farv=\$&vth fall=1 from=15n
-meas tran tr when $farv=CACE\[CACE{vdd} - 0.1\] rise=1 from=25n
-meas tran en integ i(vvddb) from=14n to=28n
+meas tran tb when $farv=\$&vth fall=1 from=10n
+meas tran tr when $farv=CACE\[CACE{vdd} - 0.1\] rise=1 from=20n
+meas tran en integ i(vvddb) from=9.5n to=22.5n
 if vmin*1000 < wmin
   let wmin = vmin*1000
 end
@@ -59,11 +59,11 @@ end
 if abs(vend - vst)*1000 > dr
   let dr = abs(vend - vst)*1000
 end
-if (tb - 15e-9)*1e9 > ts
-  let ts = (tb - 15e-9)*1e9
+if (tb - 10e-9)*1e9 > ts
+  let ts = (tb - 10e-9)*1e9
 end
-if (tr - 25e-9)*1e9 > trs
-  let trs = (tr - 25e-9)*1e9
+if (tr - 20e-9)*1e9 > trs
+  let trs = (tr - 20e-9)*1e9
 end
 if -en*CACE{vdd}*1e15 > ef
   let ef = -en*CACE{vdd}*1e15
