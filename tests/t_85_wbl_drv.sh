@@ -64,3 +64,8 @@ done
 tclsh benches/wbl_drv/cace/limits.tcl benches/wbl_drv/cace/wbl_drv.yaml spec/derived/wbl_drv.tsv > $w/cace.log 2>&1 \
   && echo "PASS: CACE datasheet limits agree with spec/derived/wbl_drv.tsv ($(tail -1 $w/cace.log))" \
   || echo "FAIL: CACE datasheet limits differ: $(grep -m2 -i differ $w/cace.log | tr '\n' ' ')"
+# the limits check itself catches a changed limit (planted: phase margin 55 deg in a copy of the datasheet)
+sed 's/minimum: {value: 60, fail: true}/minimum: {value: 55, fail: true}/' benches/wbl_drv/cace/wbl_drv.yaml > $w/cace_bad.yaml
+tclsh benches/wbl_drv/cace/limits.tcl $w/cace_bad.yaml spec/derived/wbl_drv.tsv > $w/cace_bad.log 2>&1 \
+  && echo "FAIL: limits check accepted a CACE phase-margin limit of 55 deg" \
+  || echo "PASS: limits check rejects a planted CACE limit change ($(grep -m1 differ $w/cace_bad.log))"

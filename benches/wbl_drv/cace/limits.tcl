@@ -12,7 +12,7 @@ foreach l $Y {
     if {[regexp {^  ([A-Za-z0-9_]+):\s*$} $l - cur]} { continue }
     if {$cur eq ""} continue
     if {[regexp {^    unit:\s*(\S+)} $l - u]} { dict set D $cur unit $u }
-    if {[regexp {^      (minimum|maximum):\s*\{\s*value:\s*([-0-9.eE+]+)} $l - k v]} {
+    if {[regexp {^ {6,}(minimum|maximum):\s*\{\s*value:\s*([-0-9.eE+]+)} $l - k v]} {
         dict set D $cur limit [expr {$k eq "minimum" ? ">=" : "<="}]$v
     }
 }

@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
-# CACE datasheet of the WBL driver: run_cace.sh DOCDIR [SOURCE]   (SOURCE rcx (default) or schematic)
+# CACE datasheet of the WBL driver: run_cace.sh DOCDIR [SOURCE [CACE options...]]  (SOURCE rcx (default) or schematic)
 # Builds the CACE project under build/wbl_drv/cace from the project's own netlists (signoff/extract_rc.sh
 # extraction and the xschem sign-off netlist, both through benches/wbl_drv/prep.tcl) and the WBL column load
 # (benches/wbl_drv/load_netlist.tcl), runs the pinned CACE (signoff/setup.sh installs it) and copies the
 # markdown datasheet and its plots to DOCDIR/wbl_drv_datasheet.md and DOCDIR/wbl_drv_cace/.
 set -u
-docs=$1; src=${2:-rcx}
+docs=$1; src=${2:-rcx}; shift; [ $# -gt 0 ] && shift; extra=("$@")
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must be set for CACE}"; export PDK_ROOT PDK=sky130A
 command -v cace >/dev/null || python3 -c "import cace" 2>/dev/null || { echo "run_cace: cace not installed (make setup)" >&2; exit 1; }
@@ -32,7 +32,7 @@ set m {}
 foreach p [lrange \$hdr 2 end] { switch -glob -- \$p { WBL0 { lappend m WBL } WBL* - VSS { lappend m 0 } default { lappend m VDD } } }
 puts ".include $b/templates/wbl_load.spice\n.subckt wbl_col WBL VDD\nXL [join \$m { }] wbl_load\n.ends wbl_col"
 TCL
-cd "$b" && cace wbl_drv.yaml -s "$src" -j "${JOBS:-4}" --no-progress-bar > "$b/cace.log" 2>&1; rc=$?
+cd "$b" && cace wbl_drv.yaml -s "$src" -j "${JOBS:-4}" --no-progress-bar "${extra[@]}" > "$b/cace.log" 2>&1; rc=$?
 mkdir -p "$docs/wbl_drv_cace"
 if [ -f "$b/documentation/wbl_drv_$src.md" ]; then
   cp "$b/documentation/wbl_drv_$src.md" "$docs/wbl_drv_datasheet.md"

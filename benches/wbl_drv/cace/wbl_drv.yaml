@@ -45,7 +45,8 @@ parameters:
     description: VDD minus the top of the input range where |VOUT - VIN| <= 10 mV
     unit: V
     spec:
-      maximum: {value: 0.42, fail: true}
+      hr:
+        maximum: {value: 0.42, fail: true}
     tool:
       ngspice: {template: headroom.sch, format: ascii, suffix: .data, variables: [hr]}
     conditions:
@@ -59,7 +60,8 @@ parameters:
     display: open-loop DC gain at VIN = VDD - 0.45 V
     unit: dB
     spec:
-      minimum: {value: 40, fail: true}
+      a0:
+        minimum: {value: 40, fail: true}
     tool:
       ngspice: {template: dcgain.sch, format: ascii, suffix: .data, variables: [a0]}
     conditions:
@@ -71,7 +73,8 @@ parameters:
     display: phase margin with the WBL column load
     unit: deg
     spec:
-      minimum: {value: 60, fail: true}
+      pm:
+        minimum: {value: 60, fail: true}
     tool:
       ngspice: {template: pm.sch, format: ascii, suffix: .data, variables: [pm]}
     conditions:
@@ -85,7 +88,8 @@ parameters:
     display: WBL settling to 10 mV of its level (write '1' and '0')
     unit: ns
     spec:
-      maximum: {value: 9.0, fail: true}
+      ts:
+        maximum: {value: 9.0, fail: true}
     tool:
       ngspice: {template: settle.sch, format: ascii, suffix: .data, variables: [ts]}
     conditions:
@@ -99,7 +103,8 @@ parameters:
     display: input offset, 3 sigma of 40 fixed-seed MC samples
     unit: mV
     spec:
-      maximum: {value: 30, fail: true}
+      s3:
+        maximum: {value: 30, fail: true}
     tool:
       ngspice: {template: offset.sch, format: ascii, suffix: .data, variables: [s3]}
     conditions:
@@ -111,7 +116,8 @@ parameters:
     display: quiescent current per column (bias branch included)
     unit: uA
     spec:
-      maximum: {value: 100, fail: true}
+      iq:
+        maximum: {value: 100, fail: true}
     tool:
       ngspice: {template: iq.sch, format: ascii, suffix: .data, variables: [iq]}
     conditions:

@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}
-.include CACE{DUT_path}
-.include CACE{templates}/wbl_col.spice
+C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{templates\}/wbl_col.spice
 .option method=gear
-.temp CACE{temperature}
+.temp CACE\{temperature\}
 * loop broken at the feedback device (subckt wbl_drv_br), WBL column attached through the pass switch
-Vdd vdd 0 CACE{vdd}
+Vdd vdd 0 CACE\{vdd\}
 Ib vdd ib 5u
-Vin vin 0 CACE[CACE{vdd}-0.45]
+Vin vin 0 CACE[CACE\{vdd\}-0.45]
 Xd vin out wbl ib 0 0 vdd 0 fb wbl_drv_br
 Rb out fb 1e9
 Cb fb inj 1
@@ -25,6 +25,6 @@ let tm = mag(t)
 let tp = 180/pi*cph(t)
 let tdb = db(tm)
 meas ac a0 find tdb at=10
-echo $&a0 > CACE{simpath}/CACE{filename}_CACE{N}.data
+echo $&a0 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}_mm
-.include CACE{DUT_path}
-.include CACE{templates}/wbl_col.spice
+C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}_mm
+.include CACE\{DUT_path\}
+.include CACE\{templates\}/wbl_col.spice
 .option method=gear
-.temp CACE{temperature}
+.temp CACE\{temperature\}
 * follower at VIN = VDD - 0.45 V, mismatch MC seeds 1..40 (CORNER_mm): 3 sigma of VOUT - VIN in mV
-Vdd vdd 0 CACE{vdd}
+Vdd vdd 0 CACE\{vdd\}
 Ib vdd ib 5u
-Vin vin 0 CACE[CACE{vdd}-0.45]
+Vin vin 0 CACE[CACE\{vdd\}-0.45]
 Xd vin out wbl ib 0 0 vdd 0 wbl_drv
 Xl wbl vdd wbl_col
 .control
@@ -31,6 +31,6 @@ end
 let m = mean(vos)
 let s = sqrt(mean((vos-m)*(vos-m))*n/(n-1))
 let s3 = 3*s*1000
-echo $&s3 > CACE{simpath}/CACE{filename}_CACE{N}.data
+echo $&s3 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

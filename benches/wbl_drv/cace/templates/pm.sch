@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/combined/sky130.lib.spice CACE{corner}
-.include CACE{DUT_path}
-.include CACE{templates}/wbl_col.spice
+C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
+.include CACE\{DUT_path\}
+.include CACE\{templates\}/wbl_col.spice
 .option method=gear
-.temp CACE{temperature}
+.temp CACE\{temperature\}
 * loop broken at the feedback device (subckt wbl_drv_br), WBL column attached through the pass switch
-Vdd vdd 0 CACE{vdd}
+Vdd vdd 0 CACE\{vdd\}
 Ib vdd ib 5u
-Vin vin 0 CACE[CACE{vdd}-0.45]
+Vin vin 0 CACE[CACE\{vdd\}-0.45]
 Xd vin out wbl ib 0 0 vdd 0 fb wbl_drv_br
 Rb out fb 1e9
 Cb fb inj 1
@@ -26,6 +26,6 @@ let tp = 180/pi*cph(t)
 meas ac fu when tm=1 fall=1
 meas ac phu find tp at=fu
 let pm = 180 + phu
-echo $&pm > CACE{simpath}/CACE{filename}_CACE{N}.data
+echo $&pm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
