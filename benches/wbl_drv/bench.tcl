@@ -7,7 +7,7 @@
 #
 # Three copies of the block in one deck, each with its own supply (all set to the same VDD):
 #   A  follower, pass switch on: op (quiescent supply current, bias branch included) and a DC sweep of VIN
-#      0..VDD in 10 mV steps (output vs input, usable range |VOUT - VIN| <= 10 mV); the WBL column is left out
+#      0..VDD in 20 mV steps (output vs input, usable range |VOUT - VIN| <= 10 mV); the WBL column is left out
 #      of this DC copy (it draws only pA of junction leakage) and is in B and C
 # In MC mode, copy A runs with the MC corner models.
 #   B  loop broken at the feedback device (wbl_drv_br, FB fed from VOUT through 1 Gohm, AC injected through
@@ -124,7 +124,7 @@ foreach part $parts {
                 A/0 {
                     puts $f "alter vdda dc=$V\nalter vina dc=$vin"
                     puts $f "op\necho \"R: $T $V iq \$&i(vdda)\"\necho \"R: $T $V vout_op \$&v(outa)\""
-                    puts $f "dc vina 0 $V 0.01\nlet err = v(outa) - v(vina)\nwrdata $out/${C}_dc_$tag.dat v(outa) err"
+                    puts $f "dc vina 0 $V 0.02\nlet err = v(outa) - v(vina)\nwrdata $out/${C}_dc_$tag.dat v(outa) err"
                     puts $f "destroy all"
                 }
                 B/0 {
