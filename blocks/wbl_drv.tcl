@@ -304,7 +304,8 @@ namespace eval ::uct::wbl_drv {
         set xvo [expr {[colx $pl VOUT R] + $dx}]
         set cp [mimcap::check [dict create w [um [dict get $p cc_w]] l [um [dict get $p cc_l]] rows 1 cols 1]]
         set e3 [rules::get m3_enc_cap]
-        set cx [expr {$right(parr) + $gap + $e3}]
+        # right of every block it could face in y (the N array at the bottom is far below it)
+        set cx [expr {max($right(parr), $right(inp), $right(sarr), $right(darr)) + $gap + $e3}]
         # cap centred on the two stub rows
         set cy [expr {($yx2 + $yvo) / 2 - [dict get $p cc_l] / 2}]
         offset_draw $cx $cy 0 { mimcap::draw $cp }
