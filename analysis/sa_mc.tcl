@@ -44,7 +44,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 array set opt {-views {ext sch} -corners {tt ss ff sf fs} -temps {27 85} -vdds {1.62 1.8 1.98} -n 200 -seed 1
     -nbis 6 -range 0.024 -teval 2e-9 -tevalb 1.5e-9 -cmhi 0.6 -cmlo 0.85 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
-    -eywin 5.0 -saref 2.75 -ex 10.6 -kit {} -mm 1 -fault none -rth 1e12 -merge 1 -jobs 2 -measured {} -samples {}
+    -eywin 5.0 -saref 2.75 -ex 10.6 -kit {} -mm 1 -resfull 1 -fault none -rth 1e12 -merge 1 -jobs 2 -measured {} -samples {}
     -celldir {} -extdir {} -cell {} -run {} -out {}}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "sa_mc: unknown option $k"; exit 2 }
@@ -249,30 +249,27 @@ foreach v $views {
 }
 
 # ---------------------------------------------------------------- run, at most -jobs at a time
-set running {}; set pending $jobs; set done {}
-proc reap {} {
-    global running done
-    set still {}
-    foreach r $running {
-        lassign $r pid job
-        if {[catch {exec kill -0 $pid}]} { lappend done $job } else { lappend still $r }
+proc runjobs {jobs} {
+    global opt
+    set running {}; set pending $jobs
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < $opt(-jobs) && [llength $pending]} {
+            set job [lindex $pending 0]; set pending [lrange $pending 1 end]
+            set d [lindex $job 3]
+            lappend running [exec sh -c "cd '$d' && exec ngspice -b deck.spice > out.txt 2> err.txt" &]
+        }
+        after 200
+        set running [lmap pid $running {expr {[catch {exec kill -0 $pid}] ? [continue] : $pid}}]
     }
-    set running $still
 }
-while {[llength $pending] || [llength $running]} {
-    while {[llength $running] < $opt(-jobs) && [llength $pending]} {
-        set job [lindex $pending 0]; set pending [lrange $pending 1 end]
-        set d [lindex $job 3]
-        set pid [exec sh -c "cd '$d' && exec ngspice -b deck.spice > out.txt 2> err.txt" &]
-        lappend running [list $pid $job]
-    }
-    after 200
-    reap
-}
+runjobs $jobs
 
 # ---------------------------------------------------------------- results
-set S [dict create]; set K [dict create]; set R [dict create]
-foreach job $jobs {
+set S [dict create]; set K [dict create]; set R [dict create]; set RF [dict create]
+proc parse {jobs} {
+    uplevel #0 [list set _jobs $jobs]
+    uplevel #0 {
+foreach job $_jobs {
     lassign $job v corner pass d
     set f [open [file join $d out.txt]]; set txt [read $f]; close $f
     set f [open [file join $d err.txt]]; set etxt [read $f]; close $f
@@ -286,7 +283,7 @@ foreach job $jobs {
             dict lappend [expr {$tag eq "S" ? "S" : "K"}] [list $v $corner $t $vd] [list $k $vos $cen]
             incr nl
         } elseif {[regexp {^R (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> t vd k cmo vr ok tr en]} {
-            dict lappend R [list $v $corner $t $vd] [list $k $cmo $vr $ok $tr $en]
+            dict lappend [expr {$pass eq "res" ? "RF" : "R"}] [list $v $corner $t $vd] [list $k $cmo $vr $ok $tr $en]
             incr nl
         }
     }
@@ -294,6 +291,62 @@ foreach job $jobs {
         set e [file join $d err.txt]
         die "no results from $d (ngspice: [string range [exec tail -5 $e] 0 400])"
     }
+}
+    }
+}
+parse $jobs
+# every main deck must have delivered every condition with all samples (a killed ngspice leaves a short file)
+foreach job $jobs {
+    lassign $job v corner pass d
+    set tt [expr {$pass eq "kit" ? [lindex $opt(-kit) 1] : $opt(-temps)}]
+    set vv [expr {$pass eq "kit" ? [lindex $opt(-kit) 2] : $opt(-vdds)}]
+    foreach t $tt { foreach vd $vv {
+        set D [expr {$pass eq "kit" ? $K : $S}]
+        set n [expr {[dict exists $D [list $v $corner $t $vd]] ? [llength [dict get $D [list $v $corner $t $vd]]] : 0}]
+        if {$n != $opt(-n)} { die "incomplete run $d: $v $corner $t C $vd V has $n of $opt(-n) samples (ngspice killed?)" }
+    } }
+}
+
+# ---------------------------------------------------------------- resolve on the full extracted netlist
+# The bench's extracted netlist is C only (offsets: identical to the C+R one, make sa-rcheck); the contact and
+# via resistors slow the decision by ~7 %. So the resolve check of the extracted view is repeated on the full
+# C+R netlist (-rth 0 ... 50 ohm, one instance per finger, no kit mismatch): the worst samples are represented by
+# their offset, i.e. Vd = +(vres - max Vos) and -(vres + min Vos) (the effective input the extreme samples see).
+if {"ext" in $views && $opt(-resfull)} {
+    set full [file join $RUN dut_ext_full.spice]
+    if {[catch {exec tclsh [file join $here sa_netlist.tcl] -in [file join $opt(-extdir) ${NAME}_rcx.spice] \
+            -resext [file join $opt(-extdir) $NAME.res.ext] -cell $NAME -out $full -fingers [file join $RUN fingers_full.tsv] \
+            -rth 50 -merge 0 -fault $opt(-fault)} msg]} { die "sa_netlist (full): $msg" }
+    set f [open [file join $bdir sa_mc.ctl]]; set rctl [read $f]; close $f
+    # the measurement block of the template (from "tran 5p" to its "destroy all")
+    regexp {\n(\s*tran 5p TSTOPR.*?destroy all)\n} $rctl -> meas
+    set rjobs {}
+    foreach corner $opt(-corners) {
+        set d [file join $RUN ext_${corner}_res]; file mkdir $d
+        file copy -force $PDK/sky130A/libs.tech/ngspice/spinit [file join $d .spiceinit]
+        set c ".control\nset noaskquit\n"
+        foreach t $opt(-temps) { foreach vd $opt(-vdds) {
+            set key [list ext $corner $t $vd]
+            if {![dict exists $S $key]} continue
+            set vs [lmap x [dict get $S $key] {lindex $x 1}]
+            set vmax [tcl::mathfunc::max {*}$vs]; set vmin [tcl::mathfunc::min {*}$vs]
+            append c "option temp = $t\nalter VDD dc = $vd\nalter @VCLK\[pulse\] = \[ 0 $vd 0.1n 50p 50p $teval 20n \]\nlet vdv = $vd\n"
+            foreach pol {1 -1} vapp [list [expr {$opt(-vres) - $vmax}] [expr {-($opt(-vres) + $vmin)}]] {
+                foreach cmo [list $opt(-cmhi) $opt(-cmlo)] {
+                    set m [string map [list TSTOPR [expr {1.1e-9 + $teval}] TEVAL $teval {$pol} $pol {$cmo} $cmo {$t} $t {$vd} $vd \
+                        {$&k} 0 VRES $opt(-vres)] $meas]
+                    append c "let vcm = vdv - $cmo\nalter VP dc = [expr {$vd - $cmo + $vapp/2.0}]\nalter VN dc = [expr {$vd - $cmo - $vapp/2.0}]\n$m\n"
+                }
+            }
+        } }
+        append c "quit\n.endc\n"
+        set deck [string map [list PDKROOT $PDK CORNER $corner DUTFILE $full] $bench]
+        regsub {\.end\s*$} $deck "" deck
+        set f [open [file join $d deck.spice] w]; puts $f $deck; puts $f $c; puts $f ".end"; close $f
+        lappend rjobs [list ext $corner res $d]
+    }
+    runjobs $rjobs
+    parse $rjobs
 }
 proc stats {l} {
     set n [llength $l]
@@ -311,8 +364,9 @@ dict for {key l} $S {
     lassign $key v corner t vd
     lassign [stats $l] n m sd mx nc
     set rok 1; set tr 0; set en 0.0; set nr 0
-    if {[dict exists $R $key]} {
-        foreach r [dict get $R $key] {
+    set RR [expr {[dict exists $RF $key] ? $RF : $R}]
+    if {[dict exists $RR $key]} {
+        foreach r [dict get $RR $key] {
             lassign $r k cmo vr ok trr e
             if {!$ok} { set rok 0 }
             set tr [expr {max($tr, $trr)}]; set en [expr {$en + $e}]; incr nr

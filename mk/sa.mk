@@ -27,7 +27,7 @@ $(B)/reports/sa_rcheck.tsv: $(B)/extract/$(SA_CELL)/$(SA_CELL)_rcx.spice $(SA_SR
 	@mkdir -p $(B)/reports
 	@for f in "fast 1e12 1" "full 50 0"; do set -- $$f; \
 	  tclsh analysis/sa_mc.tcl -cell $(SA_CELL) -celldir $(B)/cells/$(SA_CELL) -extdir $(B)/extract/$(SA_CELL) \
-	    -run $(B)/sa/rcheck_$$1 -views ext -corners tt -temps 27 -vdds 1.8 -n 20 -seed 1 -rth $$2 -merge $$3 -mm 0 -nbis 12 -range 0.012 \
+	    -run $(B)/sa/rcheck_$$1 -views ext -corners tt -temps 27 -vdds 1.8 -n 20 -seed 1 -rth $$2 -merge $$3 -mm 0 -nbis 12 -range 0.012 -resfull 0 \
 	    -jobs 1 -out $(B)/sa/rcheck_$$1.tsv -samples $(B)/sa/rcheck_$$1.samples >/dev/null || exit 1; done
 	@tclsh analysis/sa_rcheck.tcl $(B)/sa/rcheck_fast $(B)/sa/rcheck_full > $@.tmp && mv $@.tmp $@
 sa-layout: $(B)/reports/sa_layout.tsv
