@@ -2,7 +2,7 @@
 # mk_template.tcl LOAD.spice OUT.sch [-seeds {1 2}] - the CACE testbench of the WWL level shifter: an xschem
 # schematic holding one code block (devices/code_shown.sym) with the deck of benches/wwl_ls/deck.tcl for one
 # CACE condition (corner, temperature, vdd): models CORNER_mm, mismatch seeds 1..N (setseed k; mc_source),
-# both data patterns; it writes one line "wmin wmax droop tset trst efj" (mV mV mV ns ns fJ, worst over the
+# both data patterns; it writes one line "wmin wmax droop tset trst efj" (V V V s s fJ, worst over the
 # runs) to CACE{simpath}/CACE{filename}_CACE{N}.data; wwl_underdrive maps both wmin and wmax to its result.
 lassign $argv load out
 array set O {-seeds {1 2}}
@@ -30,8 +30,8 @@ BWB WB 0 V = v(VDDA)*(v(dat)*v(ph) + (1-v(dat))*(1-v(ph)))
 XD WE SEL WWL VDDB 0 wwl_ls
 XL [join $lnodes { }] wwl_load
 .control
-let wmin = 99
-let wmax = -99
+let wmin = 9999
+let wmax = -9999
 let dr = 0
 let ts = 0
 let trs = 0
@@ -48,7 +48,7 @@ meas tran vst find $farv at=11.5n
 meas tran vend find $farv at=20n
 let vth = vend + 0.015
 meas tran tb when $farv=\$&vth fall=1 from=10n
-meas tran tr when $farv=CACE\[CACE{vdd} - 0.1\] rise=1 from=20n
+meas tran tr when $farv=CACE\[CACE{vdd}-0.1\] rise=1 from=20n
 meas tran en integ i(vvddb) from=9.5n to=22.5n
 if vmin*1000 < wmin
   let wmin = vmin*1000
@@ -72,9 +72,17 @@ destroy all
 "
   }
 }
-append d "echo \$&wmin \$&wmax \$&dr \$&ts \$&trs \$&ef > CACE{simpath}/CACE{filename}_CACE{N}.data
+# CACE scales each spec value by its unit (-360 mV -> -0.36): results are written in SI units, except the
+# energy: CACE knows no joule, so "fJ" is not scaled and the energy is written in fJ
+append d "let wmin = wmin*1e-3
+let wmax = wmax*1e-3
+let dr = dr*1e-3
+let ts = ts*1e-9
+let trs = trs*1e-9
+echo \$&wmin \$&wmax \$&dr \$&ts \$&trs \$&ef > CACE{simpath}/CACE{filename}_CACE{N}.data
 .endc"
 set f [open $out w]
 puts $f "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
-puts $f "C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=\"[string map {\" \\\"} $d]\"}"
+# xschem property text: braces and quotes escaped with a backslash
+puts $f "C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=\"[string map {\" \\\" \{ \\\{ \} \\\}} $d]\"}"
 close $f

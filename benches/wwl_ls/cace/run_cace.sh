@@ -6,18 +6,21 @@
 # testbench template (mk_template.tcl), runs the pinned CACE (signoff/setup.sh installs it; PDK_ROOT must be
 # set) and copies the markdown datasheet and its plots to DOCDIR/wwl_ls_datasheet.md and DOCDIR/*.png.
 set -u
-docs=$1; src=${2:-rcx}
+docs=$(mkdir -p "$1" && cd "$1" && pwd); src=${2:-rcx}
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must be set for CACE}"; export PDK_ROOT PDK=sky130A
 python3 -c "import cace" 2>/dev/null || { echo "run_cace: cace not installed (make setup)" >&2; exit 1; }
 b=$root/build/wwl_ls/cace
-rcx=$root/build/extract/wwl_ls/wwl_ls_rcx.spice; sch=$root/build/work/wwl_ls/wwl_ls_sch.spice
-arr=$root/build/extract/gca_16x16/gca_16x16_rcx.spice
-for f in $rcx $sch $arr $root/build/cells/wwl_ls/wwl_ls.sym; do [ -s "$f" ] || { echo "run_cace: missing $f (make wwl-ls)" >&2; exit 1; }; done
+# overrides (defaults: the make targets): WWL_CELLDIR WWL_RCX WWL_SCH WWL_ARRAY WWL_YAML
+cells=${WWL_CELLDIR:-$root/build/cells/wwl_ls}
+rcx=${WWL_RCX:-$root/build/extract/wwl_ls/wwl_ls_rcx.spice}; sch=${WWL_SCH:-$root/build/work/wwl_ls/wwl_ls_sch.spice}
+arr=${WWL_ARRAY:-$root/build/extract/gca_16x16/gca_16x16_rcx.spice}
+yml=${WWL_YAML:-$here/wwl_ls.yaml}
+for f in $rcx $sch $arr $cells/wwl_ls.sym $yml; do [ -s "$f" ] || { echo "run_cace: missing $f (make wwl-ls)" >&2; exit 1; }; done
 rm -rf "$b"; mkdir -p "$b"/{xschem,magic,netlist/rcx,netlist/schematic,netlist/layout,templates,documentation}
-cp "$here/wwl_ls.yaml" "$b/"
-cp "$root/build/cells/wwl_ls/wwl_ls".{sym,sch} "$b/xschem/"
-cp "$root/build/cells/wwl_ls/wwl_ls.mag" "$b/magic/"
+cp "$yml" "$b/wwl_ls.yaml"
+cp "$cells/wwl_ls".{sym,sch} "$b/xschem/"
+cp "$cells/wwl_ls.mag" "$b/magic/"
 touch -d '2000-01-01' "$b/magic/wwl_ls.mag"          # the netlists below are the up-to-date extraction
 tclsh "$root/benches/wwl_ls/rmerge.tcl" "$rcx" "$b/netlist/rcx/wwl_ls.spice" >/dev/null
 cp "$sch" "$b/netlist/schematic/wwl_ls.spice"
@@ -30,8 +33,9 @@ cd "$b" && cace wwl_ls.yaml -s "$src" -j "${JOBS:-4}" --no-progress-bar > "$b/ca
 mkdir -p "$docs"
 if [ -f "$b/documentation/wwl_ls_$src.md" ]; then
   cp "$b/documentation/wwl_ls_$src.md" "$docs/wwl_ls_datasheet.md"
-  if [ -d "$b/documentation/wwl_ls/$src" ]; then cp "$b/documentation/wwl_ls/$src"/*.png "$docs/" 2>/dev/null; fi
-  sed -i "s#documentation/wwl_ls/$src/##g; s#wwl_ls/$src/##g" "$docs/wwl_ls_datasheet.md"
+  # plots and the layout/schematic pictures CACE draws, next to the markdown
+  for f in $(find "$b/documentation" -name '*.png' -o -name '*.svg'); do cp "$f" "$docs/"; done
+  sed -i -E "s#\(([^()]*/)?([^/()]+\.(png|svg))\)#(\2)#g" "$docs/wwl_ls_datasheet.md"
 fi
 tail -30 "$b/cace.log"
 exit $rc

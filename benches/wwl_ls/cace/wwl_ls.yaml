@@ -29,7 +29,7 @@ paths:
 pins:
   WE: {description: write enable (logic), type: digital, direction: input}
   SEL: {description: row select (logic), type: digital, direction: input}
-  WWL: {description: write word line (hold VDD, write about -300 mV), type: signal, direction: output}
+  WWL: {description: 'write word line: VDD in hold, about -300 mV during a write', type: signal, direction: output}
   VDD: {description: supply 1.62 to 1.98 V, type: power, direction: inout}
   VSS: {description: ground, type: ground, direction: inout}
 
