@@ -76,3 +76,14 @@ foreach ctv [lsort -unique $keys] {
 }
 close $fm
 puts "collect.tcl: [llength $runs] runs -> $out/summary.tsv, $out/measured.tsv"
+# markdown table for docs/wwl_ls.md: per corner x temperature x VDD, extracted (rcx) and schematic figures
+set fr [open $out/report.md w]
+puts $fr "| corner | T (C) | VDD (V) | wwl_underdrive rcx (mV) | rcx window (mV) | sch (mV) | droop (mV) | settle (ns) | restore (ns) | energy (fJ) | runs rcx/sch |"
+puts $fr "|---|---|---|---|---|---|---|---|---|---|---|"
+foreach ctv [lsort -unique $keys] {
+  lassign $ctv c t v
+  set kr [list rcx $c $t $v]; set ks [list sch $c $t $v]
+  set g {apply {{S k f} { upvar 1 $S A; if {[info exists A($k)]} { dict get $A($k) $f } else { return - } }}}
+  puts $fr "| $c | $t | $v | [{*}$g S $kr worst] | [{*}$g S $kr lo]..[{*}$g S $kr hi] | [{*}$g S $ks worst] | [{*}$g S $kr droop] | [{*}$g S $kr settle] | [{*}$g S $kr restore] | [{*}$g S $kr energy] | [{*}$g S $kr runs]/[{*}$g S $ks runs] |"
+}
+close $fr
