@@ -48,8 +48,8 @@ plant() {  # plant FAULT REF CATCHER EDIT
   printf '%s\t%s\t%s\t%s\n' "$f" "$catcher" "$caught" "$det"
 }
 # gcf_1x1: the active cell is row 1 (mirrored in y, oy 1035) x column 1 (mirrored in x, ox 1950):
-# x -> 3900 - x, y -> 2070 - y. Bridge li from the SN li (top y 1695) to the WBL li (bottom y 1905).
-plant gc_sn_short_wbl gcf_1x1 lvs 'uct::paint locali 3470 1690 3640 1910'
+# x -> 3900 - x, y -> 2070 - y. Bridge li from the SN li (local y 455..855 -> 1215..1615) to the WBL li (bottom y 1905).
+plant gc_sn_short_wbl gcf_1x1 lvs 'uct::paint locali 3470 1600 3640 1910'
 # gcf_4x4: bottom dummy row = y 0..1035; its RBL contacts on y 1035 are shared with row 1 and stay
 plant gc_dummy_row_removed gcf_4x4 layoutcheck 'uct::box -100 -300 13800 940; erase pdiff,ndiff,pfethvt,nfetlvt,pdiffc,ndiffc,polycont'
 # WBL1 = physical column 2 (unmirrored), x 3900 + 345; vias at the row-pair edges y 2070, 4140: cut at 3105
