@@ -103,5 +103,5 @@ destroy all
     }
   }
 }
-append d "quit\n.endc\n.end\n"
+append d "echo DONE\nquit\n.endc\n.end\n"
 set f [open $O(-out) w]; puts -nonewline $f $d; close $f

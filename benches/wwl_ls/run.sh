@@ -26,7 +26,9 @@ esac
 PAIRS=${PAIRS:-${d_p:-}}
 SCH_SEEDS=${SCH_SEEDS:-${SEEDS:-${d_ss:-$d_s}}}
 NETLIST=${NETLIST:-$d_nl}; CORNERS=${CORNERS:-$d_c}; TEMPS=${TEMPS:-$d_t}; VDDS=${VDDS:-$d_v}; SEEDS=${SEEDS:-$d_s}
-mkdir -p "$out"; rm -f "$out"/*.out "$out"/jobs.txt "$out"/times.tsv
+# RESUME=1 keeps the finished decks' output (a deck ends its output with DONE) and runs only the others
+mkdir -p "$out"; rm -f "$out"/jobs.txt
+[ "${RESUME:-0}" = 1 ] || rm -f "$out"/*.out "$out"/times.tsv
 cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$out/.spiceinit"
 for nl in $NETLIST; do
   if [ $nl = sch ]; then blk=$3; arr=$5; else blk=$4; arr=$6; fi
@@ -43,6 +45,7 @@ for nl in $NETLIST; do
       tclsh "$here/deck.tcl" -block "$out/block_$nl.spice" -load "$out/load_$nl.spice" -corner $c \
         -temps "$t" -vdds "$v" -dats "0 1" -seeds "$([ $nl = sch ] && echo "$SCH_SEEDS" || echo "$SEEDS")" -tag $nl -out "$out/$stem.spice" \
         ${PAIRS:+-pairs "$PAIRS"} || exit 1
+      if [ "${RESUME:-0}" = 1 ] && grep -q '^DONE' "$out/$stem.out" 2>/dev/null; then continue; fi
       echo $stem >> "$out/jobs.txt"
     done
   done
