@@ -19,11 +19,12 @@ here=$(cd "$(dirname "$0")" && pwd)
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 JOBS=${JOBS:-$(nproc)}
 case $mode in
-  full)  d_nl="sch rcx"; d_c="tt ss ff sf fs"; d_t="27 85"; d_v="1.62 1.8 1.98"; d_s=$(seq -s' ' 1 40); d_ss="1 2 3 4 5"; split=vdd ;;
+  full)  d_nl="sch rcx"; d_c="tt ss ff sf fs"; d_t="27 85"; d_v="1.62 1.8 1.98"; d_s=$(seq -s' ' 1 40); d_ss="1 2 3 4 5"; split=vdd; d_chunk=10 ;;
   short) d_nl="rcx"; d_c="tt ss ff"; d_t="27 85"; d_v="1.62 1.98"; d_s="1 2 3"; split=corner; d_p="1.62:1 1.98:0" ;;
   *) echo "run.sh: mode full|short, not '$mode'" >&2; exit 2 ;;
 esac
 PAIRS=${PAIRS:-${d_p:-}}
+SEED_CHUNK=${SEED_CHUNK:-${d_chunk:-1000}}
 SCH_SEEDS=${SCH_SEEDS:-${SEEDS:-${d_ss:-$d_s}}}
 NETLIST=${NETLIST:-$d_nl}; CORNERS=${CORNERS:-$d_c}; TEMPS=${TEMPS:-$d_t}; VDDS=${VDDS:-$d_v}; SEEDS=${SEEDS:-$d_s}
 # RESUME=1 keeps the finished decks' output (a deck ends its output with DONE) and runs only the others
@@ -37,16 +38,21 @@ for nl in $NETLIST; do
   tclsh "$here/wwl_load.tcl" "$arr" "$out/load_$nl.raw.spice" -row 0 >/dev/null || exit 1
   tclsh "$here/rmerge.tcl" "$out/load_$nl.raw.spice" "$out/load_$nl.spice" >/dev/null || exit 1
   tclsh "$here/rmerge.tcl" "$blk" "$out/block_$nl.spice" >/dev/null || exit 1
+  sd=$([ $nl = sch ] && echo "$SCH_SEEDS" || echo "$SEEDS")
+  # seed chunks of SEED_CHUNK (full form 10): short decks lose little when a run is interrupted (RESUME=1)
+  chunks=$(echo $sd | tr ' ' '\n' | awk -v n=${SEED_CHUNK:-1000} '{c=int((NR-1)/n); a[c]=a[c] (a[c]==""?"":",") $1} END {for (i=0; i in a; i++) print a[i]}')
   for c in $CORNERS; do
     if [ $split = vdd ]; then groups=$(for t in $TEMPS; do for v in $VDDS; do echo "${t}_$v"; done; done); else groups="all"; fi
     for g in $groups; do
       if [ "$g" = all ]; then t=$TEMPS; v=$VDDS; else t=${g%_*}; v=${g#*_}; fi
-      stem=${nl}_${c}_$g
-      tclsh "$here/deck.tcl" -block "$out/block_$nl.spice" -load "$out/load_$nl.spice" -corner $c \
-        -temps "$t" -vdds "$v" -dats "0 1" -seeds "$([ $nl = sch ] && echo "$SCH_SEEDS" || echo "$SEEDS")" -tag $nl -out "$out/$stem.spice" \
-        ${PAIRS:+-pairs "$PAIRS"} || exit 1
-      if [ "${RESUME:-0}" = 1 ] && grep -q '^DONE' "$out/$stem.out" 2>/dev/null; then continue; fi
-      echo $stem >> "$out/jobs.txt"
+      for ch in $chunks; do
+        stem=${nl}_${c}_${g}_s${ch%%,*}
+        if [ "${RESUME:-0}" = 1 ] && grep -q '^DONE' "$out/$stem.out" 2>/dev/null; then continue; fi
+        tclsh "$here/deck.tcl" -block "$out/block_$nl.spice" -load "$out/load_$nl.spice" -corner $c \
+          -temps "$t" -vdds "$v" -dats "0 1" -seeds "$(tr ',' ' ' <<<"$ch")" -tag $nl -out "$out/$stem.spice" \
+          ${PAIRS:+-pairs "$PAIRS"} || exit 1
+        echo $stem >> "$out/jobs.txt"
+      done
     done
   done
 done
