@@ -1,0 +1,148 @@
+# Capacitive WWL level shifter and row driver (issue #8 item 1)
+
+Generator `blocks/wwl_ls.tcl` (family `wwl_ls`), hand analysis `analysis/wwl_ls.tcl`, bench `benches/wwl_ls/`,
+spec rows `spec/spec.tsv` (`wwl_underdrive`, frozen) and `spec/derived/wwl_ls.tsv`, make fragment
+`mk/wwl_ls.mk`, test `tests/t_80_wwl_ls.sh`, planted fault `signoff/faults_wwl_ls.sh`, CACE datasheet
+`benches/wwl_ls/cace/` (`make datasheet-wwl-ls` -> `docs/wwl_ls_datasheet/`).
+
+## What it does
+
+Inputs WE (write enable) and SEL (row select), logic levels; output WWL, one write word line of the array.
+Hold: WWL = VDD. While WE and SEL are high: WWL is pulled to VSS and then kicked to about -300 mV by a real
+capacitor; when WE falls, WWL returns to VDD.
+
+```
+ WE ─┐ NAND ─ nb ─ INV ─ en ─┬──────────────────────────── MPU (pfet 3/0.3, VDD -> WWL, gate en)
+SEL ─┘                       ├──────────────────────────── MPD (nfet 2/0.15, WWL -> NEG, gate en)
+                             └ d1 ─ d2 ─┬ MP3/MN3 ─ g2 ─── MSW (nfet 4/0.15, NEG -> VSS, gate g2)
+                               (delay)  │   (MN3 pulls g2 to NEG, not VSS)
+                                        └ k0 ─ k1 ─ K ──── CC  cap_mim_m3_1 4.65 x 4.70 um: K (metal3) - NEG (metal4)
+                                                           CX  pfet_01v8 4 x 4 um: gate NEG, S/D/well VDD
+```
+
+Sequence (extracted, tt 27 C, 1.8 V): WE rises at t = 0; en rises after ~0.25 ns and MPD + MSW pull WWL to 0
+(the far end of the 7 kohm poly line follows within ~0.3 ns); at ~0.6 ns d2 rises: g2 falls (MSW opens) and one
+inverter pair later K falls from VDD to 0, which couples NEG, and through MPD the whole word line, to the
+underdrive level by ~0.95 ns. WE falls: en falls, MPU pulls WWL back to VDD within ~0.75 ns, then MSW grounds
+NEG and K is recharged.
+
+## Architecture and why
+
+The level is set by charge sharing on the isolated node NEG (hand analysis, `make wwl-ls-hand`):
+
+    dV_NEG = -VDD * C_CC' / (C_CC' + C_CX + C_WWL(data) + C_DRV + C_WIRE)
+
+| capacitance | value (fF) | what it is |
+|---|---|---|
+| C_CC  | 43.7 (+3.2 K-NEG wiring) | cap_mim_m3_1 4.65 x 4.70 um, 2.00 fF/um^2 (kit, typical in tt ss ff sf fs) |
+| C_CX  | 120-123 | pfet_01v8 4 x 4 um in inversion (gate on NEG, channel on VDD) |
+| C_WWL | 14.4 (WBL = 0) / 24.8 (WBL = VDD) | WWL0 row of the extracted 16x16: 18 write gates + poly wire, incremental over 0 -> -0.3 V |
+| C_DRV | 9.7-10.5 | MPD (on, its channel rides with NEG), MSW drain and gate (g2 follows NEG), MN3, MP3, MPU drains |
+| C_WIRE | 26.7 | NEG, g2, WWL wiring of the block's extraction (to every net but K) |
+
+Capacitances are measured on each device at its bias over the kick swing (`analysis/wwl_ls.tcl -table`,
+`analysis/wwl_ls_caps.tsv`); the equation is hand arithmetic.
+
+How the level moves and how the design holds it inside -360..-240 mV:
+
+- **VDD**: the kick is VDD times a capacitor ratio, so 1.62..1.98 V moves the level by +/-10 % (+/-30 mV at
+  -300 mV). This alone fills the goal band (+/-30 mV) and half the specification band.
+- **Data**: a write device with WBL = VDD has a channel under its gate (full Cox), one with WBL = 0 has only
+  its overlaps: the row's load is 14.4 fF for all-0 and 24.8 fF for all-1. Without CX that moves the ratio by
+  10 %; CX (a 16 um^2 pfet gate, ~121 fF) dilutes it to 4.6 %. The dynamic part (a '1' written over a '0'
+  pushes WWL up through the write device) is kept out of the kick by the delay d1/d2: the kick comes after
+  the storage nodes have switched.
+- **Corner/temperature**: only MOS capacitances move (C_CX, C_WWL, C_DRV: < 1 % between corners); the MIM is
+  typical in all five corners (the kit's hh/ll rescap corners, +/-11 % MIM, are outside the brief's corner
+  list; see Open problems).
+- **Leakage during the 10 ns pulse**: the pfets that hold VDD against the negative node (MPU, MP3) are
+  L = 0.3 um (rule `wwl.lleak`: pfet_01v8 at L = 0.15 leaks 186 nA at ff 85 C, 1.98 V with 2.3 V across;
+  0.3 pA at L = 0.3); MSW sees Vgs = 0 because MN3 pulls its gate g2 to NEG, not VSS. Droop <= 2 mV.
+
+Alternatives rejected, with the numbers of `make wwl-ls-hand`:
+- a **threshold-referenced kick** (kick amplitude from a diode): the diode's Vgs at 1 uA moves 0.593..0.700 V
+  over corners and 27/85 C, +/-8.3 %, barely better than VDD's +/-10 %, before the bias-current error, and
+  needs a static bias and a buffer per write;
+- a **clamp on NEG**: a subthreshold device whose current changes only x3.7..x5.6 over +/-30 mV (slope
+  81..105 mV/dec): a clamp strong enough to absorb the high-VDD excess within 1 ns leaks a third of the kick
+  away within the 10 ns pulse;
+- chosen: the **VDD-proportional kick with a diluted, process-insensitive ratio**, centred in the band. The
+  goal (+/-30 mV) is not reachable with it: VDD alone uses +/-30 mV.
+
+Hand analysis against simulation: the equation predicts -323..-413 mV over corners, VDD and data; the
+extracted simulation gives -255..-352 mV (seed 1). The schematic simulation (no wiring) agrees with the
+equation without C_WIRE within 2-4 %; the extracted run loses a further ~15 % at the kick: when MSW turns
+off, the rest of g2's charge (MSW gate + MN3/MP3 drains + wiring, ~12 fF x ~0.5 V) goes into NEG (+25 mV),
+WWL's far end is still some 20-50 mV above 0 when K falls, and K's edge overlaps MSW's turn-off. C_CC was
+therefore centred on the extracted corner sweep, not on the equation (`Centring` line of the hand report).
+
+## Layout
+
+`blocks/wwl_ls.tcl` paints every device with lib/mos.tcl's own draw (flat, at an offset) and the capacitor
+with lib/mimcap.tcl's draw. One row of nfets (diffusion at y = 0, a continuous p+ tap strip and metal1 VSS
+strip below), a routing channel of packed metal1 tracks (one net per track, nets with disjoint spans share a
+row), one row of pfets (continuous n+ tap strip and metal1 VDD strip at its bottom, one nwell). Devices sit
+in columns of an nfet and a pfet sharing the x origin, so an inverter's gate and drain verticals coincide
+(metal2 vertical + via1 from each port to its track; the generator refuses two verticals of different nets
+closer than metal2 spacing). The MIM capacitor sits right of the rows: its bottom-plate strip lies on the K
+track (via1 + via2), the NEG track ends in a via stack to metal4 bridged onto the top plate, with the NEG
+metal3 island 1.34 um from the capm (Magic capm.11) and 1.2 um from the bottom plate (KLayout capm.2b).
+Ports WE, SEL (left ends of their tracks), WWL (right end), VDD, VSS (strips).
+
+Sign-off (`signoff/cellsets/wwl_ls.tsv`): `wwl_ls` (default) and `wwl_ls_c3` (smaller capacitors, other
+sizes) are DRC 0/0 (KLayout sky130A_mr.drc feol/beol/offgrid, Magic drc(full)) and LVS "match uniquely"
+without property errors; 23 devices. Block area 408 um^2 (bounding box); capacitors: MIM 21.9 um^2
+(4.65 x 4.70), pfet capacitor 16.0 um^2 of gate (4 x 4).
+
+## Bench (`benches/wwl_ls/`, `make wwl-ls`)
+
+- Load: WWL0 of the extracted 16x16 array (`build/extract/gca_16x16/gca_16x16_rcx.spice`, pins from its
+  .subckt line), cut by `wwl_load.tcl`: the line's poly resistors, the 18 write devices (16 + 2 dummy
+  columns), their storage nodes and read devices, every capacitor touching them; other array nets tied to
+  their hold bias. Checked against the whole array: the WWL0 charge for VDD -> 0 and 0 -> -0.3 V agrees to
+  0.02 %, at 1/150 of the simulation time. The far end of the line (largest resistance from the pin, 6.96
+  kohm) is the node measured. Extraction resistors below 10 ohm are merged (`rmerge.tcl`; 67 in the block).
+- Stimulus: WE high 1..7 ns writing the opposite data (preconditions the storage nodes), WE high 10..20 ns
+  writing the measured data: data 1 = all 16 WBL at VDD over stored '0' (the heavier, least negative case),
+  data 0 = all WBL at 0 over stored '1'. SEL = VDD. Separate supplies for the block (energy) and the array.
+- Figures: the WWL far-end level over the window WE + 1.5 ns .. WE fall (8.5 ns of the 10 ns pulse),
+  `wwl_underdrive` = the window extreme farther from -300 mV over all seeds and both data patterns; droop =
+  end - start of the window; settle = WE rise to within 15 mV of the end level; restore = WE fall to VDD -
+  0.1 V; energy = the block's supply over 9.5..22.5 ns. Unreached crossings are censored (">10"), never
+  numbers.
+- Mismatch: CORNER_mm models, `setseed k; mc_source` for k = 1..40 (never 0) inside one ngspice process.
+- Time step: 40 ps maximum (against 5 ps the levels move < 1 mV).
+- Full form (`make wwl-ls`): extracted block + extracted load ("rcx", 40 seeds) and schematic block +
+  schematic array load ("sch", seeds 1..5, printed beside), corners tt ss ff sf fs, 27/85 C, VDD
+  1.62/1.8/1.98 -> `build/measured/wwl_ls.tsv` (in SPEC_MEASURED). CI short form (`make wwl-ls-short`,
+  t_80): rcx, tt ss ff, 27/85 C, the two runs that bound the band (1.62 V writing '1', 1.98 V writing '0'),
+  seeds 1..3.
+
+## Results
+
+RESULTS_PLACEHOLDER
+
+## Planted fault
+
+`signoff/faults_wwl_ls.sh` (in `make faults`): the block regenerated with the MIM's area halved (4.65 x 2.35
+um) is still DRC/LVS clean, and the bench (tt ss ff, 27 C, both bounding runs) makes spec_check fail
+`wwl_underdrive`; the unmodified block passes the same runs (control row).
+
+FAULT_PLACEHOLDER
+
+## Open problems
+
+- Goal +/-30 mV not met: the VDD term alone is +/-30 mV. A VDD-independent kick needs a reference (a
+  bandgap-class circuit shared by all rows) that this release does not have.
+- Pitch: the block is 408 um^2, one per row, against a 1.035 um row pitch. For an array, NEG, K, CC, CX, MSW
+  and the delay chain should be shared by all rows (only one row is written at a time) and only NAND, MPU,
+  MPD stay per row; the unselected rows' MPD then sees Vgs = +0.3 V from its source on the negative NEG and
+  needs its gate taken to NEG too (or an isolation device). Not done here.
+- Oxide stress: during a write the write devices and CX see up to VDD + 0.36 V = 2.34 V across the gate
+  oxide (WBL or well at 1.98 V, gate at -0.36 V), above the 1.8 V devices' nominal rating; inherent in the
+  brief's underdrive scheme.
+- MIM corner: the five brief corners all use the kit's typical MIM; hh/ll (+/-11 % MIM) would move the ratio
+  by ~+/-9 % and are not simulated.
+- The settle window (WE + 1.5 ns) shortens the underdrive to 8.5 ns of the 10 ns pulse; the retention
+  analysis assumed 9.6 ns at -0.24 V. The write test through the real path (issue #8 item 3) has to confirm
+  the written '0' level.
