@@ -14,7 +14,7 @@
 # Writes OUTDIR/{load_*.spice, *.spice decks, *.out, times.tsv, runs.tsv, summary.tsv, measured.tsv}.
 set -u
 [ $# -eq 6 ] || { echo "usage: run.sh full|short OUTDIR BLOCK_SCH BLOCK_RCX ARRAY_SCH ARRAY_RCX" >&2; exit 2; }
-mode=$1; out=$2
+mode=$1; out=$(mkdir -p "$2" && cd "$2" && pwd)
 here=$(cd "$(dirname "$0")" && pwd)
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 JOBS=${JOBS:-$(nproc)}
@@ -56,5 +56,11 @@ for nl in $NETLIST; do
     done
   done
 done
-xargs -P "$JOBS" -I{} sh -c 'cd "$1" && s=$(date +%s) && OMP_NUM_THREADS=1 ngspice -b "$2.spice" > "$2.out" 2> "$2.err"; echo "$2	$(( $(date +%s) - s ))" >> times.tsv' sh "$out" {} < "$out/jobs.txt"
+# JOBS decks at a time, each one ngspice process (bash job control, no xargs)
+run_one() { cd "$out" && local s=$(date +%s) && OMP_NUM_THREADS=1 ngspice -b "$1.spice" > "$1.out" 2> "$1.err"; echo "$1	$(( $(date +%s) - s ))" >> "$out/times.tsv"; }
+while read -r stem; do
+  while [ "$(jobs -rp | wc -l)" -ge "$JOBS" ]; do wait -n; done
+  run_one "$stem" &
+done < "$out/jobs.txt"
+wait
 tclsh "$here/collect.tcl" "$out" || exit 1
