@@ -9,7 +9,7 @@
 #                      parasitic asymmetry + gradient/edge shifts), tt ss ff, 27/85 C, 1.8 V, N = 100, 6 uV steps
 SA_CELL := sa_strongarm
 SA_N ?= 200
-SA_JOBS ?= 10
+SA_JOBS ?= 6
 SA_SRC := analysis/sa_mc.tcl analysis/sa_netlist.tcl benches/sa/sa_bench.sch benches/sa/sa_dut.sym benches/sa/sa_mc.ctl
 .PHONY: sa-mc sa-rcheck sa-extract sa-layout
 sa-extract: $(B)/extract/$(SA_CELL)/$(SA_CELL)_rcx.spice
@@ -38,3 +38,9 @@ $(B)/reports/sa_layout.tsv: $(B)/extract/$(SA_CELL)/$(SA_CELL)_rcx.spice $(SA_SR
 	  -nbis 12 -range 0.012 -jobs $(SA_JOBS) -out $@ >/dev/null
 SPEC_MEASURED += $(B)/measured/sa.tsv
 ALL_EXTRA += $(B)/measured/sa.tsv $(B)/reports/sa_rcheck.tsv $(B)/reports/sa_layout.tsv
+# CACE datasheet (not part of make / make test; needs `make setup` for the pinned cace): benches/sa/cace/sa.yaml
+#   make datasheet-sa -> docs/sa_datasheet.md, docs/sa_cace/*.png (limits = the project's rows: limits.tcl)
+.PHONY: datasheet-sa
+datasheet-sa: $(B)/extract/$(SA_CELL)/$(SA_CELL)_rcx.spice
+	@tclsh benches/sa/cace/limits.tcl benches/sa/cace/sa.yaml spec/spec.tsv spec/derived/sa.tsv
+	@benches/sa/cace/run_cace.sh docs rcx

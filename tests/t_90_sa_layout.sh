@@ -65,3 +65,13 @@ sed -i 's/^\.ends/Cplanted XP VSS 2f\n.ends/' $T/planted_asym.spice
 s2=$(sym $T/planted_asym.spice)
 awk -v x="${s2%% *}" 'BEGIN{exit !(x+0 < 1)}' && echo "FAIL: planted 2 fF on XP not caught by the symmetry check ($s2)" \
   || echo "PASS: planted 2 fF on XP caught by the symmetry check (${s2})"
+
+# the CACE datasheet's limits equal the project's rows (benches/sa/cace/limits.tcl); planted: a copy with the
+# offset limit at 31 mV must be reported different
+if tclsh benches/sa/cace/limits.tcl benches/sa/cace/sa.yaml spec/spec.tsv spec/derived/sa.tsv >$T/limits.log 2>&1; then
+  echo "PASS: CACE datasheet limits = spec rows ($(tail -1 $T/limits.log))"
+else echo "FAIL: CACE datasheet limits differ: $(grep differ $T/limits.log | head -2)"; fi
+sed 's/maximum: {value: 30, fail: true}/maximum: {value: 31, fail: true}/' benches/sa/cace/sa.yaml >$T/sa_planted.yaml
+if tclsh benches/sa/cace/limits.tcl $T/sa_planted.yaml spec/spec.tsv spec/derived/sa.tsv >$T/limits_p.log 2>&1; then
+  echo "FAIL: planted CACE limit 31 mV not caught"
+else echo "PASS: planted CACE limit 31 mV caught ($(grep differ $T/limits_p.log | head -1))"; fi

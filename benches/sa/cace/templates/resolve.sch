@@ -1,0 +1,55 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}_mm
+.include CACE\{DUT_path\}
+.option method=gear
+.temp CACE\{temperature\}
+Vdd vdd 0 CACE\{vdd\}
+Vclk clk 0 pulse(0 CACE\{vdd\} 0.1n 50p 50p 2n 20n)
+Vp inp 0 CACE[CACE\{vdd\}-0.6]
+Vn inn 0 CACE[CACE\{vdd\}-0.6]
+Xd clk inp inn qp qm outp outm vdd 0 sa_strongarm
+Cqp qp 0 5f
+Cqm qm 0 5f
+* offset Monte Carlo as offset.sch: the largest |Vos| (mV) = the smallest difference every sample resolves
+.control
+let n = 40
+let vos = vector(n)
+let k = 0
+while k < n
+  let sd = k + 1
+  setseed $&sd
+  mc_source
+  let vcm = CACE\{vdd\} - 0.6
+  let lo = -0.024
+  let hi = 0.024
+  let it = 0
+  while it < 6
+    let mid = (lo + hi) / 2
+    let vpv = vcm + mid / 2
+    let vnv = vcm - mid / 2
+    alter Vp dc = $&vpv
+    alter Vn dc = $&vnv
+    tran 10p 1.6n 0 100p
+    let dq = v(outp)[length(v(outp)) - 1] - v(outm)[length(v(outm)) - 1]
+    if dq > 0
+      let hi = mid
+    else
+      let lo = mid
+    end
+    destroy all
+    let it = it + 1
+  end
+  let vos[k] = (lo + hi) / 2
+  let k = k + 1
+end
+let m = mean(vos)
+let s = sqrt(mean((vos - m) * (vos - m)) * n / (n - 1))
+let res = maximum(abs(vos)) * 1000
+echo $&res > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}
