@@ -6,15 +6,18 @@
 #        [-views "ext sch"] [-corners "tt ss ff sf fs"] [-temps "27 85"] [-vdds "1.62 1.8 1.98"]
 #        [-n 200] [-seed 1] [-nbis 6] [-range 0.024] [-tevalb 1.5e-9] [-teval 2e-9] [-cmhi 0.6] [-cmlo 0.85] [-vres 0.05]
 #        [-grad 0.1] [-edge 1.0] [-eyratio 0.5] [-eywin 5.0] [-saref 2.75] [-ex 10.6]
-#        [-kit "tt 27 1.8"] [-mm 1|0] [-fault none|halfA] [-rth 1e12] [-merge 1] [-jobs 2] [-measured FILE] [-samples FILE]
+#        [-chunk 25] [-tries 10] [-mm 1|0] [-resfull 1] [-fault none|halfA] [-rth 1e12] [-merge 1] [-jobs 2] [-measured FILE]
+#        [-samples FILE]
 #
 # -celldir holds NAME.sch (the generator's schematic: view sch, netlisted by xschem); -extdir holds
 # NAME_rcx.spice and NAME.res.ext from signoff/extract_rc.sh (view ext). analysis/sa_netlist.tcl turns each
 # into `sa_dut` (a gate source per instance; resistors below -rth ohm merged; with -merge 1 the identical
 # parallel fingers of a device one instance with mult=N: by default C-only and merged, ~5x faster; the
 # resistor and per-finger form, -rth 50 -merge 0, is the cross-check in docs/sa.md).
-# One ngspice process per view and corner (models loaded once; temperatures, VDDs and samples loop inside
-# benches/sa/sa_mc.ctl); at most -jobs at a time.
+# One ngspice process per view, corner, temperature, VDD and chunk of -chunk samples (models loaded once per
+# process, the samples loop inside benches/sa/sa_mc.ctl); at most -jobs at a time. A process that died (on this
+# shared machine ngspice processes were seen killed from outside) or left fewer result lines than expected is
+# rerun (its output kept as out.tryN), up to -tries attempts, then the run fails.
 #
 # Monte Carlo sample k (seed = -seed + k, never 0): the kit's mismatch (CORNER_mm, mc_source: every finger its
 # own draw) plus, on the extracted view, layout-induced threshold shifts per finger from its extracted channel
@@ -22,21 +25,22 @@
 # N(0, -grad mV/um) per sample; an edge shift -ex * -edge mV x U(0,1) on every finger side (along L) without a
 # neighbouring device within -saref um in its row, and -ex * -edge * -eyratio mV x U(0,1) per exposed row side
 # (no other row within -eywin um), shared by the row. The schematic view has no positions: kit mismatch only.
-# With -kit "CORNER TEMP VDD" the extracted view repeats that condition without the layout shifts (K lines):
-# the layout-induced part is then vos - vos_kit per sample. -mm 0 loads the plain corner (no kit mismatch):
+# -mm 0 loads the plain corner (no kit mismatch):
 # the offsets are then the layout-induced part alone (parasitic asymmetry + gradient/edge shifts).
 #
 # Offset = Vd at which the decision flips (INP - INN), bisection at Vcm = VDD - cmhi (near the NMOS precharge
 # level, where the offset is largest): -nbis steps over +/- -range (default 6 over +/-24 mV: 0.75 mV steps, a
 # quantisation of 0.22 mV rms against a sigma near 3 mV), each one transient whose decision is read -tevalb
-# after the clock edge (the sign of OUTP - OUTM, settled or still regenerating). Reported per condition: mean, sigma (n-1), 3 sigma, |mean| + 3 sigma
-# (the offset figure: the layout's systematic part is not assumed away), max |Vos|, censored samples.
-# Resolve: the samples with the largest and the smallest Vos get Vd = +vres and -vres at Vcm = VDD - cmhi and
-# VDD - cmlo; all four must decide correctly within the evaluate phase; t_resolve = CLK at VDD/2 to the correct
-# output at VDD/2 (worst of the four); energy = VDD x supply charge over one full cycle.
+# after the clock edge (the sign of OUTP - OUTM, settled or still regenerating). Reported per condition: mean,
+# sigma (n-1), 3 sigma, |mean| + 3 sigma (the offset figure: the layout's systematic part is not assumed away), max |Vos|, censored samples.
+# Resolve: the samples with the largest and the smallest Vos are represented by the nominal circuit (no kit
+# mismatch) with Vd = +(vres - max Vos) and -(vres + min Vos), i.e. the effective input of those samples at
+# +/-vres, at Vcm = VDD - cmhi and VDD - cmlo (extracted view on the full C+R netlist, -resfull); all four must
+# decide correctly within the evaluate phase (-teval); t_resolve = CLK at VDD/2 to the correct output at VDD/2
+# (worst of the four); energy = VDD x supply charge over one full cycle (evaluate + reset).
 #
 # RESULTS.tsv: view corner temp_C vdd n mean_mV sigma_mV three_sigma_mV offset_mV maxabs_mV ncens resolve_ok
-#              tres_ns energy_pJ kit_mean_mV kit_sigma_mV sys_sigma_mV
+#              tres_ns energy_pJ
 # -measured: rows for spec_check (parameter corner temp_C measured unit source schematic vdd_worst detail),
 # per corner and temperature the worst over VDD: sa_offset_3sigma (|mean| + 3 sigma), sa_resolve (the largest
 # |Vos| = the smallest difference every sample resolves, ">vres" if a resolve check failed), sa_resolve_time.
@@ -44,7 +48,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 array set opt {-views {ext sch} -corners {tt ss ff sf fs} -temps {27 85} -vdds {1.62 1.8 1.98} -n 200 -seed 1
     -nbis 6 -range 0.024 -teval 2e-9 -tevalb 1.5e-9 -cmhi 0.6 -cmlo 0.85 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
-    -eywin 5.0 -saref 2.75 -ex 10.6 -kit {} -mm 1 -resfull 1 -fault none -rth 1e12 -merge 1 -jobs 2 -measured {} -samples {}
+    -eywin 5.0 -saref 2.75 -ex 10.6 -chunk 25 -tries 10 -mm 1 -resfull 1 -fault none -rth 1e12 -merge 1 -jobs 2 -measured {} -samples {}
     -celldir {} -extdir {} -cell {} -run {} -out {}}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { puts stderr "sa_mc: unknown option $k"; exit 2 }
@@ -212,123 +216,120 @@ set f [open [file join $bdir sa_mc.ctl]]; set ctl [read $f]; close $f
 
 set teval $opt(-teval)
 set jobs {}
+set nT [llength $opt(-temps)]; set nV [llength $opt(-vdds)]
 foreach v $views {
     lassign [shifts [file join $RUN fingers_$v.tsv]] sh note
     puts "sa_mc: $v: $note"
-    set vec ""; set samp ""; set zero ""
-    set j 0
-    foreach s $sh {
-        incr j
-        if {[llength [lsort -unique $s]] == 1 && [lindex $s 0] == 0} continue
-        # each value in parentheses: a bare "a -b" is read by compose as the difference a-b
-        append vec "compose sh$j values [join [lmap x $s {format (%s) $x}]]\n"
-        append samp "          let shv = sh$j\[k\]\n          alter v.x1.vg$j dc = \$&shv\n"
-        append zero "          alter v.x1.vg$j dc = 0\n"
-    }
-    foreach corner $opt(-corners) {
-        set kit 0
-        if {$v eq "ext" && [llength $opt(-kit)] == 3 && [lindex $opt(-kit) 0] eq $corner} { set kit 1 }
-        set temps $opt(-temps); set vdds $opt(-vdds)
-        foreach pass [expr {$kit ? {main kit} : {main}}] {
-            set d [file join $RUN ${v}_$corner[expr {$pass eq "kit" ? "_kit" : ""}]]
+    foreach corner $opt(-corners) { foreach t $opt(-temps) { foreach vdd $opt(-vdds) {
+        # one condition and a chunk of samples per ngspice process (a killed process is rerun, see runjobs)
+        for {set st 0} {$st < $opt(-n)} {incr st $opt(-chunk)} {
+            set len [expr {min($opt(-chunk), $opt(-n) - $st)}]
+            set vec ""; set samp ""; set zero ""
+            set j 0
+            foreach s $sh {
+                incr j
+                if {[llength [lsort -unique $s]] == 1 && [lindex $s 0] == 0} continue
+                set s [lrange $s $st [expr {$st + $len - 1}]]
+                # one value is a scalar, not a vector: pad to two (only index 0 is used)
+                if {[llength $s] == 1} { lappend s 0 }
+                # each value in parentheses: a bare "a -b" is read by compose as the difference a-b
+                append vec "compose sh$j values [join [lmap x $s {format (%s) $x}]]\n"
+                append samp "          let shv = sh$j\[k\]\n          alter v.x1.vg$j dc = \$&shv\n"
+                append zero "          alter v.x1.vg$j dc = 0\n"
+            }
+            set d [file join $RUN ${v}_${corner}_${t}_${vdd}_$st]
             file mkdir $d
             file copy -force $PDK/sky130A/libs.tech/ngspice/spinit [file join $d .spiceinit]
-            # the kit-only deck runs its one condition without layout shifts and without the resolve check
-            set tt $temps; set vv $vdds; set kp {0 1 1}
-            if {$pass eq "kit"} { set tt [lindex $opt(-kit) 1]; set vv [lindex $opt(-kit) 2]; set kp {1 2 0} }
-            set c [string map [list @TEMPS@ $tt @VDDS@ $vv NSAMP $opt(-n) SEED0 $opt(-seed) NBIS $opt(-nbis) \
-                RANGE $opt(-range) TSTOPB [expr {0.1e-9 + $opt(-tevalb)}] TSTOPR [expr {1.1e-9 + $teval}] TEVAL $teval \
-                CMHI $opt(-cmhi) CMLO $opt(-cmlo) VRES $opt(-vres) KP0 [lindex $kp 0] KP1 [lindex $kp 1] DORES [lindex $kp 2] \
+            set c [string map [list @TEMPS@ $t @VDDS@ $vdd NSAMP $len SEED0 [expr {$opt(-seed) + $st}] \
+                NBIS $opt(-nbis) RANGE $opt(-range) TSTOPB [expr {0.1e-9 + $opt(-tevalb)}] TSTOPR [expr {1.1e-9 + $teval}] \
+                TEVAL $teval CMHI $opt(-cmhi) CMLO $opt(-cmlo) VRES $opt(-vres) KP0 0 KP1 1 DORES 0 \
                 @VECTORS@ [string trimright $vec] @SAMPLE@ [string trimright $samp] @ZERO@ [string trimright $zero]] $ctl]
             set deck [string map [list PDKROOT $PDK CORNER [expr {$opt(-mm) ? "${corner}_mm" : $corner}] DUTFILE [file join $RUN dut_$v.spice]] $bench]
             regsub {\.end\s*$} $deck "" deck
             set f [open [file join $d deck.spice] w]; puts $f $deck; puts $f $c; puts $f ".end"; close $f
-            lappend jobs [list $v $corner $pass $d]
+            # expected result lines: one S per sample
+            lappend jobs [list $v $corner $st $d $len S]
         }
-    }
+    } } }
 }
 
-# ---------------------------------------------------------------- run, at most -jobs at a time
-proc runjobs {jobs} {
-    global opt
-    set running {}; set pending $jobs
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $running] < $opt(-jobs) && [llength $pending]} {
-            set job [lindex $pending 0]; set pending [lrange $pending 1 end]
-            set d [lindex $job 3]
-            lappend running [exec sh -c "cd '$d' && exec ngspice -b deck.spice > out.txt 2> err.txt" &]
-        }
-        after 200
-        set running [lmap pid $running {expr {[catch {exec kill -0 $pid}] ? [continue] : $pid}}]
-    }
-}
-runjobs $jobs
-
-# ---------------------------------------------------------------- results
-set S [dict create]; set K [dict create]; set R [dict create]; set RF [dict create]
-proc parse {jobs} {
-    uplevel #0 [list set _jobs $jobs]
-    uplevel #0 {
-foreach job $_jobs {
-    lassign $job v corner pass d
+# ---------------------------------------------------------------- run, at most -jobs at a time, with retries
+# A job is complete when its out.txt holds the expected number of result lines and no control-script error.
+proc job_ok {job} {
+    lassign $job v corner st d want tag
+    if {![file exists [file join $d out.txt]]} { return 0 }
     set f [open [file join $d out.txt]]; set txt [read $f]; close $f
     set f [open [file join $d err.txt]]; set etxt [read $f]; close $f
-    # a control-script error (a vector that is not one, a failed alter) must not pass silently
     foreach e [regexp -all -inline -line {^Error: .*} "$txt\n$etxt"] {
         if {![regexp {incomplete or empty netlist} $e]} { die "ngspice error in $d: $e" }
     }
-    set nl 0
-    foreach line [split $txt \n] {
-        if {[regexp {^([SK]) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> tag t vd k vos cen]} {
-            dict lappend [expr {$tag eq "S" ? "S" : "K"}] [list $v $corner $t $vd] [list $k $vos $cen]
-            incr nl
-        } elseif {[regexp {^R (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> t vd k cmo vr ok tr en]} {
-            dict lappend [expr {$pass eq "res" ? "RF" : "R"}] [list $v $corner $t $vd] [list $k $cmo $vr $ok $tr $en]
-            incr nl
+    return [expr {[llength [regexp -all -inline -line "^$tag .*" $txt]] == $want}]
+}
+proc runjobs {jobs} {
+    global opt
+    for {set try 1} {$try <= $opt(-tries)} {incr try} {
+        set pending [lmap j $jobs {expr {[job_ok $j] ? [continue] : $j}}]
+        if {![llength $pending]} return
+        if {$try > 1} {
+            puts "sa_mc: rerunning [llength $pending] killed or incomplete job(s), attempt $try"
+            foreach j $pending { catch {file rename -force [file join [lindex $j 3] out.txt] [file join [lindex $j 3] out.try[expr {$try-1}]]} }
+        }
+        set running {}
+        while {[llength $pending] || [llength $running]} {
+            while {[llength $running] < $opt(-jobs) && [llength $pending]} {
+                set job [lindex $pending 0]; set pending [lrange $pending 1 end]
+                set d [lindex $job 3]
+                lappend running [exec sh -c "cd '$d' && exec ngspice -b deck.spice > out.txt 2> err.txt" &]
+            }
+            after 200
+            set running [lmap pid $running {expr {[catch {exec kill -0 $pid}] ? [continue] : $pid}}]
         }
     }
-    if {!$nl} {
-        set e [file join $d err.txt]
-        die "no results from $d (ngspice: [string range [exec tail -5 $e] 0 400])"
-    }
+    foreach j $jobs { if {![job_ok $j]} { die "incomplete run [lindex $j 3] after $opt(-tries) attempts (ngspice killed?)" } }
 }
-    }
-}
-parse $jobs
-# every main deck must have delivered every condition with all samples (a killed ngspice leaves a short file)
-foreach job $jobs {
-    lassign $job v corner pass d
-    set tt [expr {$pass eq "kit" ? [lindex $opt(-kit) 1] : $opt(-temps)}]
-    set vv [expr {$pass eq "kit" ? [lindex $opt(-kit) 2] : $opt(-vdds)}]
-    foreach t $tt { foreach vd $vv {
-        set D [expr {$pass eq "kit" ? $K : $S}]
-        set n [expr {[dict exists $D [list $v $corner $t $vd]] ? [llength [dict get $D [list $v $corner $t $vd]]] : 0}]
-        if {$n != $opt(-n)} { die "incomplete run $d: $v $corner $t C $vd V has $n of $opt(-n) samples (ngspice killed?)" }
-    } }
-}
+runjobs $jobs
 
-# ---------------------------------------------------------------- resolve on the full extracted netlist
-# The bench's extracted netlist is C only (offsets: identical to the C+R one, make sa-rcheck); the contact and
-# via resistors slow the decision by ~7 %. So the resolve check of the extracted view is repeated on the full
-# C+R netlist (-rth 0 ... 50 ohm, one instance per finger, no kit mismatch): the worst samples are represented by
-# their offset, i.e. Vd = +(vres - max Vos) and -(vres + min Vos) (the effective input the extreme samples see).
+# ---------------------------------------------------------------- offsets
+set S [dict create]
+foreach job $jobs {
+    lassign $job v corner st d
+    set f [open [file join $d out.txt]]; set txt [read $f]; close $f
+    foreach line [split $txt \n] {
+        if {[regexp {^S (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> t vd k vos cen]} {
+            dict lappend S [list $v $corner $t $vd] [list [expr {$st + $k}] $vos $cen]
+        }
+    }
+}
+foreach v $views { foreach corner $opt(-corners) { foreach t $opt(-temps) { foreach vd $opt(-vdds) {
+    set key [list $v $corner $t $vd]
+    set n [expr {[dict exists $S $key] ? [llength [dict get $S $key]] : 0}]
+    if {$n != $opt(-n)} { die "$v $corner $t C $vd V: $n of $opt(-n) samples" }
+} } } }
+
+# ---------------------------------------------------------------- resolve
+# The two extreme samples of each condition are represented by their offsets: the nominal circuit (no kit
+# mismatch) gets Vd = +(vres - max Vos) and -(vres + min Vos), the effective input those samples see, at both
+# common modes. The extracted view runs on the full C+R netlist (the bench's C-only one is ~7 % fast:
+# make sa-rcheck), the schematic on its own netlist.
+set f [open [file join $bdir sa_mc.ctl]]; set rctl [read $f]; close $f
+regexp {\n(\s*tran 5p TSTOPR.*?destroy all)\n} $rctl -> meas
+set rdut [dict create]
+foreach v $views { dict set rdut $v [file join $RUN dut_$v.spice] }
 if {"ext" in $views && $opt(-resfull)} {
     set full [file join $RUN dut_ext_full.spice]
     if {[catch {exec tclsh [file join $here sa_netlist.tcl] -in [file join $opt(-extdir) ${NAME}_rcx.spice] \
             -resext [file join $opt(-extdir) $NAME.res.ext] -cell $NAME -out $full -fingers [file join $RUN fingers_full.tsv] \
             -rth 50 -merge 0 -fault $opt(-fault)} msg]} { die "sa_netlist (full): $msg" }
-    set f [open [file join $bdir sa_mc.ctl]]; set rctl [read $f]; close $f
-    # the measurement block of the template (from "tran 5p" to its "destroy all")
-    regexp {\n(\s*tran 5p TSTOPR.*?destroy all)\n} $rctl -> meas
-    set rjobs {}
+    dict set rdut ext $full
+}
+set rjobs {}
+foreach v $views {
     foreach corner $opt(-corners) {
-        set d [file join $RUN ext_${corner}_res]; file mkdir $d
+        set d [file join $RUN ${v}_${corner}_res]; file mkdir $d
         file copy -force $PDK/sky130A/libs.tech/ngspice/spinit [file join $d .spiceinit]
         set c ".control\nset noaskquit\n"
         foreach t $opt(-temps) { foreach vd $opt(-vdds) {
-            set key [list ext $corner $t $vd]
-            if {![dict exists $S $key]} continue
-            set vs [lmap x [dict get $S $key] {lindex $x 1}]
+            set vs [lmap x [dict get $S [list $v $corner $t $vd]] {lindex $x 1}]
             set vmax [tcl::mathfunc::max {*}$vs]; set vmin [tcl::mathfunc::min {*}$vs]
             append c "option temp = $t\nalter VDD dc = $vd\nalter @VCLK\[pulse\] = \[ 0 $vd 0.1n 50p 50p $teval 20n \]\nlet vdv = $vd\n"
             foreach pol {1 -1} vapp [list [expr {$opt(-vres) - $vmax}] [expr {-($opt(-vres) + $vmin)}]] {
@@ -340,14 +341,24 @@ if {"ext" in $views && $opt(-resfull)} {
             }
         } }
         append c "quit\n.endc\n"
-        set deck [string map [list PDKROOT $PDK CORNER $corner DUTFILE $full] $bench]
+        set deck [string map [list PDKROOT $PDK CORNER $corner DUTFILE [dict get $rdut $v]] $bench]
         regsub {\.end\s*$} $deck "" deck
         set f [open [file join $d deck.spice] w]; puts $f $deck; puts $f $c; puts $f ".end"; close $f
-        lappend rjobs [list ext $corner res $d]
+        lappend rjobs [list $v $corner 0 $d [expr {4 * $nT * $nV}] R]
     }
-    runjobs $rjobs
-    parse $rjobs
 }
+runjobs $rjobs
+set R [dict create]
+foreach job $rjobs {
+    lassign $job v corner st d
+    set f [open [file join $d out.txt]]; set txt [read $f]; close $f
+    foreach line [split $txt \n] {
+        if {[regexp {^R (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> t vd k cmo vr ok tr en]} {
+            dict lappend R [list $v $corner $t $vd] [list $k $cmo $vr $ok $tr $en]
+        }
+    }
+}
+
 proc stats {l} {
     set n [llength $l]
     set s 0.0; foreach x $l { set s [expr {$s + [lindex $x 1]}] }
@@ -358,15 +369,14 @@ proc stats {l} {
     return [list $n $m $sd $mx $nc]
 }
 set o [open $opt(-out).tmp w]
-puts $o [join {view corner temp_C vdd n mean_mV sigma_mV three_sigma_mV offset_mV maxabs_mV ncens resolve_ok tres_ns energy_pJ kit_mean_mV kit_sigma_mV sys_sigma_mV} \t]
+puts $o [join {view corner temp_C vdd n mean_mV sigma_mV three_sigma_mV offset_mV maxabs_mV ncens resolve_ok tres_ns energy_pJ} \t]
 set res [dict create]
 dict for {key l} $S {
     lassign $key v corner t vd
     lassign [stats $l] n m sd mx nc
     set rok 1; set tr 0; set en 0.0; set nr 0
-    set RR [expr {[dict exists $RF $key] ? $RF : $R}]
-    if {[dict exists $RR $key]} {
-        foreach r [dict get $RR $key] {
+    if {[dict exists $R $key]} {
+        foreach r [dict get $R $key] {
             lassign $r k cmo vr ok trr e
             if {!$ok} { set rok 0 }
             set tr [expr {max($tr, $trr)}]; set en [expr {$en + $e}]; incr nr
@@ -374,19 +384,9 @@ dict for {key l} $S {
         set en [expr {$en / $nr}]
     } else { set rok 0 }
     if {$nr != 4} { set rok 0 }
-    set km -; set ks -; set ss -
-    if {[dict exists $K $key]} {
-        lassign [stats [dict get $K $key]] kn kmean ksd
-        set km [format %.3f [expr {$kmean*1e3}]]; set ks [format %.3f [expr {$ksd*1e3}]]
-        # layout-induced part per sample: vos - vos_kit (same seed)
-        set kv [dict create]; foreach x [dict get $K $key] { dict set kv [lindex $x 0] [lindex $x 1] }
-        set dl {}; foreach x $l { if {[dict exists $kv [lindex $x 0]]} { lappend dl [list 0 [expr {[lindex $x 1] - [dict get $kv [lindex $x 0]]}] 0] } }
-        lassign [stats $dl] - - dsd
-        set ss [format %.4f [expr {$dsd*1e3}]]
-    }
     set row [list $v $corner $t $vd $n [format %.3f [expr {$m*1e3}]] [format %.3f [expr {$sd*1e3}]] \
         [format %.3f [expr {3*$sd*1e3}]] [format %.3f [expr {(abs($m)+3*$sd)*1e3}]] [format %.3f [expr {$mx*1e3}]] \
-        $nc $rok [format %.4f [expr {$tr*1e9}]] [format %.4f [expr {$en*1e12}]] $km $ks $ss]
+        $nc $rok [format %.4f [expr {$tr*1e9}]] [format %.4f [expr {$en*1e12}]]]
     puts $o [join $row \t]
     dict set res $key $row
 }
@@ -395,7 +395,7 @@ file rename -force $opt(-out).tmp $opt(-out)
 if {$opt(-samples) ne ""} {
     set o [open $opt(-samples) w]
     puts $o [join {tag view corner temp_C vdd k vos_V cens} \t]
-    foreach {tag D} [list S $S K $K] { dict for {key l} $D { foreach x $l { puts $o [join [list $tag {*}$key {*}$x] \t] } } }
+    dict for {key l} $S { foreach x [lsort -integer -index 0 $l] { puts $o [join [list S {*}$key {*}$x] \t] } }
     close $o
 }
 puts "sa_mc: wrote $opt(-out) ([dict size $res] conditions)"
