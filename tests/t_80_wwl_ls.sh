@@ -33,10 +33,13 @@ for c in tt ss ff; do for t in 27 85; do for v in 1.62 1.98; do
       || echo "FAIL: wwl_underdrive $c $t C $v V = $x mV outside -360..-240"
   else echo "FAIL: wwl_underdrive $c $t C $v V: no figure ('$x')"; fi
 done; done; done
-# the project's gate on the same file: spec_check with the derived table
+# the project's gate on the same file: spec_check with the derived table, beside the Release 1 figures
+# (spec_check also requires every Release 1 row to be measured)
+make -s build/reports/size_write.txt build/measured/cell_tran.tsv >/dev/null 2>&1
+R1="build/measured/size_write.tsv build/measured/cell_tran.tsv"
 ck=$B/wwl_ls/short/spec_check
 mkdir -p $ck
-if tclsh signoff/spec_check.tcl -spec spec/spec.tsv -derived spec/derived/wwl_ls.tsv -out $ck/spec.tsv $m >$ck/log 2>&1; then
+if tclsh signoff/spec_check.tcl -spec spec/spec.tsv -derived spec/derived/wwl_ls.tsv -out $ck/spec.tsv $R1 $m >$ck/log 2>&1; then
   n=$(awk -F'\t' '$1 ~ /^wwl_/ && $8=="pass"' $ck/spec.tsv | wc -l)
   echo "PASS: spec_check passes all $n wwl_* rows of the short form (underdrive, droop, settle, restore, energy)"
 else echo "FAIL: spec_check on the short form: $(grep -E 'FAIL' $ck/log | head -3 | tr '\n' ' ')"; fi
@@ -46,7 +49,7 @@ for p in wwl_droop wwl_settle wwl_restore wwl_energy; do
 done
 # planted: one underdrive figure moved out of the band must make spec_check fail
 awk -F'\t' 'BEGIN{OFS="\t"} NR>1 && $1=="wwl_underdrive" && !done {$4=-200; done=1} {print}' $m > $ck/planted.tsv
-if tclsh signoff/spec_check.tcl -spec spec/spec.tsv -derived spec/derived/wwl_ls.tsv -out $ck/planted_spec.tsv $ck/planted.tsv >$ck/planted.log 2>&1; then
+if tclsh signoff/spec_check.tcl -spec spec/spec.tsv -derived spec/derived/wwl_ls.tsv -out $ck/planted_spec.tsv $R1 $ck/planted.tsv >$ck/planted.log 2>&1; then
   echo "FAIL: spec_check accepted a planted wwl_underdrive of -200 mV"
 else grep -q $'^wwl_underdrive\t.*\t-200\tmV\tFAIL' $ck/planted_spec.tsv && echo "PASS: spec_check fails a planted -200 mV wwl_underdrive row" \
   || echo "FAIL: planted -200 mV row not reported as FAIL"; fi
@@ -55,7 +58,7 @@ pl=$B/wwl_ls/short/planted_cens; rm -rf $pl; mkdir -p $pl
 printf 'RES rcx tt 27 1.8 0 1 -0.31 -0.30 -0.30 -0.31 -1 0.6 600\nRES rcx ss 27 1.8 0 1 -0.31 -0.30 -0.30 -0.31 1.0 0.6 600\nRES rcx ff 27 1.8 0 1 -0.31 -0.30 -0.30 -0.31 1.0 0.6 600\n' > $pl/x.out
 tclsh benches/wwl_ls/collect.tcl $pl >/dev/null 2>&1
 s=$(awk -F'\t' '$1=="wwl_settle" && $2=="tt" {print $4}' $pl/measured.tsv)
-if [ "$s" = ">10" ] && ! tclsh signoff/spec_check.tcl -spec spec/spec.tsv -derived spec/derived/wwl_ls.tsv -out $pl/spec.tsv $pl/measured.tsv >/dev/null 2>&1 \
+if [ "$s" = ">10" ] && ! tclsh signoff/spec_check.tcl -spec spec/spec.tsv -derived spec/derived/wwl_ls.tsv -out $pl/spec.tsv $R1 $pl/measured.tsv >/dev/null 2>&1 \
    && grep -q $'^wwl_settle\ttt\t.*\tFAIL' $pl/spec.tsv; then
   echo "PASS: an unsettled run is reported censored ('$s' ns) and fails wwl_settle"
 else echo "FAIL: censoring - settle '$s'"; fi
