@@ -360,9 +360,11 @@ namespace eval ::uct::wwl_ls {
     }
 
     proc fuzz_params {} {
+        set pick {apply {{l} {lindex $l [expr {int(rand()*[llength $l])}]}}}
         set c [format %.2f [expr {3.0 + 0.05*int(rand()*40)}]]
-        return [dict create cc_w $c cc_l $c cx_w [lindex {2 3 4} [expr {int(rand()*3)}]] \
-            cx_l [lindex {2 3 4} [expr {int(rand()*3)}]] drv_w [lindex {1 1.5 2} [expr {int(rand()*3)}]] \
-            dly_l [lindex {0.5 1} [expr {int(rand()*2)}]]]
+        return [dict create cc_w $c cc_l [format %.2f [expr {$c + 0.05*int(rand()*5)}]] \
+            cx_w [{*}$pick {2 3 4}] cx_l [{*}$pick {2 3 4}] pd_w [{*}$pick {1.5 2}] sw_w [{*}$pick {2 3 4}] \
+            drv_w [{*}$pick {1.5 2 3}] kick_wn [{*}$pick {1 2}] kick_wp [{*}$pick {2 4}] dly_l [{*}$pick {0.25 0.5 1}]]
     }
+
 }
