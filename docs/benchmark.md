@@ -53,3 +53,15 @@ The short form on an idle 2-core CI machine, estimated the same way, is about 26
 - `-ncyc` (the disturbance window);
 - the number of column instances (2, one per worst WBL level);
 - transient max step 20 us.
+
+## `make test` after Release 2 work (session 2, 2026-12-16, not an idle machine)
+Clean clone of 3ef823a, `JOBS=8 bash .ci/run` while five helper sessions kept the load average at 10-100:
+**1241 s wall (20 min 41 s), 40 min user CPU**, 661 passed, 2 failed (both fixed after: the SN-WBL bridge fault
+followed the old SN li, and t_80 called spec_check without the Release 1 figures). Largest items on that run:
+t_10 sign-off 495 s (now 94 checks incl. the gain-cell arrays), t_85 op-amp short form 356 s, t_18 faults 161 s,
+t_64 pattern 47 s, t_91 SA MC 45 s, t_60 mismatch 41 s. With 40 core-minutes of work, an idle 2-core CI run is
+estimated at 22-25 min: above the 20-minute aim, inside the 60-minute limit. Not re-measured on 2 idle cores
+(the machine was never idle this session): the next session should measure it with
+`taskset -c 0,1 env JOBS=2 bash .ci/run` and trim (t_85 and t_10 first).
+The 16x16 gain-cell array signs off (generate + Magic/KLayout DRC + LVS) in 6.5 s on an idle core (measured
+before the helpers started), the 16x16 extraction in under 10 s.
