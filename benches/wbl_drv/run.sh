@@ -28,7 +28,15 @@ else
     jobs+=("-netlist $out/$n.spice -corner $c -out $out/mc_$n -tag $n -mc $nmc -vdds 1.8")
   done; done
 fi
-rm -f "$out"/*.failed
-printf '%s\n' "${jobs[@]}" | xargs -P "${JOBS:-2}" -I{} sh -c "tclsh '$here/bench.tcl' {} -load '$out/load.spice' >/dev/null 2>>'$out/errors.log' || echo '{}' >> '$out/jobs.failed'"
+# a job whose ngspice dies (seen: killed by a signal on a loaded shared machine) is run again, up to 3 tries
+rm -f "$out"/jobs.*
+printf '%s\n' "${jobs[@]}" > "$out/jobs.todo"
+for try in 1 2 3; do
+  rm -f "$out/jobs.failed"
+  xargs -P "${JOBS:-2}" -I{} sh -c "tclsh '$here/bench.tcl' {} -load '$out/load.spice' >/dev/null 2>>'$out/errors.log' || echo '{}' >> '$out/jobs.failed'" < "$out/jobs.todo"
+  [ -s "$out/jobs.failed" ] || break
+  echo "wbl_drv run.sh: try $try: $(wc -l < "$out/jobs.failed") job(s) failed, retrying" >&2
+  mv "$out/jobs.failed" "$out/jobs.todo"
+done
 if [ -s "$out/jobs.failed" ]; then echo "wbl_drv run.sh: failed jobs:" >&2; cat "$out/jobs.failed" >&2; exit 1; fi
 echo "wbl_drv run.sh: ${#jobs[@]} bench jobs done ($mode) -> $out"
