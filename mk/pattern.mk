@@ -60,7 +60,7 @@ define pat_run
 	@rm -rf $(1) && mkdir -p $(1)
 	@tclsh benches/pattern/pattern.tcl -net $(call pat_net,$(2),$(patsubst rcx-R,rcx,$(3))) -cell $(2) -corner $(4) -out $(1) \
 	  -runs "$(5)" -fault $(6) -m $(7) -rmerge $(if $(filter rcx,$(3)),1,0) -pdk $(PDK_ROOT) > $(1)/gen.log
-	@cd $(1) && /usr/bin/time -f '%e s wall %U s user' -o time.txt ngspice -b deck.spice > ngspice.out 2> ngspice.err || true
+	@cd $(1) && /usr/bin/time -f '%e s wall %U s user' -o time.txt ngspice -b pattern_deck.spice > ngspice.out 2> ngspice.err || true
 	@tclsh benches/pattern/pattern_eval.tcl -dir $(1) -corner $(4) -netlist $(3)$(if $(filter standin,$(PATTERN_SRC)),-standin) \
 	  -cell $(2) -detail $(1)/detail.txt > $(1)/rows.tsv.tmp && mv $(1)/rows.tsv.tmp $(1)/rows.tsv
 endef

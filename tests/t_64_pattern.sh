@@ -34,7 +34,7 @@ net=build/extract/gca_4x4/gca_4x4_rcx.spice
 w=build/pattern/t64_fault; rm -rf $w
 if tclsh benches/pattern/pattern.tcl -net $net -cell gca_4x4 -corner tt -out $w -runs "{27 1.8 -0.3}" -m 2 -rmerge 1 \
      -fault snshort -pdk $PDK_ROOT > build/test-logs/t64_fault_gen.log 2>&1 \
-   && (cd $w && ngspice -b deck.spice > ngspice.out 2> ngspice.err); then
+   && (cd $w && ngspice -b pattern_deck.spice > ngspice.out 2> ngspice.err); then
   row=$(tclsh benches/pattern/pattern_eval.tcl -dir $w -corner tt -netlist rcx -cell gca_4x4 -detail $w/detail.txt)
   bad=$(grep -c 'wrote' $w/detail.txt)
   ok=$(echo "$row" | cut -f8); tot=$(echo "$row" | cut -f9)
