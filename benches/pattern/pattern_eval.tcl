@@ -87,7 +87,7 @@ foreach raw [lsort [glob -nocomplain $dir/run_*.raw]] {
       # storage nodes at the clamp reference point; compare with the previous one of this pattern
       set tk [expr {$t0 + 9.5e-9}]
       for {set rr_ 0} {$rr_ < $R} {incr rr_} { for {set c 0} {$c < $C} {incr c} { set vk($rr_,$c) [at $sn($rr_,$c) $tk] } }
-      if {[info exists phase]} {
+      if {[info exists phase] && [info exists vref]} {
         lassign $phase kind skip n
         for {set rr_ 0} {$rr_ < $R} {incr rr_} {
           if {$rr_ in $skip} continue

@@ -65,3 +65,29 @@ estimated at 22-25 min: above the 20-minute aim, inside the 60-minute limit. Not
 `taskset -c 0,1 env JOBS=2 bash .ci/run` and trim (t_85 and t_10 first).
 The 16x16 gain-cell array signs off (generate + Magic/KLayout DRC + LVS) in 6.5 s on an idle core (measured
 before the helpers started), the 16x16 extraction in under 10 s.
+
+## Pattern test (issue #7 item 5; docs/pattern_test.md)
+Measured 2026-12-16 on the 8-core machine, one ngspice process per run group, wall time per transient (one
+temperature/VDD/WWL point). Load average during each measurement in brackets: the machine was shared.
+
+| run | cycles | wall per run |
+|---|---|---|
+| gca_4x4 rcx (resistors merged), M = 8 | 137 | 12-17 s (load 5) |
+| gca_4x4 sch | 137 | 21-27 s (load 5) |
+| gca_4x4 rcx-R (with the 576 extracted resistors) | 137 | 175 s (load 6) |
+| gca_16x16 sch (previous plan revision, M = 8) | 225 | 431 s (load 6-10) |
+| gca_16x16 rcx-R (3870 resistors) | 201 | ~7 ns simulated per minute: ~4.5 h estimated, not run to the end |
+| gca_16x16 rcx (merged), M = 4 | 201 | not completed (runs killed, see docs/pattern_test.md); ~0.2 us simulated per minute at load 30 |
+
+Where the time goes (ngspice `rusage`, gca_4x4 rcx, 137 cycles): 29 379 time points (about 210 per 10 ns
+cycle: every edge of 100-200 ps cuts the step), 2.9 Newton iterations per point, **95 % of the time in
+matrix load** (evaluation of the BSIM4 devices and behavioural sources), 0.2 % in the sparse solve. Cost scales
+with devices x time points: the 16x16 has 9x the devices of the 4x4 and 1.5x the cycles. The extracted
+resistors add no devices but many nodes and stiff 0.1-1 ps poles; they cost 10x on the 4x4 and move no figure
+(docs/pattern_test.md), hence the merged netlist for the 16x16.
+
+`make pattern` (16 runs of the 16x16 in 12 groups of at most 2 runs, plus the two 4x4 runs): estimated
+~7-10 min per 16x16 run on an idle core, so about 20-25 min wall on 8 idle cores (the 2-run groups are the long
+pole). At the load seen on 2026-12-16 (60-110) it did not finish in 85 min.
+`make pattern-short` / `tests/t_64_pattern.sh` (4 runs of gca_4x4 rcx in 3 groups + the planted fault, M = 2):
+about 1 min on 2 idle cores; measured 6 min 13 s at load ~30.

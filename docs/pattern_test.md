@@ -19,7 +19,7 @@ The generator reads, and does not assume:
 
 Netlist labels: **sch** schematic; **rcx** extracted, with the resistor-joined subnodes of each net merged (a
 C-only extraction, all coupling capacitances kept); **rcx-R** extracted with its resistors. The R-extracted
-16x16 runs about 4 h per transient (7 ns of simulated time per minute), so the full form uses rcx; the
+16x16 runs an estimated 4-5 h per transient (7 ns of simulated time per minute), so the full form uses rcx; the
 generator prints the largest sum(R) x sum(C) of any net as an upper bound on its RC delay: 0.1 to 1 ps for the
 signal nets of the 16x16 (supplies: 103 ps bound, carrying only leakage and edge currents), against 100-200 ps
 edges and a 1 ns sense time. gca_4x4 is run both ways at tt 27 C as the check (table below).
@@ -104,4 +104,46 @@ once, runs (temperature, VDD, WWL level) looped inside it.
   checkerboards read columns 0 and 1 inverted (48/64 on the 4x4 stand-in).
 
 ## Results
-RESULTS_PLACEHOLDER
+Columns as in `build/measured/pattern.tsv`: bits read correctly / bits, worst loss per access (write
+half-select, read), budget, read margin, abs_gap, smallest '1' drop, largest '0' drop, lowest '1' and highest
+'0' storage node at the read (V). Sense at 1.0 ns, threshold 0.2 V. Measured 2026-12-16.
+
+gca_4x4, extracted (`make pattern-short`, the CI form; M = 8):
+
+| corner | T (C) | VDD | netlist | bits | loss wr / rd (uV) | budget (uV) | margin (mV) | abs_gap (mV) | min '1' drop / max '0' drop (mV) | V1 min / V0 max |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.8 | rcx | 64/64 | 0.00 / 1.25 | 15 | 527 | 331 | 585 / 58 | 1.940 / 0.862 |
+| ss | 27 | 1.8 | rcx | 64/64 | 0.00 / 1.35 | 15 | 474 | 420 | 561 / 86 | 1.951 / 0.907 |
+| ff | 27 | 1.8 | rcx | 64/64 | 0.00 / 1.29 | 15 | 550 | 285 | 617 / 66 | 1.931 / 0.818 |
+| ff | 85 | 1.8 | rcx | 64/64 | 2.99 / 4.11 | 150 | 608 | 372 | 660 / 53 | 1.928 / 0.716 |
+
+gca_4x4 at tt 27 C 1.8 V, the three netlists (the merge check):
+
+| netlist | bits | loss wr / rd (uV) | margin (mV) | abs_gap (mV) | min '1' / max '0' drop (mV) | V1 min / V0 max |
+|---|---|---|---|---|---|---|
+| sch | 64/64 | 0.48 / 3.40 | 591 | 149 | 631 / 40 | 1.981 / 0.731 |
+| rcx-R (with resistors) | 64/64 | 0.07 / 0.94 | 520 | 321 | 578 / 58 | 1.942 / 0.863 |
+| rcx (resistors merged) | 64/64 | 0.00 / 1.25 | 527 | 331 | 585 / 58 | 1.940 / 0.862 |
+
+The merge moves the margin by 7 mV and the storage-node levels by 2 mV; the losses stay at the numerical floor.
+
+gca_16x16, schematic, tt 27 C 1.8 V: **1024/1024 bits**, read margin 467 mV (min '1' drop 485 mV, max '0'
+drop 18 mV), abs_gap 280 mV, V1 min 1.879 V, V0 max 0.785 V, read loss 2.2 uV/access. This run used the
+previous plan revision (no clamped write before the reference points), whose write half-select figure
+(46 uV over a single access) is the neighbour-row kick this revision removes; it is not a loss figure.
+
+**Not yet measured:** the gca_16x16 full set (`make pattern`: sch tt/ss/ff x 27/85 C, rcx with the VDD and
+WWL ends). Two attempts on 2026-12-16 did not complete: the first ran at a machine load of 60-110 (about
+100 ns of simulated time per 10 min per run) and was terminated from outside at 06:25; from 06:42 every
+ngspice run of this session was killed within seconds. Run `make pattern` on a quiet machine (estimate
+below) and paste `build/measured/pattern.tsv` here.
+
+Observations:
+- The worst '1' is read from an all-1 column: the 15 unselected '1' cells on RWL = VDD source current into
+  RBL (their read devices conduct towards SN - Vt) against the selected cell, so RBL settles part-way: the
+  smallest '1' drop is 485 mV on the 16x16 schematic against 631 mV on the 4x4 (3 unselected cells). It still
+  clears the 0.2 V threshold by 285 mV.
+- The worst '0' is the weak '0' of ss (0.91 V on the extracted 4x4): 86 mV drop at 1 ns. The extracted '0'
+  sits 0.13 V higher than the schematic's (feedthrough through the extracted overlap and coupling).
+- Half-select losses are at the numerical floor (about 1 uV at 27 C) except at 85 C, where 3-4 uV per access
+  is the leakage of the weak '0' towards WBL = VDD over 10 ns: 10 to 40 times below the budget.
