@@ -89,5 +89,5 @@ resistors add no devices but many nodes and stiff 0.1-1 ps poles; they cost 10x 
 `make pattern` (16 runs of the 16x16 in 12 groups of at most 2 runs, plus the two 4x4 runs): estimated
 ~7-10 min per 16x16 run on an idle core, so about 20-25 min wall on 8 idle cores (the 2-run groups are the long
 pole). At the load seen on 2026-12-16 (60-110) it did not finish in 85 min.
-`make pattern-short` / `tests/t_64_pattern.sh` (4 runs of gca_4x4 rcx in 3 groups + the planted fault, M = 2):
+`make pattern-short` / `tests/t_64_pattern.sh` (4 runs of gca_4x4 rcx, M = 8, in 3 groups, + the planted fault at M = 2):
 about 1 min on 2 idle cores; measured 6 min 13 s at load ~30.
