@@ -271,6 +271,8 @@ proc runjobs {jobs} {
         set pending [lmap j $jobs {expr {[job_ok $j] ? [continue] : $j}}]
         if {![llength $pending]} return
         if {$try > 1} {
+            # back off before a retry (processes killed from outside tend to come in bursts)
+            after [expr {min(($try - 1) * 30, 180) * 1000}]
             puts "sa_mc: rerunning [llength $pending] killed or incomplete job(s), attempt $try"
             foreach j $pending { catch {file rename -force [file join [lindex $j 3] out.txt] [file join [lindex $j 3] out.try[expr {$try-1}]]} }
         }
