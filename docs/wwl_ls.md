@@ -128,7 +128,13 @@ RESULTS_PLACEHOLDER
 um) is still DRC/LVS clean, and the bench (tt ss ff, 27 C, both bounding runs) makes spec_check fail
 `wwl_underdrive`; the unmodified block passes the same runs (control row).
 
-FAULT_PLACEHOLDER
+| fault | catcher | caught | detail (tt ss ff, 27 C; 1.62 V writing '1' / 1.98 V writing '0', mV) |
+|---|---|---|---|
+| wwl_control_clean | none | yes | DRC 0/0, LVS match; -265.3 / -348.5 (ff), -263.0 / -342.1 (ss), -262.7 / -345.6 (tt): pass |
+| wwl_cc_halved | spec | yes | DRC 0/0, LVS match; -123.3 / -168.5 (ff), -122.0 / -163.3 (ss), -121.1 / -166.3 (tt): FAIL |
+
+Halving C_CC roughly halves the kick (C_CC' is ~20 % of the node's total capacitance), so the level lands
+100-120 mV above the band's upper limit; t_80 asserts both rows from `build/reports/faults.tsv`.
 
 ## Open problems
 
