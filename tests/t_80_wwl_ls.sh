@@ -24,7 +24,8 @@ runs=$(awk 'NR>1' $B/wwl_ls/short/runs.tsv | wc -l)
 seeds=$(awk -F'\t' 'NR>1 {print $6}' $B/wwl_ls/short/runs.tsv | sort -un | tr '\n' ' ')
 [ "$runs" -eq 36 ] && [ "$seeds" = "1 2 3 " ] && echo "PASS: short form ran 36 runs (3 corners x 2 temperatures x 2 bounding runs x seeds $seeds)" \
   || echo "FAIL: short form ran $runs runs, seeds '$seeds' (want 36, seeds 1 2 3)"
-awk -F'\t' 'NR>1 && $5 !~ /^-?[0-9.]+$/ && $5 != "ERR" {print}' $B/wwl_ls/short/runs.tsv | head -1 | grep -q . && echo "FAIL: non-numeric run figures"
+bad=$(awk -F'\t' 'NR>1 && ($7 !~ /^-?[0-9.eE+-]+$/ || $8 !~ /^-?[0-9.eE+-]+$/)' $B/wwl_ls/short/runs.tsv | wc -l)
+[ "$bad" -eq 0 ] && echo "PASS: every short-form run has numeric window levels" || echo "FAIL: $bad runs without numeric window levels"
 for c in tt ss ff; do for t in 27 85; do for v in 1.62 1.98; do
   row=$(awk -F'\t' -v c=$c -v t=$t -v v=$v '$1=="wwl_underdrive" && $2==c && $3==t && $7==v' $m)
   x=$(cut -f4 <<<"$row")
