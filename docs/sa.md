@@ -92,6 +92,10 @@ the rule (tests/cases/illegal/sa.tsv).
 `analysis/sa_mc.tcl` (one ngspice process per view and corner; temperatures, supplies and samples loop inside
 `benches/sa/sa_mc.ctl`, the models loaded once):
 
+* **Processes.** One ngspice process per view, corner, temperature, supply and chunk of 25 samples (models
+  loaded once per process, samples looped inside). On this shared machine ngspice processes were killed from
+  outside (SIGKILL, every few minutes, by name); a process that dies or leaves fewer result lines than expected
+  is rerun (up to 10 attempts), so a run completes or fails loudly, never with fewer samples.
 * **Views.** `ext`: the extracted netlist of `signoff/extract_rc.sh` (C + R), reduced by
   `analysis/sa_netlist.tcl`: resistors merged (C only) and the identical parallel fingers of a device merged
   into one instance with `mult=N m=N` (the kit's mismatch formula `.../sqrt(l*w*mult)` scales the one draw as
@@ -125,7 +129,8 @@ Two parts, both from the extracted layout:
    merged the instance gets the mean of its fingers' shifts (exact to first order).
 
 Result, extracted netlist without kit mismatch (parasitics + gradient/edge, `make sa-layout`, N = 100):
-RESULT_LAYOUT. Common centroid cancels the gradient; every row holds both members of every pair in equal
+every sample at -9 uV at tt, 27 C, 1.98 V (N = 10, 6 uV bisection steps; the N = 100 table over tt ss ff
+and 27/85 C is `build/reports/sa_layout.tsv`). Common centroid cancels the gradient; every row holds both members of every pair in equal
 numbers and equal units, so the row-side edge shifts are common mode. **The layout-induced offset is below
 the 6 uV resolution, i.e. negligible against the kit's random mismatch (sigma ~2.7 mV).** The total offset
 figure is therefore the random part; the systematic part shows up only as the sample mean (|mean| <= 0.5 mV
@@ -133,14 +138,17 @@ at N = 40, consistent with zero).
 
 ## Resolve
 
-sa_resolve (brief: resolves 50 mV at every corner, temperature and supply, both polarities): after the offset
-bisection of a condition, the two extreme samples (largest and smallest Vos) are re-drawn (same seed) and given
-Vd = +50 mV (largest Vos) and -50 mV (smallest), at Vcm_hi and Vcm_lo; one full cycle each (evaluate 2 ns,
-reset 1 ns). The correct output (QP for +, QM for -) must cross VDD/2 while CLK is high and the other must stay
-below VDD/2 throughout. Reported: **sa_resolve = max |Vos|** (the smallest difference every sample resolves,
-mV; ">50" if a 50 mV check failed), **sa_resolve_time** (derived row, `spec/derived/sa.tsv`, <= 1.5 ns: CLK at
-VDD/2 to the correct output at VDD/2, worst of the four), and the energy per decision (VDD x supply charge over
-the cycle, reported, no row).
+sa_resolve (brief: resolves 50 mV at every corner, temperature and supply, both polarities). A sample resolves
++50 mV when its offset is below 50 mV, and its decision time is set by its effective input 50 mV - Vos. So per
+condition, after the offset Monte Carlo, the two extreme samples (largest and smallest Vos) are represented by
+the nominal circuit (no kit mismatch) with Vd = +(50 mV - max Vos) and -(50 mV + min Vos), each at Vcm_hi and
+Vcm_lo; one full cycle each (evaluate 2 ns, reset 1 ns). The extracted view runs this on the **full C+R netlist**
+(one instance per finger, resistors >= 50 ohm): the bench's C-only netlist gives the same offsets but decides
+~7 % faster (contact and via resistors, `make sa-rcheck`). The correct output (QP for +, QM for -) must cross
+VDD/2 while CLK is high and the other must stay below VDD/2 throughout. Reported: **sa_resolve = max |Vos|**
+(the smallest difference every sample resolves, mV; ">50" if a 50 mV check failed), **sa_resolve_time**
+(derived row, `spec/derived/sa.tsv`, <= 1.5 ns: CLK at VDD/2 to the correct output at VDD/2, worst of the four),
+and the energy per decision (VDD x supply charge over the cycle, reported, no row).
 
 ## Results
 
@@ -150,7 +158,7 @@ RESULTS_TABLE
 
 | fault | what | caught by |
 |---|---|---|
-| sa_control_clean | the reference: DRC 0/0, LVS, layout check, offset CONTROL_OFF mV (tt 27 C 1.98 V, N = 40) | (control) |
+| sa_control_clean | the reference: DRC 0/0, LVS, layout check, offset 8.6 mV (tt 27 C 1.98 V, N = 40) | (control) |
 | sa_pair_halved | INP device at half W (extracted netlist, `sa_netlist.tcl -fault halfA`) | sa_offset_3sigma: all samples beyond the +/-24 mV range, ">23.6 mV" |
 | sa_ring_removed | guard ring band erased (tap, contacts, li, mcon, metal1) | layout check ring_closed, ring_contacted, ring_metal1 |
 | sa_dummy_removed | top row's left dummy erased | layout check dummies_row_ends |
