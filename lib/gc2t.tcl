@@ -1,7 +1,8 @@
 # 2T gain cell: pfet_01v8_hvt write device + nfet_01v8_lvt read device whose gate is the storage node.
 # Own paint code; the array (lib/gcarray.tcl) tiles the same shape list, so cell and array never differ.
 #
-# Parameters (dict, defaults in gc2t::defaults; sizes from analysis/size_write.tcl, Release 1):
+# Parameters (dict, defaults in gc2t::defaults; W from analysis/size_write.tcl (Release 1), write L from the
+# extracted retention bench (Release 2, see defaults)):
 #   ww lw   write device W / L, um (pfet_01v8_hvt; W >= 0.42, L >= 0.15, multiples of 0.01 um so that
 #           contacts centre on the 5 nm grid)
 #   wr lr   read device W / L, um (nfet_01v8_lvt; same limits)
@@ -22,7 +23,10 @@
 #      line along the row over the RWL contact; WWL poly. metal3 and above stay free for the periphery.
 namespace eval ::uct::gc2t {
     namespace path ::uct
-    variable defaults [dict create ww 0.42 lw 0.25 wr 0.42 lr 0.15]
+    # lw 0.18, not the Release 1 hand choice 0.25: the extracted column's weak '0' at slow-p corners, 27 C,
+    # 1.62 V, WWL -0.24 V lies above the table's Vref - 0.2 V at L 0.25 (release feedthrough the hand model
+    # lacks), and below it at 0.18, where the 85 C leakage still meets its row (docs/retention.md, "Write L").
+    variable defaults [dict create ww 0.42 lw 0.18 wr 0.42 lr 0.15]
 
     proc check {user} {
         variable defaults
@@ -70,7 +74,11 @@ namespace eval ::uct::gc2t {
         # y
         set hs [expr {$h + $g}]                             ;# 145: half the shared edge contact
         set wg0 $hs; set wg1 [expr {$hs + $lw}]             ;# WWL gate
-        set sn0 [expr {$wg1 + $g}]; set sn1 [expr {$sn0 + $c}]
+        # SN diffusion contact: as far from the WWL gate as the SN poly pad (poly.2 above WWL), not at the
+        # licon-to-gate minimum. The write strip has the room (the read stack sets py), and the SN li then
+        # runs poly.2 clear of the WWL poly instead of 0.06 um: less WWL->SN release feedthrough, which
+        # lifts the weak '0' (docs/retention.md, finding 1).
+        set sn0 [expr {max($wg1 + $g, $wg1 + [rules::get poly_s])}]; set sn1 [expr {$sn0 + $c}]
         set wtop [expr {$sn1 + $denc}]
         set yr0 [expr {$wg1 + [rules::get poly_s_diff]}]    ;# read strip bottom, poly.4 above WWL
         set rw0 [expr {$yr0 + $denc}]; set rw1 [expr {$rw0 + $c}]

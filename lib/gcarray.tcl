@@ -25,7 +25,15 @@ namespace eval ::uct::gcarray {
     variable defaults [dict create rows 2 cols 2 cell_params {}]
     variable order {nwell pdiff ndiff psubdiff nsubdiff poly pfethvt nfetlvt pdiffc ndiffc polycont \
         psubdiffcont nsubdiffcont locali mcon metal1 via1 metal2}
-    variable GAP 160     ;# odd-R top gap: SN li of the lifted row to the last row's WBL li (li.3) - see header
+    # odd-R top gap (nm): the lifted, mirrored top dummy row faces the last row's WBL edge contact with its
+    # SN side; the gap keeps its SN li li.3 from that contact's li pad and its write diffusion difftap.3 from
+    # the contact's diffusion. From the cell frame, on the 5 nm grid.
+    proc gap {f} {
+        dict with f {}
+        set li [expr {[rules::get li_s] + $h + [rules::get li_enc_licon1] - ($py - $pcy1)}]
+        set df [expr {[rules::get diff_s] + $hs - ($py - $wtop)}]
+        return [expr {(max($li, $df, 0) + 4)/5*5}]
+    }
 
     proc check {user} {
         variable defaults
@@ -51,7 +59,7 @@ namespace eval ::uct::gcarray {
 
     # Physical row r: {oy mirrored}
     proc rowpos {p f r} {
-        variable GAP
+        set GAP [gap $f]
         set R [dict get $p rows]; set py [dict get $f py]
         if {$r == $R + 1 && $R % 2} { return [list [expr {$r*$py + $GAP}] 1] }
         return [list [expr {$r*$py}] [expr {$r % 2}]]
@@ -66,8 +74,8 @@ namespace eval ::uct::gcarray {
 
     # Everything as {layer x0 y0 x1 y1}; ports; labels.
     proc layout {p} {
-        variable GAP
         set cp [dict get $p cp]; set f [gc2t::frame $cp]; dict with f {}
+        set GAP [gap $f]
         set R [dict get $p rows]; set C [dict get $p cols]
         set N [expr {$R + 2}]; set K [expr {$C + 2}]
         lassign [rowpos $p $f [expr {$N-1}]] oyt
@@ -178,10 +186,17 @@ namespace eval ::uct::gcarray {
         }
         # dummy row ties at the edges: WWL poly contact + li down to the p-tap li (left margin);
         # RWL metal1 -> via1 -> metal2 jumper -> VDD rail (right margin)
-        set wyc [expr {($wg0 + $wg1)/2}]
+        # WWL contact pad at the row end: licon.8a (0.08) taken in x, so the pad is only licon + 2 x licon.8
+        # tall; rows sharing a WBL edge have their WWL lines wg0 + wg1 apart, and each pad moves away from
+        # that edge by what poly.2 still needs (short write L brings the two pads within 0.21 um).
+        set pe [rules::get poly_enc_licon]; set pe1 [rules::get poly_enc_licon1]
+        set padh [expr {$h + $pe}]
+        set pshift [expr {max(0, [rules::get poly_s] - ($wg0 + $wg1 - 2*$padh))}]
+        set pshift [expr {(($pshift + 1)/2 + 4)/5*5}]
+        set wyc [expr {($wg0 + $wg1)/2 + $pshift}]
         set pcx0 -600
         lappend F [list poly -650 $wg0 0 $wg1]
-        lappend F [list poly -650 [expr {$wyc-165}] -380 [expr {$wyc+165}]]
+        lappend F [list poly [expr {$pcx0-$pe1}] [expr {$wyc-$padh}] [expr {$pcx0+$c+$pe}] [expr {$wyc+$padh}]]
         lappend F [list polycont $pcx0 [expr {$wyc-$h}] [expr {$pcx0+$c}] [expr {$wyc+$h}]]
         lappend F [list locali [expr {$pcx0-80}] [expr {$pt0+50}] [expr {$pcx0+90}] [expr {$wyc+$h}]]
         lappend F [list locali [expr {$pcx0-80}] [expr {$wyc-$h}] [expr {$pcx0+$c+80}] [expr {$wyc+$h}]]
@@ -205,9 +220,10 @@ namespace eval ::uct::gcarray {
             set i [expr {$r - 1}]
             set my [expr {$fy ? {apply {{oy py y} {expr {$oy + $py - $y}}}} : {apply {{oy py y} {expr {$oy + $y}}}}}]
             set a [{*}$my $oy $py $wg0]; set b [{*}$my $oy $py $wg1]
-            set y0 [expr {min($a,$b)}]; set y1 [expr {max($a,$b)}]; set yc [expr {($y0+$y1)/2}]
+            set y0 [expr {min($a,$b)}]; set y1 [expr {max($a,$b)}]
+            set yc [expr {($y0+$y1)/2 + ($fy ? -$pshift : $pshift)}]   ;# away from the shared WBL edge
             lappend S [list poly -650 $y0 0 $y1]
-            lappend S [list poly -650 [expr {$yc-165}] -380 [expr {$yc+165}]]
+            lappend S [list poly [expr {$pcx0-$pe1}] [expr {$yc-$padh}] [expr {$pcx0+$c+$pe}] [expr {$yc+$padh}]]
             lappend S [list polycont $pcx0 [expr {$yc-$h}] [expr {$pcx0+$c}] [expr {$yc+$h}]]
             lappend S [list locali [expr {$pcx0-80}] [expr {$yc-$h}] [expr {$pcx0+$c+80}] [expr {$yc+$h}]]
             lappend S [list mcon $pcx0 [expr {$yc-$h}] [expr {$pcx0+$c}] [expr {$yc+$h}]]

@@ -14,8 +14,8 @@ magicrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 rm -rf "$work"; mkdir -p "$work/ref"
 "$here/gen_cell.sh" gcarray gcf_1x1 "rows 1 cols 1" "$work/ref" >&2
 "$here/gen_cell.sh" gcarray gcf_4x4 "rows 4 cols 4" "$work/ref" >&2
-# frame of the default cell (nm): px 1950, py 1035; write strip centre x 345; SN li y 375..855,
-# WBL li y -165..165 (unmirrored cell coordinates)
+# frame of the default cell (nm, unmirrored cell coordinates) from the generator itself
+eval "$(tclsh "$here/gc_frame.tcl")" || { echo "faults_gc: cannot read the gain-cell frame" >&2; exit 1; }
 ctl=ok
 for c in gcf_1x1 gcf_4x4; do
   r=$("$here/check_cell.sh" "$work/ref/$c" $c "$work/ref/w_$c")
@@ -47,10 +47,13 @@ plant() {  # plant FAULT REF CATCHER EDIT
   esac
   printf '%s\t%s\t%s\t%s\n' "$f" "$catcher" "$caught" "$det"
 }
-# gcf_1x1: the active cell is row 1 (mirrored in y, oy 1035) x column 1 (mirrored in x, ox 1950):
-# x -> 3900 - x, y -> 2070 - y. Bridge li from the SN li (local y 455..855 -> 1215..1615) to the WBL li (bottom y 1905).
-plant gc_sn_short_wbl gcf_1x1 lvs 'uct::paint locali 3470 1600 3640 1910'
-# gcf_4x4: bottom dummy row = y 0..1035; its RBL contacts on y 1035 are shared with row 1 and stay
-plant gc_dummy_row_removed gcf_4x4 layoutcheck 'uct::box -100 -300 13800 940; erase pdiff,ndiff,pfethvt,nfetlvt,pdiffc,ndiffc,polycont'
-# WBL1 = physical column 2 (unmirrored), x 3900 + 345; vias at the row-pair edges y 2070, 4140: cut at 3105
-plant gc_wbl_open gcf_4x4 lvs 'uct::box 4100 3000 4400 3200; erase metal2'
+# gcf_1x1: the active cell is row 1 (mirrored in y, oy = py) x column 1 (mirrored in x, ox = px):
+# x -> 2px - x, y -> 2py - y. Bridge li over the write strip's contact column, from inside the SN li (local
+# y sn0..pcy1) to the WBL li pad at the row's WBL edge (local y 0, pad +/-(h + li1)).
+X0=$((2*px - wcx - h)); X1=$((2*px - wcx + h)); Y0=$((2*py - sn0 - 15)); Y1=$((2*py - h - li1 + 5))
+plant gc_sn_short_wbl gcf_1x1 lvs "uct::paint locali $X0 $Y0 $X1 $Y1"
+# gcf_4x4: bottom dummy row = y 0..py; its RBL contacts on y = py are shared with row 1 and stay
+plant gc_dummy_row_removed gcf_4x4 layoutcheck "uct::box -100 -300 13800 $((py - 95)); erase pdiff,ndiff,pfethvt,nfetlvt,pdiffc,ndiffc,polycont"
+# WBL1 = physical column 2 (unmirrored), x = 2px + wcx; vias at the row-pair edges y = 2py, 4py: cut at 3py
+WX=$((2*px + wcx))
+plant gc_wbl_open gcf_4x4 lvs "uct::box $((WX - 145)) $((3*py - 105)) $((WX + 155)) $((3*py + 95)); erase metal2"

@@ -57,7 +57,7 @@ run_jobs() {  # file of deck stems; each runs as one ngspice process; times.tsv:
 t0=$(date +%s.%N)
 run_jobs "$out/jobs_rd.txt"
 for j in $(cat "$out/jobs_rd.txt"); do grep -q '^RD' "$out/$j.out" || { echo "run.sh: $j produced no thresholds (see $out/$j.err)" >&2; exit 1; }; done
-for nl in $(echo $NETLIST | tr " " "\n" | sort -r); do for c in $corners; do
+for nl in $(echo $NETLIST | tr " " "\n" | sort); do for c in $corners; do
   if [ $split = temp ]; then
     for t in $temps; do
       tclsh "$here/ret_deck.tcl" "$out/flat_$nl.spice" $c "$out/ret_${nl}_${c}_$t.spice" -rd "$out/rd_$c.out" \
