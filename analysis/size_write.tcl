@@ -252,6 +252,10 @@ Cextra=[expr {$P(cextra)*1e15}] fF, droop=$P(dv) V, C_RBL=[expr {$P(crbl)*1e15}]
     if {!$found} { puts "RESULT: FAIL no L/W meets the retention limits with Cextra=$P(cextra)"; exit 2 }
     set mode chosen
   } else {
+    if {[lsearch -real $Ls $L] < 0} {
+      puts stderr "size_write: -L $L um is not a characterised length (analysis/device_table.tsv has L = [lsort -real -unique $Ls]; `make device-table` adds lengths)"
+      exit 1
+    }
     lassign [evaluate $L $W] ok res
     set mode forced
   }

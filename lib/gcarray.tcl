@@ -49,9 +49,10 @@ namespace eval ::uct::gcarray {
         # the n-tap row is the farther frame row (LU.3 p diff to n tap, same 15 um): its inner edge lies
         # hs + 2 x difftap.3 + 0.27 um tap height outside the array's edge (see layout)
         set tapd [expr {[dict get $f hs] + 2*[rules::get diff_s] + 270}]
-        set half [expr {($N * [dict get $f py] + 160) / 2 + $tapd}]
+        set g [gap $f]                                       ;# odd-R lift (bounds any R)
+        set half [expr {($N * [dict get $f py] + $g) / 2 + $tapd}]
         if {$half >= [rules::get gc_rows_lu]} {
-            set rmax [expr {(2*([rules::get gc_rows_lu] - $tapd) - 160) / [dict get $f py] - 2}]
+            set rmax [expr {(2*([rules::get gc_rows_lu] - $tapd) - $g) / [dict get $f py] - 2}]
             error "gcarray: rows=[dict get $p rows] puts the middle row [um $half] um from the frame taps, above [rules::cite gc_rows_lu] (at most $rmax rows with these cells)"
         }
         return $p

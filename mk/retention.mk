@@ -24,7 +24,19 @@ endif
 RET_LABEL := $(if $(filter 1,$(RET_STANDIN)),(stand-in netlist),)
 RET_SCRIPTS := $(wildcard benches/retention/*.tcl benches/retention/*.sh)
 RET_NEEDS := $(sort $(foreach n,$(or $(NETLIST),sch rcx),$(RET_SRC_$(n))) $(RET_SRC_rcx))
-RET_COLLECT = tclsh benches/retention/collect.tcl -hold 2000 -hand $(B)/measured/size_write.tsv -label '$(RET_LABEL)'
+# Hand prediction beside the measured figures: analysis/size_write.tcl evaluated at the drawn cell's write
+# device (lib/gc2t.tcl defaults) with the storage-node wiring capacitance of the extracted column (0.6 fF,
+# docs/gc2t_cell.md) instead of Release 1's 0.2 fF estimate. Release 1's own search (size_write.tsv, L 0.25)
+# stays what `make size-write` reports. Exit 2 (a FAIL row) still writes the table: the rows are predictions.
+RET_HAND := $(B)/measured/size_write_drawn.tsv
+RET_CWIRE ?= 0.6e-15
+$(RET_HAND): analysis/size_write.tcl analysis/device_table.tsv analysis/device_iv.tsv analysis/read_table.tsv lib/gc2t.tcl signoff/gc_frame.tcl
+	@mkdir -p $(@D) $(B)/reports
+	@eval "$$(tclsh signoff/gc_frame.tcl)"; \
+	  tclsh analysis/size_write.tcl -L $$(awk "BEGIN{print $$lw/1000}") -W $$(awk "BEGIN{print $$ww/1000}") \
+	    -cwire $(RET_CWIRE) -measured $@.tmp > $(B)/reports/size_write_drawn.txt; rc=$$?; \
+	  [ $$rc -le 2 ] && [ -s $@.tmp ] && mv $@.tmp $@ || { rm -f $@.tmp; echo "size_write (drawn cell) failed: rc $$rc" >&2; exit 1; }
+RET_COLLECT = tclsh benches/retention/collect.tcl -hold 2000 -hand $(RET_HAND) -label '$(RET_LABEL)'
 
 .PHONY: retention retention-short
 ALL_EXTRA += $(B)/reports/retention.md
@@ -34,7 +46,7 @@ $(RET)/standin_col16.spice: benches/retention/standin_col16.tcl
 	@tclsh $< $@
 
 retention: $(B)/reports/retention.md
-$(B)/measured/retention.tsv: $(RET_NEEDS) $(RET_SCRIPTS) $(B)/reports/size_write.txt
+$(B)/measured/retention.tsv: $(RET_NEEDS) $(RET_SCRIPTS) $(RET_HAND)
 	@mkdir -p $(@D)
 	@NETLIST="$(or $(NETLIST),sch rcx)" benches/retention/run.sh full $(RET)/full $(RET_SRC_sch) $(RET_SRC_rcx)
 	@$(RET_COLLECT) -summary $(RET)/full/summary.tsv -report $(RET)/full/report.md -seeds docs/retention_seeds.tsv \
@@ -48,7 +60,7 @@ $(B)/reports/retention.md: $(B)/measured/retention.tsv $(B)/reports/spec.tsv
 	@cp $(RET)/full/report.md $@.tmp && mv $@.tmp $@ && cat $@
 
 retention-short: $(B)/measured/retention_short.tsv
-$(B)/measured/retention_short.tsv: $(RET_NEEDS) $(RET_SRC_fault) $(RET_SCRIPTS) $(B)/reports/size_write.txt
+$(B)/measured/retention_short.tsv: $(RET_NEEDS) $(RET_SRC_fault) $(RET_SCRIPTS) $(RET_HAND)
 	@mkdir -p $(@D) $(B)/reports
 	@NETLIST="$(or $(NETLIST),sch rcx)" benches/retention/run.sh short $(RET)/short $(RET_SRC_sch) $(RET_SRC_rcx) $(RET_SRC_fault)
 	@$(RET_COLLECT) -summary $(RET)/short/summary.tsv -report $(RET)/short/report.md -measured $@.tmp \
