@@ -95,6 +95,38 @@ Signed towards failure, against static:
   is beyond what a 20-cycle window resolves. The retention figures instead come from the active hold above,
   which contains the step and the bias of continuously written neighbours by construction.
 
+## Write L: why the cell has L = 0.18 um, not Release 1's 0.25 um
+
+The first extracted short form (write L 0.25 um) failed retention_voltage at ss 27 C 1.62 V: one cell wrote its
+weak '0' at 0.876 V, above Vref - 0.2 V = VDD - 0.75 V = 0.870 V, so its retention counts as 0. The 40-seed run of
+the schematic column (2026-12-16, session 3, sch only, before it was stopped) put the worst written '0' at
+0.869 V (ss) and **0.902 V (sf)** at 27 C 1.62 V, and the extracted column writes about 30 mV higher still.
+The written '0' of a pfet write device is where its subthreshold tail stops after 9.2 ns (about WWL + |Vtp|),
+plus the release feedthrough when WWL rises 1.9 V past the off device. What moves it (extracted column,
+sf 27 C 1.62 V, 8 seeds x 2 cells, worst / spread; experiments in a scratch copy of the bench netlist):
+
+| change | written '0' worst (V) | against L 0.25 | cost |
+|---|---|---|---|
+| none (L 0.25, WWL -0.24 V) | 0.901 | - | - |
+| +0.2 / +0.4 fF on SN (ss) | -0.014 / -0.025 | small: the tail slows as C grows | an SN capacitor: a third device, about +0.3 um^2 per 0.4 fF |
+| read L 0.15 -> 0.30 (ss) | about -0.010 | read gate is depleted in hold (RWL = VDD) | +0.15 um pitch height |
+| write W 0.42 -> 0.84 (ss) | +0.035 | overlap feedthrough doubles, the tail gains only ln 2 | worse |
+| SN contact poly.2 (0.21 um) from the WWL gate instead of 0.06 um (kept) | -0.006 | WWL-SN wiring C 57 -> 53 aF | none: the write strip has the room |
+| WWL -0.27 / -0.30 V (sf) | -0.023 / -0.046 | 0.77 V per V of underdrive | not ours to take: the bench uses the band's worst end, -0.24 V |
+| write L 0.20 (sf) | -0.029 | shorter channel: lower |Vtp|, more tail current | 85 C leakage 3x (fs 85 C 1.98 V: 62 us worst of 8) |
+| **write L 0.18 (sf)** | **-0.046** | | 85 C leakage 6-8x (fs 85 C 1.98 V: 28 us worst of 8; ff 85 C: 51 us worst of 7 seeds) |
+
+Only the write L moves the level by the 30-50 mV the worst of 40 cells needs without area or a third device:
+L 0.18 um puts the sf/ss 27 C 1.62 V '0' about 25 mV under the limit, and its 85 C leakage still meets the
+20 us row with about 1.3x margin at fs (the hand model, `make build/measured/size_write_drawn.tsv`, predicts
+18.7 us there with the extracted 0.6 fF of SN wiring: the two agree that fs 85 C is on the edge). L 0.20 does
+not clear the '0' limit for 40 cells; L 0.15 (the planted fault) fails 85 C at 4.5 us. **The table's two
+requirements leave a write-L window of about 0.17-0.19 um at the -0.24 V end of the underdrive band.** Even the
+level shifter's goal (-300 +/- 30 mV) would not rescue L 0.25: at -0.27 V its worst of 16 cells is still 0.878 V;
+only the band's centre (-0.30 V, 0.855 V) would. Side effect: the cell pitch falls
+to 1.950 x 0.965 um (45.1 % of our 6T). The goal (>= 200 us at 85 C at every corner) is given up at fs and ff
+for the limits; that is the trade.
+
 ## Results
 
 **Status (this commit):** only the short form has run on the layout netlists:
