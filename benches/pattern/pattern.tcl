@@ -13,9 +13,31 @@
 # Planted faults (applied to the flattened copy, physical):
 #   snshort  storage node of cell (0,1) shorted to its WBL (as the layout fault of issue #7 item 6)
 #   wblswap  the write devices of columns 0 and 1 connected to each other's WBL (crossed bit lines)
-set opt [dict create -temps {27 85} -vdds 1.8 -wwls -0.3 -fault none -pdk /opt/pdk -corner tt]
+# Write test through the real write path (issue #8 item 3; docs/write_test.md):
+#   -plan write        per data pattern (all0 all1 cb icb): write every row, then read every row (no half-select
+#                      spans, no reference points)
+#   -path ideal        (default) ideal WWL/WBL sources, the pattern-test timing
+#   -path ref          ideal sources with the retention bench's write timing: WBL to data 0-0.2 ns, WWL to the
+#                      low level 0.2-0.4 ns, back 9.6-9.8 ns (9.6 ns low), WBL to idle 9.85-9.95 ns; '1' = VDD
+#   -path real         write rows driven by extracted/schematic level shifters (-wwldrv NET, .subckt wwl_ls, one
+#                      per driven row; WE per row from the bench, SEL = VDD) and columns by WBL drivers (-wbldrv
+#                      NET, .subckt wbl_drv, one per driven column; VIN = VDD - 0.45 V and IBIAS 5 uA ideal,
+#                      SW0/SW1B logic from the bench: write '1' = SW0 falls 0.0-0.1, SW1B falls 0.1-0.2 ns,
+#                      back SW1B 9.7-9.8, SW0 9.8-9.9 ns); WE rises at -we {rise fall} ns (default 0.2 8.9)
+#   -drows/-dcols      rows/columns driven by the real blocks (default all); the others keep ideal sources
+set opt [dict create -temps {27 85} -vdds 1.8 -wwls -0.3 -fault none -pdk /opt/pdk -corner tt -plan pattern \
+  -path ideal -we {0.2 8.9} -drows all -dcols all -reltol 1e-4]
 foreach {k v} $argv { dict set opt $k $v }
 foreach k {-net -cell -out} { if {![dict exists $opt $k]} { puts stderr "missing $k"; exit 2 } }
+if {[dict get $opt -plan] ni {pattern write}} { puts stderr "unknown -plan '[dict get $opt -plan]' (pattern|write)"; exit 2 }
+if {[dict get $opt -path] ni {ideal ref real}} { puts stderr "unknown -path '[dict get $opt -path]' (ideal|ref|real)"; exit 2 }
+if {[dict get $opt -corner] ni {tt ss ff sf fs}} { puts stderr "unknown corner '[dict get $opt -corner]' (tt ss ff sf fs)"; exit 2 }
+if {![file readable [dict get $opt -net]]} { puts stderr "array netlist '[dict get $opt -net]' not found"; exit 2 }
+if {[dict get $opt -path] eq "real"} {
+  foreach k {-wwldrv -wbldrv} {
+    if {![dict exists $opt $k] || ![file readable [dict get $opt $k]]} { puts stderr "-path real: $k netlist '[expr {[dict exists $opt $k] ? [dict get $opt $k] : ""}]' not found"; exit 2 }
+  }
+}
 set TCLK 10e-9 ;# cycle
 set GRID 0.25e-9 ;# output sampling grid (.option interp)
 
@@ -274,7 +296,15 @@ proc add {ty r p} {
   if {$r eq "-"} { set d - } else { set d [rowdata $p $r] }
   lappend plan [list $cyc $ty $r $p $d]; incr cyc
 }
-foreach p {all0 all1 cb icb} {
+if {[dict get $opt -plan] eq "write"} {
+  # all0 and all1 are written only (every cell then has a 0->1 write behind it); cb and icb are written and read:
+  # every cell is written 1->0 or 0->1 in each and read back as both values
+  foreach p {all0 all1 cb icb} {
+    for {set r 0} {$r < $R} {incr r} { add W $r $p }
+    if {$p in {cb icb}} { for {set r 0} {$r < $R} {incr r} { add R $r $p } }
+  }
+}
+foreach p [expr {[dict get $opt -plan] eq "write" ? {} : {all0 all1 cb icb}}] {
   set AB [expr {$p in {all0 cb} ? [list 0 [expr {$R - 1}]] : [list [expr {$R - 1}] 0]}]
   for {set r 0} {$r < $R} {incr r} { add W $r $p }
   foreach r $AB {
@@ -295,10 +325,37 @@ set TEND [expr {$NCYC * $TCLK}]
 #        3.0 + tsense (pattern_eval.tcl)
 set wv [dict create]
 proc addev {key t0 t1 v} { global wv; dict lappend wv $key $t0 $t1 $v }
+set PATH [dict get $opt -path]
+set DROWS [expr {[dict get $opt -drows] eq "all" ? [lsearch -all [lrepeat $R x] x] : [dict get $opt -drows]}]
+set DCOLS [expr {[dict get $opt -dcols] eq "all" ? [lsearch -all [lrepeat $C x] x] : [dict get $opt -dcols]}]
+foreach r $DROWS { if {![string is integer -strict $r] || $r < 0 || $r >= $R} { puts stderr "-drows: no row '$r' in ${R}x$C"; exit 2 } }
+foreach c $DCOLS { if {![string is integer -strict $c] || $c < 0 || $c >= $C} { puts stderr "-dcols: no column '$c' in ${R}x$C"; exit 2 } }
+lassign [dict get $opt -we] WER WEF
+set WER [expr {$WER * 1e-9}]; set WEF [expr {$WEF * 1e-9}]
 foreach row $plan {
   lassign $row cyc ty r p d
   set t [expr {$cyc * $TCLK}]
-  if {$ty in {W H C}} {
+  if {$ty in {W H C} && $PATH ne "ideal"} {
+    for {set c 0} {$c < $C} {incr c} {
+      if {![string index $d $c]} continue
+      if {$PATH eq "real" && $c in $DCOLS} {
+        addev sw0$c [expr {$t+0.0e-9}] [expr {$t+0.1e-9}] 0
+        addev sw1b$c [expr {$t+0.1e-9}] [expr {$t+0.2e-9}] 0
+        addev sw1b$c [expr {$t+9.7e-9}] [expr {$t+9.8e-9}] 1
+        addev sw0$c [expr {$t+9.8e-9}] [expr {$t+9.9e-9}] 1
+      } else {
+        addev wbl$c [expr {$t+0.0e-9}] [expr {$t+0.2e-9}] 1
+        addev wbl$c [expr {$t+9.85e-9}] [expr {$t+9.95e-9}] 0
+      }
+    }
+    if {$PATH eq "real" && $r in $DROWS} {
+      addev we$r [expr {$t+$WER}] [expr {$t+$WER+0.1e-9}] 1
+      addev we$r [expr {$t+$WEF}] [expr {$t+$WEF+0.1e-9}] 0
+    } else {
+      addev wwl$r [expr {$t+0.2e-9}] [expr {$t+0.4e-9}] 0
+      addev wwl$r [expr {$t+9.6e-9}] [expr {$t+9.8e-9}] 1
+    }
+  } elseif {$ty in {W H C}} {
     for {set c 0} {$c < $C} {incr c} {
       if {[string index $d $c]} {
         addev wbl$c [expr {$t+0.1e-9}] [expr {$t+0.2e-9}] 1
@@ -341,22 +398,68 @@ set f [open $out/pattern_deck.spice w]
 puts $f "* pattern test [dict get $opt -cell] ([file tail [dict get $opt -net]]) corner [dict get $opt -corner] fault $fault"
 puts $f "* generated by benches/pattern/pattern.tcl; array flattened from the netlist, storage nodes renamed sn_R_C"
 puts $f ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice [dict get $opt -corner]"
-puts $f ".option gmin=1e-15 method=gear interp abstol=1e-15 chgtol=1e-18 reltol=1e-4"
+puts $f ".option gmin=1e-15 method=gear interp abstol=1e-15 chgtol=1e-18 reltol=[dict get $opt -reltol]"
 puts $f "* ---- array under test"
 foreach t $FLAT { puts $f [join $t] }
 puts $f "* ---- bench (IDEAL: supply, WWL/RWL/WBL drivers and the precharge gate driver are ideal voltage sources"
 puts $f "* (behavioural B sources scaling unit PWL timing waveforms by VDD); the precharge device is a real nfet)"
 puts $f "Vvdd vdd 0 dc 1.8"
 puts $f "Vwlow b_wlow 0 dc -0.3"
+set drvpins {}
+if {$PATH eq "real"} {
+  # real write path: the blocks' netlists as given (own subckts), pins mapped by name
+  proc subckt_pins {file name} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    set t [regsub -all {\n\+} $t " "]
+    foreach l [split $t \n] {
+      set w [regexp -all -inline {\S+} $l]
+      if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $name} {
+        return [lmap x [lrange $w 2 end] { if {[string match *=* $x]} continue; set x }]
+      }
+    }
+    puts stderr "no .subckt $name in $file"; exit 2
+  }
+  set lsp [subckt_pins [dict get $opt -wwldrv] wwl_ls]
+  set wdp [subckt_pins [dict get $opt -wbldrv] wbl_drv]
+  puts $f "* ---- real write path: level shifters (wwl_ls) on rows $DROWS, WBL drivers (wbl_drv) on columns $DCOLS"
+  puts $f ".include [file normalize [dict get $opt -wwldrv]]"
+  puts $f ".include [file normalize [dict get $opt -wbldrv]]"
+  puts $f "* IDEAL bench elements of the real path: WE and switch logic sources (0/VDD), the write-'1' reference"
+  puts $f "* VIN = VDD - 0.45 V and the 5 uA bias current of each WBL driver"
+  puts $f "Bvin b_vin 0 v=v(vdd)-0.45"
+  foreach r $DROWS {
+    set nodes [lmap p $lsp { switch -- $p { WE { set x b_we$r } SEL { set x vdd } WWL { set x WWL$r } VDD { set x vdd } VSS { set x 0 } default { puts stderr "wwl_ls pin $p unknown"; exit 2 } } }]
+    puts $f "Vuwe$r b_uwe$r 0 [wave we$r 0]"
+    puts $f "Bwe$r b_we$r 0 v=v(vdd)*v(b_uwe$r)"
+    puts $f "XLS$r [join $nodes] wwl_ls"
+  }
+  foreach c $DCOLS {
+    set nodes [lmap p $wdp { switch -- $p { VIN { set x b_vin } VOUT { set x b_vout$c } WBL { set x WBL$c } IBIAS { set x b_ib$c } SW0 { set x b_sw0$c } SW1B { set x b_sw1b$c } VDD { set x vdd } VSS { set x 0 } default { puts stderr "wbl_drv pin $p unknown"; exit 2 } } }]
+    puts $f "Vusw0$c b_usw0$c 0 [wave sw0$c 1]"
+    puts $f "Bsw0$c b_sw0$c 0 v=v(vdd)*v(b_usw0$c)"
+    puts $f "Vusw1b$c b_usw1b$c 0 [wave sw1b$c 1]"
+    puts $f "Bsw1b$c b_sw1b$c 0 v=v(vdd)*v(b_usw1b$c)"
+    puts $f "Ib$c vdd b_ib$c 5u"
+    puts $f "XWD$c [join $nodes] wbl_drv"
+  }
+}
+if {$PATH ne "real"} { set DROWS {}; set DCOLS {} }
 for {set r 0} {$r < $R} {incr r} {
+  if {$r in $DROWS} {
+    puts $f "Vurwl$r b_urwl$r 0 [wave rwl$r 1]"
+    puts $f "Brwl$r RWL$r 0 v=v(vdd)*v(b_urwl$r)"
+    continue
+  }
   puts $f "Vuwwl$r b_uwwl$r 0 [wave wwl$r 1]"
   puts $f "Bwwl$r WWL$r 0 v=v(vdd)*v(b_uwwl$r)+v(b_wlow)*(1-v(b_uwwl$r))"
   puts $f "Vurwl$r b_urwl$r 0 [wave rwl$r 1]"
   puts $f "Brwl$r RWL$r 0 v=v(vdd)*v(b_urwl$r)"
 }
 for {set c 0} {$c < $C} {incr c} {
-  puts $f "Vuwbl$c b_uwbl$c 0 [wave wbl$c 0]"
-  puts $f "Bwbl$c WBL$c 0 v=v(vdd)*v(b_uwbl$c)"
+  if {$c ni $DCOLS} {
+    puts $f "Vuwbl$c b_uwbl$c 0 [wave wbl$c 0]"
+    puts $f "Bwbl$c WBL$c 0 v=v(vdd)*v(b_uwbl$c)"
+  }
   puts $f "XMP$c vdd b_pre RBL$c 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 mult=1 m=1"
   puts $f "Bcl$c RBL$c b_vcl i=v(b_ucl)*(v(RBL$c)-v(b_vcl))/1k"
 }
@@ -370,6 +473,10 @@ foreach m $map { lassign $m sn r c; puts $f ".ic v(sn_${r}_$c)=0.9" }
 set saves {}
 for {set c 0} {$c < $C} {incr c} { lappend saves v(RBL$c) }
 foreach m $map { lassign $m sn r c; lappend saves v(sn_${r}_$c) }
+if {[dict get $opt -plan] eq "write"} {
+  for {set r 0} {$r < $R} {incr r} { lappend saves v(WWL$r) }
+  for {set c 0} {$c < $C} {incr c} { lappend saves v(WBL$c) }
+}
 if {$fault eq "snshort"} { set saves [lsearch -all -inline -not -exact $saves v(sn_0_1)]; lappend saves v(WBL1) }
 foreach s $saves { puts $f ".save $s" }
 puts $f ".control"
@@ -397,7 +504,7 @@ puts $f ".end"
 close $f
 
 set f [open $out/plan.tsv w]
-puts $f "# rows $R cols $C tclk $TCLK grid $GRID ncyc $NCYC fault $fault m $M"
+puts $f "# rows $R cols $C tclk $TCLK grid $GRID ncyc $NCYC fault $fault m $M path $PATH drows [expr {$DROWS eq "" ? "-" : [join $DROWS ,]}] dcols [expr {$DCOLS eq "" ? "-" : [join $DCOLS ,]}] we [join [dict get $opt -we] ,]"
 puts $f "cycle\ttype\trow\tpattern\tdata"
 foreach row $plan { puts $f [join $row \t] }
 close $f
