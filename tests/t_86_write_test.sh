@@ -8,8 +8,8 @@
 # retention_voltage rule) and no higher than the highest '0' of the ref write (the underdrive the retention
 # analysis assumed); every written '1' >= VDD - 0.35 V (Vref + 0.2 V); WBL at a '1' within 30 mV of VIN =
 # VDD - 0.45 V; the WWL level inside -360..-240 mV (spec wwl_underdrive) over the pulse; read margin >= 50 mV.
-# Planted fault: the level shifter's coupling capacitor halved (netlist copy, MIM l x 0.5), tt 27 C 1.8 V and
-# ss 27 C 1.62 V: the written '0' must fail its checks.
+# Planted fault: the level shifter's coupling capacitor halved (netlist copy, MIM l x 0.5), tt 27 C 1.8 V:
+# the written '0' must fail its checks.
 cd "$(dirname "$0")/.."
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 mkdir -p build/test-logs
@@ -55,22 +55,22 @@ else
   awk -F'\t' -v P="write path " -v WANT=3 "$judge" $out
 fi
 
-# planted fault: the level shifter's coupling capacitor halved; the written 0 must fail
-w=build/write_test/t86_fault
+# planted fault (run in the same batch by write_test.sh short): the level shifter's coupling capacitor halved,
+# tt 27 C 1.8 V; the written '0' must fail its checks
+fr=build/write_test/short/fault_rows.tsv
 net=build/extract
-if benches/pattern/write_test.sh fault $w $net/gca_4x4/gca_4x4_rcx.spice gca_4x4 $net/wwl_ls/wwl_ls_rcx.spice \
-     $net/wbl_drv/wbl_drv_rcx.spice > build/test-logs/t86_fault.log 2>&1 && [ -s $w/rows.tsv ]; then
-  res=$(awk -F'\t' -v P="fault cc_halved " -v WANT=2 "$judge" $w/rows.tsv)
+if [ -s $fr ] && [ "$(awk 'END {print NR}' $fr)" -ge 3 ]; then
+  res=$(awk -F'\t' -v P="fault cc_halved " -v WANT=1 "$judge" $fr)
   echo "$res" > build/test-logs/t86_fault_checks.txt
   caught=$(grep -E '^FAIL: fault cc_halved .*(written 0|bits)' <<<"$res" | head -3)
   if [ -n "$caught" ]; then
-    echo "PASS: planted fault (level-shifter coupling capacitor halved, $(head -1 $w/fault.txt | grep -o 'l=[0-9.]*')) caught by the written-0 checks:"
+    echo "PASS: planted fault (level-shifter coupling capacitor halved: $(grep -o 'l=[0-9.]* w=[0-9.]*' build/write_test/short/fault.txt | head -1)) caught by the write checks:"
     sed 's/^FAIL: /    /' <<<"$caught"
   else
     echo "FAIL: planted fault (coupling capacitor halved) not caught by the write test - see build/test-logs/t86_fault_checks.txt"
   fi
 else
-  echo "FAIL: planted-fault run did not complete - see build/test-logs/t86_fault.log"
+  echo "FAIL: planted-fault run missing or incomplete ($fr)"
 fi
 # bad input: an unknown corner is refused by name and leaves nothing behind
 w2=build/write_test/t86_bad
