@@ -4,6 +4,7 @@
 # at the retention bench's write (WWL -0.24 V for 9.6 ns, '1' from WBL = VDD) beside it.
 #   make write-test        full form: gca_4x4 extracted, tt ss ff x 27/85 C x VDD 1.62/1.8/1.98
 #                          -> build/measured/write_test.tsv
+#   make write-test-16     corner words of the extracted 16x16 (below)
 #   make write-test-short  CI form (tests/t_86_write_test.sh): tt 27 C 1.8 V, ss 27 C 1.62 V, ff 85 C 1.98 V
 #                          -> build/measured/write_test_short.tsv
 # WT_JOBS: parallel ngspice processes (default JOBS, else 2).
@@ -28,3 +29,14 @@ $(B)/measured/write_test_short.tsv: $(WT_TOOLS) $(filter %.spice,$(WT_NETS))
 	@mkdir -p $(@D) $(WT)
 	@JOBS=$(WT_JOBS) benches/pattern/write_test.sh short $(WT)/short $(WT_NETS) > $(WT)/short.log 2>&1 || { tail -5 $(WT)/short.log; exit 1; }
 	@cp $(WT)/short/rows.tsv $@
+
+# the corner words of the extracted 16x16 (rows 0/15 by real level shifters with the real row load, columns
+# 0/15 by real WBL drivers; the other columns ideal), tt 27 C 1.8 V, ss 27 C 1.62 V, ff 85 C 1.98 V
+#   make write-test-16     -> build/measured/write_test_16x16.tsv
+.PHONY: write-test-16
+write-test-16: $(B)/measured/write_test_16x16.tsv
+$(B)/measured/write_test_16x16.tsv: $(WT_TOOLS) $(B)/extract/gca_16x16/gca_16x16_rcx.spice $(filter %.spice,$(WT_NETS))
+	@mkdir -p $(@D) $(WT)
+	@JOBS=$(WT_JOBS) benches/pattern/write_test.sh corners $(WT)/c16 $(B)/extract/gca_16x16/gca_16x16_rcx.spice gca_16x16 \
+	  $(B)/extract/wwl_ls/wwl_ls_rcx.spice $(B)/extract/wbl_drv/wbl_drv_rcx.spice > $(WT)/c16.log 2>&1 || { tail -5 $(WT)/c16.log; exit 1; }
+	@cp $(WT)/c16/rows.tsv $@

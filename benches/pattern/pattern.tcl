@@ -14,8 +14,9 @@
 #   snshort  storage node of cell (0,1) shorted to its WBL (as the layout fault of issue #7 item 6)
 #   wblswap  the write devices of columns 0 and 1 connected to each other's WBL (crossed bit lines)
 # Write test through the real write path (issue #8 item 3; docs/write_test.md):
-#   -plan write        per data pattern (all0 all1 cb icb): write every row, then read every row (no half-select
-#                      spans, no reference points)
+#   -plan write        all0, all1 written; cb, icb written then read back (no half-select spans, no reference
+#                      points); write-short: cb, icb only; write-cb: cb only; write-corners: cb, icb on rows 0 and
+#                      R-1 only
 #   -path ideal        (default) ideal WWL/WBL sources, the pattern-test timing
 #   -path ref          ideal sources with the retention bench's write timing: WBL to data 0-0.2 ns, WWL to the
 #                      low level 0.2-0.4 ns, back 9.6-9.8 ns (9.6 ns low), WBL to idle 9.85-9.95 ns; '1' = VDD
@@ -29,7 +30,7 @@ set opt [dict create -temps {27 85} -vdds 1.8 -wwls -0.3 -fault none -pdk /opt/p
   -path ideal -we {0.2 8.9} -drows all -dcols all -reltol 1e-4 -abstol 1e-15 -chgtol 1e-18 -gmin 1e-15]
 foreach {k v} $argv { dict set opt $k $v }
 foreach k {-net -cell -out} { if {![dict exists $opt $k]} { puts stderr "missing $k"; exit 2 } }
-if {[dict get $opt -plan] ni {pattern write write-short}} { puts stderr "unknown -plan '[dict get $opt -plan]' (pattern|write|write-short)"; exit 2 }
+if {[dict get $opt -plan] ni {pattern write write-short write-cb write-corners}} { puts stderr "unknown -plan '[dict get $opt -plan]' (pattern|write|write-short|write-cb|write-corners)"; exit 2 }
 if {[dict get $opt -path] ni {ideal ref real}} { puts stderr "unknown -path '[dict get $opt -path]' (ideal|ref|real)"; exit 2 }
 if {[dict get $opt -corner] ni {tt ss ff sf fs}} { puts stderr "unknown corner '[dict get $opt -corner]' (tt ss ff sf fs)"; exit 2 }
 if {![file readable [dict get $opt -net]]} { puts stderr "array netlist '[dict get $opt -net]' not found"; exit 2 }
@@ -296,13 +297,18 @@ proc add {ty r p} {
   if {$r eq "-"} { set d - } else { set d [rowdata $p $r] }
   lappend plan [list $cyc $ty $r $p $d]; incr cyc
 }
-if {[dict get $opt -plan] in {write write-short}} {
+set PLAN [dict get $opt -plan]
+if {$PLAN in {write write-short write-cb write-corners}} {
   # write: all0 and all1 are written only (every cell then has a 0->1 write behind it); cb and icb are written
   # and read: every cell is written 1->0 or 0->1 in each and read back as both values.
-  # write-short (CI): cb and icb only; every cell is written both values, the icb write over a written level
-  foreach p [expr {[dict get $opt -plan] eq "write" ? {all0 all1 cb icb} : {cb icb}}] {
-    for {set r 0} {$r < $R} {incr r} { add W $r $p }
-    if {$p in {cb icb}} { for {set r 0} {$r < $R} {incr r} { add R $r $p } }
+  # write-short: cb and icb only; every cell is written both values, the icb write over a written level.
+  # write-cb: cb written and read (the planted-fault run of the CI form).
+  # write-corners: cb and icb on rows 0 and R-1 only (the corner rows of a large array), written then read.
+  set wrows [expr {$PLAN eq "write-corners" ? [list 0 [expr {$R - 1}]] : [lsearch -all [lrepeat $R x] x]}]
+  set pats [dict get {write {all0 all1 cb icb} write-short {cb icb} write-cb {cb} write-corners {cb icb}} $PLAN]
+  foreach p $pats {
+    foreach r $wrows { add W $r $p }
+    if {$p in {cb icb}} { foreach r $wrows { add R $r $p } }
   }
 }
 foreach p [expr {[dict get $opt -plan] ne "pattern" ? {} : {all0 all1 cb icb}}] {

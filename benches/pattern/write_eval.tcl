@@ -7,7 +7,8 @@
 # Read decision as pattern_eval.tcl (an ideal sampling comparator, bench side): RBL sampled at 3.0 ns into the
 # read cycle and 3.0 ns + tsense later; '1' when it dropped by more than thr. read_margin = smallest '1' drop -
 # largest '0' drop.
-# Written levels: the storage node of every cell written, at the end of its write cycle (t0 + 10 ns: the word
+# Written levels: the storage node of every cell written (on the real path: every cell whose row and column
+# are both driven by the real blocks), at the end of its write cycle (t0 + 10 ns: the word
 # line is back in hold, the next cycle's bit-line edge has not started). Criteria (docs/write_test.md):
 #   '0' <= Vref - 0.2 V = VDD - 0.75 V   (spec retention_voltage: a '0' written above Vref - 0.2 V has retention 0)
 #   '1' >= Vref + 0.2 V = VDD - 0.35 V   (the symmetric margin for the '1'; this bench's own criterion)
@@ -94,6 +95,8 @@ foreach raw $raws {
     if {$ty eq "W"} {
       set trel [expr {$PATH eq "real" && $r in [split $DROWS ,] ? $t0 + $WEF : $t0 + 9.5e-9}]
       for {set c 0} {$c < $C} {incr c} {
+        # levels: on the real path only the cells written by a real level shifter and a real WBL driver
+        if {$PATH eq "real" && ($r ni [split $DROWS ,] || $c ni [split $DCOLS ,])} continue
         set want [string index $data $c]
         set v [at v(sn_${r}_$c) [expr {$t0 + $TCLK}]]
         if {$want} {
