@@ -37,8 +37,9 @@ case $mode in
   corners)
     # a large array (gca_16x16): corner words only - rows 0 and R-1 written by real level shifters, columns 0
     # and C-1 by real WBL drivers, the other columns by ideal sources (their cells are not counted in the levels)
-    nr=$(grep -m1 -i "^\.subckt $cell " "$arr" | grep -o 'WWL[0-9]*' | sed 's/WWL//' | sort -n | tail -1)
-    nc=$(grep -m1 -i "^\.subckt $cell " "$arr" | grep -o 'WBL[0-9]*' | sed 's/WBL//' | sort -n | tail -1)
+    hdr=$(awk -v c="$cell" 'tolower($1)==".subckt" && $2==c {on=1; print; next} on && /^\+/ {print; next} {on=0}' "$arr")
+    nr=$(grep -o 'WWL[0-9]*' <<<"$hdr" | sed 's/WWL//' | sort -n | tail -1)
+    nc=$(grep -o 'WBL[0-9]*' <<<"$hdr" | sed 's/WBL//' | sort -n | tail -1)
     [ -n "$nr" ] && [ -n "$nc" ] || die "no WWL/WBL pins on the .subckt $cell line of $arr"
     PLAN=write-corners; DROWS="0 $nr"; DCOLS="0 $nc"
     d_c="tt ss ff"; d_tt="{27 1.8}"; d_ss="{27 1.62}"; d_ff="{85 1.98}" ;;
