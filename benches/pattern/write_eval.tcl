@@ -12,8 +12,9 @@
 # line is back in hold, the next cycle's bit-line edge has not started). Criteria (docs/write_test.md):
 #   '0' <= Vref - 0.2 V = VDD - 0.75 V   (spec retention_voltage: a '0' written above Vref - 0.2 V has retention 0)
 #   '1' >= Vref + 0.2 V = VDD - 0.35 V   (the symmetric margin for the '1'; this bench's own criterion)
-# Word line (rows with a saved WWL): per write, the lowest level, the level at WE fall (-path real) or just
-# before the release (9.5 ns), and the time below -0.2 V (the worst-case low end of the band is -0.24 V),
+# Word line (rows with a saved WWL): per write, the lowest level over the window of the wwl_underdrive row
+# (WE rise + 1.5 ns .. WE fall; ref: 0.5 .. 9.5 ns), the level at WE fall (-path real) or just before the
+# release (9.5 ns), and the time below -0.2 V (the worst-case low end of the band is -0.24 V),
 # linearly interpolated on the 0.25 ns output grid. Bit line: the WBL level of each '1' written, 0.25 ns before
 # the word line starts to rise.
 # pass: every bit read as written, every written level inside its criterion, read margin >= 50 mV.
@@ -112,7 +113,9 @@ foreach raw $raws {
         }
       }
       if {[dict exists $d v(wwl$r)]} {
-        set wmin [expr {min($wmin, [wmin v(wwl$r) $t0 [expr {$t0 + $TCLK}]])}]
+        # lowest level over the underdrive window of the spec row (WE rise (50 %) + 1.5 ns .. WE fall; ref: the pulse)
+        set tw0 [expr {$PATH eq "real" && $r in [split $DROWS ,] ? $t0 + $WER*1e-9 + 1.55e-9 : $t0 + 0.5e-9}]
+        set wmin [expr {min($wmin, [wmin v(wwl$r) $tw0 $trel])}]
         set wendmax [expr {max($wendmax, [at v(wwl$r) [expr {$trel - 0.25e-9}]])}]
         set tudmin [expr {min($tudmin, [tbelow v(wwl$r) $t0 [expr {$t0 + $TCLK}] -0.2])}]
       }
