@@ -165,7 +165,7 @@ write-short plan; t_86 now runs it with write-cb (checkerboard only, 9 cycles) t
    with roughly half the voltage headroom the retention figures were computed with: **the '1'-side
    retention figures of docs/retention.md are optimistic for the real write path and have to be re-run with
    WBL = VDD - 0.45 V for '1'** (not done here; it is the retention bench's owner's call).
-4. **WBL under a written '1'** is within 5 mV of VIN at every condition when WE falls at 8.9 ns (settling
+4. **WBL under a written '1'** is within 7 mV of VIN at every condition (2-6 mV above it) when WE falls at 8.9 ns (settling
    <= 7.97 ns after the data edge, wbl_drv_settle).
 5. **WWL** at the array pin over the wwl_underdrive window: -0.285..-0.355 V on the 4x4 (inside the band);
    the 4x4 row (6 write gates) is lighter than the 16x16 row (18), so it is ~20 mV more negative than on
