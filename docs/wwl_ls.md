@@ -120,7 +120,58 @@ without property errors; 23 devices. Block area 408 um^2 (bounding box); capacit
 
 ## Results
 
-RESULTS_PLACEHOLDER
+**What ran (2026-12-16, reduced set; the full form did not fit the CPU allowance of this session, 3 ngspice
+processes on a machine shared at load 20-26):** `benches/wwl_ls/run.sh short` with `NETLIST="rcx sch"
+CORNERS="tt ss ff sf fs" SEEDS="1 2 3"`: extracted block + extracted WWL0 load of the 16x16 ("rcx") and
+schematic block + schematic array load ("sch"), all five corners, 27 and 85 C, the two runs that bound the
+band (VDD 1.62 V writing '1' over '0', the least negative level; VDD 1.98 V writing '0' over '1', the most
+negative), mismatch seeds 1..3 (CORNER_mm): 120 transients. Not run: VDD 1.8 V, the other data pattern at
+each VDD end, seeds 4..40. `make wwl-ls` (full form) remains to be run on a quiet machine; its
+`build/measured/wwl_ls.tsv` is not produced by this reduced set.
+
+Worst case of every row (rcx = the figure held against the limit; sch beside it):
+
+| row | limit | rcx worst | corner / T / VDD | sch worst | corner / T / VDD |
+|---|---|---|---|---|---|
+| wwl_underdrive (farther end from -300 mV) | -360..-240 mV | **-252.8 mV** (other end -350.6 mV, ff 27 C 1.98 V) | fs / 85 / 1.62 | **-434.9 mV** (other end -327.3 mV, fs 85 C 1.62 V): outside the band | sf / 85 / 1.98 |
+| wwl_droop | <= 15 mV | 1.5 mV | tt (also ff, fs, sf) / 27 / 1.98 | 2.0 mV | ss / 85 / 1.98 |
+| wwl_settle | <= 1.5 ns | 1.300 ns | ss / 27 / 1.62 | 0.584 ns | ss / 85 / 1.62 |
+| wwl_restore | <= 1.5 ns | 1.023 ns | ss / 27 / 1.62 | 0.428 ns | ss / 27 / 1.62 |
+| wwl_energy | <= 1200 fJ | 938 fJ | ff / 85 / 1.98 | 490 fJ | ff / 85 / 1.98 |
+
+The extracted block meets every row at every corner of the reduced set; the underdrive's two ends sit 12.8 mV
+(fs 85 C 1.62 V) and 9.4 mV (ff 27 C 1.98 V) inside the band, with a mismatch spread of at most 3.8 mV over the
+3 seeds. The schematic runs 70-85 mV more negative (no wiring capacitance on NEG, no g2 charge injection into
+NEG; see "Hand analysis against simulation" above) and leaves the band at 1.98 V at every corner: the block is
+centred on its extraction, as intended, and only the extracted figure is a sign-off figure.
+
+Per corner, temperature and VDD (`build/wwl_ls/reduced/report.md`):
+
+| corner | T (C) | VDD (V) | wwl_underdrive rcx (mV) | rcx window (mV) | sch (mV) | droop (mV) | settle (ns) | restore (ns) | energy (fJ) | runs rcx/sch |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 27 | 1.62 | -265.3 | -266.0..-265.3 | -335.5 | -0.1 | 0.991 | 0.822 | 608 | 3/3 |
+| ff | 27 | 1.98 | -350.6 | -350.6..-347.0 | -433.4 | -1.5 | 0.691 | 0.558 | 909 | 3/3 |
+| ff | 85 | 1.62 | -260.8 | -261.7..-260.8 | -331.9 | 0.1 | 0.999 | 0.792 | 623 | 3/3 |
+| ff | 85 | 1.98 | -347.6 | -347.6..-343.8 | -432.7 | -0.5 | 0.716 | 0.559 | 938 | 3/3 |
+| fs | 27 | 1.62 | -257.4 | -258.6..-257.4 | -330.1 | -0.1 | 1.136 | 0.843 | 610 | 3/3 |
+| fs | 27 | 1.98 | -342.7 | -342.7..-339.6 | -429.9 | -1.5 | 0.773 | 0.571 | 906 | 3/3 |
+| fs | 85 | 1.62 | -252.8 | -254.5..-252.8 | -327.3 | 0.1 | 1.148 | 0.823 | 621 | 3/3 |
+| fs | 85 | 1.98 | -336.9 | -336.9..-335.8 | -430.8 | -0.6 | 0.804 | 0.574 | 925 | 3/3 |
+| sf | 27 | 1.62 | -270.2 | -270.8..-270.2 | -336.1 | -0.0 | 1.15 | 1.009 | 601 | 3/3 |
+| sf | 27 | 1.98 | -348.8 | -348.8..-346.4 | -434.1 | -1.5 | 0.773 | 0.65 | 896 | 3/3 |
+| sf | 85 | 1.62 | -265.6 | -266.9..-265.6 | -335.9 | 0.1 | 1.138 | 0.943 | 610 | 3/3 |
+| sf | 85 | 1.98 | -349.8 | -349.8..-347.6 | -434.9 | -0.4 | 0.795 | 0.646 | 914 | 3/3 |
+| ss | 27 | 1.62 | -263.0 | -263.9..-263.0 | -333.4 | 0.3 | 1.3 | 1.023 | 603 | 3/3 |
+| ss | 27 | 1.98 | -342.1 | -342.1..-339.1 | -429.8 | -1.4 | 0.866 | 0.665 | 896 | 3/3 |
+| ss | 85 | 1.62 | -258.8 | -260.0..-258.8 | -330.0 | 0.2 | 1.299 | 0.97 | 612 | 3/3 |
+| ss | 85 | 1.98 | -342.6 | -342.6..-341.1 | -431.4 | -0.4 | 0.896 | 0.664 | 912 | 3/3 |
+| tt | 27 | 1.62 | -262.7 | -264.0..-262.7 | -334.1 | -0.1 | 1.134 | 0.909 | 606 | 3/3 |
+| tt | 27 | 1.98 | -345.6 | -345.6..-342.7 | -432.2 | -1.5 | 0.77 | 0.606 | 903 | 3/3 |
+| tt | 85 | 1.62 | -259.4 | -260.8..-259.4 | -331.7 | 0.1 | 1.136 | 0.871 | 616 | 3/3 |
+| tt | 85 | 1.98 | -342.1 | -342.1..-340.8 | -432.9 | -0.5 | 0.796 | 0.606 | 923 | 3/3 |
+
+Through the write test (docs/write_test.md), the same extracted block on the lighter WWL row of the 4x4
+(6 write gates) gives -0.285..-0.355 V at the array pin over the same window, 18 conditions.
 
 ## Planted fault
 
