@@ -116,15 +116,78 @@ bottom plate). The figures here use the extract_rc.sh netlist as it is (pessimis
 
 ## Results
 
-RESULTS
+**What ran (2026-12-16, reduced set):** the CI short form on the extracted netlist (`make wbl-drv-short`:
+rcx, tt ss ff, 27/85 C, VDD 1.62/1.8/1.98, offset MC seeds 1..8 at 1.8 V; 23 min on one core at machine load
+20+) and, beside it, the schematic netlist through the same bench (`benches/wbl_drv/bench.tcl -tag sch`, tt ss ff,
+27/85 C, 3 VDDs, parts A B C; no schematic MC). Not run: corners sf/fs, the 40-seed MC, the schematic MC
+(`make wbl-drv`, the full form: the short form alone took 23 min here). Collected with
+`benches/wbl_drv/collect.tcl` into `build/wbl_drv/reduced/report.md`.
+
+Worst case of every row over the corners, temperatures and VDDs run (rcx = held against the limit):
+
+| row | limit | rcx worst | corner / T / VDD | sch worst | corner / T / VDD |
+|---|---|---|---|---|---|
+| wbl_follow_headroom | <= 0.42 V | 0.280 V | ss / 27 / 1.62 | 0.28 V | ss / 27 / 1.62 |
+| wbl_drv_dc_gain | >= 40 dB | 48.09 dB | ff / 27 / 1.62 | 48.13 dB | ff / 27 / 1.62 |
+| wbl_drv_pm | >= 60 deg | 66.73 deg | ss / 85 / 1.98 | 78.17 deg | ss / 85 / 1.98 |
+| wbl_settle | <= 9.0 ns | 7.970 ns | ss / 85 / 1.62 | 1.19 ns | ss / 27 / 1.62 |
+| wbl_drv_iq | <= 100 uA | 78.34 uA | ff / 27 / 1.98 | 78.48 uA | ff / 27 / 1.98 |
+| wbl_drv_offset_3sigma | <= 30 mV | 13.62 mV (8 seeds) | ss / 27 / 1.8 | not run | - |
+
+Every row meets its limit on the extracted netlist. Extracted against schematic:
+- DC gain, headroom, Iq agree within 0.1 dB / 20 mV / 0.2 uA.
+- Phase margin: 66.7-68.1 deg extracted against 78.2-78.6 deg schematic: the ~11 degrees lost to the layout's
+  X1-X2, TAIL-X1 and VOUT-TAIL couplings and junctions (Design iterations below); the hand figure 79.9 deg
+  matches the schematic.
+- Settling of a '1': 5.9-8.0 ns extracted against 0.85-1.19 ns schematic. The extracted netlist has ~25-30 fF
+  per MIM plate to substrate (extraction note above) and the couplings that cost phase margin; the write '1'
+  edge then recovers on the slow closed-loop pole instead of the schematic's fast large-signal recovery. It
+  is inside the 9 ns limit with 1.0 ns to spare at ss 85 C 1.62 V, and the write test through the real path
+  (docs/write_test.md, WE falls at 8.9 ns) finds WBL within 7 mV of VIN at every condition.
+- The write '0' (pull-down) settles in 0.29-0.37 ns extracted, 0.21-0.23 ns schematic.
+- The written storage-node levels of the bench's row-5 write agree within 3 mV between the two netlists.
+
+Hand analysis against the extracted tt 27 C 1.8 V figures: DC gain 50.2 dB hand / 50.05 dB rcx; fu 35.4 MHz /
+30.4 MHz; PM 79.9 / 67.6 deg; range top VDD - 0.18 V / VDD - 0.24 V; offset 3 sigma 13.8 mV (assumed Avt) /
+13.5 mV (kit mismatch, 8 seeds).
+
+Per corner, temperature and VDD (rcx / sch):
+
+| corner | T | VDD | range_lo_V | range_hi_V | headroom_V | err_at_vw1_mV | dc_gain_dB | fu_MHz | pm_deg | settle1_ns | settle0_ns | err1_at_release_mV | err0_at_release_mV | sn_written1_V | sn_written0_V | iq_uA | vout_op |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.62 | 0.34 / 0.34 | 1.36 / 1.36 | 0.26 / 0.26 | -1.79 / -1.14 | 49.81 / 49.86 | 29.88 / 31.13 | 67.68 / 78.52 | 6.85 / 0.99 | 0.33 / 0.23 | 5.67 / 0.64 | 0.15 / 0.0 | 1.4565 / 1.4537 | 0.7475 / 0.7472 | 76.646 / 76.774 | 1.1683 / 1.1689 |
+| tt | 27 | 1.8 | 0.34 / 0.32 | 1.56 / 1.56 | 0.24 / 0.24 | -1.77 / -1.12 | 50.05 / 50.1 | 30.37 / 31.65 | 67.6 / 78.49 | 6.269 / 0.77 | 0.31 / 0.214 | 4.78 / 0.61 | 0.16 / 0.0 | 1.6594 / 1.6585 | 0.7836 / 0.7834 | 77.43 / 77.561 | 1.3483 / 1.3489 |
+| tt | 27 | 1.98 | 0.32 / 0.32 | 1.74 / 1.76 | 0.24 / 0.22 | -1.75 / -1.1 | 50.24 / 50.28 | 30.82 / 32.12 | 67.55 / 78.47 | 6.148 / 0.71 | 0.29 / 0.206 | 4.5 / 0.6 | 0.16 / 0.0 | 1.855 / 1.855 | 0.8184 / 0.8182 | 78.194 / 78.328 | 1.5283 / 1.5289 |
+| tt | 85 | 1.62 | 0.3 / 0.3 | 1.44 / 1.44 | 0.18 / 0.18 | -1.44 / -0.8 | 49.94 / 49.97 | 26.2 / 27.32 | 67.37 / 78.4 | 7.29 / 0.91 | 0.35 / 0.25 | 6.97 / 0.83 | 0.15 / 0.0 | 1.4695 / 1.4659 | 0.6461 / 0.6459 | 76.632 / 76.746 | 1.1686 / 1.1692 |
+| tt | 85 | 1.8 | 0.3 / 0.28 | 1.64 / 1.64 | 0.16 / 0.16 | -1.43 / -0.78 | 50.1 / 50.13 | 26.63 / 27.77 | 67.29 / 78.35 | 7.249 / 0.81 | 0.33 / 0.214 | 6.66 / 0.83 | 0.16 / 0.0 | 1.6702 / 1.668 | 0.6822 / 0.6819 | 77.329 / 77.446 | 1.3486 / 1.3493 |
+| tt | 85 | 1.98 | 0.28 / 0.28 | 1.84 / 1.84 | 0.14 / 0.14 | -1.43 / -0.77 | 50.22 / 50.25 | 27.01 / 28.17 | 67.21 / 78.32 | 7.348 / 0.79 | 0.31 / 0.214 | 6.6 / 0.85 | 0.16 / 0.0 | 1.8654 / 1.8638 | 0.7171 / 0.7168 | 78.006 / 78.125 | 1.5286 / 1.5293 |
+| ss | 27 | 1.62 | 0.36 / 0.36 | 1.34 / 1.34 | 0.28 / 0.28 | -1.68 / -1.03 | 51.57 / 51.64 | 30.04 / 31.28 | 67.18 / 78.36 | 7.67 / 1.19 | 0.35 / 0.25 | 6.75 / 0.7 | 0.15 / 0.0 | 1.4534 / 1.4487 | 0.799 / 0.7987 | 76.516 / 76.642 | 1.1684 / 1.169 |
+| ss | 27 | 1.8 | 0.36 / 0.34 | 1.54 / 1.54 | 0.26 / 0.26 | -1.65 / -1.0 | 51.9 / 51.96 | 30.55 / 31.81 | 67.1 / 78.33 | 6.83 / 0.83 | 0.33 / 0.23 | 5.27 / 0.64 | 0.16 / 0.0 | 1.6614 / 1.6596 | 0.8357 / 0.8355 | 77.291 / 77.42 | 1.3484 / 1.349 |
+| ss | 27 | 1.98 | 0.34 / 0.34 | 1.74 / 1.74 | 0.24 / 0.24 | -1.63 / -0.97 | 52.14 / 52.19 | 31.0 / 32.29 | 67.05 / 78.3 | 6.568 / 0.75 | 0.31 / 0.214 | 4.82 / 0.62 | 0.16 / 0.0 | 1.861 / 1.8605 | 0.8712 / 0.871 | 78.046 / 78.178 | 1.5284 / 1.5291 |
+| ss | 85 | 1.62 | 0.32 / 0.32 | 1.42 / 1.42 | 0.2 / 0.2 | -1.39 / -0.75 | 51.82 / 51.86 | 26.41 / 27.51 | 66.88 / 78.26 | 7.97 / 1.01 | 0.37 / 0.25 | 7.68 / 0.88 | 0.16 / 0.0 | 1.469 / 1.464 | 0.7051 / 0.7048 | 76.51 / 76.622 | 1.1686 / 1.1693 |
+| ss | 85 | 1.8 | 0.32 / 0.3 | 1.62 / 1.62 | 0.18 / 0.18 | -1.38 / -0.73 | 52.01 / 52.05 | 26.84 / 27.96 | 66.79 / 78.21 | 7.71 / 0.87 | 0.35 / 0.25 | 7.13 / 0.86 | 0.16 / 0.0 | 1.6755 / 1.6722 | 0.7418 / 0.7415 | 77.2 / 77.315 | 1.3486 / 1.3493 |
+| ss | 85 | 1.98 | 0.3 / 0.3 | 1.82 / 1.82 | 0.16 / 0.16 | -1.37 / -0.72 | 52.16 / 52.2 | 27.22 / 28.37 | 66.73 / 78.17 | 7.688 / 0.81 | 0.33 / 0.214 | 6.98 / 0.87 | 0.16 / 0.0 | 1.8753 / 1.8728 | 0.7773 / 0.7771 | 77.87 / 77.986 | 1.5287 / 1.5293 |
+| ff | 27 | 1.62 | 0.32 / 0.32 | 1.38 / 1.38 | 0.24 / 0.24 | -1.88 / -1.23 | 48.09 / 48.13 | 29.69 / 30.95 | 68.2 / 78.69 | 5.87 / 0.85 | 0.31 / 0.206 | 4.9 / 0.6 | 0.15 / 0.0 | 1.4595 / 1.458 | 0.6982 / 0.698 | 76.78 / 76.909 | 1.1682 / 1.1688 |
+| ff | 27 | 1.8 | 0.32 / 0.3 | 1.58 / 1.58 | 0.22 / 0.22 | -1.87 / -1.21 | 48.28 / 48.31 | 30.17 / 31.46 | 68.13 / 78.66 | 5.569 / 0.73 | 0.29 / 0.206 | 4.39 / 0.58 | 0.16 / 0.0 | 1.6576 / 1.6576 | 0.7334 / 0.7333 | 77.571 / 77.704 | 1.3482 / 1.3488 |
+| ff | 27 | 1.98 | 0.3 / 0.3 | 1.76 / 1.78 | 0.22 / 0.2 | -1.86 / -1.19 | 48.42 / 48.45 | 30.6 / 31.92 | 68.07 / 78.64 | 5.648 / 0.69 | 0.29 / 0.206 | 4.22 / 0.58 | 0.16 / 0.0 | 1.8506 / 1.8509 | 0.7675 / 0.7674 | 78.344 / 78.48 | 1.5282 / 1.5289 |
+| ff | 85 | 1.62 | 0.28 / 0.28 | 1.46 / 1.46 | 0.16 / 0.16 | -1.46 / -0.81 | 48.15 / 48.18 | 25.98 / 27.11 | 67.89 / 78.56 | 6.43 / 0.85 | 0.33 / 0.214 | 6.38 / 0.8 | 0.15 / 0.0 | 1.4695 / 1.4672 | 0.5905 / 0.5902 | 76.757 / 76.873 | 1.1686 / 1.1692 |
+| ff | 85 | 1.8 | 0.28 / 0.26 | 1.66 / 1.66 | 0.14 / 0.14 | -1.45 / -0.8 | 48.28 / 48.31 | 26.39 / 27.54 | 67.8 / 78.51 | 6.729 / 0.79 | 0.31 / 0.214 | 6.25 / 0.81 | 0.16 / 0.0 | 1.666 / 1.6645 | 0.6257 / 0.6254 | 77.461 / 77.579 | 1.3486 / 1.3492 |
+| ff | 85 | 1.98 | 0.26 / 0.26 | 1.86 / 1.86 | 0.12 / 0.12 | -1.45 / -0.79 | 48.39 / 48.42 | 26.77 / 27.94 | 67.74 / 78.47 | 6.948 / 0.75 | 0.29 / 0.206 | 6.25 / 0.83 | 0.16 / 0.0 | 1.858 / 1.8568 | 0.6598 / 0.6596 | 78.145 / 78.266 | 1.5286 / 1.5292 |
+
+## Offset MC (VOUT - VIN at VIN = VDD - 0.45 V)
+
+| netlist | corner | T | mean mV | sigma mV | 3 sigma mV | seeds |
+
 
 ## Planted faults (`make faults` -> build/reports/faults.tsv, rows wbl_*)
 
+Run 2026-12-16 with `signoff/faults_wbl_drv.sh build/faults_wbl` (the wbl_* rows of `make faults`).
+
 | fault | catcher | result |
 |---|---|---|
-| control: block as generated (DRC 0/0, LVS match, extracted PM meets its row) | none | FAULTS_CTL |
-| Miller capacitor removed from the extracted netlist | spec check (wbl_drv_pm) | FAULTS_CC |
-| one M1 finger narrowed 4 -> 3 um in the layout (diffusion cut, gate kept) | LVS | FAULTS_LVS |
+| control: block as generated (DRC 0/0, LVS match, extracted PM meets its row) | none | caught (expected pass): DRC 0/0, LVS match, PM 67.60 deg >= 60 (tt 27 C 1.8 V) |
+| Miller capacitor removed from the extracted netlist | spec check (wbl_drv_pm) | caught: PM -24.78 deg without Cc (clean 67.60 deg); spec_check wbl_drv_pm FAIL |
+| one M1 finger narrowed 4 -> 3 um in the layout (diffusion cut, gate kept) | LVS | caught: M1 finger W 4 -> 3 um at (4080,49185); netgen: no clean match, 3 property/mismatch lines |
 
 ## CI short form (`make wbl-drv-short`, in tests/t_85_wbl_drv.sh)
 
