@@ -144,8 +144,8 @@ Every row meets its limit on the extracted netlist. Extracted against schematic:
   edge then recovers on the slow closed-loop pole instead of the schematic's fast large-signal recovery. It
   is inside the 9 ns limit with 1.0 ns to spare at ss 85 C 1.62 V, and the write test through the real path
   (docs/write_test.md, WE falls at 8.9 ns) finds WBL within 7 mV of VIN at every condition.
-- The write '0' (pull-down) settles in 0.29-0.37 ns extracted, 0.21-0.23 ns schematic.
-- The written storage-node levels of the bench's row-5 write agree within 3 mV between the two netlists.
+- The write '0' (pull-down) settles in 0.29-0.37 ns extracted, 0.21-0.25 ns schematic.
+- The written storage-node levels of the bench's row-5 write agree within 5 mV between the two netlists.
 
 Hand analysis against the extracted tt 27 C 1.8 V figures: DC gain 50.2 dB hand / 50.05 dB rcx; fu 35.4 MHz /
 30.4 MHz; PM 79.9 / 67.6 deg; range top VDD - 0.18 V / VDD - 0.24 V; offset 3 sigma 13.8 mV (assumed Avt) /

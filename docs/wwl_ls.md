@@ -140,8 +140,8 @@ Worst case of every row (rcx = the figure held against the limit; sch beside it)
 | wwl_energy | <= 1200 fJ | 938 fJ | ff / 85 / 1.98 | 490 fJ | ff / 85 / 1.98 |
 
 The extracted block meets every row at every corner of the reduced set; the underdrive's two ends sit 12.8 mV
-(fs 85 C 1.62 V) and 9.4 mV (ff 27 C 1.98 V) inside the band, with a mismatch spread of at most 3.8 mV over the
-3 seeds. The schematic runs 70-85 mV more negative (no wiring capacitance on NEG, no g2 charge injection into
+(fs 85 C 1.62 V) and 9.4 mV (ff 27 C 1.98 V) inside the band, with at most 3.8 mV between the window's extremes (3 seeds and the droop
+together). The schematic runs 70-85 mV more negative (no wiring capacitance on NEG, no g2 charge injection into
 NEG; see "Hand analysis against simulation" above) and leaves the band at 1.98 V at every corner: the block is
 centred on its extraction, as intended, and only the extracted figure is a sign-off figure.
 
