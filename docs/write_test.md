@@ -122,7 +122,18 @@ All 576 reads of the real path correct (32 per condition: every cell read back a
 
 ### Corner words of the extracted 16x16 (`make write-test-16`)
 
-RESULTS_C16
+| corner | T (C) | VDD (V) | bits real / ref | '0' max real (V) | '0' max ref (V) | real - ref (mV) | Vref-0.2 (V) | '1' min real (V) | '1' min ref (V) | real - ref (mV) | WWL at pin, min .. end (V) | t(WWL < -0.2 V) real / ref (ns) | WBL at '1' (V) | read margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.8 | 64/64 / 64/64 | 0.801 | 0.845 | -44 | 1.050 | 1.605 | 2.010 | -405 | -0.302 .. -0.299 | 8.14 / 9.01 | 1.354 | 840 |
+| ss | 27 | 1.62 | 64/64 / 64/64 | 0.836 | 0.859 | -23 | 0.870 | 1.403 | 1.837 | -434 | -0.273 .. -0.271 | 7.86 / 9.01 | 1.177 | 670 |
+| ff | 85 | 1.98 | 64/64 / 64/64 | 0.659 | 0.723 | -64 | 1.230 | 1.812 | 2.189 | -377 | -0.328 .. -0.325 | 8.13 / 9.01 | 1.536 | 1083 |
+
+Rows 0 and 15 through two extracted level shifters (each driving the real 16x16 row: 18 write gates and the
+7 kohm poly line), columns 0 and 15 through two extracted WBL drivers, columns 1-14 by ideal sources; plan
+write-corners (cb and icb on rows 0 and 15, written then read: 64 reads, all correct). Written levels and WBL
+are of the four corner cells of each corner row that the real blocks drive (rows 0/15 x columns 0/15); WWL
+at the row's pin. About 8 minutes of each run is the DC operating point of the extracted 16x16 with the
+drivers (gmin stepping).
 
 
 ## Planted fault
@@ -142,7 +153,7 @@ write-short plan; t_86 now runs it with write-cb (checkerboard only, 9 cycles) t
 ## Findings
 
 1. **Every bit is written correctly through the real path**: 576/576 reads in the full form (tt ss ff x
-   27/85 C x 1.62/1.8/1.98 V), 96/96 in the CI form, and the 16x16 corner words (table above).
+   27/85 C x 1.62/1.8/1.98 V), 96/96 in the CI form, and 192/192 on the 16x16 corner words (3 conditions).
 2. **Written '0' against the retention assumption.** The level shifter holds its underdrive for only
    7.85-8.30 ns below -0.2 V per 10 ns cycle (WE falls at 8.9 ns so that WWL is back in hold before the bit
    line idles at 9.7 ns), against 9.0 ns for the retention bench's ideal pulse. It still writes a **lower**
@@ -156,10 +167,13 @@ write-short plan; t_86 now runs it with write-cb (checkerboard only, 9 cycles) t
    be ~28 mV lower through the real path, i.e. just inside the criterion, but this bench has no mismatch
    and the 4x4 row is a lighter load than the 16x16 row the level shifter was centred on (its bench gives
    -0.263 V at ss 27 C 1.62 V on the 16x16 row against -0.285 V here): the 16x16 corner words are the
-   figure to use (table above).
-3. **Written '1' is 0.31-0.42 V lower than the retention benches assume.** The WBL driver writes '1' from
+   figure to use: on the 16x16 corner words the level shifter gives -0.27 V at ss 27 C 1.62 V and the '0' is
+   0.836 V, 23 mV below the ref write and 34 mV inside the criterion (tt 27 C 1.8 V: 0.801 V, -44 mV;
+   ff 85 C 1.98 V: 0.659 V, -64 mV).
+3. **Written '1' is 0.31-0.43 V lower than the retention benches assume.** The WBL driver writes '1' from
    VIN = VDD - 0.45 V (docs/wbl_drv.md: the follower's range and the hold bias of a stored '0'); the WWL
-   release then lifts it to VDD - 0.14..-0.22 V (1.405 V at 1.62 V, 1.63-1.65 V at 1.8 V). The retention
+   release then lifts it to VDD - 0.14..-0.22 V (1.405 V at 1.62 V, 1.63-1.65 V at 1.8 V on the 4x4; 1.403 / 1.605 / 1.812 V on the 16x16 corner words,
+   whose heavier WWL row couples less on release). The retention
    benches write '1' with WBL = VDD and start from VDD + 0.2 V. The '1' still clears Vref + 0.2 V by
    0.13-0.24 V, but the read criterion of a '1' (Ird(SN) >= Iref + dI with Iref at VDD - 0.55 V) starts
    with roughly half the voltage headroom the retention figures were computed with: **the '1'-side
