@@ -172,8 +172,7 @@ write-short plan; t_86 now runs it with write-cb (checkerboard only, 9 cycles) t
    ff 85 C 1.98 V: 0.659 V, -64 mV).
 3. **Written '1' is 0.31-0.43 V lower than the retention benches assume.** The WBL driver writes '1' from
    VIN = VDD - 0.45 V (docs/wbl_drv.md: the follower's range and the hold bias of a stored '0'); the WWL
-   release then lifts it to VDD - 0.14..-0.22 V (1.405 V at 1.62 V, 1.63-1.65 V at 1.8 V on the 4x4; 1.403 / 1.605 / 1.812 V on the 16x16 corner words,
-   whose heavier WWL row couples less on release). The retention
+   release then lifts it to VDD - 0.14..-0.22 V (1.405 V at 1.62 V, 1.63-1.65 V at 1.8 V on the 4x4; 1.403 / 1.605 / 1.812 V on the 16x16 corner words). The retention
    benches write '1' with WBL = VDD and start from VDD + 0.2 V. The '1' still clears Vref + 0.2 V by
    0.13-0.24 V, but the read criterion of a '1' (Ird(SN) >= Iref + dI with Iref at VDD - 0.55 V) starts
    with roughly half the voltage headroom the retention figures were computed with: **the '1'-side
