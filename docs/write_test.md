@@ -144,11 +144,16 @@ um, w 4.65 um, wiring kept), tt 27 C 1.8 V, plan write-cb, run in the same batch
 | run | bits | highest '0' (V) | ref '0' (V) | WWL at WE fall (V) | t(WWL < -0.2 V) | caught by |
 |---|---|---|---|---|---|---|
 | nominal (CI form, tt 27 C 1.8 V) | 32/32 | 0.785 | 0.843 | -0.320 | 8.13 ns | - (passes) |
-| coupling capacitor halved | 31/32 (cell r0 c1 written '0', read '1': RBL drop 0.232 V > 0.2 V) | 0.914 | 0.843 | -0.159 | 0 ns | bits, and '0' level +71 mV above the retention-assumed write |
+| coupling capacitor halved, write-cb (t_86) | 15/16 (cell r0 c1 written '0', read '1') | 0.890 | 0.843 | -0.159 | 0 ns | bits, and the '0' level +48 mV above the retention-assumed write |
+| coupling capacitor halved, write-short (first run) | 31/32 (the same cell: RBL drop 0.232 V > 0.2 V) | 0.914 | 0.843 | -0.159 | 0 ns | bits, '0' level +71 mV |
 
 Halving C_CC halves the kick (docs/wwl_ls.md: C_CC' is ~20 % of NEG's capacitance): the word line only
-reaches -0.16 V, the weak '0' stops ~130 mV higher and one '0' already reads as '1' at 1 ns. This run used the
-write-short plan; t_86 now runs it with write-cb (checkerboard only, 9 cycles) to fit the CI budget.
+reaches -0.16 V, the weak '0' stops 100-130 mV higher than through the intact block, and one '0' already
+reads as '1' at 1 ns. (write-cb writes its '0's over the 0.9 V initial level, write-short over a written '1':
+hence 0.890 against 0.914 V.)
+
+CI cost: `TESTS=t_86 JOBS=2 bash tests/run.sh` 224 s wall, 23 passed, on the shared machine at load ~20
+(7 min 20 s user CPU: 3 real runs 93-110 s each, the fault run 56 s, 3 ref runs 10-25 s).
 
 ## Findings
 
