@@ -153,7 +153,7 @@ reads as '1' at 1 ns. (write-cb writes its '0's over the 0.9 V initial level, wr
 hence 0.890 against 0.914 V.)
 
 CI cost: `TESTS=t_86 JOBS=2 bash tests/run.sh` 224 s wall, 23 passed, on the shared machine at load ~20
-(7 min 20 s user CPU: 3 real runs 93-110 s each, the fault run 56 s, 3 ref runs 10-25 s).
+(7 min 20 s user CPU: 3 real runs 93-118 s wall each, the fault run 56 s, 3 ref runs 10-25 s).
 
 ## Findings
 
