@@ -201,5 +201,7 @@ Halving C_CC roughly halves the kick (C_CC' is ~20 % of the node's total capacit
 - MIM corner: the five brief corners all use the kit's typical MIM; hh/ll (+/-11 % MIM) would move the ratio
   by ~+/-9 % and are not simulated.
 - The settle window (WE + 1.5 ns) shortens the underdrive to 8.5 ns of the 10 ns pulse; the retention
-  analysis assumed 9.6 ns at -0.24 V. The write test through the real path (issue #8 item 3) has to confirm
-  the written '0' level.
+  analysis assumed 9.6 ns at -0.24 V. The write test through the real path (docs/write_test.md) measured it:
+  in a 10 ns cycle with the restore inside it WWL is below -0.2 V for 7.85-8.30 ns (9.0 ns ideal), but at
+  -0.27..-0.36 V instead of -0.24 V, and the written '0' is 23-81 mV lower than the retention bench's at every
+  corner, temperature and VDD run (closest: ss 1.62 V, 16x16 corner words, -23 mV).
