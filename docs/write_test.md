@@ -120,6 +120,25 @@ All 576 reads of the real path correct (32 per condition: every cell read back a
 | ss | 27 | 1.62 | 32/32 / 32/32 | 0.829 | 0.856 | -28 | 0.870 | 1.405 | 1.824 | -419 | -0.294 .. -0.285 | 7.86 / 9.01 | 1.175 | 408 |
 | ff | 85 | 1.98 | 32/32 / 32/32 | 0.648 | 0.719 | -72 | 1.230 | 1.871 | 2.178 | -308 | -0.350 .. -0.347 | 8.13 / 9.01 | 1.535 | 789 |
 
+### sf and fs corners (gca_4x4, the band-bounding conditions; `CORNERS="sf fs" RUNS_sf="{27 1.62} {85 1.98}" RUNS_fs=... benches/pattern/write_test.sh full`)
+
+| corner | T (C) | VDD (V) | bits real / ref | '0' max real (V) | '0' max ref (V) | real - ref (mV) | Vref-0.2 (V) | '1' min real (V) | '1' min ref (V) | real - ref (mV) | WWL at pin, min .. end (V) | t(WWL < -0.2 V) real / ref (ns) | WBL at '1' (V) | read margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf | 27 | 1.62 | 22/32 / 25/32 | 0.858 | 0.891 | -33 | 0.870 | 1.404 | 1.824 | -420 | -0.299 .. -0.296 | 8.08 / 9.01 | 1.174 | 168 |
+| sf | 85 | 1.98 | 31/32 / 24/32 | 0.784 | 0.865 | -81 | 1.230 | 1.842 | 2.195 | -353 | -0.356 .. -0.355 | 8.26 / 9.01 | 1.536 | 607 |
+| fs | 27 | 1.62 | 32/32 / 32/32 | 0.682 | 0.709 | -26 | 0.870 | 1.435 | 1.828 | -394 | -0.287 .. -0.286 | 8.08 / 9.01 | 1.174 | 426 |
+| fs | 85 | 1.98 | 32/32 / 32/32 | 0.608 | 0.679 | -72 | 1.230 | 1.868 | 2.196 | -328 | -0.345 .. -0.344 | 8.15 / 9.01 | 1.536 | 686 |
+
+**At sf the read-back fails, with the ideal write as well as with the real one**: 22/32 (real) and 25/32
+(ref) at 27 C 1.62 V, 31/32 and 24/32 at 85 C 1.98 V. Every wrong bit is a '0' read as '1': the RBL of a '0'
+drops by 0.21-0.44 V within 1 ns, past the pattern bench's fixed 0.2 V comparator threshold (an ideal
+measurement, docs/pattern_test.md). The read margin (smallest '1' drop - largest '0' drop) stays positive
+(168 mV at 27 C 1.62 V), so a reference-based sense amplifier could still separate the values, but the fixed
+threshold cannot. This is a read-phase finding (sense threshold/timing at sf), not one of the write path: the
+write levels at sf are inside their criteria through the real path ('0' 0.858 V against 0.870 V at 27 C
+1.62 V, 12 mV margin), while **the retention-assumed ideal write fails the '0' criterion there (0.891 V)**.
+t_86 does not run sf (its corners are tt, ss, ff as the brief asks).
+
 ### Corner words of the extracted 16x16 (`make write-test-16`)
 
 | corner | T (C) | VDD (V) | bits real / ref | '0' max real (V) | '0' max ref (V) | real - ref (mV) | Vref-0.2 (V) | '1' min real (V) | '1' min ref (V) | real - ref (mV) | WWL at pin, min .. end (V) | t(WWL < -0.2 V) real / ref (ns) | WBL at '1' (V) | read margin (mV) |
@@ -157,8 +176,10 @@ CI cost: `TESTS=t_86 JOBS=2 bash tests/run.sh` 224 s wall, 23 passed, on the sha
 
 ## Findings
 
-1. **Every bit is written correctly through the real path**: 576/576 reads in the full form (tt ss ff x
-   27/85 C x 1.62/1.8/1.98 V), 96/96 in the CI form, and 192/192 on the 16x16 corner words (3 conditions).
+1. **Every bit is written correctly through the real path** at tt, ss, ff and fs: 576/576 reads in the full
+   form (tt ss ff x 27/85 C x 1.62/1.8/1.98 V), 96/96 in the CI form, 64/64 at fs (27 C 1.62 V, 85 C 1.98 V),
+   and 192/192 on the 16x16 corner words (3 conditions). At sf, '0's read back as '1' with the ideal write
+   too (table above): a read-phase problem at that corner.
 2. **Written '0' against the retention assumption.** The level shifter holds its underdrive for only
    7.85-8.30 ns below -0.2 V per 10 ns cycle (WE falls at 8.9 ns so that WWL is back in hold before the bit
    line idles at 9.7 ns), against 9.0 ns for the retention bench's ideal pulse. It still writes a **lower**
@@ -189,5 +210,5 @@ CI cost: `TESTS=t_86 JOBS=2 bash tests/run.sh` 224 s wall, 23 passed, on the sha
    the 4x4 row (6 write gates) is lighter than the 16x16 row (18), so it is ~20 mV more negative than on
    the row the block is centred on.
 6. **Not covered**: mismatch (no `_mm` models in this bench: it shares the pattern test's deck), sf/fs
-   corners, the schematic netlists of the blocks, and a full 16x16 write (every row and column through the
+   beyond the two band-bounding conditions each, the schematic netlists of the blocks, and a full 16x16 write (every row and column through the
    real blocks: 16 WBL drivers of 97 extracted devices each).
