@@ -119,20 +119,25 @@ bottom plate). The figures here use the extract_rc.sh netlist as it is (pessimis
 **What ran (2026-12-16, reduced set):** the CI short form on the extracted netlist (`make wbl-drv-short`:
 rcx, tt ss ff, 27/85 C, VDD 1.62/1.8/1.98, offset MC seeds 1..8 at 1.8 V; 23 min on one core at machine load
 20+) and, beside it, the schematic netlist through the same bench (`benches/wbl_drv/bench.tcl -tag sch`, tt ss ff,
-27/85 C, 3 VDDs, parts A B C; no schematic MC). Not run: corners sf/fs, the 40-seed MC, the schematic MC
+27/85 C, 3 VDDs, parts A B C; no schematic MC), and the extracted netlist at sf and fs through the same bench
+(parts A B C, no MC). Not run: the MC at sf/fs, the 40-seed MC, the schematic at sf/fs, the schematic MC
 (`make wbl-drv`, the full form: the short form alone took 23 min here). Collected with
 `benches/wbl_drv/collect.tcl` into `build/wbl_drv/reduced/report.md`.
 
 Worst case of every row over the corners, temperatures and VDDs run (rcx = held against the limit):
 
-| row | limit | rcx worst | corner / T / VDD | sch worst | corner / T / VDD |
+| row | limit | rcx worst (tt ss ff sf fs) | corner / T / VDD | sch worst (tt ss ff) | corner / T / VDD |
 |---|---|---|---|---|---|
-| wbl_follow_headroom | <= 0.42 V | 0.280 V | ss / 27 / 1.62 | 0.28 V | ss / 27 / 1.62 |
-| wbl_drv_dc_gain | >= 40 dB | 48.09 dB | ff / 27 / 1.62 | 48.13 dB | ff / 27 / 1.62 |
+| wbl_follow_headroom | <= 0.42 V | 0.380 V | sf / 27 / 1.62 | 0.28 V | ss / 27 / 1.62 |
+| wbl_drv_dc_gain | >= 40 dB | 46.11 dB | sf / 27 / 1.62 | 48.13 dB | ff / 27 / 1.62 |
 | wbl_drv_pm | >= 60 deg | 66.73 deg | ss / 85 / 1.98 | 78.17 deg | ss / 85 / 1.98 |
 | wbl_settle | <= 9.0 ns | 7.970 ns | ss / 85 / 1.62 | 1.19 ns | ss / 27 / 1.62 |
-| wbl_drv_iq | <= 100 uA | 78.34 uA | ff / 27 / 1.98 | 78.48 uA | ff / 27 / 1.98 |
-| wbl_drv_offset_3sigma | <= 30 mV | 13.62 mV (8 seeds) | ss / 27 / 1.8 | not run | - |
+| wbl_drv_iq | <= 100 uA | 78.37 uA | sf / 27 / 1.98 | 78.48 uA | ff / 27 / 1.98 |
+| wbl_drv_offset_3sigma | <= 30 mV | 13.62 mV (8 seeds; tt ss ff) | ss / 27 / 1.8 | not run | - |
+
+At tt, ss and ff the extracted worst cases are: headroom 0.280 V (ss 27 C 1.62 V), DC gain 48.09 dB (ff 27 C
+1.62 V), Iq 78.34 uA (ff 27 C 1.98 V); sf (slow n, fast p: the NMOS input pair's threshold against the PMOS
+load's) is the worst corner for the follower's range, 40 mV inside its limit.
 
 Every row meets its limit on the extracted netlist. Extracted against schematic:
 - DC gain, headroom, Iq agree within 0.1 dB / 20 mV / 0.2 uA.
@@ -173,6 +178,18 @@ Per corner, temperature and VDD (rcx / sch):
 | ff | 85 | 1.62 | 0.28 / 0.28 | 1.46 / 1.46 | 0.16 / 0.16 | -1.46 / -0.81 | 48.15 / 48.18 | 25.98 / 27.11 | 67.89 / 78.56 | 6.43 / 0.85 | 0.33 / 0.214 | 6.38 / 0.8 | 0.15 / 0.0 | 1.4695 / 1.4672 | 0.5905 / 0.5902 | 76.757 / 76.873 | 1.1686 / 1.1692 |
 | ff | 85 | 1.8 | 0.28 / 0.26 | 1.66 / 1.66 | 0.14 / 0.14 | -1.45 / -0.8 | 48.28 / 48.31 | 26.39 / 27.54 | 67.8 / 78.51 | 6.729 / 0.79 | 0.31 / 0.214 | 6.25 / 0.81 | 0.16 / 0.0 | 1.666 / 1.6645 | 0.6257 / 0.6254 | 77.461 / 77.579 | 1.3486 / 1.3492 |
 | ff | 85 | 1.98 | 0.26 / 0.26 | 1.86 / 1.86 | 0.12 / 0.12 | -1.45 / -0.79 | 48.39 / 48.42 | 26.77 / 27.94 | 67.74 / 78.47 | 6.948 / 0.75 | 0.29 / 0.206 | 6.25 / 0.83 | 0.16 / 0.0 | 1.858 / 1.8568 | 0.6598 / 0.6596 | 78.145 / 78.266 | 1.5286 / 1.5292 |
+| sf | 27 | 1.62 | 0.32 / - | 1.24 / - | 0.38 / - | -2.66 / - | 46.11 / - | 29.56 / - | 68.0 / - | 7.55 / - | 0.31 / - | 6.93 / - | 0.15 / - | 1.4428 / - | 0.8324 / - | 76.823 / - | 1.1676 / - |
+| sf | 27 | 1.8 | 0.3 / - | 1.44 / - | 0.36 / - | -2.36 / - | 47.6 / - | 30.21 / - | 67.82 / - | 6.61 / - | 0.29 / - | 5.18 / - | 0.16 / - | 1.6524 / - | 0.8698 / - | 77.607 / - | 1.3478 / - |
+| sf | 27 | 1.98 | 0.3 / - | 1.64 / - | 0.34 / - | -2.21 / - | 48.48 / - | 30.74 / - | 67.72 / - | 6.308 / - | 0.29 / - | 4.67 / - | 0.16 / - | 1.8532 / - | 0.9059 / - | 78.372 / - | 1.5279 / - |
+| sf | 85 | 1.62 | 0.28 / - | 1.34 / - | 0.28 / - | -1.74 / - | 48.98 / - | 26.25 / - | 67.51 / - | 7.81 / - | 0.33 / - | 7.55 / - | 0.15 / - | 1.4576 / - | 0.7303 / - | 76.8 / - | 1.1683 / - |
+| sf | 85 | 1.8 | 0.26 / - | 1.52 / - | 0.28 / - | -1.71 / - | 49.32 / - | 26.69 / - | 67.41 / - | 7.449 / - | 0.31 / - | 6.87 / - | 0.16 / - | 1.6639 / - | 0.7675 / - | 77.497 / - | 1.3483 / - |
+| sf | 85 | 1.98 | 0.26 / - | 1.72 / - | 0.26 / - | -1.68 / - | 49.57 / - | 27.08 / - | 67.32 / - | 7.428 / - | 0.31 / - | 6.68 / - | 0.16 / - | 1.8628 / - | 0.8035 / - | 78.174 / - | 1.5284 / - |
+| fs | 27 | 1.62 | 0.38 / - | 1.46 / - | 0.16 / - | -1.53 / - | 50.53 / - | 29.77 / - | 67.56 / - | 6.21 / - | 0.33 / - | 5.06 / - | 0.15 / - | 1.4678 / - | 0.6492 / - | 76.469 / - | 1.1685 / - |
+| fs | 27 | 1.8 | 0.36 / - | 1.66 / - | 0.14 / - | -1.52 / - | 50.66 / - | 30.25 / - | 67.5 / - | 5.989 / - | 0.31 / - | 4.6 / - | 0.15 / - | 1.6646 / - | 0.6839 / - | 77.253 / - | 1.3485 / - |
+| fs | 27 | 1.98 | 0.36 / - | 1.86 / - | 0.12 / - | -1.52 / - | 50.76 / - | 30.69 / - | 67.46 / - | 6.028 / - | 0.31 / - | 4.43 / - | 0.16 / - | 1.8567 / - | 0.7175 / - | 78.016 / - | 1.5285 / - |
+| fs | 85 | 1.62 | 0.34 / - | 1.54 / - | 0.08 / - | -1.23 / - | 50.31 / - | 26.07 / - | 67.28 / - | 6.89 / - | 0.35 / - | 6.65 / - | 0.15 / - | 1.4796 / - | 0.5486 / - | 76.467 / - | 1.1688 / - |
+| fs | 85 | 1.8 | 0.34 / - | 1.72 / - | 0.08 / - | -1.23 / - | 50.43 / - | 26.49 / - | 67.21 / - | 7.089 / - | 0.33 / - | 6.55 / - | 0.16 / - | 1.676 / - | 0.5834 / - | 77.164 / - | 1.3488 / - |
+| fs | 85 | 1.98 | 0.32 / - | 1.92 / - | 0.06 / - | -1.23 / - | 50.53 / - | 26.87 / - | 67.14 / - | 7.288 / - | 0.33 / - | 6.57 / - | 0.16 / - | 1.8685 / - | 0.6172 / - | 77.841 / - | 1.5288 / - |
 
 ## Offset MC (VOUT - VIN at VIN = VDD - 0.45 V)
 
