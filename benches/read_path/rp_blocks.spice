@@ -1,0 +1,47 @@
+* Read-path blocks of ucharge-tiles (issue #9, docs/read_path.md). Kit devices only; sizes in um (scale 1u).
+* rp_pre: NMOS precharge of one read bit line. Gate PC high = precharge; RBL settles at VDD - Vtn(body).
+.subckt rp_pre RBL PC VDD VSS
+XM1 VDD PC RBL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
+.ends rp_pre
+* rp_eq: one equalizing unit: pull-up pfet (gate EQB, low = on) and pull-down nfet (gate EQ, high = on) on E.
+* The ratio of the two sets E; several units share E (the reference storage node) and average their mismatch.
+.subckt rp_eq E EQ EQB VDD VSS
+XMP E EQB VDD VDD sky130_fd_pr__pfet_01v8 L=@EQPL@ W=@EQPW@ nf=1 m=1
+XMN E EQ VSS VSS sky130_fd_pr__nfet_01v8 L=@EQNL@ W=@EQNW@ nf=1 m=1
+.ends rp_eq
+* rp_ref: reference generator: NEQ equalizing units on the equalized node E, and a reference gain cell: write
+* device (the cell's pfet_01v8_hvt 0.42/0.25, gate WREF, low = write) from E onto the reference storage node
+* SNREF, read device (the cell's nfet_01v8_lvt 0.42/0.15) between RBLREF and the reference read word line.
+* WREF rises (cell floats, with the cell's release kick and read coupling) before EQ turns the equalizers off.
+.subckt rp_ref RBLREF RWLREF EQ EQB WREF SNREF VDD VSS
+@EQINST@
+XMW SNREF WREF E VDD sky130_fd_pr__pfet_01v8_hvt L=0.25 W=0.42 nf=1 m=1
+XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+.ends rp_ref
+* rp_sae: sense-enable path from the replica bit line: a load capacitor on RBLREP (nfet gate, CREPW x CREPL, the
+* replica's stand-in for the sense amplifier's input capacitance, which the read and reference lines carry) and
+* five inverters. The first has an hvt pfet so that it draws no current at the NMOS-precharged input level
+* (VDD - Vtn < VDD - |Vtp,hvt|); ISO (2nd output, high until sense) and ISOB (3rd, low until sense) open the
+* input isolation two inverter delays before SAE (5th) rises.
+.subckt rp_sae RBLREP SAE ISO ISOB VDD VSS
+XP1 N1 RBLREP VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=@I1PW@ nf=1 m=1
+XN1 N1 RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I1NW@ nf=1 m=1
+XP2 ISO N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
+XN2 ISO N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XP3 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
+XN3 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XP4 N4 ISOB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
+XN4 N4 ISOB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XP5 SAE N4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
+XN5 SAE N4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XCR VSS RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=@CREPL@ W=@CREPW@ nf=1 m=1
+.ends rp_sae
+* rp_iso: input isolation of the sense amplifier: a transmission gate per input (nfet gate ISO, pfet gate ISOB
+* of rp_sae: both open before SAE rises), so the latch's kickback lands on its own inputs (and an optional hold
+* capacitor, an nfet gate, CH) and not on the high-impedance bit lines; rp_sae's first stages time the opening.
+.subckt rp_iso RBL RBLREF INP INN ISO ISOB VDD VSS
+XNA RBL ISO INP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
+XPA RBL ISOB INP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
+XNB RBLREF ISO INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
+XPB RBLREF ISOB INN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
+@CHOLD@.ends rp_iso
