@@ -11,20 +11,21 @@ XMN E EQ VSS VSS sky130_fd_pr__nfet_01v8 L=@EQNL@ W=@EQNW@ nf=1 m=1
 .ends rp_eq
 * rp_ref: reference generator: NEQ equalizing units on the equalized node E, and a reference gain cell: write
 * device (the cell's pfet_01v8_hvt 0.42/0.25, gate WREF, low = write) from E onto the reference storage node
-* SNREF, read device (the cell's nfet_01v8_lvt 0.42/0.15) between RBLREF and the reference read word line.
+* SNREF, read device (the cell's nfet_01v8_lvt, W 0.42, its L stretched to RDL so that it draws a fixed fraction of a
+* stored '1''s read current) between RBLREF and the reference read word line.
 * WREF rises (cell floats, with the cell's release kick and read coupling) before EQ turns the equalizers off.
 .subckt rp_ref RBLREF RWLREF EQ EQB WREF SNREF VDD VSS
 @EQINST@
 XMW SNREF WREF E VDD sky130_fd_pr__pfet_01v8_hvt L=0.25 W=0.42 nf=1 m=1
-XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=@RDL@ W=0.42 nf=1 m=1
 .ends rp_ref
 * rp_sae: sense-enable path from the replica bit line: a load capacitor on RBLREP (nfet gate, CREPW x CREPL, the
 * replica's stand-in for the sense amplifier's input capacitance, which the read and reference lines carry) and
-* five inverters. The first has an hvt pfet so that it draws no current at the NMOS-precharged input level
-* (VDD - Vtn < VDD - |Vtp,hvt|); ISO (2nd output, high until sense) and ISOB (3rd, low until sense) open the
+* five inverters. The first is skewed (wide nfet, long weak pfet) so that it trips high, between the replica
+* line's idle level (pulled to ~VDD by its '1' cells) and the level where its discharge settles; ISO (2nd output, high until sense) and ISOB (3rd, low until sense) open the
 * input isolation two inverter delays before SAE (5th) rises.
 .subckt rp_sae RBLREP SAE ISO ISOB VDD VSS
-XP1 N1 RBLREP VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.15 W=@I1PW@ nf=1 m=1
+XP1 N1 RBLREP VDD VDD sky130_fd_pr__pfet_01v8 L=@I1PL@ W=@I1PW@ nf=1 m=1
 XN1 N1 RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I1NW@ nf=1 m=1
 XP2 ISO N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
 XN2 ISO N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1

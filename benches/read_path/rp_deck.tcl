@@ -36,7 +36,7 @@ foreach c $O(-conds) {
   if {![string is double -strict $t] || ![string is double -strict $v] || $v < 1.0 || $v > 2.2} { die "bad condition '$c' ({T VDD})" }
 }
 # block sizes (um): precharge W, equalizer p/n W and L, first inverter W
-set S [dict create PREW 1 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 1.5 I1PW 0.42 I1NW 0.42 ISOW 1 CHW 0 CHL 1 CREPW 4 CREPL 2]
+set S [dict create PREW 1 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 ISOW 1 CHW 4 CHL 3 CREPW 4 CREPL 7 RDL 1.1]
 foreach {k v} $O(-sizes) { if {![dict exists $S $k]} { die "unknown size '$k'" }; dict set S $k $v }
 set f [open [file join $here rp_blocks.spice]]; set blk [read $f]; close $f
 set eq {}
@@ -63,14 +63,14 @@ puts $o ".lib $O(-pdk)/sky130A/libs.tech/combined/sky130.lib.spice $O(-corner)"
 puts $o ".include [file normalize $O(-col)]"
 puts $o ".include [file normalize $O(-sa)]"
 puts $o $blk
-puts $o ".param vdd=1.8 vsel=0.9 vbg=0.8"
+puts $o ".param vdd=1.8 vsel=0.9 vbg=0.8 vwl=-0.3"
 puts $o ".option gmin=1e-15 method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-17"
 puts $o "VDD vdd 0 {vdd}"
 puts $o "VSS vss 0 0"
 set pc [format "pwl(0 {vdd} 0.2n {vdd} 0.3n 0 %sn 0 %sn {vdd})" [expr {$tr+0.1}] [expr {$tr+0.2}]]
 # equalizers on with the precharge; the reference cell's write gate WREF rises with PC's fall (0.2-0.3 ns), the
 # equalizers turn off after it (0.35-0.45 ns) and back on, with WREF low again, in the restore
-set wref [format "pwl(0 0 0.2n 0 0.3n {vdd} %sn {vdd} %sn 0)" [expr {$tr+0.1}] [expr {$tr+0.2}]]
+set wref [format "pwl(0 {vwl} 0.2n {vwl} 0.3n {vdd} %sn {vdd} %sn {vwl})" [expr {$tr+0.1}] [expr {$tr+0.2}]]
 set eqs [format "pwl(0 {vdd} 0.35n {vdd} 0.45n 0 %sn 0 %sn {vdd})" [expr {$tr+0.1}] [expr {$tr+0.2}]]
 set eqb [format "pwl(0 0 0.35n 0 0.45n {vdd} %sn {vdd} %sn 0)" [expr {$tr+0.1}] [expr {$tr+0.2}]]
 set rwl [format "pwl(0 {vdd} 0.3n {vdd} 0.4n 0 %sn 0 %sn {vdd})" $tr [expr {$tr+0.1}]]
@@ -87,6 +87,7 @@ proc colinst {name rwlsel rbl snp {rows 5}} {
 }
 puts $o [colinst XM rwls rbl sm]
 puts $o [colinst XR "" rblref sr]
+set reprows [expr {$O(-fault) eq "rep_cut" ? {3 5 7 9} : {5}}]
 if {$O(-fault) eq "rep_cut"} {
   # planted fault: replica cut short - four replica rows fire instead of one (enable early)
   puts $o "* fault rep_cut: replica rows 3 5 7 9 on the read word line"
@@ -105,7 +106,7 @@ if {[dict get $S ISOW] > 0} {
 }
 set ic {}
 for {set i 0} {$i < 16} {incr i} {
-  lappend ic "v(sm$i)=[expr {$i == 5 ? "{vsel}" : "{vbg}"}]" "v(sr$i)=0.8" "v(sp$i)={vdd}"
+  lappend ic "v(sm$i)=[expr {$i == 5 ? "{vsel}" : "{vbg}"}]" "v(sr$i)=0.8" "v(sp$i)=[expr {$i in $reprows ? "{vdd}" : "0.8"}]"
 }
 puts $o ".ic [join $ic]"
 puts $o ".control\nset noaskquit\noption temp=27"
@@ -118,13 +119,15 @@ foreach c $O(-conds) {
     set good [expr {$data ? "qm" : "qp"}]; set bad [expr {$data ? "qp" : "qm"}]
     puts $o "alterparam vdd=$v\nalterparam vsel=$vs\nalterparam vbg=$vb\nreset\noption temp=$t"
     puts $o "tran 5p [expr {$tend}]n 0 20p"
-    foreach x {trwl tsae vrbl vref vrep tq wmax v0 v0r v0p tp1 tp2 tp3 tp4 qdd vsnref} { puts $o "let $x = -1" }
+    foreach x {trwl tsae vrbl vref vrep tq wmax v0 v0r v0p tp1 tp2 tp3 tp4 qdd vsnref vinp vinn} { puts $o "let $x = -1" }
     puts $o "meas tran trwl when v(rwls)=$vh fall=1"
     puts $o "meas tran tsae when v(sae)=$vh rise=1"
     puts $o "meas tran vrbl find v(rbl) at=\$&tsae"
     puts $o "meas tran vref find v(rblref) at=\$&tsae"
     puts $o "meas tran vrep find v(rblrep) at=\$&tsae"
     puts $o "meas tran vsnref find v(snref) at=\$&tsae"
+    if {[dict get $S ISOW] > 0} { set ip inp; set in inn } else { set ip rbl; set in rblref }
+    puts $o "meas tran vinp find v($ip) at=\$&tsae\nmeas tran vinn find v($in) at=\$&tsae"
     puts $o "meas tran tq when v($good)=$vh rise=1"
     puts $o "meas tran wmax max v($bad) from=0.3n to=${tr}n"
     puts $o "meas tran v0 find v(rbl) at=0.15n\nmeas tran v0r find v(rblref) at=0.15n\nmeas tran v0p find v(rblrep) at=0.15n"
@@ -134,7 +137,7 @@ foreach c $O(-conds) {
     puts $o "meas tran tp3 when v(rblrep)=\$&t3 rise=1 td=${tr}n"
     puts $o "meas tran tp4 when v(sae)=$vh fall=1 td=${tr}n"
     puts $o "meas tran qdd integ i(vdd) from=0 to=${tend}n"
-    puts $o "echo RP $O(-view) $O(-corner) $t $v $data $vs $vb \$&trwl \$&tsae \$&vrbl \$&vref \$&vrep \$&tq \$&wmax \$&v0 \$&v0r \$&v0p \$&tp1 \$&tp2 \$&tp3 \$&tp4 \$&qdd \$&vsnref $tr $tend"
+    puts $o "echo RP $O(-view) $O(-corner) $t $v $data $vs $vb \$&trwl \$&tsae \$&vrbl \$&vref \$&vrep \$&tq \$&wmax \$&v0 \$&v0r \$&v0p \$&tp1 \$&tp2 \$&tp3 \$&tp4 \$&qdd \$&vsnref $tr $tend \$&vinp \$&vinn"
     puts $o "destroy all"
   }
 }
