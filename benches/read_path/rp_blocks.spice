@@ -20,29 +20,36 @@ XMW SNREF WREF E VDD sky130_fd_pr__pfet_01v8_hvt L=0.25 W=0.42 nf=1 m=1
 XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=@RDL@ W=0.42 nf=1 m=1
 .ends rp_ref
 * rp_sae: sense-enable path from the replica bit line: a load capacitor on RBLREP (nfet gate, CREPW x CREPL, the
-* replica's stand-in for the sense amplifier's input capacitance, which the read and reference lines carry) and
-* five inverters. The first is skewed (wide nfet, long weak pfet) so that it trips high, between the replica
-* line's idle level (pulled to ~VDD by its '1' cells) and the level where its discharge settles; ISO (2nd output, high until sense) and ISOB (3rd, low until sense) open the
-* input isolation two inverter delays before SAE (5th) rises.
+* replica's stand-in for the sense amplifier's input load, which the read and reference lines carry) and three
+* inverters (N1, N2, SAE). The input isolation gates are on (ISO high, ISOB low) only while both N1 and SAE
+* are low: ISO = NOR(N1, SAE), ISOB = NOT(ISO). At sense they close when N1 rises, two gate delays before
+* SAE; at the end of the read they open only after SAE has fallen, so that neither the latch's evaluation nor
+* its reset kicks the bit lines.
 .subckt rp_sae RBLREP SAE ISO ISOB VDD VSS
 XP1 N1 RBLREP VDD VDD sky130_fd_pr__pfet_01v8 L=@I1PL@ W=@I1PW@ nf=1 m=1
 XN1 N1 RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I1NW@ nf=1 m=1
-XP2 ISO N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
-XN2 ISO N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XP3 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
-XN3 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XP4 N4 ISOB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
-XN4 N4 ISOB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XP5 SAE N4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
-XN5 SAE N4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XP2 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
+XN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XP3 SAE N2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
+XN3 SAE N2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XPA NA N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
+XPB ISO SAE NA VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
+XNA ISO N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XNB ISO SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XP5 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
+XN5 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
 XCR VSS RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=@CREPL@ W=@CREPW@ nf=1 m=1
 .ends rp_sae
 * rp_iso: input isolation of the sense amplifier: a transmission gate per input (nfet gate ISO, pfet gate ISOB
 * of rp_sae: both open before SAE rises), so the latch's kickback lands on its own inputs (and an optional hold
 * capacitor, an nfet gate, CH) and not on the high-impedance bit lines; rp_sae's first stages time the opening.
-.subckt rp_iso RBL RBLREF INP INN ISO ISOB VDD VSS
+* The inputs have their own NMOS precharge (gate PC), so that the latch's low inputs are restored with the bit
+* lines and do not share their charge with them when the gates close again.
+.subckt rp_iso RBL RBLREF INP INN ISO ISOB PC VDD VSS
 XNA RBL ISO INP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
 XPA RBL ISOB INP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
 XNB RBLREF ISO INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
 XPB RBLREF ISOB INN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
+XQA VDD PC INP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
+XQB VDD PC INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
 @CHOLD@.ends rp_iso

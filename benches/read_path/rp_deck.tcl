@@ -21,7 +21,7 @@
 #   vsel/vbg may be written relative to VDD as "vdd+0.25", "vdd-0.3".
 set here [file dirname [file normalize [info script]]]
 proc die {m} { puts stderr "rp_deck: $m"; exit 2 }
-array set O {-view sch -corner tt -neq 4 -fault none -tr 6 -tw 4 -conds {{27 1.8}} -states {{0 0.9 0.8} {1 vdd+0.25 vdd}} -sizes {}}
+array set O {-view sch -corner tt -neq 4 -fault none -tr 7 -tpre 1.5 -tw 0 -conds {{27 1.8}} -states {{0 0.9 0.8} {1 vdd+0.25 vdd}} -sizes {}}
 set O(-pdk) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 if {[llength $argv] % 2} { die "odd argument list: $argv" }
 foreach {k v} $argv { if {![info exists O($k)] && $k ni {-col -sa -out}} { die "unknown option $k" }; set O($k) $v }
@@ -36,7 +36,7 @@ foreach c $O(-conds) {
   if {![string is double -strict $t] || ![string is double -strict $v] || $v < 1.0 || $v > 2.2} { die "bad condition '$c' ({T VDD})" }
 }
 # block sizes (um): precharge W, equalizer p/n W and L, first inverter W
-set S [dict create PREW 1 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 ISOW 1 CHW 4 CHL 3 CREPW 4 CREPL 7 RDL 1.1]
+set S [dict create PREW 4 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 ISOW 1 CHW 4 CHL 1 CREPW 4 CREPL 3 RDL 1.1]
 foreach {k v} $O(-sizes) { if {![dict exists $S $k]} { die "unknown size '$k'" }; dict set S $k $v }
 set f [open [file join $here rp_blocks.spice]]; set blk [read $f]; close $f
 set eq {}
@@ -49,14 +49,13 @@ dict for {k v} $S { set blk [string map [list @$k@ $v] $blk] }
 if {$O(-fault) eq "sae_short"} {
   # planted fault: the replica's delay path cut short - SAE taken from the first inverter's output through one
   # inverter (N1 -> SAE) instead of two, and the replica bit line loaded by a second selected '1' cell
-  # planted fault: the delay path cut short - SAE taken from the third inverter (with the isolation), the
-  # last two inverters and the replica load capacitor bypassed
-  set blk [string map {"XP5 SAE N4 " "XP5 SAEx N4 " "XN5 SAE N4 " "XN5 SAEx N4 " "XP3 ISOB ISO " "XP3 ISOB ISO " "XCR VSS RBLREP" "XCR VSS CRx"} $blk]
-  set blk [string map {".ends rp_sae" "Rsh ISOB SAE 1\n.ends rp_sae"} $blk]
-  append blk "\n* fault sae_short: SAE = ISOB (inverters 4-5 and the replica load cut)\n"
+  # planted fault: the delay path cut short - SAE = NOT(RBLREP) through the last inverter alone (inverters 1-2
+  # bypassed, SAE rises together with N1, i.e. with the isolation) and the replica load capacitor cut off
+  set blk [string map {"XP3 SAE N2 " "XP3 SAE RBLREP " "XN3 SAE N2 " "XN3 SAE RBLREP " "XCR VSS RBLREP" "XCR VSS CRx"} $blk]
+  append blk "\n* fault sae_short: SAE = NOT(RBLREP) through the last inverter alone, replica load cut\n"
 }
 
-set tr $O(-tr); set tend [expr {$tr + $O(-tw)}]
+set tr $O(-tr); set tpre $O(-tpre); set tc [expr {$tr + $tpre}]; set tend [expr {$tc + $tr}]
 set o [open $O(-out).tmp w]
 puts $o "* read-path bench: view $O(-view) corner $O(-corner) neq $O(-neq) fault $O(-fault) (benches/read_path/rp_deck.tcl)"
 puts $o ".lib $O(-pdk)/sky130A/libs.tech/combined/sky130.lib.spice $O(-corner)"
@@ -67,46 +66,62 @@ puts $o ".param vdd=1.8 vsel=0.9 vbg=0.8 vwl=-0.3"
 puts $o ".option gmin=1e-15 method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-17"
 puts $o "VDD vdd 0 {vdd}"
 puts $o "VSS vss 0 0"
-set pc [format "pwl(0 {vdd} 0.2n {vdd} 0.3n 0 %sn 0 %sn {vdd})" [expr {$tr+0.1}] [expr {$tr+0.2}]]
-# equalizers on with the precharge; the reference cell's write gate WREF rises with PC's fall (0.2-0.3 ns), the
-# equalizers turn off after it (0.35-0.45 ns) and back on, with WREF low again, in the restore
-set wref [format "pwl(0 {vwl} 0.2n {vwl} 0.3n {vdd} %sn {vdd} %sn {vwl})" [expr {$tr+0.1}] [expr {$tr+0.2}]]
-set eqs [format "pwl(0 {vdd} 0.35n {vdd} 0.45n 0 %sn 0 %sn {vdd})" [expr {$tr+0.1}] [expr {$tr+0.2}]]
-set eqb [format "pwl(0 0 0.35n 0 0.45n {vdd} %sn {vdd} %sn 0)" [expr {$tr+0.1}] [expr {$tr+0.2}]]
-set rwl [format "pwl(0 {vdd} 0.3n {vdd} 0.4n 0 %sn 0 %sn {vdd})" $tr [expr {$tr+0.1}]]
-puts $o "VPC pc 0 $pc\nVEQ eq 0 $eqs\nVEQB eqb 0 $eqb\nVWREF wref 0 $wref\nVRWL rwls 0 $rwl"
+# two read cycles: cycle 1 (0 .. TC) reads row 10 (a stored '1') so that every bit line is discharged, then
+# precharges for TPRE; cycle 2 (TC ..) reads row 5, the cell under test, and is the one evaluated.
+# Edges 100 ps. In each cycle (start s): PC falls s+0.2..0.3 (EQ off s+0.35..0.45, WREF up s+0.2..0.3), RWL falls
+# s+0.3..0.4, RWL rises s+TR..+0.1, PC/EQ/WREF restore s+TR+0.1..+0.2.
+proc wave {hi lo a b c d tc} {
+  # level hi, to lo between a and b, back to hi between c and d; repeated at +tc
+  set p [list 0 $hi]
+  foreach s [list 0 $tc] { foreach {t v} [list $a $hi $b $lo $c $lo $d $hi] { lappend p [format %.3fn [expr {$s+$t}]] $v } }
+  return "pwl([join $p])"
+}
+proc wave1 {hi lo a b c d s} {
+  return "pwl(0 $hi [format %.3fn [expr {$s+$a}]] $hi [format %.3fn [expr {$s+$b}]] $lo [format %.3fn [expr {$s+$c}]] $lo [format %.3fn [expr {$s+$d}]] $hi)"
+}
+set r1 [expr {$tr+0.1}]; set r2 [expr {$tr+0.2}]
+puts $o "VPC pc 0 [wave {{vdd}} 0 0.2 0.3 $r1 $r2 $tc]"
+# equalizers on with the precharge; the reference cell's write gate WREF (at the write word-line level vwl) is
+# released with PC's fall, the equalizers turn off after it and back on, with WREF low again, in the restore
+puts $o "VWREF wref 0 [wave {{vwl}} {{vdd}} 0.2 0.3 $r1 $r2 $tc]"
+puts $o "VEQ eq 0 [wave {{vdd}} 0 0.35 0.45 $r1 $r2 $tc]"
+puts $o "VEQB eqb 0 [wave 0 {{vdd}} 0.35 0.45 $r1 $r2 $tc]"
+# read word lines: reference and replica in both cycles, row 10 in cycle 1, row 5 (under test) in cycle 2
+puts $o "VRWLR rwlr 0 [wave {{vdd}} 0 0.3 0.4 $tr $r1 $tc]"
+puts $o "VRWLA rwla 0 [wave1 {{vdd}} 0 0.3 0.4 $tr $r1 0]"
+puts $o "VRWL rwls 0 [wave1 {{vdd}} 0 0.3 0.4 $tr $r1 $tc]"
 puts $o "VWBL wbl 0 0"
 # columns: pins WWL0..15 RWL0..15 WBL0 RBL0 VDD VSS SN0..15
-proc colinst {name rwlsel rbl snp {rows 5}} {
+proc colinst {name rwlsel rbl snp {rows 5} {extra {}}} {
   set p {}
   for {set i 0} {$i < 16} {incr i} { lappend p vdd }
-  for {set i 0} {$i < 16} {incr i} { lappend p [expr {$i in $rows && $rwlsel ne "" ? $rwlsel : "vdd"}] }
+  for {set i 0} {$i < 16} {incr i} { lappend p [expr {$i in $rows && $rwlsel ne "" ? $rwlsel : ($i == 10 && $extra ne "" ? $extra : "vdd")}] }
   lappend p wbl $rbl vdd vss
   for {set i 0} {$i < 16} {incr i} { lappend p ${snp}$i }
   return "$name [join $p] gca_col16_ret"
 }
-puts $o [colinst XM rwls rbl sm]
+puts $o [colinst XM rwls rbl sm 5 rwla]
 puts $o [colinst XR "" rblref sr]
 set reprows [expr {$O(-fault) eq "rep_cut" ? {3 5 7 9} : {5}}]
 if {$O(-fault) eq "rep_cut"} {
   # planted fault: replica cut short - four replica rows fire instead of one (enable early)
   puts $o "* fault rep_cut: replica rows 3 5 7 9 on the read word line"
-  puts $o [colinst XP rwls rblrep sp {3 5 7 9}]
+  puts $o [colinst XP rwlr rblrep sp {3 5 7 9}]
 } else {
-  puts $o [colinst XP rwls rblrep sp]
+  puts $o [colinst XP rwlr rblrep sp]
 }
 puts $o "XPM rbl pc vdd vss rp_pre\nXPR rblref pc vdd vss rp_pre\nXPP rblrep pc vdd vss rp_pre"
-puts $o "XREF rblref rwls eq eqb wref snref vdd vss rp_ref"
+puts $o "XREF rblref rwlr eq eqb wref snref vdd vss rp_ref"
 puts $o "XSAE rblrep sae iso isob vdd vss rp_sae"
 if {[dict get $S ISOW] > 0} {
-  puts $o "XISO rbl rblref inp inn iso isob vdd vss rp_iso"
+  puts $o "XISO rbl rblref inp inn iso isob pc vdd vss rp_iso"
   puts $o "XSA sae inp inn qp qm outp outm vdd vss sa_dut"
 } else {
   puts $o "XSA sae rbl rblref qp qm outp outm vdd vss sa_dut"
 }
 set ic {}
 for {set i 0} {$i < 16} {incr i} {
-  lappend ic "v(sm$i)=[expr {$i == 5 ? "{vsel}" : "{vbg}"}]" "v(sr$i)=0.8" "v(sp$i)=[expr {$i in $reprows ? "{vdd}" : "0.8"}]"
+  lappend ic "v(sm$i)=[expr {$i == 5 ? "{vsel}" : ($i == 10 ? "{vdd+0.25}" : "{vbg}")}]" "v(sr$i)=0.8" "v(sp$i)=[expr {$i in $reprows ? "{vdd}" : "0.8"}]"
 }
 puts $o ".ic [join $ic]"
 puts $o ".control\nset noaskquit\noption temp=27"
@@ -121,23 +136,23 @@ foreach c $O(-conds) {
     puts $o "tran 5p [expr {$tend}]n 0 20p"
     foreach x {trwl tsae vrbl vref vrep tq wmax v0 v0r v0p tp1 tp2 tp3 tp4 qdd vsnref vinp vinn} { puts $o "let $x = -1" }
     puts $o "meas tran trwl when v(rwls)=$vh fall=1"
-    puts $o "meas tran tsae when v(sae)=$vh rise=1"
+    puts $o "meas tran tsae when v(sae)=$vh rise=1 td=${tc}n"
     puts $o "meas tran vrbl find v(rbl) at=\$&tsae"
     puts $o "meas tran vref find v(rblref) at=\$&tsae"
     puts $o "meas tran vrep find v(rblrep) at=\$&tsae"
     puts $o "meas tran vsnref find v(snref) at=\$&tsae"
     if {[dict get $S ISOW] > 0} { set ip inp; set in inn } else { set ip rbl; set in rblref }
     puts $o "meas tran vinp find v($ip) at=\$&tsae\nmeas tran vinn find v($in) at=\$&tsae"
-    puts $o "meas tran tq when v($good)=$vh rise=1"
-    puts $o "meas tran wmax max v($bad) from=0.3n to=${tr}n"
-    puts $o "meas tran v0 find v(rbl) at=0.15n\nmeas tran v0r find v(rblref) at=0.15n\nmeas tran v0p find v(rblrep) at=0.15n"
-    puts $o "let t1 = v0 - 0.05\nlet t2 = v0r - 0.05\nlet t3 = v0p - 0.05"
-    puts $o "meas tran tp1 when v(rbl)=\$&t1 rise=1 td=${tr}n"
-    puts $o "meas tran tp2 when v(rblref)=\$&t2 rise=1 td=${tr}n"
-    puts $o "meas tran tp3 when v(rblrep)=\$&t3 rise=1 td=${tr}n"
-    puts $o "meas tran tp4 when v(sae)=$vh fall=1 td=${tr}n"
-    puts $o "meas tran qdd integ i(vdd) from=0 to=${tend}n"
-    puts $o "echo RP $O(-view) $O(-corner) $t $v $data $vs $vb \$&trwl \$&tsae \$&vrbl \$&vref \$&vrep \$&tq \$&wmax \$&v0 \$&v0r \$&v0p \$&tp1 \$&tp2 \$&tp3 \$&tp4 \$&qdd \$&vsnref $tr $tend \$&vinp \$&vinn"
+    puts $o "meas tran tq when v($good)=$vh rise=1 td=${tc}n"
+    puts $o "meas tran wmax max v($bad) from=[expr {$tc+0.3}]n to=[expr {$tc+$tr}]n"
+    # bit-line levels at the start of the evaluated cycle (after TPRE of precharge) and of cycle 1 (idle, DC)
+    puts $o "meas tran v0 find v(rbl) at=[expr {$tc+0.2}]n\nmeas tran v0r find v(rblref) at=[expr {$tc+0.2}]n\nmeas tran v0p find v(rblrep) at=[expr {$tc+0.2}]n"
+    puts $o "meas tran tp1 find v(rbl) at=0.15n\nmeas tran tp2 find v(rblref) at=0.15n\nmeas tran tp3 find v(rblrep) at=0.15n"
+    # SAE of cycle 1 back low (the latch reset) before cycle 2
+    puts $o "meas tran tp4 when v(sae)=$vh fall=1"
+    # energy of one read: cycle 1 (a stored '1' read, the bit lines discharged, then TPRE of precharge)
+    puts $o "meas tran qdd integ i(vdd) from=0 to=${tc}n"
+    puts $o "echo RP $O(-view) $O(-corner) $t $v $data $vs $vb \$&trwl \$&tsae \$&vrbl \$&vref \$&vrep \$&tq \$&wmax \$&v0 \$&v0r \$&v0p \$&tp1 \$&tp2 \$&tp3 \$&tp4 \$&qdd \$&vsnref $tr $tend \$&vinp \$&vinn $tc $tpre"
     puts $o "destroy all"
   }
 }
