@@ -36,7 +36,7 @@ foreach c $O(-conds) {
   if {![string is double -strict $t] || ![string is double -strict $v] || $v < 1.0 || $v > 2.2} { die "bad condition '$c' ({T VDD})" }
 }
 # block sizes (um): precharge W, equalizer p/n W and L, first inverter W
-set S [dict create PREW 4 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 ISOW 1 CHW 4 CHL 1 CREPW 4 CREPL 3 RDL 1.1]
+set S [dict create PREW 4 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 ISOW 1 CHW 4 CHL 1 CREPW 4 CREPL 3 RDL 0.8]
 foreach {k v} $O(-sizes) { if {![dict exists $S $k]} { die "unknown size '$k'" }; dict set S $k $v }
 set f [open [file join $here rp_blocks.spice]]; set blk [read $f]; close $f
 set eq {}
