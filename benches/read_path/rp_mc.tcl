@@ -3,19 +3,21 @@
 # (docs/read_path.md). One ngspice process per corner (models CORNER_mm: every instance its own mismatch draw;
 # seeds 1..N, never 0; `setseed k; mc_source` per sample, the models read once).
 # Bench: three reference paths side by side, each with its own reference column (the flat 16-row column, every
-# cell a weak '0', no row selected: the RBL_ref load), its NMOS precharge and its rp_ref with NEQ = 1, 2, 4.
+# cell a weak '0', no row selected: the RBL_ref load), its NMOS precharge, its rp_ref with NEQ = 1, 2, 4, and
+# the sense-amplifier side (isolation gates on, hold capacitor, the latch in reset).
 # One read from the idle state: PC falls 0.2-0.3 ns, the reference cell's write gate rises 0.2-0.3 ns, the
 # equalizers turn off 0.35-0.45 ns, the reference word line falls 0.3-0.4 ns. Sampled at TS (default 2 ns after
 # the word line, the replica delay of the tt bench): the reference storage node SNREF and RBL_ref.
 # Ideal, bench only: VDD, the control stimuli (PC, EQ/EQB, WREF at -0.3 V low, RWL), .ic of the column cells.
-# usage: tclsh rp_mc.tcl -col COL.spice -out DIR -corner tt -n 40 [-vdd 1.8] [-temp 27] [-ts 2.0]
+# usage: tclsh rp_mc.tcl -col COL.spice -sa SA.spice -out DIR -corner tt -n 40 [-vdd 1.8] [-temp 27] [-ts 2.0]
 #        -> DIR/mc_CORNER.tsv (seed neq vsnref vrblref), exit 0; bad input: message naming the value, exit 2
 set here [file dirname [file normalize [info script]]]
 proc die {m} { puts stderr "rp_mc: $m"; exit 2 }
-array set O {-col {} -out {} -corner tt -n 40 -vdd 1.8 -temp 27 -ts 2.0}
+array set O {-col {} -sa {} -out {} -corner tt -n 40 -vdd 1.8 -temp 27 -ts 2.0}
 if {[llength $argv] % 2} { die "odd argument list" }
 foreach {k v} $argv { if {![info exists O($k)]} { die "unknown option $k" }; set O($k) $v }
 if {$O(-col) eq "" || ![file readable $O(-col)]} { die "no column netlist '$O(-col)'" }
+if {$O(-sa) eq "" || ![file readable $O(-sa)]} { die "no sense-amplifier netlist '$O(-sa)'" }
 if {$O(-out) eq ""} { die "missing -out DIR" }
 if {$O(-corner) ni {tt ss ff sf fs}} { die "unknown corner '$O(-corner)' (tt ss ff sf fs)" }
 if {![string is integer -strict $O(-n)] || $O(-n) < 2} { die "bad -n '$O(-n)' (>= 2)" }
@@ -39,13 +41,15 @@ foreach n {1 2 4} {
   append txt [string map [list ".subckt rp_ref " ".subckt rp_ref$n " ".ends rp_ref" ".ends rp_ref$n" @EQINST@ [join $eq \n]] $reftxt] \n
 }
 append txt $other
-set txt [string map {@CHOLD@ ""} $txt]
+set ch ""
+if {[dict get $sizes CHW] > 0} { foreach nn {INP INN} { append ch "XC$nn VSS $nn VSS VSS sky130_fd_pr__nfet_01v8 L=[dict get $sizes CHL] W=[dict get $sizes CHW] nf=1 m=1\n" } }
+set txt [string map [list @CHOLD@ $ch] $txt]
 dict for {k v} $sizes { set txt [string map [list @$k@ $v] $txt] }
 set ts [expr {0.35 + $O(-ts)}]
 set o [open $d/deck.spice w]
 puts $o "* reference generator MC, corner $O(-corner)_mm (benches/read_path/rp_mc.tcl)"
 puts $o ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $O(-corner)_mm"
-puts $o ".include [file normalize $O(-col)]"
+puts $o ".include [file normalize $O(-col)]\n.include [file normalize $O(-sa)]"
 puts $o $txt
 puts $o ".option gmin=1e-15 method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-17"
 puts $o ".temp $O(-temp)"
@@ -65,6 +69,10 @@ foreach n {1 2 4} {
   puts $o "XC$n [join $p] gca_col16_ret"
   puts $o "XP$n rbl$n pc vdd vss rp_pre"
   puts $o "XR$n rbl$n rwl eq eqb wref sn$n vdd vss rp_ref$n"
+  # the sense-amplifier side of RBL_ref as in the read bench: isolation gates (on), hold capacitor, the latch
+  # in reset (CLK low); its other input on a dummy line
+  puts $o "XI$n dm$n rbl$n ip$n in$n vdd vss pc vdd vss rp_iso"
+  puts $o "XS$n vss ip$n in$n qp$n qm$n op$n om$n vdd vss sa_dut"
 }
 puts $o ".ic [join $ic]"
 puts $o ".control\nset noaskquit\nlet k = 0\nwhile k < $O(-n)\n  let sd = k + 1\n  setseed \$&sd\n  mc_source"

@@ -1,0 +1,52 @@
+# Read path (issue #9 items 1-3, 5; docs/read_path.md): NMOS precharge, reference generator (4 equalizers + a
+# reference cell), replica column timing sense enable, the signed-off sense amplifier (sa_strongarm), on the
+# 16-row column (extracted: rcx; schematic: sch). Two read cycles per run; the second is evaluated.
+#   make read-path        full form: rcx and sch, tt ss ff sf fs x 27/85 C x 1.62/1.8/1.98 V, 4 stored states
+#                         -> build/measured/read_path.tsv (read_cycle rcx, read_cycle_sch), build/reports/read_path.tsv
+#                            (per condition), build/reports/read_path_runs.tsv (every run)
+#   make read-path-short  CI form: rcx, tt ss ff at 85 C 1.62 V, the two critical states (aged '0', aged '1' over a
+#                         '1' background) -> build/measured/read_path_short.tsv
+#   make read-path-mc     reference spread with 1/2/4 equalizers, N = RP_MC_N fixed seeds from 1, tt ss ff sf fs
+#                         (27 C, 1.8 V; rcx column) -> build/reports/read_path_mc.tsv
+RP := $(B)/rp
+RP_SA := sa_strongarm
+RP_JOBS ?= $(or $(JOBS),2)
+RP_MC_N ?= 40
+RP_SRC := benches/read_path/rp_blocks.spice benches/read_path/rp_deck.tcl benches/read_path/rp_run.tcl
+RP_STATES := {0 0.9 0.8} {0 min(1.2,vdd-0.6) 0.8} {1 vdd+0.25 vdd+0.25} {1 vdd-0.3 vdd+0.25}
+RP_NETS := $(RP)/net/col_sch.spice $(RP)/net/col_rcx.spice $(RP)/net/sa_sch.spice $(RP)/net/sa_rcx.spice
+RP_NETARGS = -colsch $(RP)/net/col_sch.spice -colrcx $(RP)/net/col_rcx.spice -sasch $(RP)/net/sa_sch.spice -sarcx $(RP)/net/sa_rcx.spice
+.PHONY: read-path read-path-short read-path-mc
+# the column as flat subckt with its 16 storage nodes as ports (benches/retention/prep_netlist.tcl)
+$(RP)/net/col_sch.spice: $(B)/work/gca_col16/gca_col16_sch.spice benches/retention/prep_netlist.tcl
+	@mkdir -p $(@D) && tclsh benches/retention/prep_netlist.tcl $< $@ -rows "0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" >/dev/null
+$(RP)/net/col_rcx.spice: $(B)/extract/gca_col16/gca_col16_rcx.spice benches/retention/prep_netlist.tcl
+	@mkdir -p $(@D) && tclsh benches/retention/prep_netlist.tcl $< $@ -rows "0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15" >/dev/null
+# the sense amplifier: extracted C only (fingers merged, as the SA benches) and schematic (analysis/sa_netlist.tcl)
+$(RP)/net/sa_rcx.spice: $(B)/extract/$(RP_SA)/$(RP_SA)_rcx.spice analysis/sa_netlist.tcl
+	@mkdir -p $(@D) && tclsh analysis/sa_netlist.tcl -in $< -resext $(B)/extract/$(RP_SA)/$(RP_SA).res.ext -cell $(RP_SA) \
+	  -out $@ -fingers $(@:.spice=.fingers) -rth 1e12 -merge 1 >/dev/null
+$(RP)/net/sa_sch.spice: $(B)/signoff/$(RP_SA).row analysis/sa_netlist.tcl
+	@mkdir -p $(@D) && tclsh analysis/sa_netlist.tcl -in $(B)/work/$(RP_SA)/$(RP_SA)_sch.spice -cell $(RP_SA) \
+	  -out $@ -fingers $(@:.spice=.fingers) -rth 1e12 -merge 1 >/dev/null
+read-path: $(B)/measured/read_path.tsv
+$(B)/measured/read_path.tsv $(B)/reports/read_path.tsv &: $(RP_NETS) $(RP_SRC)
+	@mkdir -p $(B)/measured $(B)/reports
+	@tclsh benches/read_path/rp_run.tcl -run $(RP)/full -views "rcx sch" -corners "tt ss ff sf fs" -temps "27 85" \
+	  -vdds "1.62 1.8 1.98" $(RP_NETARGS) -states "$(RP_STATES)" -jobs $(RP_JOBS) -out $(B)/reports/read_path_runs.tsv \
+	  -summary $(B)/reports/read_path.tsv -measured $(B)/measured/read_path.tsv
+read-path-short: $(B)/measured/read_path_short.tsv
+$(B)/measured/read_path_short.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice $(RP_SRC)
+	@mkdir -p $(@D)
+	@tclsh benches/read_path/rp_run.tcl -run $(RP)/short -views rcx -corners "tt ss ff" -temps 85 -vdds 1.62 \
+	  -colrcx $(RP)/net/col_rcx.spice -sarcx $(RP)/net/sa_rcx.spice \
+	  -states "{0 min(1.2,vdd-0.6) 0.8} {1 vdd-0.3 vdd+0.25}" -jobs $(RP_JOBS) -measured $@
+read-path-mc: $(B)/reports/read_path_mc.tsv
+$(B)/reports/read_path_mc.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice benches/read_path/rp_mc.tcl benches/read_path/rp_mc_sum.tcl $(RP_SRC)
+	@mkdir -p $(@D)
+	@for c in tt ss ff sf fs; do tclsh benches/read_path/rp_mc.tcl -col $(RP)/net/col_rcx.spice -sa $(RP)/net/sa_rcx.spice \
+	  -out $(RP)/mc -corner $$c -n $(RP_MC_N) || exit 1; done
+	@tclsh benches/read_path/rp_mc_sum.tcl $(RP)/mc/mc_tt.tsv $(RP)/mc/mc_ss.tsv $(RP)/mc/mc_ff.tsv $(RP)/mc/mc_sf.tsv $(RP)/mc/mc_fs.tsv > $@.tmp && mv $@.tmp $@
+SPEC_MEASURED += $(B)/measured/read_path.tsv
+SPEC_SHORT += $(B)/measured/read_path_short.tsv
+ALL_EXTRA += $(B)/measured/read_path.tsv $(B)/reports/read_path_mc.tsv
