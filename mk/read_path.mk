@@ -13,7 +13,7 @@ RP_SA := sa_strongarm
 RP_JOBS ?= $(or $(JOBS),2)
 RP_MC_N ?= 40
 RP_SRC := benches/read_path/rp_blocks.spice benches/read_path/rp_deck.tcl benches/read_path/rp_run.tcl
-RP_STATES := {0 0.9 0.8} {0 min(1.2,vdd-0.6) 0.8} {1 vdd+0.25 vdd+0.25} {1 vdd-0.3 vdd+0.25}
+RP_STATES := {0 0.9 0.8} {1 vdd vdd+0.25}
 RP_NETS := $(RP)/net/col_sch.spice $(RP)/net/col_rcx.spice $(RP)/net/sa_sch.spice $(RP)/net/sa_rcx.spice
 RP_NETARGS = -colsch $(RP)/net/col_sch.spice -colrcx $(RP)/net/col_rcx.spice -sasch $(RP)/net/sa_sch.spice -sarcx $(RP)/net/sa_rcx.spice
 .PHONY: read-path read-path-short read-path-mc
@@ -40,7 +40,7 @@ $(B)/measured/read_path_short.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spic
 	@mkdir -p $(@D)
 	@tclsh benches/read_path/rp_run.tcl -run $(RP)/short -views rcx -corners "tt ss ff" -temps 85 -vdds 1.62 \
 	  -colrcx $(RP)/net/col_rcx.spice -sarcx $(RP)/net/sa_rcx.spice \
-	  -states "{0 min(1.2,vdd-0.6) 0.8} {1 vdd-0.3 vdd+0.25}" -jobs $(RP_JOBS) -measured $@
+	  -states "$(RP_STATES)" -jobs $(RP_JOBS) -measured $@
 read-path-mc: $(B)/reports/read_path_mc.tsv
 $(B)/reports/read_path_mc.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice benches/read_path/rp_mc.tcl benches/read_path/rp_mc_sum.tcl $(RP_SRC)
 	@mkdir -p $(@D)

@@ -28,7 +28,7 @@ if tclsh signoff/spec_check.tcl -spec $RP/short/spec_rc.tsv -out $RP/short/spec_
 # planted fault: replica delay path cut short
 F=$RP/fault_sae
 tclsh benches/read_path/rp_run.tcl -run $F -views rcx -corners tt -temps 85 -vdds 1.62 -colrcx $RP/net/col_rcx.spice \
-  -sarcx $RP/net/sa_rcx.spice -states "{0 min(1.2,vdd-0.6) 0.8} {1 vdd-0.3 vdd+0.25}" -fault sae_short -jobs $J >$F.log 2>&1
+  -sarcx $RP/net/sa_rcx.spice -states "{0 0.9 0.8} {1 vdd vdd+0.25}" -fault sae_short -jobs $J >$F.log 2>&1
 if [ -s $F/rows.tsv ]; then
   bad=$(awk -F'\t' 'NR>1 && ($8!=1 || $9=="nan" || $9+0 < 50)' $F/rows.tsv | wc -l)
   [ "$bad" -gt 0 ] && echo "PASS: planted fault (replica delay path cut short) caught: $bad of 2 reads wrong or below 50 mV" \

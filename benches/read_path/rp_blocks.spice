@@ -53,3 +53,10 @@ XPB RBLREF ISOB INN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
 XQA VDD PC INP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
 XQB VDD PC INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
 @CHOLD@.ends rp_iso
+* rp_bleq: bit-line equalizer: two pfets (gate EQB, on with the precharge) join RBL, RBL_ref and RBL_rep, so that
+* the read, reference and replica lines start every read from the same level whatever the previous read left
+* (the NMOS precharge alone leaves a history-dependent shortfall).
+.subckt rp_bleq RBL RBLREF RBLREP EQB VDD
+XEA RBL EQB RBLREF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@BLEQW@ nf=1 m=1
+XEB RBLREP EQB RBLREF VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@BLEQW@ nf=1 m=1
+.ends rp_bleq

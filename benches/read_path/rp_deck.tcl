@@ -36,7 +36,7 @@ foreach c $O(-conds) {
   if {![string is double -strict $t] || ![string is double -strict $v] || $v < 1.0 || $v > 2.2} { die "bad condition '$c' ({T VDD})" }
 }
 # block sizes (um): precharge W, equalizer p/n W and L, first inverter W
-set S [dict create PREW 4 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 ISOW 1 CHW 4 CHL 1 CREPW 4 CREPL 3 RDL 0.8]
+set S [dict create PREW 4 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 ISOW 1 CHW 4 CHL 1 CREPW 4 CREPL 3 RDL 0.5 BLEQW 2]
 foreach {k v} $O(-sizes) { if {![dict exists $S $k]} { die "unknown size '$k'" }; dict set S $k $v }
 set f [open [file join $here rp_blocks.spice]]; set blk [read $f]; close $f
 set eq {}
@@ -112,6 +112,7 @@ if {$O(-fault) eq "rep_cut"} {
 }
 puts $o "XPM rbl pc vdd vss rp_pre\nXPR rblref pc vdd vss rp_pre\nXPP rblrep pc vdd vss rp_pre"
 puts $o "XREF rblref rwlr eq eqb wref snref vdd vss rp_ref"
+puts $o "XBLEQ rbl rblref rblrep eqb vdd rp_bleq"
 puts $o "XSAE rblrep sae iso isob vdd vss rp_sae"
 if {[dict get $S ISOW] > 0} {
   puts $o "XISO rbl rblref inp inn iso isob pc vdd vss rp_iso"
