@@ -141,7 +141,9 @@ writetsv $sfile {view corner temp_C vdd all_ok min_margin_mV read_cycle_ns energ
 if {$O(-measured) ne ""} {
   set o [open $O(-measured).tmp w]
   puts $o [join {parameter corner temp_C measured unit source schematic vdd_worst detail} \t]
-  foreach view {rcx sch} {
+  set mrows {}
+  set schw {}
+  foreach view {sch rcx} {
     foreach c $O(-corners) {
       foreach t $O(-temps) {
         set worst ""; set wv ""; set det ""
@@ -153,10 +155,13 @@ if {$O(-measured) ne ""} {
         }
         if {$worst eq ""} continue
         set p [expr {$view eq "rcx" ? "read_cycle" : "read_cycle_sch"}]
-        puts $o [join [list $p $c $t $worst ns benches/read_path/rp_run.tcl:$view - $wv $det] \t]
+        if {$view eq "sch"} { dict set schw $c,$t $worst }
+        set sw [expr {$view eq "rcx" && [dict exists $schw $c,$t] ? [dict get $schw $c,$t] : "-"}]
+        lappend mrows [list $p $c $t $worst ns benches/read_path/rp_run.tcl:$view $sw $wv $det]
       }
     }
   }
+  foreach r [lsort -index 0 $mrows] { puts $o [join $r \t] }
   close $o; file rename -force $O(-measured).tmp $O(-measured)
 }
 puts "rp_run: [llength $rows] runs -> $out, $sfile"
