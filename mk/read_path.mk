@@ -1,11 +1,11 @@
 # Read path (issue #9 items 1-3, 5; docs/read_path.md): NMOS precharge, reference generator (4 equalizers + a
 # reference cell), replica column timing sense enable, the signed-off sense amplifier (sa_strongarm), on the
 # 16-row column (extracted: rcx; schematic: sch). Two read cycles per run; the second is evaluated.
-#   make read-path        full form: rcx and sch, tt ss ff sf fs x 27/85 C x 1.62/1.8/1.98 V, 4 stored states
+#   make read-path        full form: rcx and sch, tt ss ff sf fs x 27/85 C x 1.62/1.8/1.98 V, 2 stored states
 #                         -> build/measured/read_path.tsv (read_cycle rcx, read_cycle_sch), build/reports/read_path.tsv
 #                            (per condition), build/reports/read_path_runs.tsv (every run)
-#   make read-path-short  CI form: rcx, tt ss ff at 85 C 1.62 V, the two critical states (aged '0', aged '1' over a
-#                         '1' background) -> build/measured/read_path_short.tsv
+#   make read-path-short  CI form: rcx, tt ss ff at 85 C 1.62 V, the two stored states of the full form (a weak '0' over a
+#                         '0' background, a '1' over fresh '1's) -> build/measured/read_path_short.tsv
 #   make read-path-mc     reference spread with 1/2/4 equalizers, N = RP_MC_N fixed seeds from 1, tt ss ff sf fs
 #                         (27 C, 1.8 V; rcx column) -> build/reports/read_path_mc.tsv
 RP := $(B)/rp

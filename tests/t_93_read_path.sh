@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Read path, CI short form on the EXTRACTED 16-row column (docs/read_path.md; full form `make read-path`):
-#  tt ss ff at 85 C and 1.62 V (the slowest supply, the hot leakage), the two critical stored states (an aged '0'
-#  over a '0' background, an aged '1' over a background of fresh '1's), two read cycles per run, the second
+#  tt ss ff at 85 C and 1.62 V (the slowest supply, the hot leakage), the two stored states (a weak '0', 0.9 V, over
+#  a '0' background; a '1' at VDD over a background of fresh '1's), two read cycles per run, the second
 #  evaluated through the real precharge, reference generator, replica sense-enable path and sense amplifier.
 #  Asserted: every read right, the differential at the sense-amplifier inputs at SAE >= 50 mV (what sa_resolve
 #  guarantees), read_cycle <= 10 ns held against spec/spec.tsv by signoff/spec_check.tcl.
@@ -30,9 +30,11 @@ F=$RP/fault_sae
 tclsh benches/read_path/rp_run.tcl -run $F -views rcx -corners tt -temps 85 -vdds 1.62 -colrcx $RP/net/col_rcx.spice \
   -sarcx $RP/net/sa_rcx.spice -states "{0 0.9 0.8} {1 vdd vdd+0.25}" -fault sae_short -jobs $J >$F.log 2>&1
 if [ -s $F/rows.tsv ]; then
-  bad=$(awk -F'\t' 'NR>1 && ($8!=1 || $9=="nan" || $9+0 < 50)' $F/rows.tsv | wc -l)
-  [ "$bad" -gt 0 ] && echo "PASS: planted fault (replica delay path cut short) caught: $bad of 2 reads wrong or below 50 mV" \
-    || echo "FAIL: planted fault (replica delay path cut short) not caught"
+  # the check is on the read that passes without the fault (tt 85 C 1.62 V '1': right, >= 50 mV)
+  good=$(awk -F'\t' 'NR>1 && $2=="tt" && $5==1 && $8==1 && $9+0 >= 50' $rows | wc -l)
+  bad=$(awk -F'\t' 'NR>1 && $5==1 && ($8!=1 || $9=="nan" || $9+0 < 50)' $F/rows.tsv | wc -l)
+  [ "$good" = 1 ] && [ "$bad" = 1 ] && echo "PASS: planted fault (replica delay path cut short) caught: the tt '1' read ($(awk -F'\t' 'NR>1 && $5==1 {print "ok " $8 ", " $9 " mV"}' $F/rows.tsv)) fails, unfaulted it passes" \
+    || echo "FAIL: planted fault (replica delay path cut short) - unfaulted good $good, faulted bad $bad"
 else echo "FAIL: fault run - $(tail -1 $F.log)"; fi
 # bad input
 out=$(tclsh benches/read_path/rp_run.tcl -run $RP/bad1 -views rcx -corners xx -colrcx $RP/net/col_rcx.spice -sarcx $RP/net/sa_rcx.spice 2>&1); rc=$?
