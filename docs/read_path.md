@@ -203,7 +203,34 @@ levels at SAE in V; phases in ns):
 
 ## Reference spread (Monte Carlo)
 
-MC_RESULTS
+`rp_mc.tcl` (extracted column, the latch side as in the read bench, models CORNER_mm, seeds 1..N, never 0;
+27 C, 1.8 V; one read from the idle state, sampled 2 ns after the word line). `build/reports/read_path_mc.tsv`;
+N = 40 at tt and sf, N = 20 at ss and ff (time), fs not run.
+
+| corner | equalizers | n | SNref mean (V) | SNref sigma (mV) | RBL_ref mean (V) | RBL_ref sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 40 | 0.8765 | 7.24 | 1.2755 | 9.12 |
+| tt | 2 | 40 | 0.8625 | 7.41 | 1.2939 | 9.06 |
+| tt | 4 | 40 | 0.8561 | 8.16 | 1.3018 | 8.16 |
+| ss | 1 | 20 | 0.9190 | 7.15 | 1.2541 | 7.55 |
+| ss | 2 | 20 | 0.9022 | 5.60 | 1.2654 | 8.42 |
+| ss | 4 | 20 | 0.8970 | 7.71 | 1.2734 | 7.76 |
+| ff | 1 | 20 | 0.8366 | 7.71 | 1.3005 | 8.62 |
+| ff | 2 | 20 | 0.8179 | 5.72 | 1.3180 | 8.97 |
+| ff | 4 | 20 | 0.8116 | 7.63 | 1.3296 | 7.89 |
+| sf | 1 | 40 | 0.8019 | 8.60 | 1.3301 | 11.15 |
+| sf | 2 | 40 | 0.7908 | 7.59 | 1.3442 | 10.09 |
+| sf | 4 | 40 | 0.7865 | 8.55 | 1.3490 | 7.95 |
+
+**The duplication does not reduce the spread in this topology** (sigma of SNref 7-8 mV with 1, 2 and 4 units):
+the equalizers set node E, and SNref is written from E through the reference cell's own write device, whose
+release kick and pass level carry that device's mismatch; RBL_ref's sigma (8-11 mV) is dominated by the
+reference read device. Four units reduce RBL_ref's sigma only at sf (11.2 -> 8.0 mV). The thesis's result
+(4 units the best trade-off) assumed the equalizers drive the reference storage node directly; to get it here
+the reference cell's write and read devices must be enlarged (or paralleled) too. More equalizers also move
+the mean (E is loaded by more drains): 0.88 -> 0.86 V at tt.
+Against the read window: the line difference at SAE is 0.1-0.3 V, so RBL_ref's 3-sigma (25-33 mV) is not
+what limits the read; the latch-input tracking is (Open problems).
 
 ## Replica delay against VDD and corner
 
@@ -244,8 +271,16 @@ Differential available at the sense moment: the line difference RBL - RBL_ref at
 
 | fault | what | caught by |
 |---|---|---|
-| sae_short | replica delay path cut short: SAE = NOT(RBLREP) through the last inverter alone, replica load removed (`rp_deck.tcl -fault sae_short`) | t_93: the read at tt 85 C 1.62 V wrong or below 50 mV differential |
+| sae_short | replica delay path cut short: SAE = NOT(RBLREP) through the last inverter alone (inverters 1-2 bypassed), replica load removed (`rp_deck.tcl -fault sae_short`) | t_93: the tt 85 C 1.62 V '1' read, right with 140 mV unfaulted, has no decision with the fault (SAE from a plain inverter at the NMOS-precharged level does not return low between the cycles, so the latch is never reset) |
 | rep_cut | four replica rows fire instead of one (`-fault rep_cut`) | (available, not in CI) |
+
+## CI short form (tests/t_93_read_path.sh)
+
+`make read-path-short`: rcx, tt ss ff at 85 C 1.62 V, the two states; then the planted fault and bad-input
+checks. Asserts per run: right read, differential at the latch inputs >= 50 mV, read_cycle <= 10 ns, and
+spec_check on the read_cycle rows. Result on 2026-12-16: **FAIL** lines for ss (wrong '0' read, 11 mV) and for
+the '0' differential at tt (23.9 mV) and ff (33.3 mV); PASS for every '1' read, the planted fault and the bad
+inputs. Run time 3.6 min on 2 cores (2 ngspice processes; over the 3-minute aim: the fault run adds ~1 min).
 
 ## Open problems (not done)
 
