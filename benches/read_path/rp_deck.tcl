@@ -4,21 +4,22 @@
 # reset re-evaluate the parameters; the model library is read once).
 #
 # Bench: three flat 16-row columns (benches/retention/prep_netlist.tcl output, subckt gca_col16_ret with the 16
-# storage nodes as ports): XM the read column (row 5 selected), XR the reference column (its RBL is RBL_ref's
-# load, every cell holds a weak '0', no row selected), XP the replica column (every cell a strong '1', row 5's
-# RWL fires with the read). Each RBL has its rp_pre precharge; rp_ref (NEQ equalizers + reference read device)
-# on RBLREF; rp_sae on RBLREP gives SAE; the sense amplifier (sa_dut, the sign-off cell's netlist) compares RBL
-# (INP) with RBLREF (INN): a '0' (RBL high) gives QP, a '1' gives QM.
-# Ideal, in the bench only: VDD source; PC, EQ/EQB, RWL, WWL (held at VDD) and WBL (0) stimuli (voltage
+# storage nodes as ports): XM the read column (row 5 under test, row 10 a '1' read in cycle 1), XR the reference
+# column (RBL_ref's load, every cell a weak '0', no row selected), XP the replica column (row 5 a strong '1' whose
+# RWL fires with every read, the other cells '0'). Each line has its rp_pre precharge; rp_bleq joins the three
+# lines during the precharge; rp_ref (NEQ equalizers + reference cell) on RBLREF; rp_sae on RBLREP gives SAE and
+# the isolation controls; rp_iso connects RBL/RBLREF to the latch (sa_dut, the sign-off cell's netlist): INP =
+# RBL, INN = RBL_ref; a '0' (RBL high) gives QP, a '1' gives QM.
+# Ideal, in the bench only: VDD source; PC, EQ/EQB, WREF, RWL stimuli, WWL (held at VDD) and WBL (0) (voltage
 # sources with 100 ps edges, no driver resistance); the initial storage-node levels (.ic, then floating).
-# Timing (ns): PC falls and EQ rises 0.2-0.3 (cycle start t0 = 0.2), RWL (selected row, replica row, reference)
-# falls 0.3-0.4; at TR RWL rises (TR..TR+0.1), PC rises and EQ falls (TR+0.1..TR+0.2); window to TR+TW.
-# Output lines: RP view corner T vdd data vsel vbg trwl tsae vrbl vref vrep tq wrongmax tpre ...  (-1 = not
-# reached: the evaluator writes it censored).
+# Two cycles: cycle 1 from 0, cycle 2 from TC = TR + TPRE (evaluated). In each: PC falls 0.2-0.3 (t0 = start +
+# 0.2), WREF rises 0.2-0.3, EQ falls 0.35-0.45, RWL falls 0.3-0.4, RWL rises at TR, PC/EQ/WREF restore
+# TR+0.1..+0.2. Output lines: RP view corner T vdd data vsel vbg trwl tsae vrbl vref vrep tq wrongmax v0 v0r v0p
+# vidle vidler vidlep tsaeoff qdd vsnref tr tend vinp vinn tc tpre (-1 = not reached; the evaluator censors).
 # usage: tclsh rp_deck.tcl -view sch|rcx -corner C -col COL.spice -sa SA.spice -out DECK.spice
 #          -conds {{T VDD} ...} -states {{data vsel vbg} ...}  [-neq 4] [-fault none|sae_short|rep_cut]
-#          [-tr 6] [-tw 4] [-pdk DIR] [-sizes {PREW 1 ...}]
-#   vsel/vbg may be written relative to VDD as "vdd+0.25", "vdd-0.3".
+#          [-tr 7] [-tpre 1.5] [-pdk DIR] [-sizes {NAME VALUE ...}]  (sizes: see `set S` below)
+#   vsel/vbg are Tcl expressions of vdd, e.g. "vdd+0.25", "min(1.2,vdd-0.6)".
 set here [file dirname [file normalize [info script]]]
 proc die {m} { puts stderr "rp_deck: $m"; exit 2 }
 array set O {-view sch -corner tt -neq 4 -fault none -tr 7 -tpre 1.5 -tw 0 -conds {{27 1.8}} -states {{0 0.9 0.8} {1 vdd+0.25 vdd}} -sizes {}}
