@@ -1,6 +1,6 @@
 # Retention of the 2T gain cell in its column (issue #7 item 4)
 
-Regenerate: `make retention` (full set) or `make retention-short` (the CI form, `tests/open/t_62_retention.sh`, not in `make test` while it fails at ss 27 C 1.62 V).
+Regenerate: `make retention` (full set) or `make retention-short` (the CI form, `tests/t_62_retention.sh`).
 `NETLIST=sch|rcx` restricts the netlists, `RET_STANDIN=1` uses the stand-in column
 (`benches/retention/standin_col16.tcl`). Scripts: `benches/retention/` (`prep_netlist.tcl`, `rd_deck.tcl`,
 `ret_deck.tcl`, `run.sh`, `collect.tcl`, `png.tcl`). Outputs: `build/measured/retention.tsv` (held against
@@ -114,113 +114,113 @@ sf 27 C 1.62 V, 8 seeds x 2 cells, worst / spread; experiments in a scratch copy
 | SN contact poly.2 (0.21 um) from the WWL gate instead of 0.06 um (kept) | -0.006 | WWL-SN wiring C 57 -> 53 aF | none: the write strip has the room |
 | WWL -0.27 / -0.30 V (sf) | -0.023 / -0.046 | 0.77 V per V of underdrive | not ours to take: the bench uses the band's worst end, -0.24 V |
 | write L 0.20 (sf) | -0.029 | shorter channel: lower |Vtp|, more tail current | 85 C leakage 3x (fs 85 C 1.98 V: 62 us worst of 8) |
-| **write L 0.18 (sf)** | **-0.046** | | 85 C leakage 6-8x (fs 85 C 1.98 V: 28 us worst of 8; ff 85 C: 51 us worst of 7 seeds) |
+| **write L 0.18 (sf)** | **-0.046** | | 85 C leakage 6-8x (fs 85 C 1.98 V: 28 us worst of 8 seeds, **14.6 us worst of 40**) |
 
-Only the write L moves the level by the 30-50 mV the worst of 40 cells needs without area or a third device:
-L 0.18 um puts the sf/ss 27 C 1.62 V '0' about 25 mV under the limit, and its 85 C leakage still meets the
-20 us row with about 1.3x margin at fs (the hand model, `make build/measured/size_write_drawn.tsv`, predicts
-18.7 us there with the extracted 0.6 fF of SN wiring: the two agree that fs 85 C is on the edge). L 0.20 does
-not clear the '0' limit for 40 cells; L 0.15 (the planted fault) fails 85 C at 4.5 us. **The table's two
-requirements leave a write-L window of about 0.17-0.19 um at the -0.24 V end of the underdrive band.** Even the
-level shifter's goal (-300 +/- 30 mV) would not rescue L 0.25: at -0.27 V its worst of 16 cells is still 0.878 V;
-only the band's centre (-0.30 V, 0.855 V) would. Side effect: the cell pitch falls
-to 1.950 x 0.965 um (45.1 % of our 6T). The goal (>= 200 us at 85 C at every corner) is given up at fs and ff
-for the limits; that is the trade.
+Only the write L moves the level by the 30-50 mV the worst of 40 cells needs without area or a third device.
+The 40-seed run at L 0.18 um (Results) puts the sf 27 C 1.62 V '0' at 0.864 V, 6 mV under the limit, **but fs
+85 C then fails its 20 us row (14.6 us worst of 40)**: the 8-seed probe above (28 us) did not contain the worst
+cells. The hand model (`make build/measured/size_write_drawn.tsv`, with the extracted 0.6 fF of SN wiring)
+predicts 17.9 us there: it saw the edge. L 0.20 does not clear the '0' limit for 40 cells; L 0.15 (the planted
+fault) fails 85 C at 4.5 us. **With the neighbour coupling step of this layout, no write L meets both rows at the
+-0.24 V end of the underdrive band**: L <= 0.18 for the 27 C weak '0', L >= about 0.2 for fs 85 C. L 0.18 is kept
+because its failure is the one the layout can remove (finding 1: a shield between mirrored storage nodes
+measures 27 us); at L 0.25 the failing figure is the written level itself. Even the level shifter's goal
+(-300 +/- 30 mV) would not rescue L 0.25: at -0.27 V its worst of 16 cells is still 0.878 V; only the band's
+centre (-0.30 V, 0.855 V) would. Side effect: the cell pitch falls
+to 1.950 x 0.965 um (45.1 % of our 6T). The goal (>= 200 us at 85 C at every corner) is given up at fs and ff.
 
 ## Results
 
-**Status (this commit):** only the short form has run on the layout netlists:
-- corners tt, ss, ff; 27 and 85 C; VDD 1.62 and 1.98 V; seeds 1..5; rcx and sch.
-- The full set (5 corners x 3 VDD x 40 seeds) did not fit the session: the machine was shared at load
-  average 40-70. `make retention` writes it to `build/reports/retention.md` and rewrites this section's
-  figures, `retention_seeds.tsv` and `retention_distribution.png`.
-- The committed `retention_seeds.tsv` and `retention_distribution.png` come from the short form, 5 seeds.
-  The seeds table covers the worst conditions: ss 27 C 1.62 V, where one seed writes a '0' above Vref - 0.2 V,
-  and ff 85 C 1.98 V.
-- The short form was reproduced by `tests/open/t_62_retention.sh`, not in `make test` while it fails at ss 27 C 1.62 V: same figures, 24 PASS, and 2 FAIL (the ss
-  27 C rows below).
+**Status (this commit, write L 0.18 um):** the full set has run on the extracted column: 5 corners x 27/85 C x
+VDD 1.62/1.8/1.98 x **40 seeds** (rcx, the figures held against the table). The schematic column ran **seeds 1..5
+only** (the machine was shared with two other workers this session; the schematic is printed beside, not held).
+Two rcx processes (fs 85 C, and sf 85 C / fs 27 C for seeds 21..40) ran as parallel halves of the same deck
+(`ret_deck.tcl -seeds`), identical otherwise. `make retention` regenerates all of it;
+`docs/retention_seeds.tsv` and `docs/retention_distribution.png` are from this run.
 
-Short form, from `build/retention/short/report.md`:
-
-Retention per corner/temp/VDD (short form, 5 seeds) (us; '>2000' = not reached in the 2000 us window; worst and median over seeds; active hold: neighbours written the adverse data continuously)
+Retention per corner/temp/VDD (us; '>2000' = not reached in the 2000 us window; worst and median over seeds; active hold: neighbours written the adverse data continuously)
 
 | corner | T | VDD | rcx volt worst / median | rcx read worst / median | sch volt worst / median | sch read worst / median | V0w max (rcx) | V1w min (rcx) | coupling step '0' / '1' (rcx, V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.825 | 1.867 | - / - |
-| tt | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.900 | 2.247 | - / - |
-| tt | 85 | 1.62 | 758.5 / 771.4 | 948.7 / 1089.4 | >2000 / >2000 | >2000 / >2000 | 0.725 | 1.870 | - / - |
-| tt | 85 | 1.98 | 623.0 / 633.1 | 1923.1 / >2000 | 1816.8 / >2000 | >2000 / >2000 | 0.797 | 2.251 | 0.122 / 0.101 |
-| ss | 27 | 1.62 | 0.0 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.876 | 1.877 | - / - |
-| ss | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.954 | 2.255 | - / - |
-| ss | 85 | 1.62 | 843.9 / 847.5 | 781.5 / 947.1 | >2000 / >2000 | >2000 / >2000 | 0.783 | 1.880 | - / - |
-| ss | 85 | 1.98 | 701.1 / 705.6 | 1810.8 / 1988.6 | >2000 / >2000 | >2000 / >2000 | 0.859 | 2.264 | 0.117 / 0.0979 |
-| ff | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.776 | 1.863 | - / - |
-| ff | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.847 | 2.241 | - / - |
-| ff | 85 | 1.62 | 540.2 / 580.3 | 915.9 / 999.4 | 514.2 / 817.0 | 785.7 / 1361.2 | 0.669 | 1.861 | - / - |
-| ff | 85 | 1.98 | 427.5 / 461.4 | 1607.3 / 1744.8 | 442.6 / 700.7 | 1190.9 / >2000 | 0.738 | 2.241 | 0.127 / 0.102 |
+| tt | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.758 | 1.808 | 0.0933 / 0.086 |
+| tt | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.793 | 1.994 | 0.107 / 0.0975 |
+| tt | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.825 | 2.174 | 0.121 / 0.109 |
+| tt | 85 | 1.62 | 353.7 / 445.1 | 700.4 / 811.2 | 485.2 / 837.0 | 798.8 / 1499.3 | 0.656 | 1.808 | 0.102 / 0.0904 |
+| tt | 85 | 1.8 | 311.5 / 396.1 | 942.5 / 1115.6 | 447.5 / 772.0 | 998.1 / 1850.2 | 0.689 | 1.995 | 0.116 / 0.101 |
+| tt | 85 | 1.98 | 271.3 / 348.3 | 1165.1 / 1404.2 | 404.9 / 693.7 | 1171.1 / >2000 | 0.722 | 2.177 | 0.131 / 0.112 |
+| ss | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.839 | 1.813 | 0.0859 / 0.0802 |
+| ss | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.877 | 1.998 | 0.0992 / 0.0915 |
+| ss | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.912 | 2.182 | 0.113 / 0.103 |
+| ss | 85 | 1.62 | 587.6 / 607.5 | 682.3 / 820.7 | >2000 / >2000 | >2000 / >2000 | 0.744 | 1.815 | 0.0946 / 0.0849 |
+| ss | 85 | 1.8 | 533.2 / 552.4 | 1073.2 / 1198.5 | >2000 / >2000 | >2000 / >2000 | 0.780 | 2.002 | 0.108 / 0.096 |
+| ss | 85 | 1.98 | 478.5 / 497.0 | 1467.8 / 1578.8 | >2000 / >2000 | >2000 / >2000 | 0.814 | 2.191 | 0.123 / 0.107 |
+| ff | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.675 | 1.801 | 0.101 / 0.0923 |
+| ff | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.706 | 1.987 | 0.115 / 0.104 |
+| ff | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.738 | 2.174 | 0.13 / 0.115 |
+| ff | 85 | 1.62 | 64.7 / 117.2 | 175.0 / 302.0 | 44.5 / 78.9 | 90.4 / 171.7 | 0.566 | 1.798 | 0.111 / 0.0926 |
+| ff | 85 | 1.8 | 54.3 / 99.1 | 217.4 / 380.2 | 40.6 / 71.8 | 108.0 / 203.6 | 0.598 | 1.983 | 0.125 / 0.103 |
+| ff | 85 | 1.98 | 45.2 / 82.8 | 256.6 / 452.7 | 37.0 / 65.1 | 123.7 / 232.4 | 0.630 | 2.169 | 0.14 / 0.114 |
+| sf | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.864 | 1.808 | 0.0822 / 0.0759 |
+| sf | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.901 | 1.992 | 0.0955 / 0.0867 |
+| sf | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.938 | 2.178 | 0.109 / 0.0977 |
+| sf | 85 | 1.62 | 621.1 / 633.9 | 651.4 / 810.1 | >2000 / >2000 | >2000 / >2000 | 0.761 | 1.805 | 0.0913 / 0.0804 |
+| sf | 85 | 1.8 | 565.5 / 577.9 | 1046.0 / 1199.6 | >2000 / >2000 | >2000 / >2000 | 0.799 | 1.995 | 0.105 / 0.0909 |
+| sf | 85 | 1.98 | 509.8 / 521.8 | 1443.8 / 1592.2 | >2000 / >2000 | >2000 / >2000 | 0.833 | 2.177 | 0.119 / 0.102 |
+| fs | 27 | 1.62 | 1956.9 / >2000 | >2000 / >2000 | 1083.2 / 1957.8 | 1881.0 / >2000 | 0.633 | 1.810 | 0.106 / 0.0973 |
+| fs | 27 | 1.8 | 1636.6 / >2000 | >2000 / >2000 | 986.7 / 1783.5 | >2000 / >2000 | 0.665 | 1.991 | 0.121 / 0.109 |
+| fs | 27 | 1.98 | 1336.1 / >2000 | >2000 / >2000 | 849.8 / 1503.2 | >2000 / >2000 | 0.697 | 2.178 | 0.135 / 0.121 |
+| fs | 85 | 1.62 | 20.6 / 39.9 | 60.7 / 113.0 | 13.4 / 23.7 | 28.7 / 54.4 | 0.530 | 1.807 | 0.116 / 0.0915 |
+| fs | 85 | 1.8 | 17.5 / 33.8 | 74.5 / 139.9 | 12.4 / 22.0 | 34.2 / 64.1 | 0.563 | 1.993 | 0.13 / 0.102 |
+| fs | 85 | 1.98 | 14.6 / 28.3 | 87.6 / 165.2 | 11.6 / 20.3 | 39.0 / 73.0 | 0.595 | 2.181 | 0.145 / 0.112 |
 
 Worst over VDD per corner/temp against the hand prediction (analysis/size_write.tcl, worst VDD, tt_mm worst-of-40 factors)
 
 | corner | T | volt rcx | volt sch | volt hand | read rcx | read sch | read hand | availability rcx |
 |---|---|---|---|---|---|---|---|---|
 | tt | 27 | >2000 | >2000 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
-| tt | 85 | 623.0 | 1816.8 | 592.1 | 948.7 | >2000 | 871.0 | 0.99795 |
-| ss | 27 | 0.0 | >2000 | >2000 | >2000 | >2000 | >2000 | -inf |
-| ss | 85 | 701.1 | >2000 | 696.6 | 781.5 | >2000 | 854.4 | 0.99817 |
+| tt | 85 | 271.3 | 404.9 | 426.7 | 700.4 | 798.8 | 815.1 | 0.99528 |
+| ss | 27 | >2000 | >2000 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
+| ss | 85 | 478.5 | >2000 | 977.3 | 682.3 | >2000 | 1379.1 | 0.99733 |
 | ff | 27 | >2000 | >2000 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
-| ff | 85 | 427.5 | 442.6 | 347.3 | 915.9 | 785.7 | 615.0 | 0.99701 |
+| ff | 85 | 45.2 | 37.0 | 55.6 | 175.0 | 90.4 | 141.1 | 0.97165 |
+| sf | 27 | >2000 | >2000 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
+| sf | 85 | 509.8 | >2000 | 1058.2 | 651.4 | >2000 | 1415.4 | 0.99749 |
+| fs | 27 | 1336.1 | 849.8 | 1329.2 | >2000 | 1881.0 | >2000 | 0.99904 |
+| fs | 85 | 14.6 | 11.6 | 17.9 | 60.7 | 28.7 | 46.3 | 0.91229 |
 
-Disturbance (seed 1, V, towards failure) over all conditions: neighbour-data coupling step '1' up to 0.102, '0' up to 0.127; per-cycle drift in the periodic state: '1' nbr -0.00082..3.9e-06, tog -0.00052..-0.0001; '0' nbr -6.1e-07..1.6e-05, tog -1.4e-05..-1.7e-07 V/cycle
-worst condition: rcx ff 85 1.98
+Disturbance (seed 1, V, towards failure) over all conditions: neighbour-data coupling step '1' up to 0.121, '0' up to 0.145; per-cycle drift in the periodic state: '1' nbr -0.0018..0.00044, tog -0.001..-5.6e-07; '0' nbr -1.6e-05..2e-05, tog -4.1e-05..2.1e-05 V/cycle
+worst condition: rcx fs 85 1.98
 
-
-Hand prediction: `analysis/size_write.tcl` (`build/measured/size_write.tsv`), worst VDD, worst of 40 from the
-tt_mm factors. sch = xschem netlist (no parasitics). The coupling step is "-" where no disturbance run was
-made; in the short form it runs only at 85 C 1.98 V.
-
-### Findings
-1. **ss 27 C 1.62 V fails at once (rcx; retention_voltage = 0, row FAIL).**
-   - The written '0' of one of the 5 rcx cells is 0.876 V, above Vref - 0.2 V = 0.870 V. The criterion then
-     counts retention as 0; leakage plays no part.
-   - The schematic writes 0.844 V. The extracted netlist is about 30 mV higher: the release feedthrough
-     through the extracted WWL-SN capacitance is 0.060 fF, plus the gate overlap.
-   - With 40 seeds the margin can only shrink.
-   - What would fix it:
-     - more underdrive: the -0.24 V end of the band gives the weak '0' (Release 3 level shifter; -0.30 V
-       nominal writes ~60 mV lower);
-     - less release feedthrough: a slower WWL release edge or a smaller WWL-SN overlap in the cell;
-     - more SN capacitance (the hand analysis has no Cextra);
-     - placing the read reference higher than VDD - 0.55 V. That is a Release 3 reference choice and needs
-       the '1' side margin rechecked.
-2. **85 C: 427-844 us worst of 5 on rcx** (limit 20 us, goal 200 us), at every corner and VDD.
-   - The limiting case is the '0' with WBL = VDD.
-   - It is shorter than the schematic (tt 85 C: 623 vs 1817 us): the neighbours' data coupling (0.12 V of
-     the 0.3 V budget) exists only in the layout.
-   - The hand prediction (no coupling, worst of 40) is within -9..+49 % of rcx.
-3. **27 C: > 2000 us** everywhere except finding 1. The goal (>= 2 ms at 27 C) is met at tt, ff and 4 of 5
-   ss cells.
-4. **Neighbour coupling.** When the adjacent rows' storage nodes flip to the adverse data, the target SN
-   moves by 0.12-0.13 V ('0') or 0.10 V ('1') in the rcx netlist. In the schematic it is 0. It is the
-   largest layout effect on retention. A wider SN-SN spacing or a shield line (VSS or WBL) between mirrored
-   storage nodes would return most of the 0.3 V budget.
-5. **Per-access drift.** With the neighbours in a periodic state it is not resolved:
-   - nbr: -6e-7 to +1.6e-5 V per cycle ('0'), within the numerical scatter;
-   - tog: negative, because toggling spends half the time at the benign WBL level.
-6. **Planted fault** (extracted column with write L = 0.15, gca_col16_lwmin): 85 C, 1.98 V, seeds 1..5,
-   worst 11.8 us at ff and 4.5 us at fs. Both are below the 20 us limit, so the row FAILs.
-   - Seed 1 alone gives 31.7 us at ff, which passes. This is why the short form runs the fault on 5 seeds at
-     ff and fs.
-   - The same fault at tt/ss 85 C (231-616 us) and at every 27 C condition passes.
-   - **The brief's L-cut fault is caught only at the fast-p corners at 85 C.**
+### Findings (write L 0.18 um)
+1. **fs 85 C fails retention_voltage: 14.6 us worst of 40 at 1.98 V (17.5 us at 1.8 V, 20.6 us at 1.62 V)
+   against the 20 us limit; availability 0.912 against 0.936.** Every other row passes. The failing cell is a
+   '0' held with WBL = VDD (the subthreshold current of the write device from WBL) whose droop budget of 0.3 V
+   starts with the **neighbour coupling step, 0.145 V** at fs 85 C 1.98 V: when the two adjacent rows' storage
+   nodes flip to the adverse data, the target moves by half its budget through the SN-SN capacitance of the
+   mirrored neighbour (80 aF, plus 16 aF to the other side), which the schematic does not have.
+   - What would fix it, measured: the same bench with those two SN-SN capacitances moved to ground (what a
+     grounded shield between mirrored storage nodes does) gives **27.0 us** for the worst cell (seed 33, was
+     14.6 us) and 29.2 us for the next (seed 23, was 16.0 us): above the limit with 1.35x margin. The layout
+     change (a shield or more SN-SN spacing across the RBL edge of a row pair) is the next step; it was not
+     drawn this session.
+   - The schematic figure is lower still (11.6 us, 5 seeds): without the extracted wiring C (0.6 fF) the
+     leakage discharges a smaller node. The hand model (17.9 us with the extracted C) sits between.
+2. **27 C: every corner passes**; the weak '0' that failed at L 0.25 is now at most **0.864 V at sf 1.62 V**
+   (limit 0.870 V, 6 mV margin; ss 0.839 V). fs 27 C is the shortest 27 C figure: 1336 us (limit 200 us).
+3. **85 C elsewhere:** tt 271 us, ss 479 us, sf 510 us, ff 45 us (limit 20 us).
+4. The brief's write-L fault (L 0.15) still fails (short form: ff/fs 85 C, `make retention-short`).
 
 ### Goal check (>= 2 ms at 27 C, >= 200 us at 85 C, worst of 40, every corner)
-- 85 C: met by the short form at tt, ss and ff (worst 427 us, ff 1.98 V). sf and fs are not yet run; the
-  hand analysis puts fs lowest (150 us, below the goal).
-- 27 C: missed at ss 1.62 V (finding 1: written-'0' level, not leakage).
-- What would reach the goal everywhere:
-  - the write-level margin of finding 1;
-  - against the fs 85 C leakage of a '0' held with WBL = VDD (subthreshold current from WBL through the
-    write device), a longer write L outside the non-physical 0.35-0.5 um bins, e.g. 0.75 um. It costs
-    write level: 1.18 V at ss 27 C in the hand table, which fails the '0' criterion unless the underdrive
-    grows. So L alone does not do it: it takes L with underdrive, or an idle WBL level at VDD/2 (halves the
-    Vds of the '0' leakage), or more SN capacitance.
+- 27 C: met at tt, ss, ff, sf; missed at fs (1336 us).
+- 85 C: met at tt, ss, sf; missed at ff (45 us) and fs (14.6 us, which also misses the limit).
+- The trade that sets it: the write L window (section "Write L"). A shorter L writes a lower '0' (27 C criterion)
+  and leaks more at 85 C. Removing the neighbour coupling step (finding 1) returns about 0.1-0.15 V of the 0.3 V
+  budget and about doubles the 85 C figures; with it, L could move back towards 0.2 um only if the written '0'
+  also came down (more underdrive than -0.24 V or a higher read reference, both outside this cell).
+
+### What the real write path changes (docs/write_test.md, issue #8)
+- Written '0': the real level shifter holds WWL at -0.27..-0.36 V (not -0.24 V) for 7.9-8.3 ns and writes the '0'
+  23-81 mV lower than this bench; the '0' figures here are on the safe side.
+- Written '1': the WBL follower drives '1' from VDD - 0.45 V, so the real '1' lands at VDD - 0.14..0.22 V, 0.31-0.43 V
+  below this bench's VDD + 0.2 V. The '1' criteria here ('1' droop from min(V1w, VDD); read current) are therefore
+  optimistic for the real path; the '1' side has to be re-run with WBL('1') = VDD - 0.45 V (not done this session).
