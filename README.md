@@ -28,7 +28,10 @@ kit under `$PDK_ROOT` (default `/opt/pdk`). Every package named in the brief is 
 `make signoff` (all cells of `signoff/cellsets/*.tsv`), `make fuzz` (50 fixed-seed random legal parameter
 sets per generator family; `FUZZ_SEED=`, `FUZZ_N=`), `make faults` (planted faults), `make layoutcheck`,
 `make device-table` / `size-write` / `spec-check` (hand analysis, `analysis/`), `make extract` (Magic C+R extraction of the gain-cell arrays -> `build/extract/NAME/NAME_rcx.spice`),
-`make cell-pitch` (drawn gain-cell pitch, rule per dimension, area ratio), `make mismatch`
+`make cell-pitch` (drawn gain-cell pitch, rule per dimension, area ratio), `make retention` / `retention-short`
+(retention Monte Carlo on the extracted column, docs/retention.md), `make pattern` / `pattern-short`, `make write-test` /
+`write-test-short` (write through the real level shifter and WBL driver, docs/write_test.md), `make read-path` /
+`read-path-short` (read path, docs/read_path.md; not yet part of `make`), `make mismatch`
 (N=200 offset Monte Carlo), `make area-table` (6T reference vs 2T floorplan).
 
 ## Benchmark

@@ -54,6 +54,20 @@ The short form on an idle 2-core CI machine, estimated the same way, is about 26
 - the number of column instances (2, one per worst WBL level);
 - transient max step 20 us.
 
+### Full set, session 3 (2026-12-16, write L 0.18, shared machine)
+The machine ran two helper sessions' benches beside this (load average 17-28 on 8 cores), so these are not idle
+figures. ngspice processes: 5 rd (DC thresholds) + 10 rcx + 10 sch (one per netlist, corner, temperature).
+- rd decks: 30 s wall / 43 s CPU each at load 2 (first attempt), 740 s wall / 360 s CPU each at load 15-20. Under
+  that load the CPU time per process grew 8x, not only the wall time: the processes compete for cache and memory
+  bandwidth, so "core-seconds" measured on a loaded machine overstate the idle cost.
+- rcx MC deck (3 VDD x 40 seeds x 4 cells, plus 3 disturbance windows x 3 VDD): about 50 min wall each at load
+  20-28 (about 0.45 min per seed loop of 3 transients). Two rcx decks were split into seed halves to finish
+  sooner (same deck, `-seeds`).
+- sch MC deck: stopped after 5 seeds (about 15 min each at load 25, including the disturbance windows).
+- Total for the rcx set: about 75 min wall from start to the last half.
+The aim (full set under 5 min on 8 idle cores) remains unmeasured: the machine was never idle while it ran. By the
+idle per-transient cost of session 2 (rcx 1.5 s, sch 0.7 s) the set is ~3000 core-s, i.e. 6-7 min on 8 idle cores.
+
 ## `make test` after Release 2 work (session 2, 2026-12-16, not an idle machine)
 Clean clone of 3ef823a, `JOBS=8 bash .ci/run` while five helper sessions kept the load average at 10-100:
 **1241 s wall (20 min 41 s), 40 min user CPU**, 661 passed, 2 failed (both fixed after: the SN-WBL bridge fault
