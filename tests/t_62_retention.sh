@@ -1,13 +1,11 @@
 #!/usr/bin/env bash
-# NOT RUN BY `make test` (tests/run.sh runs tests/t_*.sh only): on the extracted column the written weak '0' at ss 27 C
-# VDD 1.62 V (seed 4) lands at 0.876 V, above Vref - 0.2 V = 0.870 V, so retention_voltage reads 0 there and this
-# test FAILS (2 rows). Issue #7 stays open on it; run it by hand: bash tests/open/t_62_retention.sh
 # Retention benches, short form (make retention-short): tt ss ff x 27/85 C x VDD 1.62/1.98 x seeds 1..5 on the
 # extracted (rcx) and schematic (sch) column netlists. Each retention/availability row of the rcx netlist is
 # held against spec/spec.tsv through signoff/spec_check.tcl; the report must carry both netlists' figures;
 # censored figures print as ">2000", never 2000; the planted fault (write L cut to 0.15 in the rcx netlist)
-# must fail a retention row.
-cd "$(dirname "$0")/../.."
+# must fail a retention row. The short form holds tt/ss/ff; the full set (`make retention`, docs/retention.md)
+# adds sf/fs and 40 seeds, and its figures (fs 85 C fails at write L 0.18) are reported there, not here.
+cd "$(dirname "$0")/.."
 w=build/test-logs/t62; mkdir -p $w
 rm -f build/measured/retention_short.tsv build/reports/faults_retention.tsv
 make -s retention-short > $w/make.log 2>&1 && echo "PASS: make retention-short" || { echo "FAIL: make retention-short - $(grep -m1 -iE 'error|run.sh' $w/make.log)"; exit 0; }
