@@ -132,6 +132,18 @@ drop 18 mV), abs_gap 280 mV, V1 min 1.879 V, V0 max 0.785 V, read loss 2.2 uV/ac
 previous plan revision (no clamped write before the reference points), whose write half-select figure
 (46 uV over a single access) is the neighbour-row kick this revision removes; it is not a loss figure.
 
+gca_16x16, **extracted** (rcx, resistors merged; M = 4; write L 0.18 cell; session 3, 2026-12-16), one transient of
+201 cycles each, ~37 min wall per run at load 6-14:
+
+| corner | T (C) | VDD | WWL | netlist | bits | loss wr / rd (uV) | budget (uV) | margin (mV) | abs_gap (mV) | min '1' drop / max '0' drop (mV) | V1 min / V0 max |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.34 / 0.41 | 15 | 305 | 202 | 367 / 62 | 1.864 / 0.781 |
+| ss | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.49 / 0.61 | 15 | 276 | 205 | 346 / 70 | 1.874 / 0.852 |
+| ff | 85 | 1.8 | -0.3 | rcx | 1024/1024 | 4.89 / 4.65 | 150 | 395 | 290 | 438 / 43 | 1.845 / 0.609 |
+
+Still to run on the 16x16 (extracted): tt 85 C, ss 85 C, ff 27 C, and the VDD / WWL ends (tt 1.62 V, ss 1.62 V with
+WWL -0.24 V, ff 85 C 1.98 V), which were running at the end of session 3; and the schematic set.
+
 **Not yet measured:** the gca_16x16 full set (`make pattern`: sch tt/ss/ff x 27/85 C, rcx with the VDD and
 WWL ends). Two attempts on 2026-12-16 did not complete: the first ran at a machine load of 60-110 (about
 100 ns of simulated time per 10 min per run) and was terminated from outside at 06:25; from 06:42 every
