@@ -140,9 +140,12 @@ gca_16x16, **extracted** (rcx, resistors merged; M = 4; write L 0.18 cell; sessi
 | tt | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.34 / 0.41 | 15 | 305 | 202 | 367 / 62 | 1.864 / 0.781 |
 | ss | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.49 / 0.61 | 15 | 276 | 205 | 346 / 70 | 1.874 / 0.852 |
 | ff | 85 | 1.8 | -0.3 | rcx | 1024/1024 | 4.89 / 4.65 | 150 | 395 | 290 | 438 / 43 | 1.845 / 0.609 |
+| tt | 27 | 1.62 | -0.3 | rcx | 1024/1024 | 0.03 / 0.59 | 15 | 288 | 207 | 345 / 57 | 1.692 / 0.737 |
+| ss | 27 | 1.62 | -0.24 | rcx | 1024/1024 | 0.02 / 0.48 | 15 | 258 | 101 | 322 / 64 | 1.701 / 0.850 |
+| ff | 85 | 1.98 | -0.3 | rcx | 1024/1024 | 6.62 / 6.46 | 150 | 413 | 304 | 461 / 48 | 2.017 / 0.652 |
 
-Still to run on the 16x16 (extracted): tt 85 C, ss 85 C, ff 27 C, and the VDD / WWL ends (tt 1.62 V, ss 1.62 V with
-WWL -0.24 V, ff 85 C 1.98 V), which were running at the end of session 3; and the schematic set.
+(The second run of each group ran as its own ngspice process from the same deck, control block cut to that run.)
+Still to run on the 16x16 (extracted): tt 85 C, ss 85 C, ff 27 C, and the schematic set (`make pattern`).
 
 **Not yet measured:** the gca_16x16 full set (`make pattern`: sch tt/ss/ff x 27/85 C, rcx with the VDD and
 WWL ends). Two attempts on 2026-12-16 did not complete: the first ran at a machine load of 60-110 (about
