@@ -105,3 +105,13 @@ resistors add no devices but many nodes and stiff 0.1-1 ps poles; they cost 10x 
 pole). At the load seen on 2026-12-16 (60-110) it did not finish in 85 min.
 `make pattern-short` / `tests/t_64_pattern.sh` (4 runs of gca_4x4 rcx, M = 8, in 3 groups, + the planted fault at M = 2):
 about 1 min on 2 idle cores; measured 6 min 13 s at load ~30.
+
+## `make test` on 2 cores, session 3 (2026-12-16, loaded machine)
+Clean clone of 2891ba2, `taskset -c 6,7 env JOBS=2 bash .ci/run`, while the other six cores ran retention and
+16x16 pattern benches (load 6-14). Per test (s): t_10 508, t_12 103, t_15 2, t_18/t_20/t_30/t_40/t_41/t_45/t_50-54
+together ~300, t_60 113, t_64 531, t_70 8, t_80 115, **t_85 1144**, then t_86 and t_90-92 (about 5 and 3 min
+in earlier runs). t_62 (retention short form, added back this session) failed at once in that clone (a commit
+slip: the edited test was not in the rename commit; fixed in 20736d4) and costs 286 s at JOBS=4 on the loaded
+machine. The total is therefore about 55-60 min on two loaded cores: over the 20-minute aim and close to the
+60-minute limit. To trim first: t_85 (the WBL driver short form, 3 corners x 2 T x 3 VDD + 8 MC seeds) and t_64.
+An idle 2-core run has not been measured.
