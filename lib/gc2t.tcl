@@ -25,7 +25,8 @@ namespace eval ::uct::gc2t {
     namespace path ::uct
     # lw 0.18, not the Release 1 hand choice 0.25: the extracted column's weak '0' at slow-p corners, 27 C,
     # 1.62 V, WWL -0.24 V lies above the table's Vref - 0.2 V at L 0.25 (release feedthrough the hand model
-    # lacks), and below it at 0.18, where the 85 C leakage still meets its row (docs/retention.md, "Write L").
+    # lacks), and below it at 0.18. The price is 85 C leakage: fs 85 C misses its 20 us row (14.6 us) until the
+    # neighbour SN-SN coupling is shielded (docs/retention.md, "Write L" and finding 1).
     variable defaults [dict create ww 0.42 lw 0.18 wr 0.42 lr 0.15]
 
     proc check {user} {
