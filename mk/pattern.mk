@@ -13,7 +13,7 @@
 # mk/extract.mk exists.
 PATTERN_SRC ?= $(if $(wildcard mk/extract.mk),real,standin)
 PAT := $(B)/pattern
-PAT_TOOLS := benches/pattern/pattern.tcl benches/pattern/pattern_eval.tcl benches/pattern/rawread.tcl
+PAT_TOOLS := benches/pattern/pattern.tcl benches/pattern/pattern_eval.tcl benches/pattern/readbits.tcl benches/pattern/rawread.tcl
 .PHONY: pattern pattern-short
 ALL_EXTRA += $(B)/measured/pattern.tsv
 

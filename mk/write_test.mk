@@ -9,7 +9,7 @@
 #                          -> build/measured/write_test_short.tsv
 # WT_JOBS: parallel ngspice processes (default JOBS, else 2).
 WT := $(B)/write_test
-WT_TOOLS := benches/pattern/pattern.tcl benches/pattern/write_eval.tcl benches/pattern/rawread.tcl \
+WT_TOOLS := benches/pattern/pattern.tcl benches/pattern/write_eval.tcl benches/pattern/readbits.tcl benches/pattern/rawread.tcl \
   benches/pattern/write_test.sh benches/wwl_ls/rmerge.tcl
 WT_NETS := $(B)/extract/gca_4x4/gca_4x4_rcx.spice gca_4x4 $(B)/extract/wwl_ls/wwl_ls_rcx.spice \
   $(B)/extract/wbl_drv/wbl_drv_rcx.spice

@@ -4,8 +4,8 @@
 #        ?-thr 0.2? ?-detail FILE?
 # Prints one TSV row (no header) per run_T_VDD_WWL.raw in RUNDIR; `-header 1` prints the header only.
 #
-# Read decision (an ideal sampling comparator, bench side): RBL is sampled at the end of precharge/start of the
-# RWL fall (3.0 ns into the read cycle) and at 3.0 ns + tsense; the bit is '1' when the drop exceeds thr.
+# Read decision: readbits.tcl (shared with write_eval.tcl): RBL sampled at 3.0 ns into the read cycle and at
+# 3.0 ns + tsense; the bit is '1' when the drop exceeds thr.
 # Read margin = smallest '1' drop - largest '0' drop (worst '1' against worst '0' over all reads of the run);
 # abs_gap = lowest RBL of a '0' - highest RBL of a '1' at the sense time (> 0: one absolute reference exists).
 # Half-select loss per access, from storage-node voltages at the clamp reference points (plan.tsv type K: every
@@ -19,6 +19,7 @@
 # so a cell half-selected in every cycle for the whole specified retention time stays within the 0.3 V droop.
 # pass: every bit read as written, worst loss per access under budget, read margin >= 50 mV (spec sa_resolve).
 source [file join [file dirname [info script]] rawread.tcl]
+source [file join [file dirname [info script]] readbits.tcl]
 set opt [dict create -tsense 1e-9 -thr 0.2 -detail "" -header 0 -corner ? -netlist ? -cell ?]
 foreach {k v} $argv { dict set opt $k $v }
 set cols {corner temp_C vdd_V wwl_V netlist cell fault bits_ok bits_total hs_wr_uV hs_rd_uV
@@ -46,12 +47,6 @@ foreach raw [lsort [glob -nocomplain $dir/run_*.raw]] {
     if {$det ne ""} { puts $det "[dict get $opt -corner] $tc $vdd $vw incomplete run: $np points" }
     continue
   }
-  proc at {name t} {
-    upvar d d
-    global GRID
-    set k [expr {round($t / $GRID)}]
-    return [lindex [dict get $d [string tolower $name]] $k]
-  }
   # storage-node probes: sn_R_C (a fault may replace one by the net it is shorted to)
   for {set r 0} {$r < $R} {incr r} { for {set c 0} {$c < $C} {incr c} {
     set sn($r,$c) v(sn_${r}_$c)
@@ -65,12 +60,10 @@ foreach raw [lsort [glob -nocomplain $dir/run_*.raw]] {
     lassign $row cyc ty r p data
     set t0 [expr {$cyc * $TCLK}]; set t1 [expr {$t0 + $TCLK}]
     if {$ty eq "R"} {
-      for {set c 0} {$c < $C} {incr c} {
-        set want [string index $data $c]
-        set vpre [at v(rbl$c) [expr {$t0 + 3e-9}]]
-        set vs [at v(rbl$c) [expr {$t0 + 3e-9 + $ts}]]
-        set drop [expr {$vpre - $vs}]
-        set got [expr {$drop > $thr}]
+      set c -1
+      foreach bit [read_cycle $t0 $data $C $ts $thr] {
+        incr c
+        lassign $bit want got drop vs
         incr tot
         set vsn [at $sn($r,$c) [expr {$t0 + 2.9e-9}]]
         if {$want} {

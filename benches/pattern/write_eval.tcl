@@ -4,7 +4,7 @@
 #        ?-detail FILE?
 # Prints one TSV row (no header) per run_T_VDD_WWL.raw in RUNDIR; `-header 1` prints the header only.
 #
-# Read decision as pattern_eval.tcl (an ideal sampling comparator, bench side): RBL sampled at 3.0 ns into the
+# Read decision: readbits.tcl, shared with pattern_eval.tcl (an ideal sampling comparator, bench side): RBL sampled at 3.0 ns into the
 # read cycle and 3.0 ns + tsense later; '1' when it dropped by more than thr. read_margin = smallest '1' drop -
 # largest '0' drop.
 # Written levels: the storage node of every cell written (on the real path: every cell whose row and column
@@ -19,6 +19,7 @@
 # the word line starts to rise.
 # pass: every bit read as written, every written level inside its criterion, read margin >= 50 mV.
 source [file join [file dirname [info script]] rawread.tcl]
+source [file join [file dirname [info script]] readbits.tcl]
 set opt [dict create -tsense 1e-9 -thr 0.2 -detail "" -header 0 -corner ? -netlist ? -cell ?]
 foreach {k v} $argv { dict set opt $k $v }
 set cols {corner temp_C vdd_V wwl_V path netlist cell fault bits_ok bits_total v0_max_V v0_min_V v1_min_V v1_max_V
@@ -56,11 +57,6 @@ foreach raw $raws {
     puts [join [concat $id 0 0 [lrepeat [expr {[llength $cols] - 11}] -] no] \t]
     if {$det ne ""} { puts $det "$id incomplete run: $np points" }
     continue
-  }
-  proc at {name t} {
-    upvar d d
-    global GRID
-    return [lindex [dict get $d [string tolower $name]] [expr {round($t / $GRID)}]]
   }
   # time below vth of a waveform between t0 and t1, crossings interpolated
   proc tbelow {name t0 t1 vth} {
@@ -121,12 +117,10 @@ foreach raw $raws {
       }
     }
     if {$ty eq "R"} {
-      for {set c 0} {$c < $C} {incr c} {
-        set want [string index $data $c]
-        set vpre [at v(rbl$c) [expr {$t0 + 3e-9}]]
-        set vs [at v(rbl$c) [expr {$t0 + 3e-9 + $ts}]]
-        set drop [expr {$vpre - $vs}]
-        set got [expr {$drop > $thr}]
+      set c -1
+      foreach bit [read_cycle $t0 $data $C $ts $thr] {
+        incr c
+        lassign $bit want got drop vs
         incr tot
         if {$want} { set min1 [expr {min($min1, $drop)}] } else { set max0 [expr {max($max0, $drop)}] }
         if {$got == $want} { incr ok } elseif {$det ne ""} {
