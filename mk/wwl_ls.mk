@@ -4,7 +4,7 @@
 #   make wwl-ls-short    CI form (tests/t_80_wwl_ls.sh): rcx, tt ss ff, 27/85 C, the two band-bounding runs,
 #                        seeds 1..3 -> build/wwl_ls/short/measured.tsv
 #   make wwl-ls-hand     hand analysis (analysis/wwl_ls.tcl) -> build/reports/wwl_ls_hand.txt
-#   make datasheet-wwl-ls  CACE datasheet (benches/wwl_ls/cace/wwl_ls.yaml) -> docs/wwl_ls_datasheet/
+#   make datasheet-wwl-ls  CACE datasheet (benches/wwl_ls/cace/wwl_ls.yaml) -> docs/wwl_ls_datasheet.md, docs/wwl_ls_cace/*.png
 # The block is signed off with the other cells (signoff/cellsets/wwl_ls.tsv); its extraction and the array's
 # (mk/extract.mk) feed the bench. WWL_JOBS: parallel ngspice processes (default: JOBS or nproc).
 WWLB := $(B)/wwl_ls
@@ -43,4 +43,4 @@ $(B)/reports/wwl_ls_hand.txt: analysis/wwl_ls.tcl analysis/wwl_ls_caps.tsv block
 $(B)/reports/faults.tsv: $(B)/extract/gca_16x16/gca_16x16_rcx.spice benches/wwl_ls/run.sh benches/wwl_ls/deck.tcl
 
 datasheet-wwl-ls: $(B)/measured/wwl_ls.tsv
-	@benches/wwl_ls/cace/run_cace.sh docs/wwl_ls_datasheet
+	@benches/wwl_ls/cace/run_cace.sh docs

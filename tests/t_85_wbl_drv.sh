@@ -69,3 +69,13 @@ sed 's/minimum: {value: 60, fail: true}/minimum: {value: 55, fail: true}/' bench
 tclsh benches/wbl_drv/cace/limits.tcl $w/cace_bad.yaml spec/derived/wbl_drv.tsv > $w/cace_bad.log 2>&1 \
   && echo "FAIL: limits check accepted a CACE phase-margin limit of 55 deg" \
   || echo "PASS: limits check rejects a planted CACE limit change ($(grep -m1 differ $w/cace_bad.log))"
+# --- censoring: a WBL that is not settled at the end of its window is reported ">window", never the window
+# number, ranks as the worst settle, and fails the spec check (planted bench rows, no simulation)
+pl=$w/planted_cens; rm -rf $pl; mkdir -p $pl/rcx
+printf 'rcx\ttt\t27\t1.8\tsettle1_ns\t>9.500\nrcx\ttt\t27\t1.62\tsettle1_ns\t9.400\nrcx\ttt\t27\t1.8\tsettle0_ns\t0.300\n' > $pl/rcx/tt.tsv
+tclsh benches/wbl_drv/collect.tcl -dir $pl -measured $pl/m.tsv -report $pl/r.md > $pl/log 2>&1
+s=$(awk -F'\t' '$1=="wbl_settle" && $2=="tt" {print $4}' $pl/m.tsv 2>/dev/null)
+if [ "$s" = ">9.500" ] && ! tclsh signoff/spec_check.tcl -spec spec/spec.tsv -derived spec/derived/wbl_drv.tsv -out $pl/spec.tsv $pl/m.tsv >/dev/null 2>&1 \
+   && grep -qP '^wbl_settle\ttt\t27\t.*\tFAIL' $pl/spec.tsv; then
+  echo "PASS: an unsettled WBL is reported censored ('$s' ns, worse than 9.400 at another VDD) and fails wbl_settle"
+else echo "FAIL: WBL settle censoring - measured '$s'"; fi

@@ -260,14 +260,21 @@ if {$O(-mc) > 0} {
                 set vf [expr {$w ? $vref : 0.0}]
                 set vend ""
                 foreach l $d { if {[lindex $l 0] >= $tend} { set vend [lindex $l 1]; break } }
-                set last $t0
+                set last $t0; set out 1
                 foreach l $d {
                     set t [lindex $l 0]
                     if {$t < $t0} continue
                     if {$t > $tend} break
-                    if {abs([lindex $l 1] - $vf) > 0.010} { set last $t }
+                    set out [expr {abs([lindex $l 1] - $vf) > 0.010}]
+                    if {$out} { set last $t }
                 }
-                put $T $V settle${w}_ns [format %.3f [expr {($last - $t0)*1e9}]]
+                # still outside the band at the window's end: not settled inside the window -> censored
+                # (">" the window length), never the window number
+                if {$out} {
+                    put $T $V settle${w}_ns ">[format %.3f [expr {($tend - $t0)*1e9}]]"
+                } else {
+                    put $T $V settle${w}_ns [format %.3f [expr {($last - $t0)*1e9}]]
+                }
                 put $T $V wbl${w}_V [format %.4f $vend]
                 put $T $V err${w}_at_release_mV [format %.2f [expr {($vend - $vf)*1000}]]
                 # storage node of row 5 after the WWL release of this window (release edge 12.5-12.7 ns, next window at 12.9 ns)

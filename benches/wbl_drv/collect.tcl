@@ -28,12 +28,16 @@ proc vals {tag c t key} {
     foreach r $R { lassign $r g cc tt v k x; if {$g eq $tag && $cc eq $c && $tt eq $t && $k eq $key} { lappend out [list $v $x] } }
     return $out
 }
+# a censored figure ">x" (not reached inside the simulated window: bench.tcl) is a lower bound: it ranks above
+# every number <= x, and stays ">x" in the tables (spec_check fails it against an upper limit it cannot meet)
+proc key {x} { if {[string index $x 0] eq ">"} { return [expr {[string range $x 1 end] + 1e-9}] }; return $x }
+proc worse {a b how} { expr {$how eq "max" ? [key $a] > [key $b] : [key $a] < [key $b]} }
 # worst over VDD: {value vdd}
 proc worst {tag c t key how} {
     set best ""
     foreach p [vals $tag $c $t $key] {
         lassign $p v x
-        if {$best eq "" || ($how eq "max" && $x > [lindex $best 0]) || ($how eq "min" && $x < [lindex $best 0])} { set best [list $x $v] }
+        if {$best eq "" || [worse $x [lindex $best 0] $how]} { set best [list $x $v] }
     }
     return $best
 }
@@ -56,8 +60,8 @@ foreach c $corners {
             set x {}; set s {}
             foreach k $keys {
                 set a [worst rcx $c $t $k $how]; set b [worst sch $c $t $k $how]
-                if {$a ne "" && ($x eq "" || ($how eq "max" ? [lindex $a 0] > [lindex $x 0] : [lindex $a 0] < [lindex $x 0]))} { set x $a }
-                if {$b ne "" && ($s eq "" || ($how eq "max" ? [lindex $b 0] > [lindex $s 0] : [lindex $b 0] < [lindex $s 0]))} { set s $b }
+                if {$a ne "" && ($x eq "" || [worse [lindex $a 0] [lindex $x 0] $how])} { set x $a }
+                if {$b ne "" && ($s eq "" || [worse [lindex $b 0] [lindex $s 0] $how])} { set s $b }
             }
             if {$x eq ""} continue
             lappend M [list $par $c $t [lindex $x 0] $unit "rcx, worst VDD [lindex $x 1]" [expr {$s eq "" ? "-" : [lindex $s 0]}]]

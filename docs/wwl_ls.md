@@ -3,7 +3,7 @@
 Generator `blocks/wwl_ls.tcl` (family `wwl_ls`), hand analysis `analysis/wwl_ls.tcl`, bench `benches/wwl_ls/`,
 spec rows `spec/spec.tsv` (`wwl_underdrive`, frozen) and `spec/derived/wwl_ls.tsv`, make fragment
 `mk/wwl_ls.mk`, test `tests/t_80_wwl_ls.sh`, planted fault `signoff/faults_wwl_ls.sh`, CACE datasheet
-`benches/wwl_ls/cace/` (`make datasheet-wwl-ls` -> `docs/wwl_ls_datasheet/`).
+`benches/wwl_ls/cace/` (`make datasheet-wwl-ls` -> `docs/wwl_ls_datasheet.md`, `docs/wwl_ls_cace/`).
 
 ## What it does
 
@@ -37,7 +37,7 @@ The level is set by charge sharing on the isolated node NEG (hand analysis, `mak
 | C_CC  | 43.7 (+3.2 K-NEG wiring) | cap_mim_m3_1 4.65 x 4.70 um, 2.00 fF/um^2 (kit, typical in tt ss ff sf fs) |
 | C_CX  | 120-123 | pfet_01v8 4 x 4 um in inversion (gate on NEG, channel on VDD) |
 | C_WWL | 14.4 (WBL = 0) / 24.8 (WBL = VDD) | WWL0 row of the extracted 16x16: 18 write gates + poly wire, incremental over 0 -> -0.3 V |
-| C_DRV | 9.7-10.5 | MPD (on, its channel rides with NEG), MSW drain and gate (g2 follows NEG), MN3, MP3, MPU drains |
+| C_DRV | 14.5-15.6 | MPD (on, its channel rides with NEG), MSW drain and gate (g2 follows NEG), MN3, MP3, MPU drains |
 | C_WIRE | 26.7 | NEG, g2, WWL wiring of the block's extraction (to every net but K) |
 
 Capacitances are measured on each device at its bias over the kick swing (`analysis/wwl_ls.tcl -table`,
