@@ -3,7 +3,7 @@
 #   make wbl-drv            full form (WBL_DRV_FORM=full): schematic and extracted netlists, tt ss ff sf fs,
 #                           27/85 C, VDD 1.62/1.8/1.98, MC seeds 1..40 -> build/measured/wbl_drv.tsv (in
 #                           SPEC_MEASURED), build/reports/wbl_drv.md, build/reports/wbl_drv_follower.png
-#   make wbl-drv-short      CI form: extracted only, tt ss ff, 27/85 C, 3 VDDs, seeds 1..8
+#   make wbl-drv-short      CI form: extracted only, tt ss ff, 27/85 C, VDD 1.62/1.98 (MC seeds 1..8 at 1.8 V)
 #                           -> build/measured/wbl_drv_short.tsv, build/reports/wbl_drv_short.md
 #   make wbl-drv-hand       hand analysis (analysis/wbl_drv.tcl) -> build/reports/wbl_drv_hand.txt
 #   make wbl-drv-layoutcheck  layout intent of the block and of its input-pair cell -> build/reports/layoutcheck_wbl_drv.tsv

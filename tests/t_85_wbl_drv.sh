@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # WBL driver (issue #8 item 2, docs/wbl_drv.md): sign-off of the block, its layout intent, the hand analysis, the
-# CI short form of the benches on the EXTRACTED netlist (tt ss ff x 27/85 C x VDD 1.62/1.8/1.98, MC seeds 1..8)
+# CI short form of the benches on the EXTRACTED netlist (tt ss ff x 27/85 C x VDD 1.62/1.98, MC seeds 1..8 at 1.8 V)
 # held against spec/derived/wbl_drv.tsv by signoff/spec_check.tcl, the planted faults, and the CACE datasheet's
 # limits against the project table.
 cd "$(dirname "$0")/.."
@@ -49,7 +49,7 @@ for p in wbl_follow_headroom wbl_drv_dc_gain wbl_drv_pm wbl_settle wbl_drv_offse
   done
 done
 grep -q '^| wbl_drv_pm | tt | 27 |' build/reports/wbl_drv_short.md && echo "PASS: report lists the phase margin per corner" || echo "FAIL: report lacks phase-margin rows"
-head -c 8 build/reports/wbl_drv_short_follower.png 2>/dev/null | od -An -c | grep -q 'P   N   G' && echo "PASS: follower plot (VOUT vs VIN at 1.62/1.8/1.98 V) written" || echo "FAIL: no follower plot"
+head -c 8 build/reports/wbl_drv_short_follower.png 2>/dev/null | od -An -c | grep -q 'P   N   G' && echo "PASS: follower plot (VOUT vs VIN at 1.62/1.98 V; the full form adds 1.8 V) written" || echo "FAIL: no follower plot"
 # --- planted faults (make faults runs signoff/faults_wbl_drv.sh; rerun here if that report lacks them) ---
 f=build/reports/faults.tsv
 if ! grep -q '^wbl_miller_removed' $f 2>/dev/null; then

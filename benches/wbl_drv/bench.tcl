@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # bench.tcl - characterises the WBL driver (blocks/wbl_drv.tcl) at one process corner, in one ngspice run.
 # usage: tclsh bench.tcl -netlist PREP.spice -load LOAD.spice -corner tt -out DIR
-#            [-temps {27 85}] [-vdds {1.62 1.8 1.98}] [-mc 0] [-tag sch|rcx] [-ibias 5e-6] [-dw 0.45] [-parts {A B C}]
+#            [-temps {27 85}] [-vdds {1.62 1.8 1.98} or 1.62,1.8,1.98] [-mc 0] [-tag sch|rcx] [-ibias 5e-6] [-dw 0.45] [-parts {A B C}]
 # PREP.spice: benches/wbl_drv/prep.tcl output (subckts wbl_drv and wbl_drv_br); LOAD.spice:
 # benches/wbl_drv/load_netlist.tcl output (subckt wbl_load: one WBL column of the extracted 16x16 array).
 #
@@ -27,6 +27,8 @@
 set O(-temps) {27 85}; set O(-vdds) {1.62 1.8 1.98}; set O(-mc) 0; set O(-tag) sch
 set O(-ibias) 5e-6; set O(-dw) 0.45; set O(-parts) {A B C}
 array set O $argv
+# lists may also be given comma-separated (run.sh passes jobs through xargs/sh): -vdds 1.62,1.98
+foreach k {-temps -vdds -parts} { set O($k) [string map {, " "} $O($k)] }
 foreach k {-netlist -load -corner -out} { if {![info exists O($k)]} { puts stderr "bench: $k missing"; exit 2 } }
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set out [file normalize $O(-out)]; file mkdir $out

@@ -2,7 +2,8 @@
 # WBL driver characterisation: run.sh full|short OUTDIR SCH.spice RCX.spice LOAD_RCX.spice [fault]
 #   full : schematic and extracted netlists, corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98,
 #          MC offset seeds 1..40 at every corner (27/85 C, VDD 1.8)
-#   short: extracted netlist only, corners tt ss ff, 27/85 C, VDD 1.62/1.8/1.98, MC seeds 1..8 (tt ss ff)
+#   short: extracted netlist only, corners tt ss ff, 27/85 C, VDD 1.62/1.98 (the supply extremes: every row's
+#          worst VDD in the full form is one of them), MC seeds 1..8 at VDD 1.8 (tt ss ff)
 #   fault no_cc: (short form only) the extracted netlist with the Miller capacitor removed, tt 27 C, VDD 1.8
 # Each (netlist, corner) is one benches/wbl_drv/bench.tcl job; $JOBS jobs run at once. Writes
 # OUTDIR/{sch,rcx}/CORNER.tsv, OUTDIR/mc_{sch,rcx}/CORNER.tsv (and OUTDIR/fault/ with a fault).
@@ -19,12 +20,12 @@ else
   tclsh "$here/prep.tcl" "$rcx" "$out/rcx.spice" >/dev/null || exit 1
   if [ "$mode" = full ]; then
     tclsh "$here/prep.tcl" "$sch" "$out/sch.spice" >/dev/null || exit 1
-    corners="tt ss ff sf fs"; nets="rcx sch"; nmc=40
+    corners="tt ss ff sf fs"; nets="rcx sch"; nmc=40; vdds="1.62 1.8 1.98"
   else
-    corners="tt ss ff"; nets="rcx"; nmc=8
+    corners="tt ss ff"; nets="rcx"; nmc=8; vdds="1.62 1.98"
   fi
   for n in $nets; do for c in $corners; do
-    jobs+=("-netlist $out/$n.spice -corner $c -out $out/$n -tag $n")
+    jobs+=("-netlist $out/$n.spice -corner $c -out $out/$n -tag $n -vdds ${vdds// /,}")
     jobs+=("-netlist $out/$n.spice -corner $c -out $out/mc_$n -tag $n -mc $nmc -vdds 1.8")
   done; done
 fi
