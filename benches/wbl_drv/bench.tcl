@@ -262,17 +262,17 @@ if {$O(-mc) > 0} {
                 set vf [expr {$w ? $vref : 0.0}]
                 set vend ""
                 foreach l $d { if {[lindex $l 0] >= $tend} { set vend [lindex $l 1]; break } }
-                set last $t0; set out 1
+                set last $t0; set outside 1
                 foreach l $d {
                     set t [lindex $l 0]
                     if {$t < $t0} continue
                     if {$t > $tend} break
-                    set out [expr {abs([lindex $l 1] - $vf) > 0.010}]
-                    if {$out} { set last $t }
+                    set outside [expr {abs([lindex $l 1] - $vf) > 0.010}]
+                    if {$outside} { set last $t }
                 }
                 # still outside the band at the window's end: not settled inside the window -> censored
                 # (">" the window length), never the window number
-                if {$out} {
+                if {$outside} {
                     put $T $V settle${w}_ns ">[format %.3f [expr {($tend - $t0)*1e9}]]"
                 } else {
                     put $T $V settle${w}_ns [format %.3f [expr {($last - $t0)*1e9}]]
