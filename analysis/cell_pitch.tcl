@@ -39,6 +39,13 @@ puts [format "  %-52s %6s  %s" "read diff clear of the WWL poly" [um [R poly_s_d
 puts [format "  %-52s %6s  %s" "RWL contact + licon-gate" [um [expr {$rg0 - $yr0}]] "max([id diff_enc_licon]+[id licon_w]+0.06, [id diff_ext_gate])"]
 puts [format "  %-52s %6s  %s" "read gate (read L)" [um $lr] "L"]
 puts [format "  %-52s %6s  %s" "RBL contact half (shared with the mirrored row)" [um $hs] "as WBL"]
+set stack [expr {$rg1 + $hs}]
+set shli  [expr {$pcy1 + [R li_s] + [R licon_w]/2}]
+set shdf  [expr {$pp1 + [R poly_s_diff] + [R diff_w]/2}]
+puts [format "  %-52s %6s  %s" "= read stack" [um $stack] ""]
+puts [format "  %-52s %6s  %s" "SN shield li on the RBL edge (SN poly contact top + li.3 + half strip)" [um $shli] "[id li_s], [id li_w]"]
+puts [format "  %-52s %6s  %s" "SN shield diff on the RBL edge (SN pad top + poly.4 + half strip)" [um $shdf] "[id poly_s_diff], [id diff_w]"]
+puts [format "  %-52s %6s  %s" "y pitch = max of the above" [um $py] [expr {$py == $stack ? "read stack" : ($py == $shli ? "shield li" : "shield diff / write strip")}]]
 set a2 [expr {$px * $py / 1.0e6}]
 if {$A(-meta) ne ""} {
     if {![file exists $A(-meta)]} { puts stderr "cell_pitch: missing $A(-meta)"; exit 2 }

@@ -21,7 +21,7 @@ foreach l [lines $raw/wdev_mc.out] {
   lassign $l - tc sd wv vx
   dict lappend mc "$tc $wv $vx" [lrange $l 5 end]
 }
-set Ls {0.15 0.18 0.25 0.35 0.45 0.5 0.75 1 1.5 2 4}
+set Ls {0.15 0.18 0.19 0.2 0.25 0.35 0.45 0.5 0.75 1 1.5 2 4}
 array set iv {}; array set csn {}; array set qft {}
 foreach c $corners {
   foreach l [lines $raw/wdev_$c.out] {

@@ -36,9 +36,9 @@ set models {.lib PDKROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
 .option gmin=1e-15 method=gear reltol=1e-4 abstol=1e-18 chgtol=1e-20
 .temp 27}
 
-# --- bench_wdev: write device pfet_01v8_hvt W=0.42 at 11 lengths, SN terminal of each through a 0 V sense
+# --- bench_wdev: write device pfet_01v8_hvt W=0.42 at 13 lengths, SN terminal of each through a 0 V sense
 # source from the common node snx; gate wwl, other terminal wbl, body nw (= VDD).
-set Ls {0.15 0.18 0.25 0.35 0.45 0.5 0.75 1 1.5 2 4}
+set Ls {0.15 0.18 0.19 0.2 0.25 0.35 0.45 0.5 0.75 1 1.5 2 4}
 set s [hdr]; set x 0; set k 0
 foreach L $Ls {
   incr k

@@ -1,21 +1,23 @@
-* ngspice control for bench_wdev (write device pfet_01v8_hvt W=0.42, 11 lengths) - one corner per run.
+* ngspice control for bench_wdev (write device pfet_01v8_hvt W=0.42, 13 lengths) - one corner per run.
 * Prints tagged lines parsed by analysis/mk_table.tcl. Current sign: i(vmK) = current leaving the storage
 * node into the device (positive discharges SN). Bias: nw = VDD, WBL idle = 0 V, WWL hold = VDD,
 * WWL write = -0.30 V (nominal) and -0.24 V (the +60 mV tolerance end).
 .control
 set noaskquit
-let Ls = vector(11)
+let Ls = vector(13)
 let Ls[0]=0.15
 let Ls[1]=0.18
-let Ls[2]=0.25
-let Ls[3]=0.35
-let Ls[4]=0.45
-let Ls[5]=0.5
-let Ls[6]=0.75
-let Ls[7]=1
-let Ls[8]=1.5
-let Ls[9]=2
-let Ls[10]=4
+let Ls[2]=0.19
+let Ls[3]=0.2
+let Ls[4]=0.25
+let Ls[5]=0.35
+let Ls[6]=0.45
+let Ls[7]=0.5
+let Ls[8]=0.75
+let Ls[9]=1
+let Ls[10]=1.5
+let Ls[11]=2
+let Ls[12]=4
 let nL = length(Ls)
 foreach tc 27 85
   option temp=$tc

@@ -21,9 +21,9 @@ foreach tc 27 85
       foreach vx 0.6 1.8
         alter vsnx dc = $vx
         op
-        let iv = vector(11)
+        let iv = vector(13)
         let j = 0
-        while j < 11
+        while j < 13
           let jj = j + 1
           let iv[j] = i(vm$&jj)
           let j = j + 1

@@ -23,11 +23,12 @@
 #      line along the row over the RWL contact; WWL poly. metal3 and above stay free for the periphery.
 namespace eval ::uct::gc2t {
     namespace path ::uct
-    # lw 0.18, not the Release 1 hand choice 0.25: the extracted column's weak '0' at slow-p corners, 27 C,
-    # 1.62 V, WWL -0.24 V lies above the table's Vref - 0.2 V at L 0.25 (release feedthrough the hand model
-    # lacks), and below it at 0.18. The price is 85 C leakage: fs 85 C misses its 20 us row (14.6 us) until the
-    # neighbour SN-SN coupling is shielded (docs/retention.md, "Write L" and finding 1).
-    variable defaults [dict create ww 0.42 lw 0.18 wr 0.42 lr 0.15]
+    # lw 0.19, not the Release 1 hand choice 0.25. The extracted column sets a window (docs/retention.md,
+    # "Write L"): the weak '0' at slow-p corners, 27 C, 1.62 V, WWL -0.24 V must stay under Vref - 0.2 V
+    # (release feedthrough the hand model lacks; L 0.25 fails it) and fs 85 C must hold 20 us (leakage;
+    # L 0.18 fails it even with the SN shield). Worst of 40, extracted, with the shield: L 0.18 0.834 V /
+    # 19.3 us, L 0.19 0.851 V / 24.3 us, L 0.20 0.868 V / 37.9 us; 0.19 keeps margin on both.
+    variable defaults [dict create ww 0.42 lw 0.19 wr 0.42 lr 0.15]
 
     proc check {user} {
         variable defaults
@@ -84,7 +85,6 @@ namespace eval ::uct::gc2t {
         set yr0 [expr {$wg1 + [rules::get poly_s_diff]}]    ;# read strip bottom, poly.4 above WWL
         set rw0 [expr {$yr0 + $denc}]; set rw1 [expr {$rw0 + $c}]
         set rg0 [expr {max($rw1 + $g, $yr0 + [rules::get diff_ext_gate])}]; set rg1 [expr {$rg0 + $lr}]
-        set py  [expr {max($rg1 + $hs, $wtop + [rules::get diff_s]/2)}]
         # SN poly pad in the gap: poly.2 above WWL; licon.8 (0.05) in y, licon.8a (0.08) in x (a taller pad
         # would come within poly.2 of the y-mirrored neighbour's pad)
         set pe1 [rules::get poly_enc_licon1]; set pe [rules::get poly_enc_licon]
@@ -92,10 +92,32 @@ namespace eval ::uct::gc2t {
         set pcy0 [expr {$pp0 + $pe}]; set pcy1 [expr {$pcy0 + $c}]
         set pp1 [expr {$pcy1 + $pe}]
         if {$pp1 < $rg1} { set pp1 $rg1 }
+        # py: the RBL edge also carries the storage-node shield (below): its li strip needs li.3 from the
+        # SN li (top at the SN poly contact, pcy1), its diffusion poly.4 from the read gate and SN pad on
+        # both sides of the edge; these, not the read stack, set the height (+45 nm at the defaults).
+        set py  [expr {max($rg1 + $hs, $wtop + [rules::get diff_s]/2, $pcy1 + [rules::get li_s] + $h, \
+            $pp1 + [rules::get poly_s_diff] + [rules::get diff_w]/2)}]
         set wcx [expr {($xw0 + $xw1)/2}]; set rcx [expr {($xr0 + $xr1)/2}]
+        # Storage-node shield on the RBL edge. Rows mirrored about that edge face SN to SN (read gate, SN
+        # poly pad, SN li) across 0.29 um: 80 aF that stepped a held '0' by 0.145 V when the neighbour row
+        # flipped (docs/retention.md). Both parts belong to RBL, which is precharged and quiet in hold:
+        #   li strip on the edge from the column edge (li.3/2) to the RBL pad;
+        #   n diffusion on the edge between the two gates' poly (poly.4 each side), from difftap.9 outside
+        #   the write nwell to the read strip, and past the read strip to difftap.3/2 from the column edge.
+        set shx0 [expr {[rules::get li_s]/2}]
+        set nwx1 [expr {$xw1 + [rules::get nwell_enc_pdiff]}]
+        set sdx0 [expr {$nwx1 + [rules::get nwell_s_ndiff]}]
+        set sdh  [expr {$py - $pp1 - [rules::get poly_s_diff]}]
+        # licon.14 from the SN poly contact's corner (euclidean), rounded up to the grid
+        set dyc [expr {$py - $sdh - $pcy1}]; set dmin [rules::get plicon_s_diff]
+        if {$dyc < $dmin} {
+            set sdx0 [expr {max($sdx0, $pc1 + (int(ceil(sqrt($dmin*$dmin - $dyc*$dyc))) + 4)/5*5)}]
+        }
+        set sdx1 [expr {$px - [rules::get diff_s]/2}]
+        if {$sdh*2 < [rules::get diff_w]} { error "gc2t: no room for the SN shield diffusion ([um [expr {2*$sdh}]] um < [rules::cite diff_w])" }
         return [dict create c $c h $h hs $hs xw0 $xw0 xw1 $xw1 pc0 $pc0 pc1 $pc1 xr0 $xr0 xr1 $xr1 px $px \
             wg0 $wg0 wg1 $wg1 sn0 $sn0 sn1 $sn1 wtop $wtop yr0 $yr0 rw0 $rw0 rw1 $rw1 rg0 $rg0 rg1 $rg1 py $py \
-            pp0 $pp0 pp1 $pp1 pcy0 $pcy0 pcy1 $pcy1 wcx $wcx rcx $rcx]
+            pp0 $pp0 pp1 $pp1 pcy0 $pcy0 pcy1 $pcy1 wcx $wcx rcx $rcx shx0 $shx0 sdx0 $sdx0 sdx1 $sdx1 sdh $sdh]
     }
 
     # Shapes of one unmirrored cell: {layer x0 y0 x1 y1 ?tag?}. Tags: wblvia / rblvia (the array drops
@@ -116,6 +138,7 @@ namespace eval ::uct::gc2t {
         lappend S [list nwell $nwx0 0 $nwx1 $py]
         lappend S [list pdiff $xw0 [expr {-$hs}] $xw1 $wtop]
         lappend S [list ndiff $xr0 $yr0 $xr1 [expr {$py + $hs}]]
+        lappend S [list ndiff $sdx0 [expr {$py - $sdh}] $sdx1 [expr {$py + $sdh}] shield]
         # poly: WWL along the row; read gate with its pad in the gap
         lappend S [list poly 0 $wg0 $px $wg1]
         set pe1 [rules::get poly_enc_licon1]
@@ -132,6 +155,7 @@ namespace eval ::uct::gc2t {
         # li: WBL and RBL pads (li.5 in y), RWL pad (li.5 in x), SN: diff contact to poly contact
         lappend S [list locali [expr {$wcx-$h}] [expr {-$h-$li1}] [expr {$wcx+$h}] [expr {$h+$li1}]]
         lappend S [list locali [expr {$rcx-$h-$li1}] [expr {$py-$h}] [expr {$rcx+$h+$li1}] [expr {$py+$h}]]
+        lappend S [list locali $shx0 [expr {$py-$h}] [expr {$rcx-$h}] [expr {$py+$h}] shield]
         lappend S [list locali [expr {$rcx-$h}] [expr {$rw0-$li1}] [expr {$rcx+$h}] [expr {$rw1+$li1}]]
         # SN li: li.5 met in x (0.08 left of the SN contact, 0.08 right of the poly contact) so that the li
         # stays clear of the WWL poly below it (an overlap there adds WWL->SN release feedthrough)

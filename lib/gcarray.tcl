@@ -32,7 +32,13 @@ namespace eval ::uct::gcarray {
         dict with f {}
         set li [expr {[rules::get li_s] + $h + [rules::get li_enc_licon1] - ($py - $pcy1)}]
         set df [expr {[rules::get diff_s] + $hs - ($py - $wtop)}]
-        return [expr {(max($li, $df, 0) + 4)/5*5}]
+        set g [expr {(max($li, $df, 0) + 4)/5*5}]
+        # implant: the lifted row's read diffusion faces the last row's across g + yr0 - hs; their nsdm
+        # (grown nsdm_enc_ndiff each) must either merge in Magic's output or keep nsdm.1
+        set e2 [expr {2*[rules::get nsdm_enc_ndiff]}]
+        set sp [expr {$g + $yr0 - $hs - $e2}]
+        if {$sp >= [rules::get nsdm_merge] && $sp < [rules::get nsdm_s]} { incr g [expr {[rules::get nsdm_s] - $sp}] }
+        return $g
     }
 
     proc check {user} {
@@ -56,6 +62,16 @@ namespace eval ::uct::gcarray {
             error "gcarray: rows=[dict get $p rows] puts the middle row [um $half] um from the frame taps, above [rules::cite gc_rows_lu] (at most $rmax rows with these cells)"
         }
         return $p
+    }
+
+    # WWL row-end contact centred at (pcx0 + licon/2, yc): poly pad (licon.8a in x, licon.8 in y), licon, li
+    proc wwl_pad {pcx0 yc} {
+        set c [rules::get licon_w]; set h [expr {$c/2}]
+        set pe [rules::get poly_enc_licon]; set pe1 [rules::get poly_enc_licon1]
+        set li1 [rules::get li_enc_licon1]; set padh [expr {$h + $pe}]
+        return [list [list poly [expr {$pcx0-$pe1}] [expr {$yc-$padh}] [expr {$pcx0+$c+$pe}] [expr {$yc+$padh}]] \
+            [list polycont $pcx0 [expr {$yc-$h}] [expr {$pcx0+$c}] [expr {$yc+$h}]] \
+            [list locali [expr {$pcx0-$li1}] [expr {$yc-$h}] [expr {$pcx0+$c+$li1}] [expr {$yc+$h}]]]
     }
 
     # Physical row r: {oy mirrored}
@@ -95,6 +111,8 @@ namespace eval ::uct::gcarray {
                 foreach s $cs {
                     set tag [lindex $s 5]
                     if {$tag eq "wblvia" && $drow} continue
+                    # the lifted top dummy row (odd R) shares no RBL edge: nothing to shield there
+                    if {$tag eq "shield" && $r == $N-1 && $R % 2} continue
                     set t [xf $s $ox $oy $fx $fy $px $py]
                     if {$tag eq "sn" && !$drow && !$dcol} {
                         lappend labels [list SN[expr {$r-1}]_[expr {$k-1}] locali {*}[lrange $t 1 4]]
@@ -197,10 +215,8 @@ namespace eval ::uct::gcarray {
         set wyc [expr {($wg0 + $wg1)/2 + $pshift}]
         set pcx0 -600
         lappend F [list poly -650 $wg0 0 $wg1]
-        lappend F [list poly [expr {$pcx0-$pe1}] [expr {$wyc-$padh}] [expr {$pcx0+$c+$pe}] [expr {$wyc+$padh}]]
-        lappend F [list polycont $pcx0 [expr {$wyc-$h}] [expr {$pcx0+$c}] [expr {$wyc+$h}]]
+        lappend F {*}[wwl_pad $pcx0 $wyc]
         lappend F [list locali [expr {$pcx0-80}] [expr {$pt0+50}] [expr {$pcx0+90}] [expr {$wyc+$h}]]
-        lappend F [list locali [expr {$pcx0-80}] [expr {$wyc-$h}] [expr {$pcx0+$c+80}] [expr {$wyc+$h}]]
         set rwc [expr {($rw0 + $rw1)/2}]
         set jx [expr {$XA1 + 360}]
         lappend F [list metal1 $XA1 [expr {$rw0-30}] $XE [expr {$rw1+30}]]
@@ -224,9 +240,7 @@ namespace eval ::uct::gcarray {
             set y0 [expr {min($a,$b)}]; set y1 [expr {max($a,$b)}]
             set yc [expr {($y0+$y1)/2 + ($fy ? -$pshift : $pshift)}]   ;# away from the shared WBL edge
             lappend S [list poly -650 $y0 0 $y1]
-            lappend S [list poly [expr {$pcx0-$pe1}] [expr {$yc-$padh}] [expr {$pcx0+$c+$pe}] [expr {$yc+$padh}]]
-            lappend S [list polycont $pcx0 [expr {$yc-$h}] [expr {$pcx0+$c}] [expr {$yc+$h}]]
-            lappend S [list locali [expr {$pcx0-80}] [expr {$yc-$h}] [expr {$pcx0+$c+80}] [expr {$yc+$h}]]
+            lappend S {*}[wwl_pad $pcx0 $yc]
             lappend S [list mcon $pcx0 [expr {$yc-$h}] [expr {$pcx0+$c}] [expr {$yc+$h}]]
             lappend S [list metal1 $XL0 [expr {$yc-115}] [expr {$pcx0+$c+60}] [expr {$yc+115}]]
             lappend ports [list WWL$i metal1 $XL0 [expr {$yc-115}] [expr {$XL0+300}] [expr {$yc+115}]]

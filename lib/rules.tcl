@@ -26,6 +26,9 @@ namespace eval ::uct::rules {
         poly_enc_licon1 {80   licon.8a   "poly enclosure of poly licon, one of two adjacent sides"} \
         licon_s_gate    {55   licon.11   "diff licon to gate spacing"} \
         plicon_s_diff   {190  licon.14   "poly licon to diff spacing"} \
+        nsdm_enc_ndiff  {125  nsd.5a     "nsdm enclosure of n+ diff (Magic draws it at this size)"} \
+        nsdm_s          {380  nsdm.1     "nsdm spacing"} \
+        nsdm_merge      {370  magic.nsdm "Magic's GDS output merges nsdm gaps below 0.37 um (grow/shrink 0.185): a gap in 0.37..0.38 um is a real nsdm.1 error"} \
         plicon_s_pdiff  {235  licon.9    "poly licon to p+ diff or p+ tap spacing (licon.9 + psdm.5a, Magic)"} \
         sram_beta       {1    sram.beta  "6T cell: pull-down W must be >= pass-gate W (read stability)"} \
         npc_enc_plicon  {100  npc.5      "npc enclosure of poly licon"} \

@@ -4,13 +4,13 @@
 cd "$(dirname "$0")/.."
 t=analysis/device_table.tsv
 n=$(awk -F'\t' 'NR>1' $t | wc -l)
-[ "$n" = 330 ] && echo "PASS: device_table has 330 rows (5 corners x 2 temps x 3 VDD x 11 L)" || echo "FAIL: device_table rows - $n, want 330"
+[ "$n" = 390 ] && echo "PASS: device_table has 390 rows (5 corners x 2 temps x 3 VDD x 13 L)" || echo "FAIL: device_table rows - $n, want 390"
 bad=0
 for c in tt ss ff sf fs; do for tc in 27 85; do for v in 1.62 1.8 1.98; do
   k=$(awk -F'\t' -v c=$c -v t=$tc -v v=$v '$1==c&&$2==t&&$3==v' $t | wc -l)
-  [ "$k" = 11 ] || { echo "FAIL: device_table $c $tc C $v V - $k lengths"; bad=1; }
+  [ "$k" = 13 ] || { echo "FAIL: device_table $c $tc C $v V - $k lengths"; bad=1; }
 done; done; done
-[ $bad = 0 ] && echo "PASS: every corner/temp/VDD has 11 lengths checked"
+[ $bad = 0 ] && echo "PASS: every corner/temp/VDD has 13 lengths checked"
 r=$(awk -F'\t' 'NR>1' analysis/read_table.tsv | wc -l)
 [ "$r" = 60 ] && echo "PASS: read_table has 60 rows (nfet_01v8_lvt Cg, hold/read)" || echo "FAIL: read_table rows - $r"
 awk -F'\t' 'NR>1 && ($8<1e-16 || $8>1e-15 || $11<1e-16 || $11>1e-15) {bad=1} END {exit bad}' analysis/read_table.tsv \
