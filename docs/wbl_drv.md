@@ -208,8 +208,10 @@ Run 2026-12-16 with `signoff/faults_wbl_drv.sh build/faults_wbl` (the wbl_* rows
 
 ## CI short form (`make wbl-drv-short`, in tests/t_85_wbl_drv.sh)
 
-Extracted netlist only, tt ss ff x 27/85 C x VDD 1.62/1.8/1.98, MC seeds 1..8; 36 rows held against
-spec/derived/wbl_drv.tsv by signoff/spec_check.tcl.
+Extracted netlist only, tt ss ff x 27/85 C x VDD 1.62/1.98 (parts A, B, C; the supply extremes, where every
+row of the full form has its worst VDD), offset MC seeds 1..8 at VDD 1.8 V; 36 rows held against
+spec/derived/wbl_drv.tsv by signoff/spec_check.tcl. (Until this session the short form also ran VDD 1.8 V in
+parts A-C: a third of its ~15 core-minutes; t_85 was the largest test of `make test`.)
 
 ## Design iterations (extracted netlist, tt 27 C 1.8 V unless noted)
 
@@ -226,5 +228,7 @@ spec/derived/wbl_drv.tsv by signoff/spec_check.tcl.
   per several columns with a per-column mux) is needed for a real macro.
 - 75 uA per column while enabled: the bias should be gated between write bursts (no enable pin yet).
 - On-block bias reference (beta multiplier) instead of the bench's 5 uA source.
-- `make spec-check` builds build/measured/wbl_drv.tsv (it is in SPEC_MEASURED), i.e. the full form: in a clean
-  clone, tests/t_53 pays for it.
+- (resolved) `make spec-check` builds build/measured/wbl_drv.tsv, the full form (it is in SPEC_MEASURED, as
+  `make` should); tests/t_53 runs `make spec-short` (SPEC_SHORT, mk/zz_spec.mk), which holds no full-form
+  file, so a clean clone's `make test` does not pay for it (`make -n spec-short` names no wbl_drv/wwl_ls
+  target). The block's CI figures are held by t_85 itself.
