@@ -139,7 +139,7 @@ Worst case of every row (rcx = the figure held against the limit; sch beside it)
 | row | limit | rcx worst | corner / T / VDD | sch worst | corner / T / VDD |
 |---|---|---|---|---|---|
 | wwl_underdrive, most negative end | -360..-240 mV | **-354.2 mV** (5.8 mV inside) | sf / 85 / 1.98 | -436.7 mV (outside) | sf / 85 / 1.98 |
-| wwl_underdrive, least negative end | -360..-240 mV | **-258.9 mV** (18.9 mV inside) | fs / 85 / 1.62 | -337.0 mV | (1.62 V) |
+| wwl_underdrive, least negative end | -360..-240 mV | **-258.9 mV** (18.9 mV inside) | fs / 85 / 1.62 | -335.5 mV | (1.62 V) |
 | wwl_droop | <= 15 mV | 3.9 mV | ss / 27 / 1.62 | 1.6 mV | ss / 85 / 1.62 |
 | wwl_settle | <= 1.5 ns | 1.327 ns | ss / 27 / 1.62 | 0.584 ns | ss / 85 / 1.62 |
 | wwl_restore | <= 1.5 ns | 0.988 ns | ss / 27 / 1.62 | 0.389 ns | ss / 27 / 1.62 |
@@ -195,7 +195,19 @@ Per corner, temperature and VDD (`build/wwl_ls/full/report.md`; worst of 80 rcx 
 | tt | 85 | 1.8 | -317.8 | -317.8..-290.2 | -398.5 | 0.2 | 0.984 | 0.726 | 760 | 80/10 |
 | tt | 85 | 1.98 | -346.4 | -346.4..-311.6 | -433.8 | 0.5 | 0.876 | 0.655 | 936 | 80/10 |
 
-After the merge (array of main aa77178): POSTMERGE_PLACEHOLDER
+After the merge (array of main aa77178): the two runs that bound the band, extracted,
+40 seeds each (`NETLIST=rcx CORNERS=fs TEMPS=85 VDDS=1.62 PAIRS=1.62:1 SEEDS="1..40" benches/wwl_ls/run.sh full`,
+and sf 85 C 1.98 V writing '0'):
+
+| run | before the merge (40 seeds) | after the merge (40 seeds) | change |
+|---|---|---|---|
+| fs 85 C 1.62 V writing '1' (least negative end) | -263.9..-258.9 mV | -262.6..-257.5 mV | +1.4 mV |
+| sf 85 C 1.98 V writing '0' (most negative end) | -354.2..-346.6 mV | -354.0..-346.5 mV | +0.2 mV |
+
+The heavier write gates (L 0.18 -> 0.19 um) make the row slightly less negative, as the equation says (C_WWL up
+by ~0.5 fF in ~230 fF). Both ends stay inside the band (17.5 and 6.0 mV); the schematic decks of the full form
+also finished on the new array (all 30 conditions, 5 seeds: `build/wwl_ls/full_postmerge_partial`), giving
+-334.2..-436.6 mV against -335.5..-436.7 mV before the merge.
 
 ## Planted fault
 
