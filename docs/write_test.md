@@ -89,6 +89,42 @@ margin.
 
 ### Full form (`make write-test`): gca_4x4 extracted, every row and column through the real blocks, 18 conditions
 
+**Final run, after the merge of main aa77178** (gain cell with write L 0.19 um, RBL-edge shield, pitch 1.020
+um; array, level shifter and WBL driver re-generated, signed off and re-extracted: all DRC 0/0, LVS match),
+2026-12-16, `make write-test WT_JOBS=1` (63.7 min wall, 52 core-minutes, load ~20):
+
+| corner | T (C) | VDD (V) | bits real / ref | '0' max real (V) | '0' max ref (V) | real - ref (mV) | Vref-0.2 (V) | '1' min real (V) | '1' min ref (V) | real - ref (mV) | WWL at pin, min .. end (V) | t(WWL < -0.2 V) real / ref (ns) | WBL at '1' (V) | read margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.62 | 32/32 / 32/32 | 0.696 | 0.728 | -32 | 0.870 | 1.371 | 1.772 | -402 | -0.292 .. -0.291 | 8.09 / 9.01 | 1.174 | 504 |
+| tt | 27 | 1.8 | 32/32 / 32/32 | 0.704 | 0.762 | -57 | 1.050 | 1.574 | 1.949 | -375 | -0.323 .. -0.323 | 8.18 / 9.01 | 1.354 | 600 |
+| tt | 27 | 1.98 | 32/32 / 32/32 | 0.712 | 0.795 | -83 | 1.230 | 1.777 | 2.132 | -356 | -0.354 .. -0.353 | 8.19 / 9.01 | 1.533 | 705 |
+| tt | 85 | 1.62 | 32/32 / 32/32 | 0.595 | 0.626 | -31 | 0.870 | 1.381 | 1.774 | -393 | -0.292 .. -0.291 | 8.09 / 9.01 | 1.176 | 552 |
+| tt | 85 | 1.8 | 32/32 / 32/32 | 0.604 | 0.660 | -56 | 1.050 | 1.584 | 1.954 | -370 | -0.322 .. -0.321 | 8.15 / 9.01 | 1.356 | 650 |
+| tt | 85 | 1.98 | 32/32 / 32/32 | 0.613 | 0.693 | -80 | 1.230 | 1.786 | 2.136 | -351 | -0.352 .. -0.351 | 8.18 / 9.01 | 1.536 | 757 |
+| ss | 27 | 1.62 | 32/32 / 32/32 | 0.773 | 0.802 | -29 | 0.870 | 1.368 | 1.778 | -411 | -0.291 .. -0.289 | 7.85 / 9.01 | 1.175 | 484 |
+| ss | 27 | 1.8 | 32/32 / 32/32 | 0.783 | 0.837 | -54 | 1.050 | 1.573 | 1.962 | -389 | -0.320 .. -0.319 | 8.10 / 9.01 | 1.354 | 577 |
+| ss | 27 | 1.98 | 32/32 / 32/32 | 0.791 | 0.871 | -80 | 1.230 | 1.776 | 2.144 | -369 | -0.351 .. -0.350 | 8.30 / 9.01 | 1.534 | 677 |
+| ss | 85 | 1.62 | 32/32 / 32/32 | 0.679 | 0.707 | -28 | 0.870 | 1.380 | 1.786 | -406 | -0.289 .. -0.288 | 7.85 / 9.01 | 1.176 | 530 |
+| ss | 85 | 1.8 | 32/32 / 32/32 | 0.689 | 0.742 | -53 | 1.050 | 1.583 | 1.966 | -383 | -0.319 .. -0.318 | 8.10 / 9.01 | 1.356 | 624 |
+| ss | 85 | 1.98 | 32/32 / 32/32 | 0.698 | 0.776 | -77 | 1.230 | 1.786 | 2.151 | -364 | -0.349 .. -0.348 | 8.20 / 9.01 | 1.536 | 724 |
+| ff | 27 | 1.62 | 32/32 / 32/32 | 0.617 | 0.651 | -35 | 0.870 | 1.373 | 1.763 | -390 | -0.295 .. -0.295 | 8.10 / 9.01 | 1.173 | 532 |
+| ff | 27 | 1.8 | 32/32 / 32/32 | 0.624 | 0.684 | -60 | 1.050 | 1.577 | 1.947 | -371 | -0.327 .. -0.326 | 8.20 / 9.01 | 1.353 | 635 |
+| ff | 27 | 1.98 | 32/32 / 32/32 | 0.631 | 0.716 | -85 | 1.230 | 1.778 | 2.128 | -350 | -0.357 .. -0.357 | 8.12 / 9.01 | 1.533 | 746 |
+| ff | 85 | 1.62 | 32/32 / 32/32 | 0.511 | 0.545 | -33 | 0.870 | 1.383 | 1.765 | -382 | -0.294 .. -0.293 | 8.10 / 9.01 | 1.175 | 584 |
+| ff | 85 | 1.8 | 32/32 / 32/32 | 0.520 | 0.578 | -58 | 1.050 | 1.585 | 1.948 | -364 | -0.325 .. -0.324 | 8.17 / 9.01 | 1.355 | 687 |
+| ff | 85 | 1.98 | 32/32 / 32/32 | 0.528 | 0.610 | -82 | 1.230 | 1.785 | 2.128 | -343 | -0.355 .. -0.354 | 8.12 / 9.01 | 1.535 | 796 |
+
+All 576 reads of the real path correct (32 per condition: every cell read back as '0' and as '1'), and all
+576 of the ref write; every written level inside its criterion (36/36 rows pass).
+
+Against the previous cell (main 46370a7, write L 0.18 um; the run of the previous session, kept for the
+comparison): the written '0' is 56-117 mV lower at every condition through both paths (the new cell's '0'
+levels: real 0.511-0.791 V, ref 0.545-0.871 V; before: real 0.618-0.856 V, ref 0.649-0.933 V), the '1' is
+46-72 mV lower through the real path and 52-65 mV lower in the ref; the real-path advantage on the '0'
+(real - ref) is unchanged at -28..-85 mV (before -26..-81 mV).
+
+<details><summary>previous cell (main 46370a7), same bench</summary>
+
 | corner | T (C) | VDD (V) | bits real / ref | '0' max real (V) | '0' max ref (V) | real - ref (mV) | Vref-0.2 (V) | '1' min real (V) | '1' min ref (V) | real - ref (mV) | WWL at pin, min .. end (V) | t(WWL < -0.2 V) real / ref (ns) | WBL at '1' (V) | read margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 27 | 1.62 | 32/32 / 32/32 | 0.776 | 0.806 | -30 | 0.870 | 1.418 | 1.828 | -410 | -0.291 .. -0.290 | 8.09 / 9.01 | 1.174 | 427 |
@@ -110,9 +146,9 @@ margin.
 | ff | 85 | 1.8 | 32/32 / 32/32 | 0.631 | 0.686 | -54 | 1.050 | 1.647 | 2.007 | -360 | -0.323 .. -0.323 | 8.17 / 9.01 | 1.355 | 636 |
 | ff | 85 | 1.98 | 32/32 / 32/32 | 0.644 | 0.721 | -77 | 1.230 | 1.857 | 2.190 | -333 | -0.353 .. -0.352 | 8.12 / 9.01 | 1.535 | 762 |
 
-All 576 reads of the real path correct (32 per condition: every cell read back as '0' and as '1').
+</details>
 
-### CI form (`make write-test-short`, t_86), trtol 40
+### CI form (`make write-test-short`, t_86), trtol 40 (previous cell, main 46370a7; not re-run after the merge)
 
 | corner | T (C) | VDD (V) | bits real / ref | '0' max real (V) | '0' max ref (V) | real - ref (mV) | Vref-0.2 (V) | '1' min real (V) | '1' min ref (V) | real - ref (mV) | WWL at pin, min .. end (V) | t(WWL < -0.2 V) real / ref (ns) | WBL at '1' (V) | read margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -120,7 +156,7 @@ All 576 reads of the real path correct (32 per condition: every cell read back a
 | ss | 27 | 1.62 | 32/32 / 32/32 | 0.829 | 0.856 | -28 | 0.870 | 1.405 | 1.824 | -419 | -0.294 .. -0.285 | 7.86 / 9.01 | 1.175 | 408 |
 | ff | 85 | 1.98 | 32/32 / 32/32 | 0.648 | 0.719 | -72 | 1.230 | 1.871 | 2.178 | -308 | -0.350 .. -0.347 | 8.13 / 9.01 | 1.535 | 789 |
 
-### sf and fs corners (gca_4x4, the band-bounding conditions; `CORNERS="sf fs" RUNS_sf="{27 1.62} {85 1.98}" RUNS_fs=... benches/pattern/write_test.sh full`)
+### sf and fs corners (previous cell, main 46370a7; gca_4x4, the band-bounding conditions; `CORNERS="sf fs" RUNS_sf="{27 1.62} {85 1.98}" RUNS_fs=... benches/pattern/write_test.sh full`)
 
 | corner | T (C) | VDD (V) | bits real / ref | '0' max real (V) | '0' max ref (V) | real - ref (mV) | Vref-0.2 (V) | '1' min real (V) | '1' min ref (V) | real - ref (mV) | WWL at pin, min .. end (V) | t(WWL < -0.2 V) real / ref (ns) | WBL at '1' (V) | read margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -139,7 +175,7 @@ write levels at sf are inside their criteria through the real path ('0' 0.858 V 
 1.62 V, 12 mV margin), while **the retention-assumed ideal write fails the '0' criterion there (0.891 V)**.
 t_86 does not run sf (its corners are tt, ss, ff as the brief asks).
 
-### Corner words of the extracted 16x16 (`make write-test-16`)
+### Corner words of the extracted 16x16 (`make write-test-16`; previous cell, main 46370a7, not re-run)
 
 | corner | T (C) | VDD (V) | bits real / ref | '0' max real (V) | '0' max ref (V) | real - ref (mV) | Vref-0.2 (V) | '1' min real (V) | '1' min ref (V) | real - ref (mV) | WWL at pin, min .. end (V) | t(WWL < -0.2 V) real / ref (ns) | WBL at '1' (V) | read margin (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -177,36 +213,33 @@ CI cost: `TESTS=t_86 JOBS=2 bash tests/run.sh` 224 s wall, 23 passed, on the sha
 ## Findings
 
 1. **Every bit is written correctly through the real path** at tt, ss, ff and fs: 576/576 reads in the full
-   form (tt ss ff x 27/85 C x 1.62/1.8/1.98 V), 96/96 in the CI form, 64/64 at fs (27 C 1.62 V, 85 C 1.98 V),
+   form (tt ss ff x 27/85 C x 1.62/1.8/1.98 V; new cell, and the previous cell before it), 96/96 in the CI form, 64/64 at fs (27 C 1.62 V, 85 C 1.98 V),
    and 192/192 on the 16x16 corner words (3 conditions). At sf, '0's read back as '1' with the ideal write
    too (table above): a read-phase problem at that corner.
-2. **Written '0' against the retention assumption.** The level shifter holds its underdrive for only
-   7.85-8.30 ns below -0.2 V per 10 ns cycle (WE falls at 8.9 ns so that WWL is back in hold before the bit
-   line idles at 9.7 ns), against 9.0 ns for the retention bench's ideal pulse. It still writes a **lower**
-   '0' than the retention bench assumes at every condition, by 26-81 mV, because its level at the end of the
-   pulse is -0.29..-0.36 V, not the band's worst end -0.24 V. Per corner (4x4, worst over temperature): tt
-   -29..-79 mV, ss -26..-77 mV, ff -31..-81 mV; the smallest gain is at 1.62 V (-26..-33 mV), where the kick
-   is smallest (VDD-proportional). The highest '0' through the real path is 0.844 V at ss 27 C 1.8 V and
-   the closest to its criterion is ss 27 C 1.62 V: 0.830 V against Vref - 0.2 V = 0.870 V (40 mV margin;
-   the ideal -0.24 V write leaves 12 mV). The retention short form's failing case (ss 27 C 1.62 V, one of 5
-   mismatch seeds writing 0.876 V with the ideal -0.24 V pulse, docs/retention.md finding 1) would therefore
-   be ~28 mV lower through the real path, i.e. just inside the criterion, but this bench has no mismatch
-   and the 4x4 row is a lighter load than the 16x16 row the level shifter was centred on (its bench gives
-   -0.263 V at ss 27 C 1.62 V on the 16x16 row against -0.285 V here): the 16x16 corner words are the
-   figure to use: on the 16x16 corner words the level shifter gives -0.27 V at ss 27 C 1.62 V and the '0' is
-   0.836 V, 23 mV below the ref write and 34 mV inside the criterion (tt 27 C 1.8 V: 0.801 V, -44 mV;
-   ff 85 C 1.98 V: 0.659 V, -64 mV).
-3. **Written '1' is 0.31-0.43 V lower than the retention benches assume.** The WBL driver writes '1' from
+2. **Written '0' against the retention assumption** (final run, new cell). The level shifter holds its
+   underdrive for only 7.85-8.30 ns below -0.2 V per 10 ns cycle (WE falls at 8.9 ns so that WWL is back in
+   hold before the bit line idles at 9.7 ns), against 9.0 ns for the retention bench's ideal pulse. It still
+   writes a **lower** '0' than the retention bench assumes at every condition, by 28-85 mV, because its level
+   at the end of the pulse is -0.29..-0.36 V, not the band's worst end -0.24 V. Per corner (4x4, worst over
+   temperature): tt -31..-83 mV, ss -28..-80 mV, ff -33..-85 mV; the smallest gain is at 1.62 V (-28..-35 mV),
+   where the kick is smallest (VDD-proportional). The highest '0' through the real path is 0.791 V (ss 27 C
+   1.98 V); the closest to its criterion is ss 27 C 1.62 V: 0.773 V against Vref - 0.2 V = 0.870 V (97 mV
+   margin; the ideal -0.24 V write leaves 68 mV). With the previous cell (write L 0.18 um) the same point was
+   0.830 V (40 mV margin). This bench has no mismatch, and the 4x4 row is a lighter load than the 16x16 row
+   the level shifter was centred on (~20 mV more negative WWL); on the previous cell's 16x16 corner words
+   the '0' at ss 27 C 1.62 V was 0.836 V, 23 mV below the ref write (not re-run on the new cell).
+3. **Written '1' is 0.34-0.41 V lower than the retention benches assume.** The WBL driver writes '1' from
    VIN = VDD - 0.45 V (docs/wbl_drv.md: the follower's range and the hold bias of a stored '0'); the WWL
-   release then lifts it to VDD - 0.14..-0.22 V (1.405 V at 1.62 V, 1.63-1.65 V at 1.8 V on the 4x4; 1.403 / 1.605 / 1.812 V on the 16x16 corner words). The retention
-   benches write '1' with WBL = VDD and start from VDD + 0.2 V. The '1' still clears Vref + 0.2 V by
-   0.13-0.24 V, but the read criterion of a '1' (Ird(SN) >= Iref + dI with Iref at VDD - 0.55 V) starts
-   with roughly half the voltage headroom the retention figures were computed with: **the '1'-side
-   retention figures of docs/retention.md are optimistic for the real write path and have to be re-run with
-   WBL = VDD - 0.45 V for '1'** (not done here; it is the retention bench's owner's call).
+   release then lifts it to VDD - 0.19..-0.25 V (1.368-1.383 V at 1.62 V, 1.573-1.585 V at 1.8 V,
+   1.776-1.786 V at 1.98 V on the 4x4, new cell). The retention benches write '1' with WBL = VDD and start
+   from VDD + 0.15..0.2 V. The '1' still clears Vref + 0.2 V by 0.10-0.16 V, but the read criterion of a '1'
+   (Ird(SN) >= Iref + dI with Iref at VDD - 0.55 V) starts with roughly half the voltage headroom the
+   retention figures were computed with: **the '1'-side retention figures of docs/retention.md are
+   optimistic for the real write path and have to be re-run with WBL = VDD - 0.45 V for '1'** (not done here;
+   it is the retention bench's owner's call).
 4. **WBL under a written '1'** is within 7 mV of VIN at every condition (2-6 mV above it) when WE falls at 8.9 ns (settling
    <= 7.97 ns after the data edge, wbl_drv_settle).
-5. **WWL** at the array pin over the wwl_underdrive window: -0.285..-0.355 V on the 4x4 (inside the band);
+5. **WWL** at the array pin over the wwl_underdrive window: -0.288..-0.357 V on the 4x4 (new cell; inside the band);
    the 4x4 row (6 write gates) is lighter than the 16x16 row (18), so it is ~20 mV more negative than on
    the row the block is centred on.
 6. **Not covered**: mismatch (no `_mm` models in this bench: it shares the pattern test's deck), sf/fs
