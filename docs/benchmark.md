@@ -115,3 +115,21 @@ slip: the edited test was not in the rename commit; fixed in 20736d4) and costs 
 machine. The total is therefore about 55-60 min on two loaded cores: over the 20-minute aim and close to the
 60-minute limit. To trim first: t_85 (the WBL driver short form, 3 corners x 2 T x 3 VDD + 8 MC seeds) and t_64.
 An idle 2-core run has not been measured.
+
+## Write path full forms (issue #8, session 4, 2026-12-16, shared machine at load 15-100)
+Measured wall and CPU times; other sessions' benches shared the 8 cores throughout, so these are not idle figures.
+- `make wwl-ls` (full: 150 decks = 120 rcx x 20 transients + 30 sch x 10 transients, models loaded once per
+  deck): 58 min wall with 2 ngspice processes, 105 core-minutes user. Per 22.5 ns transient: ~1.5 s (rcx,
+  machine at load ~1 at the start) to ~5 s (load ~20). At one process and load ~20 the post-merge restart ran
+  ~4.5 min per 40-transient deck (~3.5 h for the set): stopped; the band-bounding runs (2 x 40 transients) took
+  196 s each.
+- `make wbl-drv` (full: 20 bench jobs, one ngspice process at a time): 60 min wall, 57 core-minutes. Per corner
+  and netlist: part A (op + DC sweep of VIN 0..VDD in 20 mV, 6 temperature/VDD points) ~27 s per sweep on the
+  extracted netlist (ngspice falls back to gmin stepping at ~70 of the 91 points of every sweep, on the
+  schematic netlist too; itl2, rshunt, gmin, reltol, step size and sweep direction did not remove it), part B
+  (AC) ~4 s, part C (25 ns transient with the column) ~17 s per point; the 40-seed offset MC ~1-2 min per
+  temperature.
+- `make write-test` (full: 18 real-path + 18 ref runs of the extracted gca_4x4, 12 processes): 63.7 min wall
+  with one process at a time, 52 core-minutes; a real-path run 2.5-3.5 min at load ~20.
+- `make wbl-drv-short` (t_85): parts A-C now at VDD 1.62/1.98 only (was 1.62/1.8/1.98): a third less of its
+  ~15 core-minutes of simulation; same 36 rows, same corners.
