@@ -54,7 +54,7 @@ parameters:
       corner: {enumerate: [tt, ss, ff, sf, fs]}
       temperature: {enumerate: [27, 85]}
     plot:
-      underdrive_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: wwl}
+      underdrive_histogram: {type: histogram, xaxis: wwl}   # two values (lowest, highest) per run: an x-y plot over VDD cannot pair them
 
   wwl_droop:
     display: WWL droop over the write pulse
