@@ -217,11 +217,15 @@ um) is still DRC/LVS clean, and the bench (tt ss ff, 27 C, both bounding runs) m
 
 | fault | catcher | caught | detail (tt ss ff, 27 C; 1.62 V writing '1' / 1.98 V writing '0', mV) |
 |---|---|---|---|
-| wwl_control_clean | none | yes | DRC 0/0, LVS match; -265.3 / -348.5 (ff), -263.0 / -342.1 (ss), -262.7 / -345.6 (tt): pass |
-| wwl_cc_halved | spec | yes | DRC 0/0, LVS match; -123.3 / -168.5 (ff), -122.0 / -163.3 (ss), -121.1 / -166.3 (tt): FAIL |
+| wwl_control_clean | none | yes | DRC 0/0, LVS match; -271.3 / -350.0 (ff), -268.6 / -342.9 (ss), -268.6 / -346.3 (tt): pass |
+| wwl_cc_halved | spec | yes | DRC 0/0, LVS match; -127.3 / -169.3 (ff), -125.6 / -163.5 (ss), -124.9 / -166.3 (tt): FAIL |
+
+(`make faults` of 2026-12-16 after the merge of main aa77178, seed 1; the same fault is also caught through
+the write test, docs/write_test.md, and in the same report the WBL driver's Miller-capacitor and input-device
+faults, docs/wbl_drv.md.)
 
 Halving C_CC roughly halves the kick (C_CC' is ~20 % of the node's total capacitance), so the level lands
-100-120 mV above the band's upper limit; t_80 asserts both rows from `build/reports/faults.tsv`.
+70-115 mV above the band's upper limit; t_80 asserts both rows from `build/reports/faults.tsv`.
 
 ## Open problems
 
