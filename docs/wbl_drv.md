@@ -229,7 +229,7 @@ Per corner, temperature and VDD (rcx / sch; `build/reports/wbl_drv.md`):
 
 ## Planted faults (`make faults` -> build/reports/faults.tsv, rows wbl_*)
 
-Run 2026-12-16 with `signoff/faults_wbl_drv.sh build/faults_wbl` (the wbl_* rows of `make faults`).
+Run 2026-12-16 with `signoff/faults_wbl_drv.sh build/faults_wbl` (the wbl_* rows of `make faults`); re-run in `make faults` after the merge of main aa77178 with the same figures (all three caught; t_85 asserts them).
 
 | fault | catcher | result |
 |---|---|---|
