@@ -17,7 +17,7 @@ Xd vin out wbl ib 0 0 vdd 0 wbl_drv
 Xl wbl vdd wbl_col
 .control
 op
-let iq = -i(vdd)*1e6
+let iq = -i(vdd)
 echo $&iq > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

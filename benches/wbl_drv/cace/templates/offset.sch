@@ -30,7 +30,7 @@ while k < n
 end
 let m = mean(vos)
 let s = sqrt(mean((vos-m)*(vos-m))*n/(n-1))
-let s3 = 3*s*1000
+let s3 = 3*s
 echo $&s3 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -24,7 +24,7 @@ let e1 = abs(v(wbl) - vref)
 let e0 = abs(v(wbl))
 meas tran t1 when e1=0.01 cross=last from=3n to=12.5n
 meas tran t0 when e0=0.01 cross=last from=13n to=22.5n
-let ts = max(t1 - 3e-9, t0 - 13e-9)*1e9
+let ts = max(t1 - 3e-9, t0 - 13e-9)
 echo $&ts > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
