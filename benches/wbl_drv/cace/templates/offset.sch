@@ -9,7 +9,7 @@ C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".l
 .include CACE\{templates\}/wbl_col.spice
 .option method=gear
 .temp CACE\{temperature\}
-* follower at VIN = VDD - 0.45 V, mismatch MC seeds 1..40 (CORNER_mm): 3 sigma of VOUT - VIN in mV
+* follower at VIN = VDD - 0.45 V, mismatch MC seeds 1..40 (CORNER_mm): 3 sigma of VOUT - VIN in V (SI; the datasheet shows mV)
 Vdd vdd 0 CACE\{vdd\}
 Ib vdd ib 5u
 Vin vin 0 CACE[CACE\{vdd\}-0.45]
