@@ -209,6 +209,20 @@ by ~0.5 fF in ~230 fF). Both ends stay inside the band (17.5 and 6.0 mV); the sc
 also finished on the new array (all 30 conditions, 5 seeds: `build/wwl_ls/full_postmerge_partial`), giving
 -334.2..-436.6 mV against -335.5..-436.7 mV before the merge.
 
+## CACE datasheet (`make datasheet-wwl-ls`)
+
+`benches/wwl_ls/cace/run_cace.sh docs` (shared setup with the WBL driver's: `benches/cace_common.sh`) builds a
+CACE 2.5.6 project (format 5.2 yaml, `benches/wwl_ls/cace/wwl_ls.yaml`) from the block's extraction, its
+sign-off netlist and the WWL0 load of the extracted 16x16, and writes `docs/wwl_ls_datasheet.md` with its plots
+in `docs/wwl_ls_cace/`. Run 2026-12-16 after the merge of main aa77178 (84 simulations, seeds 1..2, 22 min at
+one process): every row passes - wwl_underdrive -353.3..-261.3 mV (limits -360/-240), droop 3.5 mV, settle
+1.317 ns, restore 0.984 ns, energy 954 fJ; inside the full form's 40-seed extremes, as expected of 2 seeds.
+The datasheet's limits equal the project's tables (`benches/wwl_ls/cace/limits.py`, asserted in t_80 with a
+planted limit change). The underdrive plot is a histogram: each run returns two values (the window's lowest and
+highest level), which CACE cannot pair with an x-y plot over VDD (that plot made CACE stop without a
+datasheet); CACE labels its axis mV but plots the values in V. `make test` keeps the project's spec check as
+the gate; CACE is not in it.
+
 ## Planted fault
 
 `signoff/faults_wwl_ls.sh` (in `make faults`): the block regenerated with the MIM's area halved (4.65 x 2.35
