@@ -227,6 +227,20 @@ Per corner, temperature and VDD (rcx / sch; `build/reports/wbl_drv.md`):
 | sch | fs | 27 | -1.150 | 7.727 | 23.180 | 40 |
 | sch | fs | 85 | -0.886 | 7.620 | 22.859 | 40 |
 
+## CACE datasheet (`make datasheet-wbl-drv`)
+
+`benches/wbl_drv/cace/run_cace.sh docs rcx` (setup shared with the level shifter's: `benches/cace_common.sh`)
+writes `docs/wbl_drv_datasheet.md`, its plots in `docs/wbl_drv_cace/` and the project's follower-range plot
+`docs/wbl_drv_follower.png` (VOUT vs VIN at 1.62/1.8/1.98 V, usable range marked, from `make wbl-drv`). Run
+2026-12-16 after the merge of main aa77178 (160 simulations, 21 min at two processes): every row passes -
+headroom 0.369 V, DC gain 46.11 dB, PM 66.70 deg, settle 7.82 ns, offset 3 sigma 15.2 mV (40 seeds per
+condition), Iq 78.37 uA. The first run failed settle, offset and Iq because the templates wrote ns, mV and uA
+while CACE reads SI values and scales them to the row's unit; the templates now write s, V, A. The CACE offset
+(15.2 mV) and headroom (0.369 V) differ from the project bench's (13.6 mV, 0.380 V) by their own templates
+(sample statistics and DC step); both are inside the limits, and the project's bench (`make wbl-drv`, spec
+check) is the gate. Limits equal spec/derived/wbl_drv.tsv (`benches/wbl_drv/cace/limits.tcl`, asserted in t_85
+with a planted limit change).
+
 ## Planted faults (`make faults` -> build/reports/faults.tsv, rows wbl_*)
 
 Run 2026-12-16 with `signoff/faults_wbl_drv.sh build/faults_wbl` (the wbl_* rows of `make faults`); re-run in `make faults` after the merge of main aa77178 with the same figures (all three caught; t_85 asserts them).
