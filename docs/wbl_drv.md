@@ -236,8 +236,8 @@ writes `docs/wbl_drv_datasheet.md`, its plots in `docs/wbl_drv_cace/` and the pr
 headroom 0.369 V, DC gain 46.11 dB, PM 66.70 deg, settle 7.82 ns, offset 3 sigma 15.2 mV (40 seeds per
 condition), Iq 78.37 uA. The first run failed settle, offset and Iq because the templates wrote ns, mV and uA
 while CACE reads SI values and scales them to the row's unit; the templates now write s, V, A. The CACE offset
-(15.2 mV) and headroom (0.369 V) differ from the project bench's (13.6 mV, 0.380 V) by their own templates
-(sample statistics and DC step); both are inside the limits, and the project's bench (`make wbl-drv`, spec
+(15.2 mV) and headroom (0.369 V) differ from the project bench's (13.6 mV, 0.380 V): CACE runs its own templates (the cause of the
+difference was not traced in this session); both are inside the limits, and the project's bench (`make wbl-drv`, spec
 check) is the gate. Limits equal spec/derived/wbl_drv.tsv (`benches/wbl_drv/cace/limits.tcl`, asserted in t_85
 with a planted limit change).
 
