@@ -20,39 +20,43 @@ XMW SNREF WREF E VDD sky130_fd_pr__pfet_01v8_hvt L=0.25 W=0.42 nf=1 m=1
 XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=@RDL@ W=0.42 nf=1 m=1
 .ends rp_ref
 * rp_sae: sense-enable path from the replica bit line: a load capacitor on RBLREP (nfet gate, CREPW x CREPL, the
-* replica's stand-in for the sense amplifier's input load, which the read and reference lines carry) and three
-* inverters (N1, N2, SAE). The input isolation gates are on (ISO high, ISOB low) only while both N1 and SAE
-* are low: ISO = NOR(N1, SAE), ISOB = NOT(ISO). At sense they close when N1 rises, two gate delays before
-* SAE; at the end of the read they open only after SAE has fallen, so that neither the latch's evaluation nor
-* its reset kicks the bit lines.
-.subckt rp_sae RBLREP SAE ISO ISOB VDD VSS
-XP1 N1 RBLREP VDD VDD sky130_fd_pr__pfet_01v8 L=@I1PL@ W=@I1PW@ nf=1 m=1
+* replica's stand-in for the sense amplifier's input load, which the read and reference lines carry), a NOR2
+* N1 = NOR(RBLREP, PC) (the precharge resets the whole path: SAE falls with PC, not only once the slow NMOS
+* precharge has brought RBLREP back over the first stage's trip), then ISO = NOT(N1), and from ISO two inverters
+* in parallel: SAE (the latch clock) and ISOB. The input transmission gates (rp_iso: nfet gate ISO, pfet gate
+* ISOB) therefore close together with the rise of SAE (the nfet when N1 rises, one gate delay before, the pfet
+* with SAE), so the latch inputs follow the bit lines until the moment of sensing; they reopen when PC resets
+* the path (SAE falling), i.e. during the precharge, when a kick on the lines is harmless.
+.subckt rp_sae RBLREP PC SAE ISO ISOB VDD VSS
+XP1 N1 RBLREP N1A VDD sky130_fd_pr__pfet_01v8 L=@I1PL@ W=@I1PW@ nf=1 m=1
+XP1B N1A PC VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I1RPW@ nf=1 m=1
 XN1 N1 RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I1NW@ nf=1 m=1
-XP2 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
-XN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XP3 SAE N2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
-XN3 SAE N2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
-XPA NA N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
-XPB ISO SAE NA VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 m=1
-XNA ISO N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XNB ISO SAE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XP5 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=1
-XN5 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XN1B N1 PC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XP2 ISO N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I2PW@ nf=1 m=1
+XN2 ISO N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I2NW@ nf=1 m=1
+XP3 SAE ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
+XN3 SAE ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XP5 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I5PW@ nf=1 m=1
+XN5 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I5NW@ nf=1 m=1
 XCR VSS RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=@CREPL@ W=@CREPW@ nf=1 m=1
 .ends rp_sae
-* rp_iso: input isolation of the sense amplifier: a transmission gate per input (nfet gate ISO, pfet gate ISOB
-* of rp_sae: both open before SAE rises), so the latch's kickback lands on its own inputs (and an optional hold
-* capacitor, an nfet gate, CH) and not on the high-impedance bit lines; rp_sae's first stages time the opening.
-* The inputs have their own NMOS precharge (gate PC), so that the latch's low inputs are restored with the bit
-* lines and do not share their charge with them when the gates close again.
-.subckt rp_iso RBL RBLREF INP INN ISO ISOB PC VDD VSS
-XNA RBL ISO INP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
+* rp_iso: input isolation of the sense amplifier: a transmission gate per input (nfet_01v8_lvt gate ISO, pfet_01v8
+* gate ISOB, both W = ISOW; the lvt nfet conducts at the ~1 V line level at VDD 1.62 V where a standard nfet is off),
+* so the latch's kickback lands on its own inputs and not on the high-impedance bit lines. Each input also has
+* its own NMOS precharge (gate PC, W = IPREW: restores the inputs that the latch left near 0 V, with the lines)
+* and a kick-compensation capacitor (nfet gate on the input, source/drain on SAE, CHW x CHL): when SAE rises it
+* lifts both inputs while the latch's tail pulls them down through the pair's Cgs, keeping the input common mode
+* (and the decision time) up; it is common mode, and it stops coupling once SAE is above the input minus Vt.
+.subckt rp_iso RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS
+XNA RBL ISO INP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=@ISOW@ nf=1 m=1
 XPA RBL ISOB INP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
-XNB RBLREF ISO INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
+XNB RBLREF ISO INN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=@ISOW@ nf=1 m=1
 XPB RBLREF ISOB INN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
-XQA VDD PC INP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
-XQB VDD PC INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
-@CHOLD@.ends rp_iso
+XQA VDD PC INP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@IPREW@ nf=1 m=1
+XQB VDD PC INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@IPREW@ nf=1 m=1
+XCA SAE INP SAE VSS sky130_fd_pr__nfet_01v8 L=@CHL@ W=@CHW@ nf=1 m=1
+XCB SAE INN SAE VSS sky130_fd_pr__nfet_01v8 L=@CHL@ W=@CHW@ nf=1 m=1
+.ends rp_iso
 * rp_bleq: bit-line equalizer: two pfets (gate EQB, on with the precharge) join RBL, RBL_ref and RBL_rep, so that
 * the read, reference and replica lines start every read from the same level whatever the previous read left
 * (the NMOS precharge alone leaves a history-dependent shortfall).

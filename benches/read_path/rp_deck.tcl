@@ -37,23 +37,18 @@ foreach c $O(-conds) {
   if {![string is double -strict $t] || ![string is double -strict $v] || $v < 1.0 || $v > 2.2} { die "bad condition '$c' ({T VDD})" }
 }
 # block sizes (um): precharge W, equalizer p/n W and L, first inverter W
-set S [dict create PREW 4 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 ISOW 1 CHW 4 CHL 1 CREPW 4 CREPL 3 RDL 0.5 BLEQW 2]
+set S [dict create PREW 4 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 I1RPW 2 I2PW 2 I2NW 1 I5PW 2 I5NW 1 ISOW 8 IPREW 4 CHW 2 CHL 1 CREPW 4 CREPL 3 RDL 0.375 BLEQW 2]
 foreach {k v} $O(-sizes) { if {![dict exists $S $k]} { die "unknown size '$k'" }; dict set S $k $v }
 set f [open [file join $here rp_blocks.spice]]; set blk [read $f]; close $f
 set eq {}
 for {set i 1} {$i <= $O(-neq)} {incr i} { lappend eq "XE$i E EQ EQB VDD VSS rp_eq" }
 set blk [string map [list @EQINST@ [join $eq \n]] $blk]
-set ch {}
-if {[dict get $S CHW] > 0} { foreach n {INP INN} { append ch "XC$n VSS $n VSS VSS sky130_fd_pr__nfet_01v8 L=[dict get $S CHL] W=[dict get $S CHW] nf=1 m=1\n" } }
-set blk [string map [list @CHOLD@ $ch] $blk]
 dict for {k v} $S { set blk [string map [list @$k@ $v] $blk] }
 if {$O(-fault) eq "sae_short"} {
-  # planted fault: the replica's delay path cut short - SAE taken from the first inverter's output through one
-  # inverter (N1 -> SAE) instead of two, and the replica bit line loaded by a second selected '1' cell
-  # planted fault: the delay path cut short - SAE = NOT(RBLREP) through the last inverter alone (inverters 1-2
-  # bypassed, SAE rises together with N1, i.e. with the isolation) and the replica load capacitor cut off
-  set blk [string map {"XP3 SAE N2 " "XP3 SAE RBLREP " "XN3 SAE N2 " "XN3 SAE RBLREP " "XCR VSS RBLREP" "XCR VSS CRx"} $blk]
-  append blk "\n* fault sae_short: SAE = NOT(RBLREP) through the last inverter alone, replica load cut\n"
+  # planted fault: the replica's delay path cut short - the replica load capacitor (CREP) cut off the replica
+  # bit line, so RBLREP reaches the NOR's trip and SAE fires early
+  set blk [string map {"XCR VSS RBLREP" "XCR VSS CRx"} $blk]
+  append blk "\n* fault sae_short: replica load capacitor cut off RBLREP\n"
 }
 
 set tr $O(-tr); set tpre $O(-tpre); set tc [expr {$tr + $tpre}]; set tend [expr {$tc + $tr}]
@@ -114,9 +109,9 @@ if {$O(-fault) eq "rep_cut"} {
 puts $o "XPM rbl pc vdd vss rp_pre\nXPR rblref pc vdd vss rp_pre\nXPP rblrep pc vdd vss rp_pre"
 puts $o "XREF rblref rwlr eq eqb wref snref vdd vss rp_ref"
 puts $o "XBLEQ rbl rblref rblrep eqb vdd rp_bleq"
-puts $o "XSAE rblrep sae iso isob vdd vss rp_sae"
+puts $o "XSAE rblrep pc sae iso isob vdd vss rp_sae"
 if {[dict get $S ISOW] > 0} {
-  puts $o "XISO rbl rblref inp inn iso isob pc vdd vss rp_iso"
+  puts $o "XISO rbl rblref inp inn iso isob pc sae vdd vss rp_iso"
   puts $o "XSA sae inp inn qp qm outp outm vdd vss sa_dut"
 } else {
   puts $o "XSA sae rbl rblref qp qm outp outm vdd vss sa_dut"

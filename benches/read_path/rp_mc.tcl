@@ -41,9 +41,6 @@ foreach n {1 2 4} {
   append txt [string map [list ".subckt rp_ref " ".subckt rp_ref$n " ".ends rp_ref" ".ends rp_ref$n" @EQINST@ [join $eq \n]] $reftxt] \n
 }
 append txt $other
-set ch ""
-if {[dict get $sizes CHW] > 0} { foreach nn {INP INN} { append ch "XC$nn VSS $nn VSS VSS sky130_fd_pr__nfet_01v8 L=[dict get $sizes CHL] W=[dict get $sizes CHW] nf=1 m=1\n" } }
-set txt [string map [list @CHOLD@ $ch] $txt]
 dict for {k v} $sizes { set txt [string map [list @$k@ $v] $txt] }
 set ts [expr {0.35 + $O(-ts)}]
 set o [open $d/deck.spice w]
@@ -69,9 +66,9 @@ foreach n {1 2 4} {
   puts $o "XC$n [join $p] gca_col16_ret"
   puts $o "XP$n rbl$n pc vdd vss rp_pre"
   puts $o "XR$n rbl$n rwl eq eqb wref sn$n vdd vss rp_ref$n"
-  # the sense-amplifier side of RBL_ref as in the read bench: isolation gates (on), hold capacitor, the latch
+  # the sense-amplifier side of RBL_ref as in the read bench: isolation gates (on), compensation capacitors (SAE low), the latch
   # in reset (CLK low); its other input on a dummy line
-  puts $o "XI$n dm$n rbl$n ip$n in$n vdd vss pc vdd vss rp_iso"
+  puts $o "XI$n dm$n rbl$n ip$n in$n vdd vss pc vss vdd vss rp_iso"
   puts $o "XS$n vss ip$n in$n qp$n qm$n op$n om$n vdd vss sa_dut"
 }
 puts $o ".ic [join $ic]"
