@@ -47,6 +47,29 @@ $(B)/reports/read_path_mc.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice be
 	@for c in tt ss ff sf fs; do tclsh benches/read_path/rp_mc.tcl -col $(RP)/net/col_rcx.spice -sa $(RP)/net/sa_rcx.spice \
 	  -out $(RP)/mc -corner $$c -n $(RP_MC_N) || exit 1; done
 	@tclsh benches/read_path/rp_mc_sum.tcl $(RP)/mc/mc_tt.tsv $(RP)/mc/mc_ss.tsv $(RP)/mc/mc_ff.tsv $(RP)/mc/mc_sf.tsv $(RP)/mc/mc_fs.tsv > $@.tmp && mv $@.tmp $@
-# Not yet in SPEC_MEASURED / SPEC_SHORT / ALL_EXTRA (nor its test in `make test`: tests/open/t_93_read_path.sh):
-# the extracted read fails its '0' at 1.62 V in ss, sf and fs (docs/read_path.md), so the read_cycle rows
-# would FAIL. Run `make read-path`, `make read-path-short` by hand until the read path meets its rows.
+# The full form is part of `make` (ALL_EXTRA) and its read_cycle / read_margin rows (extracted; the schematic figure
+# in the `schematic` column beside) are held by the specification check (SPEC_MEASURED).
+SPEC_MEASURED += $(B)/measured/read_path.tsv
+ALL_EXTRA += $(B)/measured/read_path.tsv
+# read margin over time since the write (worst retention cell, fs 85 C, VDD 1.62 and 1.98 V), and the cold read
+#   make read-path-time   -> build/reports/read_path_time.tsv (margin per time), read_path_time_cross.tsv (the
+#                            crossing with the sense amplifier's 3-sigma offset), build/reports/read_path_time.png (copied to docs/)
+#   make read-path-cold   -> build/reports/read_path_cold.tsv (-40 C, tt ss ff sf fs, 1.62 / 1.98 V, rcx and sch)
+.PHONY: read-path-time read-path-cold
+RP_TIME_SEED ?= 33
+read-path-time: $(B)/reports/read_path_time.tsv
+$(B)/reports/read_path_time.tsv: $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice \
+    benches/read_path/rp_margin_time.sh benches/read_path/rp_time_png.tcl $(RP_SRC)
+	@mkdir -p $(@D)
+	@SEED=$(RP_TIME_SEED) benches/read_path/rp_margin_time.sh $(RP)/time $(B)/extract/gca_col16/gca_col16_rcx.spice \
+	  $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice
+	@cp $(RP)/time/crossing.tsv $(B)/reports/read_path_time_cross.tsv
+	@tclsh benches/read_path/rp_time_png.tcl $(RP)/time/margin.tsv 8.6 14.6 $(B)/reports/read_path_time.png
+	@cp $(RP)/time/margin.tsv $@
+read-path-cold: $(B)/reports/read_path_cold.tsv
+$(B)/reports/read_path_cold.tsv: $(RP_NETS) $(RP_SRC)
+	@mkdir -p $(@D)
+	@tclsh benches/read_path/rp_run.tcl -run $(RP)/cold -views "rcx sch" -corners "tt ss ff sf fs" -temps -40 \
+	  -vdds "1.62 1.98" $(RP_NETARGS) -states "$(RP_STATES)" -jobs $(RP_JOBS) -out $@ -summary $(B)/reports/read_path_cold_sum.tsv
+# the planted fault of the read path (signoff/faults_read_path.sh, run by make faults) needs the bench netlists
+$(B)/reports/faults.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice $(RP_SRC)

@@ -45,10 +45,10 @@ for {set i 1} {$i <= $O(-neq)} {incr i} { lappend eq "XE$i E EQ EQB VDD VSS rp_e
 set blk [string map [list @EQINST@ [join $eq \n]] $blk]
 dict for {k v} $S { set blk [string map [list @$k@ $v] $blk] }
 if {$O(-fault) eq "sae_short"} {
-  # planted fault: the replica's delay path cut short - the replica load capacitor (CREP) cut off the replica
-  # bit line, so RBLREP reaches the NOR's trip and SAE fires early
-  set blk [string map {"XCR VSS RBLREP" "XCR VSS CRx"} $blk]
-  append blk "\n* fault sae_short: replica load capacitor cut off RBLREP\n"
+  # planted fault: the replica's delay path cut short - the sense-enable path's input taken from the replica
+  # word line instead of the replica bit line (the replica column and its load bypassed): SAE follows the word
+  # line after the gate delays alone, before the bit lines have developed
+  append blk "\n* fault sae_short: rp_sae driven from the replica word line (replica column bypassed)\n"
 }
 
 set tr $O(-tr); set tpre $O(-tpre); set tc [expr {$tr + $tpre}]; set tend [expr {$tc + $tr}]
@@ -88,11 +88,12 @@ puts $o "VRWLA rwla 0 [wave1 {{vdd}} 0 0.3 0.4 $tr $r1 0]"
 puts $o "VRWL rwls 0 [wave1 {{vdd}} 0 0.3 0.4 $tr $r1 $tc]"
 puts $o "VWBL wbl 0 0"
 # columns: pins WWL0..15 RWL0..15 WBL0 RBL0 VDD VSS SN0..15
-proc colinst {name rwlsel rbl snp {rows 5} {extra {}}} {
+proc colinst {name rwlsel rbl snp {rows 5} {extra {}} {wwlon {}} {wbl wbl}} {
+  # wwlon: rows whose write word line is held on (0 V: the write device keeps the storage node at WBL)
   set p {}
-  for {set i 0} {$i < 16} {incr i} { lappend p vdd }
+  for {set i 0} {$i < 16} {incr i} { lappend p [expr {$i in $wwlon ? "vss" : "vdd"}] }
   for {set i 0} {$i < 16} {incr i} { lappend p [expr {$i in $rows && $rwlsel ne "" ? $rwlsel : ($i == 10 && $extra ne "" ? $extra : "vdd")}] }
-  lappend p wbl $rbl vdd vss
+  lappend p $wbl $rbl vdd vss
   for {set i 0} {$i < 16} {incr i} { lappend p ${snp}$i }
   return "$name [join $p] gca_col16_ret"
 }
@@ -104,12 +105,14 @@ if {$O(-fault) eq "rep_cut"} {
   puts $o "* fault rep_cut: replica rows 3 5 7 9 on the read word line"
   puts $o [colinst XP rwlr rblrep sp {3 5 7 9}]
 } else {
+  # the replica cell (row 5) stores VDD (rewritten every cycle, like the reference); a variant that holds it at
+  # VDD through its own write device (colinst ... 5 {} 5 vdd) fires SAE ~0.25 ns earlier and was not retuned
   puts $o [colinst XP rwlr rblrep sp]
 }
 puts $o "XPM rbl pc vdd vss rp_pre\nXPR rblref pc vdd vss rp_pre\nXPP rblrep pc vdd vss rp_pre"
 puts $o "XREF rblref rwlr eq eqb wref snref vdd vss rp_ref"
 puts $o "XBLEQ rbl rblref rblrep eqb vdd rp_bleq"
-puts $o "XSAE rblrep pc sae iso isob vdd vss rp_sae"
+puts $o "XSAE [expr {$O(-fault) eq "sae_short" ? "rwlr" : "rblrep"}] pc sae iso isob vdd vss rp_sae"
 if {[dict get $S ISOW] > 0} {
   puts $o "XISO rbl rblref inp inn iso isob pc sae vdd vss rp_iso"
   puts $o "XSA sae inp inn qp qm outp outm vdd vss sa_dut"

@@ -142,7 +142,7 @@ if {$O(-measured) ne ""} {
   set o [open $O(-measured).tmp w]
   puts $o [join {parameter corner temp_C measured unit source schematic vdd_worst detail} \t]
   set mrows {}
-  set schw {}
+  set schw {}; set schm {}
   foreach view {sch rcx} {
     foreach c $O(-corners) {
       foreach t $O(-temps) {
@@ -154,10 +154,23 @@ if {$O(-measured) ne ""} {
           if {$worst eq "" || [rcval $x] > [rcval $worst]} { set worst $x; set wv $rvdd; set det "min margin $mg mV, all_ok $ok" }
         }
         if {$worst eq ""} continue
-        set p [expr {$view eq "rcx" ? "read_cycle" : "read_cycle_sch"}]
+        # the schematic figures are printed beside the extracted ones (column `schematic`), not held
         if {$view eq "sch"} { dict set schw $c,$t $worst }
         set sw [expr {$view eq "rcx" && [dict exists $schw $c,$t] ? [dict get $schw $c,$t] : "-"}]
-        lappend mrows [list $p $c $t $worst ns benches/read_path/rp_run.tcl:$view $sw $wv $det]
+        if {$view eq "rcx"} { lappend mrows [list read_cycle $c $t $worst ns benches/read_path/rp_run.tcl:$view $sw $wv $det] }
+        # read_margin: the smallest differential at the latch inputs at SAE (signed towards the right answer),
+        # worst over VDD and states; a wrong read counts as its (negative or small) differential, "nan" as <0
+        set wm ""; set wmv ""
+        foreach r $srows {
+          lassign $r rv rc_ rt rvdd ok mg
+          if {$rv ne $view || $rc_ ne $c || $rt != $t} continue
+          set x [expr {$ok ? $mg : min($mg, 0.0)}]
+          if {$wm eq "" || $x < $wm} { set wm $x; set wmv $rvdd }
+        }
+        set wmf [expr {$wm < -1e8 ? "<0" : [format %.1f $wm]}]
+        if {$view eq "sch"} { dict set schm $c,$t $wmf }
+        set smv [expr {$view eq "rcx" && [dict exists $schm $c,$t] ? [dict get $schm $c,$t] : "-"}]
+        if {$view eq "rcx"} { lappend mrows [list read_margin $c $t $wmf mV benches/read_path/rp_run.tcl:$view $smv $wmv "worst of VDD and stored states"] }
       }
     }
   }
