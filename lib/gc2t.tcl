@@ -19,6 +19,8 @@
 #      strip end. WWL is poly along the whole row (the word line itself), so the read strip starts poly.4
 #      above it: RWL contact, read gate (SN poly, taken left into the gap to its contact, joined in li to
 #      the SN diffusion contact), RBL contact centred on y=py (shared with the row above).
+#   RBL edge: the storage-node shield (li strip + n diffusion, both RBL) between the mirrored rows' SN
+#      poly and li; it sets py (see frame).
 #   Metal: WBL and RBL metal2 columns over the strips (via1 on the shared edge contacts), RWL a metal1
 #      line along the row over the RWL contact; WWL poly. metal3 and above stay free for the periphery.
 namespace eval ::uct::gc2t {
@@ -77,7 +79,7 @@ namespace eval ::uct::gc2t {
         set hs [expr {$h + $g}]                             ;# 145: half the shared edge contact
         set wg0 $hs; set wg1 [expr {$hs + $lw}]             ;# WWL gate
         # SN diffusion contact: as far from the WWL gate as the SN poly pad (poly.2 above WWL), not at the
-        # licon-to-gate minimum. The write strip has the room (the read stack sets py), and the SN li then
+        # licon-to-gate minimum. The write strip has the room (py is set higher up), and the SN li then
         # runs poly.2 clear of the WWL poly instead of 0.06 um: less WWL->SN release feedthrough, which
         # lifts the weak '0' (docs/retention.md, finding 1).
         set sn0 [expr {max($wg1 + $g, $wg1 + [rules::get poly_s])}]; set sn1 [expr {$sn0 + $c}]

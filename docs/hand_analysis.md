@@ -41,6 +41,12 @@ current of the next shorter L.
 W = 0.42 um**. L = 0.15 and 0.18 fail the '0' hold with WBL = VDD at fs/ff 85 C. L = 0.35 to 0.5 lie in the
 non-physical range. L >= 0.75 writes too poor a '0'.
 
+Release 2 (session 4) added L = 0.19 and 0.20 um to the characterisation (`benches/make_sch.tcl`,
+`benches/wdev.ctl`: 13 lengths; the tt_mm mismatch factors were re-drawn with the larger bench, so they moved
+by a few %). With them the same search stops at **L = 0.19 um**, which is also the drawn cell's write L, chosen
+independently on the extracted column (docs/retention.md, "Write L"). The table below is Release 1's (L 0.25);
+`make size-write` prints the current one.
+
 Predicted retention, worst of 40 cells (tt_mm factors), worst VDD. "2000" means not reached within the 2 ms
 integration window.
 
