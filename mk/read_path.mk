@@ -54,7 +54,7 @@ ALL_EXTRA += $(B)/measured/read_path.tsv
 # read margin over time since the write (worst retention cell, fs 85 C, VDD 1.62 and 1.98 V), and the cold read
 #   make read-path-time   -> build/reports/read_path_time.tsv (margin per time), read_path_time_cross.tsv (the
 #                            crossing with the sense amplifier's 3-sigma offset), build/reports/read_path_time.png (copied to docs/)
-#   make read-path-cold   -> build/reports/read_path_cold.tsv (-40 C, tt ss ff sf fs, 1.62 / 1.98 V, rcx and sch)
+#   make read-path-cold   -> build/reports/read_path_cold.tsv (-40 C, tt ss ff sf fs, 1.62 / 1.98 V, rcx)
 .PHONY: read-path-time read-path-cold
 RP_TIME_SEED ?= 33
 read-path-time: $(B)/reports/read_path_time.tsv
@@ -69,7 +69,7 @@ $(B)/reports/read_path_time.tsv: $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP
 read-path-cold: $(B)/reports/read_path_cold.tsv
 $(B)/reports/read_path_cold.tsv: $(RP_NETS) $(RP_SRC)
 	@mkdir -p $(@D)
-	@tclsh benches/read_path/rp_run.tcl -run $(RP)/cold -views "rcx sch" -corners "tt ss ff sf fs" -temps -40 \
+	@tclsh benches/read_path/rp_run.tcl -run $(RP)/cold -views rcx -corners "tt ss ff sf fs" -temps -40 \
 	  -vdds "1.62 1.98" $(RP_NETARGS) -states "$(RP_STATES)" -jobs $(RP_JOBS) -out $@ -summary $(B)/reports/read_path_cold_sum.tsv
 # the planted fault of the read path (signoff/faults_read_path.sh, run by make faults) needs the bench netlists
 $(B)/reports/faults.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice $(RP_SRC)

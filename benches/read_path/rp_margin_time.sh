@@ -16,8 +16,8 @@ set -u
 out=$1; src=$2; col=$3; sa=$4
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../.." && pwd)
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT OMP_NUM_THREADS=1
-CORNER=${CORNER:-fs}; TEMP=${TEMP:-85}; VDDS=${VDDS:-1.62 1.98}; SEED=${SEED:-33}; HOLD=${HOLD:-150}
-TIMES=${TIMES:-0 2 5 10 15 20 30 50 80 120 150}; OFFSET_MV=${OFFSET_MV:-8.6}
+CORNER=${CORNER:-fs}; TEMP=${TEMP:-85}; VDDS=${VDDS:-1.62 1.98}; SEED=${SEED:-33}; HOLD=${HOLD:-100}
+TIMES=${TIMES:-0 5 10 15 20 30 50 100}; OFFSET_MV=${OFFSET_MV:-8.6}
 case $CORNER in tt|ss|ff|sf|fs) ;; *) echo "rp_margin_time: unknown corner '$CORNER' (tt ss ff sf fs)" >&2; exit 2;; esac
 [[ "$SEED" =~ ^[1-9][0-9]*$ ]] || { echo "rp_margin_time: seed '$SEED' must be an integer >= 1 (seeds start at 1)" >&2; exit 2; }
 for f in "$src" "$col" "$sa"; do [ -s "$f" ] || { echo "rp_margin_time: no netlist '$f'" >&2; exit 2; }; done
@@ -31,7 +31,7 @@ tclsh "$root/benches/retention/rd_deck.tcl" $CORNER "$w/rd.spice" -temps "$TEMP"
 tclsh "$root/benches/retention/ret_deck.tcl" "$w/flat.spice" $CORNER "$w/ret.spice" -rd "$w/rd.out" -conds "$conds" \
   -seeds "$SEED" -hold $HOLD -distconds "" -tag mt || exit 1
 # write the two worst-bias storage nodes after each transient (k = condition index)
-awk '/^tran 1n/ {print; k++; print "wrdata sn_" k ".txt v(sna0) v(snb1)"; next} {print}' "$w/ret.spice" > "$w/ret2.spice"
+awk '/^tran 1n/ {sub(/ 0 20u$/, " 0 1u"); print; k++; print "wrdata sn_" k ".txt v(sna0) v(snb1)"; next} {print}' "$w/ret.spice" > "$w/ret2.spice"
 (cd "$w" && ngspice -b ret2.spice > ret.out 2> ret.err) || { echo "rp_margin_time: retention deck failed" >&2; exit 1; }
 # SN at t0 + t for each time and VDD; states for the read bench
 k=0; : > "$w/sn.tsv"

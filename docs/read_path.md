@@ -1,49 +1,71 @@
-# Read path: precharge, reference generator, replica sense enable (issue #9 items 1-3, 5)
+# Read path: precharge, reference generator, replica sense enable (issue #9 items 1-3, 5, 6)
 
-Status: **bench-level design, schematic blocks only (no layout yet)**; figures below are as measured on
-2026-12-16 with the sizes in `benches/read_path/rp_deck.tcl` (`set S [dict create ...]`). Read the
-"Open problems" section before using any figure.
+Status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
+0.19, main 88485ee); blocks are netlists only, their layout is done separately (wt-read-layout) from
+`benches/read_path/rp_blocks.spice`**. Figures below as measured on 2026-12-16, session 4.
 
-Regenerate: `make read-path` (full form) -> `build/measured/read_path.tsv` (rows `read_cycle` = extracted,
-`read_cycle_sch` = schematic, spec/derived/read_path.tsv), `build/reports/read_path.tsv` (per condition),
-`build/reports/read_path_runs.tsv` (every run); `make read-path-short` (CI, tests/t_93_read_path.sh);
-`make read-path-mc` (reference spread). Code: `benches/read_path/rp_blocks.spice` (the blocks),
-`rp_deck.tcl` (deck generator), `rp_run.tcl` (runs and evaluation), `rp_mc.tcl` + `rp_mc_sum.tcl` (Monte Carlo),
-`mk/read_path.mk`.
+Regenerate: `make read-path` (full form, part of `make`; rows `read_cycle` and `read_margin` of
+`build/measured/read_path.tsv` held in `build/reports/spec.tsv`, the schematic figure in its `schematic` column),
+`build/reports/read_path.tsv` (per condition), `build/reports/read_path_runs.tsv` (every run);
+`tests/t_93_read_path.sh` (CI short form, in `make test`); `make read-path-time` (margin over time since the write),
+`make read-path-cold` (-40 C), `make read-path-mc` (reference spread), `make faults` (row `rp_sae_short`,
+`signoff/faults_read_path.sh`). Code: `benches/read_path/rp_blocks.spice` (the blocks: the single source of the
+netlists; sizes are the `@NAME@` placeholders, their values in `rp_deck.tcl`'s `set S [dict create ...]`),
+`rp_deck.tcl` (deck generator), `rp_run.tcl` (runs and evaluation), `rp_margin_time.sh` + `rp_time_png.tcl`,
+`rp_mc.tcl` + `rp_mc_sum.tcl`, `mk/read_path.mk`.
 
-## Architecture and sizes
+## Changes of session 4 (for the layout of the blocks: sizes and topology changed)
+
+The 1.62 V '0' read failed on the extracted column because the latch inputs did not follow the lines: at VDD
+1.62 V the lines sit near 1.0-1.1 V, where the 1/0.15 standard-Vt transmission gate is almost off (nfet: Vgs
+~0.5 V with body effect; pfet: |Vgs| ~1.1 V against |Vtp| ~0.9-1.0 V at ss), the isolated inputs (~100 fF)
+lagged the falling reference line by 50-150 mV, and the gates closed (N1) two gate delays before SAE. Also
+SAE of the previous read fell only once the slow NMOS precharge brought RBL_rep back over the first inverter's
+trip (8.3-8.9 ns, i.e. after the next read had started at some corners). Changes, all in `rp_blocks.spice`:
+
+| block | change | why |
+|---|---|---|
+| rp_sae | first stage is a **NOR2(RBLREP, PC)** (new pfet XP1B W 2 in series, nfet XN1B W 0.42 in parallel; port PC added) | the precharge resets the whole enable path: SAE falls with PC |
+| rp_sae | **ISO = NOT(N1)** (the old N2 node, inverter W 2/1), **SAE and ISOB = two inverters of ISO in parallel** (SAE 4/2, ISOB 2/1); the NOR2(N1, SAE) and its inverter are gone | the input gates close together with the rise of SAE (the nfet one gate delay before, the pfet with SAE), so the inputs follow the lines until the moment of sensing; they reopen at the reset (PC), during the precharge |
+| rp_iso | TG nfet **nfet_01v8_lvt**, TG W 1 -> **8** (nfet and pfet) | conducts at the ~1 V line level at 1.62 V; 8x lower resistance: the input lag falls below the signal |
+| rp_iso | the hold capacitor (nfet 4/1 gate to VSS) replaced by a **kick-compensation capacitor: nfet 2/1, gate on the input, source/drain on SAE** (port SAE added) | the latch's tail pulls the isolated inputs down through the pair's Cgs when it evaluates (0.3-0.4 V at 1.62 V): the slow latch (t_sa 3-5 ns). Coupled to SAE, the capacitor lifts both inputs while SAE rises (common mode; it stops coupling once SAE is above the input minus Vt) |
+| rp_iso | input precharge W `IPREW` = 4 (unchanged, own placeholder now) | |
+| rp_ref | reference read device L 0.5 -> **0.375** | re-centred for the new input timing (the '0' and '1' margins balanced at 27 C 1.62 V ss/fs) |
+
+## Architecture and sizes (session 4)
 
 ```
             PC                    PC                          PC
             |                     |                           |
    VDD -[nfet W4]- RBL    VDD -[nfet W4]- RBL_ref    VDD -[nfet W4]- RBL_rep --[CREP 4/3]
              |   column(16)      |  ref column (16, all '0')  |  replica column (16; row 5 '1', rest '0')
-             |                   |                            |
-             |        rp_ref: 4 x eq -> E -[hvt write, WREF]- SNref -[lvt 0.42/0.5 read]- RWLr
-             |                   |                            |
-             +--[pfet EQB: RBL<->RBL_ref<->RBL_rep]           +--inv1--N1--inv2--N2--inv3-- SAE
-             |                   |                               ISO = NOR(N1, SAE), ISOB = NOT ISO
-           [TG ISO/ISOB]      [TG ISO/ISOB]
-             |  INP (+hold C, +nfet precharge)  | INN
+             |        rp_ref: 4 x eq -> E -[hvt write, WREF]- SNref -[lvt 0.42/0.375 read]- RWLr
+             +--[pfet EQB: RBL<->RBL_ref<->RBL_rep]           +--NOR2(RBLREP, PC)--N1--inv--ISO--+--inv-- SAE
+             |                   |                                                               +--inv-- ISOB
+           [TG lvt-n/p W8, ISO/ISOB]  [TG]
+             |  INP (+nfet precharge, +comp. cap to SAE)  | INN
              +------------ sa_strongarm (CLK = SAE) ---- QP ('0'), QM ('1')
 ```
 
-| block | device | model | W / L (um) | why |
-|---|---|---|---|---|
-| precharge (rp_pre), one per line | 1 | nfet_01v8 | 4 / 0.15 | NMOS precharge (brief): the line charges fast to about VDD - Vtn(body), then only in subthreshold towards VDD; W 4 so that a fully discharged line (~250 fF with the sense-amplifier side) is back near VDD - Vt within the 1.5 ns precharge phase |
-| bit-line equalizer (rp_bleq) | 2 | pfet_01v8 | 2 / 0.15 | gate EQB (on with the precharge), RBL-RBL_ref and RBL_rep-RBL_ref: the three lines start every read from the same level, whatever the previous read left (the NMOS precharge alone leaves a history-dependent shortfall of 0.1-0.7 V after 1.5 ns; without the equalizer a '0' read after a '1' read failed at 27 C, and the replica fired 0.25 ns after the word line because its line started near the inverter's trip point) |
-| equalizing unit (rp_eq) x 4 | pull-up | pfet_01v8 | 1 / 0.5 | the seed thesis's equalizing circuit: a pull-up and a pull-down on one node, the ratio sets the level; 4 units in parallel average their mismatch (customer) |
-| | pull-down | nfet_01v8 | 0.42 / 2 | long L: the node sits at ~VDD - 0.35 V at tt, where it depends weakly on L (steep below L = 1.5) |
-| reference cell | write | pfet_01v8_hvt | 0.42 / 0.25 | the cell's write device: SNref is written from E and released like a cell (gate WREF at the WWL low level, -0.3 V, during the equalize), so it gets the cell's release kick and read-word-line coupling |
-| | read | nfet_01v8_lvt | 0.42 / 0.5 | the cell's read device with L stretched: the reference current is a fixed fraction of a cell's at the same gate level (ratio by geometry, not by a storage level near threshold, where the current is exponential) |
-| replica column | 16 cells | the extracted column | - | row 5 holds a strong '1' (VDD), the other 15 a '0': the replica line discharges like a '1' line with no unselected cell pulling it up |
-| replica load CREP | 1 | nfet_01v8 gate | 4 / 3 | stands in for the sense-amplifier side (isolation gate, hold capacitor, latch input: ~100-150 fF) that the read and reference lines carry |
-| SAE path | inv1 | pfet/nfet_01v8 | 0.42 / 1 (W), L 0.15 | trips near 0.6-0.7 V; inverters 2, 3 1/0.5 and 4/2 (drives the latch's CLK) |
-| isolation timing | NOR2 + inv | pfet/nfet_01v8 | 2 / 0.5, 1 / 0.5 | the input gates close when N1 rises (two gate delays before SAE) and open only after SAE has fallen |
-| input isolation (rp_iso) x 2 | TG | nfet + pfet_01v8 | 1 / 0.15 each | without it the latch's kickback (its inputs move by ~1 V when the tail and X nodes fall) landed on the bit lines and flipped decisions with 0.3-0.7 V inputs |
-| hold capacitor x 2 | 1 | nfet_01v8 gate | 4 / 1 | ~35 fF: limits the common-mode kick on the isolated inputs (without it they fell to ~0.5 V and the latch took > 2 ns) |
-| input precharge x 2 | 1 | nfet_01v8 | 4 / 0.15 | the latch leaves its inputs near 0 V; restored with the lines, they do not share their charge with them when the gates reopen |
-| sense amplifier | sa_strongarm | - | docs/sa.md | the signed-off cell; extracted netlist (C only, fingers merged, analysis/sa_netlist.tcl) or its schematic |
+| block | device | model | W / L (um) | placeholder | why |
+|---|---|---|---|---|---|
+| rp_pre (one per line) | precharge | nfet_01v8 | 4 / 0.15 | PREW | NMOS precharge (brief): RBL to about VDD - Vtn(body) fast, then subthreshold |
+| rp_bleq | 2 equalizers | pfet_01v8 | 2 / 0.15 | BLEQW | the three lines start each read from one level whatever the previous read left |
+| rp_eq x 4 | pull-up | pfet_01v8 | 1 / 0.5 | EQPW, EQPL | the seed thesis's equalizing circuit, duplicated four times (customer) |
+| | pull-down | nfet_01v8 | 0.42 / 2 | EQNW, EQNL | |
+| rp_ref | write | pfet_01v8_hvt | 0.42 / 0.25 | - | SNref written from E and released like a cell |
+| | read | nfet_01v8_lvt | 0.42 / **0.375** | RDL | reference current a fixed fraction of a cell's at the same gate level; L re-centred |
+| rp_sae | NOR2: RBLREP pfet / nfet | pfet/nfet_01v8 | 0.42 / 0.15, 1 / 0.15 | I1PW, I1PL, I1NW | trips near 0.6-0.7 V |
+| | NOR2: PC pfet (series) / nfet (parallel) | pfet/nfet_01v8 | **2** / 0.15, **0.42** / 0.15 | I1RPW | reset of the path by the precharge |
+| | ISO inverter | pfet/nfet_01v8 | **2 / 1** (W), L 0.15 | I2PW, I2NW | drives the TG nfet gates, the SAE and ISOB inverters |
+| | SAE inverter | pfet/nfet_01v8 | 4 / 2 (W), L 0.15 | - | the latch's CLK |
+| | ISOB inverter | pfet/nfet_01v8 | **2 / 1** (W), L 0.15 | I5PW, I5NW | the TG pfet gates, in parallel with SAE |
+| | replica load CREP | nfet_01v8 gate | 4 / 3 | CREPW, CREPL | stands in for the latch side that RBL and RBL_ref carry |
+| rp_iso x 2 | TG nfet | **nfet_01v8_lvt** | **8** / 0.15 | ISOW | see the changes above |
+| | TG pfet | pfet_01v8 | **8** / 0.15 | ISOW | |
+| | input precharge | nfet_01v8 | 4 / 0.15 | IPREW | restores the inputs the latch left near 0 V |
+| | compensation cap (gate = input, S/D = SAE) | nfet_01v8 | **2 / 1** | CHW, CHL | replaces the hold capacitor to VSS (4/1) |
+| sense amplifier | sa_strongarm | - | docs/sa.md | - | the signed-off cell, unchanged |
 
 ### Precharge level and why
 With gate PC = VDD an NMOS can only source current: it charges RBL quickly to about VDD - Vtn(body) and then
@@ -69,13 +91,15 @@ see the results.
   0.7-0.9 V) over a '0' background (0.8 V: nothing pulls RBL up, the worst '0'); '1' at VDD (the written level
   without the +0.25 V release kick, i.e. a '1' that has already lost the kick) over a background of fresh '1's
   (VDD + 0.25 V: the strongest pull-up of RBL by the unselected cells, the worst '1').
-  The aged states ('0' at min(1.2 V, VDD - 0.6 V), '1' at VDD - 0.3 V: the retention criteria's ends) are
-  accepted by `rp_run.tcl -states` but were not run for this revision (see Open problems).
+  Aged levels are covered by the margin-over-time bench (below), which reads the storage-node levels of the
+  worst retention cell at each time since its write.
 * Corners tt ss ff sf fs, 27 and 85 C, VDD 1.62 / 1.8 / 1.98 V (full form), one ngspice process per view and
   corner (models loaded once; `alterparam` + `reset` per condition and state).
 * Figures per run: right decision (the right output crosses VDD/2 in cycle 2, the other stays below, and the
   latch was reset before cycle 2), the differential at the latch inputs at SAE (signed towards the right
-  answer; >= 50 mV is what sa_resolve guarantees), phases t_wl (t0 -> RWL at VDD/2), t_dev (RWL -> SAE: the
+  answer; **row `read_margin` >= 50 mV**: the brief's sa_resolve row has the sense amplifier resolve a 50 mV
+  difference and its 3-sigma offset is < 30 mV (8.6 mV measured, docs/sa.md), so 50 mV at the latch inputs at the
+  moment of sensing is the limit held; the line difference itself is not what the latch sees), phases t_wl (t0 -> RWL at VDD/2), t_dev (RWL -> SAE: the
   replica delay), t_sa (SAE -> output at VDD/2), t_pre (TPRE, validated by the evaluated read), **read_cycle =
   t_wl + t_dev + t_sa + t_pre**, energy per read (VDD source charge x VDD over cycle 1: one '1' read + its
   precharge). A wrong read gives a censored read_cycle (">8.5", the simulated read window + TPRE), never the
@@ -86,122 +110,116 @@ VDD source; the control stimuli PC, EQ/EQB, WREF (its low level -0.3 V is the WW
 read, reference and replica rows (voltage sources, 100 ps edges, no driver resistance); WWL held at VDD and WBL
 at 0 V; the storage-node initial levels. Every block device is a kit transistor.
 
-## Results
+## Results (full form, `make read-path`, 2026-12-16 session 4, main 88485ee cell)
 
-Full form, measured 2026-12-16 (`make read-path`: rcx and sch, 5 corners x 27/85 C x 3 supplies x 2 states,
-120 two-cycle runs). `build/measured/read_path.tsv` (held by signoff/spec_check.tcl):
+Rows held (extracted) with the schematic figure beside; worst over VDD 1.62/1.8/1.98 V and the two stored states.
 
-| corner | read_cycle rcx (worst; condition) | read_cycle_sch (worst; condition) |
-|---|---|---|
-| tt | 3.90 ns (27 C, 1.62 V) | >8.5 ns: wrong read at 85 C 1.62 V (5.73 ns at 27 C) |
-| ss | **>8.5 ns: wrong '0' read at 1.62 V** (27 and 85 C); at 1.8/1.98 V <= 4.03 ns (85 C 1.8 V) | >8.5 ns: wrong reads at 1.62 and 1.8 V |
-| ff | 3.62 ns (85 C, 1.62 V) | 5.06 ns (85 C, 1.62 V) |
-| sf | **>8.5 ns: wrong '0' read at 1.62 V** (27/85 C); at 1.8/1.98 V <= 3.67 ns (85 C 1.8 V) | 5.17 ns (85 C, 1.62 V) |
-| fs | **>8.5 ns: wrong reads at 1.62 V** (27/85 C); at 1.8/1.98 V <= 3.73 ns (85 C 1.8 V) | >8.5 ns: wrong reads at 1.62 V and 85 C 1.8 V |
+| corner | T (C) | read_cycle rcx (ns) | read_cycle sch | read_margin rcx (mV) | read_margin sch | worst VDD (margin) |
+|---|---|---|---|---|---|---|
+| tt | 27 | 5.67 | >8.5 | 82.4 | -351.2 | 1.62 |
+| tt | 85 | 5.298 | >8.5 | 79.9 | -487.8 | 1.62 |
+| ss | 27 | 6.505 | >8.5 | 51.6 | -439.8 | 1.62 |
+| ss | 85 | 7.055 | >8.5 | 66.7 | -598.2 | 1.62 |
+| ff | 27 | 4.295 | >8.5 | 111.3 | -242.9 | 1.62 |
+| ff | 85 | 4.135 | >8.5 | 123.7 | -367.9 | 1.62 |
+| sf | 27 | 4.462 | >8.5 | 69.0 | -145.3 | 1.62 |
+| sf | 85 | 4.556 | >8.5 | 114.6 | -312.2 | 1.62 |
+| fs | 27 | 7.651 | >8.5 | 78.4 | -465.7 | 1.62 |
+| fs | 85 | 6.775 | >8.5 | 68.6 | -601.3 | 1.62 |
 
-So: **read_cycle <= 10 ns holds wherever the read is right, and every right read is <= 4.1 ns on the extracted
-column (goal 3 ns at ss 1.62 V 85 C: not met, and that condition reads a '0' wrong).** The read is wrong at
-1.62 V in ss, sf and fs (extracted) - see Open problems; those rows FAIL in build/reports/spec.tsv.
+Per condition, worst of the two stored states (`build/reports/read_path.tsv`; read_cycle censored when a read was wrong):
 
-Phases at the worst right read (rcx, ss 85 C 1.8 V, '1'): t_wl 0.15 ns (4 %), t_dev 1.50 ns (37 %), t_sa 0.88 ns
-(22 %), t_pre 1.50 ns (37 %) = 4.03 ns. Energy per read (VDD source over one '1' read and its precharge, cycle 1;
-includes the equalizers' static current and the latch): 5.5-9.6 pJ at 1.62 V, 8.8-13.1 pJ at 1.8 V,
-11.8-17.2 pJ at 1.98 V (rcx); the schematic draws about half (no wiring capacitance).
-
-Per condition, worst of the two stored states (build/reports/read_path.tsv); read_cycle censored when a read was wrong.
-
-| view | corner | T (C) | VDD | all right | min diff at latch (mV) | read_cycle (ns) | replica delay (ns) | energy/read (pJ) |
+| view | corner | T (C) | VDD | all right | min margin at latch (mV) | read_cycle (ns) | replica delay (ns) | energy/read (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| rcx | ff | 27 | 1.62 | yes | 26.8 | 3.577 | 1.133 | 9.558 |
-| sch | ff | 27 | 1.62 | yes | 69.0 | 4.793 | 2.719 | 4.114 |
-| rcx | fs | 27 | 1.62 | **no** | -22.1 | >8.50 | 0.916 | 5.377 |
-| sch | fs | 27 | 1.62 | **no** | 8.8 | >8.50 | 3.114 | 2.305 |
-| rcx | sf | 27 | 1.62 | **no** | -25.5 | >8.50 | 1.349 | 9.273 |
-| sch | sf | 27 | 1.62 | yes | 91.2 | 4.928 | 2.987 | 4.193 |
-| rcx | ss | 27 | 1.62 | **no** | 3.9 | >8.50 | 1.319 | 5.478 |
-| sch | ss | 27 | 1.62 | yes | 17.8 | 6.172 | 3.657 | 2.555 |
-| rcx | tt | 27 | 1.62 | yes | 7.6 | 3.900 | 1.203 | 7.745 |
-| sch | tt | 27 | 1.62 | yes | 27.5 | 5.729 | 3.302 | 3.367 |
-| rcx | ff | 85 | 1.62 | yes | 33.3 | 3.619 | 1.188 | 9.260 |
-| sch | ff | 85 | 1.62 | yes | 29.2 | 5.060 | 2.910 | 3.444 |
-| rcx | fs | 85 | 1.62 | **no** | 8.8 | >8.50 | 1.024 | 5.592 |
-| sch | fs | 85 | 1.62 | **no** | -148.5 | >8.50 | 4.256 | 1.951 |
-| rcx | sf | 85 | 1.62 | **no** | -0.4 | >8.50 | 1.429 | 8.946 |
-| sch | sf | 85 | 1.62 | yes | 31.2 | 5.166 | 3.081 | 3.951 |
-| rcx | ss | 85 | 1.62 | **no** | 11.4 | >8.50 | 1.376 | 5.602 |
-| sch | ss | 85 | 1.62 | **no** | -64.4 | >8.50 | 4.225 | 2.417 |
-| rcx | tt | 85 | 1.62 | yes | 23.9 | 3.879 | 1.301 | 7.650 |
-| sch | tt | 85 | 1.62 | **no** | -12.4 | >8.50 | 3.517 | 3.018 |
-| rcx | ff | 27 | 1.8 | yes | 61.7 | 3.336 | 1.094 | 13.120 |
-| sch | ff | 27 | 1.8 | yes | 125.6 | 4.155 | 2.270 | 6.037 |
-| rcx | fs | 27 | 1.8 | yes | 67.0 | 3.667 | 1.164 | 9.417 |
-| sch | fs | 27 | 1.8 | yes | 17.5 | 6.323 | 3.268 | 4.052 |
-| rcx | sf | 27 | 1.8 | yes | 40.2 | 3.604 | 1.312 | 12.806 |
-| sch | sf | 27 | 1.8 | yes | 87.5 | 4.373 | 2.495 | 6.000 |
-| rcx | ss | 27 | 1.8 | yes | 60.8 | 3.936 | 1.402 | 9.104 |
-| sch | ss | 27 | 1.8 | **no** | 1.6 | >8.50 | 3.486 | 4.007 |
-| rcx | tt | 27 | 1.8 | yes | 66.0 | 3.644 | 1.244 | 11.253 |
-| sch | tt | 27 | 1.8 | yes | 69.7 | 4.790 | 2.728 | 5.027 |
-| rcx | ff | 85 | 1.8 | yes | 61.0 | 3.393 | 1.149 | 12.608 |
-| sch | ff | 85 | 1.8 | yes | 94.6 | 4.357 | 2.460 | 5.146 |
-| rcx | fs | 85 | 1.8 | yes | 69.5 | 3.727 | 1.245 | 9.248 |
-| sch | fs | 85 | 1.8 | **no** | -10.3 | >8.50 | 3.580 | 3.323 |
-| rcx | sf | 85 | 1.8 | yes | 43.6 | 3.665 | 1.370 | 12.179 |
-| sch | sf | 85 | 1.8 | yes | 69.9 | 4.544 | 2.640 | 5.612 |
-| rcx | ss | 85 | 1.8 | yes | 66.6 | 4.030 | 1.498 | 8.798 |
-| sch | ss | 85 | 1.8 | **no** | -0.7 | >8.50 | 3.729 | 3.762 |
-| rcx | tt | 85 | 1.8 | yes | 67.0 | 3.694 | 1.308 | 10.791 |
-| sch | tt | 85 | 1.8 | yes | 57.7 | 5.024 | 2.944 | 4.522 |
-| rcx | ff | 27 | 1.98 | yes | 79.8 | 3.157 | 1.054 | 17.164 |
-| sch | ff | 27 | 1.98 | yes | 178.2 | 3.844 | 2.043 | 8.311 |
-| rcx | fs | 27 | 1.98 | yes | 94.1 | 3.469 | 1.173 | 12.789 |
-| sch | fs | 27 | 1.98 | yes | 116.5 | 4.795 | 2.738 | 5.840 |
-| rcx | sf | 27 | 1.98 | yes | 72.5 | 3.403 | 1.251 | 16.653 |
-| sch | sf | 27 | 1.98 | yes | 123.1 | 4.034 | 2.226 | 8.123 |
-| rcx | ss | 27 | 1.98 | yes | 103.1 | 3.765 | 1.412 | 12.416 |
-| sch | ss | 27 | 1.98 | yes | 73.6 | 5.055 | 2.999 | 5.657 |
-| rcx | tt | 27 | 1.98 | yes | 91.5 | 3.422 | 1.205 | 14.839 |
-| sch | tt | 27 | 1.98 | yes | 132.6 | 4.269 | 2.390 | 6.987 |
-| rcx | ff | 85 | 1.98 | yes | 80.1 | 3.237 | 1.117 | 16.427 |
-| sch | ff | 85 | 1.98 | yes | 149.9 | 4.032 | 2.221 | 7.177 |
-| rcx | fs | 85 | 1.98 | yes | 93.3 | 3.546 | 1.254 | 12.399 |
-| sch | fs | 85 | 1.98 | yes | 96.4 | 5.072 | 3.028 | 4.884 |
-| rcx | sf | 85 | 1.98 | yes | 70.9 | 3.477 | 1.315 | 15.777 |
-| sch | sf | 85 | 1.98 | yes | 115.0 | 4.218 | 2.399 | 7.565 |
-| rcx | ss | 85 | 1.98 | yes | 101.2 | 3.847 | 1.500 | 11.822 |
-| sch | ss | 85 | 1.98 | yes | 85.8 | 5.308 | 3.272 | 5.276 |
-| rcx | tt | 85 | 1.98 | yes | 91.5 | 3.499 | 1.277 | 14.152 |
-| sch | tt | 85 | 1.98 | yes | 125.8 | 4.486 | 2.606 | 6.302 |
+| rcx | ff | 27 | 1.62 | yes | 111.3 | 4.295 | 1.193 | 9.426 |
+| rcx | fs | 27 | 1.62 | yes | 78.4 | 7.651 | 1.152 | 6.309 |
+| rcx | sf | 27 | 1.62 | yes | 69.0 | 4.462 | 1.526 | 9.659 |
+| rcx | ss | 27 | 1.62 | yes | 51.6 | 6.505 | 1.528 | 6.659 |
+| rcx | tt | 27 | 1.62 | yes | 82.4 | 5.670 | 1.334 | 8.172 |
+| rcx | ff | 85 | 1.62 | yes | 123.7 | 4.135 | 1.241 | 9.238 |
+| rcx | fs | 85 | 1.62 | yes | 68.6 | 6.775 | 1.198 | 6.340 |
+| rcx | sf | 85 | 1.62 | yes | 114.6 | 4.556 | 1.576 | 9.286 |
+| rcx | ss | 85 | 1.62 | yes | 66.7 | 7.055 | 1.599 | 6.479 |
+| rcx | tt | 85 | 1.62 | yes | 79.9 | 5.298 | 1.389 | 7.976 |
+| rcx | ff | 27 | 1.8 | yes | 127.7 | 3.577 | 1.137 | 13.001 |
+| rcx | fs | 27 | 1.8 | yes | 124.8 | 4.986 | 1.132 | 9.187 |
+| rcx | sf | 27 | 1.8 | yes | 130.7 | 3.949 | 1.418 | 13.123 |
+| rcx | ss | 27 | 1.8 | yes | 110.4 | 5.417 | 1.489 | 9.504 |
+| rcx | tt | 27 | 1.8 | yes | 152.8 | 4.204 | 1.294 | 11.438 |
+| rcx | ff | 85 | 1.8 | yes | 133.2 | 3.595 | 1.189 | 12.598 |
+| rcx | fs | 85 | 1.8 | yes | 137.2 | 4.557 | 1.205 | 9.109 |
+| rcx | sf | 85 | 1.8 | yes | 137.6 | 3.958 | 1.463 | 12.501 |
+| rcx | ss | 85 | 1.8 | yes | 117.8 | 5.080 | 1.566 | 9.152 |
+| rcx | tt | 85 | 1.8 | yes | 158.2 | 4.108 | 1.354 | 11.023 |
+| rcx | ff | 27 | 1.98 | yes | 138.5 | 3.288 | 1.090 | 17.072 |
+| rcx | fs | 27 | 1.98 | yes | 157.1 | 3.791 | 1.149 | 12.628 |
+| rcx | sf | 27 | 1.98 | yes | 142.7 | 3.588 | 1.323 | 17.019 |
+| rcx | ss | 27 | 1.98 | yes | 180.2 | 4.229 | 1.453 | 12.773 |
+| rcx | tt | 27 | 1.98 | yes | 161.9 | 3.642 | 1.243 | 15.107 |
+| rcx | ff | 85 | 1.98 | yes | 141.0 | 3.352 | 1.151 | 16.444 |
+| rcx | fs | 85 | 1.98 | yes | 160.5 | 3.788 | 1.234 | 12.332 |
+| rcx | sf | 85 | 1.98 | yes | 142.9 | 3.642 | 1.384 | 16.152 |
+| rcx | ss | 85 | 1.98 | yes | 190.2 | 4.212 | 1.539 | 12.176 |
+| rcx | tt | 85 | 1.98 | yes | 164.1 | 3.685 | 1.312 | 14.452 |
+| sch | ff | 27 | 1.62 | **no** | -242.9 | >8.50 | 2.291 | 3.936 |
+| sch | fs | 27 | 1.62 | **no** | -465.7 | >8.50 | 2.353 | 2.022 |
+| sch | sf | 27 | 1.62 | **no** | -76.5 | >8.50 | 2.842 | 4.239 |
+| sch | ss | 27 | 1.62 | **no** | -428.8 | >8.50 | 3.095 | 2.329 |
+| sch | tt | 27 | 1.62 | **no** | -351.2 | >8.50 | 2.607 | 3.150 |
+| sch | ff | 85 | 1.62 | **no** | -367.9 | >8.50 | 2.439 | 3.013 |
+| sch | fs | 85 | 1.62 | **no** | -601.3 | >8.50 | 2.705 | 1.411 |
+| sch | sf | 85 | 1.62 | **no** | -312.2 | >8.50 | 2.827 | 3.879 |
+| sch | ss | 85 | 1.62 | **no** | -598.2 | >8.50 | 3.307 | 2.134 |
+| sch | tt | 85 | 1.62 | **no** | -487.8 | >8.50 | 2.766 | 2.625 |
+| sch | ff | 27 | 1.8 | **no** | -155.7 | >8.50 | 2.029 | 6.245 |
+| sch | fs | 27 | 1.8 | **no** | -420.5 | >8.50 | 2.316 | 3.522 |
+| sch | sf | 27 | 1.8 | **no** | -145.3 | >8.50 | 2.351 | 6.130 |
+| sch | ss | 27 | 1.8 | **no** | -439.8 | >8.50 | 2.807 | 3.784 |
+| sch | tt | 27 | 1.8 | **no** | -276.3 | >8.50 | 2.303 | 4.906 |
+| sch | ff | 85 | 1.8 | **no** | -260.7 | >8.50 | 2.162 | 5.522 |
+| sch | fs | 85 | 1.8 | **no** | -506.0 | >8.50 | 2.604 | 2.668 |
+| sch | sf | 85 | 1.8 | **no** | -239.2 | >8.50 | 2.447 | 5.863 |
+| sch | ss | 85 | 1.8 | **no** | -495.2 | >8.50 | 3.019 | 3.486 |
+| sch | tt | 85 | 1.8 | **no** | -335.8 | >8.50 | 2.514 | 4.243 |
+| sch | ff | 27 | 1.98 | **no** | -108.3 | >8.50 | 1.904 | 8.646 |
+| sch | fs | 27 | 1.98 | **no** | -277.0 | >8.50 | 2.204 | 5.396 |
+| sch | sf | 27 | 1.98 | **no** | -125.8 | >8.50 | 2.117 | 8.706 |
+| sch | ss | 27 | 1.98 | **no** | -305.4 | >8.50 | 2.585 | 5.522 |
+| sch | tt | 27 | 1.98 | **no** | -179.2 | >8.50 | 2.125 | 7.501 |
+| sch | ff | 85 | 1.98 | **no** | -167.3 | >8.50 | 2.064 | 7.330 |
+| sch | fs | 85 | 1.98 | **no** | -331.8 | >8.50 | 2.464 | 4.386 |
+| sch | sf | 85 | 1.98 | **no** | -174.2 | >8.50 | 2.282 | 7.763 |
+| sch | ss | 85 | 1.98 | **no** | -352.8 | >8.50 | 2.768 | 5.091 |
+| sch | tt | 85 | 1.98 | **no** | -237.0 | >8.50 | 2.295 | 7.079 |
 
+**Extracted: every read right at every corner, 27/85 C and VDD 1.62/1.8/1.98 V; read_margin >= 51.6 mV (ss 27 C
+1.62 V, the weak '0'); read_cycle <= 7.65 ns (fs 27 C 1.62 V, the '1'): both rows pass.** The goal (3 ns at ss 85 C
+1.62 V) is not met: 7.06 ns there (the '1' read: its latch decision takes 3.8 ns from a low input common mode).
 
-Every extracted run at 1.62 V (latch diff = V(INP) - V(INN) at SAE, sign: '0' wants +, '1' wants -; line
-levels at SAE in V; phases in ns):
+Phases at the worst read (rcx, fs 27 C 1.62 V, '1'): t_wl 0.15 ns (2 %), t_dev 1.15 ns (15 %), t_sa 4.85 ns (63 %),
+t_pre 1.50 ns (20 %) = 7.65 ns. At ss 85 C 1.62 V ('1'): 0.15 / 1.60 / 3.81 / 1.50 = 7.06 ns (2 / 23 / 54 / 21 %).
+At tt 27 C 1.8 V ('1'): 0.15 / 1.29 / 1.26 / 1.50 = 4.20 ns. The latch decision at 1.62 V is the long phase: a '1'
+leaves both inputs near 0.8-0.9 V, where the lvt input pair has little overdrive after the tail's kick.
+Energy per read (VDD source over one '1' read and its precharge, cycle 1; includes the equalizers' static
+current and the latch), extracted: 6.3-9.7 pJ at 1.62 V, 9.1-13.1 pJ at 1.8 V, 12.2-17.1 pJ at 1.98 V.
 
-| view | corner | T | VDD | data | SN (V) | right | latch diff (mV) | RBL | RBL_ref | RBL_rep at SAE | t_wl | t_dev | t_sa | t_pre | read_cycle |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| rcx | ff | 27 | 1.62 | 0 | 0.9 | yes | 26.8 | 1.2618 | 1.0783 | 0.1268 | 0.150 | 1.068 | 0.823 | 1.50 | 3.542 |
-| rcx | ff | 27 | 1.62 | 1 | 1.62 | yes | -127.5 | 0.9982 | 1.1053 | 0.1268 | 0.150 | 1.133 | 0.794 | 1.50 | 3.577 |
-| rcx | fs | 27 | 1.62 | 0 | 0.9 | **no** | -22.1 | 1.1411 | 0.8171 | 0.3846 | 0.150 | 0.785 | >6.65 | 1.50 | >8.50 |
-| rcx | fs | 27 | 1.62 | 1 | 1.62 | **no** | -72.2 | 0.8551 | 0.9909 | 0.3277 | 0.150 | 0.916 | >6.65 | 1.50 | >8.50 |
-| rcx | sf | 27 | 1.62 | 0 | 0.9 | **no** | -25.5 | 1.1882 | 1.1787 | 0.0895 | 0.150 | 1.284 | >6.65 | 1.50 | >8.50 |
-| rcx | sf | 27 | 1.62 | 1 | 1.62 | yes | -129.1 | 1.0386 | 1.2039 | 0.0895 | 0.150 | 1.349 | 0.791 | 1.50 | 3.790 |
-| rcx | ss | 27 | 1.62 | 0 | 0.9 | **no** | 3.9 | 1.2613 | 0.9656 | 0.0903 | 0.150 | 1.281 | >6.65 | 1.50 | >8.50 |
-| rcx | ss | 27 | 1.62 | 1 | 1.62 | **no** | -66.5 | 0.8888 | 1.0082 | 0.0908 | 0.150 | 1.319 | >6.65 | 1.50 | >8.50 |
-| rcx | tt | 27 | 1.62 | 0 | 0.9 | yes | 7.6 | 1.2776 | 1.0730 | 0.1004 | 0.150 | 1.137 | 1.113 | 1.50 | 3.900 |
-| rcx | tt | 27 | 1.62 | 1 | 1.62 | yes | -123.4 | 0.9452 | 1.0781 | 0.1005 | 0.150 | 1.203 | 0.907 | 1.50 | 3.761 |
-| rcx | ff | 85 | 1.62 | 0 | 0.9 | yes | 33.3 | 1.2719 | 1.0781 | 0.2356 | 0.150 | 1.108 | 0.809 | 1.50 | 3.568 |
-| rcx | ff | 85 | 1.62 | 1 | 1.62 | yes | -147.4 | 1.0264 | 1.1264 | 0.2357 | 0.150 | 1.188 | 0.781 | 1.50 | 3.619 |
-| rcx | fs | 85 | 1.62 | 0 | 0.9 | **no** | 8.8 | 1.3182 | 1.0280 | 0.4007 | 0.150 | 0.915 | >6.65 | 1.50 | >8.50 |
-| rcx | fs | 85 | 1.62 | 1 | 1.62 | yes | -145.5 | 0.8830 | 1.0549 | 0.4028 | 0.150 | 1.024 | 0.914 | 1.50 | 3.589 |
-| rcx | sf | 85 | 1.62 | 0 | 0.9 | **no** | -0.4 | 1.1918 | 1.0925 | 0.1244 | 0.150 | 1.341 | >6.65 | 1.50 | >8.50 |
-| rcx | sf | 85 | 1.62 | 1 | 1.62 | yes | -133.0 | 1.0629 | 1.1368 | 0.1244 | 0.150 | 1.429 | 0.823 | 1.50 | 3.901 |
-| rcx | ss | 85 | 1.62 | 0 | 0.9 | **no** | 11.4 | 1.2889 | 1.0019 | 0.2012 | 0.150 | 1.296 | >6.65 | 1.50 | >8.50 |
-| rcx | ss | 85 | 1.62 | 1 | 1.62 | yes | -128.8 | 0.9132 | 1.0309 | 0.2036 | 0.150 | 1.376 | 1.038 | 1.50 | 4.064 |
-| rcx | tt | 85 | 1.62 | 0 | 0.9 | yes | 23.9 | 1.2755 | 1.0557 | 0.2116 | 0.150 | 1.212 | 0.971 | 1.50 | 3.834 |
-| rcx | tt | 85 | 1.62 | 1 | 1.62 | yes | -140.1 | 0.9712 | 1.0793 | 0.2119 | 0.150 | 1.301 | 0.929 | 1.50 | 3.879 |
-
+**Schematic view: every '1' read is wrong** (the '0' reads are right with 400-700 mV). This is the schematic
+column, not the read path: its netlist has no source/drain areas and no wiring, so a storage node holds only the
+two devices' gate/overlap capacitance, and the falling read word line couples a stored '1' (VDD) down to about
+0.85-0.95 V (seen on the replica cell's node: 1.62 -> 0.94 V at the RWL edge, tt 27 C 1.62 V); the selected '1' is
+then as weak as a '0' and cannot pull RBL below the level at which the unselected fresh '1's (not coupled: their
+RWL stays high) hold it (~0.9-1.0 V), while RBL_ref, without wiring capacitance, falls to 0.1-0.3 V before the
+(late, 2-2.8 ns) replica enable. The extracted column keeps the '1' (SN wiring and diffusion capacitance). The
+schematic figures are printed beside the extracted ones and are not held (the rule: the extracted figure is held).
+Earlier in this session, holding the replica cell at VDD through its write device (WWL tied low, WBL at VDD;
+`colinst ... {5} {} {5} vdd` in rp_deck.tcl) moved the schematic replica delay to 0.7-0.95 ns, but the
+schematic '1' reads stayed wrong (the cell under test is coupled down the same way), and the extracted '0' margin
+fell to 32 mV at ss 27 C: not adopted.
 
 ## Reference spread (Monte Carlo)
+
+**Not re-run in session 4**: the figures below are from the previous revision (reference read L 0.5, the
+unshielded cell); `make read-path-mc` regenerates them for the current blocks.
 
 `rp_mc.tcl` (extracted column, the latch side as in the read bench, models CORNER_mm, seeds 1..N, never 0;
 27 C, 1.8 V; one read from the idle state, sampled 2 ns after the word line). `build/reports/read_path_mc.tsv`;
@@ -234,38 +252,35 @@ what limits the read; the latch-input tracking is (Open problems).
 
 ## Replica delay against VDD and corner
 
-RWL at VDD/2 to SAE at VDD/2 (ns), worst of the two states, per corner, temperature and supply
-(build/reports/read_path.tsv):
+RWL at VDD/2 to SAE at VDD/2 (ns), the longer of the two states (build/reports/read_path.tsv):
 
 | view | corner | T (C) | 1.62 V | 1.8 V | 1.98 V |
 |---|---|---|---|---|---|
-| rcx | ff | 27 | 1.133 | 1.094 | 1.054 |
-| rcx | ff | 85 | 1.188 | 1.149 | 1.117 |
-| rcx | fs | 27 | 0.916 | 1.164 | 1.173 |
-| rcx | fs | 85 | 1.024 | 1.245 | 1.254 |
-| rcx | sf | 27 | 1.349 | 1.312 | 1.251 |
-| rcx | sf | 85 | 1.429 | 1.370 | 1.315 |
-| rcx | ss | 27 | 1.319 | 1.402 | 1.412 |
-| rcx | ss | 85 | 1.376 | 1.498 | 1.500 |
-| rcx | tt | 27 | 1.203 | 1.244 | 1.205 |
-| rcx | tt | 85 | 1.301 | 1.308 | 1.277 |
-| sch | ff | 27 | 2.719 | 2.270 | 2.043 |
-| sch | ff | 85 | 2.910 | 2.460 | 2.221 |
-| sch | fs | 27 | 3.114 | 3.268 | 2.738 |
-| sch | fs | 85 | 4.256 | 3.580 | 3.028 |
-| sch | sf | 27 | 2.987 | 2.495 | 2.226 |
-| sch | sf | 85 | 3.081 | 2.640 | 2.399 |
-| sch | ss | 27 | 3.657 | 3.486 | 2.999 |
-| sch | ss | 85 | 4.225 | 3.729 | 3.272 |
-| sch | tt | 27 | 3.302 | 2.728 | 2.390 |
-| sch | tt | 85 | 3.517 | 2.944 | 2.606 |
+| rcx | tt | 27 | 1.334 | 1.294 | 1.243 |
+| rcx | tt | 85 | 1.389 | 1.354 | 1.312 |
+| rcx | ss | 27 | 1.528 | 1.489 | 1.453 |
+| rcx | ss | 85 | 1.599 | 1.566 | 1.539 |
+| rcx | ff | 27 | 1.193 | 1.137 | 1.090 |
+| rcx | ff | 85 | 1.241 | 1.189 | 1.151 |
+| rcx | sf | 27 | 1.526 | 1.418 | 1.323 |
+| rcx | sf | 85 | 1.576 | 1.463 | 1.384 |
+| rcx | fs | 27 | 1.152 | 1.132 | 1.149 |
+| rcx | fs | 85 | 1.198 | 1.205 | 1.234 |
+| sch | tt | 27 | 2.607 | 2.303 | 2.125 |
+| sch | tt | 85 | 2.766 | 2.514 | 2.295 |
+| sch | ss | 27 | 3.095 | 2.807 | 2.585 |
+| sch | ss | 85 | 3.307 | 3.019 | 2.768 |
+| sch | ff | 27 | 2.291 | 2.029 | 1.904 |
+| sch | ff | 85 | 2.439 | 2.162 | 2.064 |
+| sch | sf | 27 | 2.842 | 2.351 | 2.117 |
+| sch | sf | 85 | 2.827 | 2.447 | 2.282 |
+| sch | fs | 27 | 2.353 | 2.316 | 2.204 |
+| sch | fs | 85 | 2.705 | 2.604 | 2.464 |
 
-On the extracted column the delay is 0.9-1.5 ns and moves with the cell current (ss/sf slowest, ff fastest) and
-little with VDD (the replica line, its load and the inverter trip all scale with VDD). The schematic column
-gives 2.0-4.3 ns: its replica line starts lower (no wiring capacitance to hold the precharge) and the first
-inverter's trip is reached later - a difference not yet explained; the figures are reported as measured.
-Differential available at the sense moment: the line difference RBL - RBL_ref at SAE is +0.1 to +0.3 V for a
-'0' and -0.1 to -0.2 V for a '1' at 1.62 V (table above), but the latch inputs see much less (Open problems).
+On the extracted column the delay is 1.1-1.6 ns and follows the cell current (ss/sf slowest, ff fastest), little
+VDD (line, load and the NOR's trip scale with VDD). The schematic delay is 2-3 ns: its replica '1' is coupled down
+by its own read word line (see Results). The differential available at the latch inputs at the moment of sensing
+is the read_margin column of the tables above (51.6-160 mV extracted at 1.62 V; more at 1.8/1.98 V).
 
 ## Planted faults
 
