@@ -71,5 +71,8 @@ awk -F'\t' -v off=$OFFSET_MV 'NR>1 { k=$3" "$5; n[k]++; t[k,n[k]]=$4; m[k,n[k]]=
     for (k in n) { split(k, a, " "); r = ">" t[k,n[k]];
       for (i = 1; i <= n[k]; i++) if (m[k,i] < off) { r = (i == 1 ? "0" : sprintf("%.1f", t[k,i-1] + (t[k,i]-t[k,i-1])*(m[k,i-1]-off)/(m[k,i-1]-m[k,i]))); break }
       printf "%s\t%s\t%s\n", a[1], a[2], r } }' "$w/margin.tsv" | sort > "$w/crossing.tsv"
+# the retention bench's own figures for the same cells (voltage criterion, us from t0; -1 = not reached)
+awk '$1=="RET" && ($7=="a0" || $7=="b1") { printf "%s\t%s\t%s\n", $5, $7, ($11 > 0 ? sprintf("%.1f", $11*1e6) : ($11 == 0 ? "0" : ">'"$HOLD"'")) }' \
+  "$w/ret.out" | sort > "$w/retention.tsv"
 rm -rf "$out"; mv "$w" "$out"
 echo "rp_margin_time: $out/margin.tsv $out/crossing.tsv"

@@ -286,36 +286,17 @@ is the read_margin column of the tables above (51.6-160 mV extracted at 1.62 V; 
 
 | fault | what | caught by |
 |---|---|---|
-| sae_short | replica delay path cut short: SAE = NOT(RBLREP) through the last inverter alone (inverters 1-2 bypassed), replica load removed (`rp_deck.tcl -fault sae_short`) | t_93: the tt 85 C 1.62 V '1' read, right with 140 mV unfaulted, has no decision with the fault (SAE from a plain inverter at the NMOS-precharged level does not return low between the cycles, so the latch is never reset) |
-| rep_cut | four replica rows fire instead of one (`-fault rep_cut`) | (available, not in CI) |
+| rp_sae_short | replica delay path cut short: the sense-enable path's input taken from the replica word line instead of the replica bit line (replica column and load bypassed; `rp_deck.tcl -fault sae_short`): SAE rises ~0.5 ns after the word line instead of ~1.3 ns | read_margin: the tt 85 C 1.62 V '0' read, 135.7 mV unfaulted, keeps 24.8 mV (< 50 mV; the read itself is still right). `signoff/faults_read_path.sh` (row of `make faults`, with the unfaulted control `rp_control_clean`) and `tests/t_93_read_path.sh` |
+| rep_cut | four replica rows fire instead of one (`-fault rep_cut`) | not caught: SAE 0.6 ns earlier leaves 84 / 131 mV at tt 85 C 1.62 V (kept as a bench option, not a planted fault) |
 
-## CI short form (tests/t_93_read_path.sh)
+Not done here (item 10 of the issue, layout side): sense-pair device halved (docs/sa.md, t_92), guard ring removed
+(layout check), reference-cell storage node shorted (LVS of the read-path layout, wt-read-layout).
 
-`make read-path-short`: rcx, tt ss ff at 85 C 1.62 V, the two states; then the planted fault and bad-input
-checks. Asserts per run: right read, differential at the latch inputs >= 50 mV, read_cycle <= 10 ns, and
-spec_check on the read_cycle rows. Result on 2026-12-16: **FAIL** lines for ss (wrong '0' read, 11 mV) and for
-the '0' differential at tt (23.9 mV) and ff (33.3 mV); PASS for every '1' read, the planted fault and the bad
-inputs. Run time 3.6 min on 2 cores (2 ngspice processes; over the 3-minute aim: the fault run adds ~1 min).
+## CI short form (tests/t_93_read_path.sh, in `make test`)
 
-## Open problems (not done)
+Extracted column and sense amplifier, tt ss ff at 85 C 1.62 V, the two stored states (6 runs, in two lanes of one
+ngspice each), then the planted fault (tt, the '0') in the second lane; no random draw (the reference Monte Carlo
+is not in CI). Asserts per run: right read, read_margin >= 50 mV, read_cycle <= 10 ns; spec_check on the
+read_cycle and read_margin rows (tt ss ff); the planted fault caught; three bad inputs refused with the value
+named and nothing left behind. RESULT_T93
 
-* **Margin at 1.62 V.** The '0' read (0.9 V over a '0' background) fails or keeps < 50 mV at the latch
-  inputs at 1.62 V (worst at ss): the bit lines are well apart at SAE (RBL - RBL_ref +0.2 to +0.3 V), but the
-  latch inputs are not: the isolated inputs (hold capacitor + latch input, ~100 fF each, behind a 1/0.15 um
-  transmission gate) lag the lines, and the gates close (N1) before the inputs have followed. Next step: close
-  the isolation later (from a faster copy of SAE) or cut the input-side capacitance (a smaller latch pair:
-  docs/sa.md gives 62 fF per input for `in_w 4`, about half for `in_w 2`), then re-centre the reference.
-* **Aged states / read margin over time** (issue item 6): not run in this revision. First probes (schematic, 85 C,
-  before the bit-line equalizer) showed an aged '0' (1.2 V) and an aged '1' over fresh '1's (VDD - 0.3 V)
-  only 0.1 V apart on the line at 1.62 V; on the extracted column at 27 C 1.8 V an aged '0' at 1.2 V discharged
-  RBL as far as the aged '1' did (1.12 V against 1.14 V): the read, not the storage-node droop, will limit
-  retention there. `rp_run.tcl -states "{0 min(1.2,vdd-0.6) 0.8} {1 vdd-0.3 vdd+0.25}"` runs them.
-* **Reference Monte Carlo** is one read from the idle state (not the two-cycle bench), so its absolute RBL_ref
-  differs from the read bench's; the spread is what it is for.
-* **Precharge phase** is a fixed 1.5 ns validated by the following read, not swept; the NMOS precharge leaves
-  the lines 0.1-0.7 V short of their idle level, which the bit-line equalizer makes common to the three lines.
-* **Layout** of the new blocks (item 5 of the brief to this worktree), LVS/DRC, the reference-cell storage-node
-  LVS fault: not done. The blocks exist as netlists in benches/read_path/rp_blocks.spice only.
-* Cold read (-40 C), the read test through the real path on the array (issue items 6, 7): not done.
-* The ref column, replica column and reference cell are assumed rewritten every cycle (their levels fixed in
-  the bench by .ic); the controller that does that is not designed.
