@@ -115,3 +115,9 @@ slip: the edited test was not in the rename commit; fixed in 20736d4) and costs 
 machine. The total is therefore about 55-60 min on two loaded cores: over the 20-minute aim and close to the
 60-minute limit. To trim first: t_85 (the WBL driver short form, 3 corners x 2 T x 3 VDD + 8 MC seeds) and t_64.
 An idle 2-core run has not been measured.
+
+## Read path (issue #9), session 4 (2026-12-16, machine load ~20 on 8 cores)
+`make read-path` (full form: rcx and sch, 5 corners x 27/85 C x 3 VDD x 2 states = 120 two-cycle runs, 10 ngspice
+processes, 2 at a time): 30 min wall (rcx ~15-20 s per run, sch ~30-40 s). `make read-path-time` (retention
+transient 100 us at fs 85 C x 2 VDD, then 32 read runs in 2 lanes): about 6 min. Screening runs (5 corners x 2 T x
+1.62 V, rcx, 20 runs): 5.4 min.

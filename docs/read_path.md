@@ -250,6 +250,76 @@ the mean (E is loaded by more drains): 0.88 -> 0.86 V at tt.
 Against the read window: the line difference at SAE is 0.1-0.3 V, so RBL_ref's 3-sigma (25-33 mV) is not
 what limits the read; the latch-input tracking is (Open problems).
 
+## Read margin over time since the write (item 6)
+
+`make read-path-time` (`benches/read_path/rp_margin_time.sh`): the retention bench of docs/retention.md, unchanged
+(`prep_netlist.tcl`, `rd_deck.tcl`, `ret_deck.tcl`; active hold, neighbours written the adverse data continuously,
+WWL at -0.24 V), on the extracted column of **this** cell (shielded, write L 0.19), at the worst retention condition
+of Release 2 (fs, 85 C; seed 33, the worst of 40 at fs 85 C 1.98 V in docs/retention_seeds.tsv, for the previous
+cell), VDD 1.62 and 1.98 V, maximum step 1 us, 100 us of hold. The worst-bias cells' storage nodes ('0' with WBL
+at VDD, '1' with WBL at 0) are read at t = 0 ... 100 us after their own t0 and set as the selected cell's level in
+the read bench (extracted column and sense amplifier, the full read path; '0' over a '0' background, '1' over
+fresh '1's, as in the full form). Margin = differential at the latch inputs at SAE, signed towards the right
+answer; the crossing with the sense amplifier's 3-sigma offset (8.6 mV, docs/sa.md) is the read-limited retention.
+
+![read margin over time](read_path_time.png)
+
+| VDD | t (us) | SN '0' (V) | margin '0' (mV) | SN '1' (V) | margin '1' (mV) |
+|---|---|---|---|---|---|
+| 1.62 | 0 | 0.4969 | 118.4 | 1.8139 | 114.3 |
+| 1.62 | 5 | 0.5753 | 118.3 | 1.6391 | 73.6 |
+| 1.62 | 10 | 0.5902 | 118.4 | 1.6190 | 68.3 |
+| 1.62 | 15 | 0.6049 | 118.3 | 1.6073 | 65.2 |
+| 1.62 | 20 | 0.6196 | 118.2 | 1.5992 | 63.0 |
+| 1.62 | 30 | 0.6488 | 118.2 | 1.5880 | 59.9 |
+| 1.62 | 50 | 0.7061 | 118.2 | 1.5749 | 56.2 |
+| 1.62 | 100 | 0.8438 | 117.9 | 1.5597 | 51.9 |
+| 1.98 | 0 | 0.5583 | 161.2 | 2.1872 | 258.9 |
+| 1.98 | 5 | 0.6560 | 161.2 | 1.9952 | 230.3 |
+| 1.98 | 10 | 0.6728 | 161.2 | 1.9751 | 227.2 |
+| 1.98 | 15 | 0.6894 | 161.2 | 1.9635 | 225.0 |
+| 1.98 | 20 | 0.7059 | 161.6 | 1.9553 | 224.2 |
+| 1.98 | 30 | 0.7386 | 161.1 | 1.9442 | 221.9 |
+| 1.98 | 50 | 0.8027 | 161.1 | 1.9310 | 219.7 |
+| 1.98 | 100 | 0.9563 | 159.2 | 1.9159 | 217.6 |
+
+| VDD | read-limited retention '0' / '1' (us) | voltage retention of the same cells, this run ('0' / '1', us) | Release 2 figure (docs/retention.md, previous cell, worst of 40) |
+|---|---|---|---|
+| 1.62 | >100 / >100 | 82.6 / >100 | 20.6 us (fs 85 C 1.62 V) |
+| 1.98 | >100 / >100 | 67.7 / >100 | 14.6 us (fs 85 C 1.98 V) |
+
+Every read is right with >= 51.9 mV to 100 us, past the voltage-criterion retention of the same cell (67.7 us at
+1.98 V): **the read does not limit retention at fs 85 C; the storage-node criterion does.** The '0' margin is flat
+(118 / 161 mV): a '0' below ~0.85 V draws no read current the reference would notice. The '1' margin falls from
+114 to 52 mV at 1.62 V (the '1' loses its release kick in the first 5 us, then droops slowly); it stays above the
+50 mV line to 100 us, and far above the 8.6 mV offset, so its crossing is beyond the window (censored ">100").
+Caveats: one seed (the worst of the previous cell's 40; the lead's retention re-run on the shielded cell is not
+in main yet), the background held at its fresh levels (conservative for the '1'), extracted view only.
+
+## Cold read, -40 C (`make read-path-cold`, extracted column and sense amplifier)
+
+| corner | VDD | '0' (0.9 V) right | '0' margin (mV) | '1' right | '1' margin (mV) | read_cycle worst (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.62 | **no** | -37.6 | yes | 189.6 | >8.50 |
+| ss | 1.62 | **no** | -92.0 | yes | 144.6 | >8.50 |
+| ff | 1.62 | yes | 8.6 | yes | 234.7 | 4.056 |
+| sf | 1.62 | **no** | -42.9 | yes | 211.2 | >8.50 |
+| fs | 1.62 | **no** | -16.9 | yes | 103.5 | >8.50 |
+| tt | 1.98 | yes | 150.7 | yes | 212.1 | 3.601 |
+| ss | 1.98 | yes | 179.8 | yes | 173.9 | 4.246 |
+| ff | 1.98 | yes | 125.6 | yes | 240.1 | 3.206 |
+| sf | 1.98 | yes | 115.4 | yes | 211.5 | 3.487 |
+| fs | 1.98 | yes | 145.1 | yes | 202.9 | 3.818 |
+
+**The cold read fails at 1.62 V**: the weak '0' (0.9 V) is read as a '1' at tt, ss, sf and fs (-17 to -92 mV at
+the latch), and keeps only 8.6 mV at ff; the '1' is right everywhere (104-235 mV). At 1.98 V every read is right with
+>= 115 mV, read_cycle <= 4.25 ns. At -40 C the lvt read device of a 0.9 V '0' conducts relatively more against the
+longer-L reference (whose current falls faster with the threshold rising), so RBL_ref no longer falls faster
+than RBL for a stored '0': the reference is centred for 27/85 C. Not fixed in this session (Open problems). Two
+observations for the fix: a 0.9 V '0' is the top of the written band (at -40 C the pfet writes its '0' higher still,
+so the cold read of a real '0' is not easier), and the brief's table asks 27/85 C, so this is outside the held rows
+but is the failure the issue warns about.
+
 ## Replica delay against VDD and corner
 
 RWL at VDD/2 to SAE at VDD/2 (ns), the longer of the two states (build/reports/read_path.tsv):
@@ -298,5 +368,30 @@ Extracted column and sense amplifier, tt ss ff at 85 C 1.62 V, the two stored st
 ngspice each), then the planted fault (tt, the '0') in the second lane; no random draw (the reference Monte Carlo
 is not in CI). Asserts per run: right read, read_margin >= 50 mV, read_cycle <= 10 ns; spec_check on the
 read_cycle and read_margin rows (tt ss ff); the planted fault caught; three bad inputs refused with the value
-named and nothing left behind. RESULT_T93
+named and nothing left behind. Result on 2026-12-16 (session 4, this machine at load ~20, JOBS=2): **all 24 checks PASS**, 1 min 23 s
+(bench netlists already built); the planted fault leaves 24.6 mV. `signoff/faults_read_path.sh` (in `make faults`,
+hence t_18): 40 s, both rows caught/clean.
 
+## Open problems (not done)
+
+* **Schematic view reads every '1' wrong** (see Results): the schematic column has no storage-node diffusion or
+  wiring capacitance, so the read word line's edge couples a stored '1' down to ~0.9 V. The fix belongs to the
+  cell/column schematic (source/drain areas in the generated schematic, or an explicit SN wiring capacitor that
+  LVS ignores), not to the read path; until then the schematic figures are printed beside, not held.
+* **Goal 3 ns at ss 85 C 1.62 V** not met (7.06 ns): the latch decision of a '1' (both inputs near 0.85 V)
+  takes 3.8 ns. Next: a higher input common mode (a larger kick-compensation capacitor speeds the latch, j2 in
+  the session notes: t_sa 0.8-1.8 ns, but costs '0' margin unless the reference is re-centred), or a PMOS-input
+  latch for the low common mode.
+* **Margins lean on the input-node dynamics**: at 1.62 V the reference line is already below the '1' line's
+  plateau at SAE at some corners (e.g. ss 27 C: RBL '1' 0.857 V, RBL_ref 0.662 V), and the '1' is read right
+  because the isolated inputs lag the falling reference. The held figure is what the latch sees, but the
+  design is tuned, not centred: a reference that settles instead of discharging (or earlier sensing with a
+  faster replica) is the robust next step.
+* **Cold read at 1.62 V** (above): the weak '0' fails at -40 C in tt/ss/sf/fs. Re-centring the reference over
+  temperature (a reference read device whose current tracks the cell's at cold, e.g. a shorter L with a lower
+  gate level) is the next step.
+* Read test through the real path on the array (item 7), the reference Monte Carlo for the new sizes, the cold
+  read on the schematic, CACE datasheet (item 9): not done in this session.
+* The ref column, replica column and reference cell are assumed rewritten every cycle (levels set by .ic); the
+  controller that does that is not designed. The replica variant that holds its cell at VDD through its own write
+  device (no rewrite needed) exists in rp_deck.tcl but is not the default (see Results).
