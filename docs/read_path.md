@@ -313,9 +313,8 @@ in main yet), the background held at its fresh levels (conservative for the '1')
 
 **The cold read fails at 1.62 V**: the weak '0' (0.9 V) is read as a '1' at tt, ss, sf and fs (-17 to -92 mV at
 the latch), and keeps only 8.6 mV at ff; the '1' is right everywhere (104-235 mV). At 1.98 V every read is right with
->= 115 mV, read_cycle <= 4.25 ns. At -40 C the lvt read device of a 0.9 V '0' conducts relatively more against the
-longer-L reference (whose current falls faster with the threshold rising), so RBL_ref no longer falls faster
-than RBL for a stored '0': the reference is centred for 27/85 C. Not fixed in this session (Open problems). Two
+>= 115 mV, read_cycle <= 4.25 ns. Not analysed yet; the line levels at SAE (build/rp/cold/rows) show RBL_ref no longer below RBL for the
+stored '0', i.e. the reference is centred for 27/85 C. Not fixed in this session (Open problems). Two
 observations for the fix: a 0.9 V '0' is the top of the written band (at -40 C the pfet writes its '0' higher still,
 so the cold read of a real '0' is not easier), and the brief's table asks 27/85 C, so this is outside the held rows
 but is the failure the issue warns about.
