@@ -139,6 +139,7 @@ writetsv $sfile {view corner temp_C vdd all_ok min_margin_mV read_cycle_ns energ
 # ---- measured rows: read_cycle per corner and temperature, worst over VDD and states; a condition with a
 # wrong read counts as a failed cycle (">window").
 if {$O(-measured) ne ""} {
+  file mkdir [file dirname $O(-measured)]
   set o [open $O(-measured).tmp w]
   puts $o [join {parameter corner temp_C measured unit source schematic vdd_worst detail} \t]
   set mrows {}

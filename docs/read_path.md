@@ -313,8 +313,10 @@ in main yet), the background held at its fresh levels (conservative for the '1')
 
 **The cold read fails at 1.62 V**: the weak '0' (0.9 V) is read as a '1' at tt, ss, sf and fs (-17 to -92 mV at
 the latch), and keeps only 8.6 mV at ff; the '1' is right everywhere (104-235 mV). At 1.98 V every read is right with
->= 115 mV, read_cycle <= 4.25 ns. Not analysed yet; the line levels at SAE (build/rp/cold/rows) show RBL_ref no longer below RBL for the
-stored '0', i.e. the reference is centred for 27/85 C. Not fixed in this session (Open problems). Two
+>= 115 mV, read_cycle <= 4.25 ns. The line levels at SAE (build/reports/read_path_cold.tsv, '0' at 1.62 V) show
+the reference falling too slowly at -40 C: RBL_ref is at or above RBL at tt (1.110 vs 1.067 V), sf (1.240 vs
+1.122 V) and nearly equal at ss (0.910 vs 0.929 V) and ff (1.144 vs 1.146 V); at fs the lines are right (RBL 0.902,
+RBL_ref 0.655 V) and the latch still decides wrong, so the input-side dynamics also fail there. Not fixed in this session (Open problems). Two
 observations for the fix: a 0.9 V '0' is the top of the written band (at -40 C the pfet writes its '0' higher still,
 so the cold read of a real '0' is not easier), and the brief's table asks 27/85 C, so this is outside the held rows
 but is the failure the issue warns about.
