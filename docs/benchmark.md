@@ -121,3 +121,6 @@ An idle 2-core run has not been measured.
 processes, 2 at a time): 30 min wall (rcx ~15-20 s per run, sch ~30-40 s). `make read-path-time` (retention
 transient 100 us at fs 85 C x 2 VDD, then 32 read runs in 2 lanes): about 6 min. Screening runs (5 corners x 2 T x
 1.62 V, rcx, 20 runs): 5.4 min.
+`tests/t_93_read_path.sh` (CI short form, 6 rcx runs + the planted fault in two lanes): 105 s on a clean clone
+(including the column/SA sign-off and extraction it needs), 93 s with them built, JOBS=2, load ~20.
+`signoff/faults_read_path.sh` (part of `make faults`, t_18): 40 s. `make read-path-cold` (20 rcx runs): ~6 min.
