@@ -21,6 +21,8 @@
 #   (always)      extract: the flat cell extracted; reports device and dummy counts
 #   pattern CC    centroid: the area-weighted centroids of all matched device groups coincide within one
 #                 grid step (5 nm) in x and in y
+#   pattern CCrow centroid_rows: every matched group lies in one row and, row by row, the centroids of the
+#                 groups of that row coincide within 5 nm (blocks with an n row and a p row, each palindromic)
 #   pattern ID    interdigitated: >= 2 matched groups, each row holds every group
 #   array {rows R cols C dummy_edges E}   array_grid: devices sit on a full grid of (R+2E) x (C+2E);
 #                 array_dummy_edges: with E=1 every edge-row/column device is a dummy, every inner one not
@@ -425,6 +427,40 @@ proc lc_check_cell {dir work} {
             set dmax [expr {max($dmax, abs([lindex $a 1]-[lindex $b 1]), abs([lindex $a 2]-[lindex $b 2]))}] } }
         if {$dmax > $u5} { set ok 0 }
         {*}$emit rows centroid $ok [format "%d groups, max centroid offset %.1f nm (limit 5): %s" [llength $cs] [expr {$dmax*$um*1000}] [join $det {; }]]
+    }
+    if {[dict exists $intent pattern] && [dict get $intent pattern] eq "CCrow"} {
+        # per row: every matched group lies in one row, and in each row the area-weighted centroids of the
+        # groups of that row coincide within 5 nm in x and y (rows of n and of p devices, each palindromic)
+        set bad {}; set det {}; set dmax 0; set ng 0
+        set rowof [dict create]
+        set i 0
+        foreach row $lrows {
+            set g [dict create]
+            foreach d $row {
+                if {[dict get $d dummy]} continue
+                set k "[dict get $d gate]:[join [lsort [list [dict get $d src] [dict get $d drn]]] ,]"
+                if {[dict exists $rowof $k] && [dict get $rowof $k] != $i} { lappend bad "group $k in rows [dict get $rowof $k] and $i" }
+                dict set rowof $k $i
+                dict lappend g $k $d
+            }
+            set cs {}
+            dict for {k ds} $g {
+                set A 0.0; set sx 0.0; set sy 0.0
+                foreach d $ds { set a [dict get $d area]; set A [expr {$A+$a}]
+                    set sx [expr {$sx + $a*[dict get $d cx]}]; set sy [expr {$sy + $a*[dict get $d cy]}] }
+                lappend cs [list $k [expr {$sx/$A}] [expr {$sy/$A}] [llength $ds]]
+            }
+            if {[llength $cs] == 1} { lappend bad "row $i holds one group only" }
+            foreach a $cs { foreach b $cs {
+                set dmax [expr {max($dmax, abs([lindex $a 1]-[lindex $b 1]), abs([lindex $a 2]-[lindex $b 2]))}] } }
+            incr ng [llength $cs]
+            foreach c $cs { lassign $c k x y n; lappend det [format "row %d %s(%d) at %.3f,%.3f um" $i $k $n [expr {$x*$um}] [expr {$y*$um}]] }
+            incr i
+        }
+        if {$dmax > $u5} { lappend bad [format "max centroid offset %.1f nm" [expr {$dmax*$um*1000}]] }
+        if {$ng < 2} { lappend bad "$ng matched groups" }
+        {*}$emit rows centroid_rows [expr {![llength $bad]}] [format "%d groups in %d rows, max in-row centroid offset %.1f nm (limit 5)%s: %s" \
+            $ng [llength $lrows] [expr {$dmax*$um*1000}] [expr {[llength $bad] ? "; FAIL: [join $bad {; }]" : ""}] [join $det {; }]]
     }
     if {[dict exists $intent pattern] && [dict get $intent pattern] eq "ID"} {
         set bad {}

@@ -1,0 +1,73 @@
+# Sense-amplifier input isolation, input precharge and hold capacitors (issue #9 items 5 and 8;
+# rp_blocks.spice rp_iso; docs/read_path_layout.md). Per input a transmission gate (nfet gate ISO, pfet gate
+# ISOB) from the bit line (RBL -> INP, RBLREF -> INN), an NMOS precharge of the input (gate PC, drain VDD) and a
+# hold capacitor (nfet gate on the input, S = D = B = VSS).
+# Every device of the two matched sides is nf fingers of W/nf; the column list is a palindrome
+# (QA QB NA NB PA PB CA CB | CB CA PB PA NB NA QB QA: the p fingers in their own columns), so in the n row and in
+# the p row the centroids of all matched groups fall on the block's centre line (layout check `pattern CCrow`),
+# with channels centred on the row (centre=1). Read-path row engine (blocks/rp_rows.tcl): dummies at the row
+# ends, tap strips, closed p+ guard ring.
+#
+# Parameters (dict, defaults in rp_iso::defaults = rp_blocks.spice sizes; um):
+#   isow   W of each transmission-gate device (ISOW)       prew  input precharge W (PREW)
+#   chw chl  hold capacitor W / L (CHW CHL)                 l     L of the gates and the precharge (0.15)
+#   nf     fingers per device (even, default 2); every W / nf must be >= 0.42 and on the grid
+# Pins: RBL RBLREF INP INN ISO ISOB PC VDD VSS.
+namespace eval ::uct::rp_iso {
+    namespace path ::uct
+    variable defaults [dict create isow 1 prew 4 chw 4 chl 1 l 0.15 nf 2]
+    variable pins {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in VDD inout VSS inout}
+
+    proc check {user} {
+        variable defaults
+        set p [params rp_iso $defaults $user]
+        set nf [dict get $p nf]
+        if {![string is integer -strict $nf] || $nf < 2 || $nf % 2 || $nf > 16} {
+            error "rp_iso: nf=$nf must be even in 2..16 (rule [rules::id pat_nf_even]: [rules::note pat_nf_even])"
+        }
+        foreach k {isow prew chw} {
+            set wt [rprows::size rp_iso $k [dict get $p $k] nfet_01v8 w]
+            set wf [expr {$wt / $nf}]
+            if {$wf * $nf != $wt || $wf % [rules::get grid]} {
+                error "rp_iso: $k=[dict get $p $k] um / nf=$nf is off the [rules::cite grid] grid"
+            }
+            need_range rp_iso "$k/nf" $wf [rules::get mos_w_min] [rules::get rp_w_max] mos_w_min rp_w_max
+            dict set p $k $wf
+        }
+        foreach k {chl l} { dict set p $k [rprows::size rp_iso $k [dict get $p $k] nfet_01v8 l] }
+        return $p
+    }
+    proc unit {p g k} {
+        dict with p {}
+        set N nfet_01v8
+        switch -- $g {
+            QA { return [list [list XQA$k $N $prew $l {D VDD G PC S INP B VSS}] -] }
+            QB { return [list [list XQB$k $N $prew $l {D VDD G PC S INN B VSS}] -] }
+            NA { return [list [list XNA$k $N $isow $l {D INP G ISO S RBL B VSS}] -] }
+            NB { return [list [list XNB$k $N $isow $l {D INN G ISO S RBLREF B VSS}] -] }
+            PA { return [list - [list XPA$k pfet_01v8 $isow $l {D INP G ISOB S RBL B VDD}]] }
+            PB { return [list - [list XPB$k pfet_01v8 $isow $l {D INN G ISOB S RBLREF B VDD}]] }
+            CA { return [list [list XCA$k $N $chw $chl {D VSS G INP S VSS B VSS}] -] }
+            CB { return [list [list XCB$k $N $chw $chl {D VSS G INN S VSS B VSS}] -] }
+        }
+    }
+    proc order {p} {
+        set half {}
+        for {set i 0} {$i < [dict get $p nf] / 2} {incr i} {
+            # alternate which side leads in each repeat, so that A and B interleave along the row
+            foreach g {Q N P C} { lappend half {*}[expr {$i % 2 ? [list ${g}B ${g}A] : [list ${g}A ${g}B]}] }
+        }
+        return [concat $half [lreverse $half]]
+    }
+    proc columns {p} {
+        set cols {}; set k 0
+        foreach g [order $p] { lappend cols [unit $p $g [incr k]] }
+        return $cols
+    }
+    proc generate {name user outroot} {
+        variable pins
+        set p [check $user]
+        dict set p _outroot $outroot
+        return [rprows::generate rp_iso $name $p [columns $p] {RBL RBLREF INP INN ISO ISOB PC VDD} 1 $pins {} $user {pattern CCrow}]
+    }
+}
