@@ -312,3 +312,44 @@ namespace eval ::uct::rprows {
 }
 dict set ::uct::rules::R rp_w_max {20000 lib.rp_w "read-path blocks: max device W per finger (block generator limit)"}
 dict set ::uct::rules::R rp_l_max {10000 lib.rp_l "read-path blocks: max device L (block generator limit)"}
+
+# ---- gain-cell arrays inside read-path blocks (rp_ref, rp_rep) ----
+namespace eval ::uct::rprows {
+    # Paint a lib/gcarray.tcl array (checked parameter dict gp) at offset (ax, ay), flat, with extra shapes
+    # (array-local nm) painted in the same layer order; returns {ports labels frame} offset to cell coordinates.
+    proc array_paint {gp ax ay {extra {}}} {
+        set L [gcarray::layout $gp]
+        set off {apply {{s ax ay} { lassign $s lay x0 y0 x1 y1; list $lay [expr {$x0+$ax}] [expr {$y0+$ay}] [expr {$x1+$ax}] [expr {$y1+$ay}] }}}
+        set S [lmap s [concat [dict get $L shapes] $extra] { {*}$off $s $ax $ay }]
+        paint_ordered rprows [concat $::uct::gcarray::order via2 metal3] $S
+        set ports [lmap p [dict get $L ports] { list [lindex $p 0] {*}[{*}$off [lrange $p 1 5] $ax $ay] }]
+        set labels [lmap p [dict get $L labels] { list [lindex $p 0] {*}[{*}$off [lrange $p 1 5] $ax $ay] }]
+        return [dict create ports $ports labels $labels]
+    }
+    # Array frame constants (array-local nm) that the blocks route to: rail y ranges, bottom edge, column x.
+    proc array_frame {gp} {
+        set f [gc2t::frame [dict get $gp cp]]; dict with f {}
+        set pt1 [expr {-$hs - [rules::get diff_s]}]; set pt0 [expr {$pt1 - 270}]
+        set nt1 [expr {$pt0 - [rules::get diff_s]}]; set nt0 [expr {$nt1 - 270}]
+        set nwb [expr {$nt0 - [rules::get nwell_enc_ntap]}]
+        set K [expr {[dict get $gp cols] + 2}]
+        # active column j = physical column j+1
+        set cx {}
+        for {set j 0} {$j < [dict get $gp cols]} {incr j} {
+            set k [expr {$j+1}]; set fx [expr {$k % 2}]; set ox [expr {$k*$px}]
+            lappend cx [list [expr {$ox + ($fx ? $px - $wcx : $wcx)}] [expr {$ox + ($fx ? $px - $rcx : $rcx)}]]
+        }
+        return [dict create vss [list [expr {$pt0 - 30}] [expr {$pt1 + 30}]] vdd [list [expr {$nt0 - 30}] [expr {$nt1 + 30}]] \
+            nwb $nwb XL0 -790 XE [expr {$K*$px + 700}] cx $cx f $f]
+    }
+    # Schematic devices of the array with nets renamed (dict old -> new)
+    proc array_devices {gp ren} {
+        set out {}
+        foreach d [dict get [gcarray::schematic $gp] devices] {
+            lassign $d inst sym props conns
+            dict for {t n} $conns { if {[dict exists $ren $n]} { dict set conns $t [dict get $ren $n] } }
+            lappend out [list $inst $sym $props $conns]
+        }
+        return $out
+    }
+}

@@ -26,13 +26,17 @@ namespace eval ::uct::gcarray {
     variable order {nwell pdiff ndiff psubdiff nsubdiff poly pfethvt nfetlvt pdiffc ndiffc polycont \
         psubdiffcont nsubdiffcont locali mcon metal1 via1 metal2}
     # odd-R top gap (nm): the lifted, mirrored top dummy row faces the last row's WBL edge contact with its
-    # SN side; the gap keeps its SN li li.3 from that contact's li pad and its write diffusion difftap.3 from
-    # the contact's diffusion. From the cell frame, on the 5 nm grid.
+    # SN side; the gap keeps its SN li li.3 from that contact's li pad, its write diffusion difftap.3 from
+    # the contact's diffusion and its read diffusion poly.4 from the last row's WWL poly. From the cell
+    # frame, on the 5 nm grid.
     proc gap {f} {
         dict with f {}
         set li [expr {[rules::get li_s] + $h + [rules::get li_enc_licon1] - ($py - $pcy1)}]
         set df [expr {[rules::get diff_s] + $hs - ($py - $wtop)}]
-        return [expr {(max($li, $df, 0) + 4)/5*5}]
+        # poly.4: the lifted row's read diffusion (hs past its edge) against the last row's WWL poly (wg0
+        # inside that row's edge); binds when a long read L makes the pitch tall enough for li and df to vanish
+        set pd [expr {[rules::get poly_s_diff] + $hs - $wg0}]
+        return [expr {(max($li, $df, $pd, 0) + 4)/5*5}]
     }
 
     proc check {user} {
