@@ -1,0 +1,10 @@
+# Read-path block layouts (blocks/rp_*.tcl, docs/read_path_layout.md): sign-off through signoff/cellsets/read_path.tsv
+# (make signoff), layout intent through make layoutcheck, faults through make faults (signoff/faults_rp.sh).
+#   make rp-extract  -> build/extract/rp_*/rp_*_rcx.spice (Magic C + R extraction, signoff/extract_rc.sh)
+#   make rp-ext-bench -> the read-path bench with the extracted blocks (benches/read_path/rp_ext.tcl) at tt / ss / ff,
+#                        27 C, 1.8 V: build/reports/read_path_ext.tsv
+RP_CELLS := rp_pre rp_bleq rp_ref rp_rep rp_sae rp_iso
+.PHONY: rp-extract rp-ext-bench
+rp-extract: $(foreach c,$(RP_CELLS),$(B)/extract/$(c)/$(c)_rcx.spice)
+$(foreach c,$(RP_CELLS),$(eval $(call extract_rule,$(c))))
+ALL_EXTRA += rp-extract
