@@ -12,15 +12,17 @@
 #   isow   W of each transmission-gate device (ISOW)       prew  input precharge W (PREW)
 #   chw chl  hold capacitor W / L (CHW CHL)                 l     L of the gates and the precharge (0.15)
 #   nf     fingers per device (even, default 2); every W / nf must be >= 0.42 and on the grid
+#   iso_nmodel  model of the transmission gates' nfets: nfet_01v8 (default) | nfet_01v8_lvt (rp_blocks ISOLVT)
 # Pins: RBL RBLREF INP INN ISO ISOB PC VDD VSS.
 namespace eval ::uct::rp_iso {
     namespace path ::uct
-    variable defaults [dict create isow 1 prew 4 chw 4 chl 1 l 0.15 nf 2]
+    variable defaults [dict create isow 1 prew 4 chw 4 chl 1 l 0.15 nf 2 iso_nmodel nfet_01v8]
     variable pins {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in VDD inout VSS inout}
 
     proc check {user} {
         variable defaults
         set p [params rp_iso $defaults $user]
+        need_oneof rp_iso iso_nmodel [dict get $p iso_nmodel] {nfet_01v8 nfet_01v8_lvt}
         set nf [dict get $p nf]
         if {![string is integer -strict $nf] || $nf < 2 || $nf % 2 || $nf > 16} {
             error "rp_iso: nf=$nf must be even in 2..16 (rule [rules::id pat_nf_even]: [rules::note pat_nf_even])"
@@ -43,8 +45,8 @@ namespace eval ::uct::rp_iso {
         switch -- $g {
             QA { return [list [list XQA$k $N $prew $l {D VDD G PC S INP B VSS}] -] }
             QB { return [list [list XQB$k $N $prew $l {D VDD G PC S INN B VSS}] -] }
-            NA { return [list [list XNA$k $N $isow $l {D INP G ISO S RBL B VSS}] -] }
-            NB { return [list [list XNB$k $N $isow $l {D INN G ISO S RBLREF B VSS}] -] }
+            NA { return [list [list XNA$k $iso_nmodel $isow $l {D INP G ISO S RBL B VSS}] -] }
+            NB { return [list [list XNB$k $iso_nmodel $isow $l {D INN G ISO S RBLREF B VSS}] -] }
             PA { return [list - [list XPA$k pfet_01v8 $isow $l {D INP G ISOB S RBL B VDD}]] }
             PB { return [list - [list XPB$k pfet_01v8 $isow $l {D INN G ISOB S RBLREF B VDD}]] }
             CA { return [list [list XCA$k $N $chw $chl {D VSS G INP S VSS B VSS}] -] }

@@ -8,3 +8,8 @@ RP_CELLS := rp_pre rp_bleq rp_ref rp_rep rp_sae rp_iso
 rp-extract: $(foreach c,$(RP_CELLS),$(B)/extract/$(c)/$(c)_rcx.spice)
 $(foreach c,$(RP_CELLS),$(eval $(call extract_rule,$(c))))
 ALL_EXTRA += rp-extract
+rp-ext-bench: $(B)/reports/read_path_ext.tsv
+$(B)/reports/read_path_ext.tsv: $(foreach c,$(RP_CELLS),$(B)/extract/$(c)/$(c)_rcx.spice) $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice \
+    benches/read_path/rp_ext.tcl $(RP_SRC)
+	@tclsh benches/read_path/rp_ext.tcl -run $(RP)/ext_bench -extdir $(B)/extract -colrcx $(RP)/net/col_rcx.spice \
+	  -sarcx $(RP)/net/sa_rcx.spice -corners "tt ss ff" -temps 27 -vdds 1.8 -jobs $(RP_JOBS) -out $@

@@ -1,0 +1,97 @@
+# Read-path block layouts (issue #9 item 8)
+
+The read-path blocks of `benches/read_path/rp_blocks.spice` (docs/read_path.md) as generated Magic cells, each
+with its xschem symbol and schematic from the same parameter set, signed off like every other cell
+(`signoff/cellsets/read_path.tsv` -> `make signoff`), layout intent checked (`make layoutcheck`), extracted
+(`make rp-extract`) and run in the read bench (`make rp-ext-bench`). The sense amplifier is `sa_strongarm`
+(blocks/sa.tcl, docs/sa.md) and is not repeated here.
+
+## Cells
+
+| cell | generator | contents (sizes = rp_blocks.spice / rp_deck.tcl `S` defaults) | pins |
+|---|---|---|---|
+| rp_pre | blocks/rp_pre.tcl | NMOS precharge nfet_01v8 `w` 4 / `l` 0.15 (PREW) | RBL PC VDD VSS |
+| rp_bleq | blocks/rp_bleq.tcl | EA (RBL-RBL_ref) and EB (RBL_rep-RBL_ref), pfet_01v8 `w` 2 (BLEQW) / 0.15, each `nf` = 2 fingers of 1 um, palindrome EA EB EB EA | RBL RBLREF RBLREP EQB VDD **VSS** (guard ring) |
+| rp_ref | blocks/rp_ref.tcl | `neq` = 4 equalizing units (pfet 1/0.5 EQPW/EQPL, nfet 0.42/2 EQNW/EQNL) on E; the reference cell = the real lib/gc2t.tcl cell (write hvt 0.42/`ref_lw` 0.25, read lvt 0.42/`ref_lr` 0.5 = RDL) in a 1 x 1 lib/gcarray.tcl array (dummy ring of real cells, tap frame) | RBLREF RWLREF EQ EQB WREF SNREF VDD VSS |
+| rp_rep | blocks/rp_rep.tcl | replica column: `rows` = 16 real gain cells (lib/gcarray.tcl, `rows` x 1 with dummy rows/columns), every line tied (below) | RBLREP RWLREP VDD VSS |
+| rp_sae | blocks/rp_sae.tcl | replica load CREP (nfet gate 4/3), inverters RBLREP->N1->N2->SAE (I1PW/I1PL/I1NW, 1/0.5, 4/2), NOR2 ISO = NOR(N1, SAE) (2 / 0.5), ISOB inverter (1 / 0.5) | RBLREP SAE ISO ISOB VDD VSS |
+| rp_iso | blocks/rp_iso.tcl | per input: transmission gate (nfet + pfet ISOW 1), input precharge (PREW 4), hold capacitor (nfet gate CHW 4 / CHL 1); every device `nf` = 2 fingers of W/2 | RBL RBLREF INP INN ISO ISOB PC VDD VSS |
+
+Every size of rp_blocks.spice is a generator parameter (names in each file's header), so a size change of the
+circuit is a parameter change in `signoff/cellsets/read_path.tsv`. Differences from the bench netlist, all on
+purpose: rp_bleq has a VSS pin (its guard ring); rp_bleq and rp_iso draw each device as two fingers of half W (the
+schematic says so: `W/2, mult 2`; the bench's single W device is the same total W); the reference cell and the
+replica column carry the array's dummy cells (real devices, loading RBLREF / RWLREF like an array does); the
+replica row is the top row of its column (the bench: row 5).
+
+## Layout
+
+**Row engine** (`blocks/rp_rows.tcl`, no cell of its own): a block is a list of device columns {nfet pfet}; each
+device is lib/mos.tcl's nf=1 device painted flat (through `uct::wwl_ls::odraw`, the project's offset painter).
+n row at the bottom with a continuous p+ tap strip and metal1 VSS strip, a channel of metal1 tracks (one per
+signal net), p row above with an n+ tap strip and VDD strip in one nwell. Every terminal that is not a source on
+its row's rail gets a via1 and a metal2 vertical to its track; if two verticals of different nets of one column
+would collide, the column is split into an n and a p column and the placement redone. A dummy column (the unit of
+the row-end device, all terminals on the rail) at both ends of every row; one closed p+ guard ring round the block,
+tied to the VSS strip in metal1 (rp_bleq, without an n row: the ring carries the VSS port). With `centre` the
+channels of a row are centred on its widest device, so that a palindromic row puts every matched group's centroid
+on one point.
+
+**rp_ref**: the engine's units, then the 1 x 1 array to the right with its bottom VSS rail on the engine's VSS
+strip. E leaves its track down a metal2 vertical to a metal2 bus under both and goes up the array's WBL0 column;
+VDD joins the array's VDD rail through a metal2 vertical; WREF, RWLREF, RBLREF are the array's own pins, SNREF the
+cell's storage-node li.
+
+**rp_rep** (the replica column holds its levels by itself, no initial condition needed):
+- the top active row (i = rows-1) is the replica cell: WWL at VSS, its WBL segment at VDD, so the write pfet holds
+  SN at VDD (a strong '1'); its RWL is the pin RWLREP;
+- its WBL partner (i = rows-2, sharing the WBL contact) holds the same '1'; its RWL is tied to RBLREP (via2 +
+  metal3 over the array to the RBL column), so its read device (D = S = RBLREP) loads the line and draws nothing;
+- the other rows hold a '0': WWL at VSS and WBL at VSS (the pfet's weak '0'), RWL at VDD (read device off);
+- the WBL column is cut (metal2) below the partner row; the upper segment runs up over the top frame to its VDD
+  rail, the lower one has a via1 onto the bottom VSS rail. All WWL pins share a metal1 bar in the left margin from
+  the bottom to the top VSS rail; the '0' rows' RWL lines join the bottom dummy row's VDD jumper, extended upwards.
+
+Library fix found on the way (lib/gcarray.tcl `gap`): with an odd row count and a long read L (0.5 um, the
+reference cell) the lifted top dummy row's read diffusion touched the last row's WWL poly (Magic poly.4, 12
+errors; the KLayout deck did not flag it). The lift now also keeps poly.4; cells with the default cell are
+unchanged (their lift is set by difftap.3).
+
+## Sign-off (build/reports/signoff.tsv, layoutcheck.tsv; 2026-12-16)
+
+| cell | KLayout DRC (feol beol offgrid) | Magic drc(full) | LVS (netgen) | area um^2 | layout check |
+|---|---|---|---|---|---|
+| rp_pre | 0 | 0 | match uniquely | 41.6 | ring present/closed/contacted/metal1, dummies at row ends |
+| rp_bleq | 0 | 0 | match uniquely | 55.5 | ring, dummies, **centroid** (EA, EB: 0.0 nm apart) |
+| rp_ref | 0 | 0 | match uniquely | 334.7 | ring |
+| rp_rep | 0 | 0 | match uniquely | 179.0 | ring |
+| rp_sae | 0 | 0 | match uniquely | 308.0 | ring, dummies |
+| rp_iso | 0 | 0 | match uniquely | 304.9 | ring, dummies, **centroid_rows** (8 groups, n row and p row, 0.0 nm) |
+
+No property errors; no black box of our own cells (every cell is flat, kit devices only).
+
+Layout-check addition (signoff/layoutcheck.tcl): `pattern CCrow` -> check `centroid_rows`: every matched group lies
+in one row and, row by row, the centroids of that row's groups coincide within 5 nm. `pattern CC` (every group on
+one point) cannot hold in a block with an n row and a p row; CCrow is the per-row form.
+
+## Planted faults (signoff/faults_rp.sh, rows in build/reports/faults.tsv, asserted by tests/t_18 and t_94)
+
+| fault | catcher | result |
+|---|---|---|
+| rp_control_clean: rp_ref and rp_iso as generated | none | DRC 0/0, LVS match, layout check clean (the control) |
+| rp_ref_sn_short: li bridge from the reference cell's storage node SNREF to its WBL (the equalized node E) | LVS | caught: netgen "Top level cell failed pin matching" (SNREF -> node E) |
+| rp_iso_finger_removed: one finger of the RBL-side isolation nfet erased | layout check centroid_rows | caught: in-row centroid offset 10 um |
+
+## Extraction and the read bench (`make rp-ext-bench`, benches/read_path/rp_ext.tcl)
+
+The read bench of docs/read_path.md (rp_deck.tcl, unchanged) on the extracted 16-row column and the extracted
+sense amplifier, twice: `blk` with the schematic blocks of rp_blocks.spice, `ext` with the extracted cells
+(signoff/extract_rc.sh, C and R) and the extracted rp_rep as the replica column. tt ss ff, 27 C, 1.8 V, the two
+stored states of `make read-path` ('0' at 0.9 V over a 0.8 V background, '1' at VDD over fresh '1's).
+build/reports/read_path_ext.tsv:
+
+RESULTS_TABLE
+
+## Open / not done
+
+OPEN_LIST
