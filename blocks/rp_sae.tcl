@@ -29,20 +29,22 @@ namespace eval ::uct::rp_sae {
     proc columns {p} {
         dict with p {}
         set N nfet_01v8; set P pfet_01v8
+        # column order: the load, then every gate on N1 next to the first inverter (N1 is driven by the weakest
+        # device of the path, I1's pfet: its wiring is kept short), then the SAE driver and the NOR's SAE input
         return [list \
+            [list [list XCR $N $crepw $crepl {D VSS G RBLREP S VSS B VSS}] -] \
             [list [list XN1 $N $i1nw $l {D N1 G RBLREP S VSS B VSS}] [list XP1 $P $i1pw $i1pl {D N1 G RBLREP S VDD B VDD}]] \
+            [list [list XNA $N $nornw $l {D ISO G N1 S VSS B VSS}] [list XPA $P $norpw $l {D NA G N1 S VDD B VDD}]] \
             [list [list XN2 $N $i2nw $l {D N2 G N1 S VSS B VSS}] [list XP2 $P $i2pw $l {D N2 G N1 S VDD B VDD}]] \
             [list [list XN3 $N $i3nw $l {D SAE G N2 S VSS B VSS}] [list XP3 $P $i3pw $l {D SAE G N2 S VDD B VDD}]] \
-            [list [list XNA $N $nornw $l {D ISO G N1 S VSS B VSS}] [list XPA $P $norpw $l {D NA G N1 S VDD B VDD}]] \
             [list [list XNB $N $nornw $l {D ISO G SAE S VSS B VSS}] [list XPB $P $norpw $l {D ISO G SAE S NA B VDD}]] \
-            [list [list XN5 $N $i5nw $l {D ISOB G ISO S VSS B VSS}] [list XP5 $P $i5pw $l {D ISOB G ISO S VDD B VDD}]] \
-            [list [list XCR $N $crepw $crepl {D VSS G RBLREP S VSS B VSS}] -]]
+            [list [list XN5 $N $i5nw $l {D ISOB G ISO S VSS B VSS}] [list XP5 $P $i5pw $l {D ISOB G ISO S VDD B VDD}]]]
     }
     proc generate {name user outroot} {
         variable pins
         set p [check $user]
         set cols [columns $p]
         dict set p _outroot $outroot
-        return [rprows::generate rp_sae $name $p $cols {RBLREP N1 N2 SAE NA ISO ISOB} 0 $pins {N1 N2 NA} $user]
+        return [rprows::generate rp_sae $name $p $cols {N1 RBLREP N2 SAE NA ISO ISOB} 0 $pins {N1 N2 NA} $user]
     }
 }
