@@ -115,3 +115,9 @@ slip: the edited test was not in the rename commit; fixed in 20736d4) and costs 
 machine. The total is therefore about 55-60 min on two loaded cores: over the 20-minute aim and close to the
 60-minute limit. To trim first: t_85 (the WBL driver short form, 3 corners x 2 T x 3 VDD + 8 MC seeds) and t_64.
 An idle 2-core run has not been measured.
+
+## Read-path block layouts (2026-12-16, docs/read_path_layout.md)
+Sign-off of one rp_* cell (generation + Magic DRC/extraction + KLayout + netgen): 8.5-9.4 s each on a loaded
+machine (load ~10), 7 cells, so about 30 s of `make signoff` on 2 cores. signoff/faults_rp.sh (3 rows: control,
+SN short, finger removed): 21 s. `make rp-ext-bench` (6 ngspice decks: tt ss ff x schematic / extracted blocks,
+27 C, 1.8 V, 2 stored states, 2 at a time): 5 min 14 s wall. One two-cycle deck (2 states) ~1.5-2 min.

@@ -65,7 +65,8 @@ unchanged (their lift is set by difftap.3).
 | rp_bleq | 0 | 0 | match uniquely | 55.5 | ring, dummies, **centroid** (EA, EB: 0.0 nm apart) |
 | rp_ref | 0 | 0 | match uniquely | 334.7 | ring |
 | rp_rep | 0 | 0 | match uniquely | 179.0 | ring |
-| rp_sae | 0 | 0 | match uniquely | 308.0 | ring, dummies |
+| rp_sae | 0 | 0 | match uniquely | 299.0 | ring, dummies |
+| rp_iso_lvt (iso_nmodel nfet_01v8_lvt) | 0 | 0 | match uniquely | 304.9 | ring, dummies, centroid_rows |
 | rp_iso | 0 | 0 | match uniquely | 304.9 | ring, dummies, **centroid_rows** (8 groups, n row and p row, 0.0 nm) |
 
 No property errors; no black box of our own cells (every cell is flat, kit devices only).
@@ -90,8 +91,47 @@ sense amplifier, twice: `blk` with the schematic blocks of rp_blocks.spice, `ext
 stored states of `make read-path` ('0' at 0.9 V over a 0.8 V background, '1' at VDD over fresh '1's).
 build/reports/read_path_ext.tsv:
 
-RESULTS_TABLE
+| corner | state | right read blk / ext | margin at SAE mV blk / ext | replica delay t_dev ns blk / ext | t_sa ns blk / ext | read_cycle ns blk / ext | energy pJ blk / ext | SNREF at SAE V blk / ext |
+|---|---|---|---|---|---|---|---|---|
+| tt | '0' (0.9 V) | yes / yes | 61.8 / 108.7 | 1.155 / 1.172 | 0.688 / 0.625 | 3.493 / 3.447 | 9.69 / 6.45 | 0.866 / 1.140 |
+| tt | '1' (VDD) | yes / yes | 153.9 / 47.0 | 1.217 / 1.210 | 0.745 / 0.811 | 3.612 / 3.672 | 11.31 / 8.03 | 0.862 / 1.133 |
+| ss | '0' | yes / **no** | 57.5 / 99.3 | 1.302 / 1.368 | 0.792 / (wrong output also rose) | 3.745 / >8.50 | 8.07 / 4.69 | 0.919 / 1.199 |
+| ss | '1' | yes / yes | 149.2 / **9.2** | 1.368 / 1.399 | 0.876 / 1.179 | 3.894 / 4.227 | 9.27 / 5.88 | 0.912 / 1.189 |
+| ff | '0' | yes / yes | 56.5 / 119.6 | 1.017 / 1.048 | 0.573 / 0.537 | 3.241 / 3.235 | 10.75 / 7.49 | 0.820 / 1.080 |
+| ff | '1' | yes / yes | 177.9 / 39.2 | 1.072 / 1.081 | 0.589 / 0.710 | 3.311 / 3.441 | 12.78 / 9.45 | 0.816 / 1.078 |
+
+What moves, and where it comes from (one extracted block at a time in the schematic-block bench, tt, '0'):
+- **The reference level.** SNREF sits 0.26-0.28 V higher with the extracted rp_ref (0.86 -> 1.14 V at tt; the
+  same with rp_ref alone extracted: 1.10 V). The reference cell is now the real cell with its layout coupling
+  (the WREF release kick and the read word line's coupling onto SNREF are larger than the schematic devices'
+  overlap capacitance), so RBL_ref falls faster: the '0' margin grows (62 -> 109 mV), the '1' margin shrinks
+  (154 -> 47 mV at tt, **149 -> 9 mV at ss**, below the 50 mV the sense amplifier is specified to resolve).
+  The equalizer ratio (EQNW/EQNL/EQPW/EQPL) or RDL has to be re-centred on the extracted rp_ref: a parameter change
+  of rp_ref (this is the circuit's call, issue #9 item 2; not done here).
+- **The replica delay.** With the first layout of rp_sae the replica fired 0.1-0.4 ns later (the first inverter's
+  weak pfet drives N1, which had 10.7 fF of wiring); with N1's gates placed next to it (8.1 fF) the extracted path
+  is within 0.07 ns of the schematic one at every corner.
+- **The start level of the evaluated read** (the lines after the 1.5 ns precharge): 0.2-0.3 V lower with all
+  blocks extracted (tt RBL 1.43 -> 1.17 V); rp_iso alone accounts for 0.08 V, the others alone for < 0.03 V each.
+  Not traced further.
+- **Energy per read** drops by ~30 %: less charge is put back in the short precharge (the lower start level).
+- **ss '0' read wrong** with the extracted blocks although the latch sees +99 mV at SAE: the right output rises,
+  the wrong one rises too later in the window (the read-circuit branch is reworking the SAE / isolation timing;
+  to be re-run on its version).
 
 ## Open / not done
 
-OPEN_LIST
+- **Circuit sizes**: the layouts follow rp_blocks.spice of 46370a7 (main). The read-circuit branch (uncommitted
+  work seen at 2026-12-16 11:10) changes rp_sae's topology (N1 = NOR(RBLREP, PC), ISO = NOT N1, SAE = NOT ISO, new
+  sizes I1RPW I2PW I2NW I5PW I5NW, a PC pin) and offers lvt transmission gates (ISOLVT: rp_iso `iso_nmodel`, done).
+  rp_sae needs its new column list when that lands (the engine takes any list: a few lines).
+- The reference needs re-centring on the extracted rp_ref (above); the ss '0' read with the extracted blocks.
+- Bench rows are not held by signoff/spec_check.tcl (read_cycle stays the column-extracted figure of
+  docs/read_path.md); rp_ext.tcl runs 3 corners at 27 C, 1.8 V only (about 5 min on 2 cores), not in make test.
+- rp_ref and rp_rep carry the `ringed` intent only: the array part is not a full lib/gcarray.tcl array (its lines
+  are tied), so the gc_* checks do not apply; the equalizer rows of rp_ref have their dummies but are not
+  checked as rows (the array rows overlap them in y).
+- The replica's WBL partner row holds a '1' too (the shared WBL contact); its read device is made harmless (RWL on
+  RBLREP) but it adds its junctions to RBLREP.
+- No fuzz_params for the rp_* families (keeps make test inside its budget); illegal-parameter cases are in
+  tests/cases/illegal/rp_*.tsv.
