@@ -63,8 +63,8 @@ unchanged (their lift is set by difftap.3).
 |---|---|---|---|---|---|
 | rp_pre | 0 | 0 | match uniquely | 41.6 | ring present/closed/contacted/metal1, dummies at row ends |
 | rp_bleq | 0 | 0 | match uniquely | 55.5 | ring, dummies, **centroid** (EA, EB: 0.0 nm apart) |
-| rp_ref | 0 | 0 | match uniquely | 334.7 | ring |
-| rp_rep | 0 | 0 | match uniquely | 179.0 | ring |
+| rp_ref | 0 | 0 | match uniquely | 335.3 | ring |
+| rp_rep | 0 | 0 | match uniquely | 187.3 | ring |
 | rp_sae | 0 | 0 | match uniquely | 299.0 | ring, dummies |
 | rp_iso_lvt (iso_nmodel nfet_01v8_lvt) | 0 | 0 | match uniquely | 304.9 | ring, dummies, centroid_rows |
 | rp_iso | 0 | 0 | match uniquely | 304.9 | ring, dummies, **centroid_rows** (8 groups, n row and p row, 0.0 nm) |
@@ -93,19 +93,22 @@ build/reports/read_path_ext.tsv:
 
 | corner | state | right read blk / ext | margin at SAE mV blk / ext | replica delay t_dev ns blk / ext | t_sa ns blk / ext | read_cycle ns blk / ext | energy pJ blk / ext | SNREF at SAE V blk / ext |
 |---|---|---|---|---|---|---|---|---|
-| tt | '0' (0.9 V) | yes / yes | 61.8 / 108.7 | 1.155 / 1.172 | 0.688 / 0.625 | 3.493 / 3.447 | 9.69 / 6.45 | 0.866 / 1.140 |
-| tt | '1' (VDD) | yes / yes | 153.9 / 47.0 | 1.217 / 1.210 | 0.745 / 0.811 | 3.612 / 3.672 | 11.31 / 8.03 | 0.862 / 1.133 |
-| ss | '0' | yes / **no** | 57.5 / 99.3 | 1.302 / 1.368 | 0.792 / (wrong output also rose) | 3.745 / >8.50 | 8.07 / 4.69 | 0.919 / 1.199 |
-| ss | '1' | yes / yes | 149.2 / **9.2** | 1.368 / 1.399 | 0.876 / 1.179 | 3.894 / 4.227 | 9.27 / 5.88 | 0.912 / 1.189 |
-| ff | '0' | yes / yes | 56.5 / 119.6 | 1.017 / 1.048 | 0.573 / 0.537 | 3.241 / 3.235 | 10.75 / 7.49 | 0.820 / 1.080 |
-| ff | '1' | yes / yes | 177.9 / 39.2 | 1.072 / 1.081 | 0.589 / 0.710 | 3.311 / 3.441 | 12.78 / 9.45 | 0.816 / 1.078 |
+| tt | '0' (0.9 V) | yes / yes | 63.8 / 110.8 | 1.195 / 1.181 | 0.694 / 0.630 | 3.539 / 3.461 | 9.73 / 6.45 | 0.869 / 1.152 |
+| tt | '1' (VDD) | yes / yes | 160.9 / 51.9 | 1.254 / 1.214 | 0.762 / 0.817 | 3.666 / 3.682 | 11.33 / 8.01 | 0.865 / 1.144 |
+| ss | '0' | yes / **no** | 58.6 / 96.2 | 1.347 / 1.384 | 0.800 / (wrong output also rose) | 3.797 / >8.50 | 8.09 / 4.70 | 0.923 / 1.210 |
+| ss | '1' | yes / yes | 156.0 / **10.3** | 1.410 / 1.408 | 0.889 / 1.163 | 3.950 / 4.222 | 9.25 / 5.83 | 0.916 / 1.200 |
+| ff | '0' | yes / yes | 58.5 / 122.0 | 1.051 / 1.055 | 0.579 / 0.540 | 3.280 / 3.245 | 10.82 / 7.51 | 0.822 / 1.088 |
+| ff | '1' | yes / yes | 184.2 / 46.7 | 1.102 / 1.086 | 0.604 / 0.710 | 3.356 / 3.446 | 12.88 / 9.50 | 0.818 / 1.084 |
+
+(After merging main's gc2t with the SN shield, pitch 1.020 um, write L 0.19 in the column; the reference cell
+keeps ref_lw 0.25 and ref_lr 0.5 of rp_blocks.spice. Before the merge the figures were within 7 mV / 0.05 ns.)
 
 What moves, and where it comes from (one extracted block at a time in the schematic-block bench, tt, '0'):
-- **The reference level.** SNREF sits 0.26-0.28 V higher with the extracted rp_ref (0.86 -> 1.14 V at tt; the
+- **The reference level.** SNREF sits 0.26-0.28 V higher with the extracted rp_ref (0.87 -> 1.15 V at tt; the
   same with rp_ref alone extracted: 1.10 V). The reference cell is now the real cell with its layout coupling
   (the WREF release kick and the read word line's coupling onto SNREF are larger than the schematic devices'
-  overlap capacitance), so RBL_ref falls faster: the '0' margin grows (62 -> 109 mV), the '1' margin shrinks
-  (154 -> 47 mV at tt, **149 -> 9 mV at ss**, below the 50 mV the sense amplifier is specified to resolve).
+  overlap capacitance), so RBL_ref falls faster: the '0' margin grows (64 -> 111 mV), the '1' margin shrinks
+  (161 -> 52 mV at tt, **156 -> 10 mV at ss**, below the 50 mV the sense amplifier is specified to resolve).
   The equalizer ratio (EQNW/EQNL/EQPW/EQPL) or RDL has to be re-centred on the extracted rp_ref: a parameter change
   of rp_ref (this is the circuit's call, issue #9 item 2; not done here).
 - **The replica delay.** With the first layout of rp_sae the replica fired 0.1-0.4 ns later (the first inverter's
