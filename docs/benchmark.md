@@ -121,3 +121,7 @@ Sign-off of one rp_* cell (generation + Magic DRC/extraction + KLayout + netgen)
 machine (load ~10), 7 cells, so about 30 s of `make signoff` on 2 cores. signoff/faults_rp.sh (3 rows: control,
 SN short, finger removed): 21 s. `make rp-ext-bench` (6 ngspice decks: tt ss ff x schematic / extracted blocks,
 27 C, 1.8 V, 2 stored states, 2 at a time): 5 min 14 s wall. One two-cycle deck (2 states) ~1.5-2 min.
+Tests after the merge of main (88485ee), JOBS=2 on the loaded machine, from an empty build/ for the cells: t_10 413 s
+(98 cells, of which the 7 rp_* cells ~32 s), t_45 305 s (layout check of every cell with intent + `make faults`,
+faults_rp.sh 21 s of it), t_94 < 1 s (reads the reports), t_15 1 s. Estimated added cost of this work to
+`make test` on 2 cores: ~75 s.
