@@ -12,17 +12,23 @@
 #   isow   W of each transmission-gate device (ISOW)       prew  input precharge W (PREW)
 #   chw chl  hold capacitor W / L (CHW CHL)                 l     L of the gates and the precharge (0.15)
 #   nf     fingers per device (even, default 2); every W / nf must be >= 0.42 and on the grid
-#   iso_nmodel  model of the transmission gates' nfets: nfet_01v8 (default) | nfet_01v8_lvt (rp_blocks ISOLVT)
+#   iso_nmodel  model of the transmission gates' nfets: nfet_01v8 (default) | nfet_01v8_lvt (read-circuit 5725492)
+#   cap_net     the hold capacitors' source/drain net: VSS (default, hold capacitor) | SAE (read-circuit 5725492:
+#               kick-compensation capacitor to SAE; adds the pin SAE after PC)
 # Pins: RBL RBLREF INP INN ISO ISOB PC VDD VSS.
 namespace eval ::uct::rp_iso {
     namespace path ::uct
-    variable defaults [dict create isow 1 prew 4 chw 4 chl 1 l 0.15 nf 2 iso_nmodel nfet_01v8]
-    variable pins {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in VDD inout VSS inout}
+    variable defaults [dict create isow 1 prew 4 chw 4 chl 1 l 0.15 nf 2 iso_nmodel nfet_01v8 cap_net VSS]
+    proc pins {p} {
+        if {[dict get $p cap_net] eq "SAE"} { return {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in SAE in VDD inout VSS inout} }
+        return {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in VDD inout VSS inout}
+    }
 
     proc check {user} {
         variable defaults
         set p [params rp_iso $defaults $user]
         need_oneof rp_iso iso_nmodel [dict get $p iso_nmodel] {nfet_01v8 nfet_01v8_lvt}
+        need_oneof rp_iso cap_net [dict get $p cap_net] {VSS SAE}
         set nf [dict get $p nf]
         if {![string is integer -strict $nf] || $nf < 2 || $nf % 2 || $nf > 16} {
             error "rp_iso: nf=$nf must be even in 2..16 (rule [rules::id pat_nf_even]: [rules::note pat_nf_even])"
@@ -49,8 +55,8 @@ namespace eval ::uct::rp_iso {
             NB { return [list [list XNB$k $iso_nmodel $isow $l {D INN G ISO S RBLREF B VSS}] -] }
             PA { return [list - [list XPA$k pfet_01v8 $isow $l {D INP G ISOB S RBL B VDD}]] }
             PB { return [list - [list XPB$k pfet_01v8 $isow $l {D INN G ISOB S RBLREF B VDD}]] }
-            CA { return [list [list XCA$k $N $chw $chl {D VSS G INP S VSS B VSS}] -] }
-            CB { return [list [list XCB$k $N $chw $chl {D VSS G INN S VSS B VSS}] -] }
+            CA { return [list [list XCA$k $N $chw $chl [list D $cap_net G INP S $cap_net B VSS]] -] }
+            CB { return [list [list XCB$k $N $chw $chl [list D $cap_net G INN S $cap_net B VSS]] -] }
         }
     }
     proc order {p} {
@@ -67,9 +73,8 @@ namespace eval ::uct::rp_iso {
         return $cols
     }
     proc generate {name user outroot} {
-        variable pins
         set p [check $user]
         dict set p _outroot $outroot
-        return [rprows::generate rp_iso $name $p [columns $p] {RBL RBLREF INP INN ISO ISOB PC VDD} 1 $pins {} $user {pattern CCrow}]
+        return [rprows::generate rp_iso $name $p [columns $p] {RBL RBLREF INP INN ISO ISOB PC SAE VDD} 1 [pins $p] {} $user {pattern CCrow}]
     }
 }

@@ -19,11 +19,11 @@ for c in $cells; do
   done
   echo "PASS: $c guard ring rows present"
 done
-for c in rp_pre rp_bleq rp_sae rp_iso; do
+for c in rp_pre rp_bleq rp_sae rp_iso rp_sae_pcr rp_iso_v2; do
   grep -q "^$c	dummies_row_ends	pass" $l && echo "PASS: $c dummies at every row end" || echo "FAIL: $c - no passing dummies_row_ends row"
 done
 grep -q "^rp_bleq	centroid	pass" $l && echo "PASS: rp_bleq common centroid" || echo "FAIL: rp_bleq - no passing centroid row"
-grep -q "^rp_iso	centroid_rows	pass" $l && echo "PASS: rp_iso per-row common centroid" || echo "FAIL: rp_iso - no passing centroid_rows row"
+for c in rp_iso rp_iso_v2; do grep -q "^$c	centroid_rows	pass" $l && echo "PASS: $c per-row common centroid" || echo "FAIL: $c - no passing centroid_rows row"; done
 for k in rp_control_clean rp_ref_sn_short rp_iso_finger_removed; do
   awk -F'\t' -v k=$k '$1==k && $3=="yes" {ok=1} END {exit !ok}' $f && echo "PASS: fault $k caught" \
     || echo "FAIL: fault $k - $(grep "^$k	" $f || echo absent)"

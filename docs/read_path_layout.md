@@ -66,7 +66,9 @@ unchanged (their lift is set by difftap.3).
 | rp_ref | 0 | 0 | match uniquely | 335.3 | ring |
 | rp_rep | 0 | 0 | match uniquely | 187.3 | ring |
 | rp_sae | 0 | 0 | match uniquely | 299.0 | ring, dummies |
-| rp_iso_lvt (iso_nmodel nfet_01v8_lvt) | 0 | 0 | match uniquely | 304.9 | ring, dummies, centroid_rows |
+| rp_iso_v2 (read-circuit 5725492: lvt TG nfet W 8, input precharge 4, kick caps 2/1 to SAE) | 0 | 0 | match uniquely | 497.0 | ring, dummies, centroid_rows |
+| rp_sae_pcr (read-circuit 5725492: N1 = NOR(RBLREP, PC), ISO/SAE/ISOB inverters) | 0 | 0 | match uniquely | 258.2 | ring, dummies |
+| rp_ref_lr038 (reference read L 0.38, nearest legal cell L to read-circuit's RDL 0.375) | 0 | 0 | match uniquely | 321.2 | ring |
 | rp_iso | 0 | 0 | match uniquely | 304.9 | ring, dummies, **centroid_rows** (8 groups, n row and p row, 0.0 nm) |
 
 No property errors; no black box of our own cells (every cell is flat, kit devices only).
@@ -124,10 +126,16 @@ What moves, and where it comes from (one extracted block at a time in the schema
 
 ## Open / not done
 
-- **Circuit sizes**: the layouts follow rp_blocks.spice of 46370a7 (main). The read-circuit branch (uncommitted
-  work seen at 2026-12-16 11:10) changes rp_sae's topology (N1 = NOR(RBLREP, PC), ISO = NOT N1, SAE = NOT ISO, new
-  sizes I1RPW I2PW I2NW I5PW I5NW, a PC pin) and offers lvt transmission gates (ISOLVT: rp_iso `iso_nmodel`, done).
-  rp_sae needs its new column list when that lands (the engine takes any list: a few lines).
+- **Circuit sizes against the read-circuit branch** (its commit 5725492, seen 11:50): rp_sae there is the new
+  topology (N1 = NOR(RBLREP, PC), ISO = NOT N1, SAE = NOT ISO, ISOB = NOT ISO; I1RPW 2, XN1B 0.42, I2PW 2,
+  I2NW 1, I5PW 2, I5NW 1; pin PC): generator parameter `pc_reset 1`, signed off as rp_sae_pcr. rp_iso there: lvt
+  TG nfets, ISOW 8, IPREW 4, kick-compensation caps CHW 2 / CHL 1 with S/D on SAE (pin SAE): `iso_nmodel
+  nfet_01v8_lvt cap_net SAE`, signed off as rp_iso_v2. RDL 0.375: **not drawable** with the library cell (gc2t
+  W/L in 0.01 um steps, rule lib.gc_grid, so that its contacts centre on the 5 nm grid); rp_ref_lr038 (0.38) is
+  signed off, the circuit should pick 0.37 or 0.38. Unchanged there: PREW 4, EQPW/EQPL 1/0.5, EQNW/EQNL 0.42/2,
+  I1PW/I1PL/I1NW 0.42/0.15/1, CREPW/CREPL 4/3, BLEQW 2. The cells named rp_sae / rp_iso / rp_ref (defaults) follow
+  main's rp_blocks.spice (46370a7); when read-circuit lands, the switch is the parameter row in
+  signoff/cellsets/read_path.tsv. The extracted-block bench (rp_ext.tcl) ran on main's circuit only.
 - The reference needs re-centring on the extracted rp_ref (above); the ss '0' read with the extracted blocks.
 - Bench rows are not held by signoff/spec_check.tcl (read_cycle stays the column-extracted figure of
   docs/read_path.md); rp_ext.tcl runs 3 corners at 27 C, 1.8 V only (about 5 min on 2 cores), not in make test.
