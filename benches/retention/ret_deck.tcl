@@ -37,12 +37,17 @@
 # usage: tclsh ret_deck.tcl FLAT.spice CORNER OUT.spice -rd RD.out -conds {{27 1.62} {85 1.98} ...}
 #        [-seeds {1 .. 40}] [-rows {5 10}] [-ncyc 50] [-hold 2000] [-tag name] [-distconds {...}]
 #   -distconds: the conditions of the disturbance runs (default: all of -conds; {} = none)
+#   -wbl1drop V: WBL's '1' level is VDD - V (writes and hold) instead of VDD: the real write path's follower
+#                (docs/write_test.md: VDD - 0.45 V); 0 = the table's bench
 lassign $argv flat corner out
-array set O {-seeds {} -rows {5 10} -tag x -hold 2000 -ncyc 50 -rd {} -conds {{27 1.8}}}
+array set O {-seeds {} -rows {5 10} -tag x -hold 2000 -ncyc 50 -rd {} -conds {{27 1.8}} -wbl1drop 0}
 array set O [lrange $argv 3 end]
 if {![info exists O(-distconds)]} { set O(-distconds) $O(-conds) }
 if {$O(-seeds) eq ""} { for {set i 1} {$i <= 40} {incr i} { lappend O(-seeds) $i } }
 foreach s $O(-seeds) { if {$s < 1} { puts stderr "ret_deck: seeds start at 1"; exit 1 } }
+if {![string is double -strict $O(-wbl1drop)] || $O(-wbl1drop) < 0 || $O(-wbl1drop) > 0.9} {
+  puts stderr "ret_deck: -wbl1drop $O(-wbl1drop) must be a number of volts in 0..0.9 (WBL '1' = VDD - drop)"; exit 1
+}
 lassign $O(-rows) r1 r0
 set ncyc $O(-ncyc); set tclk 10e-9; set c0 5
 
@@ -107,8 +112,10 @@ puts $o ".param vwl=-0.24"
 puts $o "Bw1 w1 0 v = v(vdd) - (v(vdd)-vwl)*v(u1)"
 puts $o "Bw0 w0 0 v = v(vdd) - (v(vdd)-vwl)*v(u0)"
 puts $o "Bwo wo 0 v = v(vdd) - (v(vdd)-vwl)*(v(ui) + v(uo)*v(enw))"
-puts $o "Bwbla wbla 0 v = v(vdd)*(v(da)*v(enb) + v(dsa)*(1-v(enb)))"
-puts $o "Bwblb wblb 0 v = v(vdd)*(v(db)*v(enb) + v(dsb)*(1-v(enb)))"
+# WBL '1' level: VDD, or VDD - wbl1drop (the real write path's follower, docs/write_test.md) for writes and hold
+puts $o ".param wbl1drop=$O(-wbl1drop)"
+puts $o "Bwbla wbla 0 v = (v(vdd)-wbl1drop)*(v(da)*v(enb) + v(dsa)*(1-v(enb)))"
+puts $o "Bwblb wblb 0 v = (v(vdd)-wbl1drop)*(v(db)*v(enb) + v(dsb)*(1-v(enb)))"
 foreach x {a b} {
   set pins {}
   for {set i 0} {$i < 16} {incr i} { lappend pins [expr {$i == $r1 ? "w1" : ($i == $r0 ? "w0" : "wo")}] }
