@@ -95,7 +95,7 @@ Signed towards failure, against static:
   is beyond what a 20-cycle window resolves. The retention figures instead come from the active hold above,
   which contains the step and the bias of continuously written neighbours by construction.
 
-## Write L: why the cell has L = 0.18 um, not Release 1's 0.25 um
+## Write L: why the cell has L = 0.19 um, not Release 1's 0.25 um
 
 The first extracted short form (write L 0.25 um) failed retention_voltage at ss 27 C 1.62 V: one cell wrote its
 weak '0' at 0.876 V, above Vref - 0.2 V = VDD - 0.75 V = 0.870 V, so its retention counts as 0. The 40-seed run of
@@ -128,6 +128,25 @@ measures 27 us); at L 0.25 the failing figure is the written level itself. Even 
 (-300 +/- 30 mV) would not rescue L 0.25: at -0.27 V its worst of 16 cells is still 0.878 V; only the band's
 centre (-0.30 V, 0.855 V) would. Side effect: the cell pitch falls
 to 1.950 x 0.965 um (45.1 % of our 6T). The goal (>= 200 us at 85 C at every corner) is given up at fs and ff.
+
+### With the storage-node shield (session 4): L 0.19
+The layout change of finding 1 is drawn (docs/gc2t_cell.md, "Storage-node shield"): RBL li and n diffusion on
+the RBL edge between the mirrored rows' storage nodes; extracted SN-SN across that edge 80 -> 30 aF, the
+coupling step of a held '0' at fs 85 C 1.98 V 0.145 -> 0.064 V (seed 1). The shield also adds 86 aF from SN to
+RBL, which lowers the release kick: the weak '0' comes down by about 30 mV at the same L. That re-opens the
+window. Extracted column with the shield, worst of 40 seeds (each L its own extraction):
+
+| write L | written '0' sf 27 C 1.62 V (limit 0.870 V) | '0' retention fs 85 C 1.98 V (limit 20 us) |
+|---|---|---|
+| 0.18 | 0.834 V | 19.3 us: **fails** |
+| **0.19** | **0.851 V** (19 mV margin) | **24.3 us** (1.22x) |
+| 0.20 | 0.868 V (2 mV margin) | 37.9 us |
+
+L 0.19 keeps margin on both rows and is the default now (lib/gc2t.tcl); the pitch is 1.950 x 1.020 um (47.6 %
+of our 6T: the shield costs 0.045 um of height, L 0.19 another 0.01). The hand search (`size_write.tcl`), given
+L 0.19 and 0.20 in its table, stops at 0.19 as well. Note on seeds: the mismatch of seed k is drawn per device
+instance in netlist order, so a new extraction (another order) gives seed k other devices; worst-of-40 figures
+compare, single seeds do not.
 
 ## Results
 
@@ -224,3 +243,10 @@ worst condition: rcx fs 85 1.98
 - Written '1': the WBL follower drives '1' from VDD - 0.45 V, so the real '1' lands at VDD - 0.14..0.22 V, 0.31-0.43 V
   below this bench's VDD + 0.2 V. The '1' criteria here ('1' droop from min(V1w, VDD); read current) are therefore
   optimistic for the real path; the '1' side has to be re-run with WBL('1') = VDD - 0.45 V (not done this session).
+- **Re-run (session 4), `ret_deck.tcl -wbl1drop 0.45`** (WBL's '1' level VDD - 0.45 V for the writes and the hold;
+  everything else as the table's bench, WWL -0.24 V), extracted column with the shield, write L 0.19, fs and ff
+  85 C, VDD 1.62 / 1.98 V, seeds 1..10: the written '1' lands at 1.400-1.408 V (1.62 V) and 1.777-1.787 V (1.98 V),
+  i.e. VDD - 0.19..0.22 V, and **no '1' cell crosses either criterion within 2000 us** (held with WBL = 0, the
+  '1' loses only junction current: its write device sits at Vsg < 0). With WBL's high level at VDD - 0.45 V the
+  '0' held against it lasts >= 722 us at fs 85 C 1.98 V (24 us with WBL = VDD): the table's bench (WBL = VDD) stays
+  the worst case for the '0' and is what the rows hold.
