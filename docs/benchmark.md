@@ -124,3 +124,12 @@ transient 100 us at fs 85 C x 2 VDD, then 32 read runs in 2 lanes): about 6 min.
 `tests/t_93_read_path.sh` (CI short form, 6 rcx runs + the planted fault in two lanes): 105 s on a clean clone
 (including the column/SA sign-off and extraction it needs), 93 s with them built, JOBS=2, load ~20.
 `signoff/faults_read_path.sh` (part of `make faults`, t_18): 40 s. `make read-path-cold` (20 rcx runs): ~6 min.
+## Read-path block layouts (2026-12-16, docs/read_path_layout.md)
+Sign-off of one rp_* cell (generation + Magic DRC/extraction + KLayout + netgen): 8.5-9.4 s each on a loaded
+machine (load ~10), 7 cells, so about 30 s of `make signoff` on 2 cores. signoff/faults_rp.sh (3 rows: control,
+SN short, finger removed): 21 s. `make rp-ext-bench` (6 ngspice decks: tt ss ff x schematic / extracted blocks,
+27 C, 1.8 V, 2 stored states, 2 at a time): 5 min 14 s wall. One two-cycle deck (2 states) ~1.5-2 min.
+Tests after the merge of main (88485ee), JOBS=2 on the loaded machine, from an empty build/ for the cells: t_10 413 s
+(98 cells, of which the 7 rp_* cells ~32 s), t_45 305 s (layout check of every cell with intent + `make faults`,
+faults_rp.sh 21 s of it), t_94 < 1 s (reads the reports), t_15 1 s. Estimated added cost of this work to
+`make test` on 2 cores: ~75 s.
