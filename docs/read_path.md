@@ -1,8 +1,9 @@
 # Read path: precharge, reference generator, replica sense enable (issue #9 items 1-3, 5, 6)
 
 Status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
-0.19, main 88485ee); blocks are netlists only, their layout is done separately (wt-read-layout) from
-`benches/read_path/rp_blocks.spice`**. Figures below as measured on 2026-12-16, session 4.
+0.19, main 88485ee; re-merged with main 444c439, whose column extraction is the same within 0.01 fF on two supply
+caps, so the figures stand); block layouts: docs/read_path_layout.md (from `benches/read_path/rp_blocks.spice`,
+unchanged since 5725492)**. Figures below as measured on 2026-12-16, session 4.
 
 Regenerate: `make read-path` (full form, part of `make`; rows `read_cycle` and `read_margin` of
 `build/measured/read_path.tsv` held in `build/reports/spec.tsv`, the schematic figure in its `schematic` column),
@@ -283,18 +284,24 @@ answer; the crossing with the sense amplifier's 3-sigma offset (8.6 mV, docs/sa.
 | 1.98 | 50 | 0.8027 | 161.1 | 1.9310 | 219.7 |
 | 1.98 | 100 | 0.9563 | 159.2 | 1.9159 | 217.6 |
 
-| VDD | read-limited retention '0' / '1' (us) | voltage retention of the same cells, this run ('0' / '1', us) | Release 2 figure (docs/retention.md, previous cell, worst of 40) |
+| VDD | read-limited retention '0' / '1' (us) | voltage retention of the same cells, this run ('0' / '1', us) | Release 2 figure (docs/retention.md) |
 |---|---|---|---|
-| 1.62 | >100 / >100 | 82.6 / >100 | 20.6 us (fs 85 C 1.62 V) |
-| 1.98 | >100 / >100 | 67.7 / >100 | 14.6 us (fs 85 C 1.98 V) |
+| 1.62 | >100 / >100 | 82.6 / >100 | previous cell 20.6 us (fs 85 C 1.62 V, worst of 40) |
+| 1.98 | >100 / >100 | 67.7 / >100 | **shielded cell, L 0.19: 24.3 us** ('0', fs 85 C 1.98 V, worst of 40; '1': no crossing in 2000 us) |
 
 Every read is right with >= 51.9 mV to 100 us, past the voltage-criterion retention of the same cell (67.7 us at
 1.98 V): **the read does not limit retention at fs 85 C; the storage-node criterion does.** The '0' margin is flat
 (118 / 161 mV): a '0' below ~0.85 V draws no read current the reference would notice. The '1' margin falls from
 114 to 52 mV at 1.62 V (the '1' loses its release kick in the first 5 us, then droops slowly); it stays above the
 50 mV line to 100 us, and far above the 8.6 mV offset, so its crossing is beyond the window (censored ">100").
-Caveats: one seed (the worst of the previous cell's 40; the lead's retention re-run on the shielded cell is not
-in main yet), the background held at its fresh levels (conservative for the '1'), extracted view only.
+Caveats: one seed. Seed 33 was the worst of 40 on the previous cell; on the shielded cell it holds its '0' for
+67.7 us, while the worst of 40 (docs/retention.md, merged after this run) is 24.3 us, and that seed is not named
+there. The conclusion does not depend on the seed's trajectory: a '0' fails its voltage criterion at V0w + 0.3 V
+(about 0.85-0.86 V at fs 85 C), and the full form reads a 0.9 V '0' right with >= 68.6 mV at fs 85 C (>= 51.6 mV at
+every corner), so every '0' is read right up to its voltage-criterion retention (read-device mismatch aside: the
+reference Monte Carlo, not re-run, put RBL_ref's sigma at 8-11 mV). The '1' margin falls by ~0.09 mV/us at 100 us
+(56.2 -> 51.9 mV from 50 to 100 us at 1.62 V): at that rate it reaches the 3-sigma offset after several hundred us,
+far beyond the '0' retention that sets Tret. Also the background held at its fresh levels (conservative for the '1'), extracted view only.
 
 ## Cold read, -40 C (`make read-path-cold`, extracted column and sense amplifier)
 
