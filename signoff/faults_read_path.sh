@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Planted circuit fault of the read path (issue #9 item 10), called by signoff/faults.sh.
 # Usage: faults_read_path.sh WORKDIR. Prints TSV rows (no header): fault expected_catcher caught detail.
-#   rp_control_clean  the read path as designed (benches/read_path, extracted column and sense amplifier), tt 85 C
+#   rp_circuit_control  the read path as designed (benches/read_path, extracted column and sense amplifier), tt 85 C
 #                     1.62 V, the two stored states of the full form: every read_margin / read_cycle row must pass
 #                     signoff/spec_check.tcl (else the fault below proves nothing)
 #   rp_sae_short      the replica's delay path cut short (rp_deck.tcl -fault sae_short: the sense-enable path
@@ -15,7 +15,7 @@ root=$(cd "$here/.." && pwd)
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT OMP_NUM_THREADS=1
 col=$root/build/rp/net/col_rcx.spice; sa=$root/build/rp/net/sa_rcx.spice
 if [ ! -s "$col" ] || [ ! -s "$sa" ]; then
-  printf 'rp_control_clean\tnone\tno\tno bench netlists %s %s (make build/rp/net/col_rcx.spice)\n' "$col" "$sa"
+  printf 'rp_circuit_control\tnone\tno\tno bench netlists %s %s (make build/rp/net/col_rcx.spice)\n' "$col" "$sa"
   printf 'rp_sae_short\tspec\tno\tno bench netlists\n'; exit 0
 fi
 awk -F'\t' 'NR==1' "$root/spec/spec.tsv" > "$work/spec.tsv"
@@ -35,6 +35,6 @@ run control none > "$work/control.res" & p1=$!
 run fault sae_short > "$work/fault.res" & p2=$!
 wait $p1 $p2
 IFS='|' read -r rc det < "$work/control.res"
-printf 'rp_control_clean\tnone\t%s\t%s\n' "$([ "$rc" = "0 2" ] && echo yes || echo no)" "$det"
+printf 'rp_circuit_control\tnone\t%s\t%s\n' "$([ "$rc" = "0 2" ] && echo yes || echo no)" "$det"
 IFS='|' read -r rf detf < "$work/fault.res"
 printf 'rp_sae_short\tspec\t%s\t%s\n' "$([ "$rc" = "0 2" ] && [ "${rf%% *}" -ge 1 ] 2>/dev/null && echo yes || echo no)" "$detf"

@@ -364,7 +364,7 @@ is the read_margin column of the tables above (51.6-160 mV extracted at 1.62 V; 
 
 | fault | what | caught by |
 |---|---|---|
-| rp_sae_short | replica delay path cut short: the sense-enable path's input taken from the replica word line instead of the replica bit line (replica column and load bypassed; `rp_deck.tcl -fault sae_short`): SAE rises ~0.5 ns after the word line instead of ~1.3 ns | read_margin: the tt 85 C 1.62 V '0' read, 135.7 mV unfaulted, keeps 24.8 mV (< 50 mV; the read itself is still right). `signoff/faults_read_path.sh` (row of `make faults`, with the unfaulted control `rp_control_clean`) and `tests/t_93_read_path.sh` |
+| rp_sae_short | replica delay path cut short: the sense-enable path's input taken from the replica word line instead of the replica bit line (replica column and load bypassed; `rp_deck.tcl -fault sae_short`): SAE rises ~0.5 ns after the word line instead of ~1.3 ns | read_margin: the tt 85 C 1.62 V '0' read, 135.7 mV unfaulted, keeps 24.6 mV (< 50 mV; the read itself is still right). `signoff/faults_read_path.sh` (row of `make faults`, with the unfaulted control `rp_circuit_control`) and `tests/t_93_read_path.sh` |
 | rep_cut | four replica rows fire instead of one (`-fault rep_cut`) | not caught: SAE 0.6 ns earlier leaves 84 / 131 mV at tt 85 C 1.62 V (kept as a bench option, not a planted fault) |
 
 Not done here (item 10 of the issue, layout side): sense-pair device halved (docs/sa.md, t_92), guard ring removed
