@@ -68,6 +68,29 @@ figures. ngspice processes: 5 rd (DC thresholds) + 10 rcx + 10 sch (one per netl
 The aim (full set under 5 min on 8 idle cores) remains unmeasured: the machine was never idle while it ran. By the
 idle per-transient cost of session 2 (rcx 1.5 s, sch 0.7 s) the set is ~3000 core-s, i.e. 6-7 min on 8 idle cores.
 
+### Full set, session 4 (2026-12-16, shielded cell, write L 0.19, shared machine at load 17-25)
+Run as 30 ngspice processes, 5 at a time: the 10 rcx decks (corner x temperature) each split into seeds 1..20
+(with the disturbance windows) and 21..40 (without), 85 C first, then the schematic decks at seeds 1..5.
+Measured per process (wall s / user CPU s):
+
+| deck | wall | CPU |
+|---|---|---|
+| rd (read thresholds, 40 seeds x 6 conditions), each of 5 | 2014-2032 | 628-644 |
+| rcx, seeds 1..20 + 3 disturbance windows x 3 VDD | 1040-1867 | 593-685 |
+| rcx, seeds 21..40, no windows | 540-1356 | 362-457 |
+| sch, seeds 1..5 + windows | 689-699 | 263-268 |
+
+- rcx set: 10 550 CPU s for 2400 MC transients (40 seeds x 3 VDD x 10 decks, 2 cells each) plus 90 disturbance
+  windows: about 3.8 CPU s per MC transient and ~25 CPU s per window at this load; the windows are ~20 % of it.
+- rd decks: 3200 CPU s, a third of the rcx set: at load 2 in session 3 they took 43 CPU s each. The factor 15
+  is the load (cache and memory contention of ~24 processes on 8 cores), not the deck.
+- Wall: rd decks 11:20-11:54, rcx decks 11:58-13:40 (102 min, with 2-6 pattern runs and two helpers' benches
+  beside it), about 110 min.
+The aim (full set in under 5 min on 8 cores) is not demonstrated: at the idle per-transient cost of session 2
+(rcx 1.5 s, sch 0.7 s) the rcx MC alone is 2400 x 1.5 = 3600 CPU s = 7.5 min on 8 idle cores, before windows
+and read thresholds. What would reach it: windows only at the worst condition per corner (-20 %), and the read
+thresholds computed once per corner and temperature instead of per seed x VDD (a third of the CPU here).
+
 ## `make test` after Release 2 work (session 2, 2026-12-16, not an idle machine)
 Clean clone of 3ef823a, `JOBS=8 bash .ci/run` while five helper sessions kept the load average at 10-100:
 **1241 s wall (20 min 41 s), 40 min user CPU**, 661 passed, 2 failed (both fixed after: the SN-WBL bridge fault
