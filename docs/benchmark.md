@@ -85,7 +85,7 @@ Measured per process (wall s / user CPU s):
 - rd decks: 3200 CPU s, a third of the rcx set: at load 2 in session 3 they took 43 CPU s each. The factor 15
   is the load (cache and memory contention of ~24 processes on 8 cores), not the deck.
 - Wall: rd decks 11:20-11:54, rcx decks 11:58-13:40 (102 min, with 2-6 pattern runs and two helpers' benches
-  beside it), about 110 min.
+  beside it).
 The aim (full set in under 5 min on 8 cores) is not demonstrated: at the idle per-transient cost of session 2
 (rcx 1.5 s, sch 0.7 s) the rcx MC alone is 2400 x 1.5 = 3600 CPU s = 7.5 min on 8 idle cores, before windows
 and read thresholds. What would reach it: windows only at the worst condition per corner (-20 %), and the read
