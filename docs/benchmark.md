@@ -68,6 +68,29 @@ figures. ngspice processes: 5 rd (DC thresholds) + 10 rcx + 10 sch (one per netl
 The aim (full set under 5 min on 8 idle cores) remains unmeasured: the machine was never idle while it ran. By the
 idle per-transient cost of session 2 (rcx 1.5 s, sch 0.7 s) the set is ~3000 core-s, i.e. 6-7 min on 8 idle cores.
 
+### Full set, session 4 (2026-12-16, shielded cell, write L 0.19, shared machine at load 17-25)
+Run as 30 ngspice processes, 5 at a time: the 10 rcx decks (corner x temperature) each split into seeds 1..20
+(with the disturbance windows) and 21..40 (without), 85 C first, then the schematic decks at seeds 1..5.
+Measured per process (wall s / user CPU s):
+
+| deck | wall | CPU |
+|---|---|---|
+| rd (read thresholds, 40 seeds x 6 conditions), each of 5 | 2014-2032 | 628-644 |
+| rcx, seeds 1..20 + 3 disturbance windows x 3 VDD | 1040-1867 | 593-685 |
+| rcx, seeds 21..40, no windows | 540-1356 | 362-457 |
+| sch, seeds 1..5 + windows | 689-699 | 263-268 |
+
+- rcx set: 10 550 CPU s for 2400 MC transients (40 seeds x 3 VDD x 10 decks, 2 cells each) plus 90 disturbance
+  windows: about 3.8 CPU s per MC transient and ~25 CPU s per window at this load; the windows are ~20 % of it.
+- rd decks: 3200 CPU s, a third of the rcx set: at load 2 in session 3 they took 43 CPU s each. The factor 15
+  is the load (cache and memory contention of ~24 processes on 8 cores), not the deck.
+- Wall: rd decks 11:20-11:54, rcx decks 11:58-13:40 (102 min, with 2-6 pattern runs and two helpers' benches
+  beside it).
+The aim (full set in under 5 min on 8 cores) is not demonstrated: at the idle per-transient cost of session 2
+(rcx 1.5 s, sch 0.7 s) the rcx MC alone is 2400 x 1.5 = 3600 CPU s = 7.5 min on 8 idle cores, before windows
+and read thresholds. What would reach it: windows only at the worst condition per corner (-20 %), and the read
+thresholds computed once per corner and temperature instead of per seed x VDD (a third of the CPU here).
+
 ## `make test` after Release 2 work (session 2, 2026-12-16, not an idle machine)
 Clean clone of 3ef823a, `JOBS=8 bash .ci/run` while five helper sessions kept the load average at 10-100:
 **1241 s wall (20 min 41 s), 40 min user CPU**, 661 passed, 2 failed (both fixed after: the SN-WBL bridge fault
@@ -133,3 +156,21 @@ Measured wall and CPU times; other sessions' benches shared the 8 cores througho
   with one process at a time, 52 core-minutes; a real-path run 2.5-3.5 min at load ~20.
 - `make wbl-drv-short` (t_85): parts A-C now at VDD 1.62/1.98 only (was 1.62/1.8/1.98): a third less of its
   ~15 core-minutes of simulation; same 36 rows, same corners.
+
+## Read path (issue #9), session 4 (2026-12-16, machine load ~20 on 8 cores)
+`make read-path` (full form: rcx and sch, 5 corners x 27/85 C x 3 VDD x 2 states = 120 two-cycle runs, 10 ngspice
+processes, 2 at a time): 30 min wall (rcx ~15-20 s per run, sch ~30-40 s). `make read-path-time` (retention
+transient 100 us at fs 85 C x 2 VDD, then 32 read runs in 2 lanes): about 6 min. Screening runs (5 corners x 2 T x
+1.62 V, rcx, 20 runs): 5.4 min.
+`tests/t_93_read_path.sh` (CI short form, 6 rcx runs + the planted fault in two lanes): 105 s on a clean clone
+(including the column/SA sign-off and extraction it needs), 93 s with them built, JOBS=2, load ~20.
+`signoff/faults_read_path.sh` (part of `make faults`, t_18): 40 s. `make read-path-cold` (20 rcx runs): ~6 min.
+## Read-path block layouts (2026-12-16, docs/read_path_layout.md)
+Sign-off of one rp_* cell (generation + Magic DRC/extraction + KLayout + netgen): 8.5-9.4 s each on a loaded
+machine (load ~10), 7 cells, so about 30 s of `make signoff` on 2 cores. signoff/faults_rp.sh (3 rows: control,
+SN short, finger removed): 21 s. `make rp-ext-bench` (6 ngspice decks: tt ss ff x schematic / extracted blocks,
+27 C, 1.8 V, 2 stored states, 2 at a time): 5 min 14 s wall. One two-cycle deck (2 states) ~1.5-2 min.
+Tests after the merge of main (88485ee), JOBS=2 on the loaded machine, from an empty build/ for the cells: t_10 413 s
+(98 cells, of which the 7 rp_* cells ~32 s), t_45 305 s (layout check of every cell with intent + `make faults`,
+faults_rp.sh 21 s of it), t_94 < 1 s (reads the reports), t_15 1 s. Estimated added cost of this work to
+`make test` on 2 cores: ~75 s.
