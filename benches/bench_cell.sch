@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=MWa
-L=0.25
+L=0.19
 W=0.42
 nf=1
 mult=1
@@ -32,7 +32,7 @@ C {capa.sym} 100 200 0 0 {name=CWa m=1 value=0.2f footprint=1206 device="ceramic
 C {lab_pin.sym} 100 170 0 0 {name=l105 sig_type=std_logic lab=sna}
 C {lab_pin.sym} 100 230 0 0 {name=l106 sig_type=std_logic lab=0}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MWb
-L=0.25
+L=0.19
 W=0.42
 nf=1
 mult=1

@@ -62,12 +62,12 @@ append s [vsrc VRWL 200 200 "dc 1.8" rwl 0]
 append s [code 0 400 $models]
 set f [open $dir/bench_rdev.sch w]; puts -nonewline $f $s; close $f
 
-# --- bench_cell: two gain cells with the chosen write device (L=0.25 W=0.42, analysis/size_write.tcl);
+# --- bench_cell: two gain cells with the chosen write device (L=0.19 W=0.42, analysis/size_write.tcl);
 # cell A is written '1' and then holds with WBL = 0, cell B is written '1' then '0' and holds with WBL = VDD
 # (the worst-case write disturb of the hand analysis). RWL = RBL = VDD (hold). Cw: wiring estimate 0.2 fF.
 set s [hdr]
 foreach {c x} {a 0 b 400} {
-  append s [fet p pfet_01v8_hvt MW$c $x 0 0.42 0.25 [list D sn$c G wwl S wbl$c B vdd]]
+  append s [fet p pfet_01v8_hvt MW$c $x 0 0.42 0.19 [list D sn$c G wwl S wbl$c B vdd]]
   append s [fet n nfet_01v8_lvt MR$c [expr {$x+200}] 0 0.42 0.15 [list D vdd G sn$c S vdd B 0]]
   append s "C {capa.sym} [expr {$x+100}] 200 0 0 {name=CW$c m=1 value=0.2f footprint=1206 device=\"ceramic capacitor\"}\n"
   append s [labels vsrc [expr {$x+100}] 200 [list p sn$c m 0]]
