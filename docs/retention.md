@@ -150,92 +150,83 @@ compare, single seeds do not.
 
 ## Results
 
-**Status (this commit, write L 0.18 um):** the full set has run on the extracted column: 5 corners x 27/85 C x
-VDD 1.62/1.8/1.98 x **40 seeds** (rcx, the figures held against the table). The schematic column ran **seeds 1..5
-only** (the machine was shared with two other workers this session; the schematic is printed beside, not held).
-Two rcx processes (fs 85 C, and sf 85 C / fs 27 C for seeds 21..40) ran as parallel halves of the same deck
-(`ret_deck.tcl -seeds`), identical otherwise. `make retention` regenerates all of it;
-`docs/retention_seeds.tsv` and `docs/retention_distribution.png` are from this run.
+**Status (session 4: storage-node shield, write L 0.19 um):** the full set has run on the extracted column: 5
+corners x 27/85 C x VDD 1.62/1.8/1.98 x **40 seeds** (rcx, the figures held against the table); the schematic
+column ran **seeds 1..5** (printed beside, not held). Each rcx deck ran as two processes (seeds 1..20 with the
+disturbance windows, 21..40 without), otherwise as `make retention` writes it; `docs/retention_seeds.tsv` and
+`docs/retention_distribution.png` are from this run. Previous cell (L 0.18, no shield) in git history.
 
 Retention per corner/temp/VDD (us; '>2000' = not reached in the 2000 us window; worst and median over seeds; active hold: neighbours written the adverse data continuously)
 
 | corner | T | VDD | rcx volt worst / median | rcx read worst / median | sch volt worst / median | sch read worst / median | V0w max (rcx) | V1w min (rcx) | coupling step '0' / '1' (rcx, V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.758 | 1.808 | 0.0933 / 0.086 |
-| tt | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.793 | 1.994 | 0.107 / 0.0975 |
-| tt | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.825 | 2.174 | 0.121 / 0.109 |
-| tt | 85 | 1.62 | 353.7 / 445.1 | 700.4 / 811.2 | 485.2 / 837.0 | 798.8 / 1499.3 | 0.656 | 1.808 | 0.102 / 0.0904 |
-| tt | 85 | 1.8 | 311.5 / 396.1 | 942.5 / 1115.6 | 447.5 / 772.0 | 998.1 / 1850.2 | 0.689 | 1.995 | 0.116 / 0.101 |
-| tt | 85 | 1.98 | 271.3 / 348.3 | 1165.1 / 1404.2 | 404.9 / 693.7 | 1171.1 / >2000 | 0.722 | 2.177 | 0.131 / 0.112 |
-| ss | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.839 | 1.813 | 0.0859 / 0.0802 |
-| ss | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.877 | 1.998 | 0.0992 / 0.0915 |
-| ss | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.912 | 2.182 | 0.113 / 0.103 |
-| ss | 85 | 1.62 | 587.6 / 607.5 | 682.3 / 820.7 | >2000 / >2000 | >2000 / >2000 | 0.744 | 1.815 | 0.0946 / 0.0849 |
-| ss | 85 | 1.8 | 533.2 / 552.4 | 1073.2 / 1198.5 | >2000 / >2000 | >2000 / >2000 | 0.780 | 2.002 | 0.108 / 0.096 |
-| ss | 85 | 1.98 | 478.5 / 497.0 | 1467.8 / 1578.8 | >2000 / >2000 | >2000 / >2000 | 0.814 | 2.191 | 0.123 / 0.107 |
-| ff | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.675 | 1.801 | 0.101 / 0.0923 |
-| ff | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.706 | 1.987 | 0.115 / 0.104 |
-| ff | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.738 | 2.174 | 0.13 / 0.115 |
-| ff | 85 | 1.62 | 64.7 / 117.2 | 175.0 / 302.0 | 44.5 / 78.9 | 90.4 / 171.7 | 0.566 | 1.798 | 0.111 / 0.0926 |
-| ff | 85 | 1.8 | 54.3 / 99.1 | 217.4 / 380.2 | 40.6 / 71.8 | 108.0 / 203.6 | 0.598 | 1.983 | 0.125 / 0.103 |
-| ff | 85 | 1.98 | 45.2 / 82.8 | 256.6 / 452.7 | 37.0 / 65.1 | 123.7 / 232.4 | 0.630 | 2.169 | 0.14 / 0.114 |
-| sf | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.864 | 1.808 | 0.0822 / 0.0759 |
-| sf | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.901 | 1.992 | 0.0955 / 0.0867 |
-| sf | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.938 | 2.178 | 0.109 / 0.0977 |
-| sf | 85 | 1.62 | 621.1 / 633.9 | 651.4 / 810.1 | >2000 / >2000 | >2000 / >2000 | 0.761 | 1.805 | 0.0913 / 0.0804 |
-| sf | 85 | 1.8 | 565.5 / 577.9 | 1046.0 / 1199.6 | >2000 / >2000 | >2000 / >2000 | 0.799 | 1.995 | 0.105 / 0.0909 |
-| sf | 85 | 1.98 | 509.8 / 521.8 | 1443.8 / 1592.2 | >2000 / >2000 | >2000 / >2000 | 0.833 | 2.177 | 0.119 / 0.102 |
-| fs | 27 | 1.62 | 1956.9 / >2000 | >2000 / >2000 | 1083.2 / 1957.8 | 1881.0 / >2000 | 0.633 | 1.810 | 0.106 / 0.0973 |
-| fs | 27 | 1.8 | 1636.6 / >2000 | >2000 / >2000 | 986.7 / 1783.5 | >2000 / >2000 | 0.665 | 1.991 | 0.121 / 0.109 |
-| fs | 27 | 1.98 | 1336.1 / >2000 | >2000 / >2000 | 849.8 / 1503.2 | >2000 / >2000 | 0.697 | 2.178 | 0.135 / 0.121 |
-| fs | 85 | 1.62 | 20.6 / 39.9 | 60.7 / 113.0 | 13.4 / 23.7 | 28.7 / 54.4 | 0.530 | 1.807 | 0.116 / 0.0915 |
-| fs | 85 | 1.8 | 17.5 / 33.8 | 74.5 / 139.9 | 12.4 / 22.0 | 34.2 / 64.1 | 0.563 | 1.993 | 0.13 / 0.102 |
-| fs | 85 | 1.98 | 14.6 / 28.3 | 87.6 / 165.2 | 11.6 / 20.3 | 39.0 / 73.0 | 0.595 | 2.181 | 0.145 / 0.112 |
+| tt | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.751 | 1.807 | 0.0414 / 0.0378 |
+| tt | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.787 | 1.995 | 0.0475 / 0.0431 |
+| tt | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.818 | 2.178 | 0.0537 / 0.0483 |
+| tt | 85 | 1.62 | 447.8 / 625.8 | 844.5 / 1020.3 | 659.6 / 1108.2 | 1041.7 / 1909.5 | 0.650 | 1.809 | 0.0454 / 0.0396 |
+| tt | 85 | 1.8 | 416.8 / 590.6 | 1091.2 / 1374.2 | 611.6 / 1028.3 | 1315.2 / >2000 | 0.683 | 1.995 | 0.0516 / 0.0445 |
+| tt | 85 | 1.98 | 385.8 / 554.4 | 1328.9 / 1718.0 | 554.4 / 926.3 | 1553.6 / >2000 | 0.714 | 2.185 | 0.0579 / 0.0493 |
+| ss | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.825 | 1.818 | 0.0383 / 0.0353 |
+| ss | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.863 | 2.005 | 0.0444 / 0.0404 |
+| ss | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.898 | 2.186 | 0.0504 / 0.0456 |
+| ss | 85 | 1.62 | 743.4 / 784.7 | 872.0 / 991.2 | >2000 / >2000 | >2000 / >2000 | 0.730 | 1.818 | 0.0422 / 0.0373 |
+| ss | 85 | 1.8 | 708.9 / 749.9 | 1301.0 / 1418.2 | >2000 / >2000 | >2000 / >2000 | 0.767 | 2.005 | 0.0483 / 0.0423 |
+| ss | 85 | 1.98 | 672.7 / 714.2 | 1737.3 / 1849.9 | >2000 / >2000 | >2000 / >2000 | 0.799 | 2.191 | 0.0546 / 0.0472 |
+| ff | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.676 | 1.802 | 0.0446 / 0.0403 |
+| ff | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.707 | 1.988 | 0.0508 / 0.0456 |
+| ff | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.737 | 2.173 | 0.0572 / 0.0508 |
+| ff | 85 | 1.62 | 93.4 / 221.9 | 221.2 / 463.5 | 73.1 / 127.6 | 140.9 / 264.0 | 0.567 | 1.803 | 0.0488 / 0.0402 |
+| ff | 85 | 1.8 | 83.7 / 201.0 | 270.8 / 581.4 | 67.1 / 116.9 | 170.4 / 316.4 | 0.598 | 1.986 | 0.0551 / 0.0446 |
+| ff | 85 | 1.98 | 74.8 / 181.4 | 317.3 / 693.3 | 61.4 / 106.6 | 196.4 / 363.5 | 0.629 | 2.173 | 0.0615 / 0.0492 |
+| sf | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.851 | 1.807 | 0.0368 / 0.0335 |
+| sf | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.889 | 1.991 | 0.0426 / 0.0383 |
+| sf | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | >2000 / >2000 | 0.926 | 2.181 | 0.0487 / 0.0434 |
+| sf | 85 | 1.62 | 788.3 / 809.4 | 834.2 / 962.2 | >2000 / >2000 | >2000 / >2000 | 0.749 | 1.809 | 0.0406 / 0.0355 |
+| sf | 85 | 1.8 | 753.1 / 774.3 | 1267.5 / 1393.8 | >2000 / >2000 | >2000 / >2000 | 0.788 | 1.997 | 0.0466 / 0.0402 |
+| sf | 85 | 1.98 | 717.0 / 739.0 | 1705.1 / 1833.4 | >2000 / >2000 | >2000 / >2000 | 0.822 | 2.179 | 0.0527 / 0.045 |
+| fs | 27 | 1.62 | >2000 / >2000 | >2000 / >2000 | 1762.6 / >2000 | >2000 / >2000 | 0.633 | 1.807 | 0.0469 / 0.0426 |
+| fs | 27 | 1.8 | >2000 / >2000 | >2000 / >2000 | 1615.6 / >2000 | >2000 / >2000 | 0.664 | 1.992 | 0.0533 / 0.0478 |
+| fs | 27 | 1.98 | >2000 / >2000 | >2000 / >2000 | 1380.1 / >2000 | >2000 / >2000 | 0.693 | 2.184 | 0.0597 / 0.0531 |
+| fs | 85 | 1.62 | 29.8 / 80.2 | 76.0 / 181.9 | 21.5 / 37.2 | 44.0 / 82.2 | 0.529 | 1.810 | 0.051 / 0.0386 |
+| fs | 85 | 1.8 | 27.0 / 72.7 | 92.0 / 225.0 | 20.1 / 34.7 | 52.6 / 97.5 | 0.560 | 1.998 | 0.0574 / 0.0423 |
+| fs | 85 | 1.98 | 24.3 / 65.7 | 107.3 / 266.2 | 18.6 / 32.2 | 60.6 / 111.7 | 0.591 | 2.181 | 0.064 / 0.0465 |
 
 Worst over VDD per corner/temp against the hand prediction (analysis/size_write.tcl, worst VDD, tt_mm worst-of-40 factors)
 
 | corner | T | volt rcx | volt sch | volt hand | read rcx | read sch | read hand | availability rcx |
 |---|---|---|---|---|---|---|---|---|
 | tt | 27 | >2000 | >2000 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
-| tt | 85 | 271.3 | 404.9 | 426.7 | 700.4 | 798.8 | 815.1 | 0.99528 |
+| tt | 85 | 385.8 | 554.4 | 603.3 | 844.5 | 1041.7 | 1123.8 | 0.99668 |
 | ss | 27 | >2000 | >2000 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
-| ss | 85 | 478.5 | >2000 | 977.3 | 682.3 | >2000 | 1379.1 | 0.99733 |
+| ss | 85 | 672.7 | >2000 | 1024.1 | 872.0 | >2000 | 1472.6 | 0.99810 |
 | ff | 27 | >2000 | >2000 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
-| ff | 85 | 45.2 | 37.0 | 55.6 | 175.0 | 90.4 | 141.1 | 0.97165 |
+| ff | 85 | 74.8 | 61.4 | 120.5 | 221.2 | 140.9 | 294.1 | 0.98290 |
 | sf | 27 | >2000 | >2000 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
-| sf | 85 | 509.8 | >2000 | 1058.2 | 651.4 | >2000 | 1415.4 | 0.99749 |
-| fs | 27 | 1336.1 | 849.8 | 1329.2 | >2000 | 1881.0 | >2000 | 0.99904 |
-| fs | 85 | 14.6 | 11.6 | 17.9 | 60.7 | 28.7 | 46.3 | 0.91229 |
+| sf | 85 | 717.0 | >2000 | 1085.3 | 834.2 | >2000 | 1471.2 | 0.99821 |
+| fs | 27 | >2000 | 1380.1 | >2000 | >2000 | >2000 | >2000 | >0.99936 |
+| fs | 85 | 24.3 | 18.6 | 39.4 | 76.0 | 44.0 | 99.8 | 0.94742 |
 
-Disturbance (seed 1, V, towards failure) over all conditions: neighbour-data coupling step '1' up to 0.121, '0' up to 0.145; per-cycle drift in the periodic state: '1' nbr -0.0018..0.00044, tog -0.001..-5.6e-07; '0' nbr -1.6e-05..2e-05, tog -4.1e-05..2.1e-05 V/cycle
+Disturbance (seed 1, V, towards failure) over all conditions: neighbour-data coupling step '1' up to 0.0531, '0' up to 0.064; per-cycle drift in the periodic state: '1' nbr -0.0014..0.0002, tog -0.00075..-2.2e-07; '0' nbr -7.6e-06..4.7e-06, tog -8.9e-05..8.8e-06 V/cycle
 worst condition: rcx fs 85 1.98
 
-### Findings (write L 0.18 um)
-1. **fs 85 C fails retention_voltage: 14.6 us worst of 40 at 1.98 V (17.5 us at 1.8 V, 20.6 us at 1.62 V)
-   against the 20 us limit; availability 0.912 against 0.936.** Every other row passes. The failing cell is a
-   '0' held with WBL = VDD (the subthreshold current of the write device from WBL) whose droop budget of 0.3 V
-   starts with the **neighbour coupling step, 0.145 V** at fs 85 C 1.98 V: when the two adjacent rows' storage
-   nodes flip to the adverse data, the target moves by half its budget through the SN-SN capacitance of the
-   mirrored neighbour (80 aF, plus 16 aF to the other side), which the schematic does not have.
-   - What would fix it, measured: the same bench with those two SN-SN capacitances moved to ground (what a
-     grounded shield between mirrored storage nodes does) gives **27.0 us** for the worst cell (seed 33, was
-     14.6 us) and 29.2 us for the next (seed 23, was 16.0 us): above the limit with 1.35x margin. The layout
-     change (a shield or more SN-SN spacing across the RBL edge of a row pair) is the next step; it was not
-     drawn this session.
-   - The schematic figure is lower still (11.6 us, 5 seeds): without the extracted wiring C (0.6 fF) the
-     leakage discharges a smaller node. The hand model (17.9 us with the extracted C) sits between.
-2. **27 C: every corner passes**; the weak '0' that failed at L 0.25 is now at most **0.864 V at sf 1.62 V**
-   (limit 0.870 V, 6 mV margin; ss 0.839 V). fs 27 C is the shortest 27 C figure: 1336 us (limit 200 us).
-3. **85 C elsewhere:** tt 271 us, ss 479 us, sf 510 us, ff 45 us (limit 20 us).
+### Findings (shield, write L 0.19 um)
+1. **Every retention and availability row passes on the extracted column.** The shortest: **fs 85 C 24.3 us**
+   at 1.98 V (limit 20 us; 14.6 us before the shield), availability 0.947 (limit 0.936). Read criterion: fs 85 C
+   76.0 us. The worst written '0' is **0.851 V at sf 27 C 1.62 V** (limit Vref - 0.2 V = 0.870 V).
+2. **The shield halves the neighbour step:** coupling step of a held '0' 0.145 -> 0.064 V (fs 85 C 1.98 V),
+   '1' 0.121 -> 0.053 V. All 85 C figures rose: tt 271 -> 386 us, ss 479 -> 673, ff 45 -> 75, sf 510 -> 717.
+3. **Schematic beside:** fs 85 C 18.6 us (5 seeds) is below the limit: the schematic column has no wiring
+   capacitance on SN (0.35 fF extracted) and no shield, so the same leakage moves a smaller node. Held is the
+   extracted figure (the layout is what is built); the hand model with the extracted SN wiring gives 39.4 us.
 4. The brief's write-L fault (L 0.15) still fails (short form: ff/fs 85 C, `make retention-short`).
 
 ### Goal check (>= 2 ms at 27 C, >= 200 us at 85 C, worst of 40, every corner)
-- 27 C: met at tt, ss, ff, sf; missed at fs (1336 us).
-- 85 C: met at tt, ss, sf; missed at ff (45 us) and fs (14.6 us, which also misses the limit).
-- The trade that sets it: the write L window (section "Write L"). A shorter L writes a lower '0' (27 C criterion)
-  and leaks more at 85 C. Removing the neighbour coupling step (finding 1) returns about 0.1-0.15 V of the 0.3 V
-  budget and about doubles the 85 C figures; with it, L could move back towards 0.2 um only if the written '0'
-  also came down (more underdrive than -0.24 V or a higher read reference, both outside this cell).
+- 27 C: **met at every corner** (fs 27 C is now >2000 us; it was 1336 us).
+- 85 C: met at tt (386), ss (673), sf (717); missed at ff (75 us) and fs (24.3 us). What would reach it: the 85 C
+  '0' is lost to the write device's subthreshold current from WBL = VDD; a WBL hold level below VDD (the real
+  write path holds its high level at VDD - 0.45 V: >= 722 us at fs 85 C, below) or a WWL hold level above VDD
+  (a boosted word-line rail) cut that current by orders of magnitude. Both are periphery choices; the cell alone
+  is at its L window (section "Write L").
 
 ### What the real write path changes (docs/write_test.md, issue #8)
 - Written '0': the real level shifter holds WWL at -0.27..-0.36 V (not -0.24 V) for 7.9-8.3 ns and writes the '0'
