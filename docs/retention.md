@@ -117,12 +117,12 @@ sf 27 C 1.62 V, 8 seeds x 2 cells, worst / spread; experiments in a scratch copy
 | **write L 0.18 (sf)** | **-0.046** | | 85 C leakage 6-8x (fs 85 C 1.98 V: 28 us worst of 8 seeds, **14.6 us worst of 40**) |
 
 Only the write L moves the level by the 30-50 mV the worst of 40 cells needs without area or a third device.
-The 40-seed run at L 0.18 um (Results) puts the sf 27 C 1.62 V '0' at 0.864 V, 6 mV under the limit, **but fs
+The 40-seed run at L 0.18 um (session 3, before the shield) puts the sf 27 C 1.62 V '0' at 0.864 V, 6 mV under the limit, **but fs
 85 C then fails its 20 us row (14.6 us worst of 40)**: the 8-seed probe above (28 us) did not contain the worst
 cells. The hand model (`make build/measured/size_write_drawn.tsv`, with the extracted 0.6 fF of SN wiring)
 predicts 17.9 us there: it saw the edge. L 0.20 does not clear the '0' limit for 40 cells; L 0.15 (the planted
 fault) fails 85 C at 4.5 us. **With the neighbour coupling step of this layout, no write L meets both rows at the
--0.24 V end of the underdrive band**: L <= 0.18 for the 27 C weak '0', L >= about 0.2 for fs 85 C. L 0.18 is kept
+-0.24 V end of the underdrive band**: L <= 0.18 for the 27 C weak '0', L >= about 0.2 for fs 85 C. In session 3 L 0.18 was kept
 because its failure is the one the layout can remove (finding 1: a shield between mirrored storage nodes
 measures 27 us); at L 0.25 the failing figure is the written level itself. Even the level shifter's goal
 (-300 +/- 30 mV) would not rescue L 0.25: at -0.27 V its worst of 16 cells is still 0.878 V; only the band's
