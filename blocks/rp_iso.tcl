@@ -12,13 +12,14 @@
 #   isow   W of each transmission-gate device (ISOW)       prew  input precharge W (PREW)
 #   chw chl  hold capacitor W / L (CHW CHL)                 l     L of the gates and the precharge (0.15)
 #   nf     fingers per device (even, default 2); every W / nf must be >= 0.42 and on the grid
-#   iso_nmodel  model of the transmission gates' nfets: nfet_01v8 (default) | nfet_01v8_lvt (read-circuit 5725492)
-#   cap_net     the hold capacitors' source/drain net: VSS (default, hold capacitor) | SAE (read-circuit 5725492:
-#               kick-compensation capacitor to SAE; adds the pin SAE after PC)
-# Pins: RBL RBLREF INP INN ISO ISOB PC VDD VSS.
+#   iso_nmodel  model of the transmission gates' nfets: nfet_01v8_lvt (default, the circuit) | nfet_01v8
+#   cap_net     the capacitors' source/drain net: SAE (default, the circuit: kick-compensation capacitor to SAE,
+#               pin SAE after PC) | VSS (a hold capacitor; no SAE pin)
+# Defaults = signoff/cellsets/read_path.tsv row rp_iso = what benches/read_path/rp_deck.tcl puts into rp_blocks.spice.
+# Pins: RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS.
 namespace eval ::uct::rp_iso {
     namespace path ::uct
-    variable defaults [dict create isow 1 prew 4 chw 4 chl 1 l 0.15 nf 2 iso_nmodel nfet_01v8 cap_net VSS]
+    variable defaults [dict create isow 8 prew 4 chw 2 chl 1 l 0.15 nf 2 iso_nmodel nfet_01v8_lvt cap_net SAE]
     proc pins {p} {
         if {[dict get $p cap_net] eq "SAE"} { return {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in SAE in VDD inout VSS inout} }
         return {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in VDD inout VSS inout}

@@ -19,12 +19,20 @@ for c in $cells; do
   done
   echo "PASS: $c guard ring rows present"
 done
-for c in rp_pre rp_bleq rp_sae rp_iso rp_sae_pcr rp_iso_v2; do
+for c in rp_pre rp_bleq rp_sae rp_iso; do
   grep -q "^$c	dummies_row_ends	pass" $l && echo "PASS: $c dummies at every row end" || echo "FAIL: $c - no passing dummies_row_ends row"
 done
 grep -q "^rp_bleq	centroid	pass" $l && echo "PASS: rp_bleq common centroid" || echo "FAIL: rp_bleq - no passing centroid row"
-for c in rp_iso rp_iso_v2; do grep -q "^$c	centroid_rows	pass" $l && echo "PASS: $c per-row common centroid" || echo "FAIL: $c - no passing centroid_rows row"; done
+for c in rp_iso; do grep -q "^$c	centroid_rows	pass" $l && echo "PASS: $c per-row common centroid" || echo "FAIL: $c - no passing centroid_rows row"; done
 for k in rp_control_clean rp_ref_sn_short rp_iso_finger_removed; do
   awk -F'\t' -v k=$k '$1==k && $3=="yes" {ok=1} END {exit !ok}' $f && echo "PASS: fault $k caught" \
     || echo "FAIL: fault $k - $(grep "^$k	" $f || echo absent)"
 done
+# one parameter set (layout = schematic): every cellset row equals its generator's defaults, and the bench deck
+# (rp_deck.tcl) fills rp_blocks.spice from those rows; planted: a row off its generator's default is caught
+tclsh signoff/rp_oneset.tcl
+mkdir -p build/test-logs; t=build/test-logs/t94_oneset_fault.tsv
+sed -E 's/ref_lr [0-9.]+/ref_lr 0.66/' signoff/cellsets/read_path.tsv > $t
+tclsh signoff/rp_oneset.tcl $t | grep -q "FAIL: rp one parameter set - rp_ref: ref_lr" \
+  && echo "PASS: planted fault: a cellset row off its generator default (rp_ref ref_lr 0.66) is caught" \
+  || echo "FAIL: planted fault rp_ref ref_lr 0.66 not caught by signoff/rp_oneset.tcl"

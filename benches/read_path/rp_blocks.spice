@@ -1,4 +1,6 @@
 * Read-path blocks of ucharge-tiles (issue #9, docs/read_path.md). Kit devices only; sizes in um (scale 1u).
+* Sizes @NAME@ are filled by rp_deck.tcl from signoff/cellsets/read_path.tsv, the same rows the layouts are
+* generated from (one parameter set; the fixed values here are checked against those rows).
 * rp_pre: NMOS precharge of one read bit line. Gate PC high = precharge; RBL settles at VDD - Vtn(body).
 .subckt rp_pre RBL PC VDD VSS
 XM1 VDD PC RBL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
@@ -31,11 +33,11 @@ XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=@RDL@ W=0.42 nf=1 m=1
 XP1 N1 RBLREP N1A VDD sky130_fd_pr__pfet_01v8 L=@I1PL@ W=@I1PW@ nf=1 m=1
 XP1B N1A PC VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I1RPW@ nf=1 m=1
 XN1 N1 RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I1NW@ nf=1 m=1
-XN1B N1 PC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XN1B N1 PC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I1RNW@ nf=1 m=1
 XP2 ISO N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I2PW@ nf=1 m=1
 XN2 ISO N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I2NW@ nf=1 m=1
-XP3 SAE ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 m=1
-XN3 SAE ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 m=1
+XP3 SAE ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I3PW@ nf=1 m=1
+XN3 SAE ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I3NW@ nf=1 m=1
 XP5 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I5PW@ nf=1 m=1
 XN5 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I5NW@ nf=1 m=1
 XCR VSS RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=@CREPL@ W=@CREPW@ nf=1 m=1

@@ -36,8 +36,38 @@ foreach c $O(-conds) {
   lassign $c t v
   if {![string is double -strict $t] || ![string is double -strict $v] || $v < 1.0 || $v > 2.2} { die "bad condition '$c' ({T VDD})" }
 }
-# block sizes (um): precharge W, equalizer p/n W and L, first inverter W
-set S [dict create PREW 4 EQPW 1 EQPL 0.5 EQNW 0.42 EQNL 2 I1PW 0.42 I1PL 0.15 I1NW 1 I1RPW 2 I2PW 2 I2NW 1 I5PW 2 I5NW 1 ISOW 8 IPREW 4 CHW 2 CHL 1 CREPW 4 CREPL 3 RDL 0.375 BLEQW 2]
+# block sizes (um): ONE parameter set with the layout. The values come from signoff/cellsets/read_path.tsv, the
+# rows from which the block layouts (blocks/rp_*.tcl) are generated and signed off; each generator parameter maps
+# to a placeholder of rp_blocks.spice, and a parameter that the netlist draws fixed must equal that fixed value
+# (else this script stops naming it). -sizes overrides a placeholder for exploration only (then the schematic no
+# longer equals the layout; rp_ext.tcl does not take -sizes).
+set map {
+  rp_pre  {w PREW l =0.15}
+  rp_bleq {w BLEQW l =0.15 nf =2}
+  rp_ref  {neq =4 eqpw EQPW eqpl EQPL eqnw EQNW eqnl EQNL ref_ww =0.42 ref_lw =0.25 ref_wr =0.42 ref_lr RDL}
+  rp_rep  {rows =16 cell_params =}
+  rp_sae  {i1pw I1PW i1pl I1PL i1nw I1NW i1rpw I1RPW i1rnw I1RNW i2pw I2PW i2nw I2NW i3pw I3PW i3nw I3NW i5pw I5PW
+           i5nw I5NW crepw CREPW crepl CREPL l =0.15}
+  rp_iso  {isow ISOW prew IPREW chw CHW chl CHL l =0.15 nf =2 iso_nmodel =nfet_01v8_lvt cap_net =SAE}
+}
+set cs [file normalize [file join $here .. .. signoff cellsets read_path.tsv]]
+if {[catch {open $cs} f]} { die "cannot read the block parameter set $cs" }
+set S [dict create]
+foreach line [lrange [split [string trim [read $f]] \n] 1 end] {
+  lassign [split $line \t] name fam params
+  if {$name ne $fam || ![dict exists $map $name]} continue
+  if {[catch {dict size $params}]} { die "$cs: row $name: params '$params' is not a dict" }
+  dict for {k v} $params {
+    if {![dict exists $map $name $k]} { die "$cs: row $name: parameter '$k' has no place in rp_blocks.spice" }
+    set t [dict get $map $name $k]
+    if {[string index $t 0] eq "="} {
+      if {$v ne [string range $t 1 end]} { die "$cs: row $name: $k=$v but rp_blocks.spice draws it fixed at [string range $t 1 end]" }
+    } else { dict set S $t $v }
+  }
+}
+close $f
+set need {PREW BLEQW EQPW EQPL EQNW EQNL RDL I1PW I1PL I1NW I1RPW I1RNW I2PW I2NW I3PW I3NW I5PW I5NW CREPW CREPL ISOW IPREW CHW CHL}
+foreach k $need { if {![dict exists $S $k]} { die "$cs: no value for $k (give every mapped parameter in its row)" } }
 foreach {k v} $O(-sizes) { if {![dict exists $S $k]} { die "unknown size '$k'" }; dict set S $k $v }
 set f [open [file join $here rp_blocks.spice]]; set blk [read $f]; close $f
 set eq {}
