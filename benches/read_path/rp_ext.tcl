@@ -7,20 +7,27 @@
 # the top row a strong '1', the rest '0'; no .ic on its storage nodes) instead of a bench column with row 5 set to
 # '1' by .ic. Decks go to RUN/blk/rcx_C and RUN/ext/rcx_C, evaluation by rp_run.tcl -evalonly.
 # usage: tclsh rp_ext.tcl -run DIR -extdir build/extract -colrcx COL.spice -sarcx SA.spice -corners "tt ss ff"
-#          -temps "27" -vdds "1.8" -states {...} [-jobs 2] -out REPORT.tsv
+#          -temps "27" -vdds "1.8" -states {...} [-jobs 2] -out REPORT.tsv [-measured MEASURED.tsv]
+# -measured: rows read_cycle and read_margin per corner and temperature (worst over VDD and the stored states) with
+# the EXTRACTED blocks (the figure held by signoff/spec_check.tcl), the schematic-block figure in column
+# `schematic`; a condition with a wrong read gives a censored read_cycle (">TR+TPRE") and a margin <= 0.
 set here [file dirname [file normalize [info script]]]
 proc die {m} { puts stderr "rp_ext: $m"; exit 2 }
-array set O {-run {} -extdir build/extract -colrcx {} -sarcx {} -corners {tt ss ff} -temps 27 -vdds 1.8 -jobs 2 -out {}
+array set O {-run {} -extdir build/extract -colrcx {} -sarcx {} -corners {tt ss ff} -temps 27 -vdds 1.8 -jobs 2 -out {} -measured {} -extcells {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep} -kinds {blk ext}
   -states {{0 0.9 0.8} {1 vdd vdd+0.25}}}
 foreach {k v} $argv { if {![info exists O($k)]} { die "unknown option $k" }; set O($k) $v }
 foreach k {-run -colrcx -sarcx -out} { if {$O($k) eq ""} { die "missing $k" } }
 set cells {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep}
+# -extcells: the blocks taken extracted in the ext view (default all; a subset traces a shift to one block)
+foreach c $O(-extcells) { if {$c ni $cells} { die "unknown -extcells entry '$c' ($cells)" } }
+foreach k $O(-kinds) { if {$k ni {blk ext}} { die "unknown -kinds entry '$k' (blk ext)" } }
+if {$O(-measured) ne "" && $O(-kinds) ne {blk ext}} { die "-measured needs -kinds {blk ext}" }
 foreach c $cells { if {![file readable $O(-extdir)/$c/${c}_rcx.spice]} { die "no extracted $c ($O(-extdir)/$c/${c}_rcx.spice)" } }
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set conds {}
 foreach t $O(-temps) { foreach v $O(-vdds) { lappend conds [list $t $v] } }
 set dirs {}
-foreach kind {blk ext} {
+foreach kind $O(-kinds) {
   foreach c $O(-corners) {
     set d [file join $O(-run) $kind rcx_$c]
     file delete -force $d; file mkdir $d
@@ -31,14 +38,23 @@ foreach kind {blk ext} {
       set f [open $d/deck.spice]; set txt [read $f]; close $f
       set a [string first ".subckt rp_pre " $txt]; set b [string first ".ends rp_bleq" $txt]
       if {$a < 0 || $b < 0} { die "deck layout changed: no rp_pre .. rp_bleq block in $d/deck.spice" }
-      set inc [join [lmap x $cells { string cat ".include " [file normalize $O(-extdir)/$x/${x}_rcx.spice] }] \n]
-      set txt [string cat [string range $txt 0 $a-1] "* read-path blocks: extracted layouts\n" $inc [string range $txt [expr {$b + 13}] end]]
+      set sch [string range $txt $a [expr {$b + 12}]]
+      set keep {}
+      foreach chunk [regexp -all -inline {\.subckt \S+ .*?\.ends \S+} $sch] {
+        set nm [lindex $chunk 1]
+        if {$nm ni $O(-extcells) && !($nm eq "rp_eq" && "rp_ref" in $O(-extcells))} { lappend keep $chunk }
+      }
+      set inc [join [lmap x $O(-extcells) { string cat ".include " [file normalize $O(-extdir)/$x/${x}_rcx.spice] }] \n]
+      append inc \n [join $keep \n]
+      set txt [string cat [string range $txt 0 $a-1] "* read-path blocks: extracted layouts ($O(-extcells)), the others as drawn in rp_blocks.spice\n" $inc [string range $txt [expr {$b + 13}] end]]
       set n 0
       set out {}
       foreach l [split $txt \n] {
-        if {[string match "XBLEQ *" $l]} { set l "XBLEQ vss [lrange $l 1 end]"; incr n }
-        if {[string match "XP *gca_col16_ret" $l]} { set l "XP rblrep rwlr vdd vss rp_rep"; incr n }
-        if {[string match ".ic *" $l]} { set l [join [lsearch -all -inline -not -glob $l "v(sp*"]]; incr n }
+        if {[string match "XBLEQ *" $l]} { if {"rp_bleq" in $O(-extcells)} { set l "XBLEQ vss [lrange $l 1 end]" }; incr n }
+        if {"rp_rep" in $O(-extcells)} {
+          if {[string match "XP *gca_col16_ret" $l]} { set l "XP rblrep rwlr vdd vss rp_rep"; incr n }
+          if {[string match ".ic *" $l]} { set l [join [lsearch -all -inline -not -glob $l "v(sp*"]]; incr n }
+        } elseif {[string match "XP *gca_col16_ret" $l] || [string match ".ic *" $l]} { incr n }
         lappend out $l
       }
       if {$n != 3} { die "deck layout changed: $n of 3 substitutions in $d/deck.spice" }
@@ -56,13 +72,13 @@ while {[llength $dirs] || [llength $running]} {
   after 500
   set running [lmap p $running { expr {[file exists /proc/$p] && ![catch {exec ps -o stat= -p $p} st] && ![string match Z* [string trim $st]] ? $p : [continue]} }]
 }
-foreach kind {blk ext} {
+foreach kind $O(-kinds) {
   exec tclsh [file join $here rp_run.tcl] -run [file join $O(-run) $kind] -evalonly 1 -views rcx -corners $O(-corners) \
     -temps $O(-temps) -vdds $O(-vdds) -states $O(-states) -colrcx $O(-colrcx) -sarcx $O(-sarcx) \
     -out [file join $O(-run) $kind rows.tsv] -summary [file join $O(-run) $kind summary.tsv]
 }
 # report: per corner, condition and state, the schematic-block figure beside the extracted-block one
-proc rd {f} { set h [open $f]; set l [lrange [split [string trim [read $h]] \n] 1 end]; close $h; return $l }
+proc rd {f} { if {![file exists $f]} { return {} }; set h [open $f]; set l [lrange [split [string trim [read $h]] \n] 1 end]; close $h; return $l }
 set B [dict create]
 foreach r [rd [file join $O(-run) blk rows.tsv]] { set r [split $r \t]; dict set B [lrange $r 1 6] $r }
 file mkdir [file dirname $O(-out)]
@@ -77,3 +93,37 @@ foreach r [rd [file join $O(-run) ext rows.tsv]] {
 }
 close $o; file rename -force $O(-out).tmp $O(-out)
 puts "rp_ext: -> $O(-out)"
+if {$O(-measured) ne ""} {
+  # summary.tsv: view corner temp_C vdd all_ok min_margin_mV read_cycle_ns energy_pJ_max replica_delay_ns
+  proc rcval {x} { if {[string index $x 0] eq ">"} { return [expr {[string range $x 1 end] + 1000}] }; return $x }
+  set cens ">8.5"
+  foreach kind $O(-kinds) {
+    foreach r [rd [file join $O(-run) $kind summary.tsv]] {
+      lassign [split $r \t] v c t vdd ok mg rc
+      set rc [expr {$ok ? $rc : $cens}]
+      set mg [expr {$mg < -1e8 ? -1e9 : ($ok ? $mg : min($mg, 0.0))}]
+      set k $kind,$c,$t
+      if {![info exists RC($k)] || [rcval $rc] > [rcval $RC($k)]} { set RC($k) $rc; set RCV($k) $vdd }
+      if {![info exists MG($k)] || $mg < $MG($k)} { set MG($k) $mg; set MGV($k) $vdd }
+    }
+  }
+  proc mf {x} { expr {$x < -1e8 ? "<0" : [format %.1f $x]} }
+  file mkdir [file dirname $O(-measured)]
+  set o [open $O(-measured).tmp w]
+  puts $o [join {parameter corner temp_C measured unit source schematic vdd_worst detail} \t]
+  set rows {}
+  foreach c $O(-corners) {
+    foreach t $O(-temps) {
+      if {![info exists RC(ext,$c,$t)]} { close $o; file delete $O(-measured).tmp; die "no extracted-block result for $c $t C" }
+      set sb [expr {[info exists RC(blk,$c,$t)] ? $RC(blk,$c,$t) : "-"}]
+      set sm [expr {[info exists MG(blk,$c,$t)] ? [mf $MG(blk,$c,$t)] : "-"}]
+      lappend rows [list read_cycle $c $t $RC(ext,$c,$t) ns benches/read_path/rp_ext.tcl:extracted-blocks $sb $RCV(ext,$c,$t) \
+        "extracted blocks + column + SA; schematic = rp_blocks.spice blocks on the same extracted column"]
+      lappend rows [list read_margin $c $t [mf $MG(ext,$c,$t)] mV benches/read_path/rp_ext.tcl:extracted-blocks $sm $MGV(ext,$c,$t) \
+        "worst of VDD and stored states, differential at the latch inputs at SAE"]
+    }
+  }
+  foreach r [lsort -index 0 $rows] { puts $o [join $r \t] }
+  close $o; file rename -force $O(-measured).tmp $O(-measured)
+  puts "rp_ext: -> $O(-measured)"
+}
