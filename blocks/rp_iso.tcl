@@ -76,6 +76,6 @@ namespace eval ::uct::rp_iso {
     proc generate {name user outroot} {
         set p [check $user]
         dict set p _outroot $outroot
-        return [rprows::generate rp_iso $name $p [columns $p] {RBL RBLREF INP INN ISO ISOB PC SAE VDD} 1 [pins $p] {} $user {pattern CCrow}]
+        return [rprows::generate rp_iso $name $p [columns $p] {RBL INP ISO INN RBLREF ISOB PC SAE VDD} 1 [pins $p] {} $user {pattern CCrow}]
     }
 }

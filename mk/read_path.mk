@@ -47,9 +47,9 @@ $(B)/reports/read_path_mc.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice be
 	@for c in tt ss ff sf fs; do tclsh benches/read_path/rp_mc.tcl -col $(RP)/net/col_rcx.spice -sa $(RP)/net/sa_rcx.spice \
 	  -out $(RP)/mc -corner $$c -n $(RP_MC_N) || exit 1; done
 	@tclsh benches/read_path/rp_mc_sum.tcl $(RP)/mc/mc_tt.tsv $(RP)/mc/mc_ss.tsv $(RP)/mc/mc_ff.tsv $(RP)/mc/mc_sf.tsv $(RP)/mc/mc_fs.tsv > $@.tmp && mv $@.tmp $@
-# The full form is part of `make` (ALL_EXTRA) and its read_cycle / read_margin rows (extracted; the schematic figure
-# in the `schematic` column beside) are held by the specification check (SPEC_MEASURED).
-SPEC_MEASURED += $(B)/measured/read_path.tsv
+# The full form is part of `make` (ALL_EXTRA); its read_cycle / read_margin rows (schematic blocks on the extracted
+# column) are a report: the rows held by the specification check are the extracted-block ones of mk/rp_layout.mk
+# (build/measured/read_path_ext.tsv, make rp-ext-bench).
 ALL_EXTRA += $(B)/measured/read_path.tsv
 # read margin over time since the write (worst retention cell, fs 85 C, VDD 1.62 and 1.98 V), and the cold read
 #   make read-path-time   -> build/reports/read_path_time.tsv (margin per time), read_path_time_cross.tsv (the

@@ -40,9 +40,11 @@ foreach kind $O(-kinds) {
       if {$a < 0 || $b < 0} { die "deck layout changed: no rp_pre .. rp_bleq block in $d/deck.spice" }
       set sch [string range $txt $a [expr {$b + 12}]]
       set keep {}
-      foreach chunk [regexp -all -inline {\.subckt \S+ .*?\.ends \S+} $sch] {
-        set nm [lindex $chunk 1]
-        if {$nm ni $O(-extcells) && !($nm eq "rp_eq" && "rp_ref" in $O(-extcells))} { lappend keep $chunk }
+      set nm ""
+      foreach l [split $sch \n] {
+        if {[string match ".subckt *" $l]} { set nm [lindex $l 1] }
+        if {$nm ne "" && $nm ni $O(-extcells) && !($nm eq "rp_eq" && "rp_ref" in $O(-extcells))} { lappend keep $l }
+        if {[string match ".ends*" $l]} { set nm "" }
       }
       set inc [join [lmap x $O(-extcells) { string cat ".include " [file normalize $O(-extdir)/$x/${x}_rcx.spice] }] \n]
       append inc \n [join $keep \n]
