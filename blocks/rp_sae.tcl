@@ -15,7 +15,7 @@
 namespace eval ::uct::rp_sae {
     namespace path ::uct
     variable defaults [dict create i1pw 0.42 i1pl 0.15 i1nw 1 i1rpw 2 i1rnw 0.42 i2pw 2 i2nw 1 i3pw 4 i3nw 2 \
-        i5pw 2 i5nw 1 crepw 8 crepl 3 l 0.15]
+        i5pw 2 i5nw 1 crepw 4 crepl 3 l 0.15]
     variable pins {RBLREP in PC in SAE out ISO out ISOB out VDD inout VSS inout}
 
     proc check {user} {

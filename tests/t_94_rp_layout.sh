@@ -36,3 +36,10 @@ sed -E 's/ref_lr [0-9.]+/ref_lr 0.66/' signoff/cellsets/read_path.tsv > $t
 tclsh signoff/rp_oneset.tcl $t | grep -q "FAIL: rp one parameter set - rp_ref: ref_lr" \
   && echo "PASS: planted fault: a cellset row off its generator default (rp_ref ref_lr 0.66) is caught" \
   || echo "FAIL: planted fault rp_ref ref_lr 0.66 not caught by signoff/rp_oneset.tcl"
+# the bench deck refuses a row whose parameter the netlist draws fixed at another value (planted: rp_pre l 0.2)
+sed 's/^rp_pre\trp_pre\tw 4 l 0.15$/rp_pre\trp_pre\tw 4 l 0.2/' signoff/cellsets/read_path.tsv > build/test-logs/t94_deck_fault.tsv
+rm -f build/test-logs/t94_deck.spice
+out=$(tclsh benches/read_path/rp_deck.tcl -view rcx -corner tt -col signoff/cellsets/read_path.tsv -sa signoff/cellsets/read_path.tsv \
+  -out build/test-logs/t94_deck.spice -cellset build/test-logs/t94_deck_fault.tsv 2>&1); rc=$?
+[ $rc -ne 0 ] && echo "$out" | grep -q "rp_pre: l=0.2" && [ ! -e build/test-logs/t94_deck.spice ] && [ ! -e build/test-logs/t94_deck.spice.tmp ] \
+  && echo "PASS: rp_deck refuses a cellset row off the netlist's fixed value ($out)" || echo "FAIL: rp_deck with rp_pre l 0.2 - rc $rc: $out"

@@ -18,11 +18,12 @@
 # vidle vidler vidlep tsaeoff qdd vsnref tr tend vinp vinn tc tpre (-1 = not reached; the evaluator censors).
 # usage: tclsh rp_deck.tcl -view sch|rcx -corner C -col COL.spice -sa SA.spice -out DECK.spice
 #          -conds {{T VDD} ...} -states {{data vsel vbg} ...}  [-neq 4] [-fault none|sae_short|rep_cut]
+#          [-cellset TSV]  (the block parameter rows; default signoff/cellsets/read_path.tsv)
 #          [-tr 7] [-tpre 1.5] [-pdk DIR] [-sizes {NAME VALUE ...}]  (sizes: see `set S` below)
 #   vsel/vbg are Tcl expressions of vdd, e.g. "vdd+0.25", "min(1.2,vdd-0.6)".
 set here [file dirname [file normalize [info script]]]
 proc die {m} { puts stderr "rp_deck: $m"; exit 2 }
-array set O {-view sch -corner tt -neq 4 -fault none -tr 7 -tpre 1.5 -tw 0 -conds {{27 1.8}} -states {{0 0.9 0.8} {1 vdd+0.25 vdd}} -sizes {}}
+array set O {-view sch -corner tt -neq 4 -fault none -tr 7 -tpre 1.5 -tw 0 -conds {{27 1.8}} -states {{0 0.9 0.8} {1 vdd+0.25 vdd}} -sizes {} -cellset {}}
 set O(-pdk) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 if {[llength $argv] % 2} { die "odd argument list: $argv" }
 foreach {k v} $argv { if {![info exists O($k)] && $k ni {-col -sa -out}} { die "unknown option $k" }; set O($k) $v }
@@ -50,7 +51,7 @@ set map {
            i5nw I5NW crepw CREPW crepl CREPL l =0.15}
   rp_iso  {isow ISOW prew IPREW chw CHW chl CHL l =0.15 nf =2 iso_nmodel =nfet_01v8_lvt cap_net =SAE}
 }
-set cs [file normalize [file join $here .. .. signoff cellsets read_path.tsv]]
+set cs [expr {$O(-cellset) ne "" ? $O(-cellset) : [file normalize [file join $here .. .. signoff cellsets read_path.tsv]]}]
 if {[catch {open $cs} f]} { die "cannot read the block parameter set $cs" }
 set S [dict create]
 foreach line [lrange [split [string trim [read $f]] \n] 1 end] {
