@@ -15,6 +15,72 @@ netlists; sizes are the `@NAME@` placeholders, their values in `rp_deck.tcl`'s `
 `rp_deck.tcl` (deck generator), `rp_run.tcl` (runs and evaluation), `rp_margin_time.sh` + `rp_time_png.tcl`,
 `rp_mc.tcl` + `rp_mc_sum.tcl`, `mk/read_path.mk`.
 
+## Session 5 (integration, branch read-int, 2026-12-16): one parameter set, the extracted blocks
+
+**One version.** The block sizes of `rp_blocks.spice` are no longer a list in rp_deck.tcl: rp_deck fills every
+`@NAME@` from `signoff/cellsets/read_path.tsv`, the rows the block layouts are generated and signed off from, and
+each row equals its generator's defaults (`signoff/rp_oneset.tcl`, t_94). The default cells rp_sae / rp_iso / rp_ref
+are the session-4 circuit (NOR reset, lvt TG W 8, kick caps to SAE); the variant cells are gone. Added placeholders:
+I1RNW (XN1B), I3PW / I3NW (SAE inverter), so that every drawn size is a parameter.
+
+**Reference read L: 0.37** (drawable; 0.375 is not, the cell is drawn in 0.01 um steps). Checked with the schematic
+blocks on the extracted column, 27 C 1.62 V (the worst supply), 5 corners, the two stored states:
+
+| RDL | worst '0' margin | worst '1' margin | all right |
+|---|---|---|---|
+| 0.38 | 49.9 mV (ss) | 80.5 mV (fs) | yes, but ss '0' < 50 mV |
+| **0.37** | 53.3 mV (ss) | 75.7 mV (fs) | yes, all >= 50 mV |
+
+**The extracted blocks do NOT read right yet (issue #9 item 2 open).** `make rp-ext-bench` (benches/read_path/rp_ext.tcl)
+runs the same bench with every block extracted (C + R) beside the schematic blocks, both on the extracted column and
+sense amplifier. At ss 27 C 1.62 V (eqnw 0.42, crepw 4, RDL 0.38; before the rp_iso track fix) the extracted blocks
+gave '0' 52.9 mV but **no decision** and '1' -3.6 mV (wrong); at tt/ff/sf/fs 27 C 1.62 V every '1' read was wrong
+(-4 to -23 mV) and the '0' right (86-157 mV). Traced one block at a time (the others extracted, one from rp_blocks.spice;
+ss 27 C 1.62 V, build/rp/d_*):
+
+| block left schematic | '0' margin | '1' margin | t_dev (ns) | SNREF at SAE (V) |
+|---|---|---|---|---|
+| none (all extracted) | 52.9 (no decision) | -3.6 (wrong) | 1.84 | 1.116 |
+| rp_sae | 7.7 | 0.9 | 1.28 | 1.119 |
+| rp_iso | 145.0 | 20.3 (no decision) | 1.67 | 1.094 |
+| rp_ref | -19.9 (wrong) | 87.0 | 1.86 | 0.932 |
+| all schematic (blk) | 49.9 | 97.0 | 1.48 | 0.909 |
+
+Three layout effects, each large against the 50 mV:
+1. **rp_ref**: SNREF 0.2 V higher than with the schematic reference (1.12 against 0.91 V): the real cell's coupling
+   and the equalized node's layout; RBL_ref falls faster, which helps the '0' and costs the '1'.
+2. **rp_iso**: the extracted input network shrinks the read window ('0' margin + '1' margin) from ~150-165 mV to
+   ~50-65 mV. Part of it was an asymmetric coupling of ISO onto the latch inputs (INN-ISO 3.10 fF, INP-ISO 0.70 fF:
+   ISO's track lay next to INN); **fixed**: the channel tracks are now RBL INP ISO INN RBLREF (INP-ISO 2.92, INN-ISO
+   2.90 fF; INP-INN 3.6 -> 1.1 fF). The rest is the inputs' junction and wiring capacitance (~45 fF each, none in the
+   schematic netlist), which makes the isolated inputs lag the lines: at SAE the lines differ by 0.3-0.4 V but the
+   inputs by 50 mV (ss 27 C 1.62 V).
+3. **rp_sae**: the extracted enable path is 0.36-0.56 ns slower at 1.62 V (N1 6.8 fF, N1A 4.4 fF of junction and
+   wiring behind the 0.42 um series pfet): the lines develop longer, the input common mode falls, and at ss the
+   latch does not resolve a '0' even with 50-90 mV at its inputs (the wrong output also rises).
+
+Re-centring tried (each block re-generated and extracted, ss 27 C 1.62 V unless said; margins '0' / '1' in mV):
+eqnw 0.5: 6.9 (no decision) / 51.4; eqnw 0.55: -23.3 / 91.0; eqnw 0.6: -119 / 230 (SNREF 0.75 V); eqnw 0.8: -160 / 299;
+PREW 6: 51.5 (no decision) / 9.2; i1pw 0.7 / 1.0 / 1.0 + i2nw 2 (faster enable): 31 / 3, 27 / 5, 26 / 11 (no '0'
+decision in all three); chw 3 + eqnw 0.5: -14 / 60; **eqnw 0.5 + crepw 8** (later enable): 53.0 (no decision) / 32.0, tt
+105 / 22. The last was run in full (build/rp/ext_bench_eqn05, 5 corners x 27/85 C x 3 VDD, fs not finished): with the
+extracted blocks **every '1' read above 1.62 V was wrong** (tt 27 C 1.8 V -35 mV, ff 85 C 1.8 V -88 mV; the '0' at
+140-306 mV), and with the schematic blocks the CI short form's '1' fell to 22-42 mV at 85 C 1.62 V. Not adopted: the
+branch keeps eqnw 0.42, crepw 4 (the session-4 circuit) with RDL 0.37 and the rp_iso track fix.
+
+**What the numbers say**: the reference (a ratioed divider on E, written through the reference cell) tracks VDD more
+steeply than the '1' cell's read current against the stored weak '0' (fixed at 0.9 V), so no single E serves
+1.62 and 1.98 V once the extracted reference sits 0.2 V higher; and the window at 1.62 V ss is set by the input
+network, not by the reference. Next steps (not done): a reference level that does not follow VDD (e.g. E from a
+replica of the written weak '0': a reference cell written like a '0' cell and read through a read device of L
+between the '0' and '1' currents), and an input network with less capacitance (TG W 4 with nf 2, kick caps moved
+to the latch side) or sensing the lines directly with a PMOS-input latch at 1.62 V.
+
+The rows `read_cycle` and `read_margin` in `build/reports/spec.tsv` now come from the extracted blocks
+(`build/measured/read_path_ext.tsv`, `make rp-ext-bench`, schematic-block figure in column `schematic`); with the
+current sizes they will FAIL at 1.62 V (no full extracted-block run of the final sizes in this session, see
+docs/read_path_layout.md for the 27 C 1.62 V screen).
+
 ## Changes of session 4 (for the layout of the blocks: sizes and topology changed)
 
 The 1.62 V '0' read failed on the extracted column because the latch inputs did not follow the lines: at VDD
