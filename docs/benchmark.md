@@ -133,3 +133,10 @@ Tests after the merge of main (88485ee), JOBS=2 on the loaded machine, from an e
 (98 cells, of which the 7 rp_* cells ~32 s), t_45 305 s (layout check of every cell with intent + `make faults`,
 faults_rp.sh 21 s of it), t_94 < 1 s (reads the reports), t_15 1 s. Estimated added cost of this work to
 `make test` on 2 cores: ~75 s.
+## Read path integration, session 5 (2026-12-16, branch read-int, load ~20 on 8 cores)
+`make rp-ext-bench` full form (10 decks: 5 corners x schematic / extracted blocks, 12 two-cycle runs each, 3 at a
+time): blk decks ~4 min each, ext decks ~5-6 min each; the whole set did not finish in 20 min beside a running
+`make signoff` (stopped at 97 of 120 runs). A one-corner, one-condition extracted-block screen (`-kinds ext`, 2 runs):
+~3.5 min. Regenerating + extracting one rp_* cell for a screen: 20-40 s. `tests/t_93_read_path.sh`: 109 s (nets built).
+signoff/rp_oneset.tcl: < 0.1 s (pure Tcl, added to t_94; the rp_deck -cellset refusal check < 0.1 s). Dropping the
+three variant cells (rp_iso_v2, rp_sae_pcr, rp_ref_lr038) removes ~30 s of `make signoff` on 2 cores from CI.

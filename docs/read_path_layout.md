@@ -94,45 +94,42 @@ one point) cannot hold in a block with an n row and a p row; CCrow is the per-ro
 
 ## Extraction and the read bench (`make rp-ext-bench`, benches/read_path/rp_ext.tcl)
 
-The read bench of docs/read_path.md (rp_deck.tcl, unchanged) on the extracted 16-row column and the extracted
-sense amplifier, twice: `blk` with the schematic blocks of rp_blocks.spice, `ext` with the extracted cells
-(signoff/extract_rc.sh, C and R) and the extracted rp_rep as the replica column. tt ss ff, 27 C, 1.8 V, the two
-stored states of `make read-path` ('0' at 0.9 V over a 0.8 V background, '1' at VDD over fresh '1's).
-build/reports/read_path_ext.tsv:
+The read bench of docs/read_path.md (rp_deck.tcl) on the extracted 16-row column and the extracted sense amplifier,
+twice: `blk` with the schematic blocks of rp_blocks.spice, `ext` with the extracted cells (signoff/extract_rc.sh, C and
+R) and the extracted rp_rep as the replica column. Session 5: full form (tt ss ff sf fs x 27/85 C x 1.62/1.8/1.98 V x
+the two stored states), `-measured build/measured/read_path_ext.tsv` (rows read_cycle and read_margin from the
+extracted blocks, held by spec_check in `make`; schematic-block figure beside), `-extcells` (take only some blocks
+extracted, to trace a shift to one block) and `-kinds` (ext only, for screens).
 
-| corner | state | right read blk / ext | margin at SAE mV blk / ext | replica delay t_dev ns blk / ext | t_sa ns blk / ext | read_cycle ns blk / ext | energy pJ blk / ext | SNREF at SAE V blk / ext |
-|---|---|---|---|---|---|---|---|---|
-| tt | '0' (0.9 V) | yes / yes | 63.8 / 110.8 | 1.195 / 1.181 | 0.694 / 0.630 | 3.539 / 3.461 | 9.73 / 6.45 | 0.869 / 1.152 |
-| tt | '1' (VDD) | yes / yes | 160.9 / 51.9 | 1.254 / 1.214 | 0.762 / 0.817 | 3.666 / 3.682 | 11.33 / 8.01 | 0.865 / 1.144 |
-| ss | '0' | yes / **no** | 58.6 / 96.2 | 1.347 / 1.384 | 0.800 / (wrong output also rose) | 3.797 / >8.50 | 8.09 / 4.70 | 0.923 / 1.210 |
-| ss | '1' | yes / yes | 156.0 / **10.3** | 1.410 / 1.408 | 0.889 / 1.163 | 3.950 / 4.222 | 9.25 / 5.83 | 0.916 / 1.200 |
-| ff | '0' | yes / yes | 58.5 / 122.0 | 1.051 / 1.055 | 0.579 / 0.540 | 3.280 / 3.245 | 10.82 / 7.51 | 0.822 / 1.088 |
-| ff | '1' | yes / yes | 184.2 / 46.7 | 1.102 / 1.086 | 0.604 / 0.710 | 3.356 / 3.446 | 12.88 / 9.50 | 0.818 / 1.084 |
+**Result: the extracted blocks do not read right at every condition** (issue #9 item 2 open; the analysis, the
+block-by-block trace and every re-centring tried are in docs/read_path.md, "Session 5"). Summary at ss 27 C 1.62 V:
+the extracted rp_ref holds SNREF 0.2 V above the schematic one; the extracted rp_iso shrinks the read window
+('0' + '1' margin at the latch inputs) from ~150 to ~60 mV; the extracted rp_sae enables 0.36-0.56 ns later, and
+then the latch does not resolve a '0' at the low input common mode. Re-centring the equalizer ratio moves the
+margin from one state to the other without opening the window; a full run of the best screen (eqnw 0.5, crepw 8)
+read every '1' wrong above 1.62 V with the extracted blocks, so it was not adopted.
 
-(After merging main's gc2t with the SN shield, pitch 1.020 um, write L 0.19 in the column; the reference cell
-keeps ref_lw 0.25 and ref_lr 0.5 of rp_blocks.spice. Before the merge the figures were within 7 mV / 0.05 ns.)
+Layout change from this: **rp_iso's channel tracks are ordered RBL INP ISO INN RBLREF** (ISO between the two inputs):
+the extracted coupling ISO->INP / ISO->INN went from 0.70 / 3.10 fF to 2.92 / 2.90 fF, INP-INN from 3.6 to 1.1 fF.
 
-What moves, and where it comes from (one extracted block at a time in the schematic-block bench, tt, '0'):
-- **The reference level.** SNREF sits 0.26-0.28 V higher with the extracted rp_ref (0.87 -> 1.15 V at tt; the
-  same with rp_ref alone extracted: 1.10 V). The reference cell is now the real cell with its layout coupling
-  (the WREF release kick and the read word line's coupling onto SNREF are larger than the schematic devices'
-  overlap capacitance), so RBL_ref falls faster: the '0' margin grows (64 -> 111 mV), the '1' margin shrinks
-  (161 -> 52 mV at tt, **156 -> 10 mV at ss**, below the 50 mV the sense amplifier is specified to resolve).
-  The equalizer ratio (EQNW/EQNL/EQPW/EQPL) or RDL has to be re-centred on the extracted rp_ref: a parameter change
-  of rp_ref (this is the circuit's call, issue #9 item 2; not done here).
-- **The replica delay.** With the first layout of rp_sae the replica fired 0.1-0.4 ns later (the first inverter's
-  weak pfet drives N1, which had 10.7 fF of wiring); with N1's gates placed next to it (8.1 fF) the extracted path
-  is within 0.07 ns of the schematic one at every corner.
-- **The start level of the evaluated read** (the lines after the 1.5 ns precharge): 0.2-0.3 V lower with all
-  blocks extracted (tt RBL 1.43 -> 1.17 V); rp_iso alone accounts for 0.08 V, the others alone for < 0.03 V each.
-  Not traced further.
-- **Energy per read** drops by ~30 %: less charge is put back in the short precharge (the lower start level).
-- **ss '0' read wrong** with the extracted blocks although the latch sees +99 mV at SAE: the right output rises,
-  the wrong one rises too later in the window (the read-circuit branch is reworking the SAE / isolation timing;
-  to be re-run on its version).
+Screen of the committed sizes (eqnw 0.42, crepw 4, RDL 0.37, the rp_iso track fix), extracted blocks, 27 C 1.62 V
+(`rp_ext.tcl -kinds ext -corners "ss tt" -temps 27 -vdds 1.62`, build/rp/fin.tsv); the schematic-block figures are
+those of the RDL check in docs/read_path.md (same sizes):
+
+| corner | state | right (ext) | margin at SAE ext (mV) | margin sch-blocks (mV) | t_dev ext (ns) | read_cycle ext (ns) | SNREF at SAE ext (V) |
+|---|---|---|---|---|---|---|---|
+| ss | '0' (0.9 V) | **no** (no decision) | 59.7 | 53.3 | 1.832 | >8.5 | 1.123 |
+| ss | '1' (VDD) | **no** (no decision) | 0.7 | 92.7 | 1.836 | >8.5 | 1.122 |
+| tt | '0' | yes | 113.2 | 106.4 | 1.530 | 4.422 | 1.068 |
+| tt | '1' | **no** | -3.2 | 79.7 | 1.551 | >8.5 | 1.067 |
+
+Worst held figures (extracted blocks) therefore: read_margin < 0 (tt 27 C 1.62 V, '1'), read_cycle >8.5 ns (censored:
+no right decision in the window; ss and tt 27 C 1.62 V). The full 60-condition run of these sizes was not made in
+this session (`make rp-ext-bench`, ~25 min on the loaded machine).
 
 ## Open / not done
 
+- (session 5) The items below up to "Bench rows" are history: the circuit and the layout have one parameter set now.
 - **Circuit sizes against the read-circuit branch** (its commit 5725492, seen 11:50): rp_sae there is the new
   topology (N1 = NOR(RBLREP, PC), ISO = NOT N1, SAE = NOT ISO, ISOB = NOT ISO; I1RPW 2, XN1B 0.42, I2PW 2,
   I2NW 1, I5PW 2, I5NW 1; pin PC): generator parameter `pc_reset 1`, signed off as rp_sae_pcr. rp_iso there: lvt
