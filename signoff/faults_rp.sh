@@ -52,12 +52,13 @@ puts "uct::paint locali [expr {$ax + 2*$px - $wcx - $h}] [expr {$ay + 2*$py - $s
 else
   row rp_ref_sn_short lvs no "edit failed: $(tail -1 "$d/edit.log")"
 fi
-# rp_iso: erase the channel of the first finger of the RBL-side isolation nfet (XNA*)
+# rp_iso: erase the channel of the first finger of the RBL-side isolation nfet (XNA*; nfet_01v8_lvt = Magic nfetlvt,
+# both channel types erased so that the fault holds whichever model iso_nmodel gives)
 d=$(copy rp_iso_finger_removed rp_iso)
 if edit "$d" rp_iso '
 foreach fg [dict get $m fingers] { lassign $fg s x y w l; if {[string match XNA* $s]} break }
 set x [expr {round($x)}]; set y [expr {round($y)}]
-puts "uct::box [expr {$x - $l/2 - 5}] [expr {$y - $w/2 - 5}] [expr {$x + $l/2 + 5}] [expr {$y + $w/2 + 5}]; erase nfet"'; then
+puts "uct::box [expr {$x - $l/2 - 5}] [expr {$y - $w/2 - 5}] [expr {$x + $l/2 + 5}] [expr {$y + $w/2 + 5}]; erase nfet; erase nfetlvt"'; then
   JOBS=1 "$here/layoutcheck.sh" "$d/../lc.tsv" "$d/../lcw" "$d" >/dev/null
   fails=$(awk -F'\t' 'NR>1 && $3=="fail" {printf "%s%s", s, $2; s=","}' "$d/../lc.tsv")
   row rp_iso_finger_removed layoutcheck "$(grep -q $'\tcentroid_rows\tfail' "$d/../lc.tsv" && echo yes || echo no)" "layout check fails: ${fails:-none}"
