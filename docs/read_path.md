@@ -78,8 +78,9 @@ to the latch side) or sensing the lines directly with a PMOS-input latch at 1.62
 
 The rows `read_cycle` and `read_margin` in `build/reports/spec.tsv` now come from the extracted blocks
 (`build/measured/read_path_ext.tsv`, `make rp-ext-bench`, schematic-block figure in column `schematic`); with the
-current sizes they will FAIL at 1.62 V (no full extracted-block run of the final sizes in this session, see
-docs/read_path_layout.md for the 27 C 1.62 V screen).
+current sizes they will FAIL (the '1' reads; no complete extracted-block run of the final sizes in this session, see
+docs/read_path_layout.md for the screen). With the schematic blocks on the extracted column (RDL 0.37, 60 runs):
+every read right, read_margin worst 53.3 mV (ss 27 C 1.62 V, '0'), read_cycle worst 7.77 ns (fs 27 C 1.62 V, '1').
 
 ## Changes of session 4 (for the layout of the blocks: sizes and topology changed)
 

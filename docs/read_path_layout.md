@@ -125,7 +125,11 @@ those of the RDL check in docs/read_path.md (same sizes):
 
 Worst held figures (extracted blocks) therefore: read_margin < 0 (tt 27 C 1.62 V, '1'), read_cycle >8.5 ns (censored:
 no right decision in the window; ss and tt 27 C 1.62 V). The full 60-condition run of these sizes was not made in
-this session (`make rp-ext-bench`, ~25 min on the loaded machine).
+this session: `make rp-ext-bench` was started and stopped for the tests after the 60 schematic-block runs and 5
+extracted-block runs (build/rp/ext_bench_final_partial). Extracted blocks, tt 27 C: '0' right at 1.62 / 1.8 / 1.98 V
+(113 / 216 / 258 mV), '1' **wrong** at 1.62 and 1.8 V (-3.2 / -21.9 mV). Schematic blocks (the figure printed beside):
+**60 of 60 reads right, read_margin worst 53.3 mV (ss 27 C 1.62 V, '0'), read_cycle worst 7.77 ns (fs 27 C 1.62 V,
+'1')**; per corner worst margin: tt 76.3 (85 C 1.62 V '1'), ss 53.3, ff 114.2, sf 71.4, fs 65.7 mV.
 
 ## Open / not done
 
