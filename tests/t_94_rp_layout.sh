@@ -33,7 +33,7 @@ done
 tclsh signoff/rp_oneset.tcl
 mkdir -p build/test-logs; t=build/test-logs/t94_oneset_fault.tsv
 sed -E 's/ref_lr [0-9.]+/ref_lr 0.66/' signoff/cellsets/read_path.tsv > $t
-tclsh signoff/rp_oneset.tcl $t | grep -q "FAIL: rp one parameter set - rp_ref: ref_lr" \
+o=$(tclsh signoff/rp_oneset.tcl $t); echo "$o" | grep -q "FAIL: rp one parameter set - rp_ref: ref_lr" \
   && echo "PASS: planted fault: a cellset row off its generator default (rp_ref ref_lr 0.66) is caught" \
   || echo "FAIL: planted fault rp_ref ref_lr 0.66 not caught by signoff/rp_oneset.tcl"
 # the bench deck refuses a row whose parameter the netlist draws fixed at another value (planted: rp_pre l 0.2)
