@@ -63,9 +63,9 @@ unchanged (their lift is set by difftap.3).
 |---|---|---|---|---|---|
 | rp_pre | 0 | 0 | match uniquely | 41.6 | ring present/closed/contacted/metal1, dummies at row ends |
 | rp_bleq | 0 | 0 | match uniquely | 55.5 | ring, dummies, **centroid** (EA, EB: 0.0 nm apart) |
-| rp_ref (eqnw 0.5, ref_lr 0.38) | 0 | 0 | match uniquely | 321.2 | ring |
+| rp_ref (eqnw 0.42, ref_lr 0.37) | 0 | 0 | match uniquely | 320.1 | ring |
 | rp_rep | 0 | 0 | match uniquely | 187.3 | ring |
-| rp_sae (NOR reset, crepw 8) | 0 | 0 | match uniquely | 336.1 | ring, dummies |
+| rp_sae (NOR reset, crepw 4) | 0 | 0 | match uniquely | 258.2 | ring, dummies |
 | rp_iso (lvt TG W 8, kick caps to SAE, tracks RBL INP ISO INN RBLREF) | 0 | 0 | match uniquely | 497.0 | ring, dummies, **centroid_rows** (8 groups, n row and p row) |
 
 Session 5 (integration, branch read-int): the variant cells rp_iso_v2, rp_sae_pcr and rp_ref_lr038 are gone; their
@@ -76,7 +76,7 @@ generator: parameter `pc_reset` no longer exists). **One parameter set**: each r
 `benches/read_path/rp_deck.tcl` fills the `@NAME@` sizes of `rp_blocks.spice` from the same rows; a parameter that
 the netlist draws fixed (L 0.15 of the logic, nf 2, the reference cell's write device 0.42/0.25, the TG model, the
 capacitors' net) must equal the netlist's value, else rp_deck stops naming row, parameter and value (planted in t_94:
-rp_pre l 0.2). The reference read L is 0.38 (drawable; 0.375 was not).
+rp_pre l 0.2). The reference read L is 0.37 (drawable; 0.375 was not; docs/read_path.md for the choice).
 
 No property errors; no black box of our own cells (every cell is flat, kit devices only).
 
