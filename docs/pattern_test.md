@@ -145,6 +145,21 @@ gca_16x16, **extracted** (rcx, resistors merged; M = 4; write L 0.18 cell; sessi
 | ff | 85 | 1.98 | -0.3 | rcx | 1024/1024 | 6.62 / 6.46 | 150 | 413 | 304 | 461 / 48 | 2.017 / 0.652 |
 
 (The second run of each group ran as its own ngspice process from the same deck, control block cut to that run.)
+
+gca_16x16, **extracted, shielded cell with write L 0.19** (session 4, the cell as it is now; `make pattern`'s rcx
+groups, one ngspice process per group; the groups not listed had not finished when this was written):
+
+| corner | T (C) | VDD | WWL | netlist | bits | loss wr / rd (uV) | budget (uV) | margin (mV) | abs_gap (mV) | min '1' drop / max '0' drop (mV) | V1 min / V0 max |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.14 / 0.67 | 15 | 353 | 267 | 399 / 46 | 1.906 / 0.655 |
+| tt | 27 | 1.62 | -0.3 | rcx | 1024/1024 | 0.11 / 0.43 | 15 | 294 | 262 | 345 / 51 | 1.735 / 0.687 |
+| tt | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.11 / 0.50 | 15 | 312 | 259 | 367 / 56 | 1.913 / 0.723 |
+| tt | 85 | 1.8 | -0.3 | rcx | 1024/1024 | 4.12 / 3.81 | 150 | 361 | 307 | 410 / 49 | 1.911 / 0.629 |
+| tt | 85 | 1.98 | -0.3 | rcx | 1024/1024 | 4.97 / 4.91 | 150 | 379 | 307 | 432 / 54 | 2.089 / 0.665 |
+
+Every bit reads right and every half-select loss stays under its budget; margins are 6-7 mV above the
+previous cell's at the same conditions (tt 27 C 1.8 V 312 vs 305 mV, 1.62 V 294 vs 288 mV), and '0' levels
+lower (tt 27 C V0 max 0.723 vs 0.781 V): the shield's SN-RBL capacitance lowers the release kick.
 Still to run on the 16x16 (extracted): tt 85 C, ss 85 C, ff 27 C, and the schematic set (`make pattern`).
 
 **Not yet measured:** the gca_16x16 full set (`make pattern`: sch tt/ss/ff x 27/85 C, rcx with the VDD and
