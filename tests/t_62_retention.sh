@@ -10,6 +10,8 @@ w=build/test-logs/t62; mkdir -p $w
 rm -f build/measured/retention_short.tsv build/reports/faults_retention.tsv
 make -s retention-short > $w/make.log 2>&1 && echo "PASS: make retention-short" || { echo "FAIL: make retention-short - $(grep -m1 -iE 'error|run.sh' $w/make.log)"; exit 0; }
 m=build/measured/retention_short.tsv
+# the hand rows come with the size_write report (mk/analysis.mk); build them here so the test stands alone
+make -s build/reports/size_write.txt > $w/size_write.log 2>&1 || echo "FAIL: make size_write report - see $w/size_write.log"
 tclsh signoff/spec_check.tcl -spec spec/spec.tsv -out $w/spec.tsv build/measured/size_write.tsv $m > $w/spec.log 2>&1
 # one line per measured row: the figure, the schematic and hand figures beside it, the limit and the verdict
 n=0
