@@ -146,12 +146,17 @@ gca_16x16, **extracted** (rcx, resistors merged; M = 4; write L 0.18 cell; sessi
 
 (The second run of each group ran as its own ngspice process from the same deck, control block cut to that run.)
 
-gca_16x16, **extracted, shielded cell with write L 0.19** (session 4, the cell as it is now; `make pattern`'s rcx
-groups, one ngspice process per group; the groups not listed had not finished when this was written):
+gca_16x16, **extracted, shielded cell with write L 0.19** (session 4, the cell as it is now; all ten runs of
+`make pattern`'s rcx groups, one ngspice process per group, 2026-12-16):
 
 | corner | T (C) | VDD | WWL | netlist | bits | loss wr / rd (uV) | budget (uV) | margin (mV) | abs_gap (mV) | min '1' drop / max '0' drop (mV) | V1 min / V0 max |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ff | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.14 / 0.67 | 15 | 353 | 267 | 399 / 46 | 1.906 / 0.655 |
+| ff | 85 | 1.8 | -0.3 | rcx | 1024/1024 | 4.40 / 4.18 | 150 | 407 | 315 | 447 / 40 | 1.894 / 0.553 |
+| ff | 85 | 1.98 | -0.3 | rcx | 1024/1024 | 5.87 / 5.71 | 150 | 428 | 328 | 471 / 44 | 2.072 / 0.588 |
+| ss | 27 | 1.62 | -0.24 | rcx | 1024/1024 | 0.03 / 0.63 | 15 | 264 | 190 | 322 / 57 | 1.736 / 0.796 |
+| ss | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.33 / 0.57 | 15 | 283 | 262 | 346 / 62 | 1.917 / 0.787 |
+| ss | 85 | 1.8 | -0.3 | rcx | 1024/1024 | 3.96 / 3.89 | 150 | 323 | 300 | 382 / 58 | 1.922 / 0.701 |
 | tt | 27 | 1.62 | -0.3 | rcx | 1024/1024 | 0.11 / 0.43 | 15 | 294 | 262 | 345 / 51 | 1.735 / 0.687 |
 | tt | 27 | 1.8 | -0.3 | rcx | 1024/1024 | 0.11 / 0.50 | 15 | 312 | 259 | 367 / 56 | 1.913 / 0.723 |
 | tt | 85 | 1.8 | -0.3 | rcx | 1024/1024 | 4.12 / 3.81 | 150 | 361 | 307 | 410 / 49 | 1.911 / 0.629 |
@@ -160,7 +165,7 @@ groups, one ngspice process per group; the groups not listed had not finished wh
 Every bit reads right and every half-select loss stays under its budget; margins are 6-7 mV above the
 previous cell's at the same conditions (tt 27 C 1.8 V 312 vs 305 mV, 1.62 V 294 vs 288 mV), and '0' levels
 lower (tt 27 C V0 max 0.723 vs 0.781 V): the shield's SN-RBL capacitance lowers the release kick.
-Still to run on the 16x16 (extracted): tt 85 C, ss 85 C, ff 27 C, and the schematic set (`make pattern`).
+Still to run on the 16x16: the schematic set (`make pattern`, sch groups).
 
 **Not yet measured:** the gca_16x16 full set (`make pattern`: sch tt/ss/ff x 27/85 C, rcx with the VDD and
 WWL ends). Two attempts on 2026-12-16 did not complete: the first ran at a machine load of 60-110 (about
