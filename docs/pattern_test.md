@@ -167,11 +167,8 @@ previous cell's at the same conditions (tt 27 C 1.8 V 312 vs 305 mV, 1.62 V 294 
 lower (tt 27 C V0 max 0.723 vs 0.781 V): the shield's SN-RBL capacitance lowers the release kick.
 Still to run on the 16x16: the schematic set (`make pattern`, sch groups).
 
-**Not yet measured:** the gca_16x16 full set (`make pattern`: sch tt/ss/ff x 27/85 C, rcx with the VDD and
-WWL ends). Two attempts on 2026-12-16 did not complete: the first ran at a machine load of 60-110 (about
-100 ns of simulated time per 10 min per run) and was terminated from outside at 06:25; from 06:42 every
-ngspice run of this session was killed within seconds. Run `make pattern` on a quiet machine (estimate
-below) and paste `build/measured/pattern.tsv` here.
+**Not yet measured:** the gca_16x16 schematic groups of `make pattern` (sch tt/ss/ff x 27/85 C); the extracted
+groups (above) are complete on the current cell.
 
 Observations:
 - The worst '1' is read from an all-1 column: the 15 unselected '1' cells on RWL = VDD source current into
