@@ -133,19 +133,7 @@ namespace eval ::uct::rprows {
         # track rows: in the given order, each into the lowest row where it keeps metal1 spacing
         set rows [dict create]
         foreach t $order {
-            lassign $TX($t) a b
-            for {set r 0} 1 {incr r} {
-                set ok 1
-                if {[dict exists $rows $r]} {
-                    foreach iv [dict get $rows $r] {
-                        lassign $iv c e
-                        if {$a - 160 < $e + 160 + $ms && $c - 160 < $b + 160 + $ms} { set ok 0 }
-                    }
-                }
-                if {$ok} break
-            }
-            dict lappend rows $r $TX($t)
-            set TR($t) $r
+            set TR($t) [track_row rows {*}$TX($t) $ms]
         }
         set nrow [expr {[dict size $rows] ? [tcl::mathfunc::max {*}[dict keys $rows]] + 1 : 0}]
         set y0 [expr {$ntop + $ms + 130}]

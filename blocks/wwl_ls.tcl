@@ -218,19 +218,7 @@ namespace eval ::uct::wwl_ls {
         set rest [lmap t $tracks { if {$t in {K NEG}} continue; list [lindex $TX($t) 0] $t }]
         foreach it [lsort -integer -index 0 $rest] {
             set t [lindex $it 1]
-            lassign $TX($t) a b
-            for {set r 0} 1 {incr r} {
-                set ok 1
-                if {[dict exists $rows $r]} {
-                    foreach iv [dict get $rows $r] {
-                        lassign $iv c e
-                        if {$a - 160 < $e + 160 + $ms && $c - 160 < $b + 160 + $ms} { set ok 0 }
-                    }
-                }
-                if {$ok} break
-            }
-            dict lappend rows $r $TX($t)
-            set TR($t) $r
+            set TR($t) [track_row rows {*}$TX($t) $ms]
         }
         set nrow [expr {[tcl::mathfunc::max {*}[dict keys $rows]] + 1}]
         set y0 [expr {$ntop + $ms + 130}]

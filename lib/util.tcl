@@ -96,6 +96,25 @@ namespace eval ::uct {
 
     # ---- cell life cycle ----
     # Start a fresh cell in memory. Nothing touches disk until cell_write succeeds.
+    # Track packing: put the interval [a, b] (nm) of a horizontal metal track into the lowest row of the
+    # dict in rowsVar (row -> list of {c e}) where it keeps spacing ms from every interval there, counting
+    # the via landing half-width hw at both ends; returns the row.
+    proc track_row {rowsVar a b ms {hw 160}} {
+        upvar 1 $rowsVar rows
+        for {set r 0} 1 {incr r} {
+            set ok 1
+            if {[dict exists $rows $r]} {
+                foreach iv [dict get $rows $r] {
+                    lassign $iv c e
+                    if {$a - $hw < $e + $hw + $ms && $c - $hw < $b + $hw + $ms} { set ok 0; break }
+                }
+            }
+            if {$ok} break
+        }
+        dict lappend rows $r [list $a $b]
+        return $r
+    }
+
     proc cell_begin {name} {
         variable portidx 0
         variable bb {}
