@@ -65,15 +65,8 @@ foreach kind $O(-kinds) {
     lappend dirs $d
   }
 }
-set running {}
-while {[llength $dirs] || [llength $running]} {
-  while {[llength $dirs] && [llength $running] < $O(-jobs)} {
-    set d [lindex $dirs 0]; set dirs [lrange $dirs 1 end]
-    lappend running [exec sh -c "cd '$d' && OMP_NUM_THREADS=1 exec ngspice -b deck.spice > ngspice.out 2> ngspice.err" &]
-  }
-  after 500
-  set running [lmap p $running { expr {[file exists /proc/$p] && ![catch {exec ps -o stat= -p $p} st] && ![string match Z* [string trim $st]] ? $p : [continue]} }]
-}
+source [file join $here rp_jobs.tcl]
+rp_run_decks $dirs $O(-jobs)
 foreach kind $O(-kinds) {
   exec tclsh [file join $here rp_run.tcl] -run [file join $O(-run) $kind] -evalonly 1 -views rcx -corners $O(-corners) \
     -temps $O(-temps) -vdds $O(-vdds) -states $O(-states) -colrcx $O(-colrcx) -sarcx $O(-sarcx) \

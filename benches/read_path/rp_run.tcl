@@ -53,15 +53,8 @@ foreach v $O(-views) {
 }
 }
 # ---- run, JOBS at a time
-set running {}
-while {[llength $todo] || [llength $running]} {
-  while {[llength $todo] && [llength $running] < $O(-jobs)} {
-    set d [lindex $todo 0]; set todo [lrange $todo 1 end]
-    lappend running [exec sh -c "cd '$d' && exec ngspice -b deck.spice > ngspice.out 2> ngspice.err" &]
-  }
-  after 500
-  set running [lmap p $running { expr {[file exists /proc/$p] && ![catch {exec ps -o stat= -p $p} st] && ![string match Z* [string trim $st]] ? $p : [continue]} }]
-}
+source [file join $here rp_jobs.tcl]
+rp_run_decks $todo $O(-jobs)
 # ---- evaluate
 proc fmt {f x} { if {$x eq "nan"} { return nan }; format $f $x }
 proc num {x} { expr {[string is double -strict $x] ? double($x) : -1} }
