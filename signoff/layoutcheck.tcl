@@ -41,6 +41,20 @@
 source [file join [file dirname [file normalize [info script]]] .. lib extread.tcl]
 set CONT_GAP 300   ;# nm: contacts grown by this much must close the loop (gaps up to 0.6 um allowed)
 
+# matched-group key of a device: its gate and its (unordered) source/drain nets
+proc groupkey {d} { return "[dict get $d gate]:[join [lsort [list [dict get $d src] [dict get $d drn]]] ,]" }
+# area-weighted centroid of each group of a dict key -> devices: list of {key x y ndevices}
+proc centroids {grp} {
+    set cs {}
+    dict for {k ds} $grp {
+        set A 0.0; set sx 0.0; set sy 0.0
+        foreach d $ds { set a [dict get $d area]; set A [expr {$A+$a}]
+            set sx [expr {$sx + $a*[dict get $d cx]}]; set sy [expr {$sy + $a*[dict get $d cy]}] }
+        lappend cs [list $k [expr {$sx/$A}] [expr {$sy/$A}] [llength $ds]]
+    }
+    return $cs
+}
+
 proc lc_meta {dir name} {
     set f [file join $dir $name.meta]
     if {![file exists $f]} { return {} }
@@ -408,17 +422,11 @@ proc lc_check_cell {dir work} {
     set grp [dict create]
     foreach d $devs {
         if {[dict get $d dummy]} continue
-        set k "[dict get $d gate]:[join [lsort [list [dict get $d src] [dict get $d drn]]] ,]"
+        set k [groupkey $d]
         dict lappend grp $k $d
     }
     if {[dict exists $intent pattern] && [dict get $intent pattern] eq "CC"} {
-        set cs {}
-        dict for {k ds} $grp {
-            set A 0.0; set sx 0.0; set sy 0.0
-            foreach d $ds { set a [dict get $d area]; set A [expr {$A+$a}]
-                set sx [expr {$sx + $a*[dict get $d cx]}]; set sy [expr {$sy + $a*[dict get $d cy]}] }
-            lappend cs [list $k [expr {$sx/$A}] [expr {$sy/$A}] [llength $ds]]
-        }
+        set cs [centroids $grp]
         set ok [expr {[llength $cs] >= 2}]
         set det {}
         foreach c $cs { lassign $c k x y n; lappend det [format "%s(%d) at %.3f,%.3f um" $k $n [expr {$x*$um}] [expr {$y*$um}]] }
@@ -438,18 +446,12 @@ proc lc_check_cell {dir work} {
             set g [dict create]
             foreach d $row {
                 if {[dict get $d dummy]} continue
-                set k "[dict get $d gate]:[join [lsort [list [dict get $d src] [dict get $d drn]]] ,]"
+                set k [groupkey $d]
                 if {[dict exists $rowof $k] && [dict get $rowof $k] != $i} { lappend bad "group $k in rows [dict get $rowof $k] and $i" }
                 dict set rowof $k $i
                 dict lappend g $k $d
             }
-            set cs {}
-            dict for {k ds} $g {
-                set A 0.0; set sx 0.0; set sy 0.0
-                foreach d $ds { set a [dict get $d area]; set A [expr {$A+$a}]
-                    set sx [expr {$sx + $a*[dict get $d cx]}]; set sy [expr {$sy + $a*[dict get $d cy]}] }
-                lappend cs [list $k [expr {$sx/$A}] [expr {$sy/$A}] [llength $ds]]
-            }
+            set cs [centroids $g]
             if {[llength $cs] == 1} { lappend bad "row $i holds one group only" }
             foreach a $cs { foreach b $cs {
                 set dmax [expr {max($dmax, abs([lindex $a 1]-[lindex $b 1]), abs([lindex $a 2]-[lindex $b 2]))}] } }
@@ -469,7 +471,7 @@ proc lc_check_cell {dir work} {
         foreach row $lrows {
             set ks {}
             foreach d $row { if {![dict get $d dummy]} {
-                dict set ks "[dict get $d gate]:[join [lsort [list [dict get $d src] [dict get $d drn]]] ,]" 1 } }
+                dict set ks [groupkey $d] 1 } }
             if {[dict size $ks] && [dict size $ks] != [dict size $grp]} { lappend bad "row $i holds [dict size $ks] of [dict size $grp] groups" }
             incr i
         }
