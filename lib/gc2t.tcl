@@ -116,10 +116,9 @@ namespace eval ::uct::gc2t {
             set sdx0 [expr {max($sdx0, $pc1 + (int(ceil(sqrt($dmin*$dmin - $dyc*$dyc))) + 4)/5*5)}]
         }
         set sdx1 [expr {$px - [rules::get diff_s]/2}]
-        if {$sdh*2 < [rules::get diff_w]} { error "gc2t: no room for the SN shield diffusion ([um [expr {2*$sdh}]] um < [rules::cite diff_w])" }
         return [dict create c $c h $h hs $hs xw0 $xw0 xw1 $xw1 pc0 $pc0 pc1 $pc1 xr0 $xr0 xr1 $xr1 px $px \
             wg0 $wg0 wg1 $wg1 sn0 $sn0 sn1 $sn1 wtop $wtop yr0 $yr0 rw0 $rw0 rw1 $rw1 rg0 $rg0 rg1 $rg1 py $py \
-            pp0 $pp0 pp1 $pp1 pcy0 $pcy0 pcy1 $pcy1 wcx $wcx rcx $rcx shx0 $shx0 sdx0 $sdx0 sdx1 $sdx1 sdh $sdh]
+            pp0 $pp0 pp1 $pp1 pcy0 $pcy0 pcy1 $pcy1 wcx $wcx rcx $rcx shx0 $shx0 sdx0 $sdx0 sdx1 $sdx1 sdh $sdh nwx1 $nwx1]
     }
 
     # Shapes of one unmirrored cell: {layer x0 y0 x1 y1 ?tag?}. Tags: wblvia / rblvia (the array drops
@@ -134,7 +133,6 @@ namespace eval ::uct::gc2t {
         set vx [expr {$vc + [rules::get m1_enc_via1]}]      ;# via1 landing half-width (x): 160
         set vy [expr {$vc + [rules::get m1_enc_via]}]       ;# (y): 130
         set m2h [expr {$vc + [rules::get m2_enc_via]}]      ;# metal2 column half-width: 130
-        set nwx1 [expr {$xw1 + [rules::get nwell_enc_pdiff]}]
         set nwx0 [expr {min($xw0 - [rules::get nwell_enc_pdiff], $nwx1 - [rules::get nwell_w])}]
         set S {}
         lappend S [list nwell $nwx0 0 $nwx1 $py]

@@ -80,9 +80,8 @@ namespace eval ::uct::gcarray {
 
     # Physical row r: {oy mirrored}
     proc rowpos {p f r} {
-        set GAP [gap $f]
         set R [dict get $p rows]; set py [dict get $f py]
-        if {$r == $R + 1 && $R % 2} { return [list [expr {$r*$py + $GAP}] 1] }
+        if {$r == $R + 1 && $R % 2} { return [list [expr {$r*$py + [gap $f]}] 1] }
         return [list [expr {$r*$py}] [expr {$r % 2}]]
     }
 
