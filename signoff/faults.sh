@@ -45,10 +45,25 @@ plant short_S_D lvs 'uct::paint metal1 820 -200 1050 0'
 plant open_S_rail lvs 'uct::box 400 -420 1500 -160; erase metal1'
 # (d) mis-sized device: the top 0.5 um of all four fingers' diffusion removed (W 2 -> 1.5 um), gate poly kept
 plant missized_W lvs-property 'uct::box -10 1500 3500 2000; erase ndiff,nfet,ndiffc; foreach gx {290 1080 1870 2660} { uct::paint poly $gx 1500 [expr {$gx+500}] 2000 }'
+# the other fault scripts (signoff/faults_*.sh) are independent (own work folder, read-only inputs): run JOBS of
+# them at once, each into its own rows file, and append the rows in name order (same report as one at a time)
+scripts=()
+for s in "$here"/faults_*.sh; do [ -x "$s" ] && scripts+=("$s"); done
+for s in "${scripts[@]}"; do
+  n=$(basename "$s" .sh); rm -f "$work/$n.rows" "$work/$n.rc"
+  ( "$s" "$work/$n" >"$work/$n.rows.tmp" 2>"$work/$n.err"; echo $? >"$work/$n.rc"; mv "$work/$n.rows.tmp" "$work/$n.rows" ) &
+  while [ "$(jobs -rp | wc -l)" -ge "${JOBS:-2}" ]; do wait -n; done
+done
+wait
 {
   printf 'fault\texpected_catcher\tcaught\tdetail\n'
   printf '%s\n' "${rows[@]}"
-  for s in "$here"/faults_*.sh; do [ -x "$s" ] && "$s" "$work/$(basename "$s" .sh)"; done
+  for s in "${scripts[@]}"; do
+    n=$(basename "$s" .sh)
+    cat "$work/$n.err" >&2
+    # a script that wrote no rows file at all is a missed fault set, not a silent pass
+    if [ -f "$work/$n.rows" ]; then cat "$work/$n.rows"; else printf '%s\tits own\tno\tscript wrote no rows (exit %s)\n' "$n" "$(cat "$work/$n.rc" 2>/dev/null || echo '?')"; fi
+  done
 } >"$out.tmp"
 mv "$out.tmp" "$out"
 awk -F'\t' 'NR>1 && $3!="yes" {bad=1; print "MISSED: " $0} END {exit bad}' "$out"

@@ -91,6 +91,32 @@ The aim (full set in under 5 min on 8 cores) is not demonstrated: at the idle pe
 and read thresholds. What would reach it: windows only at the worst condition per corner (-20 %), and the read
 thresholds computed once per corner and temperature instead of per seed x VDD (a third of the CPU here).
 
+### Full set, session 6 (2026-12-16, IDLE machine at the start: load 1.0 before the run)
+`JOBS=8 make retention` on a fresh build (shielded cell, write L 0.19, main 1b2a80f), nothing else running for
+the first 11 minutes: the first idle measurement of the set. Per process (`build/retention/full/times.tsv`):
+
+| deck | processes | wall s | user CPU s |
+|---|---|---|---|
+| rd (read thresholds, 40 seeds x 6 conditions) | 5 at once | 24.2-27.0 | 36.0-38.2 |
+| rcx, 40 seeds x 3 VDD (120 MC transients, 2 column instances = 4 worst-bias cells each) + 9 disturbance windows | 8 at once, idle | 658-787 | 653-783 |
+
+The remaining two rcx decks (fs) and the ten schematic decks then shared the cores with other work and were
+stopped (their figures are those of session 4, unchanged: the design did not change).
+- **rcx set on 8 idle cores: 10 decks x ~700 CPU s = ~7000 core-s, i.e. 14.6 min at a perfect split over 8
+  cores** (as run, 10 decks on 8 processes: ~2 x 700 s = 23 min). The aim (the full set under 5 min on 8
+  cores) is **missed by about 3x** on the extracted column alone, before the schematic column.
+- **Where the time goes** (one MC transient profiled with ngspice `rusage`, tt 85 C 1.62 V, seed 1,
+  build/prof): 460 accepted time points, 1447 Newton iterations, **98 % of the analysis time in matrix load**
+  (BSIM4 device evaluation), 0.7 % factor + solve. The same transient with 200 us of hold instead of 2000 us
+  keeps 370 of the 460 points, and a 200 us maximum step instead of 20 us 374: **80 % of the points are in
+  the 80 ns write-and-disturb prologue** (200 ps edges on eight word/bit-line sources), not in the hold. Per
+  MC transient ~5.5 CPU s idle; the 9 disturbance windows ~5 % of a deck; the read-threshold decks < 1 %.
+- What would reach 5 min (not done): the prologue is per seed and per VDD because the mismatch and the
+  supply change the written level, so the lever is its cost: fewer sources switching per transient (the
+  hold itself is cheap), or the written level taken from one short write transient per seed and VDD and
+  the 2 ms hold started from it with `.ic` (the hold alone is ~90 points); either halves to thirds the
+  transient cost, and with the decks split by seed halves for balance on 8 cores the set would be ~5-7 min.
+
 ## `make test` after Release 2 work (session 2, 2026-12-16, not an idle machine)
 Clean clone of 3ef823a, `JOBS=8 bash .ci/run` while five helper sessions kept the load average at 10-100:
 **1241 s wall (20 min 41 s), 40 min user CPU**, 661 passed, 2 failed (both fixed after: the SN-WBL bridge fault
