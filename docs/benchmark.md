@@ -155,6 +155,15 @@ pole). At the load seen on 2026-12-16 (60-110) it did not finish in 85 min.
 `make pattern-short` / `tests/t_64_pattern.sh` (4 runs of gca_4x4 rcx, M = 8, in 3 groups, + the planted fault at M = 2):
 about 1 min on 2 idle cores; measured 6 min 13 s at load ~30.
 
+### 16x16 pattern test, session 6 (2026-12-16)
+The six schematic groups of `make pattern` (gca_16x16 sch, M = 4, 201 cycles, one run each), all at once from a
+fresh build: **1076-1121 CPU s per run** (user time of ngspice), 3314-3356 s wall each, sharing 6 cores with up to
+~20 other ngspice processes (load 25-60; the CPU share was ~33 %). On an idle core a schematic 16x16 run is
+therefore ~18 min, and an extracted (rcx, merged) run, ~2x the devices' terminals in coupling capacitors, was
+~37 min wall at load 6-14 in session 4. `make pattern` in full (10 rcx + 6 sch + 2 gca_4x4 runs in 12 groups,
+the 2-run rcx groups the long pole at ~2 x 30 min) is about 60-70 min wall on 8 idle cores; where the time goes
+is as measured above (95 % matrix load, ~210 points per 10 ns cycle from the 100-200 ps edges).
+
 ## `make test` on 2 cores, session 3 (2026-12-16, loaded machine)
 Clean clone of 2891ba2, `taskset -c 6,7 env JOBS=2 bash .ci/run`, while the other six cores ran retention and
 16x16 pattern benches (load 6-14). Per test (s): t_10 508, t_12 103, t_15 2, t_18/t_20/t_30/t_40/t_41/t_45/t_50-54

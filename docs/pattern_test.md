@@ -165,10 +165,28 @@ gca_16x16, **extracted, shielded cell with write L 0.19** (session 4, the cell a
 Every bit reads right and every half-select loss stays under its budget; margins are 6-7 mV above the
 previous cell's at the same conditions (tt 27 C 1.8 V 312 vs 305 mV, 1.62 V 294 vs 288 mV), and '0' levels
 lower (tt 27 C V0 max 0.723 vs 0.781 V): the shield's SN-RBL capacitance lowers the release kick.
-Still to run on the 16x16: the schematic set (`make pattern`, sch groups).
+gca_16x16, **schematic** (the sch groups of `make pattern`, M = 4, shielded cell with write L 0.19; session 6,
+2026-12-16), one transient of 201 cycles each, all six in parallel (1076-1121 CPU s each, 55 min wall at load 25-60):
 
-**Not yet measured:** the gca_16x16 schematic groups of `make pattern` (sch tt/ss/ff x 27/85 C); the extracted
-groups (above) are complete on the current cell.
+| corner | T (C) | VDD | WWL | netlist | bits | loss wr / rd (uV) | budget (uV) | margin (mV) | abs_gap (mV) | min '1' drop / max '0' drop (mV) | V1 min / V0 max |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.8 | -0.3 | sch | 1024/1024 | 0.54 / 1.26 | 15 | 462 | 296 | 480 / 18 | 1.873 / 0.678 |
+| tt | 85 | 1.8 | -0.3 | sch | 1024/1024 | 3.85 / 3.04 | 150 | 480 | 302 | 498 / 18 | 1.814 / 0.565 |
+| ss | 27 | 1.8 | -0.3 | sch | 1024/1024 | 0.43 / 0.85 | 15 | 429 | 349 | 446 / 17 | 1.885 / 0.754 |
+| ss | 85 | 1.8 | -0.3 | sch | 1024/1024 | 0.88 / 1.74 | 150 | 460 | 329 | 477 / 17 | 1.879 / 0.653 |
+| ff | 27 | 1.8 | -0.3 | sch | 1024/1024 | 0.77 / 1.99 | 15 | 489 | 260 | 509 / 20 | 1.840 / 0.596 |
+| ff | 85 | 1.8 | -0.3 | sch | 1024/1024 | **94.3** / 23.4 | 150 | 500 | 284 | 520 / 20 | 1.752 / 0.477 |
+
+Every bit reads right in both netlists at every corner of the plan. The schematic margins are 150-180 mV above
+the extracted ones at the same condition (tt 27 C: 462 against 312 mV): the schematic storage node has neither
+the 0.35 fF of wiring nor the shield, so its read current differs, and its '0' drops less (18 against 56 mV: no
+SN-RBL coupling). The extracted figures are the ones held. One schematic figure stands out: the write
+half-select loss at ff 85 C is 94 uV per access (extracted: 4.4 uV), inside its 150 uV budget but 20x the
+extracted one: without the shield's SN-RBL capacitance and the wiring, the same leakage charge moves a smaller
+node further. Not investigated beyond that; the extracted array is the held one.
+
+The gca_16x16 pattern test is now complete in both netlists (`make pattern`: 10 rcx runs in session 4, the 6
+sch runs here).
 
 Observations:
 - The worst '1' is read from an all-1 column: the 15 unselected '1' cells on RWL = VDD source current into
