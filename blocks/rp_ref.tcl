@@ -18,7 +18,7 @@
 # Pins: RBLREF RWLREF EQ EQB WREF SNREF VDD VSS (as the rp_ref subcircuit); E labelled.
 namespace eval ::uct::rp_ref {
     namespace path ::uct
-    variable defaults [dict create neq 4 eqpw 1 eqpl 0.5 eqnw 0.42 eqnl 2 ref_ww 0.42 ref_lw 0.25 ref_wr 0.42 ref_lr 0.37]
+    variable defaults [dict create neq 4 eqpw 2 eqpl 0.5 eqnw 0.42 eqnl 2 ref_ww 0.42 ref_lw 0.25 ref_wr 0.42 ref_lr 0.37]
     variable pins {RBLREF inout RWLREF inout EQ in EQB in WREF in SNREF inout VDD inout VSS inout}
 
     proc check {user} {

@@ -1,9 +1,11 @@
 * Read-path blocks of ucharge-tiles (issue #9, docs/read_path.md). Kit devices only; sizes in um (scale 1u).
 * Sizes @NAME@ are filled by rp_deck.tcl from signoff/cellsets/read_path.tsv, the same rows the layouts are
 * generated from (one parameter set; the fixed values here are checked against those rows).
-* rp_pre: NMOS precharge of one read bit line. Gate PC high = precharge; RBL settles at VDD - Vtn(body).
-.subckt rp_pre RBL PC VDD VSS
-XM1 VDD PC RBL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
+* rp_pre: PMOS precharge of one read bit line to VDD. Gate PCB low = precharge. (An NMOS precharge leaves RBL at
+* VDD - Vtn(body), at or below the level at which the unselected fresh '1' cells clamp a line being read: the read
+* window at ss 1.62 V was then 67 mV at best; to VDD it is ~460 mV; docs/read_path.md "Precharge level".)
+.subckt rp_pre RBL PCB VDD VSS
+XM1 RBL PCB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
 .ends rp_pre
 * rp_eq: one equalizing unit: pull-up pfet (gate EQB, low = on) and pull-down nfet (gate EQ, high = on) on E.
 * The ratio of the two sets E; several units share E (the reference storage node) and average their mismatch.

@@ -108,6 +108,8 @@ proc wave1 {hi lo a b c d s} {
 }
 set r1 [expr {$tr+0.1}]; set r2 [expr {$tr+0.2}]
 puts $o "VPC pc 0 [wave {{vdd}} 0 0.2 0.3 $r1 $r2 $tc]"
+# the PMOS precharge's gate: PC's complement (the controller gives both phases, as EQ/EQB)
+puts $o "VPCB pcb 0 [wave 0 {{vdd}} 0.2 0.3 $r1 $r2 $tc]"
 # equalizers on with the precharge; the reference cell's write gate WREF (at the write word-line level vwl) is
 # released with PC's fall, the equalizers turn off after it and back on, with WREF low again, in the restore
 puts $o "VWREF wref 0 [wave {{vwl}} {{vdd}} 0.2 0.3 $r1 $r2 $tc]"
@@ -140,7 +142,7 @@ if {$O(-fault) eq "rep_cut"} {
   # VDD through its own write device (colinst ... 5 {} 5 vdd) fires SAE ~0.25 ns earlier and was not retuned
   puts $o [colinst XP rwlr rblrep sp]
 }
-puts $o "XPM rbl pc vdd vss rp_pre\nXPR rblref pc vdd vss rp_pre\nXPP rblrep pc vdd vss rp_pre"
+puts $o "XPM rbl pcb vdd vss rp_pre\nXPR rblref pcb vdd vss rp_pre\nXPP rblrep pcb vdd vss rp_pre"
 puts $o "XREF rblref rwlr eq eqb wref snref vdd vss rp_ref"
 puts $o "XBLEQ rbl rblref rblrep eqb vdd rp_bleq"
 puts $o "XSAE [expr {$O(-fault) eq "sae_short" ? "rwlr" : "rblrep"}] pc sae iso isob vdd vss rp_sae"

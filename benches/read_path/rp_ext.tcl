@@ -49,10 +49,31 @@ foreach kind $O(-kinds) {
       set inc [join [lmap x $O(-extcells) { string cat ".include " [file normalize $O(-extdir)/$x/${x}_rcx.spice] }] \n]
       append inc \n [join $keep \n]
       set txt [string cat [string range $txt 0 $a-1] "* read-path blocks: extracted layouts ($O(-extcells)), the others as drawn in rp_blocks.spice\n" $inc [string range $txt [expr {$b + 13}] end]]
+      # instance pins by NAME: the extracted subcircuit's port order is Magic's (e.g. a guard-ring VSS first), the
+      # bench instance follows rp_blocks.spice; a port the schematic block lacks (rp_bleq's ring VSS) goes to vss
+      set SP [dict create]; set EP [dict create]
+      foreach l [split $sch \n] { if {[string match ".subckt *" $l]} { dict set SP [lindex $l 1] [lrange $l 2 end] } }
+      foreach x $O(-extcells) {
+        set f [open $O(-extdir)/$x/${x}_rcx.spice]
+        foreach l [split [read $f] \n] { if {[string match -nocase ".subckt $x *" $l]} { dict set EP $x [lrange $l 2 end]; break } }
+        close $f
+        if {![dict exists $EP $x]} { die "no .subckt $x in $O(-extdir)/$x/${x}_rcx.spice" }
+      }
       set n 0
       set out {}
       foreach l [split $txt \n] {
-        if {[string match "XBLEQ *" $l]} { if {"rp_bleq" in $O(-extcells)} { set l "XBLEQ vss [lrange $l 1 end]" }; incr n }
+        set cn [expr {[string match "X*" $l] && ![catch {lindex $l end} x] ? $x : ""}]
+        if {[string match "X*" $l] && $cn in $O(-extcells) && $cn ne "rp_rep" && [dict exists $SP $cn]} {
+          set pm [dict create]
+          foreach port [dict get $SP $cn] net [lrange $l 1 end-1] { dict set pm [string toupper $port] $net }
+          set nets {}
+          foreach port [dict get $EP $cn] {
+            set P [string toupper $port]
+            if {[dict exists $pm $P]} { lappend nets [dict get $pm $P] } elseif {$P eq "VSS"} { lappend nets vss } else { die "$cn: extracted port $port has no schematic pin" }
+          }
+          set l "[lindex $l 0] [join $nets] $cn"
+        }
+        if {[string match "XBLEQ *" $l]} { incr n }
         if {"rp_rep" in $O(-extcells)} {
           if {[string match "XP *gca_col16_ret" $l]} { set l "XP rblrep rwlr vdd vss rp_rep"; incr n }
           if {[string match ".ic *" $l]} { set l [join [lsearch -all -inline -not -glob $l "v(sp*"]]; incr n }

@@ -52,7 +52,7 @@ puts $o ".option gmin=1e-15 method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-17"
 puts $o ".temp $O(-temp)"
 set v $O(-vdd)
 puts $o "VDD vdd 0 $v\nVSS vss 0 0\nVWBL wbl 0 0"
-puts $o "VPC pc 0 pwl(0 $v 0.2n $v 0.3n 0)"
+puts $o "VPC pc 0 pwl(0 $v 0.2n $v 0.3n 0)\nVPCB pcb 0 pwl(0 0 0.2n 0 0.3n $v)"
 puts $o "VWREF wref 0 pwl(0 -0.3 0.2n -0.3 0.3n $v)"
 puts $o "VEQ eq 0 pwl(0 $v 0.35n $v 0.45n 0)\nVEQB eqb 0 pwl(0 0 0.35n 0 0.45n $v)"
 puts $o "VRWL rwl 0 pwl(0 $v 0.3n $v 0.4n 0)"
@@ -64,7 +64,7 @@ foreach n {1 2 4} {
   lappend p wbl rbl$n vdd vss
   for {set i 0} {$i < 16} {incr i} { lappend p s${n}_$i; lappend ic "v(s${n}_$i)=0.8" }
   puts $o "XC$n [join $p] gca_col16_ret"
-  puts $o "XP$n rbl$n pc vdd vss rp_pre"
+  puts $o "XP$n rbl$n pcb vdd vss rp_pre"
   puts $o "XR$n rbl$n rwl eq eqb wref sn$n vdd vss rp_ref$n"
   # the sense-amplifier side of RBL_ref as in the read bench: isolation gates (on), compensation capacitors (SAE low), the latch
   # in reset (CLK low); its other input on a dummy line

@@ -15,6 +15,40 @@ netlists; sizes are the `@NAME@` placeholders, their values in `rp_deck.tcl`'s `
 `rp_deck.tcl` (deck generator), `rp_run.tcl` (runs and evaluation), `rp_margin_time.sh` + `rp_time_png.tcl`,
 `rp_mc.tcl` + `rp_mc_sum.tcl`, `mk/read_path.mk`.
 
+## Session 6 (2026-12-16): the precharge is a PMOS to VDD
+
+**Why the read failed (measured).** The read window that any reference and latch can use is bounded by the
+bit lines themselves: W(t) = min over the '0' states of V(RBL) - max over the '1' states of V(RBL), t after the
+read word line. Screened on the extracted 16-row column with the schematic blocks (`build/exp_rp`, a copy of the
+deck generator; states '0' 0.9 V and aged min(1.2, VDD-0.6) V over a 0.8 V background, '1' VDD and aged VDD-0.3 V
+over fresh '1's at VDD+0.25 V; 27 C), the best W over t per corner:
+
+| precharge / RWL low | tt 1.62 | ss 1.62 | ff 1.62 | sf 1.62 | fs 1.62 | tt 1.98 | ss 1.98 | sf 1.98 | fs 1.98 |
+|---|---|---|---|---|---|---|---|---|---|
+| A: NMOS W 4 (VDD - Vtn), RWL 0 V (session 5) | 68 mV | 67 | 42 | **24** | 80 | 141 | 160 | 94 | 224 |
+| B: PMOS W 4 to VDD, RWL 0 V | 486 | 672 | 405 | **328** | 708 | 478 | 562 | 344 | 759 |
+| C: NMOS, RWL low 0.3 V | 38 | -34 | 80 | 89 | -51 | 299 | 235 | 282 | 246 |
+| D: PMOS, RWL low 0.3 V | 647 | 431 | 610 | 557 | 340 | 802 | 870 | 547 | 927 |
+
+With the NMOS precharge the line starts at VDD - Vtn(body) (1.03 V at ss 1.62 V), which is already at the level
+where the 15 unselected fresh '1' cells (SN = VDD + 0.25 V, RWL = VDD) start to source current into it: a '1' line
+stops at 0.86 V (ss 1.62 V) while the '0' line keeps falling under the weak '0''s own read current (Vgs 0.9 V on
+an lvt device): the window peaks at 24-80 mV at 1.62 V within about 1 ns and then closes, and at 1.98 V the aged
+'0' line crosses below the clamped '1' line after 2 ns (W < 0). No reference position and no latch can read that
+with margin over corners; the session-5 read was right only through the isolated latch inputs' lag. From VDD
+the '1' line has 0.7-0.8 V to fall before the clamp, the '0' line stays within ~0.1 V: W is 330-760 mV at
+1-2.5 ns. Raising RWL's low level (C) cuts the '1' current more than it helps the '0' and is worse at 1.62 V.
+Hand check: the clamp is SN(fresh '1') - Vt(lvt, Vsb ~1 V) ~ 1.87 - 0.65 = 1.2 V at VDD 1.62 V, above the NMOS
+precharge level and 0.4 V below VDD.
+
+**What "NMOS precharged RBL" means here.** The brief asks for "an NMOS precharged-RBL scheme": in the gain-cell
+literature that names the read device and the bit-line state (an NMOS read transistor discharging a precharged
+RBL, as in the seed thesis: "RWL go to 0 V while the RBL was pre-charged to Vdd"), not the precharge device. The
+precharge device is therefore a pfet_01v8 (rp_pre, W 4 / L 0.15, gate PCB low = precharge) that brings RBL to
+VDD; the read device stays the cell's nfet_01v8_lvt and RWL still falls to 0 V. Issue #9 item 1 asked to say what
+level RBL precharges to and why: VDD, because it is the only level above the unselected '1' clamp at every
+corner and supply.
+
 ## Session 5 (integration, branch read-int, 2026-12-16): one parameter set, the extracted blocks
 
 **One version.** The block sizes of `rp_blocks.spice` are no longer a list in rp_deck.tcl: rp_deck fills every
@@ -117,7 +151,7 @@ trip (8.3-8.9 ns, i.e. after the next read had started at some corners). Changes
 
 | block | device | model | W / L (um) | placeholder | why |
 |---|---|---|---|---|---|
-| rp_pre (one per line) | precharge | nfet_01v8 | 4 / 0.15 | PREW | NMOS precharge (brief): RBL to about VDD - Vtn(body) fast, then subthreshold |
+| rp_pre (one per line) | precharge | **pfet_01v8** (session 6; was nfet_01v8) | 4 / 0.15 | PREW | PMOS precharge to VDD, gate PCB: above the unselected-'1' clamp (session 6) |
 | rp_bleq | 2 equalizers | pfet_01v8 | 2 / 0.15 | BLEQW | the three lines start each read from one level whatever the previous read left |
 | rp_eq x 4 | pull-up | pfet_01v8 | 1 / 0.5 | EQPW, EQPL | the seed thesis's equalizing circuit, duplicated four times (customer) |
 | | pull-down | nfet_01v8 | 0.42 / 2 | EQNW, EQNL | |
@@ -136,7 +170,8 @@ trip (8.3-8.9 ns, i.e. after the next read had started at some corners). Changes
 | sense amplifier | sa_strongarm | - | docs/sa.md | - | the signed-off cell, unchanged |
 
 ### Precharge level and why
-With gate PC = VDD an NMOS can only source current: it charges RBL quickly to about VDD - Vtn(body) and then
+**Superseded in session 6: the precharge is now a PMOS to VDD (section "Session 6" above, with the measured
+reason). The text below describes the session 4-5 NMOS precharge.** With gate PC = VDD an NMOS can only source current: it charges RBL quickly to about VDD - Vtn(body) and then
 only in subthreshold. The level a read starts from is therefore the level reached after the precharge phase
 (1.5 ns here), not the DC level (which approaches VDD after a long idle). Unselected cells holding a '1'
 (SN = VDD + 0.25 V after the write kick) pull RBL further up, towards SN - Vt(lvt), and the rising edge of the

@@ -10,9 +10,9 @@ with its xschem symbol and schematic from the same parameter set, signed off lik
 
 | cell | generator | contents (sizes = rp_blocks.spice / rp_deck.tcl `S` defaults) | pins |
 |---|---|---|---|
-| rp_pre | blocks/rp_pre.tcl | NMOS precharge nfet_01v8 `w` 4 / `l` 0.15 (PREW) | RBL PC VDD VSS |
+| rp_pre | blocks/rp_pre.tcl | PMOS precharge to VDD (session 6; was an NMOS, docs/read_path.md "Session 6"): pfet_01v8 `w` 4 / `l` 0.15 (PREW), gate PCB, one p row with row-end dummies in an nwell, closed p+ guard ring carrying VSS | RBL PCB VDD VSS |
 | rp_bleq | blocks/rp_bleq.tcl | EA (RBL-RBL_ref) and EB (RBL_rep-RBL_ref), pfet_01v8 `w` 2 (BLEQW) / 0.15, each `nf` = 2 fingers of 1 um, palindrome EA EB EB EA | RBL RBLREF RBLREP EQB VDD **VSS** (guard ring) |
-| rp_ref | blocks/rp_ref.tcl | `neq` = 4 equalizing units (pfet 1/0.5 EQPW/EQPL, nfet 0.42/2 EQNW/EQNL) on E; the reference cell = the real lib/gc2t.tcl cell (write hvt 0.42/`ref_lw` 0.25, read lvt 0.42/`ref_lr` 0.38 = RDL) in a 1 x 1 lib/gcarray.tcl array (dummy ring of real cells, tap frame) | RBLREF RWLREF EQ EQB WREF SNREF VDD VSS |
+| rp_ref | blocks/rp_ref.tcl | `neq` = 4 equalizing units (pfet 2/0.5 EQPW/EQPL (session 6; was 1), nfet 0.42/2 EQNW/EQNL) on E; the reference cell = the real lib/gc2t.tcl cell (write hvt 0.42/`ref_lw` 0.25, read lvt 0.42/`ref_lr` 0.38 = RDL) in a 1 x 1 lib/gcarray.tcl array (dummy ring of real cells, tap frame) | RBLREF RWLREF EQ EQB WREF SNREF VDD VSS |
 | rp_rep | blocks/rp_rep.tcl | replica column: `rows` = 16 real gain cells (lib/gcarray.tcl, `rows` x 1 with dummy rows/columns), every line tied (below) | RBLREP RWLREP VDD VSS |
 | rp_sae | blocks/rp_sae.tcl | replica load CREP (nfet gate 4/3), N1 = NOR2(RBLREP, PC) (RBLREP pfet 0.42/0.15 in series with PC pfet 2, nfets 1 and 0.42 in parallel), ISO = NOT N1 (2/1), SAE = NOT ISO (4/2), ISOB = NOT ISO (2/1) | RBLREP PC SAE ISO ISOB VDD VSS |
 | rp_iso | blocks/rp_iso.tcl | per input: transmission gate (nfet_01v8_lvt + pfet_01v8, ISOW 8), input precharge (IPREW 4), kick-compensation capacitor (nfet gate on the input, S/D on SAE, CHW 2 / CHL 1); every device `nf` = 2 fingers of W/2 | RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS |
