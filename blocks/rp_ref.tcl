@@ -13,12 +13,12 @@
 #   neq              equalizing units (1..16, default 4)
 #   eqpw eqpl        pull-up pfet_01v8 W / L (EQPW EQPL)     eqnw eqnl  pull-down nfet_01v8 W / L (EQNW EQNL)
 #   ref_ww ref_lw    reference cell write device W / L (0.42 / 0.25)
-#   ref_wr ref_lr    reference cell read device W / L (RDL; 0.42 / 0.37; L in 0.01 um steps, lib.gc_grid)
+#   ref_wr ref_lr    reference cell read device W / L (RDL; 0.42 / 0.45; L in 0.01 um steps, lib.gc_grid)
 # Defaults = signoff/cellsets/read_path.tsv row rp_ref = what benches/read_path/rp_deck.tcl puts into rp_blocks.spice.
 # Pins: RBLREF RWLREF EQ EQB WREF SNREF VDD VSS (as the rp_ref subcircuit); E labelled.
 namespace eval ::uct::rp_ref {
     namespace path ::uct
-    variable defaults [dict create neq 4 eqpw 2 eqpl 0.5 eqnw 0.42 eqnl 2 ref_ww 0.42 ref_lw 0.25 ref_wr 0.42 ref_lr 0.37]
+    variable defaults [dict create neq 4 eqpw 2 eqpl 0.5 eqnw 0.42 eqnl 2 ref_ww 0.42 ref_lw 0.25 ref_wr 0.42 ref_lr 0.45]
     variable pins {RBLREF inout RWLREF inout EQ in EQB in WREF in SNREF inout VDD inout VSS inout}
 
     proc check {user} {
