@@ -1,6 +1,10 @@
 # Read path: precharge, reference generator, replica sense enable (issue #9 items 1-3, 5, 6)
 
-Status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
+Status (session 6): **PMOS precharge to VDD; every read right with every block extracted (60/60, read_margin >=
+172.6 mV, read_cycle <= 5.19 ns)**, section "Session 6". The text from "Session 5" on describes the earlier NMOS-
+precharge circuit and is kept as history.
+
+Earlier status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
 0.19, main 88485ee; re-merged with main 444c439, whose column extraction is the same within 0.01 fF on two supply
 caps, so the figures stand); block layouts: docs/read_path_layout.md (from `benches/read_path/rp_blocks.spice`,
 unchanged since 5725492)**. Figures below as measured on 2026-12-16, session 4.
@@ -48,6 +52,56 @@ precharge device is therefore a pfet_01v8 (rp_pre, W 4 / L 0.15, gate PCB low = 
 VDD; the read device stays the cell's nfet_01v8_lvt and RWL still falls to 0 V. Issue #9 item 1 asked to say what
 level RBL precharges to and why: VDD, because it is the only level above the unselected '1' clamp at every
 corner and supply.
+
+**Sizes changed (session 6)**, each in `signoff/cellsets/read_path.tsv` = the generators' defaults = rp_blocks.spice:
+rp_pre nfet_01v8 -> **pfet_01v8** W 4 / L 0.15, gate **PCB** (a new control phase, PC's complement, from the
+controller like EQ/EQB); rp_ref equalizer pull-up **EQPW 1 -> 2** (SNref had fallen below the 0.9 V '0' at sf with
+the lines now near VDD: the '0' read failed at sf 27 C 1.62 V with the schematic blocks); reference read
+**L (RDL) 0.37 -> 0.45** (centred on the EXTRACTED lines: with L 0.37 the extracted reference, whose SNref sits
+0.25-0.3 V above the schematic one, fell below the clamped '1' line at sf/ff 1.98 V, by 124 mV at sf 27 C 1.98 V,
+and the '1' was read right only through the isolated inputs' lag; L 0.45 and 0.55 were screened at sf ff ss x
+27 C x 1.62/1.98 V: 0.55 lost a '0' decision at ss 1.62 V). Everything else is the session-5 circuit.
+`rp_ext.tcl` now connects the extracted blocks by port NAME (the PMOS rp_pre, an n-tap-less p row, extracts with
+its guard-ring VSS as the first port; the positional instance shorted RBL to VSS); the session-5 NMOS rp_pre
+extracted as RBL PC VDD VSS, so those figures were not affected.
+
+**Results, extracted blocks** (`make rp-ext-bench`: every rp_* block extracted C + R, the extracted column and
+sense amplifier; tt ss ff sf fs x 27/85 C x 1.62/1.8/1.98 V x the two held states, 60 reads; the schematic blocks
+on the same extracted column beside; build/measured/read_path_ext.tsv):
+
+| corner | T (C) | read_margin ext (mV) | sch blocks | read_cycle ext (ns) | sch blocks |
+|---|---|---|---|---|---|
+| tt | 27 | 259.8 | 134.7 | 4.531 | 4.457 |
+| ss | 27 | 285.6 | 189.2 | 5.181 | 5.300 |
+| ff | 27 | 224.4 | 94.6 | 4.028 | 3.892 |
+| sf | 27 | 191.6 | 48.7 | 4.588 | 4.366 |
+| fs | 27 | 278.4 | 168.6 | 4.572 | 4.615 |
+| tt | 85 | 230.8 | 110.8 | 4.526 | 4.420 |
+| ss | 85 | 258.7 | 159.6 | 5.186 | 5.222 |
+| ff | 85 | 200.0 | 77.0 | 4.034 | 3.894 |
+| sf | 85 | **172.6** | 35.2 | 4.554 | 4.385 |
+| fs | 85 | 278.4 | 150.3 | 4.580 | 4.584 |
+
+- **Every read right with the extracted blocks, 60/60**; read_margin >= 172.6 mV (sf 85 C 1.62 V, the weak '0';
+  limit 50 mV), read_cycle <= 5.19 ns (ss 27 C 1.62 V; limit 10 ns). Session 5: '1' reads wrong or undecided.
+- On the **lines themselves** (not only at the latch) the answer now has the right sign everywhere: at SAE the
+  '0' line is >= 293 mV above RBL_ref (ff 85 C 1.62 V), the '1' line >= 61 mV below it (sf 27 C 1.98 V, where the
+  unselected fresh '1's clamp it highest).
+- The schematic blocks (printed beside, not held) read every bit right too, but the '0' keeps only 35.2 mV at
+  sf 85 C 1.62 V: their reference storage node sits 0.25-0.3 V lower than the extracted one (no coupling of the
+  real cell's layout), so RBL_ref falls slower; the blocks are centred on their extraction, as the WWL level
+  shifter is.
+- Phases, worst read (ss 27 C 1.62 V, '1'): t_wl 0.15, t_dev 2.74 (the replica line must fall from VDD to the
+  NOR's trip), t_sa 0.79, t_pre 1.50 ns. The latch now decides in 0.35-0.9 ns (session 5: up to 4.85 ns) because
+  its input common mode stays near VDD. Goal 3 ns at ss 85 C 1.62 V: 5.19 ns, missed; the replica delay is the
+  lever (a smaller replica load or two replica cells: the helper screen put the best common sensing instant at
+  ~1.0 ns after RWL with min window 235 mV).
+- Planted fault rp_sae_short (SAE from the replica word line): tt 85 C 1.62 V '0' margin 9.2 mV (< 50, caught);
+  unfaulted 110.8 mV (schematic blocks, the CI form).
+- Not re-run for the new circuit in this session: `make read-path` (the schematic-column tables below are of the
+  session-4 NMOS circuit), the reference Monte Carlo, the margin over time, the -40 C read, the aged states as
+  held rows (the helper screen shows the aged '0' at 1.2 V and aged '1' at VDD - 0.3 V close the LINE window at
+  1.98 V after ~1.5 ns at ff/sf: the replica timing matters for them).
 
 ## Session 5 (integration, branch read-int, 2026-12-16): one parameter set, the extracted blocks
 
