@@ -80,7 +80,7 @@ on the same extracted column beside; build/measured/read_path_ext.tsv):
 | ss | 85 | 258.7 | 159.6 | 5.186 | 5.222 |
 | ff | 85 | 200.0 | 77.0 | 4.034 | 3.894 |
 | sf | 85 | **172.6** | 35.2 | 4.554 | 4.385 |
-| fs | 85 | 278.4 | 150.3 | 4.580 | 4.584 |
+| fs | 85 | 252.9 | 150.3 | 4.580 | 4.584 |
 
 - **Every read right with the extracted blocks, 60/60**; read_margin >= 172.6 mV (sf 85 C 1.62 V, the weak '0';
   limit 50 mV), read_cycle <= 5.19 ns (ss 27 C 1.62 V; limit 10 ns). Session 5: '1' reads wrong or undecided.
