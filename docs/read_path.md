@@ -103,6 +103,24 @@ on the same extracted column beside; build/measured/read_path_ext.tsv):
   held rows (the helper screen shows the aged '0' at 1.2 V and aged '1' at VDD - 0.3 V close the LINE window at
   1.98 V after ~1.5 ns at ff/sf: the replica timing matters for them).
 
+**Cold read, -40 C** (issue item 6; tt ss ff sf fs x 1.62/1.98 V x the two held states; build/reports/
+read_path_cold.tsv with the schematic blocks, read_path_cold_ext.tsv with the extracted blocks, both on the
+extracted column):
+- schematic blocks: **20/20 right** (session 5, NMOS precharge: the weak '0' read wrong at 1.62 V at tt/ss/sf/fs);
+  smallest margin 51.1 mV (sf 1.62 V '0').
+- extracted blocks: every decision right, margins >= 188.7 mV (sf 1.62 V '0'), but **ss 1.62 V '0' is counted as a
+  failed read: the losing output (QM) glitches to 1.07 V (> VDD/2) before the latch regenerates**. The same glitch
+  is 0.808 V at ss 27 C 1.62 V (VDD/2 = 0.81 V: it passes the bench's criterion by 2 mV) and 0.646 V at ss 85 C; at
+  every other condition the losing output stays below 0.1 V. Cause (reading of the waveforms' figures, not
+  isolated by a separate run): with the lines near VDD the latch's input common mode is high (INP 1.76 V at SAE,
+  lifted by the kick-compensation capacitors that session 4 added for the low NMOS-precharge common mode), so
+  both output nodes fall together fast before the slow ss latch regenerates and both output inverters start to
+  switch. Next step: smaller or no kick-compensation capacitor (rp_iso CHW), which the PMOS precharge no longer
+  needs; not done in this session.
+- at sf -40 C 1.98 V the '1' LINE is 20 mV above RBL_ref at SAE (the latch still sees 232 mV the right way,
+  through the isolated inputs): the reference is centred on the 27/85 C lines; cold, the unselected fresh '1's
+  clamp the line higher.
+
 ## Session 5 (integration, branch read-int, 2026-12-16): one parameter set, the extracted blocks
 
 **One version.** The block sizes of `rp_blocks.spice` are no longer a list in rp_deck.tcl: rp_deck fills every
