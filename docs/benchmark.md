@@ -216,3 +216,9 @@ time): blk decks ~4 min each, ext decks ~5-6 min each; the whole set did not fin
 ~3.5 min. Regenerating + extracting one rp_* cell for a screen: 20-40 s. `tests/t_93_read_path.sh`: 109 s (nets built).
 signoff/rp_oneset.tcl: < 0.1 s (pure Tcl, added to t_94; the rp_deck -cellset refusal check < 0.1 s). Dropping the
 three variant cells (rp_iso_v2, rp_sae_pcr, rp_ref_lr038) removes ~30 s of `make signoff` on 2 cores from CI.
+## Read path, session 6 (2026-12-16, PMOS precharge; machine idle but for this work)
+`make rp-ext-bench`'s decks run as two `rp_ext.tcl` invocations (27 C and 85 C, 5 ngspice processes each, 10 at
+once on 8 cores): blk decks (schematic blocks, 6 two-cycle runs) ~4 min each, ext decks (every block extracted)
+~8-10 min each; the full form (120 runs) in ~14 min wall. `tests/t_93_read_path.sh`: 21 s (JOBS=4, nets built).
+The line-window screen (helper, 30 decks of 8 transients, 4 ngspice at once, loaded machine): ~3 min per deck.
+Cold read (-40 C, 20 runs, 5 processes): ~2.5 min schematic blocks, ~5 min extracted blocks.
