@@ -19,7 +19,7 @@
 # Pins: RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS.
 namespace eval ::uct::rp_iso {
     namespace path ::uct
-    variable defaults [dict create isow 8 prew 4 chw 2 chl 1 l 0.15 nf 2 iso_nmodel nfet_01v8_lvt cap_net SAE]
+    variable defaults [dict create isow 8 prew 4 chw 0.84 chl 0.15 l 0.15 nf 2 iso_nmodel nfet_01v8_lvt cap_net SAE]
     proc pins {p} {
         if {[dict get $p cap_net] eq "SAE"} { return {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in SAE in VDD inout VSS inout} }
         return {RBL inout RBLREF inout INP inout INN inout ISO in ISOB in PC in VDD inout VSS inout}
