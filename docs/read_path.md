@@ -1,7 +1,7 @@
 # Read path: precharge, reference generator, replica sense enable (issue #9 items 1-3, 5, 6)
 
 Status (session 6): **PMOS precharge to VDD; every read right with every block extracted (60/60, read_margin >=
-172.6 mV, read_cycle <= 5.19 ns)**, section "Session 6". The text from "Session 5" on describes the earlier NMOS-
+188.3 mV, read_cycle <= 5.28 ns)**, section "Session 6". The text from "Session 5" on describes the earlier NMOS-
 precharge circuit and is kept as history.
 
 Earlier status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
@@ -67,26 +67,34 @@ extracted as RBL PC VDD VSS, so those figures were not affected.
 
 **Results, extracted blocks** (`make rp-ext-bench`: every rp_* block extracted C + R, the extracted column and
 sense amplifier; tt ss ff sf fs x 27/85 C x 1.62/1.8/1.98 V x the two held states, 60 reads; the schematic blocks
-on the same extracted column beside; build/measured/read_path_ext.tsv):
+on the same extracted column beside; build/measured/read_path_ext.tsv). Final sizes (reference L 0.45, rp_iso
+kick capacitor 0.84/0.15, see "Cold read" below for the losing-output glitch it removes):
 
 | corner | T (C) | read_margin ext (mV) | sch blocks | read_cycle ext (ns) | sch blocks |
 |---|---|---|---|---|---|
-| tt | 27 | 259.8 | 134.7 | 4.531 | 4.457 |
-| ss | 27 | 285.6 | 189.2 | 5.181 | 5.300 |
-| ff | 27 | 224.4 | 94.6 | 4.028 | 3.892 |
-| sf | 27 | 191.6 | 48.7 | 4.588 | 4.366 |
-| fs | 27 | 278.4 | 168.6 | 4.572 | 4.615 |
-| tt | 85 | 230.8 | 110.8 | 4.526 | 4.420 |
-| ss | 85 | 258.7 | 159.6 | 5.186 | 5.222 |
-| ff | 85 | 200.0 | 77.0 | 4.034 | 3.894 |
-| sf | 85 | **172.6** | 35.2 | 4.554 | 4.385 |
-| fs | 85 | 252.9 | 150.3 | 4.580 | 4.584 |
+| tt | 27 | 297.0 | 166.2 | 4.642 | 4.871 |
+| ss | 27 | 335.7 | 230.4 | 5.279 | 5.926 |
+| ff | 27 | 244.7 | 117.0 | 4.132 | 4.189 |
+| sf | 27 | **188.3** | 62.4 | 4.658 | 4.731 |
+| fs | 27 | 313.2 | 205.8 | 4.716 | 5.070 |
+| tt | 85 | 261.9 | 133.3 | 4.607 | 4.752 |
+| ss | 85 | 300.4 | 191.1 | 5.251 | 5.686 |
+| ff | 85 | 224.8 | 92.6 | 4.114 | 4.142 |
+| sf | 85 | 198.2 | 44.3 | 4.612 | 4.651 |
+| fs | 85 | 283.1 | 179.8 | 4.678 | 4.952 |
 
-- **Every read right with the extracted blocks, 60/60**; read_margin >= 172.6 mV (sf 85 C 1.62 V, the weak '0';
-  limit 50 mV), read_cycle <= 5.19 ns (ss 27 C 1.62 V; limit 10 ns). Session 5: '1' reads wrong or undecided.
-- On the **lines themselves** (not only at the latch) the answer now has the right sign everywhere: at SAE the
-  '0' line is >= 293 mV above RBL_ref (ff 85 C 1.62 V), the '1' line >= 61 mV below it (sf 27 C 1.98 V, where the
-  unselected fresh '1's clamp it highest).
+With the session-6 kick capacitor still at 2/1 (the first full run): read_margin >= 172.6 mV (sf 85 C 1.62 V '0'),
+read_cycle <= 5.19 ns, 60/60 right, but the losing output glitched to 0.808 V at ss 27 C 1.62 V (below).
+
+- **Every read right with the extracted blocks, 60/60**; read_margin >= 188.3 mV (sf 27 C 1.98 V, the '1';
+  limit 50 mV), read_cycle <= 5.28 ns (ss 27 C 1.62 V; limit 10 ns). Session 5: '1' reads wrong or undecided.
+  The losing output stays below 0.29 V everywhere (ss 27 C 1.62 V '0'; VDD/2 = 0.81 V).
+- On the **lines themselves** (not only at the latch) the answer has the right sign everywhere, but not with
+  margin everywhere: at SAE the '0' line is >= 302 mV above RBL_ref (sf 85 C 1.62 V); the '1' line is below it by
+  only 6 mV at sf 27 C 1.98 V (62 mV at sf 27 C 1.8 V), where the unselected fresh '1's clamp it highest; the
+  latch still sees 188 mV there (the isolated inputs follow the falling reference with a lag). The reference is
+  therefore still slightly fast for the '1' at sf and high VDD: the next knob is a slightly longer reference L or
+  an earlier SAE (shorter replica delay), both of which the '0' (>= 302 mV on the lines) can afford.
 - The schematic blocks (printed beside, not held) read every bit right too, but the '0' keeps only 35.2 mV at
   sf 85 C 1.62 V: their reference storage node sits 0.25-0.3 V lower than the extracted one (no coupling of the
   real cell's layout), so RBL_ref falls slower; the blocks are centred on their extraction, as the WWL level

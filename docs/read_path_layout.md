@@ -15,7 +15,7 @@ with its xschem symbol and schematic from the same parameter set, signed off lik
 | rp_ref | blocks/rp_ref.tcl | `neq` = 4 equalizing units (pfet 2/0.5 EQPW/EQPL (session 6; was 1), nfet 0.42/2 EQNW/EQNL) on E; the reference cell = the real lib/gc2t.tcl cell (write hvt 0.42/`ref_lw` 0.25, read lvt 0.42/`ref_lr` 0.38 = RDL) in a 1 x 1 lib/gcarray.tcl array (dummy ring of real cells, tap frame) | RBLREF RWLREF EQ EQB WREF SNREF VDD VSS |
 | rp_rep | blocks/rp_rep.tcl | replica column: `rows` = 16 real gain cells (lib/gcarray.tcl, `rows` x 1 with dummy rows/columns), every line tied (below) | RBLREP RWLREP VDD VSS |
 | rp_sae | blocks/rp_sae.tcl | replica load CREP (nfet gate 4/3), N1 = NOR2(RBLREP, PC) (RBLREP pfet 0.42/0.15 in series with PC pfet 2, nfets 1 and 0.42 in parallel), ISO = NOT N1 (2/1), SAE = NOT ISO (4/2), ISOB = NOT ISO (2/1) | RBLREP PC SAE ISO ISOB VDD VSS |
-| rp_iso | blocks/rp_iso.tcl | per input: transmission gate (nfet_01v8_lvt + pfet_01v8, ISOW 8), input precharge (IPREW 4), kick-compensation capacitor (nfet gate on the input, S/D on SAE, CHW 2 / CHL 1); every device `nf` = 2 fingers of W/2 | RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS |
+| rp_iso | blocks/rp_iso.tcl | per input: transmission gate (nfet_01v8_lvt + pfet_01v8, ISOW 8), input precharge (IPREW 4), kick-compensation capacitor (nfet gate on the input, S/D on SAE, CHW 0.84 / CHL 0.15 since session 6; was 2 / 1); every device `nf` = 2 fingers of W/2 | RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS |
 
 Every size of rp_blocks.spice is a generator parameter (names in each file's header), so a size change of the
 circuit is a parameter change in `signoff/cellsets/read_path.tsv`. Differences from the bench netlist, all on
