@@ -222,3 +222,12 @@ once on 8 cores): blk decks (schematic blocks, 6 two-cycle runs) ~4 min each, ex
 ~8-10 min each; the full form (120 runs) in ~14 min wall. `tests/t_93_read_path.sh`: 21 s (JOBS=4, nets built).
 The line-window screen (helper, 30 decks of 8 transients, 4 ngspice at once, loaded machine): ~3 min per deck.
 Cold read (-40 C, 20 runs, 5 processes): ~2.5 min schematic blocks, ~5 min extracted blocks.
+## `make test` on 2 pinned cores, session 6 (2026-12-16; the other 6 cores busy with read-path benches)
+Clean clone of 0bb0307, `taskset -c 6,7 env JOBS=2 bash .ci/run`, the other six cores running the read-path
+extracted-block benches (10 ngspice) for most of the run, so memory bandwidth was shared: t_10 243 s, t_12 61,
+t_15 1, t_18 307 (faults.sh now runs its scripts JOBS at a time; no gain on 2 cores: the scripts are themselves
+parallel), t_20-t_54 ~100 together, t_60 116, **t_62 1364** (retention short form: 6 column decks of 20 MC
+transients each, sch and rcx, plus read thresholds and the planted fault, two at a time). Through t_62: 2185 s,
+36 min. **The 20-minute aim of issue #7 is missed**; t_62 alone is over it on these two cores. The figure that
+would cut it most: the retention short form's schematic decks (half of t_62) reduced to fewer seeds, or the
+write prologue shortened as in "Full set, session 6" above (80 % of each transient's time points).
