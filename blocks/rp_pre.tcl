@@ -1,5 +1,5 @@
 # Read bit-line PMOS precharge (issue #9 items 1 and 8; benches/read_path/rp_blocks.spice rp_pre;
-# docs/read_path.md "Precharge level"). One pfet_01v8 between VDD and RBL, gate PCB (low = precharge): RBL
+# docs/read_path.md "Session 6"). One pfet_01v8 between VDD and RBL, gate PCB (low = precharge): RBL
 # charges to VDD, above the level at which unselected fresh '1' cells clamp a line being read (an NMOS
 # precharge stops at VDD - Vtn(body), below it at 1.62 V). Drawn by the read-path row engine
 # (blocks/rp_rows.tcl): one p row with a dummy at both ends, n+ tap strip in the nwell, closed p+ guard ring

@@ -3,7 +3,7 @@
 * generated from (one parameter set; the fixed values here are checked against those rows).
 * rp_pre: PMOS precharge of one read bit line to VDD. Gate PCB low = precharge. (An NMOS precharge leaves RBL at
 * VDD - Vtn(body), at or below the level at which the unselected fresh '1' cells clamp a line being read: the read
-* window at ss 1.62 V was then 67 mV at best; to VDD it is ~460 mV; docs/read_path.md "Precharge level".)
+* window at ss 1.62 V was then 67 mV at best; to VDD it is ~460 mV; docs/read_path.md "Session 6".)
 .subckt rp_pre RBL PCB VDD VSS
 XM1 RBL PCB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@PREW@ nf=1 m=1
 .ends rp_pre

@@ -26,6 +26,14 @@ foreach c $cells { if {![file readable $O(-extdir)/$c/${c}_rcx.spice]} { die "no
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set conds {}
 foreach t $O(-temps) { foreach v $O(-vdds) { lappend conds [list $t $v] } }
+# the extracted subcircuits' port lists (Magic's order), read once; the ext decks connect the blocks by port name
+set EP [dict create]
+foreach x $O(-extcells) {
+  set f [open $O(-extdir)/$x/${x}_rcx.spice]
+  foreach l [split [read $f] \n] { if {[string match -nocase ".subckt $x *" $l]} { dict set EP $x [lrange $l 2 end]; break } }
+  close $f
+  if {![dict exists $EP $x]} { die "no .subckt $x in $O(-extdir)/$x/${x}_rcx.spice" }
+}
 set dirs {}
 foreach kind $O(-kinds) {
   foreach c $O(-corners) {
@@ -51,19 +59,13 @@ foreach kind $O(-kinds) {
       set txt [string cat [string range $txt 0 $a-1] "* read-path blocks: extracted layouts ($O(-extcells)), the others as drawn in rp_blocks.spice\n" $inc [string range $txt [expr {$b + 13}] end]]
       # instance pins by NAME: the extracted subcircuit's port order is Magic's (e.g. a guard-ring VSS first), the
       # bench instance follows rp_blocks.spice; a port the schematic block lacks (rp_bleq's ring VSS) goes to vss
-      set SP [dict create]; set EP [dict create]
+      set SP [dict create]
       foreach l [split $sch \n] { if {[string match ".subckt *" $l]} { dict set SP [lindex $l 1] [lrange $l 2 end] } }
-      foreach x $O(-extcells) {
-        set f [open $O(-extdir)/$x/${x}_rcx.spice]
-        foreach l [split [read $f] \n] { if {[string match -nocase ".subckt $x *" $l]} { dict set EP $x [lrange $l 2 end]; break } }
-        close $f
-        if {![dict exists $EP $x]} { die "no .subckt $x in $O(-extdir)/$x/${x}_rcx.spice" }
-      }
       set n 0
       set out {}
       foreach l [split $txt \n] {
         set cn [expr {[string match "X*" $l] && ![catch {lindex $l end} x] ? $x : ""}]
-        if {[string match "X*" $l] && $cn in $O(-extcells) && $cn ne "rp_rep" && [dict exists $SP $cn]} {
+        if {$cn in $O(-extcells) && [dict exists $SP $cn]} {
           set pm [dict create]
           foreach port [dict get $SP $cn] net [lrange $l 1 end-1] { dict set pm [string toupper $port] $net }
           set nets {}
