@@ -56,13 +56,16 @@ ALL_EXTRA += $(B)/measured/read_path.tsv
 #                            crossing with the sense amplifier's 3-sigma offset), build/reports/read_path_time.png (copied to docs/)
 #   make read-path-cold   -> build/reports/read_path_cold.tsv (-40 C, tt ss ff sf fs, 1.62 / 1.98 V, rcx)
 .PHONY: read-path-time read-path-cold
-RP_TIME_SEED ?= 33
+# the worst retention cell: by default the worst extracted seed of fs 85 C in docs/retention_seeds.tsv (the cell of the
+# Release 2 figure); RP_TIME_SEED=k overrides it
+RP_TIME_SEED ?=
 read-path-time: $(B)/reports/read_path_time.tsv
 $(B)/reports/read_path_time.tsv: $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice \
-    benches/read_path/rp_margin_time.sh benches/read_path/rp_time_png.tcl $(RP_SRC)
+    $(foreach c,rp_pre rp_bleq rp_ref rp_rep rp_sae rp_iso,$(B)/extract/$(c)/$(c)_rcx.spice) docs/retention_seeds.tsv \
+    benches/read_path/rp_margin_time.sh benches/read_path/rp_time_png.tcl benches/read_path/rp_ext.tcl $(RP_SRC)
 	@mkdir -p $(@D)
-	@SEED=$(RP_TIME_SEED) benches/read_path/rp_margin_time.sh $(RP)/time $(B)/extract/gca_col16/gca_col16_rcx.spice \
-	  $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice
+	@$(if $(RP_TIME_SEED),SEED=$(RP_TIME_SEED)) JOBS=$(RP_JOBS) EXTDIR=$(B)/extract benches/read_path/rp_margin_time.sh $(RP)/time \
+	  $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice
 	@cp $(RP)/time/crossing.tsv $(B)/reports/read_path_time_cross.tsv
 	@tclsh benches/read_path/rp_time_png.tcl $(RP)/time/margin.tsv 8.6 \
 	  $$(awk -F'\t' '$$2=="a0" && $$3 !~ />/ {print $$3}' $(RP)/time/retention.tsv | sort -g | head -1) $(B)/reports/read_path_time.png
