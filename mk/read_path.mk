@@ -6,8 +6,9 @@
 #                            (per condition), build/reports/read_path_runs.tsv (every run)
 #   make read-path-short  CI form: rcx, tt ss ff at 85 C 1.62 V, the two stored states of the full form (a weak '0' over a
 #                         '0' background, a '1' over fresh '1's) -> build/measured/read_path_short.tsv
-#   make read-path-mc     reference spread with 1/2/4 equalizers, N = RP_MC_N fixed seeds from 1, tt ss ff sf fs
-#                         (27 C, 1.8 V; rcx column) -> build/reports/read_path_mc.tsv
+#   make read-path-mc     reference spread with 1/2/4 equalizers (schematic blocks) and the extracted blocks (4x),
+#                         N = RP_MC_N fixed seeds from 1, tt ss ff sf fs (27 C, 1.8 V; rcx column), sampled at
+#                         RP_MC_TS ns after the word line -> build/reports/read_path_mc.tsv
 RP := $(B)/rp
 RP_SA := sa_strongarm
 RP_JOBS ?= $(or $(JOBS),2)
@@ -42,10 +43,12 @@ $(B)/measured/read_path_short.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spic
 	  -colrcx $(RP)/net/col_rcx.spice -sarcx $(RP)/net/sa_rcx.spice \
 	  -states "$(RP_STATES)" -jobs $(RP_JOBS) -measured $@
 read-path-mc: $(B)/reports/read_path_mc.tsv
-$(B)/reports/read_path_mc.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice benches/read_path/rp_mc.tcl benches/read_path/rp_mc_sum.tcl $(RP_SRC)
+RP_MC_TS ?= 0.8 1.0 1.25 1.5 2.0
+$(B)/reports/read_path_mc.tsv: $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice benches/read_path/rp_mc.tcl benches/read_path/rp_mc_sum.tcl $(RP_SRC) \
+    $(foreach c,rp_pre rp_ref rp_iso,$(B)/extract/$(c)/$(c)_rcx.spice)
 	@mkdir -p $(@D)
 	@for c in tt ss ff sf fs; do tclsh benches/read_path/rp_mc.tcl -col $(RP)/net/col_rcx.spice -sa $(RP)/net/sa_rcx.spice \
-	  -out $(RP)/mc -corner $$c -n $(RP_MC_N) || exit 1; done
+	  -out $(RP)/mc -corner $$c -n $(RP_MC_N) -ext $(B)/extract -ts "$(RP_MC_TS)" || exit 1; done
 	@tclsh benches/read_path/rp_mc_sum.tcl $(RP)/mc/mc_tt.tsv $(RP)/mc/mc_ss.tsv $(RP)/mc/mc_ff.tsv $(RP)/mc/mc_sf.tsv $(RP)/mc/mc_fs.tsv > $@.tmp && mv $@.tmp $@
 # The full form is part of `make` (ALL_EXTRA); its read_cycle / read_margin rows (schematic blocks on the extracted
 # column) are a report: the rows held by the specification check are the extracted-block ones of mk/rp_layout.mk
