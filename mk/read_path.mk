@@ -62,6 +62,8 @@ ALL_EXTRA += $(B)/measured/read_path.tsv
 # the worst retention cell: by default the worst extracted seed of fs 85 C in docs/retention_seeds.tsv (the cell of the
 # Release 2 figure); RP_TIME_SEED=k overrides it
 RP_TIME_SEED ?=
+# the plot's time axis (us): the '0' fails near 100 us, the window runs to 500 us
+RP_TIME_XMAX ?= 200
 read-path-time: $(B)/reports/read_path_time.tsv
 $(B)/reports/read_path_time.tsv: $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice \
     $(foreach c,rp_pre rp_bleq rp_ref rp_rep rp_sae rp_iso,$(B)/extract/$(c)/$(c)_rcx.spice) docs/retention_seeds.tsv \
@@ -71,7 +73,7 @@ $(B)/reports/read_path_time.tsv: $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP
 	  $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice
 	@cp $(RP)/time/crossing.tsv $(B)/reports/read_path_time_cross.tsv
 	@tclsh benches/read_path/rp_time_png.tcl $(RP)/time/margin.tsv 8.6 \
-	  $$(awk -F'\t' '$$2=="a0" && $$3 !~ />/ {print $$3}' $(RP)/time/retention.tsv | sort -g | head -1) $(B)/reports/read_path_time.png
+	  $$(awk -F'\t' '$$2=="a0" && $$3 !~ />/ {print $$3}' $(RP)/time/retention.tsv | sort -g | head -1) $(B)/reports/read_path_time.png $(RP_TIME_XMAX)
 	@cp $(RP)/time/retention.tsv $(B)/reports/read_path_time_retention.tsv
 	@cp $(RP)/time/margin.tsv $@
 read-path-cold: $(B)/reports/read_path_cold.tsv

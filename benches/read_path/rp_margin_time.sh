@@ -102,9 +102,9 @@ while [ $running -gt 0 ]; do wait -n || fail=1; running=$((running-1)); done
 # every time x state of the ext kind must have a result
 awk -F'\t' 'NR>1 && ($7=="-" || $8=="-") { print "rp_margin_time: no extracted-block result for VDD " $3 " t " $4 " us data " $5 > "/dev/stderr"; bad=1 } END { exit bad }' "$w/margin.tsv" || exit 1
 # crossing with the 3-sigma offset (linear interpolation between the times; censored if not reached; a wrong
-# read or a missing figure counts as below the offset)
+# read counts with its own differential if that is <= 0, else as 0; a missing figure as -1 V)
 cross() {  # $1 = ok column, $2 = margin column
-  awk -F'\t' -v off=$OFFSET_MV -v oc=$1 -v mc=$2 'NR>1 { k=$3" "$5; n[k]++; t[k,n[k]]=$4; m[k,n[k]]=($oc==1 && $mc ~ /^-?[0-9.]+$/ ? $mc : -1e3) }
+  awk -F'\t' -v off=$OFFSET_MV -v oc=$1 -v mc=$2 'NR>1 { k=$3" "$5; n[k]++; t[k,n[k]]=$4; m[k,n[k]]=($mc ~ /^-?[0-9.]+$/ ? ($oc==1 ? $mc : ($mc < 0 ? $mc : 0)) : -1e3) }
     END { for (k in n) { split(k, a, " "); r = ">" t[k,n[k]];
         for (i = 1; i <= n[k]; i++) if (m[k,i] < off) { r = (i == 1 ? "0" : sprintf("%.1f", t[k,i-1] + (t[k,i]-t[k,i-1])*(m[k,i-1]-off)/(m[k,i-1]-m[k,i]))); break }
         printf "%s\t%s\t%s\n", a[1], a[2], r } }' "$w/margin.tsv" | sort
