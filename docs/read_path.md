@@ -1,8 +1,9 @@
 # Read path: precharge, reference generator, replica sense enable (issue #9 items 1-3, 5, 6)
 
-Status (session 6): **PMOS precharge to VDD; every read right with every block extracted (60/60, read_margin >=
-188.3 mV, read_cycle <= 5.28 ns)**, section "Session 6". The text from "Session 5" on describes the earlier NMOS-
-precharge circuit and is kept as history.
+Status (session 7): **the session-6 circuit re-measured on the extracted blocks, section "Session 7" (in progress
+on branch rp-char; figures there as measured).** The session-6 section describes the same circuit (its figures are
+reproduced at sf, 7.3); the text from "Session 5" on describes the earlier NMOS-precharge circuit: **its tables are
+history**, kept for the record, and do not describe the current read path.
 
 Earlier status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
 0.19, main 88485ee; re-merged with main 444c439, whose column extraction is the same within 0.01 fF on two supply
@@ -18,6 +19,85 @@ Regenerate: `make read-path` (full form, part of `make`; rows `read_cycle` and `
 netlists; sizes are the `@NAME@` placeholders, their values in `rp_deck.tcl`'s `set S [dict create ...]`),
 `rp_deck.tcl` (deck generator), `rp_run.tcl` (runs and evaluation), `rp_margin_time.sh` + `rp_time_png.tcl`,
 `rp_mc.tcl` + `rp_mc_sum.tcl`, `mk/read_path.mk`.
+
+## Session 7 (2026-12-16, branch rp-char): the session-6 circuit re-measured (issue #9 items 2, 3, 5, 6)
+
+Circuit: main d29dbc6 = the session-6 read path (PMOS precharge W 4 to VDD, reference pull-up EQPW 2, reference read
+L 0.45, rp_iso kick capacitor 0.84/0.15), every size from `signoff/cellsets/read_path.tsv`; nothing retuned here.
+Every figure below is on the **extracted 16-row column and extracted sense amplifier**; "ext" = every read-path
+block extracted (C + R, `rp_ext.tcl`, the figure held against a limit), "sch" = the same bench with the
+`rp_blocks.spice` schematic blocks (printed beside, not held). Benches unchanged except where said
+(`rp_margin_time.sh` and `rp_mc.tcl` were brought to the session-6 circuit, below). Machine loaded (load 10-20 from
+other helpers), 2 ngspice processes at a time on cores 2-7.
+
+### 7.1 Read margin over time since the write, worst retention cell (item 6)
+
+`make read-path-time` (`rp_margin_time.sh`, changed this session: the read now runs through `rp_ext.tcl`, extracted
+blocks and schematic blocks beside; the default seed is the worst extracted seed of the condition in
+`docs/retention_seeds.tsv`; window 500 us). Condition fs 85 C (Release 2's worst), VDD 1.62 and 1.98 V, **seed 31**:
+the worst of the 40 extracted seeds at fs 85 C 1.98 V (Release 2's 24.3 us cell; this run reproduces it: voltage
+retention of its '0' 24.3 us at 1.98 V). Retention bench of docs/retention.md unchanged (active hold, neighbours
+written the adverse data, WWL -0.24 V, max step 1 us); the worst-bias cells' storage nodes ('0' with WBL at VDD,
+'1' with WBL at 0) at t = 0 ... 500 us after their own t0 are set as the selected cell's level in the full read bench
+('0' over a '0' background at 0.8 V, '1' over fresh '1's at VDD + 0.25 V). Margin = differential at the latch inputs
+at SAE, signed towards the right answer; the crossing with the SA's 3-sigma offset (8.6 mV, docs/sa.md) is the
+read-limited retention (linear between the sampled times; a refinement at 100-116 us is in 7.1b).
+
+![read margin over time](read_path_time.png)
+
+| VDD | t (us) | SN '0' (V) | margin '0' ext (mV) | sch | SN '1' (V) | margin '1' ext (mV) | sch |
+|---|---|---|---|---|---|---|---|
+| 1.62 | 0 | 0.4590 | 293.3 | 193.9 | 1.8108 | 490.8 | 630.2 |
+| 1.62 | 2 | 0.5384 | 293.3 | 194.1 | 1.6525 | 408.9 | 600.0 |
+| 1.62 | 5 | 0.5632 | 293.3 | 194.1 | 1.6249 | 388.5 | 594.0 |
+| 1.62 | 10 | 0.6040 | 293.4 | 193.9 | 1.6045 | 372.1 | 587.5 |
+| 1.62 | 15 | 0.6442 | 293.2 | 194.1 | 1.5929 | 362.0 | 584.4 |
+| 1.62 | 20 | 0.6837 | 293.1 | 193.9 | 1.5847 | 354.1 | 581.6 |
+| 1.62 | 25 | 0.7225 | 293.0 | 193.5 | 1.5786 | 348.9 | 579.6 |
+| 1.62 | 30 | 0.7607 | 292.2 | 192.7 | 1.5736 | 344.4 | 578.2 |
+| 1.62 | 40 | 0.8352 | 289.6 | 188.8 | 1.5661 | 337.2 | 575.6 |
+| 1.62 | 50 | 0.9073 | 282.0 | 178.1 | 1.5605 | 331.6 | 573.0 |
+| 1.62 | 75 | 1.0774 | 207.9 | 71.9 | 1.5512 | 322.4 | 569.0 |
+| 1.62 | 100 | 1.2340 | 53.2 | **-163.8 (wrong)** | 1.5455 | 316.3 | 567.3 |
+| 1.62 | 150 | 1.5096 | **-284.0 (wrong)** | **-640.7 (wrong)** | 1.5387 | 309.4 | 563.7 |
+| 1.62 | 200 | 1.6196 | **-405.6 (wrong)** | **-795.6 (wrong)** | 1.5352 | 306.0 | 562.6 |
+| 1.62 | 300 | 1.6200 | **-406.0 (wrong)** | **-795.9 (wrong)** | 1.5319 | 302.3 | 560.4 |
+| 1.62 | 500 | 1.6200 | **-406.0 (wrong)** | **-795.9 (wrong)** | 1.5303 | 300.7 | 560.5 |
+| 1.98 | 0 | 0.5195 | 327.6 | 233.1 | 2.1860 | 475.0 | 615.2 |
+| 1.98 | 2 | 0.6185 | 327.6 | 233.1 | 2.0084 | 432.3 | 593.0 |
+| 1.98 | 5 | 0.6465 | 327.6 | 233.1 | 1.9808 | 424.1 | 589.6 |
+| 1.98 | 10 | 0.6925 | 327.5 | 233.0 | 1.9605 | 417.4 | 586.4 |
+| 1.98 | 15 | 0.7376 | 327.3 | 232.7 | 1.9488 | 412.9 | 584.8 |
+| 1.98 | 20 | 0.7820 | 326.5 | 232.1 | 1.9407 | 409.7 | 583.8 |
+| 1.98 | 25 | 0.8255 | 326.1 | 230.9 | 1.9345 | 407.0 | 581.7 |
+| 1.98 | 30 | 0.8683 | 325.0 | 228.9 | 1.9296 | 405.4 | 581.4 |
+| 1.98 | 40 | 0.9518 | 318.7 | 219.2 | 1.9220 | 402.3 | 580.2 |
+| 1.98 | 50 | 1.0324 | 300.5 | 194.1 | 1.9165 | 399.8 | 579.6 |
+| 1.98 | 75 | 1.2223 | 190.2 | 30.5 | 1.9072 | 395.6 | 578.6 |
+| 1.98 | 100 | 1.3970 | 29.8 | **-222.4 (wrong)** | 1.9014 | 393.7 | 577.4 |
+| 1.98 | 150 | 1.7052 | **-283.2 (wrong)** | **-683.2 (wrong)** | 1.8948 | 390.6 | 576.0 |
+| 1.98 | 200 | 1.9532 | **-508.8 (wrong)** | **-943.0 (wrong)** | 1.8913 | 388.3 | 575.6 |
+| 1.98 | 300 | 1.9800 | **-529.4 (wrong)** | **-969.2 (wrong)** | 1.8881 | 387.3 | 574.7 |
+| 1.98 | 500 | 1.9800 | **-529.4 (wrong)** | **-969.2 (wrong)** | 1.8865 | 386.4 | 574.4 |
+
+| VDD | read-limited retention '0' ext (us) | sch blocks | '1' ext / sch | voltage criterion, same cell ('0' / '1') | read-current criterion, same cell ('0' / '1', retention bench) | Release 2 figure |
+|---|---|---|---|---|---|---|
+| 1.62 | **106.6** | 81.7 | >500 / >500 | 29.8 / >500 us | 75.9 / >500 us | - |
+| 1.98 | **103.4** | 77.2 | >500 / >500 | **24.3** / >500 us | 107.3 / >500 us | **24.3 us** (fs 85 C 1.98 V, worst of 40, '0') |
+
+- **The read does not limit retention: the storage-node (voltage) criterion does, by 4x.** The worst cell's '0'
+  fails its voltage criterion (V0w + 0.3 V) at 24.3 us (1.98 V) and 29.8 us (1.62 V); the real read path still
+  reads it right with >= 289 mV (1.62 V) / >= 318 mV (1.98 V) at 40 us, and with 53.2 / 29.8 mV at 100 us; it reads
+  it wrong from ~103-107 us (SN 1.28 V at 1.62 V, 1.42 V at 1.98 V). Worst: **1.98 V, 103.4 us** extracted (77.2 us
+  with the schematic blocks, whose reference sits lower; see 7.3).
+- The '0' margin is flat (293 / 328 mV) until SN reaches ~0.9 V (50 us), then falls ~1 mV per mV of SN.
+- The '1' margin falls from 491 to 300 mV (1.62 V) over 500 us, 80 % of it in the first 10 us (the release kick
+  lost), and is censored: **>500 us** at both supplies; the '1' also never fails its voltage criterion in the window.
+- Session 5 (NMOS precharge, seed 33): '1' margin 52-114 mV at 1.62 V; now 300-491 mV.
+- The retention bench's read-current criterion (quasi-static DC read current against Iref) gives 75.9 us (1.62 V) and
+  107.3 us (1.98 V) for the same cell: the real read (103-107 us) agrees at 1.98 V and is later at 1.62 V.
+
+<!-- session 7 sections continue -->
 
 ## Session 6 (2026-12-16): the precharge is a PMOS to VDD
 
