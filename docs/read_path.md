@@ -97,6 +97,55 @@ read-limited retention (linear between the sampled times; a refinement at 100-11
 - The retention bench's read-current criterion (quasi-static DC read current against Iref) gives 75.9 us (1.62 V) and
   107.3 us (1.98 V) for the same cell: the real read (103-107 us) agrees at 1.98 V and is later at 1.62 V.
 
+### 7.2 Reference spread, fixed-seed Monte Carlo with 1, 2 and 4 equalizers (item 1)
+
+`make read-path-mc` (`rp_mc.tcl`, changed this session: it took its sizes from a `set S [dict create ...]` list that
+rp_deck.tcl no longer has, so the old script would have run with every `@NAME@` unfilled; it now takes the block text
+from rp_deck.tcl, i.e. from `signoff/cellsets/read_path.tsv`, samples at several times, and adds a fourth path with
+the **extracted** rp_pre, rp_ref and rp_iso). Models CORNER_mm (every device its own mismatch draw, the global corner
+fixed), **seeds 1..40** (`setseed k; mc_source`), 27 C, 1.8 V; each path has its own extracted reference column (16
+weak '0's), PMOS precharge, rp_ref with 1 / 2 / 4 equalizers (schematic blocks; only the 4-unit block is drawn, so
+only it has an extracted path), and the latch side (TG on, kick capacitors, latch in reset). One read from idle;
+SNref and RBL_ref sampled 1.25 / 1.5 / 2.0 ns after the reference word line (the replica delay at 27 C 1.8 V is
+1.4-2.0 ns over the corners, 7.4). All five corners, N = 40 each (`build/reports/read_path_mc.tsv`):
+
+| corner | reference path | n | SNref mean (V) | SNref sigma (mV) | RBL_ref at 1.25 ns: mean (V) / sigma (mV) | at 1.5 ns | at 2.0 ns |
+|---|---|---|---|---|---|---|---|
+| tt | 1 equalizer, sch | 40 | 0.9566 | 6.53 | 1.5499 / 4.05 | 1.5000 / 4.80 | 1.4027 / 6.24 |
+| tt | 2 equalizers, sch | 40 | 0.9447 | 8.21 | 1.5563 / 4.95 | 1.5076 / 5.86 | 1.4126 / 7.58 |
+| tt | 4 equalizers, sch | 40 | 0.9440 | 8.56 | 1.5628 / 5.19 | 1.5153 / 6.15 | 1.4226 / 7.99 |
+| tt | **4 equalizers, extracted** | 40 | 1.2743 | 5.22 | 1.4251 / 7.18 | 1.3561 / 8.54 | 1.2202 / 11.27 |
+| ss | 1 equalizer, sch | 40 | 0.9917 | 6.51 | 1.5864 / 3.41 | 1.5433 / 4.06 | 1.4587 / 5.30 |
+| ss | 2 equalizers, sch | 40 | 0.9803 | 8.29 | 1.5912 / 4.13 | 1.5489 / 4.89 | 1.4661 / 6.38 |
+| ss | 4 equalizers, sch | 40 | 0.9799 | 8.35 | 1.5963 / 4.56 | 1.5551 / 5.42 | 1.4742 / 7.08 |
+| ss | **4 equalizers, extracted** | 40 | 1.3105 | 5.04 | 1.4847 / 6.00 | 1.4270 / 7.14 | 1.3129 / 9.45 |
+| ff | 1 equalizer, sch | 40 | 0.9206 | 6.65 | 1.5076 / 4.62 | 1.4501 / 5.45 | 1.3390 / 7.02 |
+| ff | 2 equalizers, sch | 40 | 0.9082 | 8.32 | 1.5160 / 5.49 | 1.4600 / 6.47 | 1.3517 / 8.31 |
+| ff | 4 equalizers, sch | 40 | 0.9073 | 8.50 | 1.5238 / 5.93 | 1.4692 / 7.00 | 1.3636 / 9.00 |
+| ff | **4 equalizers, extracted** | 40 | 1.2375 | 5.33 | 1.3604 / 8.26 | 1.2796 / 9.78 | 1.1253 / 11.85 |
+| sf | 1 equalizer, sch | 40 | 0.9155 | 6.58 | 1.5306 / 4.11 | 1.4773 / 4.87 | 1.3735 / 6.33 |
+| sf | 2 equalizers, sch | 40 | 0.9050 | 8.25 | 1.5359 / 4.97 | 1.4837 / 5.87 | 1.3817 / 7.61 |
+| sf | 4 equalizers, sch | 40 | 0.9049 | 8.33 | 1.5420 / 5.44 | 1.4908 / 6.44 | 1.3911 / 8.36 |
+| sf | **4 equalizers, extracted** | 40 | 1.2365 | 5.20 | 1.4012 / 7.46 | 1.3275 / 8.92 | 1.1822 / 11.59 |
+| fs | 1 equalizer, sch | 40 | 0.9940 | 6.44 | 1.5729 / 4.00 | 1.5270 / 4.74 | 1.4372 / 6.16 |
+| fs | 2 equalizers, sch | 40 | 0.9808 | 8.21 | 1.5804 / 4.90 | 1.5358 / 5.78 | 1.4486 / 7.45 |
+| fs | 4 equalizers, sch | 40 | 0.9795 | 8.43 | 1.5876 / 5.06 | 1.5443 / 6.01 | 1.4595 / 7.85 |
+| fs | **4 equalizers, extracted** | 40 | 1.3084 | 5.22 | 1.4503 / 6.95 | 1.3860 / 8.26 | 1.2597 / 10.82 |
+
+- **Duplicating the equalizer does not reduce the reference spread in this topology.** SNref sigma is 6.4-6.6 mV with
+  one unit, 8.1-8.3 mV with two, 8.3-8.6 mV with four at every corner (a 40-sample sigma is known to about +/-11 %,
+  and the corners reuse the same seeds, so the five rows are not independent: the rise from 1 to 2 units is at the
+  edge of significance, the absence of a fall is not). RBL_ref sigma follows SNref (schematic 4-8 mV from 1.25 to
+  2.0 ns). The equalizers set node E, and SNref is written from E through the reference cell's own write device and
+  read through its own read device: their mismatch (release kick, pass level; read current) is not averaged by
+  paralleling equalizers, as session 4 found for the older circuit (not isolated device by device here). More units
+  also lower the mean (SNref 0.957 -> 0.944 V at tt: the stiffer E takes back part of the write device's release kick).
+- **Extracted reference (the one held): SNref sigma 5.0-5.3 mV, RBL_ref sigma 6.0-8.3 mV at 1.25 ns, 7.1-9.8 mV at
+  1.5 ns, 9.5-11.9 mV at 2.0 ns (worst ff)**; 3 sigma at the sensing instant (1.4-2.0 ns) 25-36 mV. The extracted
+  SNref sits 0.30-0.33 V above the schematic one (1.24-1.31 V against 0.90-0.99 V), as in session 6, and RBL_ref falls
+  faster (1.36 V against 1.52 V at tt 1.5 ns).
+- Worst: RBL_ref 3 sigma **35.6 mV** (ff, extracted, 2.0 ns); at the ff replica delay (~1.4 ns, 7.4) ~28 mV.
+
 <!-- session 7 sections continue -->
 
 ## Session 6 (2026-12-16): the precharge is a PMOS to VDD
