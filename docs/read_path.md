@@ -41,7 +41,9 @@ written the adverse data, WWL -0.24 V, max step 1 us); the worst-bias cells' sto
 '1' with WBL at 0) at t = 0 ... 500 us after their own t0 are set as the selected cell's level in the full read bench
 ('0' over a '0' background at 0.8 V, '1' over fresh '1's at VDD + 0.25 V). Margin = differential at the latch inputs
 at SAE, signed towards the right answer; the crossing with the SA's 3-sigma offset (8.6 mV, docs/sa.md) is the
-read-limited retention (linear between the sampled times; a refinement at 100-116 us is in 7.1b).
+read-limited retention (linear between the sampled times). Refinement (extracted blocks only, the same seed and
+  bench, t = 100 104 108 112 116 us, `KINDS=ext HOLD=120 TIMES=...`): '0' margin 53.2 / 25.1 / -3.6 (wrong) / -31.7 /
+  -59.9 mV at 1.62 V, 29.8 / 3.5 (wrong) / -23.1 / -49.1 / -75.0 mV at 1.98 V: crossings 106.3 and 102.8 us.
 
 ![read margin over time](read_path_time.png)
 
@@ -82,17 +84,17 @@ read-limited retention (linear between the sampled times; a refinement at 100-11
 
 | VDD | read-limited retention '0' ext (us) | sch blocks | '1' ext / sch | voltage criterion, same cell ('0' / '1') | read-current criterion, same cell ('0' / '1', retention bench) | Release 2 figure |
 |---|---|---|---|---|---|---|
-| 1.62 | **106.6** | 81.7 | >500 / >500 | 29.8 / >500 us | 75.9 / >500 us | - |
-| 1.98 | **103.4** | 77.2 | >500 / >500 | **24.3** / >500 us | 107.3 / >500 us | **24.3 us** (fs 85 C 1.98 V, worst of 40, '0') |
+| 1.62 | **106.3** (106.6 on the coarse grid) | 81.7 | >500 / >500 | 29.8 / >500 us | 75.9 / >500 us | - |
+| 1.98 | **102.8** (103.4 on the coarse grid) | 77.2 | >500 / >500 | **24.3** / >500 us | 107.3 / >500 us | **24.3 us** (fs 85 C 1.98 V, worst of 40, '0') |
 
 - **The read does not limit retention: the storage-node (voltage) criterion does, by 4x.** The worst cell's '0'
   fails its voltage criterion (V0w + 0.3 V) at 24.3 us (1.98 V) and 29.8 us (1.62 V); the real read path still
   reads it right with >= 289 mV (1.62 V) / >= 318 mV (1.98 V) at 40 us, and with 53.2 / 29.8 mV at 100 us; it reads
-  it wrong from ~103-107 us (SN 1.28 V at 1.62 V, 1.42 V at 1.98 V). Worst: **1.98 V, 103.4 us** extracted (77.2 us
-  with the schematic blocks, whose reference sits lower; see 7.3).
+  it wrong from 104 us (1.98 V, SN 1.42 V: +3.5 mV at the latch, the losing output rises) and 108 us (1.62 V, SN
+  1.28 V). Worst: **1.98 V, 102.8 us** extracted (77.2 us with the schematic blocks, whose reference sits lower; 7.3).
 - The '0' margin is flat (293 / 328 mV) until SN reaches ~0.9 V (50 us), then falls ~1 mV per mV of SN.
-- The '1' margin falls from 491 to 300 mV (1.62 V) over 500 us, 80 % of it in the first 10 us (the release kick
-  lost), and is censored: **>500 us** at both supplies; the '1' also never fails its voltage criterion in the window.
+- The '1' margin falls from 491 to 301 mV (1.62 V) over 500 us, 119 of the 190 mV in the first 10 us (the release
+  kick lost), and is censored: **>500 us** at both supplies; the '1' also never fails its voltage criterion in the window.
 - Session 5 (NMOS precharge, seed 33): '1' margin 52-114 mV at 1.62 V; now 300-491 mV.
 - The retention bench's read-current criterion (quasi-static DC read current against Iref) gives 75.9 us (1.62 V) and
   107.3 us (1.98 V) for the same cell: the real read (103-107 us) agrees at 1.98 V and is later at 1.62 V.
@@ -139,7 +141,7 @@ SNref and RBL_ref sampled 1.25 / 1.5 / 2.0 ns after the reference word line (the
   2.0 ns). The equalizers set node E, and SNref is written from E through the reference cell's own write device and
   read through its own read device: their mismatch (release kick, pass level; read current) is not averaged by
   paralleling equalizers, as session 4 found for the older circuit (not isolated device by device here). More units
-  also lower the mean (SNref 0.957 -> 0.944 V at tt: the stiffer E takes back part of the write device's release kick).
+  also lower the mean (SNref 0.957 -> 0.944 V at tt; cause not isolated).
 - **Extracted reference (the one held): SNref sigma 5.0-5.3 mV, RBL_ref sigma 6.0-8.3 mV at 1.25 ns, 7.1-9.8 mV at
   1.5 ns, 9.5-11.9 mV at 2.0 ns (worst ff)**; 3 sigma at the sensing instant (1.4-2.0 ns) 25-36 mV. The extracted
   SNref sits 0.30-0.33 V above the schematic one (1.24-1.31 V against 0.90-0.99 V), as in session 6, and RBL_ref falls
