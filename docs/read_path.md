@@ -148,6 +148,254 @@ SNref and RBL_ref sampled 1.25 / 1.5 / 2.0 ns after the reference word line (the
   faster (1.36 V against 1.52 V at tt 1.5 ns).
 - Worst: RBL_ref 3 sigma **35.6 mV** (ff, extracted, 2.0 ns); at the ff replica delay (~1.4 ns, 7.4) ~28 mV.
 
+### 7.3-7.5 Full read on the extracted blocks: method
+
+`make rp-ext-bench` (`rp_ext.tcl`: every rp_* block extracted C + R, the extracted column and sense amplifier; the
+schematic blocks on the same column beside), tt ss ff sf fs x 27/85 C x VDD 1.62/1.8/1.98 V x the two held states ('0'
+= 0.9 V over a '0' background at 0.8 V, '1' = VDD over fresh '1's at VDD + 0.25 V), 60 two-cycle reads per view. Run
+here as one `rp_ext.tcl` invocation per corner with the make target's arguments (`-corners C -jobs 1`, same decks,
+build/rp/eb_C), to keep two ngspice processes on the shared machine. Figures per read from `rp_run.tcl -evalonly`
+(unchanged): right decision, differential at the latch inputs at SAE (signed), line levels at SAE, phases, energy.
+
+**Summary, per corner and temperature (worst over VDD and state; the rows `read_margin` and `read_cycle` of
+`build/measured/read_path_ext.tsv`)**: every one of the 60 reads right with the extracted blocks and with the
+schematic blocks (60/60 each).
+
+| corner | T (C) | read_margin ext (mV) | at | sch blocks | read_cycle ext (ns) | at | sch blocks | energy/read ext max (pJ) | sch |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 297.0 | 1.62 V '0' | 166.2 | 4.642 | 1.62 V '1' | 4.871 | 11.75 | 15.31 |
+| ss | 27 | 335.7 | 1.62 V '0' | 230.4 | 5.279 | 1.62 V '1' | 5.926 | 10.24 | 13.01 |
+| ff | 27 | 244.7 | 1.98 V '1' | 117.0 | 4.132 | 1.62 V '1' | 4.189 | 13.03 | 17.24 |
+| sf | 27 | 188.4 | 1.98 V '1' | 62.4 | 4.658 | 1.62 V '1' | 4.731 | 12.80 | 17.17 |
+| fs | 27 | 313.2 | 1.62 V '0' | 205.8 | 4.716 | 1.62 V '1' | 5.070 | 10.42 | 12.90 |
+| tt | 85 | 261.9 | 1.62 V '0' | 133.3 | 4.607 | 1.62 V '1' | 4.752 | 11.34 | 14.64 |
+| ss | 85 | 300.4 | 1.62 V '0' | 191.1 | 5.251 | 1.62 V '1' | 5.687 | 9.86 | 12.40 |
+| ff | 85 | 224.8 | 1.62 V '0' | 92.6 | 4.114 | 1.62 V '1' | 4.142 | 12.64 | 16.59 |
+| sf | 85 | 198.2 | 1.98 V '1' | 44.3 | 4.612 | 1.62 V '1' | 4.651 | 12.26 | 16.28 |
+| fs | 85 | 283.1 | 1.62 V '0' | 179.8 | 4.678 | 1.62 V '1' | 4.952 | 10.21 | 12.59 |
+
+Worst: **read_margin 188.4 mV** (sf 27 C 1.98 V, the '1'; limit 50 mV) extracted, 44.3 mV schematic blocks (sf 85 C
+1.62 V, '0'); **read_cycle 5.279 ns** (ss 27 C 1.62 V, '1'; limit 10 ns) extracted, 5.926 ns schematic blocks (same
+read). The session-6 figures are reproduced to 0.1 mV / 1 ps (same circuit, same decks). Per condition:
+
+| corner | T (C) | VDD | all right ext / sch | margin ext (mV) | sch | t_dev ext (ns) | sch | read_cycle ext (ns) | sch | energy/read ext (pJ) | sch |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.62 | yes / yes | 297.0 | 166.2 | 2.112 | 1.972 | 4.642 | 4.871 | 6.54 | 8.43 |
+| tt | 27 | 1.8 | yes / yes | 330.8 | 188.9 | 1.808 | 1.657 | 4.182 | 4.213 | 9.04 | 11.63 |
+| tt | 27 | 1.98 | yes / yes | 314.9 | 201.6 | 1.608 | 1.464 | 3.854 | 3.825 | 11.75 | 15.31 |
+| ss | 27 | 1.62 | yes / yes | 335.7 | 230.4 | 2.684 | 2.644 | 5.279 | 5.926 | 5.38 | 6.96 |
+| ss | 27 | 1.8 | yes / yes | 374.1 | 242.7 | 2.268 | 2.149 | 4.712 | 4.930 | 7.70 | 9.79 |
+| ss | 27 | 1.98 | yes / yes | 388.3 | 247.3 | 1.986 | 1.851 | 4.303 | 4.354 | 10.24 | 13.01 |
+| ff | 27 | 1.62 | yes / yes | 254.7 | 117.0 | 1.694 | 1.543 | 4.132 | 4.189 | 7.45 | 9.59 |
+| ff | 27 | 1.8 | yes / yes | 281.9 | 145.9 | 1.476 | 1.333 | 3.762 | 3.734 | 10.08 | 13.16 |
+| ff | 27 | 1.98 | yes / yes | 244.7 | 164.5 | 1.332 | 1.203 | 3.507 | 3.460 | 13.03 | 17.24 |
+| sf | 27 | 1.62 | yes / yes | 223.6 | 62.4 | 2.188 | 1.909 | 4.658 | 4.731 | 7.24 | 9.83 |
+| sf | 27 | 1.8 | yes / yes | 246.6 | 113.0 | 1.858 | 1.616 | 4.213 | 4.160 | 9.90 | 13.28 |
+| sf | 27 | 1.98 | yes / yes | 188.4 | 142.2 | 1.645 | 1.430 | 3.887 | 3.790 | 12.80 | 17.17 |
+| fs | 27 | 1.62 | yes / yes | 313.2 | 205.8 | 2.123 | 2.112 | 4.716 | 5.070 | 5.56 | 6.68 |
+| fs | 27 | 1.8 | yes / yes | 340.8 | 212.4 | 1.815 | 1.751 | 4.207 | 4.316 | 7.90 | 9.53 |
+| fs | 27 | 1.98 | yes / yes | 359.2 | 219.6 | 1.612 | 1.540 | 3.866 | 3.902 | 10.42 | 12.90 |
+| tt | 85 | 1.62 | yes / yes | 261.9 | 133.3 | 2.118 | 1.966 | 4.607 | 4.752 | 6.42 | 8.19 |
+| tt | 85 | 1.8 | yes / yes | 291.2 | 155.1 | 1.840 | 1.691 | 4.191 | 4.203 | 8.77 | 11.20 |
+| tt | 85 | 1.98 | yes / yes | 309.0 | 170.6 | 1.655 | 1.522 | 3.897 | 3.871 | 11.34 | 14.64 |
+| ss | 85 | 1.62 | yes / yes | 300.4 | 191.1 | 2.704 | 2.621 | 5.251 | 5.687 | 5.28 | 6.77 |
+| ss | 85 | 1.8 | yes / yes | 331.6 | 202.6 | 2.320 | 2.186 | 4.733 | 4.878 | 7.46 | 9.39 |
+| ss | 85 | 1.98 | yes / yes | 345.6 | 210.5 | 2.057 | 1.925 | 4.360 | 4.400 | 9.86 | 12.40 |
+| ff | 85 | 1.62 | yes / yes | 224.8 | 92.6 | 1.700 | 1.553 | 4.114 | 4.142 | 7.32 | 9.38 |
+| ff | 85 | 1.8 | yes / yes | 254.3 | 120.9 | 1.500 | 1.369 | 3.779 | 3.753 | 9.82 | 12.74 |
+| ff | 85 | 1.98 | yes / yes | 248.3 | 141.2 | 1.368 | 1.253 | 3.550 | 3.512 | 12.64 | 16.59 |
+| sf | 85 | 1.62 | yes / yes | 198.7 | 44.3 | 2.162 | 1.905 | 4.612 | 4.651 | 7.04 | 9.43 |
+| sf | 85 | 1.8 | yes / yes | 243.5 | 89.2 | 1.870 | 1.642 | 4.205 | 4.149 | 9.53 | 12.64 |
+| sf | 85 | 1.98 | yes / yes | 198.2 | 119.2 | 1.677 | 1.477 | 3.911 | 3.828 | 12.26 | 16.28 |
+| fs | 85 | 1.62 | yes / yes | 283.1 | 179.8 | 2.143 | 2.105 | 4.678 | 4.952 | 5.58 | 6.68 |
+| fs | 85 | 1.8 | yes / yes | 306.5 | 202.7 | 1.858 | 1.794 | 4.229 | 4.364 | 7.80 | 9.40 |
+| fs | 85 | 1.98 | yes / yes | 323.3 | 226.7 | 1.670 | 1.607 | 3.923 | 4.012 | 10.21 | 12.59 |
+
+### 7.3 Where RBL_ref sits between the '0' and '1' lines (item 1, continued)
+
+Line levels at the moment of sensing (SAE at VDD/2), extracted blocks; "ext latch" = what the latch inputs see:
+
+| corner | T (C) | VDD | RBL '0' (V) | RBL_ref at '0' read | RBL_ref at '1' read | RBL '1' | '0' line - ref (mV) | ref - '1' line (mV) | ext latch '0' / '1' (mV) | sch lines '0'-ref / ref-'1' (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.62 | 1.642 | 1.214 | 1.176 | 0.917 | 428 | 259 | 297.0 / 362.3 | 289 / 378 |
+| tt | 27 | 1.8 | 1.805 | 1.313 | 1.260 | 1.061 | 492 | 199 | 330.8 / 343.4 | 342 / 397 |
+| tt | 27 | 1.98 | 1.974 | 1.429 | 1.371 | 1.208 | 546 | 163 | 346.6 / 314.9 | 389 / 413 |
+| ss | 27 | 1.62 | 1.726 | 1.265 | 1.235 | 0.860 | 461 | 375 | 335.7 / 396.9 | 371 / 396 |
+| ss | 27 | 1.8 | 1.876 | 1.353 | 1.300 | 1.001 | 523 | 299 | 374.1 / 402.8 | 404 / 420 |
+| ss | 27 | 1.98 | 2.021 | 1.454 | 1.393 | 1.145 | 567 | 247 | 388.3 / 388.7 | 436 / 444 |
+| ff | 27 | 1.62 | 1.581 | 1.191 | 1.150 | 0.971 | 390 | 179 | 254.7 / 312.4 | 222 / 353 |
+| ff | 27 | 1.8 | 1.762 | 1.300 | 1.251 | 1.115 | 462 | 135 | 286.1 / 281.9 | 292 / 370 |
+| ff | 27 | 1.98 | 1.944 | 1.418 | 1.365 | 1.262 | 525 | 103 | 301.5 / 244.7 | 352 / 381 |
+| sf | 27 | 1.62 | 1.551 | 1.200 | 1.173 | 1.014 | 351 | 159 | 223.6 / 319.5 | 136 / 258 |
+| sf | 27 | 1.8 | 1.722 | 1.262 | 1.222 | 1.160 | 460 | 62 | 278.1 / 246.6 | 241 / 255 |
+| sf | 27 | 1.98 | 1.900 | 1.360 | 1.314 | 1.308 | 540 | 6 | 304.5 / 188.4 | 321 / 261 |
+| fs | 27 | 1.62 | 1.665 | 1.238 | 1.188 | 0.823 | 427 | 365 | 313.2 / 367.4 | 327 / 499 |
+| fs | 27 | 1.8 | 1.829 | 1.356 | 1.297 | 0.963 | 473 | 334 | 340.8 / 400.8 | 348 / 537 |
+| fs | 27 | 1.98 | 1.998 | 1.482 | 1.417 | 1.107 | 516 | 310 | 359.2 / 411.7 | 380 / 560 |
+| tt | 85 | 1.62 | 1.646 | 1.278 | 1.238 | 0.945 | 368 | 294 | 261.9 / 375.2 | 227 / 415 |
+| tt | 85 | 1.8 | 1.812 | 1.387 | 1.335 | 1.087 | 425 | 248 | 291.2 / 349.9 | 274 / 445 |
+| tt | 85 | 1.98 | 1.983 | 1.507 | 1.450 | 1.232 | 475 | 218 | 309.0 / 321.0 | 316 / 468 |
+| ss | 85 | 1.62 | 1.740 | 1.340 | 1.303 | 0.886 | 399 | 417 | 300.4 / 435.6 | 302 / 445 |
+| ss | 85 | 1.8 | 1.888 | 1.433 | 1.379 | 1.025 | 454 | 354 | 331.6 / 427.6 | 332 / 476 |
+| ss | 85 | 1.98 | 2.036 | 1.539 | 1.480 | 1.169 | 497 | 311 | 345.6 / 405.8 | 363 / 502 |
+| ff | 85 | 1.62 | 1.585 | 1.250 | 1.209 | 0.997 | 335 | 211 | 224.8 / 307.9 | 171 / 387 |
+| ff | 85 | 1.8 | 1.768 | 1.369 | 1.321 | 1.140 | 399 | 181 | 254.3 / 280.9 | 230 / 413 |
+| ff | 85 | 1.98 | 1.949 | 1.494 | 1.441 | 1.285 | 455 | 156 | 273.9 / 248.3 | 282 / 434 |
+| sf | 85 | 1.62 | 1.555 | 1.253 | 1.225 | 1.040 | 302 | 185 | 198.7 / 310.0 | 96 / 292 |
+| sf | 85 | 1.8 | 1.730 | 1.339 | 1.300 | 1.184 | 391 | 116 | 243.5 / 246.6 | 184 / 303 |
+| sf | 85 | 1.98 | 1.910 | 1.448 | 1.404 | 1.331 | 462 | 73 | 269.8 / 198.2 | 254 / 315 |
+| fs | 85 | 1.62 | 1.679 | 1.302 | 1.253 | 0.847 | 377 | 406 | 283.1 / 384.5 | 286 / 522 |
+| fs | 85 | 1.8 | 1.842 | 1.424 | 1.366 | 0.984 | 418 | 382 | 306.5 / 415.1 | 335 / 531 |
+| fs | 85 | 1.98 | 2.011 | 1.553 | 1.489 | 1.127 | 458 | 363 | 323.3 / 423.3 | 393 / 531 |
+
+- **'0' side: wide everywhere**: the '0' line is 302-567 mV above RBL_ref (least sf 85 C 1.62 V), 8-20x the extracted
+  reference's 3-sigma (25-36 mV, 7.2).
+- **'1' side: thin at sf and high VDD**: RBL_ref is only **6 mV** above the '1' line at sf 27 C 1.98 V, 62 mV at sf 27 C
+  1.8 V, 73 mV at sf 85 C 1.98 V (elsewhere >= 103 mV, ff 27 C 1.98 V). 6 mV is less than one sigma of the extracted
+  RBL_ref (8.9-11.6 mV at 1.5-2.0 ns, sf, 7.2): **on the lines alone, a '1' at sf 27 C 1.98 V would sit on the wrong
+  side of the reference for a sizeable fraction of reference mismatch draws.** The latch still sees +188.4 mV, because
+  the isolated inputs follow the falling reference with a lag (the inputs' node capacitance behind the TG). The '1' is
+  the one the unselected fresh '1's clamp highest (SN = VDD + 0.25 V, RWL at VDD) and the clamp rises with VDD faster
+  than RBL_ref does. Whether the latch margin survives mismatch is checked in 7.3b.
+- **Position of RBL_ref between the lines** (mean of its two levels, 0 % = on the '1' line, 50 % = centred, 100 % = on
+  the '0' line): 32-52 % at 1.62 V, 15-48 % at 1.8 V, 5-45 % at 1.98 V. It sits at or below the centre everywhere (at most 52 %, ss 85 C 1.62 V) and moves towards the '1' line as VDD rises: the reference (a
+  ratioed divider on E written through the reference cell) follows VDD less steeply than the clamped '1' line.
+- Schematic blocks: the reference sits lower (SNref 0.3 V lower, 7.2), so the '0' side is the thin one there (96 mV at
+  sf 85 C 1.62 V, latch 44.3 mV), the '1' side wide (>= 255 mV).
+
+### 7.4 Replica delay (sense enable) against VDD and corner, and the differential at sensing (item 2)
+
+t_dev = RWL at VDD/2 -> SAE at VDD/2, the longer of the two states (they agree within 5 ps); extracted blocks (the
+extracted rp_rep replica column and rp_sae), the schematic blocks in brackets:
+
+| corner | T (C) | t_dev 1.62 V ext (sch) (ns) | 1.8 V | 1.98 V | at SAE, latch inputs: min over VDD and states ext (sch) (mV) | lines: '0' - RBL_ref, min (mV) | lines: RBL_ref - '1', min (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 2.11 (1.97) | 1.81 (1.66) | 1.61 (1.46) | 297.0 (166.2) | 428 | 163 |
+| ss | 27 | 2.68 (2.64) | 2.27 (2.15) | 1.99 (1.85) | 335.7 (230.4) | 461 | 247 |
+| ff | 27 | 1.69 (1.54) | 1.48 (1.33) | 1.33 (1.20) | 244.7 (117.0) | 390 | 103 |
+| sf | 27 | 2.19 (1.91) | 1.86 (1.62) | 1.65 (1.43) | 188.4 (62.4) | 351 | 6 |
+| fs | 27 | 2.12 (2.11) | 1.81 (1.75) | 1.61 (1.54) | 313.2 (205.8) | 427 | 310 |
+| tt | 85 | 2.12 (1.97) | 1.84 (1.69) | 1.66 (1.52) | 261.9 (133.3) | 368 | 218 |
+| ss | 85 | 2.70 (2.62) | 2.32 (2.19) | 2.06 (1.93) | 300.4 (191.1) | 399 | 311 |
+| ff | 85 | 1.70 (1.55) | 1.50 (1.37) | 1.37 (1.25) | 224.8 (92.6) | 335 | 156 |
+| sf | 85 | 2.16 (1.91) | 1.87 (1.64) | 1.68 (1.48) | 198.2 (44.3) | 302 | 73 |
+| fs | 85 | 2.14 (2.10) | 1.86 (1.79) | 1.67 (1.61) | 283.1 (179.8) | 377 | 363 |
+
+- **Longest: 2.70 ns at ss 85 C 1.62 V; shortest 1.33 ns at ff 27 C 1.98 V** (extracted). The delay falls by
+  1.62 to 1.98 V (20-26 % over corners and temperatures: the replica cell's current rises faster with VDD than the
+  line swing to the NOR's trip), and follows the cell's nfet: ss > sf ~ tt > ff; temperature changes it by <= 0.07 ns.
+  The schematic blocks' replica is 0.01-0.28 ns faster.
+- **Differential at the moment of sensing**: at the latch inputs >= 188.4 mV extracted (sf 27 C 1.98 V '1'), >= 44.3
+  mV with the schematic blocks; on the lines >= 302 mV for the '0' and >= 6 mV for the '1' (7.3).
+- The replica delay is the largest phase of the read (42-53 %, 7.5); the lines have their window much earlier (session
+  6's screen: W 330-760 mV at 1-2.5 ns after RWL): a shorter replica delay would buy read cycle and '1' line margin at sf (the '0' side can
+  afford it). Not retuned here (the fix is not clear-cut without re-centring; see Open problems).
+
+### 7.5 Read cycle, phase shares, energy per read (item 3)
+
+read_cycle = t_wl (PC release -> RWL at VDD/2) + t_dev + t_sa (SAE -> the right output at VDD/2) + t_pre (the 1.5 ns
+precharge phase the bench gives, validated by the evaluated read: the second cycle reads right after it; not a
+measured minimum). Energy per read = the VDD source's charge x VDD over cycle 1 (one '1' read of row 10 with the RWL low
+for the bench's 7 ns, then its 1.5 ns restore and precharge), the bench's ideal control drivers excluded (below: 1-2
+%). Every read (extracted blocks; the schematic blocks' read_cycle beside):
+
+| corner | T (C) | VDD | data | t_wl | t_dev | t_sa | t_pre | read_cycle (ns) | shares wl/dev/sa/pre (%) | sch read_cycle |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.62 | 0 | 0.150 | 2.109 | 0.631 | 1.50 | 4.389 | 3/48/14/34 | 4.429 |
+| tt | 27 | 1.62 | 1 | 0.150 | 2.112 | 0.88 | 1.50 | 4.642 | 3/45/19/32 | 4.871 |
+| tt | 27 | 1.8 | 0 | 0.150 | 1.806 | 0.501 | 1.50 | 3.958 | 4/46/13/38 | 3.915 |
+| tt | 27 | 1.8 | 1 | 0.150 | 1.808 | 0.724 | 1.50 | 4.182 | 4/43/17/36 | 4.213 |
+| tt | 27 | 1.98 | 0 | 0.150 | 1.607 | 0.415 | 1.50 | 3.672 | 4/44/11/41 | 3.604 |
+| tt | 27 | 1.98 | 1 | 0.150 | 1.608 | 0.596 | 1.50 | 3.854 | 4/42/15/39 | 3.825 |
+| ss | 27 | 1.62 | 0 | 0.150 | 2.684 | 0.71 | 1.50 | 5.043 | 3/53/14/30 | 5.171 |
+| ss | 27 | 1.62 | 1 | 0.150 | 2.682 | 0.946 | 1.50 | 5.279 | 3/51/18/28 | 5.926 |
+| ss | 27 | 1.8 | 0 | 0.150 | 2.267 | 0.559 | 1.50 | 4.476 | 3/51/12/34 | 4.474 |
+| ss | 27 | 1.8 | 1 | 0.150 | 2.268 | 0.794 | 1.50 | 4.712 | 3/48/17/32 | 4.930 |
+| ss | 27 | 1.98 | 0 | 0.150 | 1.985 | 0.465 | 1.50 | 4.100 | 4/48/11/37 | 4.048 |
+| ss | 27 | 1.98 | 1 | 0.150 | 1.986 | 0.666 | 1.50 | 4.303 | 3/46/15/35 | 4.354 |
+| ff | 27 | 1.62 | 0 | 0.150 | 1.692 | 0.561 | 1.50 | 3.904 | 4/43/14/38 | 3.925 |
+| ff | 27 | 1.62 | 1 | 0.150 | 1.694 | 0.788 | 1.50 | 4.132 | 4/41/19/36 | 4.189 |
+| ff | 27 | 1.8 | 0 | 0.150 | 1.474 | 0.445 | 1.50 | 3.570 | 4/41/12/42 | 3.528 |
+| ff | 27 | 1.8 | 1 | 0.150 | 1.476 | 0.636 | 1.50 | 3.762 | 4/39/17/40 | 3.734 |
+| ff | 27 | 1.98 | 0 | 0.150 | 1.331 | 0.369 | 1.50 | 3.349 | 4/40/11/45 | 3.292 |
+| ff | 27 | 1.98 | 1 | 0.150 | 1.332 | 0.525 | 1.50 | 3.507 | 4/38/15/43 | 3.460 |
+| sf | 27 | 1.62 | 0 | 0.150 | 2.184 | 0.651 | 1.50 | 4.484 | 3/49/15/33 | 4.560 |
+| sf | 27 | 1.62 | 1 | 0.150 | 2.188 | 0.82 | 1.50 | 4.658 | 3/47/18/32 | 4.731 |
+| sf | 27 | 1.8 | 0 | 0.150 | 1.855 | 0.507 | 1.50 | 4.012 | 4/46/13/37 | 3.952 |
+| sf | 27 | 1.8 | 1 | 0.150 | 1.858 | 0.705 | 1.50 | 4.213 | 4/44/17/36 | 4.160 |
+| sf | 27 | 1.98 | 0 | 0.150 | 1.642 | 0.415 | 1.50 | 3.706 | 4/44/11/40 | 3.607 |
+| sf | 27 | 1.98 | 1 | 0.150 | 1.645 | 0.592 | 1.50 | 3.887 | 4/42/15/39 | 3.790 |
+| fs | 27 | 1.62 | 0 | 0.150 | 2.123 | 0.634 | 1.50 | 4.407 | 3/48/14/34 | 4.522 |
+| fs | 27 | 1.62 | 1 | 0.150 | 2.12 | 0.946 | 1.50 | 4.716 | 3/45/20/32 | 5.070 |
+| fs | 27 | 1.8 | 0 | 0.150 | 1.815 | 0.509 | 1.50 | 3.974 | 4/46/13/38 | 3.995 |
+| fs | 27 | 1.8 | 1 | 0.150 | 1.813 | 0.744 | 1.50 | 4.207 | 4/43/18/36 | 4.316 |
+| fs | 27 | 1.98 | 0 | 0.150 | 1.612 | 0.425 | 1.50 | 3.687 | 4/44/12/41 | 3.677 |
+| fs | 27 | 1.98 | 1 | 0.150 | 1.611 | 0.604 | 1.50 | 3.866 | 4/42/16/39 | 3.902 |
+| tt | 85 | 1.62 | 0 | 0.150 | 2.115 | 0.642 | 1.50 | 4.407 | 3/48/15/34 | 4.431 |
+| tt | 85 | 1.62 | 1 | 0.150 | 2.118 | 0.839 | 1.50 | 4.607 | 3/46/18/33 | 4.752 |
+| tt | 85 | 1.8 | 0 | 0.150 | 1.837 | 0.521 | 1.50 | 4.008 | 4/46/13/37 | 3.970 |
+| tt | 85 | 1.8 | 1 | 0.150 | 1.84 | 0.702 | 1.50 | 4.191 | 4/44/17/36 | 4.203 |
+| tt | 85 | 1.98 | 0 | 0.150 | 1.653 | 0.438 | 1.50 | 3.741 | 4/44/12/40 | 3.687 |
+| tt | 85 | 1.98 | 1 | 0.150 | 1.655 | 0.592 | 1.50 | 3.897 | 4/42/15/38 | 3.871 |
+| ss | 85 | 1.62 | 0 | 0.150 | 2.704 | 0.718 | 1.50 | 5.071 | 3/53/14/30 | 5.153 |
+| ss | 85 | 1.62 | 1 | 0.150 | 2.703 | 0.898 | 1.50 | 5.251 | 3/51/17/29 | 5.687 |
+| ss | 85 | 1.8 | 0 | 0.150 | 2.318 | 0.579 | 1.50 | 4.547 | 3/51/13/33 | 4.531 |
+| ss | 85 | 1.8 | 1 | 0.150 | 2.32 | 0.763 | 1.50 | 4.733 | 3/49/16/32 | 4.878 |
+| ss | 85 | 1.98 | 0 | 0.150 | 2.054 | 0.488 | 1.50 | 4.193 | 4/49/12/36 | 4.147 |
+| ss | 85 | 1.98 | 1 | 0.150 | 2.057 | 0.654 | 1.50 | 4.360 | 3/47/15/34 | 4.400 |
+| ff | 85 | 1.62 | 0 | 0.150 | 1.698 | 0.579 | 1.50 | 3.927 | 4/43/15/38 | 3.947 |
+| ff | 85 | 1.62 | 1 | 0.150 | 1.7 | 0.764 | 1.50 | 4.114 | 4/41/19/36 | 4.142 |
+| ff | 85 | 1.8 | 0 | 0.150 | 1.498 | 0.468 | 1.50 | 3.617 | 4/41/13/41 | 3.588 |
+| ff | 85 | 1.8 | 1 | 0.150 | 1.5 | 0.629 | 1.50 | 3.779 | 4/40/17/40 | 3.753 |
+| ff | 85 | 1.98 | 0 | 0.150 | 1.366 | 0.394 | 1.50 | 3.410 | 4/40/12/44 | 3.368 |
+| ff | 85 | 1.98 | 1 | 0.150 | 1.368 | 0.532 | 1.50 | 3.550 | 4/39/15/42 | 3.512 |
+| sf | 85 | 1.62 | 0 | 0.150 | 2.157 | 0.655 | 1.50 | 4.462 | 3/48/15/34 | 4.563 |
+| sf | 85 | 1.62 | 1 | 0.150 | 2.162 | 0.8 | 1.50 | 4.612 | 3/47/17/33 | 4.651 |
+| sf | 85 | 1.8 | 0 | 0.150 | 1.865 | 0.523 | 1.50 | 4.038 | 4/46/13/37 | 3.995 |
+| sf | 85 | 1.8 | 1 | 0.150 | 1.87 | 0.685 | 1.50 | 4.205 | 4/44/16/36 | 4.149 |
+| sf | 85 | 1.98 | 0 | 0.150 | 1.673 | 0.435 | 1.50 | 3.758 | 4/45/12/40 | 3.677 |
+| sf | 85 | 1.98 | 1 | 0.150 | 1.677 | 0.584 | 1.50 | 3.911 | 4/43/15/38 | 3.828 |
+| fs | 85 | 1.62 | 0 | 0.150 | 2.143 | 0.65 | 1.50 | 4.443 | 3/48/15/34 | 4.525 |
+| fs | 85 | 1.62 | 1 | 0.150 | 2.141 | 0.887 | 1.50 | 4.678 | 3/46/19/32 | 4.952 |
+| fs | 85 | 1.8 | 0 | 0.150 | 1.858 | 0.531 | 1.50 | 4.039 | 4/46/13/37 | 4.057 |
+| fs | 85 | 1.8 | 1 | 0.150 | 1.856 | 0.722 | 1.50 | 4.229 | 4/44/17/35 | 4.364 |
+| fs | 85 | 1.98 | 0 | 0.150 | 1.67 | 0.449 | 1.50 | 3.769 | 4/44/12/40 | 3.768 |
+| fs | 85 | 1.98 | 1 | 0.150 | 1.669 | 0.604 | 1.50 | 3.923 | 4/43/15/38 | 4.012 |
+
+- **Worst read cycle 5.279 ns** (ss 27 C 1.62 V, '1': t_wl 0.15 / t_dev 2.68 / t_sa 0.95 / t_pre 1.50 ns = 3 / 51 /
+  18 / 28 %); 5.251 ns at ss 85 C 1.62 V (the goal of 3 ns there: missed); best 3.507 ns (ff 27 C 1.98 V). Schematic
+  blocks: 5.926 ns (same read). Limit 10 ns: pass with 4.7 ns to spare. Over all 60 reads the replica delay is
+  38-53 % of the read cycle, the precharge 28-45 %, the latch 11-20 % (0.37-0.95 ns), the word line 3-4 %.
+- **Energy per read: worst 13.03 pJ** (ff 27 C 1.98 V) extracted, 17.24 pJ schematic blocks (same condition); least
+  least per-condition worst 5.28 pJ (ss 85 C 1.62 V; the least single read 4.61 pJ, ss 85 C 1.62 V '0'). By supply (extracted, every read, both states, over corners and temperatures): 4.6-7.5 pJ at 1.62 V, 6.5-10.1 pJ at 1.8 V, 8.5-13.0 pJ at 1.98 V; E / VDD^2 =
+  1.8-3.3 pF, far more than the charge of three bit lines: mostly static current while the word lines are low (below).
+  The schematic blocks draw 1.20-1.40x the extracted figure.
+
+**Where the energy goes** (a copy of the extracted-block deck with the VDD charge split into windows and the bench's
+ideal control sources' energy added, build/ only; cycle 1 = PC release at 0.2 ns, RWL low 0.35-7 ns, restore and
+precharge 7.1-8.5 ns):
+
+| condition | state | E/read (pJ) | idle + PC release (0-0.3 ns) | RWL -> SAE | SAE -> RWL rise (7 ns) | restore + precharge (7-8.5 ns) | control drivers (PC, PCB, EQ(B), WREF, RWLs) |
+|---|---|---|---|---|---|---|---|
+| sf 27 C 1.62 V | '0' | 6.03 | 1 % | 21 % | 43 % | 36 % | 0.12 pJ |
+| sf 27 C 1.62 V | '1' | 7.24 | 1 % | 22 % | 51 % | 27 % | 0.05 pJ |
+| tt 27 C 1.8 V | '0' | 7.54 | 1 % | 17 % | 42 % | 41 % | 0.11 pJ |
+| tt 27 C 1.8 V | '1' | 9.04 | 1 % | 17 % | 50 % | 32 % | 0.06 pJ |
+| sf 27 C 1.98 V | '0' | 10.53 | 1 % | 17 % | 45 % | 37 % | 0.16 pJ |
+| sf 27 C 1.98 V | '1' | 12.80 | 1 % | 17 % | 54 % | 29 % | 0.09 pJ |
+
+(The EQ source's own term failed to measure in this copy; EQ drives gates only, like EQB, 0.009 pJ.)
+**42-54 % of the energy per read is drawn after the sense enable, while the read word lines stay low to the bench's
+fixed 7 ns**: once a line has fallen below (stored level - Vt) of the unselected cells (RWL at VDD), they source
+current into it against the cell, reference or replica that pulls it down, a static current of ~0.3-0.6 mA through
+the three lines (e.g. 2.26 pC in 4.5 ns at sf 1.62 V, '1'). The energy figure is therefore that of a 7 ns word
+line, not of the 3.9-5.3 ns read cycle measured: closing the word lines when the latch has decided (SAE + t_sa, i.e.
+at 2.5-3.6 ns instead of 7 ns) would save most of that share (estimate from the windows; not simulated). Restoring
+the three lines and the latch inputs from their discharged levels is 27-41 %. The bench's ideal control drivers add
+0.05-0.16 pJ (1-2 %). The schematic blocks draw 20-40 % more than the extracted ones, probably through the replica line (the
+schematic bench's replica column holds 15 '0's at 0.8 V that clamp RBL_rep; the extracted rp_rep's '0' cells are
+written from VSS and stay below that; not isolated).
+
 <!-- session 7 sections continue -->
 
 ## Session 6 (2026-12-16): the precharge is a PMOS to VDD
