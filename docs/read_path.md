@@ -109,7 +109,7 @@ fixed), **seeds 1..40** (`setseed k; mc_source`), 27 C, 1.8 V; each path has its
 weak '0's), PMOS precharge, rp_ref with 1 / 2 / 4 equalizers (schematic blocks; only the 4-unit block is drawn, so
 only it has an extracted path), and the latch side (TG on, kick capacitors, latch in reset). One read from idle;
 SNref and RBL_ref sampled 1.25 / 1.5 / 2.0 ns after the reference word line (the replica delay at 27 C 1.8 V is
-1.4-2.0 ns over the corners, 7.4). All five corners, N = 40 each (`build/reports/read_path_mc.tsv`):
+1.48-2.27 ns over the corners, 7.4). All five corners, N = 40 each (`build/reports/read_path_mc.tsv`):
 
 | corner | reference path | n | SNref mean (V) | SNref sigma (mV) | RBL_ref at 1.25 ns: mean (V) / sigma (mV) | at 1.5 ns | at 2.0 ns |
 |---|---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ SNref and RBL_ref sampled 1.25 / 1.5 / 2.0 ns after the reference word line (the
   1.5 ns, 9.5-11.9 mV at 2.0 ns (worst ff)**; 3 sigma at the sensing instant (1.4-2.0 ns) 25-36 mV. The extracted
   SNref sits 0.30-0.33 V above the schematic one (1.24-1.31 V against 0.90-0.99 V), as in session 6, and RBL_ref falls
   faster (1.36 V against 1.52 V at tt 1.5 ns).
-- Worst: RBL_ref 3 sigma **35.6 mV** (ff, extracted, 2.0 ns); at the ff replica delay (~1.4 ns, 7.4) ~28 mV.
+- Worst: RBL_ref 3 sigma **35.6 mV** (ff, extracted, 2.0 ns); at the ff replica delay (1.48 ns at 27 C 1.8 V, 7.4) 29 mV.
 
 ### 7.3-7.5 Full read on the extracted blocks: method
 
@@ -248,7 +248,7 @@ Line levels at the moment of sensing (SAE at VDD/2), extracted blocks; "ext latc
 | fs | 85 | 1.8 | 1.842 | 1.424 | 1.366 | 0.984 | 418 | 382 | 306.5 / 415.1 | 335 / 531 |
 | fs | 85 | 1.98 | 2.011 | 1.553 | 1.489 | 1.127 | 458 | 363 | 323.3 / 423.3 | 393 / 531 |
 
-- **'0' side: wide everywhere**: the '0' line is 302-567 mV above RBL_ref (least sf 85 C 1.62 V), 8-20x the extracted
+- **'0' side: wide everywhere**: the '0' line is 302-567 mV above RBL_ref (least sf 85 C 1.62 V), 8-23x the extracted
   reference's 3-sigma (25-36 mV, 7.2).
 - **'1' side: thin at sf and high VDD**: RBL_ref is only **6 mV** above the '1' line at sf 27 C 1.98 V, 62 mV at sf 27 C
   1.8 V, 73 mV at sf 85 C 1.98 V (elsewhere >= 103 mV, ff 27 C 1.98 V). 6 mV is less than one sigma of the extracted
