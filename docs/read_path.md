@@ -396,6 +396,41 @@ the three lines and the latch inputs from their discharged levels is 27-41 %. Th
 schematic bench's replica column holds 15 '0's at 0.8 V that clamp RBL_rep; the extracted rp_rep's '0' cells are
 written from VSS and stay below that; not isolated).
 
+### 7.6 Cold read, -40 C, with the final kick capacitor (item 5)
+
+The full set of `make read-path-cold` (tt ss ff sf fs x VDD 1.62 / 1.98 V x the two held states, extracted column and
+SA, schematic blocks) and its extracted-block equivalent, run together as `rp_ext.tcl -temps -40 -vdds "1.62 1.98"`
+per corner (the blk decks are byte-for-byte the decks `make read-path-cold` writes: same rp_deck.tcl arguments).
+"Losing output max" = the highest level the wrong latch output reaches in the evaluated cycle (a read counts as
+failed above VDD/2 = 0.81 / 0.99 V):
+
+| corner | VDD | '0' right ext / sch | '0' margin ext (mV) | sch | '1' right ext / sch | '1' margin ext (mV) | sch | losing output max ext / sch (V) | read_cycle ext (ns) | sch | lines at SAE ext: '0'-ref / ref-'1' (mV) | energy/read ext (pJ) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.62 | yes / yes | 328.2 | 204.5 | yes / yes | 299.1 | 476.8 | 0.015 / 0.012 | 4.666 | 5.020 | 490 / 239 | 6.84 |
+| tt | 1.98 | yes / yes | 399.0 | 244.6 | yes / yes | 303.3 | 493.3 | 0.019 / 0.017 | 3.803 | 3.781 | 632 / 92 | 12.50 |
+| ss | 1.62 | yes / yes | 358.7 | 263.6 | yes / yes | 305.3 | 506.3 | 0.577 / 0.013 | 5.306 | 6.185 | 517 / 339 | 5.55 |
+| ss | 1.98 | yes / yes | 439.2 | 295.8 | yes / yes | 356.9 | 540.6 | 0.020 / 0.018 | 4.227 | 4.316 | 649 / 174 | 10.84 |
+| ff | 1.62 | yes / yes | 283.6 | 148.5 | yes / yes | 294.9 | 462.4 | 0.015 / 0.011 | 4.133 | 4.258 | 447 / 160 | 8.04 |
+| ff | 1.98 | yes / yes | 337.9 | 192.5 | yes / yes | 244.9 | 428.8 | 0.018 / 0.016 | 3.455 | 3.403 | 613 / 36 | 14.13 |
+| sf | 1.62 | yes / yes | 227.5 | 66.6 | yes / yes | 298.0 | 390.2 | 0.013 / 0.009 | 4.694 | 4.706 | 368 / 188 | 7.54 |
+| sf | 1.98 | yes / yes | 351.7 | 179.7 | yes / yes | 185.6 | 355.8 | 0.017 / 0.014 | 3.859 | 3.759 | 641 / -77 | 13.58 |
+| fs | 1.62 | yes / yes | 342.6 | 247.1 | yes / yes | 304.3 | 580.2 | 0.018 / 0.015 | 4.763 | 5.371 | 482 / 327 | 6.02 |
+| fs | 1.98 | yes / yes | 405.4 | 264.9 | yes / yes | 393.8 | 620.3 | 0.022 / 0.019 | 3.796 | 3.848 | 584 / 253 | 11.38 |
+
+- **20/20 right with the extracted blocks and 20/20 with the schematic blocks** (session 5, NMOS precharge: the weak
+  '0' failed at 1.62 V at tt/ss/sf/fs). Smallest margin at the latch: **185.6 mV extracted** (sf 1.98 V, '1'), 66.6 mV
+  with the schematic blocks (sf 1.62 V, '0'). Worst read cycle 5.306 ns (ss 1.62 V) extracted, 6.185 ns schematic
+  blocks. Energy per read at -40 C: 5.6-14.1 pJ (worst ff 1.98 V).
+- **The final kick capacitor (0.84/0.15) holds the losing output down**: at most **0.577 V at ss 1.62 V** (VDD/2 =
+  0.81 V; 1.07 V with session 6's 2/1 capacitor, a failed read), <= 0.022 V everywhere else. 0.577 V is still 71 % of
+  the way to the failure threshold at that one condition: the ss latch at 1.62 V is slow to regenerate from the high
+  input common mode.
+- **The reference crosses the '1' line at cold, high VDD**: at SAE the '1' line is **77 mV ABOVE RBL_ref at sf -40 C 1.98
+  V** (the lines say '0'), and only 36 mV below it at ff -40 C 1.98 V; the latch still reads the '1' right with 185.6 /
+  244.9 mV because the isolated inputs lag the falling reference. The '0' side is wide (>= 368 mV). At -40 C the
+  unselected fresh '1's clamp the '1' line higher and the reference (at the 27/85 C centring) does not follow: this is
+  the 27 C sf 1.98 V thin spot of 7.3 (6 mV) carried further by the cold. See 7.3b for the read under mismatch.
+
 <!-- session 7 sections continue -->
 
 ## Session 6 (2026-12-16): the precharge is a PMOS to VDD
