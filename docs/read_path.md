@@ -16,7 +16,7 @@ Regenerate: `make read-path` (full form, part of `make`; rows `read_cycle` and `
 `tests/t_93_read_path.sh` (CI short form, in `make test`); `make read-path-time` (margin over time since the write),
 `make read-path-cold` (-40 C), `make read-path-mc` (reference spread), `make faults` (row `rp_sae_short`,
 `signoff/faults_read_path.sh`). Code: `benches/read_path/rp_blocks.spice` (the blocks: the single source of the
-netlists; sizes are the `@NAME@` placeholders, their values in `rp_deck.tcl`'s `set S [dict create ...]`),
+netlists; sizes are the `@NAME@` placeholders, their values from `signoff/cellsets/read_path.tsv` via rp_deck.tcl),
 `rp_deck.tcl` (deck generator), `rp_run.tcl` (runs and evaluation), `rp_margin_time.sh` + `rp_time_png.tcl`,
 `rp_mc.tcl` + `rp_mc_sum.tcl`, `mk/read_path.mk`.
 
@@ -433,7 +433,7 @@ failed above VDD/2 = 0.81 / 0.99 V):
 
 <!-- session 7 sections continue -->
 
-## Session 6 (2026-12-16): the precharge is a PMOS to VDD
+## Session 6 (2026-12-16): the precharge is a PMOS to VDD (the current circuit; its figures are re-measured in Session 7)
 
 **Why the read failed (measured).** The read window that any reference and latch can use is bounded by the
 bit lines themselves: W(t) = min over the '0' states of V(RBL) - max over the '1' states of V(RBL), t after the
@@ -543,7 +543,7 @@ extracted column):
   through the isolated inputs): the reference is centred on the 27/85 C lines; cold, the unselected fresh '1's
   clamp the line higher.
 
-## Session 5 (integration, branch read-int, 2026-12-16): one parameter set, the extracted blocks
+## [history: NMOS-precharge circuit] Session 5 (integration, branch read-int, 2026-12-16): one parameter set, the extracted blocks
 
 **One version.** The block sizes of `rp_blocks.spice` are no longer a list in rp_deck.tcl: rp_deck fills every
 `@NAME@` from `signoff/cellsets/read_path.tsv`, the rows the block layouts are generated and signed off from, and
@@ -610,7 +610,7 @@ current sizes they will FAIL (the '1' reads; no complete extracted-block run of 
 docs/read_path_layout.md for the screen). With the schematic blocks on the extracted column (RDL 0.37, 60 runs):
 every read right, read_margin worst 53.3 mV (ss 27 C 1.62 V, '0'), read_cycle worst 7.77 ns (fs 27 C 1.62 V, '1').
 
-## Changes of session 4 (for the layout of the blocks: sizes and topology changed)
+## [history: NMOS-precharge circuit] Changes of session 4 (for the layout of the blocks: sizes and topology changed)
 
 The 1.62 V '0' read failed on the extracted column because the latch inputs did not follow the lines: at VDD
 1.62 V the lines sit near 1.0-1.1 V, where the 1/0.15 standard-Vt transmission gate is almost off (nfet: Vgs
@@ -628,7 +628,7 @@ trip (8.3-8.9 ns, i.e. after the next read had started at some corners). Changes
 | rp_iso | input precharge W `IPREW` = 4 (unchanged, own placeholder now) | |
 | rp_ref | reference read device L 0.5 -> **0.375** | re-centred for the new input timing (the '0' and '1' margins balanced at 27 C 1.62 V ss/fs) |
 
-## Architecture and sizes (session 4)
+## [history, sizes updated for session 6 where marked] Architecture and sizes (session 4)
 
 ```
             PC                    PC                          PC
@@ -707,7 +707,7 @@ VDD source; the control stimuli PC, EQ/EQB, WREF (its low level -0.3 V is the WW
 read, reference and replica rows (voltage sources, 100 ps edges, no driver resistance); WWL held at VDD and WBL
 at 0 V; the storage-node initial levels. Every block device is a kit transistor.
 
-## Results (full form, `make read-path`, 2026-12-16 session 4, main 88485ee cell)
+## [history: NMOS-precharge circuit] Results (full form, `make read-path`, 2026-12-16 session 4, main 88485ee cell)
 
 Rows held (extracted) with the schematic figure beside; worst over VDD 1.62/1.8/1.98 V and the two stored states.
 
@@ -813,7 +813,7 @@ Earlier in this session, holding the replica cell at VDD through its write devic
 schematic '1' reads stayed wrong (the cell under test is coupled down the same way), and the extracted '0' margin
 fell to 32 mV at ss 27 C: not adopted.
 
-## Reference spread (Monte Carlo)
+## [history: NMOS-precharge circuit] Reference spread (Monte Carlo)
 
 **Not re-run in session 4**: the figures below are from the previous revision (reference read L 0.5, the
 unshielded cell); `make read-path-mc` regenerates them for the current blocks.
@@ -847,7 +847,7 @@ the mean (E is loaded by more drains): 0.88 -> 0.86 V at tt.
 Against the read window: the line difference at SAE is 0.1-0.3 V, so RBL_ref's 3-sigma (25-33 mV) is not
 what limits the read; the latch-input tracking is (Open problems).
 
-## Read margin over time since the write (item 6)
+## [history: NMOS-precharge circuit] Read margin over time since the write (item 6)
 
 `make read-path-time` (`benches/read_path/rp_margin_time.sh`): the retention bench of docs/retention.md, unchanged
 (`prep_netlist.tcl`, `rd_deck.tcl`, `ret_deck.tcl`; active hold, neighbours written the adverse data continuously,
@@ -859,7 +859,7 @@ the read bench (extracted column and sense amplifier, the full read path; '0' ov
 fresh '1's, as in the full form). Margin = differential at the latch inputs at SAE, signed towards the right
 answer; the crossing with the sense amplifier's 3-sigma offset (8.6 mV, docs/sa.md) is the read-limited retention.
 
-![read margin over time](read_path_time.png)
+(The plot docs/read_path_time.png now shows the session-7 run, 7.1.)
 
 | VDD | t (us) | SN '0' (V) | margin '0' (mV) | SN '1' (V) | margin '1' (mV) |
 |---|---|---|---|---|---|
@@ -899,7 +899,7 @@ reference Monte Carlo, not re-run, put RBL_ref's sigma at 8-11 mV). The '1' marg
 (56.2 -> 51.9 mV from 50 to 100 us at 1.62 V): at that rate it reaches the 3-sigma offset after several hundred us,
 far beyond the '0' retention that sets Tret. Also the background held at its fresh levels (conservative for the '1'), extracted view only.
 
-## Cold read, -40 C (`make read-path-cold`, extracted column and sense amplifier)
+## [history: NMOS-precharge circuit] Cold read, -40 C (`make read-path-cold`, extracted column and sense amplifier)
 
 | corner | VDD | '0' (0.9 V) right | '0' margin (mV) | '1' right | '1' margin (mV) | read_cycle worst (ns) |
 |---|---|---|---|---|---|---|
@@ -924,7 +924,7 @@ observations for the fix: a 0.9 V '0' is the top of the written band (at -40 C t
 so the cold read of a real '0' is not easier), and the brief's table asks 27/85 C, so this is outside the held rows
 but is the failure the issue warns about.
 
-## Replica delay against VDD and corner
+## [history: NMOS-precharge circuit] Replica delay against VDD and corner
 
 RWL at VDD/2 to SAE at VDD/2 (ns), the longer of the two states (build/reports/read_path.tsv):
 
@@ -956,7 +956,7 @@ VDD (line, load and the NOR's trip scale with VDD). The schematic delay is 2-3 n
 by its own read word line (see Results). The differential available at the latch inputs at the moment of sensing
 is the read_margin column of the tables above (51.6-160 mV extracted at 1.62 V; more at 1.8/1.98 V).
 
-## Planted faults
+## Planted faults (figures of session 4, NMOS precharge; not re-run in session 7)
 
 | fault | what | caught by |
 |---|---|---|
@@ -966,7 +966,7 @@ is the read_margin column of the tables above (51.6-160 mV extracted at 1.62 V; 
 Not done here (item 10 of the issue, layout side): sense-pair device halved (docs/sa.md, t_92), guard ring removed
 (layout check), reference-cell storage node shorted (LVS of the read-path layout, wt-read-layout).
 
-## CI short form (tests/t_93_read_path.sh, in `make test`)
+## [history: NMOS-precharge circuit] CI short form (tests/t_93_read_path.sh, in `make test`)
 
 Extracted column and sense amplifier, tt ss ff at 85 C 1.62 V, the two stored states (6 runs, in two lanes of one
 ngspice each), then the planted fault (tt, the '0') in the second lane; no random draw (the reference Monte Carlo
@@ -976,7 +976,7 @@ named and nothing left behind. Result on 2026-12-16 (session 4, this machine at 
 (bench netlists already built); the planted fault leaves 24.6 mV. `signoff/faults_read_path.sh` (in `make faults`,
 hence t_18): 40 s, both rows caught/clean.
 
-## Open problems (not done)
+## [history: NMOS-precharge circuit] Open problems (not done)
 
 * **Schematic view reads every '1' wrong** (see Results): the schematic column has no storage-node diffusion or
   wiring capacitance, so the read word line's edge couples a stored '1' down to ~0.9 V. The fix belongs to the
