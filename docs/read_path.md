@@ -263,6 +263,30 @@ Line levels at the moment of sensing (SAE at VDD/2), extracted blocks; "ext latc
 - Schematic blocks: the reference sits lower (SNref 0.3 V lower, 7.2), so the '0' side is the thin one there (96 mV at
   sf 85 C 1.62 V, latch 44.3 mV), the '1' side wide (>= 255 mV).
 
+### 7.3b The thin '1' side under mismatch: full-read Monte Carlo
+
+Because the '1' line sits within one reference sigma of RBL_ref at sf 27 C 1.98 V (and above it at -40 C), the whole
+read was re-run with mismatch: a copy (build/ only, not a committed bench) of the extracted-block deck of that
+condition with the models at sf_mm, every device of the deck (column cells, extracted blocks, extracted latch) drawn
+per instance, seeds 1..N (`setseed k; mc_source`), the '1' read (VDD over fresh '1's) evaluated as in the bench:
+
+| condition | seeds | right | latch margin mean / sigma / min (mV) | '1' line - RBL_ref at SAE: mean / sigma / max (mV) | losing output max (V) |
+|---|---|---|---|---|---|
+| sf 27 C 1.98 V, '1' | 1..12 | **12/12** | 186.4 / 8.7 / **168.1** (seed 6) | -3.2 / 13.1 / +22 (wrong side on the lines in 5 of 12) | 0.016 |
+| sf -40 C 1.98 V, '1' | 1..8 | **8/8** | 182.6 / 11.0 / **163.2** (seed 6) | +80.8 / 17.3 / +107 (wrong side in 8 of 8) | 0.013 |
+
+**The read is right in every draw and the latch keeps >= 163 mV, but that margin does not come from the lines**: the
+line difference at SAE scatters by 13-17 mV (sigma) around -3 mV (27 C) and +81 mV (-40 C, the wrong sign) while the
+latch differential stays at 163-198 mV. What the latch sees is set by the input network (TG W 8 + ~45 fF per input,
+the kick capacitors, SAE's timing): the isolated inputs low-pass the lines, and the '1' line's early fast fall is what
+they carry at SAE. The held figure (the latch's) passes with 3x the 50 mV limit; **the design problem is that the
+sense point is late**: by SAE the unselected fresh '1's have clamped the '1' line back to the reference level at sf
+and high VDD (and past it at -40 C). A read that also held on the lines would need an earlier SAE (shorter replica
+delay: 1.65 ns at sf 27 C 1.98 V, against a line window that session 6's screen put at 1-2.5 ns) or a reference that
+follows VDD like the clamp; not retuned here (either change moves every corner and needs the sign-off and the full
+extracted-block set re-run, and the '0' side at sf 85 C 1.62 V, 302 mV on the lines / 198.7 mV at the latch, is the
+budget it would spend).
+
 ### 7.4 Replica delay (sense enable) against VDD and corner, and the differential at sensing (item 2)
 
 t_dev = RWL at VDD/2 -> SAE at VDD/2, the longer of the two states (they agree within 5 ps); extracted blocks (the
