@@ -1,9 +1,11 @@
 # Read path: precharge, reference generator, replica sense enable (issue #9 items 1-3, 5, 6)
 
-Status (session 7): **the session-6 circuit re-measured on the extracted blocks, section "Session 7" (in progress
-on branch rp-char; figures there as measured).** The session-6 section describes the same circuit (its figures are
-reproduced at sf, 7.3); the text from "Session 5" on describes the earlier NMOS-precharge circuit: **its tables are
-history**, kept for the record, and do not describe the current read path.
+Status (session 7): **the session-6 circuit (PMOS precharge) re-measured on the extracted blocks, section "Session 7":
+every read right (60/60 at 27/85 C, 20/20 at -40 C, and every mismatch draw tried), read_margin >= 188.4 mV, read_cycle
+<= 5.28 ns, energy per read <= 13.0 pJ, read-limited retention 102.8 us against the 24.3 us voltage criterion; the '1'
+is read right only through the latch-input lag at sf / high VDD / cold (7.3b).** The session-6 section describes the
+same circuit (its figures reproduced); the sections marked "history" describe the earlier NMOS-precharge circuit and
+do not describe the current read path.
 
 Earlier status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
 0.19, main 88485ee; re-merged with main 444c439, whose column extraction is the same within 0.01 fF on two supply
@@ -29,6 +31,25 @@ block extracted (C + R, `rp_ext.tcl`, the figure held against a limit), "sch" = 
 `rp_blocks.spice` schematic blocks (printed beside, not held). Benches unchanged except where said
 (`rp_margin_time.sh` and `rp_mc.tcl` were brought to the session-6 circuit, below). Machine loaded (load 10-20 from
 other helpers), 2 ngspice processes at a time on cores 2-7.
+
+**Worst cases (session 7)**, extracted blocks held, schematic blocks beside:
+
+| item | figure | worst, extracted blocks | condition | schematic blocks | limit / reference |
+|---|---|---|---|---|---|
+| 6 | read-limited retention (margin at the latch = SA 3-sigma 8.6 mV), worst retention cell | **102.8 us** | fs 85 C 1.98 V, '0', seed 31 | 77.2 us | voltage criterion of the same cell 24.3 us = Release 2 figure (>= 20 us); '1' >500 us (censored) |
+| 1 | RBL_ref spread, 4 equalizers, 40 seeds | sigma **11.9 mV** (3 sigma 35.6 mV) | ff 27 C 1.8 V, 2.0 ns | 9.0 mV | SNref sigma 5.0-5.3 mV ext; 1 / 2 / 4 sch units 6.4 / 8.2 / 8.5 mV: no reduction |
+| 1 | RBL_ref to the '1' line at SAE | **6 mV** (27/85 C); **-77 mV** (wrong side) at -40 C | sf 27 C 1.98 V; sf -40 C 1.98 V | '0' side the thin one: 96 mV | the latch still >= 163 mV in every mismatch draw (7.3b) |
+| 2 | replica delay (RWL -> SAE) | **2.70 ns** longest, 1.33 ns shortest | ss 85 C 1.62 V; ff 27 C 1.98 V | 2.62 / 1.20 ns | -20 to -26 % from 1.62 to 1.98 V |
+| 2 | differential at the latch inputs at SAE (read_margin) | **188.4 mV** | sf 27 C 1.98 V, '1' | 44.3 mV (sf 85 C 1.62 V, '0') | >= 50 mV: pass |
+| 3 | read_cycle | **5.279 ns** (3 / 51 / 18 / 28 % wl / replica / latch / precharge) | ss 27 C 1.62 V, '1' | 5.926 ns | <= 10 ns: pass; goal 3 ns at ss 85 C 1.62 V: 5.251 ns, missed |
+| 3 | energy per read (VDD, one read + its precharge, 7 ns word line) | **13.03 pJ** | ff 27 C 1.98 V | 17.24 pJ | 42-54 % of it after SAE (word lines held low to 7 ns) |
+| 5 | cold read -40 C | 20/20 right, margin **185.6 mV**, losing output **0.577 V** | sf 1.98 V '1'; ss 1.62 V | 20/20, 66.6 mV | VDD/2 = 0.81 V |
+
+Design problems the measurements show (numbers in the sections): (a) the sense point is late for the '1' at sf and
+high VDD: on the lines RBL_ref is 6 mV above the '1' at sf 27 C 1.98 V and 77 mV below it at -40 C; every read is right
+only because the latch inputs lag the lines (7.3, 7.3b); (b) the losing output rises to 0.577 V (71 % of VDD/2) at ss
+-40 C 1.62 V (7.6); (c) half the energy per read is static current drawn after the decision while the word lines stay
+low (7.5). Nothing retuned in this session (no fix is clear-cut without re-centring every corner).
 
 ### 7.1 Read margin over time since the write, worst retention cell (item 6)
 
@@ -272,7 +293,7 @@ per instance, seeds 1..N (`setseed k; mc_source`), the '1' read (VDD over fresh 
 
 | condition | seeds | right | latch margin mean / sigma / min (mV) | '1' line - RBL_ref at SAE: mean / sigma / max (mV) | losing output max (V) |
 |---|---|---|---|---|---|
-| sf 27 C 1.98 V, '1' | 1..12 | **12/12** | 186.4 / 8.7 / **168.1** (seed 6) | -3.2 / 13.1 / +22 (wrong side on the lines in 5 of 12) | 0.016 |
+| sf 27 C 1.98 V, '1' | 1..12 | **12/12** | 186.4 / 8.7 / **168.1** (seed 6) | -3.2 / 13.1 / +22 (wrong side on the lines in 4 of 12) | 0.016 |
 | sf -40 C 1.98 V, '1' | 1..8 | **8/8** | 182.6 / 11.0 / **163.2** (seed 6) | +80.8 / 17.3 / +107 (wrong side in 8 of 8) | 0.013 |
 
 **The read is right in every draw and the latch keeps >= 163 mV, but that margin does not come from the lines**: the
@@ -455,7 +476,28 @@ failed above VDD/2 = 0.81 / 0.99 V):
   unselected fresh '1's clamp the '1' line higher and the reference (at the 27/85 C centring) does not follow: this is
   the 27 C sf 1.98 V thin spot of 7.3 (6 mV) carried further by the cold. See 7.3b for the read under mismatch.
 
-<!-- session 7 sections continue -->
+### 7.7 Open problems and what is left (session 7)
+
+* **Late sense point for the '1' at sf / high VDD / cold** (7.3, 7.3b, 7.6): the read is right in every run and every
+  mismatch draw, but on the lines the '1' is at (27 C) or past (-40 C) the reference at SAE. Candidates, not done:
+  an earlier SAE (smaller replica load CREP, or two replica cells), a reference that follows the clamp with VDD; each
+  needs the rp_* sign-off and this whole set re-run.
+* **Losing-output glitch 0.577 V at ss -40 C 1.62 V** (limit VDD/2 = 0.81 V; 7.6).
+* **Energy per read** is that of the bench's fixed 7 ns word line; a controller that closes the word lines at the
+  latch decision would cut the 42-54 % drawn after SAE (estimate, not simulated). The precharge phase (1.5 ns, 28-45 %
+  of the read cycle) is the bench's given TPRE, validated by the evaluated read, not a measured minimum.
+* Goal 3 ns at ss 85 C 1.62 V: 5.251 ns (the replica delay, 2.70 ns, is half of it).
+* Not re-run in session 7: the planted fault rp_sae_short and the CI short form figures (t_93 unchanged); the
+  reference MC at other supplies / temperatures (27 C 1.8 V only); the margin over time at other corners or seeds
+  (one seed: the worst retention cell); the full-read MC (7.3b) is a build-only copy of the deck with 12 and 8 seeds,
+  not a committed bench.
+* Commands of this session (2 ngspice at a time, cores 2-7): `make read-path-time` (HOLD/TIMES as the new defaults) and
+  its refinement `KINDS=ext HOLD=120 TIMES="100 104 108 112 116" rp_margin_time.sh`; `rp_mc.tcl` per corner with
+  the `read-path-mc` arguments; `rp_ext.tcl` per corner with the `rp-ext-bench` arguments and with `-temps -40 -vdds
+  "1.62 1.98"` for the cold set. Wall time on the loaded machine (load 10-20): margin over time 36 min (64 reads + the
+  500 us retention transient), refinement 17 min, reference MC ~5 min per corner (4 paths x 40 seeds), extracted-block
+  set ~14 min per corner (blk 4-5 min + ext 9-10 min, one process), cold set ~6 min per corner.
+
 
 ## Session 6 (2026-12-16): the precharge is a PMOS to VDD (the current circuit; its figures are re-measured in Session 7)
 
