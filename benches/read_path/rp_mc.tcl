@@ -30,6 +30,11 @@ if {$O(-vdd) < 1.0 || $O(-vdd) > 2.2} { die "bad -vdd '$O(-vdd)' (1.0..2.2 V)" }
 if {![llength $O(-ts)]} { die "empty -ts (sample times after the word line, ns)" }
 foreach t $O(-ts) { if {![string is double -strict $t] || $t <= 0 || $t > 10} { die "bad -ts entry '$t' (ns after the word line, 0 < ts <= 10)" } }
 set O(-ts) [lsort -real -unique $O(-ts)]
+if {$O(-ext) ne ""} {
+  foreach c {rp_pre rp_ref rp_iso} {
+    if {![file readable [file join $O(-ext) $c ${c}_rcx.spice]]} { die "no extracted $c ([file join $O(-ext) $c ${c}_rcx.spice]; make rp-extract)" }
+  }
+}
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 file mkdir $O(-out)
 set d [file join $O(-out) mc_$O(-corner)]
