@@ -287,8 +287,8 @@ Line levels at the moment of sensing (SAE at VDD/2), extracted blocks; "ext latc
 ### 7.3b The thin '1' side under mismatch: full-read Monte Carlo
 
 Because the '1' line sits within one reference sigma of RBL_ref at sf 27 C 1.98 V (and above it at -40 C), the whole
-read was re-run with mismatch: a copy (build/ only, not a committed bench) of the extracted-block deck of that
-condition with the models at sf_mm, every device of the deck (column cells, extracted blocks, extracted latch) drawn
+read was re-run with mismatch: `benches/read_path/rp_mc_read.tcl` (added this session) turns the extracted-block deck
+of that condition (rp_ext.tcl's) into a Monte Carlo deck with the models at sf_mm, every device of the deck (column cells, extracted blocks, extracted latch) drawn
 per instance, seeds 1..N (`setseed k; mc_source`), the '1' read (VDD over fresh '1's) evaluated as in the bench:
 
 | condition | seeds | right | latch margin mean / sigma / min (mV) | '1' line - RBL_ref at SAE: mean / sigma / max (mV) | losing output max (V) |
@@ -489,8 +489,8 @@ failed above VDD/2 = 0.81 / 0.99 V):
 * Goal 3 ns at ss 85 C 1.62 V: 5.251 ns (the replica delay, 2.70 ns, is half of it).
 * Not re-run in session 7: the planted fault rp_sae_short and the CI short form figures (t_93 unchanged); the
   reference MC at other supplies / temperatures (27 C 1.8 V only); the margin over time at other corners or seeds
-  (one seed: the worst retention cell); the full-read MC (7.3b) is a build-only copy of the deck with 12 and 8 seeds,
-  not a committed bench.
+  (one seed: the worst retention cell); the full-read MC (7.3b) ran 12 and 8 seeds at two conditions only; rp_mc_read.tcl
+  writes the deck (`-deck build/rp/eb_sf/ext/rcx_sf/deck.spice -temp 27 -vdd 1.98 -data 1 -n 12`), it is not a make target.
 * Commands of this session (2 ngspice at a time, cores 2-7): `make read-path-time` (HOLD/TIMES as the new defaults) and
   its refinement `KINDS=ext HOLD=120 TIMES="100 104 108 112 116" rp_margin_time.sh`; `rp_mc.tcl` per corner with
   the `read-path-mc` arguments; `rp_ext.tcl` per corner with the `rp-ext-bench` arguments and with `-temps -40 -vdds
