@@ -7,7 +7,7 @@ is read right only through the latch-input lag at sf / high VDD / cold (7.3b).**
 same circuit (its figures reproduced); the sections marked "history" describe the earlier NMOS-precharge circuit and
 do not describe the current read path.
 
-Earlier status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
+Earlier status (history): **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
 0.19, main 88485ee; re-merged with main 444c439, whose column extraction is the same within 0.01 fF on two supply
 caps, so the figures stand); block layouts: docs/read_path_layout.md (from `benches/read_path/rp_blocks.spice`,
 unchanged since 5725492)**. Figures below as measured on 2026-12-16, session 4.
@@ -46,8 +46,8 @@ other helpers), 2 ngspice processes at a time on cores 2-7.
 | 5 | cold read -40 C | 20/20 right, margin **185.6 mV**, losing output **0.577 V** | sf 1.98 V '1'; ss 1.62 V | 20/20, 66.6 mV | VDD/2 = 0.81 V |
 
 Design problems the measurements show (numbers in the sections): (a) the sense point is late for the '1' at sf and
-high VDD: on the lines RBL_ref is 6 mV above the '1' at sf 27 C 1.98 V and 77 mV below it at -40 C; every read is right
-only because the latch inputs lag the lines (7.3, 7.3b); (b) the losing output rises to 0.577 V (71 % of VDD/2) at ss
+high VDD: on the lines RBL_ref is 6 mV above the '1' at sf 27 C 1.98 V and 77 mV below it at -40 C; those '1's are read
+right (>= 163 mV at the latch in every mismatch draw) only because the latch inputs lag the lines (7.3, 7.3b); (b) the losing output rises to 0.577 V (71 % of VDD/2) at ss
 -40 C 1.62 V (7.6); (c) half the energy per read is static current drawn after the decision while the word lines stay
 low (7.5). Nothing retuned in this session (no fix is clear-cut without re-centring every corner).
 
@@ -490,7 +490,7 @@ failed above VDD/2 = 0.81 / 0.99 V):
 * Not re-run in session 7: the planted fault rp_sae_short and the CI short form figures (t_93 unchanged); the
   reference MC at other supplies / temperatures (27 C 1.8 V only); the margin over time at other corners or seeds
   (one seed: the worst retention cell); the full-read MC (7.3b) ran 12 and 8 seeds at two conditions only; rp_mc_read.tcl
-  writes the deck (`-deck build/rp/eb_sf/ext/rcx_sf/deck.spice -temp 27 -vdd 1.98 -data 1 -n 12`), it is not a make target.
+  writes the deck (`-deck build/rp/ext_bench/ext/rcx_sf/deck.spice -temp 27 -vdd 1.98 -data 1 -n 12`), it is not a make target.
 * Commands of this session (2 ngspice at a time, cores 2-7): `make read-path-time` (HOLD/TIMES as the new defaults) and
   its refinement `KINDS=ext HOLD=120 TIMES="100 104 108 112 116" rp_margin_time.sh`; `rp_mc.tcl` per corner with
   the `read-path-mc` arguments; `rp_ext.tcl` per corner with the `rp-ext-bench` arguments and with `-temps -40 -vdds
