@@ -27,7 +27,7 @@ set corners [concat tt $wc]
 set nf [open $netlist]; set nl [read $nf]; close $nf
 if {![regexp "XMWa \\S+ \\S+ \\S+ \\S+ \\S+ L=$L W=$W" $nl]} { puts "FAIL: bench_cell.sch is not at the chosen size L=$L W=$W"; exit 1 }
 file mkdir $work
-file copy -force $env(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $work/.spiceinit
+source [file join [file dirname $here] benches spiceinit.tcl]; spiceinit $work
 set pids {}
 foreach c $corners {
   set nf [open $netlist]; set d [read $nf]; close $nf

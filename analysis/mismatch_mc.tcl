@@ -122,7 +122,7 @@ proc exposure {fingers xwin ywin} {
 }
 
 # ---------------------------------------------------------------- ngspice helpers
-proc spiceinit {dir} { file copy -force $::PDK/sky130A/libs.tech/ngspice/spinit [file join $dir .spiceinit] }
+source [file join $root benches spiceinit.tcl]
 proc run_ngspice {dir deck} {
     set rc [catch {exec ngspice -b $deck > [file rootname $deck].out 2> [file rootname $deck].err} err]
     set f [open [file join $dir [file rootname $deck].out]]; set o [read $f]; close $f

@@ -46,6 +46,7 @@
 # |Vos| = the smallest difference every sample resolves, ">vres" if a resolve check failed), sa_resolve_time.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+source [file join $root benches spiceinit.tcl]
 array set opt {-views {ext sch} -corners {tt ss ff sf fs} -temps {27 85} -vdds {1.62 1.8 1.98} -n 200 -seed 1
     -nbis 6 -range 0.024 -teval 2e-9 -tevalb 1.5e-9 -cmhi 0.6 -cmlo 0.85 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
     -eywin 5.0 -saref 2.75 -ex 10.6 -chunk 25 -tries 10 -mm 1 -resfull 1 -fault none -rth 1e12 -merge 1 -jobs 2 -measured {} -samples {}
@@ -239,7 +240,7 @@ foreach v $views {
             }
             set d [file join $RUN ${v}_${corner}_${t}_${vdd}_$st]
             file mkdir $d
-            file copy -force $PDK/sky130A/libs.tech/ngspice/spinit [file join $d .spiceinit]
+            spiceinit $d $PDK
             set c [string map [list @TEMPS@ $t @VDDS@ $vdd NSAMP $len SEED0 [expr {$opt(-seed) + $st}] \
                 NBIS $opt(-nbis) RANGE $opt(-range) TSTOPB [expr {0.1e-9 + $opt(-tevalb)}] TSTOPR [expr {1.1e-9 + $teval}] \
                 TEVAL $teval CMHI $opt(-cmhi) CMLO $opt(-cmlo) VRES $opt(-vres) KP0 0 KP1 1 DORES 0 \
@@ -328,7 +329,7 @@ set rjobs {}
 foreach v $views {
     foreach corner $opt(-corners) {
         set d [file join $RUN ${v}_${corner}_res]; file mkdir $d
-        file copy -force $PDK/sky130A/libs.tech/ngspice/spinit [file join $d .spiceinit]
+        spiceinit $d $PDK
         set c ".control\nset noaskquit\n"
         foreach t $opt(-temps) { foreach vd $opt(-vdds) {
             set vs [lmap x [dict get $S [list $v $corner $t $vd]] {lindex $x 1}]

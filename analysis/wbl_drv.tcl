@@ -60,7 +60,7 @@ puts $f "echo \"V IDD \$&i(vdd)\""
 puts $f "ac lin 1 1e6 1e6\nlet cw = imag(-i(vc))/(2*pi*1e6)\necho \"V CWBL \$&cw\""
 puts $f ".endc\n.end"
 close $f
-file copy -force $pdk/sky130A/libs.tech/ngspice/spinit [file join $work .spiceinit]
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches spiceinit.tcl]; spiceinit $work $pdk
 set cwd [pwd]; cd $work
 catch {exec ngspice -b $deck 2>@1} log
 cd $cwd

@@ -116,7 +116,7 @@ destroy all
 if {[info exists O(-table)]} {
   set work [file join $root build wwl_ls hand]
   file mkdir $work
-  file copy -force $PDK/sky130A/libs.tech/ngspice/spinit $work/.spiceinit
+  source [file join $root benches spiceinit.tcl]; spiceinit $work $PDK
   exec tclsh $root/benches/wwl_ls/wwl_load.tcl $O(-table) $work/load.spice -row 0
   set rows {}
   foreach c $corners {

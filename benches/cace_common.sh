@@ -5,7 +5,7 @@
 #                                 a fresh CACE project tree in DIR: the datasheet YAML, the block's symbol and
 #                                 schematic (xschem/), its layout (magic/, dated 2000 so CACE uses the netlists
 #                                 below instead of re-extracting) and empty netlist/{rcx,schematic,layout},
-#                                 templates/, documentation/ folders, and the kit's spinit as .spiceinit
+#                                 templates/, documentation/ folders, and the kit's spinit as .spiceinit (benches/spiceinit.tcl: one thread)
 #   cace_netlists DIR CELL RCX SCH  the project's extraction and schematic netlists (already prepared by the
 #                                 caller) into netlist/rcx, netlist/layout and netlist/schematic
 #   cace_run DIR CELL SOURCE [options]  runs CACE on DIR/CELL.yaml (-s SOURCE, -j JOBS (default 3: the
@@ -13,6 +13,7 @@
 #   cace_publish DIR CELL SOURCE DOCDIR  copies the markdown datasheet to DOCDIR/CELL_datasheet.md and its
 #                                 plots to DOCDIR/CELL_cace/, with the markdown's picture links rewritten to them
 # Every function fails with a message naming the missing file or setting.
+CACE_COMMON_DIR=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 cace_env() {
   [ -n "${PDK_ROOT:-}" ] || { echo "cace: PDK_ROOT must be set explicitly for CACE" >&2; return 1; }
   [ -d "$PDK_ROOT/sky130A" ] || { echo "cace: PDK_ROOT=$PDK_ROOT has no sky130A" >&2; return 1; }
@@ -29,7 +30,7 @@ cace_project() {
   cp "$cdir/$cell".{sym,sch} "$dir/xschem/"
   cp "$cdir/$cell.mag" "$dir/magic/"
   touch -d '2000-01-01' "$dir/magic/$cell.mag"
-  cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$dir/.spiceinit"
+  tclsh "$CACE_COMMON_DIR/spiceinit.tcl" "$dir" || return 1
 }
 cace_netlists() {
   local dir=$1 cell=$2 rcx=$3 sch=$4 f

@@ -19,7 +19,7 @@ $(B)/benches/%.spice: benches/%.sch
 # one deck per bench and corner: netlist + model corner + control script; .spiceinit beside the deck
 # $(1) bench, $(2) control file, $(3) corner, $(4) output stem
 define run_bench
-	@mkdir -p $(AN)/raw && cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $(AN)/raw/.spiceinit
+	@mkdir -p $(AN)/raw && tclsh benches/spiceinit.tcl $(AN)/raw
 	@sed -e 's#PDKROOT#$(PDK_ROOT)#; s#CORNER#$(3)#; /^\.end$$/d' $(B)/benches/$(1).spice > $(AN)/raw/$(4).spice
 	@cat benches/$(2) >> $(AN)/raw/$(4).spice; echo .end >> $(AN)/raw/$(4).spice
 	@cd $(AN)/raw && ngspice -b $(4).spice > $(4).out 2> $(4).err

@@ -44,7 +44,7 @@ cell=mim_w10_l10_2x3; area=600
 sp=build/work/$cell/${cell}_lay.spice
 if [ -f "$sp" ]; then
   d=build/test-logs/t_20_ngspice; rm -rf $d; mkdir -p $d
-  cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" $d/.spiceinit
+  tclsh benches/spiceinit.tcl $d
   cat >$d/c.sp <<EOF
 * MIM capacitance of $cell
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

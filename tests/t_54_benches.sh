@@ -7,7 +7,7 @@ for b in bench_wdev bench_rdev bench_cell; do
   xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc -o $w benches/$b.sch >/dev/null 2>&1
   [ -s $w/$b.spice ] && grep -q 'sky130.lib.spice CORNER' $w/$b.spice && echo "PASS: $b netlists" || echo "FAIL: $b netlist"
 done
-cp $PDK_ROOT/sky130A/libs.tech/ngspice/spinit $w/.spiceinit
+tclsh benches/spiceinit.tcl $w
 sed -e "s#PDKROOT#$PDK_ROOT#; s#CORNER#tt#; /^\.end$/d" $w/bench_rdev.spice > $w/r.spice
 cat benches/rdev.ctl >> $w/r.spice; echo .end >> $w/r.spice
 (cd $w && ngspice -b r.spice > r.out 2> r.err)

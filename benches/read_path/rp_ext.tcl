@@ -12,6 +12,7 @@
 # the EXTRACTED blocks (the figure held by signoff/spec_check.tcl), the schematic-block figure in column
 # `schematic`; a condition with a wrong read gives a censored read_cycle (">TR+TPRE") and a margin <= 0.
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. spiceinit.tcl]
 proc die {m} { puts stderr "rp_ext: $m"; exit 2 }
 array set O {-run {} -extdir build/extract -colrcx {} -sarcx {} -corners {tt ss ff} -temps 27 -vdds 1.8 -jobs 2 -out {} -measured {} -extcells {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep} -kinds {blk ext}
   -states {{0 0.9 0.8} {1 vdd vdd+0.25}}}
@@ -39,7 +40,7 @@ foreach kind $O(-kinds) {
   foreach c $O(-corners) {
     set d [file join $O(-run) $kind rcx_$c]
     file delete -force $d; file mkdir $d
-    file copy -force $pdk/sky130A/libs.tech/ngspice/spinit $d/.spiceinit
+    spiceinit $d $pdk
     if {[catch {exec tclsh [file join $here rp_deck.tcl] -view rcx -corner $c -col $O(-colrcx) -sa $O(-sarcx) \
         -out $d/deck.spice -conds $conds -states $O(-states) -pdk $pdk} msg]} { die "rp_deck ($c): $msg" }
     if {$kind eq "ext"} {

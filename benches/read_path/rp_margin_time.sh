@@ -23,7 +23,7 @@ case $CORNER in tt|ss|ff|sf|fs) ;; *) echo "rp_margin_time: unknown corner '$COR
 for f in "$src" "$col" "$sa"; do [ -s "$f" ] || { echo "rp_margin_time: no netlist '$f'" >&2; exit 2; }; done
 for t in $TIMES; do [[ "$t" =~ ^[0-9.]+$ ]] && awk -v t=$t -v h=$HOLD 'BEGIN{exit !(t<=h)}' || { echo "rp_margin_time: time '$t' not in 0..HOLD=$HOLD us" >&2; exit 2; }; done
 rm -rf "$out.tmp"; mkdir -p "$out.tmp"; w=$out.tmp
-cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$w/.spiceinit"
+tclsh "$root/benches/spiceinit.tcl" "$w" || exit 1
 tclsh "$root/benches/retention/prep_netlist.tcl" "$src" "$w/flat.spice" -rows "5 10" >/dev/null || exit 1
 conds=""; for v in $VDDS; do conds="$conds {$TEMP $v}"; done
 tclsh "$root/benches/retention/rd_deck.tcl" $CORNER "$w/rd.spice" -temps "$TEMP" -vdds "$VDDS" -seeds "$SEED" || exit 1

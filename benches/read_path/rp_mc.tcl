@@ -26,7 +26,7 @@ set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 file mkdir $O(-out)
 set d [file join $O(-out) mc_$O(-corner)]
 file delete -force $d; file mkdir $d
-file copy -force $pdk/sky130A/libs.tech/ngspice/spinit $d/.spiceinit
+source [file join $here .. spiceinit.tcl]; spiceinit $d $pdk
 # block text with the sizes of rp_deck.tcl's defaults
 set f [open [file join $here rp_blocks.spice]]; set blk [read $f]; close $f
 set f [open [file join $here rp_deck.tcl]]; set dk [read $f]; close $f

@@ -18,6 +18,7 @@
 # low; read_cycle = t_wl + t_dev + t_sa + t_pre; energy per read (VDD source charge x VDD over the window).
 # A quantity not reached in the simulated window is written censored (">X", X = the window bound).
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. spiceinit.tcl]
 proc die {m} { puts stderr "rp_run: $m"; exit 2 }
 array set O {-run {} -views {rcx sch} -corners {tt ss ff} -temps {27 85} -vdds {1.62 1.8 1.98} -jobs 2 -fault none
   -out {} -measured {} -summary {} -tr 7 -tpre 1.5 -neq 4 -colsch {} -colrcx {} -sasch {} -sarcx {} -sizes {} -evalonly 0}
@@ -44,7 +45,7 @@ foreach v $O(-views) {
   foreach c $O(-corners) {
     set d [file join $O(-run) ${v}_$c]
     file delete -force $d; file mkdir $d
-    file copy -force $pdk/sky130A/libs.tech/ngspice/spinit $d/.spiceinit
+    spiceinit $d $pdk
     if {[catch {exec tclsh [file join $here rp_deck.tcl] -view $v -corner $c -col $O(-col$v) -sa $O(-sa$v) \
         -out $d/deck.spice -conds $conds -states $O(-states) -fault $O(-fault) -tr $O(-tr) -tpre $O(-tpre) -neq $O(-neq) \
         -sizes $O(-sizes) -pdk $pdk} msg]} { die "rp_deck ($v $c): $msg" }

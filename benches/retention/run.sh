@@ -25,7 +25,7 @@ case $mode in
   *) echo "run.sh: mode full|short" >&2; exit 2 ;;
 esac
 mkdir -p "$out"; rm -f "$out"/*.out "$out"/jobs_*.txt
-cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$out/.spiceinit"
+tclsh "$here/../spiceinit.tcl" "$out" || exit 1
 for nl in $NETLIST; do
   src=$([ $nl = sch ] && echo "$src_sch" || echo "$src_rcx")
   [ -s "$src" ] || { echo "run.sh: netlist $src missing" >&2; exit 1; }

@@ -149,9 +149,9 @@ foreach part $parts {
     puts $f ".endc\n.end"
     close $f
     if {![file exists [file join $out .spiceinit]]} {
-        # concurrent jobs share OUT: copy under a private name, then rename (atomic)
-        file copy -force $pdk/sky130A/libs.tech/ngspice/spinit [file join $out .spiceinit.[pid]]
-        file rename -force [file join $out .spiceinit.[pid]] [file join $out .spiceinit]
+        # concurrent jobs share OUT: spiceinit writes under a private name, then renames (atomic)
+        source [file join [file dirname [file dirname [file normalize [info script]]]] spiceinit.tcl]
+        spiceinit $out $pdk
     }
     set cwd [pwd]; cd $out
     set rc [catch {exec ngspice -b $deck 2>@1} log]

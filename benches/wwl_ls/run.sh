@@ -30,7 +30,7 @@ NETLIST=${NETLIST:-$d_nl}; CORNERS=${CORNERS:-$d_c}; TEMPS=${TEMPS:-$d_t}; VDDS=
 # RESUME=1 keeps the finished decks' output (a deck ends its output with DONE) and runs only the others
 mkdir -p "$out"; rm -f "$out"/jobs.txt
 [ "${RESUME:-0}" = 1 ] || rm -f "$out"/*.out "$out"/times.tsv
-cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$out/.spiceinit"
+tclsh "$here/../spiceinit.tcl" "$out" || exit 1
 for nl in $NETLIST; do
   if [ $nl = sch ]; then blk=$3; arr=$5; else blk=$4; arr=$6; fi
   [ -s "$blk" ] || { echo "run.sh: block netlist $blk missing" >&2; exit 1; }
