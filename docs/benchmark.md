@@ -231,3 +231,40 @@ transients each, sch and rcx, plus read thresholds and the planted fault, two at
 36 min. **The 20-minute aim of issue #7 is missed**; t_62 alone is over it on these two cores. The figure that
 would cut it most: the retention short form's schematic decks (half of t_62) reduced to fewer seeds, or the
 write prologue shortened as in "Full set, session 6" above (80 % of each transient's time points).
+
+## `make test` on 2 pinned cores, session 7 (2026-12-16): one ngspice thread per process
+
+**Cause of the "loaded machine" slowdowns of sessions 2-6, found and removed.** This ngspice (45, built with
+OpenMP) starts a second thread for the BSIM4 device loads when the first analysis begins, unless its variable
+`num_threads` says otherwise; `OMP_NUM_THREADS=1`, which several scripts set, is ignored (ngspice sets the count
+itself). Every bench already runs one ngspice per core (JOBS processes), so each process's second thread
+oversubscribed the cores and libgomp's spinning barrier stalled every device-load pass on a descheduled partner.
+Seen in session 7 on a clean clone pinned to cores 0,1 (JOBS=2): the two read-threshold decks of the retention
+short form (`rd_tt`, `rd_ss`: 20 DC sweeps of 5 lone devices each) took **789 s and 628 s of CPU**; the same deck
+single-threaded takes **10 s** wall on one core of the same loaded machine. gdb showed both threads inside
+libgomp. The CPU-time inflation under load recorded above (8-15x in sessions 3-6) is this effect, not cache or
+memory contention. Fix (ee34a5f): `benches/spiceinit.tcl` writes every `.spiceinit` of the project (the kit's
+spinit plus `set num_threads=1`); all 20 places that copied the kit's spinit now call it. Figures are unchanged
+(a retention MC deck gives identical RET lines with one and two threads).
+
+Clean clone of ee34a5f, `taskset -c 0,1 env JOBS=2 CI=true bash .ci/run`, the other six cores running three
+helper sessions' benches (load average 12-13 throughout, their ngspice processes still two-threaded):
+
+| test | checks | wall s (session 6, same setup, before the fix) | wall s (session 7) |
+|---|---|---|---|
+| t_10_signoff (97 cells) | 100 | 243 | 245 |
+| t_12_fuzz | 23 | 61 | 57 |
+| t_18_faults | 29 | 307 | 125 |
+| t_20 ... t_54 | 201 | ~100 | 42 |
+| t_60_mismatch | 12 | 116 | 54 |
+| t_62_retention (short form) | 26 | 1364 | **117** |
+| t_64_pattern | 13 | - | 83 |
+| t_70_area, t_80_wwl_ls | 38 | - | 23 |
+| t_85_wbl_drv | 63 | - | 191 |
+| t_86_write_test | 23 | - | 75 |
+| t_90 ... t_94 (sense amplifier, read path) | 115 | - | 129 |
+| **total** | **813 passed, 0 failed** | (stopped at 2185 s after t_62) | **1137 s = 18 min 57 s** |
+
+**Issue #7's budget (make test under 20 minutes on 2 cores) is met**, with the other cores busy. The largest
+items are now the sign-off of the 97 cells (483 core-s: ~5 s per cell, mostly tool start-up and the KLayout
+deck), the WBL driver short form (its DC sweeps fall back to gmin stepping, docs/wbl_drv.md) and the faults.
