@@ -38,3 +38,13 @@ head -1 $f 2>/dev/null | grep -qx $'fault\texpected_catcher\tcaught' && echo "PA
 fig=$(awk -F'\t' '$1=="retention_voltage" && $2!="corner" {print $2 " " $3 "C " $4}' build/retention/short/fault_measured.tsv | sort -t' ' -k3 -g | head -1)
 grep -qP '^write_L_min_rcx\t.*\tyes$' $f && echo "PASS: planted fault write L 0.15 fails the retention row (worst: $fig us)" \
   || echo "FAIL: planted fault write L 0.15 not caught (worst: $fig us)"
+# medians with censored seeds (tests/cases/retention/median_censored.out: seed 1 fails at 674.5 us, seed 2 never):
+# the median is only bounded below and prints as ">1337.2"; planted: the plain mean of the two middle values
+# (the figure this report once printed as a 99-digit number)
+mc=tests/cases/retention/median_censored.out
+med() { tclsh "$1" -hold 2000 -summary $w/med.tsv $mc >/dev/null 2>&1 && awk -F'\t' 'NR==2 {print $7}' $w/med.tsv; }
+got=$(med benches/retention/collect.tcl)
+[ "$got" = ">1337.2" ] && echo "PASS: a median over a censored seed prints as a bound ($got us)" || echo "FAIL: censored median printed as '$got', want >1337.2"
+sed 's/if {\$hi < \$::INF} { return \[fmt \[expr {(\$lo + \$hi)\/2.0}\]\] }/return [fmt [expr {($lo + $hi)\/2.0}]]/' benches/retention/collect.tcl > $w/collect_planted.tcl
+bad=$(med $w/collect_planted.tcl)
+[ -n "$bad" ] && [ "$bad" != ">1337.2" ] && echo "PASS: the check catches the planted plain-mean median ('${bad:0:20}...')" || echo "FAIL: planted median not caught ('$bad')"

@@ -20,7 +20,16 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 set INF 1e99
 proc tm {x} { expr {$x < 0 ? $::INF : $x*1e6} }   ;# seconds (-1 = censored) -> us
 proc fmt {x} { if {$x >= $::INF} { return ">$::O(-hold)" }; format %.1f $x }
-proc median {l} { set l [lsort -real $l]; set n [llength $l]; expr {$n % 2 ? [lindex $l [expr {$n/2}]] : ([lindex $l [expr {$n/2-1}]] + [lindex $l [expr {$n/2}]])/2.0} }
+# median, printed: with an even count whose upper middle value is censored (> window) and the lower one not, the
+# median is only bounded below, by (lower + window)/2: printed as ">that" (never the mean of a number and 1e99)
+proc fmed {l} {
+  set l [lsort -real $l]; set n [llength $l]
+  if {$n % 2} { return [fmt [lindex $l [expr {$n/2}]]] }
+  set lo [lindex $l [expr {$n/2-1}]]; set hi [lindex $l [expr {$n/2}]]
+  if {$hi < $::INF} { return [fmt [expr {($lo + $hi)/2.0}]] }
+  if {$lo >= $::INF} { return [fmt $hi] }
+  return ">[format %.1f [expr {($lo + $::O(-hold))/2.0}]]"
+}
 proc avail {t} { if {$t >= $::INF} { return ">[format %.5f [expr {1 - 10e-9*128/($::O(-hold)*1e-6)}]]" }; if {$t <= 0} { return -inf }; format %.5f [expr {1 - 10e-9*128/($t*1e-6)}] }
 
 # RET tag corner tc vd sd cell w W tv X tr X vr X iref X
@@ -123,8 +132,8 @@ foreach nl $nls { foreach c $corners { foreach tc $temps { foreach vd $vdds {
   set dv {}
   foreach n {b1 a0} { foreach q {step dnbr dtog} { lappend dv [expr {[info exists D($key,$n,$q)] ? [format %.3g $D($key,$n,$q)] : "-"}] } }
   lappend rows [list $nl $c $tc $vd [llength $S($key)] \
-    [fmt [::tcl::mathfunc::min {*}$L($key,tv)]] [fmt [median $L($key,tv)]] \
-    [fmt [::tcl::mathfunc::min {*}$L($key,tr)]] [fmt [median $L($key,tr)]] \
+    [fmt [::tcl::mathfunc::min {*}$L($key,tv)]] [fmed $L($key,tv)] \
+    [fmt [::tcl::mathfunc::min {*}$L($key,tr)]] [fmed $L($key,tr)] \
     [format %.3f [::tcl::mathfunc::min {*}$L($key,v1w)]] [format %.3f [::tcl::mathfunc::max {*}$L($key,v0w)]] {*}$dv]
 }}}}
 set shdr {netlist corner temp_C vdd_V seeds tv_worst_us tv_median_us tr_worst_us tr_median_us V1w_min_V V0w_max_V step1_V rate1_nbr_V rate1_tog_V step0_V rate0_nbr_V rate0_tog_V}
