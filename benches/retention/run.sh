@@ -4,7 +4,8 @@
 #   NETLIST=sch|rcx|"sch rcx" (default both) picks the netlists; JOBS parallel ngspice processes (xargs -P).
 #   full : corners tt ss ff sf fs, 27/85 C, VDD 1.62/1.8/1.98, seeds 1..40, disturbance window 20 cycles at
 #          every condition;
-#          one ngspice process per netlist x corner x temperature (3 VDD x 40 seeds inside).
+#          two ngspice processes per netlist x corner x temperature (3 VDD x seeds 1..20 with the disturbance
+#          windows, 3 VDD x seeds 21..40 without).
 #   short: corners tt ss ff, 27/85 C, VDD 1.62/1.98, seeds 1..5, disturbance window 20 cycles at 85 C 1.98 V
 #          only; one process per netlist x
 #          corner; plus the planted fault at ff and fs, 85 C, VDD 1.98, seeds 1..5 (where the hand analysis
@@ -59,10 +60,17 @@ run_jobs "$out/jobs_rd.txt"
 for j in $(cat "$out/jobs_rd.txt"); do grep -q '^RD' "$out/$j.out" || { echo "run.sh: $j produced no thresholds (see $out/$j.err)" >&2; exit 1; }; done
 for nl in $(echo $NETLIST | tr " " "\n" | sort); do for c in $corners; do
   if [ $split = temp ]; then
+    # two processes per netlist, corner and temperature, seeds 1..20 with the disturbance windows and 21..40
+    # without: 40 jobs of ~40-80 s balance over 8 cores better than 20 of ~90-160 s (docs/benchmark.md)
     for t in $temps; do
-      tclsh "$here/ret_deck.tcl" "$out/flat_$nl.spice" $c "$out/ret_${nl}_${c}_$t.spice" -rd "$out/rd_$c.out" \
-        -conds "$(conds "$t" "$vdds")" -seeds "$seeds" -ncyc $ncyc -hold $HOLD -tag $nl || exit 1
-      echo "ret_${nl}_${c}_$t" >> "$out/jobs_ret.txt"
+      for g in a b; do
+        if [ $g = a ]; then sd=$(echo $seeds | cut -d' ' -f1-20); dc=("-distconds" "$(conds "$t" "$vdds")")
+        else sd=$(echo $seeds | cut -d' ' -f21-); dc=("-distconds" ""); fi
+        [ -n "$sd" ] || continue
+        tclsh "$here/ret_deck.tcl" "$out/flat_$nl.spice" $c "$out/ret_${nl}_${c}_${t}_$g.spice" -rd "$out/rd_$c.out" \
+          -conds "$(conds "$t" "$vdds")" -seeds "$sd" -ncyc $ncyc -hold $HOLD -tag $nl "${dc[@]}" || exit 1
+        echo "ret_${nl}_${c}_${t}_$g" >> "$out/jobs_ret.txt"
+      done
     done
   else
     tclsh "$here/ret_deck.tcl" "$out/flat_$nl.spice" $c "$out/ret_${nl}_$c.spice" -rd "$out/rd_$c.out" \
