@@ -15,10 +15,11 @@ Vn inn 0 CACE[CACE\{vdd\}-0.6]
 Xd clk inp inn qp qm outp outm vdd 0 sa_strongarm
 Cqp qp 0 5f
 Cqm qm 0 5f
-* offset Monte Carlo, seeds 1..40 (CORNER_mm), bisection at Vcm = VDD - 0.6 V: |mean| + 3 sigma in mV
+* offset Monte Carlo, seeds 1..40 (CORNER_mm), bisection at Vcm = VDD - 0.6 V: |mean| + 3 sigma in V (base unit: CACE scales the limit by the unit)
 .control
 let n = 40
 let vos = vector(n)
+let cens = 0
 let k = 0
 while k < n
   let sd = k + 1
@@ -45,11 +46,22 @@ while k < n
     let it = it + 1
   end
   let vos[k] = (lo + hi) / 2
+  * a sample whose bisection never left an end of the range has |Vos| beyond it: censored
+  if lo eq -0.024
+    let cens = 1
+  end
+  if hi eq 0.024
+    let cens = 1
+  end
   let k = k + 1
 end
 let m = mean(vos)
 let s = sqrt(mean((vos - m) * (vos - m)) * n / (n - 1))
-let off = (abs(m) + 3 * s) * 1000
+let off = abs(m) + 3 * s
+* censored (a sample beyond the +/-24 mV range): written as 1 V, which fails the limit
+if cens > 0
+  let off = 1
+end
 echo $&off > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

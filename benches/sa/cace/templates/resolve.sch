@@ -15,20 +15,21 @@ Vn inn 0 CACE[CACE\{vdd\}-0.6]
 Xd clk inp inn qp qm outp outm vdd 0 sa_strongarm
 Cqp qp 0 5f
 Cqm qm 0 5f
-* offset Monte Carlo as offset.sch: the largest |Vos| (mV) = the smallest difference every sample resolves
+* offset Monte Carlo as offset.sch (bisection over +/-64 mV, 7 steps, beyond the 50 mV limit): the largest |Vos| (V) = the smallest difference every sample resolves
 .control
 let n = 40
 let vos = vector(n)
+let cens = 0
 let k = 0
 while k < n
   let sd = k + 1
   setseed $&sd
   mc_source
   let vcm = CACE\{vdd\} - 0.6
-  let lo = -0.024
-  let hi = 0.024
+  let lo = -0.064
+  let hi = 0.064
   let it = 0
-  while it < 6
+  while it < 7
     let mid = (lo + hi) / 2
     let vpv = vcm + mid / 2
     let vnv = vcm - mid / 2
@@ -45,11 +46,22 @@ while k < n
     let it = it + 1
   end
   let vos[k] = (lo + hi) / 2
+  * a sample whose bisection never left an end of the range has |Vos| beyond it: censored
+  if lo eq -0.064
+    let cens = 1
+  end
+  if hi eq 0.064
+    let cens = 1
+  end
   let k = k + 1
 end
 let m = mean(vos)
 let s = sqrt(mean((vos - m) * (vos - m)) * n / (n - 1))
-let res = maximum(abs(vos)) * 1000
+let res = maximum(abs(vos))
+* censored (a sample beyond the +/-64 mV range): written as 1 V, which fails the limit
+if cens > 0
+  let res = 1
+end
 echo $&res > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -15,7 +15,7 @@ Vn inn 0 CACE[CACE\{vdd\}-0.6]
 Xd clk inp inn qp qm outp outm vdd 0 sa_strongarm
 Cqp qp 0 5f
 Cqm qm 0 5f
-* nominal (no mismatch): +/-50 mV at Vcm = VDD - 0.6 and VDD - 0.85 V, CLK at VDD/2 to the correct output at VDD/2, worst (ns; 1000 = not resolved)
+* nominal (no mismatch): +/-50 mV at Vcm = VDD - 0.6 and VDD - 0.85 V, CLK at VDD/2 to the correct output at VDD/2, worst (s, written in base units: CACE scales the limit by the unit; 1 us = not resolved)
 .control
 let worst = 0
 foreach pol 1 -1
@@ -35,9 +35,9 @@ foreach pol 1 -1
       let tq = minimum(time + (1 - (v(qm) gt half) * hiwin) * 1)
       let wrong = maximum(v(qp))
     end
-    let tr = (tq - 0.125e-9) * 1e9
+    let tr = tq - 0.125e-9
     if wrong gt half
-      let tr = 1e3
+      let tr = 1e-6
     end
     if tr gt worst
       let worst = tr
