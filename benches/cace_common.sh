@@ -10,8 +10,10 @@
 #                                 caller) into netlist/rcx, netlist/layout and netlist/schematic
 #   cace_run DIR CELL SOURCE [options]  runs CACE on DIR/CELL.yaml (-s SOURCE, -j JOBS (default 3: the
 #                                 project's limit of ngspice processes)), log in DIR/cace.log; returns its status
-#   cace_publish DIR CELL SOURCE DOCDIR  copies the markdown datasheet to DOCDIR/CELL_datasheet.md and its
-#                                 plots to DOCDIR/CELL_cace/, with the markdown's picture links rewritten to them
+#   cace_publish DIR CELL SOURCE DOCDIR [NAME]  copies the markdown datasheet to DOCDIR/NAME_datasheet.md and its
+#                                 plots to DOCDIR/NAME_cace/ (NAME defaults to CELL; a grouped datasheet whose CACE
+#                                 DUT is one of several blocks is published under the group's name), with the
+#                                 markdown's picture links rewritten to them
 # Every function fails with a message naming the missing file or setting.
 cace_env() {
   [ -n "${PDK_ROOT:-}" ] || { echo "cace: PDK_ROOT must be set explicitly for CACE" >&2; return 1; }
@@ -44,12 +46,12 @@ cace_run() {
   (cd "$dir" && OMP_NUM_THREADS=1 cace "$cell.yaml" -s "$src" -j "${CACE_JOBS:-3}" --no-progress-bar "$@") > "$dir/cace.log" 2>&1
 }
 cace_publish() {
-  local dir=$1 cell=$2 src=$3 docs=$4 md=$1/documentation/$2_$3.md f
+  local dir=$1 cell=$2 src=$3 docs=$4 name=${5:-$2} md=$1/documentation/$2_$3.md f
   [ -f "$md" ] || { echo "cace: CACE wrote no datasheet $md (see $dir/cace.log)" >&2; return 1; }
-  mkdir -p "$docs/${cell}_cace"
-  rm -f "$docs/${cell}_cace"/*.png "$docs/${cell}_cace"/*.svg
-  find "$dir/documentation" \( -name '*.png' -o -name '*.svg' \) -exec cp {} "$docs/${cell}_cace/" \;
-  # picture links -> CELL_cace/FILE (written to a temp file first: no half-written datasheet)
-  sed -E "s#\]\(([^()]*/)?([^/()]+\.(png|svg))\)#](${cell}_cace/\2)#g" "$md" > "$docs/${cell}_datasheet.md.tmp" \
-    && mv "$docs/${cell}_datasheet.md.tmp" "$docs/${cell}_datasheet.md"
+  mkdir -p "$docs/${name}_cace"
+  rm -f "$docs/${name}_cace"/*.png "$docs/${name}_cace"/*.svg
+  find "$dir/documentation" \( -name '*.png' -o -name '*.svg' \) -exec cp {} "$docs/${name}_cace/" \;
+  # picture links -> NAME_cace/FILE (written to a temp file first: no half-written datasheet)
+  sed -E "s#\]\(([^()]*/)?([^/()]+\.(png|svg))\)#](${name}_cace/\2)#g" "$md" > "$docs/${name}_datasheet.md.tmp" \
+    && mv "$docs/${name}_datasheet.md.tmp" "$docs/${name}_datasheet.md"
 }

@@ -7,16 +7,18 @@
 # the top row a strong '1', the rest '0'; no .ic on its storage nodes) instead of a bench column with row 5 set to
 # '1' by .ic. Decks go to RUN/blk/rcx_C and RUN/ext/rcx_C, evaluation by rp_run.tcl -evalonly.
 # usage: tclsh rp_ext.tcl -run DIR -extdir build/extract -colrcx COL.spice -sarcx SA.spice -corners "tt ss ff"
-#          -temps "27" -vdds "1.8" -states {...} [-jobs 2] -out REPORT.tsv [-measured MEASURED.tsv]
+#          -temps "27" -vdds "1.8" -states {...} [-jobs 2] -out REPORT.tsv [-measured MEASURED.tsv] [-deckonly 1]
+# -deckonly 1: write the decks (RUN/KIND/rcx_C/deck.spice) and stop, nothing run (benches/read_path/cace/mk_bench.tcl
+# makes the CACE datasheets' bench from the ext deck).
 # -measured: rows read_cycle and read_margin per corner and temperature (worst over VDD and the stored states) with
 # the EXTRACTED blocks (the figure held by signoff/spec_check.tcl), the schematic-block figure in column
 # `schematic`; a condition with a wrong read gives a censored read_cycle (">TR+TPRE") and a margin <= 0.
 set here [file dirname [file normalize [info script]]]
 proc die {m} { puts stderr "rp_ext: $m"; exit 2 }
-array set O {-run {} -extdir build/extract -colrcx {} -sarcx {} -corners {tt ss ff} -temps 27 -vdds 1.8 -jobs 2 -out {} -measured {} -extcells {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep} -kinds {blk ext}
+array set O {-deckonly 0 -run {} -extdir build/extract -colrcx {} -sarcx {} -corners {tt ss ff} -temps 27 -vdds 1.8 -jobs 2 -out {} -measured {} -extcells {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep} -kinds {blk ext}
   -states {{0 0.9 0.8} {1 vdd vdd+0.25}}}
 foreach {k v} $argv { if {![info exists O($k)]} { die "unknown option $k" }; set O($k) $v }
-foreach k {-run -colrcx -sarcx -out} { if {$O($k) eq ""} { die "missing $k" } }
+foreach k [expr {$O(-deckonly) ? {-run -colrcx -sarcx} : {-run -colrcx -sarcx -out}}] { if {$O($k) eq ""} { die "missing $k" } }
 set cells {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep}
 # -extcells: the blocks taken extracted in the ext view (default all; a subset traces a shift to one block)
 foreach c $O(-extcells) { if {$c ni $cells} { die "unknown -extcells entry '$c' ($cells)" } }
@@ -88,6 +90,7 @@ foreach kind $O(-kinds) {
     lappend dirs $d
   }
 }
+if {$O(-deckonly)} { puts "rp_ext: decks in [join $dirs { }]"; exit 0 }
 source [file join $here rp_jobs.tcl]
 rp_run_decks $dirs $O(-jobs)
 foreach kind $O(-kinds) {
