@@ -20,3 +20,16 @@ $(B)/reports/read_path_ext.tsv $(B)/measured/read_path_ext.tsv &: $(foreach c,$(
 # the extracted-block rows are the ones held (issue #9: rows on the extracted netlist, schematic beside)
 SPEC_MEASURED += $(B)/measured/read_path_ext.tsv
 ALL_EXTRA += $(B)/measured/read_path_ext.tsv
+# CACE datasheets of the read path (not part of make / make test: CACE runs are long; needs `make setup` for the
+# pinned cace, PDK_ROOT set): benches/read_path/cace/{rp_precharge,rp_sense}.yaml, limits = the project's rows
+# (benches/read_path/cace/limits.py, checked first and by tests/t_95_rp_datasheet.sh), then CACE on the extracted
+# read bench (every block extracted) -> docs/rp_precharge_datasheet.md, docs/rp_sense_datasheet.md, docs/*_cace/.
+# The sense amplifier's own datasheet is make datasheet-sa (docs/sa_datasheet.md). CACE_JOBS ngspice at a time.
+RP_DS := rp_precharge rp_sense
+RP_DS_TABLES := spec/spec.tsv $(sort $(wildcard spec/derived/*.tsv))
+.PHONY: datasheet-read-path $(addprefix datasheet-,$(RP_DS))
+datasheet-read-path: $(addprefix datasheet-,$(RP_DS))
+$(addprefix datasheet-,$(RP_DS)): datasheet-%: $(foreach c,$(RP_CELLS),$(B)/extract/$(c)/$(c)_rcx.spice) $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice
+	@python3 benches/read_path/cace/limits.py benches/read_path/cace/$*.yaml $(RP_DS_TABLES) >/dev/null \
+	  || { python3 benches/read_path/cace/limits.py benches/read_path/cace/$*.yaml $(RP_DS_TABLES); exit 1; }
+	@benches/read_path/cace/run_cace.sh $* docs rcx

@@ -7,7 +7,7 @@ numeric bound (`minimum|maximum: {value: X, fail: true}`) must be a row named RE
 "<=X" or "<X" = maximum X (CACE's bounds are inclusive; a strict table bound is still held strict by the
 project's spec check), "A..B" = both. A bound without `fail: true` is refused (it would hold nothing); results
 whose bounds are all `value: any` are reported figures, listed as such. Units: the result's own `unit:`, else its
-parameter's. With -rows FILE: every row of FILE must be a held result of the datasheet.
+parameter's. With -rows FILE (repeatable): every row of FILE must be a held result of the datasheet.
 Prints one line per result (same / DIFFER / reported) and exits 1 on any difference.
 """
 import csv
@@ -33,11 +33,12 @@ def bound(text, where):
 
 
 def main(argv):
-    own = None
-    if len(argv) >= 2 and argv[0] == "-rows":
-        own, argv = argv[1], argv[2:]
+    owns = []
+    while len(argv) >= 2 and argv[0] == "-rows":
+        owns.append(argv[1])
+        argv = argv[2:]
     if len(argv) < 2:
-        die("usage: limits.py [-rows TABLE] YAML TABLE.tsv...")
+        die("usage: limits.py [-rows TABLE]... YAML TABLE.tsv...")
     ypath, tables = argv[0], argv[1:]
     try:
         with open(ypath) as f:
@@ -94,7 +95,7 @@ def main(argv):
                 bad = 1
             else:
                 print(f"same: {res} {r['limit']} {unit} ({t})")
-    if own:
+    for own in owns:
         try:
             with open(own) as f:
                 need = [r["parameter"] for r in csv.DictReader(f, delimiter="\t")]
