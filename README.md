@@ -32,7 +32,9 @@ sets per generator family; `FUZZ_SEED=`, `FUZZ_N=`), `make faults` (planted faul
 (retention Monte Carlo on the extracted column, docs/retention.md), `make pattern` / `pattern-short`, `make write-test` /
 `write-test-short` (write through the real level shifter and WBL driver, docs/write_test.md), `make read-path` /
 `read-path-short` (read path, docs/read_path.md; not yet part of `make`), `make rp-extract` / `rp-ext-bench`
-(read-path block layouts extracted and run in the read bench, docs/read_path_layout.md), `make mismatch`
+(read-path block layouts extracted and run in the read bench, docs/read_path_layout.md), `make datasheet-read-path`
+(CACE datasheets of the read-path blocks on the extracted read bench: docs/rp_precharge_datasheet.md, docs/rp_sense_datasheet.md;
+`make datasheet-sa`: docs/sa_datasheet.md; not part of `make`), `make mismatch`
 (N=200 offset Monte Carlo), `make area-table` (6T reference vs 2T floorplan).
 
 ## Benchmark
