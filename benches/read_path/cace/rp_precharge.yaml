@@ -52,15 +52,15 @@ parameters:
         minimum: {value: any}
         maximum: {value: 1.5, fail: true}
       rbl_eq_residual:
-        display: "|V(RBL) - V(RBL_ref)| at the end of the precharge (rp_bleq)"
+        display: abs(V(RBL) - V(RBL_ref)) at the end of the precharge (rp_bleq)
         unit: mV
         maximum: {value: 5, fail: true}
       rbl_eq_residual_rep:
-        display: "|V(RBL_rep) - V(RBL_ref)| at the end of the precharge"
+        display: abs(V(RBL_rep) - V(RBL_ref)) at the end of the precharge
         unit: mV
         maximum: {value: any}
       rbl_pre_dev:
-        display: "largest |V(line) - VDD| at the end of the precharge"
+        display: largest abs(V(line) - VDD) at the end of the precharge
         unit: mV
         maximum: {value: any}
       rbl_pre_over:
@@ -78,7 +78,4 @@ parameters:
       vdd: {enumerate: [1.62, 1.8, 1.98]}
       corner: {enumerate: [tt, ss, ff, sf, fs]}
       temperature: {enumerate: [27, 85]}
-    plot:
-      precharge_time_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: rbl_precharge_time}
-      eq_residual_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: rbl_eq_residual}
-      overshoot_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: rbl_pre_over}
+    # plots: drawn by benches/read_path/cace/rp_plot.py from the run (run_cace.sh), in the datasheet units

@@ -104,10 +104,4 @@ parameters:
       vdd: {enumerate: [1.62, 1.8, 1.98]}
       corner: {enumerate: [tt, ss, ff, sf, fs]}
       temperature: {enumerate: [27, 85]}
-    plot:
-      read_margin_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: read_margin}
-      read_cycle_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: read_cycle}
-      sae_delay_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: sae_delay}
-      ref_gap_0_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: ref_gap_0}
-      ref_gap_1_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: ref_gap_1}
-      snref_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: ref_snref}
+    # plots: drawn by benches/read_path/cace/rp_plot.py from the run (run_cace.sh), in the datasheet units
