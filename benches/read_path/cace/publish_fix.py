@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """publish_fix.py DATASHEET.md - two fixes to a CACE markdown datasheet of the read path, in place (temp file
-first): (1) a display text like |V(RBL) - V(RBL_ref)| breaks the markdown table: written abs(V(RBL) - V(RBL_ref));
+first): (1) a display text like |V(RBL) - V(RBL_ref)| or |mean| breaks the markdown table: written abs(...);
 (2) the templates write a time that was not reached inside the simulated window as 1 s (the censoring sentinel,
 benches/read_path/cace/templates/*.sch); CACE prints it as 1000000000.000 ns: it is written ">WINDOW ns (censored)"
-(precharge 1.6 ns, read 8.5 ns), never as a number."""
+(precharge 1.6 ns, read 8.5 ns), never as a number; (3) a result CACE printed as False (a variable named off read
+as a YAML 1.1 boolean) is written off."""
 import os
 import re
 import sys
@@ -17,9 +18,11 @@ def main(path):
     except OSError as e:
         print(f"publish_fix: cannot read {path}: {e}", file=sys.stderr)
         return 1
-    text = re.sub(r"\|(V\([^|\n]*)\|", r"abs(\1)", text)
+    text = re.sub(r"(?<=\s)\|([A-Za-z][^|\n]*?[A-Za-z0-9)])\|(?=\s)", r"abs(\1)", text)
     out = []
     for line in text.split("\n"):
+        # (3) a result named off in a YAML read as YAML 1.1 (before sa.yaml quoted it) is the boolean False
+        line = re.sub(r"^(\| [^|]* \| ngspice +\| )False( +\|)", r"\1off  \2", line)
         for res, w in WINDOW.items():
             if f"| {res} " in line:
                 line = re.sub(r"1000000000(\.0+)? ns", f">{w} ns (censored)", line)

@@ -42,20 +42,19 @@ default_conditions:
 
 parameters:
   sa_offset_3sigma:
-    display: input offset |mean| + 3 sigma, 40 fixed-seed MC samples, Vcm = VDD - 0.6 V
+    display: input offset abs(mean) + 3 sigma, 40 fixed-seed MC samples, Vcm = VDD - 0.6 V
     description: bisection on INP - INN (6 steps over +/-24 mV), kit mismatch (CORNER_mm)
     unit: mV
     spec:
-      off:
+      'off':   # quoted: YAML 1.1 reads a bare off as the boolean false
         maximum: {value: 30, fail: true}
     tool:
-      ngspice: {template: offset.sch, format: ascii, suffix: .data, variables: [off]}
+      ngspice: {template: offset.sch, format: ascii, suffix: .data, variables: ['off']}
     conditions:
       vdd: {enumerate: [1.62, 1.8, 1.98]}
       corner: {enumerate: [tt, ss, ff, sf, fs]}
       temperature: {enumerate: [27, 85]}
-    plot:
-      offset_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: off}
+    # plots: drawn by benches/read_path/cace/rp_plot.py from the run (run_cace.sh), in the datasheet units
 
   sa_resolve:
     display: smallest input difference every MC sample resolves (max |Vos| of 40 samples)
@@ -82,5 +81,4 @@ parameters:
       vdd: {enumerate: [1.62, 1.8, 1.98]}
       corner: {enumerate: [tt, ss, ff, sf, fs]}
       temperature: {enumerate: [27, 85]}
-    plot:
-      tres_vs_vdd: {type: xyplot, xaxis: vdd, yaxis: tres}
+    # plots: drawn by benches/read_path/cace/rp_plot.py from the run (run_cace.sh), in the datasheet units
