@@ -11,6 +11,26 @@ here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must be set for CACE}"; export PDK_ROOT PDK=sky130A
 python3 -c "import cace" 2>/dev/null || { echo "run_cace: cace not installed (make setup)" >&2; exit 1; }
 n=sa_strongarm; b=$root/build/sa/cace
+# publish: CACE's markdown (or, for a run without --nofail that failed, the same built from the run's records,
+# doc_from_run.py), publish_fix.py, the project's plots in the datasheet units (CACE 2.5.6 draws the raw SI values
+# under the display unit) and every condition (summary.py -> build/reports/sa_datasheet.tsv); the read path's tools
+publish_sa() {
+  local rp=$root/benches/read_path/cace md=$b/documentation/${n}_$src.md
+  [ -f "$md" ] || python3 "$rp/doc_from_run.py" "$b" || return 1
+  python3 "$rp/publish_fix.py" "$md" || return 1
+  mkdir -p "$docs/sa_cace"; rm -f "$docs/sa_cace"/*.png
+  sed -E "s#\]\(([^()]*/)?([^/()]+\.png)\)#](sa_cace/\2)#g" "$md" > "$docs/sa_datasheet.md.tmp" && mv "$docs/sa_datasheet.md.tmp" "$docs/sa_datasheet.md" || return 1
+  python3 "$rp/summary.py" "$b" "$root/build/reports/sa_datasheet.tsv" >/dev/null || return 1
+  python3 "$rp/rp_plot.py" "$root/build/reports/sa_datasheet.tsv" "$docs/sa_cace" off_mV:30 res_mV:50 tres_ns:1.5 >/dev/null || return 1
+  python3 "$rp/md_plots.py" "$docs/sa_datasheet.md" "$root/build/reports/sa_datasheet.tsv" sa off_mV:30 res_mV:50 tres_ns:1.5
+}
+# PUBLISH_ONLY=1: no simulation, the datasheet is written from the last finished run in $b
+if [ "${PUBLISH_ONLY:-0}" = 1 ]; then
+  [ -d "$b/runs" ] || { echo "run_cace: PUBLISH_ONLY: no CACE run in $b" >&2; exit 1; }
+  publish_sa || exit 1
+  grep -q "Fail" "$docs/sa_datasheet.md" && { echo "run_cace: sa: a limit FAILS (see $docs/sa_datasheet.md)" >&2; exit 1; }
+  exit 0
+fi
 rcx=$root/build/extract/$n/${n}_rcx.spice; rex=$root/build/extract/$n/$n.res.ext
 for f in $rcx $rex $root/build/cells/$n/$n.sch $root/build/cells/$n/$n.sym; do [ -s "$f" ] || { echo "run_cace: missing $f (make sa-extract)" >&2; exit 1; }; done
 rm -rf "$b"; mkdir -p "$b"/{xschem,magic,netlist/rcx,netlist/schematic,netlist/layout,templates,documentation}
@@ -27,12 +47,10 @@ prep() {  # prep IN OUT [resext]
 prep "$rcx" "$b/netlist/rcx/$n.spice" "$rex" || exit 1
 prep "$b/sch_raw.spice" "$b/netlist/schematic/$n.spice" || exit 1
 cp "$b/netlist/rcx/$n.spice" "$b/netlist/layout/$n.spice"
-cd "$b" && cace sa.yaml -s "$src" -j "${JOBS:-4}" --no-progress-bar "${extra[@]}" > "$b/cace.log" 2>&1; rc=$?
-mkdir -p "$docs/sa_cace"
-if [ -f "$b/documentation/${n}_$src.md" ]; then
-  cp "$b/documentation/${n}_$src.md" "$docs/sa_datasheet.md"
-  [ -d "$b/documentation/$n/$src" ] && cp "$b/documentation/$n/$src"/*.png "$docs/sa_cace/" 2>/dev/null
-  sed -i "s#documentation/$n/$src/#sa_cace/#g; s#$n/$src/#sa_cace/#g" "$docs/sa_datasheet.md"
-fi
+# --nofail: CACE writes its documentation only for a passing datasheet otherwise; the status below says whether
+# every limit passed.
+cd "$b" && OMP_NUM_THREADS=1 cace sa.yaml -s "$src" -j "${CACE_JOBS:-${JOBS:-2}}" --no-progress-bar --nofail "${extra[@]}" > "$b/cace.log" 2>&1; rc=$?
+publish_sa || rc=1
+grep -q "Fail" "$docs/sa_datasheet.md" 2>/dev/null && { echo "run_cace: sa: a limit FAILS (see $docs/sa_datasheet.md)" >&2; rc=1; }
 tail -30 "$b/cace.log"
 exit $rc
