@@ -4,6 +4,89 @@ Status (session 6): **PMOS precharge to VDD; every read right with every block e
 188.3 mV, read_cycle <= 5.28 ns)**, section "Session 6". The text from "Session 5" on describes the earlier NMOS-
 precharge circuit and is kept as history.
 
+## Datasheets (CACE, issue #9 item 9)
+
+**[rp_precharge_datasheet.md](rp_precharge_datasheet.md)** (rp_pre + rp_bleq), **[rp_sense_datasheet.md](rp_sense_datasheet.md)**
+(rp_ref + rp_rep + rp_sae + rp_iso with the latch in place) and the latch's own **[sa_datasheet.md](sa_datasheet.md)**
+(sa_strongarm, `make datasheet-sa`; never published before). `make datasheet-read-path` (or `datasheet-rp_precharge`,
+`datasheet-rp_sense`; not part of `make` or `make test`: ~35 and ~60 min with one ngspice at a time on this machine)
+runs the pinned CACE (2.5.6, `make setup`; `PDK_ROOT` set) through `benches/read_path/cace/run_cace.sh`; the limits
+are checked against the tables first (`benches/read_path/cace/limits.py`) and by `tests/t_95_rp_datasheet.sh`.
+
+**Grouped, and why.** None of the read-path blocks has a figure of its own: the three rp_pre and the rp_bleq bring
+the three lines back to VDD together in one phase; the reference's position exists only against the '0' and '1'
+lines at the moment SAE rises, SAE's delay only on the replica line, and the read margin only at the latch inputs
+behind rp_iso at that moment. So there are two datasheets on ONE bench, the held read bench of `make rp-ext-bench`
+(rp_deck.tcl with every block extracted C + R, the extracted 16-row columns and the extracted sense amplifier;
+`rp_ext.tcl -deckonly` writes it, `benches/read_path/cace/mk_bench.tcl` turns it into the CACE templates' include
+without the DUT's own netlist, which CACE includes from its `netlist/rcx`): rp_precharge (CACE DUT rp_pre,
+`templates/precharge.sch`: the read bench's cycle 1 - a stored '1' read for 7 ns - and the precharge that follows)
+and rp_sense (CACE DUT rp_iso, `templates/read.sch`: the two held reads, a weak '0' 0.9 V over 0.8 V '0's and a '1'
+at VDD over fresh '1's, cycle 2; one simulation per condition gives every figure - three separate datasheets would
+run the same bench three times). Conditions: tt ss ff sf fs x 27/85 C x 1.62/1.8/1.98 V (30 per datasheet); figures
+are the worst of the two states (or backgrounds). Only the rcx source: the bench around the DUT is extracted.
+Cross-check: the template run by hand (ngspice in a folder with the kit's spinit) gives `rp_ext.tcl`'s figures to the
+last digit at ss 27 C 1.62 V ('0' 335.7 mV, '1' 396.9 mV, read_cycle 5.279 ns, SAE delay 2.683 ns); CACE's own run
+gives the session-6 extracted table's worst figures (below) exactly at 7 of the 10 corner/temperature pairs and within
+2.2 mV / 7 ps at the other 3 (ff 27 C 246.9 against 244.7 mV; cause not isolated - one difference: CACE starts
+ngspice in its run folder, where the kit's spinit, ngbehavior=hsa, is not read).
+
+**Limits** are the project's rows, equal in the YAMLs (t_95 asserts it and shows six planted changes rejected):
+read_margin >= 50 mV (spec/derived/read_path.tsv), read_cycle <= 10 ns (brief, spec/spec.tsv) and four rows added
+with this work, each with its reason in its table (limits set from the budget before any run, none moved after):
+
+| row | table | limit | reason (short) |
+|---|---|---|---|
+| rbl_precharge_time | spec/derived/rp_pre.tsv | <= 1.5 ns | read_cycle counts the precharge as TPRE = 1.5 ns (rp_run.tcl); back within rp_run's 50 mV of the precharge level (VDD) |
+| rbl_eq_residual | spec/derived/rp_bleq.tsv | <= 5 mV | a RBL-RBL_ref difference at release is a differential offset at the latch: at most a tenth of the 50 mV read_margin |
+| ref_line_gap | spec/derived/rp_ref.tsv | > 0 mV | RBL_ref between the '0' and '1' LINES at SAE (right sign on the lines themselves; the 50 mV the latch needs is read_margin's) |
+| sae_delay | spec/derived/rp_sae.tsv | <= 6.85 ns | 10 ns read cycle - 1.5 (sa_resolve_time) - 1.5 (precharge) - 0.15 (word-line edge); the early side is read_margin's (fault rp_sae_short) |
+
+Censored times (not reached inside the simulated window) are written by the templates as 1 s and published as
+">1.6 ns" / ">8.5 ns (censored)" (`publish_fix.py`), never as a number. The plots are the project's (`rp_plot.py`,
+from the run's per-condition table `summary.py` -> build/reports/<datasheet>_datasheet.tsv, appended to each
+datasheet): CACE 2.5.6 draws the raw SI values under the display unit's label (a time in s marked ns). CACE also
+writes no documentation for a datasheet that fails unless run with `--nofail`: run_cace.sh passes it, publishes,
+and exits 1 when a held limit fails (`--publish-only` republishes the last run without simulating).
+
+**rp_precharge: both held figures FAIL.** rbl_precharge_time meets 1.5 ns at 9 of 30 conditions (1.378 ns best,
+ff 27 C 1.98 V) and is censored (>1.6 ns: a line still more than 50 mV off VDD when PC falls at 8.7 ns) at 13 (every
+ss condition, and tt/sf at 1.62 V); rbl_eq_residual is 2.1-11.8 mV (sf 85 C 1.62 V), within 5 mV at 9 conditions.
+What the run shows (build/reports/rp_precharge_datasheet.tsv; waveform probe tt 27 C 1.8 V, build/ds, not kept):
+the precharge itself is fast - every line is back near VDD ~0.4 ns after the restore starts - but then the lines are
+**pushed above VDD**, by 62-144 mV (rbl_pre_over; more at high VDD), and are still 17-91 mV off VDD at the end of the
+phase (rbl_pre_dev, most at low VDD, where the pull-back is slowest). In the probe the lines first dip (RBL 1.78 ->
+1.50 V at 7.8 ns) when the isolation gates reopen onto the latch inputs (INP ~0.5-0.9 V after the decision), then
+INP and with it RBL rise past VDD (INP 1.96 V, RBL 1.91 V at 8.3 ns at VDD 1.8 V) and decay back with ~0.4-0.5 ns.
+Nothing in the precharge path drives above VDD; the charge comes from the latch side through the reopened
+transmission gates, and the side that lost the last decision is kicked differently from the other (the residual
+between RBL and RBL_ref, 5-12 mV, follows the line and not the rp_bleq device).
+**Isolated by one probe** (tt 27 C 1.8 V, fresh-'1' background, the extracted bench with an ideal stand-in that holds the isolation gates OFF from the restore start, diagnosis only, build/ds/t1/diag_b): the lines are within 5 mV of VDD 0.6 ns after the restore starts and end the phase at VDD + 0.26 / 0.22 mV (residual 0.04 mV), against VDD + 45 / 38 mV (residual 7.4 mV) with the gates as designed. In the as-designed probe SAE falls 7.5-8.0 ns and the latch resets slowly (OUTP 0 -> 1.76 V from 7.8 to 8.7 ns; OUTM peaks at 1.91 V): the lines dip to 1.50 V when the gates reopen onto the inputs left at 0.5-0.9 V, then INP/INN and the lines rise past VDD as the latch's internal nodes charge back (coupling through the input pair). So both failures come through the reopened isolation gates, not from rp_pre or rp_bleq. (With the gates held off the inputs only reach 1.6 V, their own NMOS precharge's VDD - Vt: a fix must also bring the inputs to the lines' level.)
+The read that follows is still right with >= 188 mV (rp_sense), because both lines are lifted together and the
+residual is far below the margin; but the read_cycle figure's assumption (t_pre = 1.5 ns, rp_run.tcl) is not met as
+stated, and the residual eats the budget the equalizer was given. Next step (not done): keep the isolation gates
+off until the latch has reset (ISO/ISOB from PC delayed, or from SAE's fall), or precharge the latch inputs
+separately to VDD and reopen the gates only at the next read.
+
+**rp_sense: every held figure passes** (all 30 conditions, both reads right at each; build/reports/rp_sense_datasheet.tsv):
+
+| figure | limit | worst (condition) | best | what it tells the user of the block |
+|---|---|---|---|---|
+| read_margin (rp_iso + latch) | >= 50 mV | **188.3 mV** (sf 27 C 1.98 V, the '1') | 387.9 mV (ss 27 C 1.98 V) | differential the latch sees at SAE |
+| read_cycle | <= 10 ns | **5.281 ns** (ss 27 C 1.62 V) | 3.505 ns (ff 27 C 1.98 V) | t_wl + t_dev + t_sa + the 1.5 ns precharge budget |
+| sae_delay (rp_rep + rp_sae) | <= 6.85 ns | **2.701 ns** (ss 85 C 1.62 V) | 1.332 ns (ff 27 C 1.98 V) | RWL to SAE; follows the cell current (ss/sf slow), falls with VDD |
+| ref_line_gap (rp_ref) | > 0 mV | **5.8 mV** (sf 27 C 1.98 V) | 400.2 mV | RBL_ref between the lines at SAE |
+| ref_gap_0 (reported) | - | 302.1 mV (sf 85 C 1.62 V) | 568.0 mV | reference below the '0' line |
+| ref_gap_1 (reported) | - | 5.8 mV (sf 27 C 1.98 V) | 415.3 mV | reference above the '1' line |
+| SNREF at SAE (reported) | - | 1.109 V (sf 27 C 1.62 V) | 1.422 V (ss 85 C 1.98 V) | reference storage node |
+| RBL_ref at SAE (reported) | - | 1.155 V (ff 27 C 1.62 V) | 1.489 V (fs 85 C 1.98 V) | reference line level at the decision |
+| losing output peak (reported) | - | 0.265 V (ss 27 C 1.62 V; VDD/2 = 0.81 V) | 0.016 V | how close a right read came to a glitch |
+
+The reference is not centred: it sits 302-568 mV below the '0' line but only 5.8 mV above the '1' line at sf 27 C
+1.98 V (62 mV at 1.8 V; ref_gap_1 plot), where the unselected fresh '1's clamp the line highest; ref_line_gap passes
+its > 0 by 5.8 mV, and the latch still sees 188 mV there through the isolated inputs' lag (docs/read_path.md
+session 6). A slightly weaker reference (longer read L) or an earlier SAE would centre it; the '0' side can afford it.
+
 Earlier status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
 0.19, main 88485ee; re-merged with main 444c439, whose column extraction is the same within 0.01 fF on two supply
 caps, so the figures stand); block layouts: docs/read_path_layout.md (from `benches/read_path/rp_blocks.spice`,
