@@ -231,3 +231,10 @@ transients each, sch and rcx, plus read thresholds and the planted fault, two at
 36 min. **The 20-minute aim of issue #7 is missed**; t_62 alone is over it on these two cores. The figure that
 would cut it most: the retention short form's schematic decks (half of t_62) reduced to fewer seeds, or the
 write prologue shortened as in "Full set, session 6" above (80 % of each transient's time points).
+## Read-path CACE datasheets (issue #9 item 9, 2026-12-16, cores 2-7 shared with other work, load ~13 on 8 cores)
+One ngspice at a time per datasheet (CACE_JOBS=1), the SA datasheet beside it: `make datasheet-rp_precharge` 33.5 min
+(30 conditions x 2 backgrounds of an 8.75 ns transient of the whole extracted read bench, ~65 s per condition),
+`make datasheet-rp_sense` 52 min (30 x 2 two-cycle 15.5 ns reads, ~1.7 min per condition); the template run by hand
+at ss 27 C 1.62 V: 47-100 s depending on load. `make datasheet-sa` (3 x 30 conditions, two of them 40-sample Monte
+Carlo bisections on the C + R netlist): resolve_time 2 min for all 30, offset and resolve 1.5-3.5 min per condition
+each; not finished in 1 h 40 min (~2.5 h estimated at one job). tests/t_95_rp_datasheet.sh: ~2 s (no simulation).

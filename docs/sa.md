@@ -177,6 +177,32 @@ t_91 plants a 0.5 mV resolve request: sa_resolve fails.
   parentheses. (analysis/mismatch_mc.tcl writes its shift vectors the same unprotected way.)
 * `<` inside a `let` in an ngspice control block is an input redirection; use `lt`.
 
+## CACE datasheet ([sa_datasheet.md](sa_datasheet.md), `make datasheet-sa`)
+
+`benches/sa/cace/run_cace.sh docs rcx` (sa.yaml; limits = sa_offset_3sigma and sa_resolve of spec/spec.tsv,
+sa_resolve_time of spec/derived/sa.tsv, checked by `benches/sa/cace/limits.tcl` in t_90) on the extracted C + R
+netlist (one instance per finger, resistors >= 50 ohm), tt ss ff sf fs x 27/85 C x 1.62/1.8/1.98 V, 40 fixed-seed
+Monte Carlo samples (seeds 1..40) for the offset and the resolve rows. First published in this session; three
+template faults fixed first: (1) the templates wrote mV and ns, while CACE scales the LIMIT by the unit and reads
+the result as SI (30 mV -> 0.03): every figure would have failed (or passed) for the wrong reason; they now write
+V and s; (2) the bisections (+/-24 mV) could not see a sample beyond their range: such a sample is now censored
+(written 1 V, a failure), and the resolve range is +/-64 mV (7 steps), beyond the 50 mV limit; (3) the result
+named `off` was read by YAML 1.1 as the boolean false (quoted now). CACE's own plots are replaced by the project's
+(rp_plot.py, in the datasheet units) and the per-condition table is appended (build/reports/sa_datasheet.tsv).
+Note: the common modes benched (VDD - 0.6 and VDD - 0.85 V) are the table's, chosen for the NMOS precharge of
+session 5; with the PMOS precharge (docs/read_path.md, session 6) the latch inputs sit near VDD at SAE. The latch
+in that place is measured in the read path's datasheet (docs/rp_sense_datasheet.md: read_margin, read_cycle, the
+losing output's peak); the table's sa_* conditions are not revised here.
+
+**Status (2026-12-16 20:50): the CACE run was not finished by the session's end, so docs/sa_datasheet.md is not
+published yet** (one ngspice at a time beside the read-path datasheets on a loaded machine: ~2-3 min per condition
+for each 40-sample Monte Carlo parameter, ~2.5 h for the whole datasheet). Figures of the conditions finished so far
+(build/sa/cace/runs, read with benches/read_path/cace/summary.py; not a datasheet): sa_offset_3sigma 7.5-9.0 mV at
+23 of 30 conditions (limit < 30 mV; fs 85 C 1.62 V lowest, sf 85 C 1.98 V highest), sa_resolve (max |Vos| of the
+40 samples, 1 mV bisection) 5.5 mV at 20 of 30 (limit 50 mV), sa_resolve_time 0.458-1.301 ns at all 30 (limit
+1.5 ns; worst ss 27 C 1.62 V). None is censored. To publish when the run has ended:
+`PUBLISH_ONLY=1 benches/sa/cace/run_cace.sh docs` (no simulation; or `make datasheet-sa` for a fresh run).
+
 ## Runs and cost
 
 CI short form (t_91): tt ss ff x 27 85 C at 1.98 V with N = 40, and the resolve rows at 1.62 V with N = 8, on
