@@ -68,8 +68,22 @@ for d in rp_precharge rp_sense sa; do
   for p in $(grep -o "](${d}_cace/[^)]*)" $f | sed 's/^](//; s/)$//'); do [ -s docs/$p ] || nm=$((nm+1)); done
   [ $np -ge 1 ] && [ $nm -eq 0 ] && echo "PASS: $f shows $np plots, all present" || echo "FAIL: $f: $np plot links, $nm missing"
 done
+shows() {  # shows FILE VALUE UNIT: the datasheet's summary table has the limit VALUE UNIT in a limit column
+  grep -q "| *$2 $3 *|" "$1"
+}
 for x in "rp_precharge 1.5 ns" "rp_precharge 5 mV" "rp_sense 50 mV" "rp_sense 10 ns" "rp_sense 6.85 ns" "rp_sense 0 mV" "sa 30 mV" "sa 50 mV" "sa 1.5 ns"; do
   set -- $x; f=docs/$1_datasheet.md
   [ -s $f ] || continue
-  grep -q "| *$2 $3 *|" $f && echo "PASS: $f shows the limit $2 $3" || echo "FAIL: $f does not show the limit $2 $3"
+  shows $f $2 $3 && echo "PASS: $f shows the limit $2 $3" || echo "FAIL: $f does not show the limit $2 $3"
 done
+# planted: a published datasheet made with another read_margin limit (45 mV) and one with a plot file missing
+if [ -s docs/rp_sense_datasheet.md ]; then
+  sed 's/|           50 mV |/|           45 mV |/' docs/rp_sense_datasheet.md > $T/planted_ds.md
+  if cmp -s docs/rp_sense_datasheet.md $T/planted_ds.md; then echo "FAIL: planted datasheet limit change did not apply"
+  elif shows $T/planted_ds.md 50 mV; then echo "FAIL: a published datasheet with read_margin 45 mV passed the limit check"
+  else echo "PASS: planted published limit 45 mV (read_margin) caught by the limit check"; fi
+  mkdir -p $T/pl/rp_sense_cace; cp docs/rp_sense_datasheet.md $T/pl/; cp docs/rp_sense_cace/*.png $T/pl/rp_sense_cace/
+  rm $T/pl/rp_sense_cace/read_margin_mV.png
+  nm=0; for p in $(grep -o "](rp_sense_cace/[^)]*)" $T/pl/rp_sense_datasheet.md | sed 's/^](//; s/)$//'); do [ -s $T/pl/$p ] || nm=$((nm+1)); done
+  [ $nm -eq 1 ] && echo "PASS: planted missing plot (read_margin_mV.png) caught by the plot check" || echo "FAIL: planted missing plot not caught ($nm missing)"
+fi
