@@ -3,7 +3,9 @@
 The read-path blocks of `benches/read_path/rp_blocks.spice` (docs/read_path.md) as generated Magic cells, each
 with its xschem symbol and schematic from the same parameter set, signed off like every other cell
 (`signoff/cellsets/read_path.tsv` -> `make signoff`), layout intent checked (`make layoutcheck`), extracted
-(`make rp-extract`) and run in the read bench (`make rp-ext-bench`). The sense amplifier is `sa_strongarm`
+(`make rp-extract`) and run in the read bench (`make rp-ext-bench`). CACE datasheets of the extracted blocks in that bench: docs/rp_precharge_datasheet.md
+(rp_pre + rp_bleq) and docs/rp_sense_datasheet.md (rp_ref + rp_rep + rp_sae + rp_iso with the latch), `make
+datasheet-read-path` (docs/read_path.md, "Datasheets"). The sense amplifier is `sa_strongarm`
 (blocks/sa.tcl, docs/sa.md) and is not repeated here.
 
 ## Cells
