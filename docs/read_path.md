@@ -52,7 +52,7 @@ and exits 1 when a held limit fails (`--publish-only` republishes the last run w
 
 **rp_precharge: both held figures FAIL.** rbl_precharge_time meets 1.5 ns at 9 of 30 conditions (1.378 ns best,
 ff 27 C 1.98 V) and is censored (>1.6 ns: a line still more than 50 mV off VDD when PC falls at 8.7 ns) at 13 (every
-ss condition, and tt/sf at 1.62 V); rbl_eq_residual is 2.1-11.8 mV (sf 85 C 1.62 V), within 5 mV at 9 conditions.
+ss condition, tt and sf at 1.62 V, sf at 1.8 V, fs 85 C 1.62 V); rbl_eq_residual is 2.1-11.8 mV (sf 85 C 1.62 V), within 5 mV at 9 conditions.
 What the run shows (build/reports/rp_precharge_datasheet.tsv; waveform probe tt 27 C 1.8 V, build/ds, not kept):
 the precharge itself is fast - every line is back near VDD ~0.4 ns after the restore starts - but then the lines are
 **pushed above VDD**, by 62-144 mV (rbl_pre_over; more at high VDD), and are still 17-91 mV off VDD at the end of the
@@ -60,9 +60,17 @@ phase (rbl_pre_dev, most at low VDD, where the pull-back is slowest). In the pro
 1.50 V at 7.8 ns) when the isolation gates reopen onto the latch inputs (INP ~0.5-0.9 V after the decision), then
 INP and with it RBL rise past VDD (INP 1.96 V, RBL 1.91 V at 8.3 ns at VDD 1.8 V) and decay back with ~0.4-0.5 ns.
 Nothing in the precharge path drives above VDD; the charge comes from the latch side through the reopened
-transmission gates, and the side that lost the last decision is kicked differently from the other (the residual
-between RBL and RBL_ref, 5-12 mV, follows the line and not the rp_bleq device).
-**Isolated by one probe** (tt 27 C 1.8 V, fresh-'1' background, the extracted bench with an ideal stand-in that holds the isolation gates OFF from the restore start, diagnosis only, build/ds/t1/diag_b): the lines are within 5 mV of VDD 0.6 ns after the restore starts and end the phase at VDD + 0.26 / 0.22 mV (residual 0.04 mV), against VDD + 45 / 38 mV (residual 7.4 mV) with the gates as designed. In the as-designed probe SAE falls 7.5-8.0 ns and the latch resets slowly (OUTP 0 -> 1.76 V from 7.8 to 8.7 ns; OUTM peaks at 1.91 V): the lines dip to 1.50 V when the gates reopen onto the inputs left at 0.5-0.9 V, then INP/INN and the lines rise past VDD as the latch's internal nodes charge back (coupling through the input pair). So both failures come through the reopened isolation gates, not from rp_pre or rp_bleq. (With the gates held off the inputs only reach 1.6 V, their own NMOS precharge's VDD - Vt: a fix must also bring the inputs to the lines' level.)
+transmission gates, and the two inputs are kicked by different amounts (INP - INN = +10 mV at 8.4 ns after a '1'
+read), which the lines carry as the residual.
+**Isolated by one probe** (tt 27 C 1.8 V, fresh-'1' background, the extracted bench with an ideal stand-in that
+holds the isolation gates OFF from the restore start, diagnosis only, build/ds/t1/diag_b): the lines are within 5 mV
+of VDD 0.6 ns after the restore starts and end the phase at VDD + 0.26 / 0.22 mV (residual 0.04 mV), against VDD +
+45 / 38 mV (residual 7.4 mV) with the gates as designed. In the as-designed probe SAE falls 7.5-8.0 ns and the latch
+resets slowly (OUTP 0 -> 1.76 V from 7.8 to 8.7 ns; OUTM peaks at 1.91 V): the lines dip to 1.50 V when the gates
+reopen onto the inputs left at 0.5-0.9 V, then INP/INN and the lines rise past VDD as the latch's internal nodes
+charge back (coupling through the input pair). So both failures come through the reopened isolation gates, not from
+rp_pre or rp_bleq. (With the gates held off the inputs only reach 1.6 V, their own NMOS precharge's VDD - Vt: a fix
+must also bring the inputs to the lines' level.)
 The read that follows is still right with >= 188 mV (rp_sense), because both lines are lifted together and the
 residual is far below the margin; but the read_cycle figure's assumption (t_pre = 1.5 ns, rp_run.tcl) is not met as
 stated, and the residual eats the budget the equalizer was given. Next step (not done): keep the isolation gates
@@ -85,8 +93,8 @@ separately to VDD and reopen the gates only at the next read.
 
 The reference is not centred: it sits 302-568 mV below the '0' line but only 5.8 mV above the '1' line at sf 27 C
 1.98 V (62 mV at 1.8 V; ref_gap_1 plot), where the unselected fresh '1's clamp the line highest; ref_line_gap passes
-its > 0 by 5.8 mV, and the latch still sees 188 mV there through the isolated inputs' lag (docs/read_path.md
-session 6). A slightly weaker reference (longer read L) or an earlier SAE would centre it; the '0' side can afford it.
+its > 0 by 5.8 mV, and the latch still sees 188 mV there through the isolated inputs' lag (section "Session 6"
+below). A slightly weaker reference (longer read L) or an earlier SAE would centre it; the '0' side can afford it.
 
 Earlier status: **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
 0.19, main 88485ee; re-merged with main 444c439, whose column extraction is the same within 0.01 fF on two supply
