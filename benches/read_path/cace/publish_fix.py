@@ -22,7 +22,8 @@ def main(path):
     out = []
     for line in text.split("\n"):
         # (3) a result named off in a YAML read as YAML 1.1 (before sa.yaml quoted it) is the boolean False
-        line = re.sub(r"^(\| [^|]* \| ngspice +\| )False( +\|)", r"\1off  \2", line)
+        # (CACE 2.5.6 printed it False or 0 and could not evaluate it: TypeError, the row shows Error)
+        line = re.sub(r"^(\| [^|]* \| ngspice +\| )(False|0)( +\|)", r"\1off (read as a YAML boolean)\3", line)
         for res, w in WINDOW.items():
             if f"| {res} " in line:
                 line = re.sub(r"1000000000(\.0+)? ns", f">{w} ns (censored)", line)

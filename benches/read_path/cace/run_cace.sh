@@ -42,7 +42,7 @@ if [ $only = 1 ]; then
   [ -d "$b/runs" ] || { echo "run_cace: --publish-only: no CACE run in $b (run without it first)" >&2; exit 1; }
   python3 "$here/doc_from_run.py" "$b" || exit 1
   publish || exit 1
-  grep -q "Fail" "$docs/${ds}_datasheet.md" && { echo "run_cace: $ds: a held limit FAILS (see $docs/${ds}_datasheet.md)" >&2; exit 1; }
+  grep -qE "Fail|Error" "$docs/${ds}_datasheet.md" && { echo "run_cace: $ds: a held limit FAILS (see $docs/${ds}_datasheet.md)" >&2; exit 1; }
   exit 0
 fi
 rcx=$root/build/extract/$dut/${dut}_rcx.spice; sch=$root/build/work/$dut/${dut}_sch.spice
@@ -61,6 +61,6 @@ cace_netlists "$b" $dut "$rcx" "$sch" || exit 1
 # limit passed (1 if the summary shows a Fail or CACE stopped on an error)
 cace_run "$b" $dut rcx --nofail "${extra[@]}"; rc=$?
 publish || rc=1
-grep -q "Fail" "$docs/${ds}_datasheet.md" 2>/dev/null && { echo "run_cace: $ds: a held limit FAILS (see $docs/${ds}_datasheet.md)" >&2; rc=1; }
+grep -qE "Fail|Error" "$docs/${ds}_datasheet.md" 2>/dev/null && { echo "run_cace: $ds: a held limit FAILS (see $docs/${ds}_datasheet.md)" >&2; rc=1; }
 tail -30 "$b/cace.log"
 exit $rc

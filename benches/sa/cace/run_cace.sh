@@ -28,7 +28,7 @@ publish_sa() {
 if [ "${PUBLISH_ONLY:-0}" = 1 ]; then
   [ -d "$b/runs" ] || { echo "run_cace: PUBLISH_ONLY: no CACE run in $b" >&2; exit 1; }
   publish_sa || exit 1
-  grep -q "Fail" "$docs/sa_datasheet.md" && { echo "run_cace: sa: a limit FAILS (see $docs/sa_datasheet.md)" >&2; exit 1; }
+  grep -qE "Fail|Error" "$docs/sa_datasheet.md" && { echo "run_cace: sa: a limit FAILS or could not be evaluated (see $docs/sa_datasheet.md)" >&2; exit 1; }
   exit 0
 fi
 rcx=$root/build/extract/$n/${n}_rcx.spice; rex=$root/build/extract/$n/$n.res.ext
@@ -51,6 +51,6 @@ cp "$b/netlist/rcx/$n.spice" "$b/netlist/layout/$n.spice"
 # every limit passed.
 cd "$b" && OMP_NUM_THREADS=1 cace sa.yaml -s "$src" -j "${CACE_JOBS:-${JOBS:-2}}" --no-progress-bar --nofail "${extra[@]}" > "$b/cace.log" 2>&1; rc=$?
 publish_sa || rc=1
-grep -q "Fail" "$docs/sa_datasheet.md" 2>/dev/null && { echo "run_cace: sa: a limit FAILS (see $docs/sa_datasheet.md)" >&2; rc=1; }
+grep -qE "Fail|Error" "$docs/sa_datasheet.md" 2>/dev/null && { echo "run_cace: sa: a limit FAILS or could not be evaluated (see $docs/sa_datasheet.md)" >&2; rc=1; }
 tail -30 "$b/cace.log"
 exit $rc

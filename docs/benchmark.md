@@ -237,4 +237,4 @@ One ngspice at a time per datasheet (CACE_JOBS=1), the SA datasheet beside it: `
 `make datasheet-rp_sense` 52 min (30 x 2 two-cycle 15.5 ns reads, ~1.7 min per condition); the template run by hand
 at ss 27 C 1.62 V: 47-100 s depending on load. `make datasheet-sa` (3 x 30 conditions, two of them 40-sample Monte
 Carlo bisections on the C + R netlist): resolve_time 2 min for all 30, offset and resolve 1.5-3.5 min per condition
-each; not finished in 1 h 40 min (~2.5 h estimated at one job). tests/t_95_rp_datasheet.sh: ~2 s (no simulation).
+each; 1 h 42 min for the whole datasheet at one job. tests/t_95_rp_datasheet.sh: ~2 s (no simulation).

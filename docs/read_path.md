@@ -8,8 +8,9 @@ precharge circuit and is kept as history.
 
 **[rp_precharge_datasheet.md](rp_precharge_datasheet.md)** (rp_pre + rp_bleq), **[rp_sense_datasheet.md](rp_sense_datasheet.md)**
 (rp_ref + rp_rep + rp_sae + rp_iso with the latch in place) and the latch's own **[sa_datasheet.md](sa_datasheet.md)**
-(sa_strongarm, `make datasheet-sa`; never published before, and **not yet published**: its run had not ended at the
-session's end, docs/sa.md "CACE datasheet" has the figures so far and the one command that publishes it). `make datasheet-read-path` (or `datasheet-rp_precharge`,
+(sa_strongarm, `make datasheet-sa`; never published before: resolve 5.5 mV, resolve time <= 1.301 ns pass; the
+offset row shows Error in CACE's table - a YAML boolean in that run, fixed - and 7.2-9.0 mV in its per-condition
+table, docs/sa.md "CACE datasheet"). `make datasheet-read-path` (or `datasheet-rp_precharge`,
 `datasheet-rp_sense`; not part of `make` or `make test`: ~35 and ~60 min with one ngspice at a time on this machine)
 runs the pinned CACE (2.5.6, `make setup`; `PDK_ROOT` set) through `benches/read_path/cace/run_cace.sh`; the limits
 are checked against the tables first (`benches/read_path/cace/limits.py`) and by `tests/t_95_rp_datasheet.sh`.

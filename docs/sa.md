@@ -194,14 +194,15 @@ session 5; with the PMOS precharge (docs/read_path.md, session 6) the latch inpu
 in that place is measured in the read path's datasheet (docs/rp_sense_datasheet.md: read_margin, read_cycle, the
 losing output's peak); the table's sa_* conditions are not revised here.
 
-**Status (2026-12-16 20:50): the CACE run was not finished by the session's end, so docs/sa_datasheet.md is not
-published yet** (one ngspice at a time beside the read-path datasheets on a loaded machine: ~2-3 min per condition
-for each 40-sample Monte Carlo parameter, ~2.5 h for the whole datasheet). Figures of the conditions finished so far
-(build/sa/cace/runs, read with benches/read_path/cace/summary.py; not a datasheet): sa_offset_3sigma 7.5-9.0 mV at
-23 of 30 conditions (limit < 30 mV; fs 85 C 1.62 V lowest, sf 85 C 1.98 V highest), sa_resolve (max |Vos| of the
-40 samples, 1 mV bisection) 5.5 mV at 20 of 30 (limit 50 mV), sa_resolve_time 0.458-1.301 ns at all 30 (limit
-1.5 ns; worst ss 27 C 1.62 V). None is censored. To publish when the run has ended:
-`PUBLISH_ONLY=1 benches/sa/cace/run_cace.sh docs` (no simulation; or `make datasheet-sa` for a fresh run).
+**Result (run of 2026-12-16, 19:13-20:55, one ngspice at a time; published from the run with
+`PUBLISH_ONLY=1 benches/sa/cace/run_cace.sh docs`, build/reports/sa_datasheet.tsv):** sa_resolve 5.5 mV at every
+condition (max |Vos| of the 40 samples, 1 mV bisection; limit 50 mV), sa_resolve_time 0.458-**1.301 ns** (ss 27 C
+1.62 V; limit 1.5 ns), both Pass. **sa_offset_3sigma shows Error in CACE's table**: that run still read the result
+name `off` as the boolean false (fault 3 above; quoted since) and CACE 2.5.6 stopped evaluating it (TypeError), so
+it printed neither value nor status. The 30 figures are in the same run's data files and in the datasheet's
+per-condition table and plot: **7.2-9.0 mV** (ff 27 C 1.62 V lowest, sf 85 C 1.98 V highest; limit < 30 mV), none
+censored, against 8.6 mV of the project's own Monte Carlo (above). A fresh `make datasheet-sa` (~1 h 40 min at one
+ngspice on a loaded machine) lets CACE hold it too; not re-run in this session.
 
 ## Runs and cost
 
