@@ -268,3 +268,10 @@ helper sessions' benches (load average 12-13 throughout, their ngspice processes
 **Issue #7's budget (make test under 20 minutes on 2 cores) is met**, with the other cores busy. The largest
 items are now the sign-off of the 97 cells (483 core-s: ~5 s per cell, mostly tool start-up and the KLayout
 deck), the WBL driver short form (its DC sweeps fall back to gmin stepping, docs/wbl_drv.md) and the faults.
+## Read-path CACE datasheets (issue #9 item 9, 2026-12-16, cores 2-7 shared with other work, load ~13 on 8 cores)
+One ngspice at a time per datasheet (CACE_JOBS=1), the SA datasheet beside it: `make datasheet-rp_precharge` 33.5 min
+(30 conditions x 2 backgrounds of an 8.75 ns transient of the whole extracted read bench, ~65 s per condition),
+`make datasheet-rp_sense` 52 min (30 x 2 two-cycle 15.5 ns reads, ~1.7 min per condition); the template run by hand
+at ss 27 C 1.62 V: 47-100 s depending on load. `make datasheet-sa` (3 x 30 conditions, two of them 40-sample Monte
+Carlo bisections on the C + R netlist): resolve_time 2 min for all 30, offset and resolve 1.5-3.5 min per condition
+each; 1 h 42 min for the whole datasheet at one job. tests/t_95_rp_datasheet.sh: ~2 s (no simulation).
