@@ -47,7 +47,7 @@ for c in rp_pre rp_bleq rp_ref rp_rep rp_sae rp_iso; do [ -s "$EXTDIR/$c/${c}_rc
 for t in $TIMES; do [[ "$t" =~ ^[0-9.]+$ ]] && awk -v t=$t -v h=$HOLD 'BEGIN{exit !(t<=h)}' || { echo "rp_margin_time: time '$t' not in 0..HOLD=$HOLD us" >&2; exit 2; }; done
 echo "rp_margin_time: $CORNER $TEMP C, VDD $VDDS, seed $SEED, hold $HOLD us, times $TIMES, kinds $KINDS"
 rm -rf "$out.tmp"; mkdir -p "$out.tmp"; w=$out.tmp
-cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$w/.spiceinit"
+tclsh "$root/benches/spiceinit.tcl" "$w" || exit 1
 echo "$SEED" > "$w/seed.txt"
 tclsh "$root/benches/retention/prep_netlist.tcl" "$src" "$w/flat.spice" -rows "5 10" >/dev/null || exit 1
 conds=""; for v in $VDDS; do conds="$conds {$TEMP $v}"; done

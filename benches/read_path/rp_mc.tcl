@@ -39,7 +39,7 @@ set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 file mkdir $O(-out)
 set d [file join $O(-out) mc_$O(-corner)]
 file delete -force $d; file mkdir $d
-file copy -force $pdk/sky130A/libs.tech/ngspice/spinit $d/.spiceinit
+source [file join $here .. spiceinit.tcl]; spiceinit $d $pdk
 # block text with the sizes of the one parameter set: rp_deck.tcl fills rp_blocks.spice's placeholders from
 # signoff/cellsets/read_path.tsv (the rows the layouts are signed off from); its deck's block section is taken here
 if {[catch {exec tclsh [file join $here rp_deck.tcl] -view rcx -corner $O(-corner) -col $O(-col) -sa $O(-sa) \

@@ -4,7 +4,7 @@
 # models to CORNER_mm (every device its own mismatch draw) and loops seeds 1..N (`setseed k; mc_source`, never 0).
 # Each sample prints the deck's RP line with the seed after "RP" (rp_run.tcl's fields shifted by one).
 # usage: tclsh rp_mc_read.tcl -deck SRC.spice -out OUT.spice -temp T -vdd V -data 0|1 [-n 12]
-#        then: cd DIR && ngspice -b OUT.spice > ngspice.out (with the kit's spinit as .spiceinit)
+#        then: cd DIR && ngspice -b OUT.spice > ngspice.out (.spiceinit from benches/spiceinit.tcl)
 # Bad input: a message naming the value, exit 2, no output file.
 proc die {m} { puts stderr "rp_mc_read: $m"; exit 2 }
 array set O {-deck {} -out {} -temp {} -vdd {} -data {} -n 12}
