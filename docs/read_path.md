@@ -589,7 +589,9 @@ failed above VDD/2 = 0.81 / 0.99 V):
   the `read-path-mc` arguments; `rp_ext.tcl` per corner with the `rp-ext-bench` arguments and with `-temps -40 -vdds
   "1.62 1.98"` for the cold set. Wall time on the loaded machine (load 10-20): margin over time 36 min (64 reads + the
   500 us retention transient), refinement 17 min, reference MC ~5 min per corner (4 paths x 40 seeds), extracted-block
-  set ~14 min per corner (blk 4-5 min + ext 9-10 min, one process), cold set ~6 min per corner.
+  set ~14 min per corner (blk 4-5 min + ext 9-10 min, one process), cold set ~6 min per corner. These runs predate
+  benches/spiceinit.tcl (merged from main afterwards): their .spiceinit was the kit's spinit without `num_threads=1`,
+  so each ngspice may have run a second OpenMP thread; the figures do not depend on it, the wall times may.
 
 
 ## Session 6 (2026-12-16): the precharge is a PMOS to VDD (the current circuit; its figures are re-measured in Session 7)
