@@ -12,16 +12,16 @@
 # Only the array's storage nodes carry over from deck to deck (.ic from the previous deck's last point): every other
 # node is at its idle level at the end of a deck and is re-solved by the next deck's operating point; the reference
 # and replica cells are rewritten every cycle in the read-path design (as in benches/read_path/rp_deck.tcl). Splitting
-# lets each phase take its own time-step limit (write 100 ps, reads 20 ps as rp_deck, hold HOLD/400).
+# lets each phase take its own time-step limit (write 100 ps, reads 50 ps, hold HOLD/400).
 # usage: tclsh ar_chain.tcl -dir DIR -flat ARRAY_CARDS -map MAP.tsv -col COL.spice -sa SA.spice -corner C
 #          -temp T -vdd V -wwl W -pattern all0|all1|cb|icb -hold US [-blocks ext|sch] [-extdir build/extract]
 #          [-fault none|sae_short] [-readcols all|{0 1}] [-rows all|{0 15}] [-pdk DIR] [-phases {write read1 hold read2}]
-#          [-tmax 20]  (the read decks' maximum time step, ps)
+#          [-tmax 50]  (the read decks' maximum time step, ps; 20 ps as rp_deck.tcl moved margins by <= 2.2 mV, times by <= 5 ps)
 # ARRAY_CARDS / MAP.tsv: the flattened array and its storage-node map from benches/pattern/pattern.tcl (ar_run.tcl).
 # Writes DIR/reads.tsv (one row per bit read), DIR/sn.tsv (storage nodes at the end of each deck).
 set here [file dirname [file normalize [info script]]]
 proc die {m} { puts stderr "ar_chain: $m"; exit 2 }
-array set O {-blocks ext -extdir build/extract -fault none -readcols all -rows all -phases {write read1 hold read2} -hold 0 -tmax 20}
+array set O {-blocks ext -extdir build/extract -fault none -readcols all -rows all -phases {write read1 hold read2} -hold 0 -tmax 50}
 set O(-pdk) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 if {[llength $argv] % 2} { die "odd argument list: $argv" }
 foreach {k v} $argv { set O($k) $v }

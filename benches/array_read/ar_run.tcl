@@ -22,6 +22,11 @@ foreach k {-run -net -cell -col -sa -out -summary} { if {![info exists O($k)]} {
 foreach k {-net -col -sa -holds -limit} { if {![file readable $O($k)]} { die "no file '$O($k)' ($k)" } }
 if {![string is integer -strict $O(-jobs)] || $O(-jobs) < 1 || $O(-jobs) > 2} { die "bad -jobs '$O(-jobs)' (1 or 2: at most two ngspice processes)" }
 if {[llength $O(-chains)] == 0} { die "no -chains given" }
+if {$O(-fault) ni {none sae_short}} { die "unknown fault '$O(-fault)' (none sae_short)" }
+if {$O(-blocks) ni {ext sch}} { die "unknown -blocks '$O(-blocks)' (ext sch)" }
+if {$O(-rows) ne "all"} { foreach r $O(-rows) { if {![string is integer -strict $r] || $r < 0 || $r > 15} { die "-rows: no row '$r' (0 .. 15, or all)" } } }
+foreach p $O(-phases) { if {$p ni {write read1 hold read2}} { die "unknown phase '$p' (write read1 hold read2)" } }
+if {![string is double -strict $O(-wwl)] || $O(-wwl) > 0 || $O(-wwl) < -1} { die "bad WWL level '$O(-wwl)' (-1 .. 0 V)" }
 foreach ch $O(-chains) {
   if {[llength $ch] != 4} { die "bad chain '$ch' ({corner T VDD pattern})" }
   lassign $ch c t v p
@@ -36,9 +41,9 @@ foreach l [split [read $f] \n] { set r [split $l \t]; if {[lindex $r 0] eq "read
 close $f
 if {![regexp {^>=([0-9.]+)$} $LIM -> LIMV]} { die "no read_margin limit '>=N' in $O(-limit) (got '$LIM')" }
 # holds
-set f [open $O(-holds)]; gets $f
+set f [open $O(-holds)]
 while {[gets $f l] >= 0} {
-  if {[string index $l 0] eq "#" || [string trim $l] eq ""} continue
+  if {[string index $l 0] eq "#" || [string trim $l] eq "" || [string match corner\t* $l]} continue
   lassign [split $l \t] c t v h ret
   set HOLD($c,[expr {double($t)}],[expr {double($v)}]) [list $h $ret]
 }
