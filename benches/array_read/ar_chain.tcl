@@ -30,7 +30,8 @@ foreach k {-flat -map -col -sa} { if {![file readable $O($k)]} { die "no file '$
 if {$O(-corner) ni {tt ss ff sf fs}} { die "unknown corner '$O(-corner)' (tt ss ff sf fs)" }
 if {$O(-pattern) ni {all0 all1 cb icb}} { die "unknown pattern '$O(-pattern)' (all0 all1 cb icb)" }
 if {$O(-blocks) ni {ext sch}} { die "unknown -blocks '$O(-blocks)' (ext sch)" }
-if {$O(-fault) ni {none sae_short}} { die "unknown fault '$O(-fault)' (none sae_short)" }
+if {$O(-fault) ni {none sae_short refsn_short ref_lmin}} { die "unknown fault '$O(-fault)' (none sae_short refsn_short ref_lmin)" }
+if {$O(-fault) in {refsn_short ref_lmin} && $O(-blocks) ne "ext"} { die "fault '$O(-fault)' is planted in the extracted rp_ref: needs -blocks ext" }
 if {![string is double -strict $O(-vdd)] || $O(-vdd) < 1.0 || $O(-vdd) > 2.2} { die "bad VDD '$O(-vdd)' (1.0 .. 2.2 V)" }
 if {![string is double -strict $O(-temp)] || $O(-temp) < -55 || $O(-temp) > 150} { die "bad temperature '$O(-temp)' (-55 .. 150 C)" }
 if {![string is double -strict $O(-wwl)] || $O(-wwl) > 0 || $O(-wwl) < -1} { die "bad WWL level '$O(-wwl)' (-1 .. 0 V)" }
@@ -78,7 +79,32 @@ if {$O(-blocks) eq "ext"} {
     if {[string match ".ends*" $l]} { set nm "" }
   }
   set BLK "* read-path blocks: the extracted layouts (C + R) of $EXTC\n"
-  foreach x $EXTC { append BLK ".include [file normalize $O(-extdir)/$x/${x}_rcx.spice]\n" }
+  foreach x $EXTC {
+    set fn [file normalize $O(-extdir)/$x/${x}_rcx.spice]
+    if {$x eq "rp_ref" && $O(-fault) in {refsn_short ref_lmin}} {
+      # planted faults in a copy of the extracted reference generator (physical, as the pattern test's snshort):
+      #   refsn_short  the reference cell's storage node shorted to VSS (every SNREF subnode renamed VSS)
+      #   ref_lmin     the reference read device (the lvt device with SNREF on its gate) at L 0.15 instead of its drawn L
+      set f [open $fn]; set lines [split [read $f] \n]; close $f
+      set n 0; set out {}
+      foreach l $lines {
+        if {[string index $l 0] eq "X" && [regexp {^X\S+ \S+ (SNREF(\.\S+)?) \S+ \S+ sky130_fd_pr__nfet_01v8_lvt } $l]} {
+          if {$O(-fault) eq "ref_lmin"} { if {[regsub { l=[0-9.]+} $l { l=0.15} l]} { incr n } }
+        }
+        if {$O(-fault) eq "refsn_short" && [regexp {^[XC]} $l]} {
+          set t [split $l " "]
+          set t [lmap w $t { if {[regexp {^SNREF(\.\S+)?$} $w]} { incr n; set w VSS } else { set w } }]
+          set l [join $t " "]
+        }
+        lappend out $l
+      }
+      if {$n == 0} { die "fault $O(-fault): nothing to change in $fn" }
+      file mkdir $O(-dir)/fault
+      set fn [file normalize $O(-dir)/fault/rp_ref_rcx.spice]
+      set f [open $fn w]; puts $f "* planted fault $O(-fault) ($n terminals/devices changed) in a copy of the extracted rp_ref"; puts $f [join $out \n]; close $f
+    }
+    append BLK ".include $fn\n"
+  }
   append BLK [join $keep \n]
 } else {
   set BLK "* read-path blocks: the schematic netlists of benches/read_path/rp_blocks.spice\n$SCH"

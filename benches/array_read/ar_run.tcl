@@ -22,7 +22,7 @@ foreach k {-run -net -cell -col -sa -out -summary} { if {![info exists O($k)]} {
 foreach k {-net -col -sa -holds -limit} { if {![file readable $O($k)]} { die "no file '$O($k)' ($k)" } }
 if {![string is integer -strict $O(-jobs)] || $O(-jobs) < 1 || $O(-jobs) > 2} { die "bad -jobs '$O(-jobs)' (1 or 2: at most two ngspice processes)" }
 if {[llength $O(-chains)] == 0} { die "no -chains given" }
-if {$O(-fault) ni {none sae_short}} { die "unknown fault '$O(-fault)' (none sae_short)" }
+if {$O(-fault) ni {none sae_short refsn_short ref_lmin}} { die "unknown fault '$O(-fault)' (none sae_short refsn_short ref_lmin)" }
 if {$O(-blocks) ni {ext sch}} { die "unknown -blocks '$O(-blocks)' (ext sch)" }
 if {$O(-rows) ne "all"} { foreach r $O(-rows) { if {![string is integer -strict $r] || $r < 0 || $r > 15} { die "-rows: no row '$r' (0 .. 15, or all)" } } }
 foreach p $O(-phases) { if {$p ni {write read1 hold read2}} { die "unknown phase '$p' (write read1 hold read2)" } }
