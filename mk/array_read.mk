@@ -7,6 +7,8 @@ $(B)/extract/gca_16x2/gca_16x2_rcx.spice: $(B)/signoff/gca_16x2.row signoff/extr
 #   make array-read        full form: tt ss ff sf fs x 27/85 C at 1.8 V, the four patterns (all-0, all-1, checkerboard,
 #                          inverse), every row read right after the write and after the retention hold of the condition
 #                          -> build/reports/array_read.tsv (per condition, pattern and phase), array_read_reads.tsv (every bit)
+#   make array-read-corners the same conditions and patterns, the corner words only (rows 0 and 15, both columns; ~1/8 of
+#                          the full form's time) -> build/reports/array_read_corners.tsv
 #   make array-read-short  CI form (tests/t_96_array_read.sh): tt ss ff at 85 C 1.8 V, checkerboard, the corner words
 #                          (rows 0 and 15) -> build/reports/array_read_short.tsv
 #   make array-read-162    1.62 V at tt ss ff 85 C, checkerboard, every row -> build/reports/array_read_162.tsv
@@ -22,13 +24,19 @@ AR_TEMPS ?= 27 85
 AR_VDDS ?= 1.8
 AR_PATTERNS ?= cb icb all0 all1
 AR_CHAINS = $(foreach c,$(AR_CORNERS),$(foreach t,$(AR_TEMPS),$(foreach v,$(AR_VDDS),$(foreach p,$(AR_PATTERNS),{$(c) $(t) $(v) $(p)}))))
-.PHONY: array-read array-read-short array-read-162
+.PHONY: array-read array-read-corners array-read-short array-read-162
 array-read: $(B)/reports/array_read.tsv
 $(B)/reports/array_read.tsv: $(AR_NETS) $(AR_SRC)
 	@tclsh benches/array_read/ar_run.tcl -run $(AR)/full $(AR_ARGS) -chains "$(AR_CHAINS)" \
 	  -out $(B)/reports/array_read_reads.tsv -summary $@.tmp && column -t -s$$'\t' $@.tmp && \
 	  { awk -F'\t' 'NR>1 && $$NF!="yes" {bad++} END {exit bad>0}' $@.tmp && mv $@.tmp $@ || \
 	    { mv $@.tmp $@.failed; echo "array-read: a bit read wrong or a margin under the limit: $@.failed"; exit 1; }; }
+array-read-corners: $(B)/reports/array_read_corners.tsv
+$(B)/reports/array_read_corners.tsv: $(AR_NETS) $(AR_SRC)
+	@tclsh benches/array_read/ar_run.tcl -run $(AR)/corners $(AR_ARGS) -chains "$(AR_CHAINS)" -rows "0 15" \
+	  -out $(B)/reports/array_read_corners_reads.tsv -summary $@.tmp && column -t -s$$'\t' $@.tmp && \
+	  { awk -F'\t' 'NR>1 && $$NF!="yes" {bad++} END {exit bad>0}' $@.tmp && mv $@.tmp $@ || \
+	    { mv $@.tmp $@.failed; echo "array-read-corners: a bit read wrong or a margin under the limit: $@.failed"; exit 1; }; }
 array-read-short: $(B)/reports/array_read_short.tsv
 $(B)/reports/array_read_short.tsv: $(AR_NETS) $(AR_SRC)
 	@tclsh benches/array_read/ar_run.tcl -run $(AR)/short $(AR_ARGS) -chains "{tt 85 1.8 cb} {ss 85 1.8 cb} {ff 85 1.8 cb}" \

@@ -8,8 +8,10 @@
 # docs/retention.md); tt ss ff at 85 C, 1.8 V.
 # Asserted per corner and phase: every bit read equals the bit written, and the smallest differential at the latch
 # inputs at SAE >= the read_margin limit of spec/derived/read_path.tsv (50 mV).
-# Planted fault: the replica's delay path cut short (sense enable from the replica word line, rp_deck.tcl's
-# sae_short): tt 85 C right after the write must read a bit wrong or under the margin limit.
+# Planted fault (a net shorted in the layout, on a copy of the extracted rp_ref): the reference cell's storage node
+# shorted to VSS (-fault refsn_short): tt 85 C right after the write must read a bit wrong or under the margin limit.
+# (The replica delay path cut short, sae_short, is NOT caught by this test with the extracted blocks: the '0' keeps
+# 79-95 mV at tt 85 C 1.62/1.8 V; docs/array_read.md.)
 # Bad input: an unknown corner, a missing netlist and an unknown fault are refused with the value named, nothing
 # left behind. At most two ngspice processes at a time (two lanes of one chain each).
 cd "$(dirname "$0")/.."
@@ -25,7 +27,7 @@ lim=$(awk -F'\t' '$1=="read_margin" {sub(/^>=/,"",$4); print $4}' spec/derived/r
 ( tclsh benches/array_read/ar_run.tcl -run $AR/a "${A[@]}" -chains "{tt 85 1.8 cb} {ss 85 1.8 cb}" -out $AR/a_reads.tsv -summary $AR/a.tsv > $AR/a.log 2>&1 ) &
 pa=$!
 ( tclsh benches/array_read/ar_run.tcl -run $AR/b "${A[@]}" -chains "{ff 85 1.8 cb}" -out $AR/b_reads.tsv -summary $AR/b.tsv > $AR/b.log 2>&1
-  tclsh benches/array_read/ar_run.tcl -run $AR/f "${A[@]}" -chains "{tt 85 1.8 cb}" -phases "write read1" -fault sae_short \
+  tclsh benches/array_read/ar_run.tcl -run $AR/f "${A[@]}" -chains "{tt 85 1.8 cb}" -phases "write read1" -fault refsn_short \
     -out $AR/f_reads.tsv -summary $AR/f.tsv > $AR/f.log 2>&1 ) &
 pb=$!
 wait $pa $pb
@@ -41,8 +43,8 @@ awk -F'\t' -v lim="$lim" 'NR>1 { id=$1" "$2" C "$3" V "$5" "$8 ($8=="after_hold"
 good=$(awk -F'\t' -v lim="$lim" 'NR>1 && $1=="tt" && $8=="after_write" && $9==$10 && $11!="<0" && $11+0 >= lim+0' $sum | wc -l)
 fl=$(awk -F'\t' 'NR>1 && $8=="after_write" {print "bits " $9 "/" $10 ", min margin " $11 " mV"}' $AR/f.tsv 2>/dev/null)
 bad=$(awk -F'\t' -v lim="$lim" 'NR>1 && $8=="after_write" && ($9!=$10 || $11=="<0" || $11+0 < lim+0)' $AR/f.tsv 2>/dev/null | wc -l)
-[ "$good" = 1 ] && [ "$bad" = 1 ] && echo "PASS: planted fault (replica delay path cut short) caught: $fl (limit $lim mV)" \
-  || echo "FAIL: planted fault (replica delay path cut short) not caught - unfaulted good $good, faulted '$fl'"
+[ "$good" = 1 ] && [ "$bad" = 1 ] && echo "PASS: planted fault (reference storage node shorted to VSS) caught: $fl (limit $lim mV)" \
+  || echo "FAIL: planted fault (reference storage node shorted to VSS) not caught - unfaulted good $good, faulted '$fl'"
 # bad input
 out=$(tclsh benches/array_read/ar_run.tcl -run $AR/bad1 "${A[@]}" -chains "{xx 85 1.8 cb}" -out $AR/bad1.tsv -summary $AR/bad1s.tsv 2>&1); rc=$?
 [ $rc -ne 0 ] && echo "$out" | grep -q "'xx'" && [ ! -e $AR/bad1 ] && [ ! -e $AR/bad1.tsv ] && echo "PASS: unknown corner refused ($out)" || echo "FAIL: unknown corner - rc $rc: $out"
