@@ -32,7 +32,9 @@ sets per generator family; `FUZZ_SEED=`, `FUZZ_N=`), `make faults` (planted faul
 (retention Monte Carlo on the extracted column, docs/retention.md), `make pattern` / `pattern-short`, `make write-test` /
 `write-test-short` (write through the real level shifter and WBL driver, docs/write_test.md), `make read-path` /
 `read-path-short` (read path, docs/read_path.md; not yet part of `make`), `make rp-extract` / `rp-ext-bench`
-(read-path block layouts extracted and run in the read bench, docs/read_path_layout.md), `make mismatch`
+(read-path block layouts extracted and run in the read bench, docs/read_path_layout.md), `make array-read` / `array-read-corners` / `array-read-short`
+(the pattern test's patterns written into the extracted gca_16x2 and read through the extracted read path, right after
+the write and after the retention hold, docs/array_read.md; not part of `make`), `make mismatch`
 (N=200 offset Monte Carlo), `make area-table` (6T reference vs 2T floorplan).
 
 ## Benchmark
