@@ -84,3 +84,31 @@ checkerboard, corner words, both reads: margins moved by <= 2.2 mV, times by <= 
 two-read deck).
 
 RESULTS_PLACEHOLDER
+
+## Planted faults (all on tt 85 C, checkerboard, corner words, right after the write)
+
+| fault (`-fault`) | what | unfaulted | faulted | caught |
+|---|---|---|---|---|
+| `refsn_short` | a net shorted in the layout: the reference cell's storage node shorted to VSS in a copy of the extracted rp_ref (every SNREF terminal renamed VSS; the reference read device is off, RBL_ref stays high) | 4/4 right, min margin 191.4 mV | **2/4 right**: both '0's read as '1' (-195.3 / -179.5 mV) | **yes: the CI fault of t_96** |
+| `sae_short` | the replica delay path cut short (rp_deck.tcl's fault: rp_sae driven from the replica word line): SAE 1.02 ns earlier (t_dev 1.15 against 2.17 ns) | 191.4 mV | 4/4 right, '0' margins 92.5 / 84.6 mV ('1' 462 / 435 mV); at 1.62 V 94.8 / 84.9 mV, and after the 447.8 us hold at 1.62 V 88.5 / 79.3 mV | **no** (>= 50 mV everywhere) |
+| `ref_lmin` | a key device mis-sized: the reference read device at L 0.15 instead of 0.45 in a copy of the extracted rp_ref | 191.4 mV | 4/4 right, '1' margins 172.6 / 208.0 mV at the latch, but the **lines are wrong for the '1'** (RBL - RBL_ref = -361 / -312 mV at SAE: RBL_ref 0.52 V falls below the '1' line) and the '1' decision takes 2.0-2.5 ns (t_sa, against 0.6-0.7 ns) | **no** |
+
+What the two uncaught faults say about the read path (not about the test's assertions, which are the brief's):
+- **sae_short**: the bench of read_path.md catches it (tt 85 C 1.62 V '0' 9.2-24.6 mV) because its '0' is the top of
+  the written band, 0.9 V over a '0' background; the '0's written here are 0.52-0.75 V (V0 max after the write,
+  table above), which draw little read current, so an early sense enable still leaves 79-95 mV. The array test reads
+  what the write actually leaves; read_path.md's held state is the band's worst end. Both are kept.
+- **ref_lmin**: the latch reads the '1' right with 173 mV although RBL_ref is 361 mV below the '1' line at SAE: the
+  isolated latch inputs lag the falling lines (docs/read_path.md "Open problems": margins lean on the input-node
+  dynamics). The column `min_line_mV` of the tables shows the line window beside the latch margin; it is reported,
+  not asserted (the read_margin row is defined at the latch inputs).
+
+## CI short form (tests/t_96_array_read.sh, in `make test`)
+tt ss ff at 85 C 1.8 V, checkerboard, rows 0 and 15 (the corner words, both columns), read right after the write and
+after the condition's hold (416.8 / 708.9 / 83.7 us); two lanes of one ngspice each (lane 1: tt, ss; lane 2: ff, then
+the planted fault refsn_short, write + read1 only). Asserts per corner and phase: every bit right; min latch-input
+margin >= the read_margin limit read from spec/derived/read_path.tsv (50 mV); 6 phases present; the planted fault
+caught (the unfaulted tt read passes, the faulted one reads a bit wrong or under the limit); three bad inputs refused
+with the value named and nothing left behind. Result 2026-12-16 (JOBS=2, pinned to cores 2-7 shared with other
+helpers' benches, load 12-15): **17/17 PASS**, the fault 2/4 bits right, min margin -195.3 mV.
+
