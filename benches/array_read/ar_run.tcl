@@ -60,6 +60,10 @@ foreach ch $O(-chains) {
 }
 # the flattened array and its storage-node map, from the pattern test's deck generator (the same reading of the netlist)
 set fd [file join $O(-run) flat]
+# the run directory is replaced: refuse one that holds anything but a previous run of this script
+if {[file isdirectory $O(-run)] && [llength [glob -nocomplain -directory $O(-run) *]] && ![file isdirectory $fd]} {
+  die "-run '$O(-run)' exists and is not an ar_run directory (no flat/): not replacing it"
+}
 file delete -force $O(-run); file mkdir $fd
 if {[catch {exec tclsh [file normalize $here/../pattern/pattern.tcl] -net $O(-net) -cell $O(-cell) -corner tt -out $fd \
     -plan write-corners -rmerge 1 -pdk $O(-pdk)} msg]} { file delete -force $O(-run); die "pattern.tcl: $msg" }
