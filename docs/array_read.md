@@ -103,6 +103,28 @@ What the two uncaught faults say about the read path (not about the test's asser
   dynamics). The column `min_line_mV` of the tables shows the line window beside the latch margin; it is reported,
   not asserted (the read_margin row is defined at the latch inputs).
 
+## Benchmark (wall times, 2026-12-16; timings are reported, never asserted)
+Each chain runs its decks one after the other, one ngspice thread each, on cores 2-7 shared with other helpers'
+benches (load 12-15 on 8 cores); at most two ngspice processes of this test at a time.
+
+| deck | corner words (rows 0, 15: 2 read cycles) | every row (16 read cycles) |
+|---|---|---|
+| write (16 write cycles, read path reduced to the precharge devices) | 15-53 s | 34-72 s |
+| read1 / read2 (per deck) | 48-90 s | 486-526 s (30-33 s per read cycle) |
+| hold (27-2000 us) | 4-17 s | 14-17 s |
+| one chain | 168-238 s | 1059-1114 s |
+
+- `tests/t_96_array_read.sh` (4 chains in two lanes + 3 bad inputs): **381 s**.
+- The full form `make array-read` (40 chains of every row) would take ~40 x 18 min / 2 lanes = **~6 h** at this load;
+  `make array-read-corners` (40 corner-word chains) ~40 x 3.5 min / 2 = **~70 min**.
+- What the time goes into: the extracted read-path blocks with their resistors (~6000 resistor subnodes: rp_iso 1214
+  resistors per column, rp_ref 1397, rp_sae 746, rp_rep 687). The write deck without them runs 10x faster than with
+  them. A C-only copy of the blocks (`benches/array_read/rmerge.tcl`, the pattern test's merge applied to the blocks)
+  runs a two-read deck in 26 s against 83 s, but moves SAE 0.14 ns earlier and the margins by 5-7 mV (tt 85 C 1.8 V,
+  corner words): the rp_sae / rp_iso wiring resistance is not negligible at that level (Elmore upper bounds 26-80 ps
+  on ISO and RBLREP), so it is not used for any figure here; it stays as an exploration tool.
+- KLU (`.option klu`) was slower than the default sparse solver on this deck (120 s against 83 s).
+
 ## CI short form (tests/t_96_array_read.sh, in `make test`)
 tt ss ff at 85 C 1.8 V, checkerboard, rows 0 and 15 (the corner words, both columns), read right after the write and
 after the condition's hold (416.8 / 708.9 / 83.7 us); two lanes of one ngspice each (lane 1: tt, ss; lane 2: ff, then
