@@ -83,7 +83,65 @@ Numerics: `gmin=1e-15 method=gear reltol=1e-3 abstol=1e-13 chgtol=1e-17` (rp_dec
 checkerboard, corner words, both reads: margins moved by <= 2.2 mV, times by <= 5 ps (83 s against 103 s for a
 two-read deck).
 
-RESULTS_PLACEHOLDER
+## Results (2026-12-16, session 6 read path, the shielded cell with write L 0.19; every block extracted)
+
+**Every bit read right, right after the write and after the hold, in every run: 402 of 402 bit reads** (10 conditions
+x checkerboard at the corner words, the inverse checkerboard at 85 C, all-0/all-1 where listed, 1.62 V at tt 85 C, and
+three chains of every row: 96 bits each). Smallest latch-input margin **73.2 mV** (sf 85 C after the 753.1 us hold,
+the '0' at 0.967 V; limit 50 mV); right after the write >= 167.0 mV everywhere. Access time (PC release to the
+output) <= **3.64 ns** (ss 85 C), replica delay t_dev 1.78-2.68 ns.
+
+Per corner and temperature, worst over the patterns and rows run (VDD 1.8 V):
+
+| corner | T (C) | patterns (rows) | hold = retention (us) | bits right after write / after hold | min margin after write / after hold (mV) | t_access max (ns) |
+|---|---|---|---|---|---|---|
+PERCORNER
+
+Every run (VDD, pattern, rows read; "after write" and "after hold": bits right, min margin (mV), max access time (ns);
+V1 min / V0 max: the storage nodes the reads saw, after the write deck / after the hold deck):
+
+| corner | T (C) | VDD | pattern | rows | after write: bits | margin | t_access | hold (us) | after hold: bits | margin | t_access | V1 min / V0 max after write | after hold |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 85 | 1.8 | cb | all 16 | 32/32 | 190.8 | 3.014 | 416.8 | 32/32 | 184.6 | 3.009 | 1.9448 / 0.6429 | 1.7768 / 0.7979 |
+| fs | 85 | 1.8 | cb | all 16 | 32/32 | 195.7 | 3.049 | 27.0 | 32/32 | 194.3 | 3.048 | 1.9199 / 0.524 | 1.7823 / 0.6017 |
+| sf | 27 | 1.8 | all1 | all 16 | 32/32 | 369.4 | 3.072 | >2000 | 32/32 | 459.8 | 3.069 | 1.9792 / - | 1.9052 / - |
+| tt | 85 | 1.8 | cb | 0, 15 | 4/4 | 191.4 | 3.014 | 416.8 | 4/4 | 186.8 | 3.009 | 1.9448 / 0.6429 | 1.7768 / 0.7979 |
+| ss | 85 | 1.8 | cb | 0, 15 | 4/4 | 206.0 | 3.641 | 708.9 | 4/4 | 186.0 | 3.637 | 1.9572 / 0.725 | 1.7762 / 0.9387 |
+| ff | 85 | 1.8 | cb | 0, 15 | 4/4 | 176.0 | 2.55 | 83.7 | 4/4 | 175.6 | 2.545 | 1.9289 / 0.5606 | 1.7822 / 0.6497 |
+| sf | 85 | 1.8 | cb | 0, 15 | 4/4 | 176.7 | 3.04 | 753.1 | 4/4 | 73.2 | 3.044 | 1.9496 / 0.7456 | 1.7767 / 0.9671 |
+| fs | 85 | 1.8 | cb | 0, 15 | 4/4 | 196.7 | 3.049 | 27.0 | 4/4 | 194.4 | 3.048 | 1.9199 / 0.524 | 1.7823 / 0.6016 |
+| tt | 27 | 1.8 | cb | 0, 15 | 4/4 | 209.5 | 2.988 | >2000 | 4/4 | 209.4 | 2.985 | 1.945 / 0.7445 | 1.8618 / 0.7441 |
+| ss | 27 | 1.8 | cb | 0, 15 | 4/4 | 228.5 | 3.606 | >2000 | 4/4 | 227.9 | 3.604 | 1.9555 / 0.8201 | 1.8798 / 0.8197 |
+| ff | 27 | 1.8 | cb | 0, 15 | 4/4 | 186.1 | 2.516 | >2000 | 4/4 | 186.5 | 2.512 | 1.9369 / 0.6672 | 1.819 / 0.6751 |
+| sf | 27 | 1.8 | cb | 0, 15 | 4/4 | 171.5 | 3.044 | >2000 | 4/4 | 172.2 | 3.042 | 1.9555 / 0.8483 | 1.8836 / 0.8477 |
+| fs | 27 | 1.8 | cb | 0, 15 | 4/4 | 216.6 | 3.003 | >2000 | 4/4 | 214.8 | 3.001 | 1.9417 / 0.6249 | 1.7846 / 0.675 |
+| tt | 85 | 1.8 | icb | 0, 15 | 4/4 | 191.5 | 3.014 | 416.8 | 4/4 | 186.8 | 3.009 | 1.9447 / 0.643 | 1.7768 / 0.7979 |
+| ss | 85 | 1.8 | icb | 0, 15 | 4/4 | 205.9 | 3.641 | 708.9 | 4/4 | 185.8 | 3.637 | 1.9583 / 0.725 | 1.7762 / 0.9387 |
+| ff | 85 | 1.8 | icb | 0, 15 | 4/4 | 175.9 | 2.55 | 83.7 | 4/4 | 175.7 | 2.545 | 1.9295 / 0.5606 | 1.7822 / 0.6497 |
+| sf | 85 | 1.8 | icb | 0, 15 | 4/4 | 176.8 | 3.04 | 753.1 | 4/4 | 73.2 | 3.044 | 1.9495 / 0.7456 | 1.7767 / 0.9671 |
+| fs | 85 | 1.8 | icb | 0, 15 | 4/4 | 196.7 | 3.049 | 27.0 | 4/4 | 194.2 | 3.048 | 1.9207 / 0.524 | 1.7823 / 0.6016 |
+| sf | 27 | 1.8 | all1 | 0, 15 | 4/4 | 369.5 | 3.072 | >2000 | 4/4 | 457.5 | 3.069 | 1.9792 / - | 1.9052 / - |
+| fs | 85 | 1.8 | all0 | 0, 15 | 4/4 | 167.0 | 2.983 | 27.0 | 4/4 | 167.2 | 2.983 | - / 0.4936 | - / 0.5854 |
+| tt | 85 | 1.62 | cb | 0, 15 | 4/4 | 188.9 | 3.555 | 447.8 | 4/4 | 182.1 | 3.552 | 1.7655 / 0.6046 | 1.5991 / 0.769 |
+EXTRAROWS
+
+Observations:
+- **The hold costs margin only where the '0' leaks up**: at sf 85 C the fast pfet and the 753.1 us hold at WBL = VDD
+  lift the '0' from 0.746 to 0.967 V and the margin from 176.8 to 73.2 mV (line window 352 -> 146 mV); at ss 85 C
+  (708.9 us) 206 -> 186 mV ('0' 0.725 -> 0.939 V). At fs 85 C (27.0 us) and ff 85 C (83.7 us) the hold is short and
+  the margin moves by < 3 mV; at 27 C (2000 us held, retention >2000) by < 2 mV. The '1' margin grows after the
+  hold (the '1's above VDD from the write release settle to ~1.78 V at WBL = VDD, so the unselected '1's clamp the
+  line less): all-1 at sf 27 C 369 -> 460 mV.
+- The sf 85 C figure is of a nominal cell at the worst-of-40 cell's retention time: the '0' at 0.967 V is still
+  below its voltage criterion (0.746 + 0.3 V). A worst-of-40 cell would sit at its criterion (~1.05 V) there; the
+  read of such a '0' is docs/read_path.md's aged-'0' state, not simulated here.
+- **The smallest margin right after the write is a '0'** (167-229 mV); the '1' keeps 370-720 mV, least in the all-1
+  column (369 mV at sf 27 C: the 15 unselected '1's clamp RBL). The first read after the deck's operating point
+  gives a few mV more '0' margin than the later ones (tt 85 C, every row: row 0 212.9 mV, rows 1-15 190.8-191.6 mV).
+- The corner words and every row agree: tt 85 C cb min margin 191.4 mV (corner words) against 190.8 mV (every row);
+  fs 85 C 196.7 against 195.7 mV. Access times do not depend on the row (within 5 ps).
+- 1.62 V (tt 85 C, checkerboard, corner words): 188.9 / 182.1 mV, access 3.56 ns; not run at the other corners.
+
 
 ## Planted faults (all on tt 85 C, checkerboard, corner words, right after the write)
 
@@ -134,3 +192,16 @@ caught (the unfaulted tt read passes, the faulted one reads a bit wrong or under
 with the value named and nothing left behind. Result 2026-12-16 (JOBS=2, pinned to cores 2-7 shared with other
 helpers' benches, load 12-15): **17/17 PASS**, the fault 2/4 bits right, min margin -195.3 mV.
 
+
+## What is left (not done in this session)
+- **The full form in full**: `make array-read` is 40 chains of every row (~6 h on 2 lanes at this load); run here:
+  every row at tt 85 C (checkerboard), fs 85 C (checkerboard), sf 27 C (all-1), ss 85 C (inverse checkerboard);
+  the corner words at all ten corner/temperature conditions with the checkerboard, at 85 C with the inverse too, and
+  all-0 / all-1 at a few (tables above). `make array-read-corners` (~70 min) was not run as one target either: its
+  chains were run in the groups above, with the same scripts.
+- 1.62 V only at tt 85 C (corner words); 1.98 V not run; WWL at -0.24 V (the band's worst end) not run.
+- The worst-of-40 cell itself (mismatch) is not in the array: the hold is its retention time, the cells are nominal.
+- 16 columns: the trimmed array has 2 (both edge columns); a shared reference line loaded by 16 columns' rp_iso and
+  rp_bleq (instead of 2) is not simulated.
+- The replica delay path cut short (sae_short) is not caught by this test (above); the line window (min_line_mV) is
+  reported, not asserted.
