@@ -15,7 +15,7 @@
 # lets each phase take its own time-step limit (write 100 ps, reads 50 ps, hold HOLD/400).
 # usage: tclsh ar_chain.tcl -dir DIR -flat ARRAY_CARDS -map MAP.tsv -col COL.spice -sa SA.spice -corner C
 #          -temp T -vdd V -wwl W -pattern all0|all1|cb|icb -hold US [-blocks ext|sch] [-extdir build/extract]
-#          [-fault none|sae_short] [-readcols all|{0 1}] [-rows all|{0 15}] [-pdk DIR] [-phases {write read1 hold read2}]
+#          [-fault none|sae_short|refsn_short|ref_lmin] [-readcols all|{0 1}] [-rows all|{0 15}] [-pdk DIR] [-phases {write read1 hold read2}]
 #          [-tmax 50]  (the read decks' maximum time step, ps; 20 ps as rp_deck.tcl moved margins by <= 2.2 mV, times by <= 5 ps)
 # ARRAY_CARDS / MAP.tsv: the flattened array and its storage-node map from benches/pattern/pattern.tcl (ar_run.tcl).
 # Writes DIR/reads.tsv (one row per bit read), DIR/sn.tsv (storage nodes at the end of each deck).
@@ -24,8 +24,10 @@ proc die {m} { puts stderr "ar_chain: $m"; exit 2 }
 array set O {-blocks ext -extdir build/extract -fault none -readcols all -rows all -phases {write read1 hold read2} -hold 0 -tmax 50}
 set O(-pdk) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 if {[llength $argv] % 2} { die "odd argument list: $argv" }
-foreach {k v} $argv { set O($k) $v }
-foreach k {-dir -flat -map -col -sa -corner -temp -vdd -wwl -pattern} { if {![info exists O($k)]} { die "missing $k" } }
+set REQ {-dir -flat -map -col -sa -corner -temp -vdd -wwl -pattern}
+foreach {k v} $argv { if {![info exists O($k)] && $k ni $REQ} { die "unknown option $k" }; set O($k) $v }
+foreach k $REQ { if {![info exists O($k)]} { die "missing $k" } }
+if {![string is double -strict $O(-tmax)] || $O(-tmax) < 1 || $O(-tmax) > 1000} { die "bad -tmax '$O(-tmax)' (1 .. 1000 ps)" }
 foreach k {-flat -map -col -sa} { if {![file readable $O($k)]} { die "no file '$O($k)' ($k)" } }
 if {$O(-corner) ni {tt ss ff sf fs}} { die "unknown corner '$O(-corner)' (tt ss ff sf fs)" }
 if {$O(-pattern) ni {all0 all1 cb icb}} { die "unknown pattern '$O(-pattern)' (all0 all1 cb icb)" }

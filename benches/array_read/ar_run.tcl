@@ -5,7 +5,7 @@
 # (each chain runs its ngspice decks one after the other, one thread each), then writes the tables.
 # usage: tclsh ar_run.tcl -run DIR -net ARRAY.spice -cell NAME -col COL.spice -sa SA.spice [-extdir build/extract]
 #          [-blocks ext|sch] -chains {{corner T VDD pattern} ...} [-wwl -0.3] [-holds HOLDS.tsv] [-rows all|{..}]
-#          [-fault none|sae_short] [-phases {write read1 hold read2}] [-jobs 2] [-limit SPEC_DERIVED.tsv]
+#          [-fault none|sae_short|refsn_short|ref_lmin] [-phases {write read1 hold read2}] [-jobs 2] [-limit SPEC_DERIVED.tsv]
 #          -out READS.tsv -summary SUMMARY.tsv
 # HOLDS.tsv (corner temp_C vdd hold_us retention_us source): the hold of each condition, the worst-of-40 retention on
 # the extracted column (docs/retention.md); a censored retention (">2000") is held for its bound (2000 us).
