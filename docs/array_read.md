@@ -85,17 +85,32 @@ two-read deck).
 
 ## Results (2026-12-16, session 6 read path, the shielded cell with write L 0.19; every block extracted)
 
-**Every bit read right, right after the write and after the hold, in every run: 402 of 402 bit reads** (10 conditions
-x checkerboard at the corner words, the inverse checkerboard at 85 C, all-0/all-1 where listed, 1.62 V at tt 85 C, and
-three chains of every row: 96 bits each). Smallest latch-input margin **73.2 mV** (sf 85 C after the 753.1 us hold,
-the '0' at 0.967 V; limit 50 mV); right after the write >= 167.0 mV everywhere. Access time (PC release to the
-output) <= **3.64 ns** (ss 85 C), replica delay t_dev 1.78-2.68 ns.
+**Every bit read right, right after the write and after the hold, in every run: 424 of 424 bit reads** (the ten
+corner/temperature conditions at 1.8 V with the checkerboard at the corner words; the inverse checkerboard at 85 C;
+all-0 / all-1 where listed; every row (32 bits per read) at tt 85 C, fs 85 C, ss 85 C and sf 27 C; 1.62 V at tt 85 C).
+Right after the write the smallest latch-input margin is **154.3 mV** (sf 85 C, all-0).
+
+**One margin under the limit: sf 85 C, all-0, after the 753.1 us hold: 48.2 mV < 50 mV (read_margin), bits still
+right** (row 15, both columns; row 0 65.4 mV; the '0's at 0.93-0.96 V). The checkerboard at the same condition keeps
+73.2 mV. `make array-read` marks that row `pass no`; the limit stays (a wrong-way read needs the margin to fall past
+the sense amplifier's 3-sigma offset, 8.6 mV, which it does not, but the row's limit is 50 mV). RUN_SF0
+
+Access time (PC release to the output) <= **3.64 ns** (ss 85 C); replica delay t_dev 1.78-2.68 ns.
 
 Per corner and temperature, worst over the patterns and rows run (VDD 1.8 V):
 
 | corner | T (C) | patterns (rows) | hold = retention (us) | bits right after write / after hold | min margin after write / after hold (mV) | t_access max (ns) |
 |---|---|---|---|---|---|---|
-PERCORNER
+| ff | 27 | cb (0,15) | >2000 | 4/4 / 4/4 | 186.1 / 186.5 | 2.52 |
+| fs | 27 | cb (0,15) | >2000 | 4/4 / 4/4 | 216.6 / 214.8 | 3.00 |
+| sf | 27 | all1 (all), cb (0,15), all1 (0,15) | >2000 | 40/40 / 40/40 | 171.5 / 172.2 | 3.07 |
+| ss | 27 | cb (0,15) | >2000 | 4/4 / 4/4 | 228.5 / 227.9 | 3.61 |
+| tt | 27 | cb (0,15), all1 (0,15) | >2000 | 8/8 / 8/8 | 209.5 / 209.4 | 3.02 |
+| ff | 85 | cb (0,15), icb (0,15), all1 (0,15) | 83.7 | 12/12 / 12/12 | 175.9 / 175.6 | 2.57 |
+| fs | 85 | cb (all), cb (0,15), icb (0,15), all0 (0,15) | 27.0 | 44/44 / 44/44 | 167.0 / 167.2 | 3.05 |
+| sf | 85 | cb (0,15), icb (0,15), all0 (0,15) | 753.1 | 12/12 / 12/12 | 154.3 / 48.2 | 3.04 |
+| ss | 85 | icb (all), cb (0,15), icb (0,15) | 708.9 | 40/40 / 40/40 | 205.2 / 178.5 | 3.64 |
+| tt | 85 | cb (all), cb (0,15), icb (0,15) | 416.8 | 40/40 / 40/40 | 190.8 / 184.6 | 3.01 |
 
 Every run (VDD, pattern, rows read; "after write" and "after hold": bits right, min margin (mV), max access time (ns);
 V1 min / V0 max: the storage nodes the reads saw, after the write deck / after the hold deck):
@@ -105,6 +120,7 @@ V1 min / V0 max: the storage nodes the reads saw, after the write deck / after t
 | tt | 85 | 1.8 | cb | all 16 | 32/32 | 190.8 | 3.014 | 416.8 | 32/32 | 184.6 | 3.009 | 1.9448 / 0.6429 | 1.7768 / 0.7979 |
 | fs | 85 | 1.8 | cb | all 16 | 32/32 | 195.7 | 3.049 | 27.0 | 32/32 | 194.3 | 3.048 | 1.9199 / 0.524 | 1.7823 / 0.6017 |
 | sf | 27 | 1.8 | all1 | all 16 | 32/32 | 369.4 | 3.072 | >2000 | 32/32 | 459.8 | 3.069 | 1.9792 / - | 1.9052 / - |
+| ss | 85 | 1.8 | icb | all 16 | 32/32 | 205.2 | 3.641 | 708.9 | 32/32 | 178.5 | 3.637 | 1.9583 / 0.725 | 1.7762 / 0.9388 |
 | tt | 85 | 1.8 | cb | 0, 15 | 4/4 | 191.4 | 3.014 | 416.8 | 4/4 | 186.8 | 3.009 | 1.9448 / 0.6429 | 1.7768 / 0.7979 |
 | ss | 85 | 1.8 | cb | 0, 15 | 4/4 | 206.0 | 3.641 | 708.9 | 4/4 | 186.0 | 3.637 | 1.9572 / 0.725 | 1.7762 / 0.9387 |
 | ff | 85 | 1.8 | cb | 0, 15 | 4/4 | 176.0 | 2.55 | 83.7 | 4/4 | 175.6 | 2.545 | 1.9289 / 0.5606 | 1.7822 / 0.6497 |
@@ -123,25 +139,33 @@ V1 min / V0 max: the storage nodes the reads saw, after the write deck / after t
 | sf | 27 | 1.8 | all1 | 0, 15 | 4/4 | 369.5 | 3.072 | >2000 | 4/4 | 457.5 | 3.069 | 1.9792 / - | 1.9052 / - |
 | fs | 85 | 1.8 | all0 | 0, 15 | 4/4 | 167.0 | 2.983 | 27.0 | 4/4 | 167.2 | 2.983 | - / 0.4936 | - / 0.5854 |
 | tt | 85 | 1.62 | cb | 0, 15 | 4/4 | 188.9 | 3.555 | 447.8 | 4/4 | 182.1 | 3.552 | 1.7655 / 0.6046 | 1.5991 / 0.769 |
-EXTRAROWS
+| sf | 85 | 1.8 | all0 | 0, 15 | 4/4 | 154.3 | 2.963 | 753.1 | 4/4 | 48.2 | 3.041 | - / 0.7157 | - / 0.9589 |
+| ff | 85 | 1.8 | all1 | 0, 15 | 4/4 | 444.7 | 2.574 | 83.7 | 4/4 | 553.4 | 2.563 | 1.957 / - | 1.7705 / - |
+| tt | 27 | 1.8 | all1 | 0, 15 | 4/4 | 522.7 | 3.016 | >2000 | 4/4 | 606.4 | 3.012 | 1.9726 / - | 1.8716 / - |
 
 Observations:
 - **The hold costs margin only where the '0' leaks up**: at sf 85 C the fast pfet and the 753.1 us hold at WBL = VDD
-  lift the '0' from 0.746 to 0.967 V and the margin from 176.8 to 73.2 mV (line window 352 -> 146 mV); at ss 85 C
-  (708.9 us) 206 -> 186 mV ('0' 0.725 -> 0.939 V). At fs 85 C (27.0 us) and ff 85 C (83.7 us) the hold is short and
-  the margin moves by < 3 mV; at 27 C (2000 us held, retention >2000) by < 2 mV. The '1' margin grows after the
-  hold (the '1's above VDD from the write release settle to ~1.78 V at WBL = VDD, so the unselected '1's clamp the
-  line less): all-1 at sf 27 C 369 -> 460 mV.
-- The sf 85 C figure is of a nominal cell at the worst-of-40 cell's retention time: the '0' at 0.967 V is still
-  below its voltage criterion (0.746 + 0.3 V). A worst-of-40 cell would sit at its criterion (~1.05 V) there; the
-  read of such a '0' is docs/read_path.md's aged-'0' state, not simulated here.
-- **The smallest margin right after the write is a '0'** (167-229 mV); the '1' keeps 370-720 mV, least in the all-1
-  column (369 mV at sf 27 C: the 15 unselected '1's clamp RBL). The first read after the deck's operating point
-  gives a few mV more '0' margin than the later ones (tt 85 C, every row: row 0 212.9 mV, rows 1-15 190.8-191.6 mV).
-- The corner words and every row agree: tt 85 C cb min margin 191.4 mV (corner words) against 190.8 mV (every row);
-  fs 85 C 196.7 against 195.7 mV. Access times do not depend on the row (within 5 ps).
-- 1.62 V (tt 85 C, checkerboard, corner words): 188.9 / 182.1 mV, access 3.56 ns; not run at the other corners.
-
+  lift the '0' from 0.72-0.75 to 0.96-0.97 V and the margin from 154-177 to 48-73 mV; at ss 85 C (708.9 us)
+  205 -> 179 mV ('0' 0.725 -> 0.939 V). At fs 85 C (27.0 us) and ff 85 C (83.7 us) the hold is short and the margin
+  moves by < 3 mV; at 27 C (2000 us held, retention >2000) by < 2 mV. The '1' margin grows after the hold (the '1's
+  above VDD from the write release settle to ~1.78 V at WBL = VDD and the unselected '1's clamp the line less):
+  all-1 at sf 27 C 369 -> 460 mV.
+- **The shared reference line couples the columns**: at sf 85 C after the hold the same '0' (row 15) keeps 48.2 mV
+  when the other column also reads a '0' (all-0) and 73.2 mV when it reads a '1' (checkerboard): at SAE the latch's
+  reference input sits at 1.415 V in the first case and 1.394-1.404 V in the second (the falling '1' line pulls the
+  reference line and the latch's reference input down through the shared rp_bleq / rp_iso devices and wiring). A
+  16-column array with every column reading '0' is the case to check next (more columns on the reference line).
+- The sf 85 C figure is of a nominal cell at the worst-of-40 cell's retention time: the '0' at 0.96 V is still below
+  its voltage criterion (written level + 0.3 V = 1.02-1.05 V). A worst-of-40 cell would sit at its criterion there, so
+  **at sf 85 C the read margin, not the storage-node criterion, limits retention** (for the 50 mV margin; read_path.md
+  found the opposite at fs 85 C, where the '0' stays low).
+- **The smallest margin right after the write is a '0'** (154-229 mV); the '1' keeps 370-720 mV, least in the all-1
+  column (369 mV at sf 27 C: the 15 unselected '1's clamp RBL). The first read after a deck's operating point gives a
+  few mV more '0' margin than the later ones (tt 85 C, every row: row 0 212.9 mV, rows 1-15 190.8-191.6 mV).
+- Corner words against every row: tt 85 C checkerboard 191.4 against 190.8 mV; fs 85 C 196.7 against 195.7 mV; ss 85 C
+  inverse checkerboard after the hold 185.8 against 178.5 mV (the interior rows' '0's a few mV lower). Access times do
+  not depend on the row (within 5 ps).
+- 1.62 V (tt 85 C, checkerboard, corner words): 188.9 / 182.1 mV, access 3.56 ns. CW162
 
 ## Planted faults (all on tt 85 C, checkerboard, corner words, right after the write)
 
