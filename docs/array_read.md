@@ -218,14 +218,16 @@ helpers' benches, load 12-15): **17/17 PASS**, the fault 2/4 bits right, min mar
 
 
 ## What is left (not done in this session)
+- **sf 85 C all-0 after the hold is under the read_margin limit (48.2 mV)**: not fixed (the read path's reference
+  centring at sf / the shared reference line's coupling; docs/read_path.md's next knobs: reference L, earlier SAE).
 - **The full form in full**: `make array-read` is 40 chains of every row (~6 h on 2 lanes at this load); run here:
-  every row at tt 85 C (checkerboard), fs 85 C (checkerboard), sf 27 C (all-1), ss 85 C (inverse checkerboard);
-  the corner words at all ten corner/temperature conditions with the checkerboard, at 85 C with the inverse too, and
-  all-0 / all-1 at a few (tables above). `make array-read-corners` (~70 min) was not run as one target either: its
-  chains were run in the groups above, with the same scripts.
-- 1.62 V only at tt 85 C (corner words); 1.98 V not run; WWL at -0.24 V (the band's worst end) not run.
+  every row at tt 85 C (checkerboard), fs 85 C (checkerboard), ss 85 C (inverse checkerboard), sf 27 C (all-1) and
+  sf 85 C (all-0, see above); the corner words at all ten corner/temperature conditions with the checkerboard, at
+  85 C with the inverse too, and all-0 / all-1 at a few (tables above). `make array-read-corners` (~70 min) was not
+  run as one target: its chains were run in the groups above, with the same scripts.
+- 1.62 V only at tt/ss/ff 85 C (corner words, checkerboard); 1.98 V and WWL -0.24 V (the band's worst end) not run.
 - The worst-of-40 cell itself (mismatch) is not in the array: the hold is its retention time, the cells are nominal.
-- 16 columns: the trimmed array has 2 (both edge columns); a shared reference line loaded by 16 columns' rp_iso and
-  rp_bleq (instead of 2) is not simulated.
+- 16 columns: the trimmed array has 2 (both edge columns); a reference line loaded by 16 columns' rp_iso and rp_bleq
+  (instead of 2), all reading '0', is not simulated; the coupling seen above says it should be.
 - The replica delay path cut short (sae_short) is not caught by this test (above); the line window (min_line_mV) is
   reported, not asserted.
