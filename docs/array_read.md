@@ -90,10 +90,11 @@ corner/temperature conditions at 1.8 V with the checkerboard at the corner words
 all-0 / all-1 where listed; every row (32 bits per read) at tt 85 C, fs 85 C, ss 85 C and sf 27 C; 1.62 V at tt 85 C).
 Right after the write the smallest latch-input margin is **154.3 mV** (sf 85 C, all-0).
 
-**One margin under the limit: sf 85 C, all-0, after the 753.1 us hold: 48.2 mV < 50 mV (read_margin), bits still
-right** (row 15, both columns; row 0 65.4 mV; the '0's at 0.93-0.96 V). The checkerboard at the same condition keeps
-73.2 mV. `make array-read` marks that row `pass no`; the limit stays (a wrong-way read needs the margin to fall past
-the sense amplifier's 3-sigma offset, 8.6 mV, which it does not, but the row's limit is 50 mV). RUN_SF0
+**The margin falls under the limit at sf 85 C after the hold, with every bit still right**: all-0, corner words,
+after the 753.1 / 788.3 / 717.0 us hold: **48.2 mV at 1.8 V, 26.5 mV at 1.62 V** (< 50 mV, read_margin), 62.0 mV at
+1.98 V; the '0's at 0.93-0.98 V. The checkerboard at sf 85 C 1.8 V keeps 73.2 mV. `make array-read` marks such rows
+`pass no`; the limit stays (a wrong-way read needs the margin to fall past the sense amplifier's 3-sigma offset,
+8.6 mV, which it does not, but the row's limit is 50 mV). RUN_SF0
 
 Access time (PC release to the output) <= **3.64 ns** (ss 85 C); replica delay t_dev 1.78-2.68 ns.
 
@@ -165,7 +166,8 @@ Observations:
 - Corner words against every row: tt 85 C checkerboard 191.4 against 190.8 mV; fs 85 C 196.7 against 195.7 mV; ss 85 C
   inverse checkerboard after the hold 185.8 against 178.5 mV (the interior rows' '0's a few mV lower). Access times do
   not depend on the row (within 5 ps).
-- 1.62 V (tt 85 C, checkerboard, corner words): 188.9 / 182.1 mV, access 3.56 ns. CW162
+- 1.62 V (checkerboard, corner words, after write / after hold): tt 85 C 188.9 / 182.1 mV, ss 85 C 200.4 / 176.1 mV
+  (743.4 us), ff 85 C 175.1 / 173.5 mV (93.4 us); every bit right; access <= 4.36 ns (ss: t_dev 3.14 ns, t_sa 1.10 ns).
 
 ## Planted faults (all on tt 85 C, checkerboard, corner words, right after the write)
 
@@ -218,14 +220,14 @@ helpers' benches, load 12-15): **17/17 PASS**, the fault 2/4 bits right, min mar
 
 
 ## What is left (not done in this session)
-- **sf 85 C all-0 after the hold is under the read_margin limit (48.2 mV)**: not fixed (the read path's reference
+- **sf 85 C all-0 after the hold is under the read_margin limit (48.2 mV at 1.8 V, 26.5 mV at 1.62 V)**: not fixed (the read path's reference
   centring at sf / the shared reference line's coupling; docs/read_path.md's next knobs: reference L, earlier SAE).
 - **The full form in full**: `make array-read` is 40 chains of every row (~6 h on 2 lanes at this load); run here:
   every row at tt 85 C (checkerboard), fs 85 C (checkerboard), ss 85 C (inverse checkerboard), sf 27 C (all-1) and
   sf 85 C (all-0, see above); the corner words at all ten corner/temperature conditions with the checkerboard, at
   85 C with the inverse too, and all-0 / all-1 at a few (tables above). `make array-read-corners` (~70 min) was not
   run as one target: its chains were run in the groups above, with the same scripts.
-- 1.62 V only at tt/ss/ff 85 C (corner words, checkerboard); 1.98 V and WWL -0.24 V (the band's worst end) not run.
+- 1.62 V at tt/ss/ff/sf 85 C and 1.98 V at sf 85 C only (corner words); WWL -0.24 V (the band's worst end) not run.
 - The worst-of-40 cell itself (mismatch) is not in the array: the hold is its retention time, the cells are nominal.
 - 16 columns: the trimmed array has 2 (both edge columns); a reference line loaded by 16 columns' rp_iso and rp_bleq
   (instead of 2), all reading '0', is not simulated; the coupling seen above says it should be.
