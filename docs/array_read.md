@@ -85,18 +85,20 @@ two-read deck).
 
 ## Results (2026-12-16, session 6 read path, the shielded cell with write L 0.19; every block extracted)
 
-**Every bit read right, right after the write and after the hold, in every run: 424 of 424 bit reads** (the ten
+**Every bit read right, right after the write and after the hold, in every run: 528 of 528 bit reads** (the ten
 corner/temperature conditions at 1.8 V with the checkerboard at the corner words; the inverse checkerboard at 85 C;
-all-0 / all-1 where listed; every row (32 bits per read) at tt 85 C, fs 85 C, ss 85 C and sf 27 C; 1.62 V at tt 85 C).
-Right after the write the smallest latch-input margin is **154.3 mV** (sf 85 C, all-0).
+all-0 / all-1 where listed; every row (32 bits per read) at tt 85 C, fs 85 C, ss 85 C, sf 85 C and sf 27 C; 1.62 V at
+tt/ss/ff/sf 85 C, 1.98 V at sf 85 C). Right after the write the smallest latch-input margin is **153.5 mV** (sf 85 C
+1.62 V, all-0).
 
 **The margin falls under the limit at sf 85 C after the hold, with every bit still right**: all-0, corner words,
 after the 753.1 / 788.3 / 717.0 us hold: **48.2 mV at 1.8 V, 26.5 mV at 1.62 V** (< 50 mV, read_margin), 62.0 mV at
 1.98 V; the '0's at 0.93-0.98 V. The checkerboard at sf 85 C 1.8 V keeps 73.2 mV. `make array-read` marks such rows
 `pass no`; the limit stays (a wrong-way read needs the margin to fall past the sense amplifier's 3-sigma offset,
-8.6 mV, which it does not, but the row's limit is 50 mV). RUN_SF0
+8.6 mV, which it does not, but the row's limit is 50 mV). Every row of sf 85 C 1.8 V all-0 (32 bits): 32/32 right after the hold, margins 48.1-65.4 mV: row 15
+(both columns) 48.1 / 48.2 mV under the limit, rows 1-14 55.1-55.3 mV, row 0 (the deck's first read) 65.4 mV.
 
-Access time (PC release to the output) <= **3.64 ns** (ss 85 C); replica delay t_dev 1.78-2.68 ns.
+Access time (PC release to the output) <= **3.64 ns** at 1.8 V (ss 85 C), <= 4.36 ns at 1.62 V (ss 85 C); replica delay t_dev 1.78-3.14 ns.
 
 Per corner and temperature, worst over the patterns and rows run (VDD 1.8 V):
 
@@ -109,7 +111,7 @@ Per corner and temperature, worst over the patterns and rows run (VDD 1.8 V):
 | tt | 27 | cb (0,15), all1 (0,15) | >2000 | 8/8 / 8/8 | 209.5 / 209.4 | 3.02 |
 | ff | 85 | cb (0,15), icb (0,15), all1 (0,15) | 83.7 | 12/12 / 12/12 | 175.9 / 175.6 | 2.57 |
 | fs | 85 | cb (all), cb (0,15), icb (0,15), all0 (0,15) | 27.0 | 44/44 / 44/44 | 167.0 / 167.2 | 3.05 |
-| sf | 85 | cb (0,15), icb (0,15), all0 (0,15) | 753.1 | 12/12 / 12/12 | 154.3 / 48.2 | 3.04 |
+| sf | 85 | all0 (all), cb (0,15), icb (0,15), all0 (0,15) | 753.1 | 44/44 / 44/44 | 154.3 / 48.1 | 3.04 |
 | ss | 85 | icb (all), cb (0,15), icb (0,15) | 708.9 | 40/40 / 40/40 | 205.2 / 178.5 | 3.64 |
 | tt | 85 | cb (all), cb (0,15), icb (0,15) | 416.8 | 40/40 / 40/40 | 190.8 / 184.6 | 3.01 |
 
@@ -122,6 +124,7 @@ V1 min / V0 max: the storage nodes the reads saw, after the write deck / after t
 | fs | 85 | 1.8 | cb | all 16 | 32/32 | 195.7 | 3.049 | 27.0 | 32/32 | 194.3 | 3.048 | 1.9199 / 0.524 | 1.7823 / 0.6017 |
 | sf | 27 | 1.8 | all1 | all 16 | 32/32 | 369.4 | 3.072 | >2000 | 32/32 | 459.8 | 3.069 | 1.9792 / - | 1.9052 / - |
 | ss | 85 | 1.8 | icb | all 16 | 32/32 | 205.2 | 3.641 | 708.9 | 32/32 | 178.5 | 3.637 | 1.9583 / 0.725 | 1.7762 / 0.9388 |
+| sf | 85 | 1.8 | all0 | all 16 | 32/32 | 154.4 | 2.963 | 753.1 | 32/32 | 48.1 | 3.041 | - / 0.7157 | - / 0.9589 |
 | tt | 85 | 1.8 | cb | 0, 15 | 4/4 | 191.4 | 3.014 | 416.8 | 4/4 | 186.8 | 3.009 | 1.9448 / 0.6429 | 1.7768 / 0.7979 |
 | ss | 85 | 1.8 | cb | 0, 15 | 4/4 | 206.0 | 3.641 | 708.9 | 4/4 | 186.0 | 3.637 | 1.9572 / 0.725 | 1.7762 / 0.9387 |
 | ff | 85 | 1.8 | cb | 0, 15 | 4/4 | 176.0 | 2.55 | 83.7 | 4/4 | 175.6 | 2.545 | 1.9289 / 0.5606 | 1.7822 / 0.6497 |
@@ -143,10 +146,16 @@ V1 min / V0 max: the storage nodes the reads saw, after the write deck / after t
 | sf | 85 | 1.8 | all0 | 0, 15 | 4/4 | 154.3 | 2.963 | 753.1 | 4/4 | 48.2 | 3.041 | - / 0.7157 | - / 0.9589 |
 | ff | 85 | 1.8 | all1 | 0, 15 | 4/4 | 444.7 | 2.574 | 83.7 | 4/4 | 553.4 | 2.563 | 1.957 / - | 1.7705 / - |
 | tt | 27 | 1.8 | all1 | 0, 15 | 4/4 | 522.7 | 3.016 | >2000 | 4/4 | 606.4 | 3.012 | 1.9726 / - | 1.8716 / - |
+| ss | 85 | 1.62 | cb | 0, 15 | 4/4 | 200.4 | 4.364 | 743.4 | 4/4 | 176.1 | 4.363 | 1.7753 / 0.6857 | 1.5987 / 0.9109 |
+| ff | 85 | 1.62 | cb | 0, 15 | 4/4 | 175.1 | 2.96 | 93.4 | 4/4 | 173.5 | 2.956 | 1.749 / 0.5234 | 1.6035 / 0.6178 |
+| sf | 85 | 1.62 | all0 | 0, 15 | 4/4 | 153.5 | 3.48 | 788.3 | 4/4 | 26.5 | 3.63 | - / 0.6805 | - / 0.9337 |
+| sf | 85 | 1.98 | all0 | 0, 15 | 4/4 | 155.4 | 2.626 | 717.0 | 4/4 | 62.0 | 2.675 | - / 0.75 | - / 0.9843 |
+| sf | 85 | 1.62 | cb | 0, 15 | 4/4 | 177.4 | 3.597 | 788.3 | 4/4 | 56.0 | 3.629 | 1.7713 / 0.7063 | 1.5992 / 0.9377 |
 
 Observations:
 - **The hold costs margin only where the '0' leaks up**: at sf 85 C the fast pfet and the 753.1 us hold at WBL = VDD
-  lift the '0' from 0.72-0.75 to 0.96-0.97 V and the margin from 154-177 to 48-73 mV; at ss 85 C (708.9 us)
+  lift the '0' from 0.72-0.75 to 0.96-0.97 V and the margin from 154-177 to 48-73 mV (1.62 V, 788.3 us: checkerboard
+  177 -> 56 mV, all-0 154 -> 26.5 mV); at ss 85 C (708.9 us)
   205 -> 179 mV ('0' 0.725 -> 0.939 V). At fs 85 C (27.0 us) and ff 85 C (83.7 us) the hold is short and the margin
   moves by < 3 mV; at 27 C (2000 us held, retention >2000) by < 2 mV. The '1' margin grows after the hold (the '1's
   above VDD from the write release settle to ~1.78 V at WBL = VDD and the unselected '1's clamp the line less):
@@ -193,13 +202,14 @@ benches (load 12-15 on 8 cores); at most two ngspice processes of this test at a
 
 | deck | corner words (rows 0, 15: 2 read cycles) | every row (16 read cycles) |
 |---|---|---|
-| write (16 write cycles, read path reduced to the precharge devices) | 15-53 s | 34-72 s |
-| read1 / read2 (per deck) | 48-90 s | 486-526 s (30-33 s per read cycle) |
-| hold (27-2000 us) | 4-17 s | 14-17 s |
-| one chain | 168-238 s | 1059-1114 s |
+| write (16 write cycles, read path reduced to the precharge devices) | 15-53 s | 8-72 s |
+| read1 / read2 (per deck) | 48-90 s | 217-596 s (14-37 s per read cycle, with the load) |
+| hold (27-2000 us) | 4-17 s | 3-17 s |
+| one chain | 168-238 s | 484-1170 s |
 
 - `tests/t_96_array_read.sh` (4 chains in two lanes + 3 bad inputs): **381 s**.
-- The full form `make array-read` (40 chains of every row) would take ~40 x 18 min / 2 lanes = **~6 h** at this load;
+- The full form `make array-read` (40 chains of every row) would take ~40 x 18 min / 2 lanes = **~6 h** at this load
+  (five of its chains were run, one to three at a time beside the corner-word chains);
   `make array-read-corners` (40 corner-word chains) ~40 x 3.5 min / 2 = **~70 min**.
 - What the time goes into: the extracted read-path blocks with their resistors (~6000 resistor subnodes: rp_iso 1214
   resistors per column, rp_ref 1397, rp_sae 746, rp_rep 687). The write deck without them runs 10x faster than with
@@ -224,7 +234,7 @@ helpers' benches, load 12-15): **17/17 PASS**, the fault 2/4 bits right, min mar
   centring at sf / the shared reference line's coupling; docs/read_path.md's next knobs: reference L, earlier SAE).
 - **The full form in full**: `make array-read` is 40 chains of every row (~6 h on 2 lanes at this load); run here:
   every row at tt 85 C (checkerboard), fs 85 C (checkerboard), ss 85 C (inverse checkerboard), sf 27 C (all-1) and
-  sf 85 C (all-0, see above); the corner words at all ten corner/temperature conditions with the checkerboard, at
+  sf 85 C (all-0, see above), 5 of its 40 chains; the corner words at all ten corner/temperature conditions with the checkerboard, at
   85 C with the inverse too, and all-0 / all-1 at a few (tables above). `make array-read-corners` (~70 min) was not
   run as one target: its chains were run in the groups above, with the same scripts.
 - 1.62 V at tt/ss/ff/sf 85 C and 1.98 V at sf 85 C only (corner words); WWL -0.24 V (the band's worst end) not run.
