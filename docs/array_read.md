@@ -166,15 +166,17 @@ Observations:
   reference line and the latch's reference input down through the shared rp_bleq / rp_iso devices and wiring). A
   16-column array with every column reading '0' is the case to check next (more columns on the reference line).
 - The sf 85 C figure is of a nominal cell at the worst-of-40 cell's retention time: the '0' at 0.96 V is still below
-  its voltage criterion (written level + 0.3 V = 1.02-1.05 V). A worst-of-40 cell would sit at its criterion there, so
-  **at sf 85 C the read margin, not the storage-node criterion, limits retention** (for the 50 mV margin; read_path.md
-  found the opposite at fs 85 C, where the '0' stays low).
+  its voltage criterion (written level + 0.3 V = 1.02-1.05 V), yet its margin is already under 50 mV; a worst-of-40
+  cell would sit higher still. This indicates that **at sf 85 C the read margin, not the storage-node criterion, limits
+  retention** (for the 50 mV margin; read_path.md found the opposite at fs 85 C, where the '0' stays low). Not
+  measured as a crossing time here (one hold per condition).
 - **The smallest margin right after the write is a '0'** (154-229 mV); the '1' keeps 370-720 mV, least in the all-1
   column (369 mV at sf 27 C: the 15 unselected '1's clamp RBL). The first read after a deck's operating point gives a
   few mV more '0' margin than the later ones (tt 85 C, every row: row 0 212.9 mV, rows 1-15 190.8-191.6 mV).
 - Corner words against every row: tt 85 C checkerboard 191.4 against 190.8 mV; fs 85 C 196.7 against 195.7 mV; ss 85 C
-  inverse checkerboard after the hold 185.8 against 178.5 mV (the interior rows' '0's a few mV lower). Access times do
-  not depend on the row (within 5 ps).
+  inverse checkerboard after the hold 185.8 against 178.5 mV (the interior rows' '0's a few mV lower); sf 85 C all-0
+  after the hold 48.2 against 48.1 mV (there the edge row 15 is the lowest, interior rows 55 mV). Access times do not
+  depend on the row (within 5 ps).
 - 1.62 V (checkerboard, corner words, after write / after hold): tt 85 C 188.9 / 182.1 mV, ss 85 C 200.4 / 176.1 mV
   (743.4 us), ff 85 C 175.1 / 173.5 mV (93.4 us); every bit right; access <= 4.36 ns (ss: t_dev 3.14 ns, t_sa 1.10 ns).
 
