@@ -34,7 +34,10 @@ sets per generator family; `FUZZ_SEED=`, `FUZZ_N=`), `make faults` (planted faul
 `read-path-short` (read path, docs/read_path.md; not yet part of `make`), `make rp-extract` / `rp-ext-bench`
 (read-path block layouts extracted and run in the read bench, docs/read_path_layout.md), `make datasheet-read-path`
 (CACE datasheets of the read-path blocks on the extracted read bench: docs/rp_precharge_datasheet.md, docs/rp_sense_datasheet.md;
-`make datasheet-sa`: docs/sa_datasheet.md; not part of `make`), `make mismatch`
+`make datasheet-sa`: docs/sa_datasheet.md; not part of `make`),
+`make array-read` / `array-read-corners` / `array-read-short`
+(the pattern test's patterns written into the extracted gca_16x2 and read through the extracted read path, right after
+the write and after the retention hold, docs/array_read.md; not part of `make`), `make mismatch`
 (N=200 offset Monte Carlo), `make area-table` (6T reference vs 2T floorplan).
 
 ## Benchmark
