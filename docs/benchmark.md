@@ -275,3 +275,20 @@ One ngspice at a time per datasheet (CACE_JOBS=1), the SA datasheet beside it: `
 at ss 27 C 1.62 V: 47-100 s depending on load. `make datasheet-sa` (3 x 30 conditions, two of them 40-sample Monte
 Carlo bisections on the C + R netlist): resolve_time 2 min for all 30, offset and resolve 1.5-3.5 min per condition
 each; 1 h 42 min for the whole datasheet at one job. tests/t_95_rp_datasheet.sh: ~2 s (no simulation).
+
+## Full retention set, session 7 (2026-12-16, one ngspice thread per process)
+`JOBS=8 make build/measured/retention.tsv` on the 8-core machine, otherwise idle (load 0.2 at the start), after
+the one-thread fix above and with `run.sh full` splitting each netlist x corner x temperature deck into seeds
+1..20 (with the 9 disturbance windows) and 21..40: 5 read-threshold decks + 40 retention decks
+(`build/retention/full/times.tsv`):
+
+| what | figure |
+|---|---|
+| wall, read thresholds + all 40 retention decks (`run.sh` total) | **288 s (4 min 48 s) on 8 processes** |
+| CPU, sum over the 45 processes | 2059 s |
+| rcx deck, seeds 1..20 with windows / 21..40 | 72-75 s / ~55-60 s |
+| the same set on 2 cores (session 7, one process per netlist x corner x temperature, 6 cores busy with other work) | 1286 s wall, 2499 CPU s |
+
+**Issue #7's aim (the full retention set under 5 minutes on 8 cores) is met: 4 min 48 s.** The figures are those of
+the committed tables (docs/retention.md) within 0.1 us and 1 mV. Session 6's ~700 CPU s per deck (and its "missed
+by 3x") was the second OpenMP thread of every ngspice process spinning against seven other processes.
