@@ -30,6 +30,11 @@
 - `make test` runs `tests/run.sh`, which runs every `tests/t_NN_*.sh`; a test prints `PASS: what` or
   `FAIL: what - why` lines. Keep all of `make test` under 15 minutes on 2 cores (ngspice in short form,
   fixed seeds). `$JOBS` holds the parallelism to use.
+- Every folder ngspice runs in gets its `.spiceinit` from `benches/spiceinit.tcl` (`tclsh benches/spiceinit.tcl DIR`
+  from a shell, `spiceinit DIR ?PDK_ROOT?` after sourcing it from Tcl), never a plain copy of the kit's spinit: it
+  adds `set num_threads=1`. This ngspice otherwise starts a second OpenMP thread per process (OMP_NUM_THREADS
+  does not stop it), and with one process per core the spinning threads slowed benches 10-80x
+  (docs/benchmark.md, session 7). ngspice reads `.spiceinit` from its working directory: run it from that folder.
 
 ## Fuzz and illegal inputs
 - Each family provides `proc fuzz_params {}` returning one random *legal* parameter dict using Tcl's
