@@ -16,3 +16,15 @@ ref=$(awk -F'\t' '$1=="tt" && $2==27 && $3==1.8 && $7=="hold" {print $8, $9, $10
 got=$(awk '{printf "%s ", $2}' $w/cg.txt)
 awk -v a="$ref" -v b="$got" 'BEGIN{n=split(a,x," "); split(b,y," "); if(n!=4) exit 1; for(i=1;i<=n;i++) if ((y[i]-x[i])/x[i] > 0.01 || (x[i]-y[i])/x[i] > 0.01) exit 1}' \
   && echo "PASS: rdev tt rerun matches read_table.tsv (Cg hold $got)" || echo "FAIL: rdev rerun - got '$got' want '$ref'"
+# one ngspice thread per process: every .spiceinit comes from benches/spiceinit.tcl (docs/conventions.md). Guards:
+# the file it wrote here says num_threads=1, and no other script copies the kit's spinit itself; planted: a copied
+# script that does (the way 20 of them did before session 7) must be found
+grep -qx 'set num_threads=1' $w/.spiceinit && echo "PASS: benches/spiceinit.tcl writes set num_threads=1" \
+  || echo "FAIL: $w/.spiceinit lacks set num_threads=1"
+kitcopies() { grep -rl --include='*.sh' --include='*.tcl' --include='*.mk' --include='*.py' --include=Makefile \
+  'libs.tech/ngspice/spinit' "$@" 2>/dev/null | grep -v '^benches/spiceinit.tcl$'; }
+bad=$(kitcopies benches analysis signoff tests mk lib blocks Makefile | grep -v '^tests/t_54_benches.sh$')
+[ -z "$bad" ] && echo "PASS: no script copies the kit's spinit past benches/spiceinit.tcl" || echo "FAIL: kit spinit copied in: $bad"
+mkdir -p $w/planted && printf 'cp "$PDK_ROOT/sky130A/libs.tech/ngspice/spinit" "$out/.spiceinit"\n' > $w/planted/run.sh
+[ -n "$(kitcopies $w/planted)" ] && echo "PASS: the check finds a planted script that copies the kit's spinit" \
+  || echo "FAIL: planted kit-spinit copy not found"
