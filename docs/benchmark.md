@@ -292,3 +292,11 @@ the one-thread fix above and with `run.sh full` splitting each netlist x corner 
 **Issue #7's aim (the full retention set under 5 minutes on 8 cores) is met: 4 min 48 s.** The figures are those of
 the committed tables (docs/retention.md) within 0.1 us and 1 mV. Session 6's ~700 CPU s per deck (and its "missed
 by 3x") was the second OpenMP thread of every ngspice process spinning against seven other processes.
+
+## `make test` on 2 pinned cores, idle machine, session 7 (2026-12-16, after the read-path merges)
+Clean clone of main with the datasheet (t_95) and array-read (t_96) tests merged, `taskset -c 0,1 env JOBS=2
+CI=true bash .ci/run`, the other six cores idle: **873 s (14 min 33 s), 872 passed, 0 failed.** Per test (s):
+t_10 160, t_12 37, t_18 86, t_60 41, t_62 75, t_64 49, t_85 119, t_86 46, t_91 56, t_93 21, t_96 136, the other
+sixteen 52 together. Against the same run with the other cores busy (1137 s above, before t_95/t_96): the
+sign-off and the benches are 30-40 % faster on an idle machine. The 20-minute budget of issue #7 holds with
+5.5 minutes to spare.
