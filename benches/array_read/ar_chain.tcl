@@ -21,6 +21,7 @@
 # Writes DIR/reads.tsv (one row per bit read), DIR/sn.tsv (storage nodes at the end of each deck).
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spiceinit.tcl]
+source [file join $here .. read_path rp_extblocks.tcl]
 proc die {m} { puts stderr "ar_chain: $m"; exit 2 }
 array set O {-blocks ext -extdir build/extract -fault none -readcols all -rows all -phases {write read1 hold read2} -hold 0 -tmax 50}
 set O(-pdk) [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -59,28 +60,14 @@ file mkdir $O(-dir)
 if {[catch {exec tclsh [file normalize $here/../read_path/rp_deck.tcl] -view rcx -corner $O(-corner) -col $O(-col) -sa $O(-sa) \
     -out $O(-dir)/rp_ref_deck.spice -pdk $O(-pdk)} msg]} { die "rp_deck: $msg" }
 set f [open $O(-dir)/rp_ref_deck.spice]; set txt [read $f]; close $f
-set a [string first ".subckt rp_pre " $txt]; set b [string first ".ends rp_bleq" $txt]
-if {$a < 0 || $b < 0} { die "rp_deck output changed: no rp_pre .. rp_bleq block" }
-set SCH [string range $txt $a [expr {$b + 12}]]
-set SP [dict create]
-foreach l [split $SCH \n] { if {[string match ".subckt *" $l]} { dict set SP [lindex $l 1] [lrange $l 2 end] } }
+if {[catch {rp_sch_blocks $txt} r]} { die $r }
+set SCH [lindex $r 2]
+set SP [rp_sch_ports $SCH]
 set EXTC {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep}
 set EP [dict create]
 if {$O(-blocks) eq "ext"} {
-  foreach x $EXTC {
-    set fn $O(-extdir)/$x/${x}_rcx.spice
-    if {![file readable $fn]} { die "no extracted $x ($fn)" }
-    set f [open $fn]
-    foreach l [split [read $f] \n] { if {[string match -nocase ".subckt $x *" $l]} { dict set EP $x [lrange $l 2 end]; break } }
-    close $f
-    if {![dict exists $EP $x]} { die "no .subckt $x in $fn" }
-  }
-  set keep {}; set nm ""
-  foreach l [split $SCH \n] {
-    if {[string match ".subckt *" $l]} { set nm [lindex $l 1] }
-    if {$nm ne "" && $nm ni $EXTC && $nm ne "rp_eq"} { lappend keep $l }
-    if {[string match ".ends*" $l]} { set nm "" }
-  }
+  if {[catch {rp_ext_ports $O(-extdir) $EXTC} EP]} { die $EP }
+  set keep [rp_keep_sch $SCH $EXTC]
   set BLK "* read-path blocks: the extracted layouts (C + R) of $EXTC\n"
   foreach x $EXTC {
     set fn [file normalize $O(-extdir)/$x/${x}_rcx.spice]
@@ -118,13 +105,7 @@ proc inst {name nets cell} {
   global O SP EP
   # rp_rep has no schematic block (its extracted ports are RBLREP RWLREP VDD VSS, the order given)
   if {$O(-blocks) ne "ext" || ![dict exists $EP $cell] || ![dict exists $SP $cell]} { return "$name [join $nets] $cell" }
-  set pm [dict create]
-  foreach p [dict get $SP $cell] n $nets { dict set pm [string toupper $p] $n }
-  set out {}
-  foreach p [dict get $EP $cell] {
-    set P [string toupper $p]
-    if {[dict exists $pm $P]} { lappend out [dict get $pm $P] } elseif {$P eq "VSS"} { lappend out vss } else { die "$cell: extracted port $p has no schematic pin" }
-  }
+  if {[catch {rp_pin_nets $cell $nets $SP $EP} out]} { die $out }
   return "$name [join $out] $cell"
 }
 # ---- timing (ns). Cycle 10 ns. Write cycle (pattern test, docs/pattern_test.md): WBL to data 0.1-0.2, WWL to the

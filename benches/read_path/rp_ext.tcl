@@ -15,6 +15,7 @@
 # `schematic`; a condition with a wrong read gives a censored read_cycle (">TR+TPRE") and a margin <= 0.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. spiceinit.tcl]
+source [file join $here rp_extblocks.tcl]
 proc die {m} { puts stderr "rp_ext: $m"; exit 2 }
 array set O {-deckonly 0 -run {} -extdir build/extract -colrcx {} -sarcx {} -corners {tt ss ff} -temps 27 -vdds 1.8 -jobs 2 -out {} -measured {} -extcells {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep} -kinds {blk ext}
   -states {{0 0.9 0.8} {1 vdd vdd+0.25}}}
@@ -30,13 +31,7 @@ set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set conds {}
 foreach t $O(-temps) { foreach v $O(-vdds) { lappend conds [list $t $v] } }
 # the extracted subcircuits' port lists (Magic's order), read once; the ext decks connect the blocks by port name
-set EP [dict create]
-foreach x $O(-extcells) {
-  set f [open $O(-extdir)/$x/${x}_rcx.spice]
-  foreach l [split [read $f] \n] { if {[string match -nocase ".subckt $x *" $l]} { dict set EP $x [lrange $l 2 end]; break } }
-  close $f
-  if {![dict exists $EP $x]} { die "no .subckt $x in $O(-extdir)/$x/${x}_rcx.spice" }
-}
+if {[catch {rp_ext_ports $O(-extdir) $O(-extcells)} EP]} { die $EP }
 set dirs {}
 foreach kind $O(-kinds) {
   foreach c $O(-corners) {
@@ -47,35 +42,21 @@ foreach kind $O(-kinds) {
         -out $d/deck.spice -conds $conds -states $O(-states) -pdk $pdk} msg]} { die "rp_deck ($c): $msg" }
     if {$kind eq "ext"} {
       set f [open $d/deck.spice]; set txt [read $f]; close $f
-      set a [string first ".subckt rp_pre " $txt]; set b [string first ".ends rp_bleq" $txt]
-      if {$a < 0 || $b < 0} { die "deck layout changed: no rp_pre .. rp_bleq block in $d/deck.spice" }
-      set sch [string range $txt $a [expr {$b + 12}]]
-      set keep {}
-      set nm ""
-      foreach l [split $sch \n] {
-        if {[string match ".subckt *" $l]} { set nm [lindex $l 1] }
-        if {$nm ne "" && $nm ni $O(-extcells) && !($nm eq "rp_eq" && "rp_ref" in $O(-extcells))} { lappend keep $l }
-        if {[string match ".ends*" $l]} { set nm "" }
-      }
+      if {[catch {rp_sch_blocks $txt} r]} { die "$r in $d/deck.spice" }
+      lassign $r a b sch
+      set keep [rp_keep_sch $sch $O(-extcells)]
       set inc [join [lmap x $O(-extcells) { string cat ".include " [file normalize $O(-extdir)/$x/${x}_rcx.spice] }] \n]
       append inc \n [join $keep \n]
       set txt [string cat [string range $txt 0 $a-1] "* read-path blocks: extracted layouts ($O(-extcells)), the others as drawn in rp_blocks.spice\n" $inc [string range $txt [expr {$b + 13}] end]]
       # instance pins by NAME: the extracted subcircuit's port order is Magic's (e.g. a guard-ring VSS first), the
       # bench instance follows rp_blocks.spice; a port the schematic block lacks (rp_bleq's ring VSS) goes to vss
-      set SP [dict create]
-      foreach l [split $sch \n] { if {[string match ".subckt *" $l]} { dict set SP [lindex $l 1] [lrange $l 2 end] } }
+      set SP [rp_sch_ports $sch]
       set n 0
       set out {}
       foreach l [split $txt \n] {
         set cn [expr {[string match "X*" $l] && ![catch {lindex $l end} x] ? $x : ""}]
         if {$cn in $O(-extcells) && [dict exists $SP $cn]} {
-          set pm [dict create]
-          foreach port [dict get $SP $cn] net [lrange $l 1 end-1] { dict set pm [string toupper $port] $net }
-          set nets {}
-          foreach port [dict get $EP $cn] {
-            set P [string toupper $port]
-            if {[dict exists $pm $P]} { lappend nets [dict get $pm $P] } elseif {$P eq "VSS"} { lappend nets vss } else { die "$cn: extracted port $port has no schematic pin" }
-          }
+          if {[catch {rp_pin_nets $cn [lrange $l 1 end-1] $SP $EP} nets]} { die $nets }
           set l "[lindex $l 0] [join $nets] $cn"
         }
         if {[string match "XBLEQ *" $l]} { incr n }
