@@ -25,21 +25,28 @@ XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=@RDL@ W=0.42 nf=1 m=1
 .ends rp_ref
 * rp_sae: sense-enable path from the replica bit line: a load capacitor on RBLREP (nfet gate, CREPW x CREPL, the
 * replica's stand-in for the sense amplifier's input load, which the read and reference lines carry), a NOR2
-* N1 = NOR(RBLREP, PC) (the precharge resets the whole path: SAE falls with PC, not only once the slow NMOS
-* precharge has brought RBLREP back over the first stage's trip), then ISO = NOT(N1), and from ISO two inverters
-* in parallel: SAE (the latch clock) and ISOB. The input transmission gates (rp_iso: nfet gate ISO, pfet gate
-* ISOB) therefore close together with the rise of SAE (the nfet when N1 rises, one gate delay before, the pfet
-* with SAE), so the latch inputs follow the bit lines until the moment of sensing; they reopen when PC resets
-* the path (SAE falling), i.e. during the precharge, when a kick on the lines is harmless.
+* N1 = NOR(RBLREP, PC) (the precharge resets the whole path: SAE falls with PC, not only once the precharge has
+* brought RBLREP back over the first stage's trip), NX = NOT(N1), SAE = NOT(NX) (the latch clock), and the input
+* isolation control ISO = NOR(N1, PC), ISOB = NOT(ISO). The input transmission gates (rp_iso: nfet gate ISO, pfet
+* gate ISOB) are open only while PC is low and the sense has not begun: they close with the rise of SAE (the nfet
+* when N1 rises, one gate delay before SAE, the pfet with SAE), so the latch inputs follow the bit lines until the
+* moment of sensing, and they stay closed through the precharge and the latch reset, whose kick on the latch
+* inputs (up to 144 mV above VDD on the lines with the gates reopened by PC, session 7) stays off the bit lines;
+* they reopen when PC falls (the ISO NOR's wide series pfets: within ~0.1 ns, before the word line), the inputs
+* precharged to VDD meanwhile by rp_iso's own PMOS.
 .subckt rp_sae RBLREP PC SAE ISO ISOB VDD VSS
 XP1 N1 RBLREP N1A VDD sky130_fd_pr__pfet_01v8 L=@I1PL@ W=@I1PW@ nf=1 m=1
 XP1B N1A PC VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I1RPW@ nf=1 m=1
 XN1 N1 RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I1NW@ nf=1 m=1
 XN1B N1 PC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I1RNW@ nf=1 m=1
-XP2 ISO N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I2PW@ nf=1 m=1
+XP4 NX N1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I4PW@ nf=1 m=1
+XN4 NX N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I4NW@ nf=1 m=1
+XP2 ISO N1 ISOA VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I2PW@ nf=1 m=1
+XP2B ISOA PC VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I2RPW@ nf=1 m=1
 XN2 ISO N1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I2NW@ nf=1 m=1
-XP3 SAE ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I3PW@ nf=1 m=1
-XN3 SAE ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I3NW@ nf=1 m=1
+XN2B ISO PC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I2RNW@ nf=1 m=1
+XP3 SAE NX VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I3PW@ nf=1 m=1
+XN3 SAE NX VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I3NW@ nf=1 m=1
 XP5 ISOB ISO VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@I5PW@ nf=1 m=1
 XN5 ISOB ISO VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@I5NW@ nf=1 m=1
 XCR VSS RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=@CREPL@ W=@CREPW@ nf=1 m=1
@@ -47,17 +54,21 @@ XCR VSS RBLREP VSS VSS sky130_fd_pr__nfet_01v8 L=@CREPL@ W=@CREPW@ nf=1 m=1
 * rp_iso: input isolation of the sense amplifier: a transmission gate per input (nfet_01v8_lvt gate ISO, pfet_01v8
 * gate ISOB, both W = ISOW; the lvt nfet conducts at the ~1 V line level at VDD 1.62 V where a standard nfet is off),
 * so the latch's kickback lands on its own inputs and not on the high-impedance bit lines. Each input also has
-* its own NMOS precharge (gate PC, W = IPREW: restores the inputs that the latch left near 0 V, with the lines)
-* and a kick-compensation capacitor (nfet gate on the input, source/drain on SAE, CHW x CHL): when SAE rises it
-* lifts both inputs while the latch's tail pulls them down through the pair's Cgs, keeping the input common mode
-* (and the decision time) up; it is common mode, and it stops coupling once SAE is above the input minus Vt.
+* its own PMOS precharge to VDD (gate PCBI = NOT PC from the block's inverter, W = IPREW: restores the inputs that the
+* latch left near 0 V while the gates are closed, to the lines' precharge level, so that reopening the gates when PC
+* falls moves no charge) and a kick-compensation capacitor (nfet gate on the input, source/drain on SAE, CHW x CHL):
+* when SAE rises it lifts both inputs while the latch's tail pulls them down through the pair's Cgs, keeping the
+* input common mode (and the decision time) up; it is common mode, and it stops coupling once SAE is above the
+* input minus Vt.
 .subckt rp_iso RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS
 XNA RBL ISO INP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=@ISOW@ nf=1 m=1
 XPA RBL ISOB INP VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
 XNB RBLREF ISO INN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=@ISOW@ nf=1 m=1
 XPB RBLREF ISOB INN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@ISOW@ nf=1 m=1
-XQA VDD PC INP VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@IPREW@ nf=1 m=1
-XQB VDD PC INN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@IPREW@ nf=1 m=1
+XIP PCBI PC VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@IPCPW@ nf=1 m=1
+XIN PCBI PC VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=@IPCNW@ nf=1 m=1
+XQA INP PCBI VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@IPREW@ nf=1 m=1
+XQB INN PCBI VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=@IPREW@ nf=1 m=1
 XCA SAE INP SAE VSS sky130_fd_pr__nfet_01v8 L=@CHL@ W=@CHW@ nf=1 m=1
 XCB SAE INN SAE VSS sky130_fd_pr__nfet_01v8 L=@CHL@ W=@CHW@ nf=1 m=1
 .ends rp_iso

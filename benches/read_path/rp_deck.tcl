@@ -15,9 +15,10 @@
 # Two cycles: cycle 1 from 0, cycle 2 from TC = TR + TPRE (evaluated). In each: PC falls 0.2-0.3 (t0 = start +
 # 0.2), WREF rises 0.2-0.3, EQ falls 0.35-0.45, RWL falls 0.3-0.4, RWL rises at TR, PC/EQ/WREF restore
 # TR+0.1..+0.2. Output lines: RP view corner T vdd data vsel vbg trwl tsae vrbl vref vrep tq wrongmax v0 v0r v0p
-# vidle vidler vidlep tsaeoff qdd vsnref tr tend vinp vinn tc tpre (-1 = not reached; the evaluator censors).
+# vidle vidler vidlep tsaeoff qdd vsnref tr tend vinp vinn tc tpre tpm (-1 = not reached; the evaluator censors;
+# tpm: the last time in cycle 1's precharge phase at which a line is more than 50 mV off VDD, 0 = never).
 # usage: tclsh rp_deck.tcl -view sch|rcx -corner C -col COL.spice -sa SA.spice -out DECK.spice
-#          -conds {{T VDD} ...} -states {{data vsel vbg} ...}  [-neq 4] [-fault none|sae_short|rep_cut]
+#          -conds {{T VDD} ...} -states {{data vsel vbg} ...}  [-neq 4] [-fault none|sae_short|rep_cut|pre_weak]
 #          [-cellset TSV]  (the block parameter rows; default signoff/cellsets/read_path.tsv)
 #          [-tr 7] [-tpre 1.5] [-pdk DIR] [-sizes {NAME VALUE ...}]  (sizes: see `set S` below)
 #   vsel/vbg are Tcl expressions of vdd, e.g. "vdd+0.25", "min(1.2,vdd-0.6)".
@@ -31,7 +32,7 @@ foreach k {-col -sa -out} { if {![info exists O($k)]} { die "missing $k" } }
 foreach k {-col -sa} { if {![file readable $O($k)]} { die "no file $O($k) ($k)" } }
 if {$O(-corner) ni {tt ss ff sf fs}} { die "unknown corner '$O(-corner)' (tt ss ff sf fs)" }
 if {$O(-view) ni {sch rcx}} { die "unknown view '$O(-view)' (sch rcx)" }
-if {$O(-fault) ni {none sae_short rep_cut}} { die "unknown fault '$O(-fault)' (none sae_short rep_cut)" }
+if {$O(-fault) ni {none sae_short rep_cut pre_weak}} { die "unknown fault '$O(-fault)' (none sae_short rep_cut pre_weak)" }
 if {![string is integer -strict $O(-neq)] || $O(-neq) < 1 || $O(-neq) > 8} { die "bad -neq '$O(-neq)' (1..8)" }
 foreach c $O(-conds) {
   lassign $c t v
@@ -47,9 +48,9 @@ set map {
   rp_bleq {w BLEQW l =0.15 nf =2}
   rp_ref  {neq =4 eqpw EQPW eqpl EQPL eqnw EQNW eqnl EQNL ref_ww =0.42 ref_lw =0.25 ref_wr =0.42 ref_lr RDL}
   rp_rep  {rows =16 cell_params =}
-  rp_sae  {i1pw I1PW i1pl I1PL i1nw I1NW i1rpw I1RPW i1rnw I1RNW i2pw I2PW i2nw I2NW i3pw I3PW i3nw I3NW i5pw I5PW
-           i5nw I5NW crepw CREPW crepl CREPL l =0.15}
-  rp_iso  {isow ISOW prew IPREW chw CHW chl CHL l =0.15 nf =2 iso_nmodel =nfet_01v8_lvt cap_net =SAE}
+  rp_sae  {i1pw I1PW i1pl I1PL i1nw I1NW i1rpw I1RPW i1rnw I1RNW i2pw I2PW i2nw I2NW i2rpw I2RPW i2rnw I2RNW
+           i4pw I4PW i4nw I4NW i3pw I3PW i3nw I3NW i5pw I5PW i5nw I5NW crepw CREPW crepl CREPL l =0.15}
+  rp_iso  {isow ISOW prew IPREW pcpw IPCPW pcnw IPCNW chw CHW chl CHL l =0.15 nf =2 iso_nmodel =nfet_01v8_lvt cap_net =SAE}
 }
 set cs [expr {$O(-cellset) ne "" ? $O(-cellset) : [file normalize [file join $here .. .. signoff cellsets read_path.tsv]]}]
 if {[catch {open $cs} f]} { die "cannot read the block parameter set $cs" }
@@ -67,9 +68,13 @@ foreach line [lrange [split [string trim [read $f]] \n] 1 end] {
   }
 }
 close $f
-set need {PREW BLEQW EQPW EQPL EQNW EQNL RDL I1PW I1PL I1NW I1RPW I1RNW I2PW I2NW I3PW I3NW I5PW I5NW CREPW CREPL ISOW IPREW CHW CHL}
+set need {PREW BLEQW EQPW EQPL EQNW EQNL RDL I1PW I1PL I1NW I1RPW I1RNW I2PW I2NW I2RPW I2RNW I4PW I4NW I3PW I3NW I5PW I5NW
+  CREPW CREPL ISOW IPREW IPCPW IPCNW CHW CHL}
 foreach k $need { if {![dict exists $S $k]} { die "$cs: no value for $k (give every mapped parameter in its row)" } }
 foreach {k v} $O(-sizes) { if {![dict exists $S $k]} { die "unknown size '$k'" }; dict set S $k $v }
+# planted fault pre_weak: a key device mis-sized - the precharge pfet (rp_pre, all three lines) at the minimum W
+# 0.42 um instead of PREW: the lines come back late (rbl_precharge_time)
+if {$O(-fault) eq "pre_weak"} { dict set S PREW 0.42 }
 set f [open [file join $here rp_blocks.spice]]; set blk [read $f]; close $f
 set eq {}
 for {set i 1} {$i <= $O(-neq)} {incr i} { lappend eq "XE$i E EQ EQB VDD VSS rp_eq" }
@@ -185,7 +190,13 @@ foreach c $O(-conds) {
     puts $o "meas tran tp4 when v(sae)=$vh fall=1"
     # energy of one read: cycle 1 (a stored '1' read, the bit lines discharged, then TPRE of precharge)
     puts $o "meas tran qdd integ i(vdd) from=0 to=${tc}n"
-    puts $o "echo RP $O(-view) $O(-corner) $t $v $data $vs $vb \$&trwl \$&tsae \$&vrbl \$&vref \$&vrep \$&tq \$&wmax \$&v0 \$&v0r \$&v0p \$&tp1 \$&tp2 \$&tp3 \$&tp4 \$&qdd \$&vsnref $tr $tend \$&vinp \$&vinn $tc $tpre"
+    # precharge after cycle 1 (restore start TR+0.1 to PC's fall TC+0.2): the last moment at which any of the three
+    # lines is more than 50 mV off VDD (0 = never; the evaluator censors a value at the window's end)
+    set w0 [expr {($tr+0.1)*1e-9}]; set w1 [expr {($tc+0.2)*1e-9}]
+    puts $o "let win = (time ge $w0) * (time le $w1)"
+    puts $o "let pout = (((abs(v(rbl)-$v) gt 0.05) + (abs(v(rblref)-$v) gt 0.05) + (abs(v(rblrep)-$v) gt 0.05)) gt 0) * win"
+    puts $o "let tpm = maximum(pout * time)"
+    puts $o "echo RP $O(-view) $O(-corner) $t $v $data $vs $vb \$&trwl \$&tsae \$&vrbl \$&vref \$&vrep \$&tq \$&wmax \$&v0 \$&v0r \$&v0p \$&tp1 \$&tp2 \$&tp3 \$&tp4 \$&qdd \$&vsnref $tr $tend \$&vinp \$&vinn $tc $tpre \$&tpm"
     puts $o "destroy all"
   }
 }

@@ -98,16 +98,23 @@ close $o; file rename -force $O(-out).tmp $O(-out)
 puts "rp_ext: -> $O(-out)"
 if {$O(-measured) ne ""} {
   # summary.tsv: view corner temp_C vdd all_ok min_margin_mV read_cycle_ns energy_pJ_max replica_delay_ns
-  proc rcval {x} { if {[string index $x 0] eq ">"} { return [expr {[string range $x 1 end] + 1000}] }; return $x }
+  # t_pre_meas_ns eq_res_mV ref_gap_mV
+  proc rcval {x} { if {$x eq "nan"} { return 1e12 }; if {[string index $x 0] eq ">"} { return [expr {[string range $x 1 end] + 1000}] }; return $x }
   set cens ">8.5"
   foreach kind $O(-kinds) {
     foreach r [rd [file join $O(-run) $kind summary.tsv]] {
-      lassign [split $r \t] v c t vdd ok mg rc
+      lassign [split $r \t] v c t vdd ok mg rc e td tpm eqres rgap
       set rc [expr {$ok ? $rc : $cens}]
       set mg [expr {$mg < -1e8 ? -1e9 : ($ok ? $mg : min($mg, 0.0))}]
       set k $kind,$c,$t
       if {![info exists RC($k)] || [rcval $rc] > [rcval $RC($k)]} { set RC($k) $rc; set RCV($k) $vdd }
       if {![info exists MG($k)] || $mg < $MG($k)} { set MG($k) $mg; set MGV($k) $vdd }
+      # the worst (largest / censored / missing) of the times and the residual, the smallest gap; nan loses
+      foreach {a x} [list TD $td TP $tpm EQ $eqres] {
+        if {![info exists ${a}($k)] || [rcval $x] > [rcval [set ${a}($k)]]} { set ${a}($k) $x; set ${a}V($k) $vdd }
+      }
+      set g [expr {$rgap eq "nan" ? -1e9 : $rgap}]
+      if {![info exists RG($k)] || $g < $RG($k)} { set RG($k) $g; set RGV($k) $vdd }
     }
   }
   proc mf {x} { expr {$x < -1e8 ? "<0" : [format %.1f $x]} }
@@ -124,6 +131,19 @@ if {$O(-measured) ne ""} {
         "extracted blocks + column + SA; schematic = rp_blocks.spice blocks on the same extracted column"]
       lappend rows [list read_margin $c $t [mf $MG(ext,$c,$t)] mV benches/read_path/rp_ext.tcl:extracted-blocks $sm $MGV(ext,$c,$t) \
         "worst of VDD and stored states, differential at the latch inputs at SAE"]
+      # the block rows (spec/derived/rp_pre.tsv, rp_bleq.tsv, rp_sae.tsv, rp_ref.tsv) on the same runs
+      foreach {par a unit det} {
+        rbl_precharge_time TP ns "restore start to the last moment a line is > 50 mV off VDD, after cycle 1 (a '1' read 7 ns)"
+        rbl_eq_residual EQ mV "|RBL - RBL_ref| at PC's fall after cycle 1's precharge"
+        sae_delay TD ns "RWL at VDD/2 to SAE at VDD/2, the replica delay"
+        ref_line_gap RG mV "RBL_ref between the '0' and '1' lines at SAE (smaller of the two gaps)"
+      } {
+        set sv [expr {[info exists ${a}(blk,$c,$t)] ? [set ${a}(blk,$c,$t)] : "-"}]
+        set ev [set ${a}(ext,$c,$t)]
+        if {$a eq "RG"} { set ev [mf $ev]; if {$sv ne "-"} { set sv [mf $sv] } }
+        lappend rows [list $par $c $t $ev $unit benches/read_path/rp_ext.tcl:extracted-blocks $sv [set ${a}V(ext,$c,$t)] \
+          "worst of VDD and stored states; $det"]
+      }
     }
   }
   foreach r [lsort -index 0 $rows] { puts $o [join $r \t] }

@@ -60,15 +60,15 @@ rp_run_decks $todo $O(-jobs)
 proc fmt {f x} { if {$x eq "nan"} { return nan }; format $f $x }
 proc num {x} { expr {[string is double -strict $x] ? double($x) : -1} }
 set rows {}
-set hdr {view corner temp_C vdd data vsel vbg ok margin_mV dsa_mV vrbl vref vrep t_wl t_dev t_sa t_pre read_cycle energy_pJ vsnref pre_short_mV}
+set hdr {view corner temp_C vdd data vsel vbg ok margin_mV dsa_mV vrbl vref vrep t_wl t_dev t_sa t_pre read_cycle energy_pJ vsnref pre_short_mV t_pre_meas eq_res_mV ref_gap_mV}
 foreach d [glob -nocomplain -directory $O(-run) -type d *_*] {
   set f [open $d/ngspice.out]; set txt [read $f]; close $f
   set n 0
   foreach l [split $txt \n] {
     if {[lindex $l 0] ne "RP"} continue
     incr n
-    lassign [lrange $l 1 end] view corner T vdd data vs vb trwl tsae vrbl vref vrep tq wmax v0 v0r v0p vi1 vi2 vi3 tsaeoff qdd vsnref tr tend vinp vinn tc tpre
-    foreach x {trwl tsae vrbl vref vrep tq wmax tsaeoff qdd vsnref vinp vinn v0 v0r vi1 vi2} { set $x [num [set $x]] }
+    lassign [lrange $l 1 end] view corner T vdd data vs vb trwl tsae vrbl vref vrep tq wmax v0 v0r v0p vi1 vi2 vi3 tsaeoff qdd vsnref tr tend vinp vinn tc tpre tpm
+    foreach x {trwl tsae vrbl vref vrep tq wmax tsaeoff qdd vsnref vinp vinn v0 v0r vi1 vi2 tpm} { set $x [num [set $x]] }
     set half [expr {$vdd/2.0}]
     set t0 [expr {($tc + 0.2)*1e-9}]
     # the latch must have been reset (SAE of cycle 1 low) before cycle 2, and decide right in cycle 2
@@ -84,18 +84,28 @@ foreach d [glob -nocomplain -directory $O(-run) -type d *_*] {
     if {$tdev < 0} { set tdev ">[format %.2f [expr {$tr - 0.35}]]" }
     if {$tsa < 0} { set tsa ">[format %.2f [expr {$tr - 0.35}]]" }
     set tpre [format %.2f $tpre]
+    # the precharge actually measured after cycle 1 (rbl_precharge_time): restore start (TR + 0.1) to the last
+    # moment a line is more than 50 mV off VDD; a line still out at PC's fall (TC + 0.2) is censored
+    set pw [expr {$tc + 0.2 - ($tr + 0.1)}]
+    if {$tpm < 0} { set tpmeas nan } elseif {$tpm == 0} { set tpmeas 0.000 } elseif {$tpm*1e9 >= $tc + 0.2 - 0.03} {
+      set tpmeas ">[format %.2f $pw]" } else { set tpmeas [format %.3f [expr {$tpm*1e9 - ($tr + 0.1)}]] }
+    # rbl_eq_residual: |RBL - RBL_ref| when both are released (PC falls, TC + 0.2); ref_line_gap: RBL_ref between
+    # the lines at SAE, signed (the '0' line above it, the '1' line below it)
+    set eqres nan; set rgap nan
+    if {$v0 >= 0 && $v0r >= 0} { set eqres [format %.2f [expr {1e3*abs($v0 - $v0r)}]] }
+    if {$tsae > 0} { set rgap [format %.1f [expr {1e3*($data ? $vref - $vrbl : $vrbl - $vref)}]] }
     if {$ok} {
       set rc [format %.3f [expr {$twl + $tdev + $tsa + $tpre}]]
     } else { set rc ">[format %.2f [expr {$tr + $tpre}]]" }
     if {$qdd == -1} { set e nan } else { set e [expr {-$qdd*$vdd*1e12}] }
     lappend rows [list $view $corner $T $vdd $data $vs $vb $ok [fmt %.1f $margin] [fmt %.1f $dsa] [format %.4f $vrbl] [format %.4f $vref] [format %.4f $vrep] \
       [format %.3f $twl] [expr {[string is double $tdev] ? [format %.3f $tdev] : $tdev}] \
-      [expr {[string is double $tsa] ? [format %.3f $tsa] : $tsa}] $tpre $rc [fmt %.3f $e] [format %.4f $vsnref] $short]
+      [expr {[string is double $tsa] ? [format %.3f $tsa] : $tsa}] $tpre $rc [fmt %.3f $e] [format %.4f $vsnref] $short $tpmeas $eqres $rgap]
   }
   set want [expr {[llength $conds]*[llength $O(-states)]}]
   if {$n != $want} {
     puts stderr "rp_run: $d: $n of $want runs reported (see $d/ngspice.err)"
-    for {set i $n} {$i < $want} {incr i} { lappend rows [list [lindex [split [file tail $d] _] 0] [lindex [split [file tail $d] _] 1] ? ? ? ? ? 0 nan nan nan nan nan -1 -1 -1 -1 ">[expr {$O(-tr)+$O(-tpre)}]" nan nan nan] }
+    for {set i $n} {$i < $want} {incr i} { lappend rows [list [lindex [split [file tail $d] _] 0] [lindex [split [file tail $d] _] 1] ? ? ? ? ? 0 nan nan nan nan nan -1 -1 -1 -1 ">[expr {$O(-tr)+$O(-tpre)}]" nan nan nan nan nan nan] }
   }
 }
 set rows [lsort -index 3 -real [lsort -index 2 [lsort -index 1 [lsort -index 0 $rows]]]]
@@ -109,9 +119,9 @@ writetsv $out $hdr $rows
 proc rcval {x} { if {[string index $x 0] eq ">"} { return [expr {[string range $x 1 end] + 1000}] }; return $x }
 set sum {}
 foreach r $rows {
-  lassign $r view corner T vdd data vs vb ok margin dsa vrbl vref vrep twl tdev tsa tpre rc e
+  lassign $r view corner T vdd data vs vb ok margin dsa vrbl vref vrep twl tdev tsa tpre rc e vsn short tpm eqres rgap
   set k [list $view $corner $T $vdd]
-  if {![dict exists $sum $k]} { dict set sum $k [dict create ok 1 margin 1e9 rc 0 rcs 0 e 0 tdev 1e9 tdevmax 0 n 0] }
+  if {![dict exists $sum $k]} { dict set sum $k [dict create ok 1 margin 1e9 rc 0 rcs 0 e 0 tdev 1e9 tdevmax 0 n 0 tpm {} eqres {} rgap {}] }
   set m [dict get $sum $k]
   dict set m ok [expr {[dict get $m ok] && $ok}]
   if {$margin eq "nan"} { set mg -1e9 } else { set mg $margin }
@@ -121,15 +131,24 @@ foreach r $rows {
   if {[string is double -strict $tdev]} {
     if {$tdev < [dict get $m tdev]} { dict set m tdev $tdev }
     if {$tdev > [dict get $m tdevmax]} { dict set m tdevmax $tdev }
-  }
+  } else { dict set m tdevc $tdev }
+  # precharge time: the longest (a censored or missing one wins); residual: the largest; gap: the smallest
+  set w [dict get $m tpm]
+  if {$w eq "" || $tpm eq "nan" || ($w ne "nan" && [rcval $tpm] > [rcval $w])} { dict set m tpm $tpm }
+  set w [dict get $m eqres]
+  if {$w eq "" || $eqres eq "nan" || ($w ne "nan" && $eqres > $w)} { dict set m eqres $eqres }
+  set w [dict get $m rgap]
+  if {$w eq "" || $rgap eq "nan" || ($w ne "nan" && $rgap < $w)} { dict set m rgap $rgap }
   dict set sum $k $m
 }
 set srows {}
 dict for {k m} $sum {
-  lappend srows [list {*}$k [dict get $m ok] [format %.1f [dict get $m margin]] [dict get $m rc] [format %.3f [dict get $m e]] [format %.3f [dict get $m tdevmax]]]
+  set td [expr {[dict exists $m tdevc] ? [dict get $m tdevc] : [dict get $m tdevmax]}]
+  lappend srows [list {*}$k [dict get $m ok] [format %.1f [dict get $m margin]] [dict get $m rc] [format %.3f [dict get $m e]] \
+    [expr {[string is double -strict $td] ? [format %.3f $td] : $td}] [dict get $m tpm] [dict get $m eqres] [dict get $m rgap]]
 }
 set sfile [expr {$O(-summary) ne "" ? $O(-summary) : [file join $O(-run) summary.tsv]}]
-writetsv $sfile {view corner temp_C vdd all_ok min_margin_mV read_cycle_ns energy_pJ_max replica_delay_ns} $srows
+writetsv $sfile {view corner temp_C vdd all_ok min_margin_mV read_cycle_ns energy_pJ_max replica_delay_ns t_pre_meas_ns eq_res_mV ref_gap_mV} $srows
 # ---- measured rows: read_cycle per corner and temperature, worst over VDD and states; a condition with a
 # wrong read counts as a failed cycle (">window").
 if {$O(-measured) ne ""} {
@@ -166,6 +185,18 @@ if {$O(-measured) ne ""} {
         if {$view eq "sch"} { dict set schm $c,$t $wmf }
         set smv [expr {$view eq "rcx" && [dict exists $schm $c,$t] ? [dict get $schm $c,$t] : "-"}]
         if {$view eq "rcx"} { lappend mrows [list read_margin $c $t $wmf mV benches/read_path/rp_run.tcl:$view $smv $wmv "worst of VDD and stored states"] }
+        # the block rows (spec/derived/rp_pre.tsv, rp_bleq.tsv, rp_sae.tsv, rp_ref.tsv), worst over VDD
+        foreach {par i unit big} {rbl_precharge_time 9 ns 1 rbl_eq_residual 10 mV 1 sae_delay 8 ns 1 ref_line_gap 11 mV 0} {
+          set w ""; set wv ""
+          foreach r $srows {
+            lassign $r rv rc_ rt rvdd
+            if {$rv ne $view || $rc_ ne $c || $rt != $t} continue
+            set x [lindex $r $i]
+            if {$w eq "" || $x eq "nan" || ($w ne "nan" && ($big ? [rcval $x] > [rcval $w] : $x < $w))} { set w $x; set wv $rvdd }
+          }
+          if {$w eq "nan"} { set w [expr {$big ? ">0" : "<0"}] }
+          if {$view eq "rcx"} { lappend mrows [list $par $c $t $w $unit benches/read_path/rp_run.tcl:$view - $wv "worst of VDD and stored states"] }
+        }
       }
     }
   }

@@ -17,7 +17,7 @@ datasheet-read-path` (docs/read_path.md, "Datasheets"). The sense amplifier is `
 | rp_ref | blocks/rp_ref.tcl | `neq` = 4 equalizing units (pfet 2/0.5 EQPW/EQPL (session 6; was 1), nfet 0.42/2 EQNW/EQNL) on E; the reference cell = the real lib/gc2t.tcl cell (write hvt 0.42/`ref_lw` 0.25, read lvt 0.42/`ref_lr` 0.38 = RDL) in a 1 x 1 lib/gcarray.tcl array (dummy ring of real cells, tap frame) | RBLREF RWLREF EQ EQB WREF SNREF VDD VSS |
 | rp_rep | blocks/rp_rep.tcl | replica column: `rows` = 16 real gain cells (lib/gcarray.tcl, `rows` x 1 with dummy rows/columns), every line tied (below) | RBLREP RWLREP VDD VSS |
 | rp_sae | blocks/rp_sae.tcl | replica load CREP (nfet gate 4/3), N1 = NOR2(RBLREP, PC) (RBLREP pfet 0.42/0.15 in series with PC pfet 2, nfets 1 and 0.42 in parallel), ISO = NOT N1 (2/1), SAE = NOT ISO (4/2), ISOB = NOT ISO (2/1) | RBLREP PC SAE ISO ISOB VDD VSS |
-| rp_iso | blocks/rp_iso.tcl | per input: transmission gate (nfet_01v8_lvt + pfet_01v8, ISOW 8), input precharge (IPREW 4), kick-compensation capacitor (nfet gate on the input, S/D on SAE, CHW 0.84 / CHL 0.15 since session 6; was 2 / 1); every device `nf` = 2 fingers of W/2 | RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS |
+| rp_iso | blocks/rp_iso.tcl | per input: transmission gate (nfet_01v8_lvt + pfet_01v8, ISOW 8), input precharge to VDD (pfet, IPREW 4, gate PCBI = NOT PC from the block's inverter 2/1 on the centre line; session 8, was an nfet from PC), kick-compensation capacitor (nfet gate on the input, S/D on SAE, CHW 0.84 / CHL 0.15 since session 6; was 2 / 1); every device `nf` = 2 fingers of W/2 | RBL RBLREF INP INN ISO ISOB PC SAE VDD VSS |
 
 Every size of rp_blocks.spice is a generator parameter (names in each file's header), so a size change of the
 circuit is a parameter change in `signoff/cellsets/read_path.tsv`. Differences from the bench netlist, all on
@@ -68,7 +68,7 @@ unchanged (their lift is set by difftap.3).
 | rp_ref (eqnw 0.42, ref_lr 0.37) | 0 | 0 | match uniquely | 320.1 | ring |
 | rp_rep | 0 | 0 | match uniquely | 187.3 | ring |
 | rp_sae (NOR reset, crepw 4) | 0 | 0 | match uniquely | 258.2 | ring, dummies |
-| rp_iso (lvt TG W 8, kick caps to SAE, tracks RBL INP ISO INN RBLREF) | 0 | 0 | match uniquely | 497.0 | ring, dummies, **centroid_rows** (8 groups, n row and p row) |
+| rp_iso (lvt TG W 8, kick caps to SAE, tracks RBL INP ISO INN RBLREF; session 8: pfet input precharge + PC inverter) | 0 | 0 | match uniquely | 480.9 | ring, dummies, **centroid_rows** (8 groups, n row and p row) |
 
 Session 5 (integration, branch read-int): the variant cells rp_iso_v2, rp_sae_pcr and rp_ref_lr038 are gone; their
 parameters are the defaults of rp_iso, rp_sae and rp_ref (the old rp_sae topology, NOR(N1, SAE), is removed from the
