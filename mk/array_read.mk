@@ -15,7 +15,9 @@ $(B)/extract/gca_16x2/gca_16x2_rcx.spice: $(B)/signoff/gca_16x2.row signoff/extr
 # AR_CORNERS / AR_TEMPS / AR_PATTERNS / AR_VDDS narrow the full form (e.g. AR_TEMPS=85 AR_PATTERNS=cb).
 AR_SRC := benches/array_read/ar_run.tcl benches/array_read/ar_chain.tcl benches/array_read/ret_hold.tsv \
   benches/pattern/pattern.tcl benches/read_path/rp_blocks.spice benches/read_path/rp_deck.tcl signoff/cellsets/read_path.tsv
-AR_EXT := $(foreach c,rp_pre rp_bleq rp_ref rp_rep rp_sae rp_iso,$(B)/extract/$(c)/$(c)_rcx.spice)
+# the reference of a column pair (rp_ref with the read device's W for two columns, signoff/cellsets/array_read.tsv;
+# its extraction rule is in mk/rp_layout.mk, after mk/extract.mk defines extract_rule)
+AR_EXT := $(foreach c,rp_pre rp_bleq rp_ref rp_ref_pair rp_rep rp_sae rp_iso,$(B)/extract/$(c)/$(c)_rcx.spice)
 AR_NETS := $(B)/extract/gca_16x2/gca_16x2_rcx.spice $(B)/rp/net/col_rcx.spice $(B)/rp/net/sa_rcx.spice $(AR_EXT)
 AR_ARGS = -net $(B)/extract/gca_16x2/gca_16x2_rcx.spice -cell gca_16x2 -col $(RP)/net/col_rcx.spice -sa $(RP)/net/sa_rcx.spice \
   -extdir $(B)/extract -jobs $(if $(filter 1,$(RP_JOBS)),1,2)

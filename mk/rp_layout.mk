@@ -10,6 +10,8 @@ RP_CELLS := rp_pre rp_bleq rp_ref rp_rep rp_sae rp_iso
 .PHONY: rp-extract rp-ext-bench
 rp-extract: $(foreach c,$(RP_CELLS),$(B)/extract/$(c)/$(c)_rcx.spice)
 $(foreach c,$(RP_CELLS),$(eval $(call extract_rule,$(c))))
+# the array read test's reference of a column pair (signoff/cellsets/array_read.tsv, benches/array_read/ar_chain.tcl)
+$(eval $(call extract_rule,rp_ref_pair))
 ALL_EXTRA += rp-extract
 rp-ext-bench: $(B)/reports/read_path_ext.tsv
 $(B)/reports/read_path_ext.tsv $(B)/measured/read_path_ext.tsv &: $(foreach c,$(RP_CELLS),$(B)/extract/$(c)/$(c)_rcx.spice) $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice \

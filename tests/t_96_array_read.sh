@@ -19,7 +19,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk} OMP_NUM_THREADS=1
 B=build; AR=$B/array_read/t96
 mkdir -p $B/test-logs
 NETS="$B/extract/gca_16x2/gca_16x2_rcx.spice $B/rp/net/col_rcx.spice $B/rp/net/sa_rcx.spice"
-for c in rp_pre rp_bleq rp_ref rp_rep rp_sae rp_iso; do NETS="$NETS $B/extract/$c/${c}_rcx.spice"; done
+for c in rp_pre rp_bleq rp_ref rp_ref_pair rp_rep rp_sae rp_iso; do NETS="$NETS $B/extract/$c/${c}_rcx.spice"; done
 if ! make -s -j${JOBS:-2} $NETS > $B/test-logs/t96_nets.log 2>&1; then echo "FAIL: bench netlists - $(tail -1 $B/test-logs/t96_nets.log)"; exit 0; fi
 A=(-net $B/extract/gca_16x2/gca_16x2_rcx.spice -cell gca_16x2 -col $B/rp/net/col_rcx.spice -sa $B/rp/net/sa_rcx.spice -extdir $B/extract -rows "0 15" -jobs 1)
 rm -rf $AR; mkdir -p $AR

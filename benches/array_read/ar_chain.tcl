@@ -55,15 +55,24 @@ foreach r $RR { if {![string is integer -strict $r] || $r < 0 || $r >= $R} { die
 proc bit {p r c} {
   switch $p { all0 { return 0 } all1 { return 1 } cb { return [expr {($r + $c) % 2 == 0}] } icb { return [expr {($r + $c) % 2 == 1}] } }
 }
-# ---- the read-path blocks: rp_deck.tcl fills rp_blocks.spice from signoff/cellsets/read_path.tsv (one parameter set)
+# ---- the reference: every read column hangs its rp_iso, latch input and rp_bleq on the shared reference line, so
+# the reference read device's W scales with the columns sharing it (0.42 um each; rp_blocks.spice rp_ref): the
+# signed-off cells are rp_ref (1 column, the read-path bench) and rp_ref_pair (2 columns,
+# signoff/cellsets/array_read.tsv)
+set NSH [llength $RC]
+if {$NSH > 2} { die "$NSH read columns share the reference line: the signed-off references serve 1 (rp_ref) or 2 (rp_ref_pair) columns" }
+set REFC [expr {$NSH == 2 ? "rp_ref_pair" : "rp_ref"}]
+# ---- the read-path blocks: rp_deck.tcl fills rp_blocks.spice from signoff/cellsets/read_path.tsv (one parameter set);
+# the reference read device's W for NSH columns (= the layout of REFC)
 file mkdir $O(-dir)
 if {[catch {exec tclsh [file normalize $here/../read_path/rp_deck.tcl] -view rcx -corner $O(-corner) -col $O(-col) -sa $O(-sa) \
-    -out $O(-dir)/rp_ref_deck.spice -pdk $O(-pdk)} msg]} { die "rp_deck: $msg" }
+    -out $O(-dir)/rp_ref_deck.spice -pdk $O(-pdk) -sizes [list RDW [format %.2f [expr {0.42*$NSH}]]]} msg]} { die "rp_deck: $msg" }
 set f [open $O(-dir)/rp_ref_deck.spice]; set txt [read $f]; close $f
 if {[catch {rp_sch_blocks $txt} r]} { die $r }
 set SCH [lindex $r 2]
 set SP [rp_sch_ports $SCH]
-set EXTC {rp_pre rp_bleq rp_ref rp_sae rp_iso rp_rep}
+set EXTC [list rp_pre rp_bleq $REFC rp_sae rp_iso rp_rep]
+if {$REFC ne "rp_ref"} { dict set SP $REFC [dict get $SP rp_ref] }
 set EP [dict create]
 if {$O(-blocks) eq "ext"} {
   if {[catch {rp_ext_ports $O(-extdir) $EXTC} EP]} { die $EP }
@@ -71,7 +80,7 @@ if {$O(-blocks) eq "ext"} {
   set BLK "* read-path blocks: the extracted layouts (C + R) of $EXTC\n"
   foreach x $EXTC {
     set fn [file normalize $O(-extdir)/$x/${x}_rcx.spice]
-    if {$x eq "rp_ref" && $O(-fault) in {refsn_short ref_lmin}} {
+    if {$x eq $REFC && $O(-fault) in {refsn_short ref_lmin}} {
       # planted faults in a copy of the extracted reference generator (physical, as the pattern test's snshort):
       #   refsn_short  the reference cell's storage node shorted to VSS (every SNREF subnode renamed VSS)
       #   ref_lmin     the reference read device (the lvt device with SNREF on its gate) at L 0.15 instead of its drawn L
@@ -90,8 +99,8 @@ if {$O(-blocks) eq "ext"} {
       }
       if {$n == 0} { die "fault $O(-fault): nothing to change in $fn" }
       file mkdir $O(-dir)/fault
-      set fn [file normalize $O(-dir)/fault/rp_ref_rcx.spice]
-      set f [open $fn w]; puts $f "* planted fault $O(-fault) ($n terminals/devices changed) in a copy of the extracted rp_ref"; puts $f [join $out \n]; close $f
+      set fn [file normalize $O(-dir)/fault/${REFC}_rcx.spice]
+      set f [open $fn w]; puts $f "* planted fault $O(-fault) ($n terminals/devices changed) in a copy of the extracted $REFC"; puts $f [join $out \n]; close $f
     }
     append BLK ".include $fn\n"
   }
@@ -120,7 +129,7 @@ proc pwl {init evs} {
   return "$s)"
 }
 proc deck {phase ic out} {
-  global O V VW VH R C RC RR SN BLK TCK
+  global O V VW VH R C RC RR SN BLK TCK REFC
   set cyc {}
   if {$phase eq "write"} {
     for {set r 0} {$r < $R} {incr r} { lappend cyc [list W $r] }
@@ -215,7 +224,7 @@ proc deck {phase ic out} {
     for {set i 0} {$i < 16} {incr i} { lappend p sp$i; lappend icx "v(sp$i)=[expr {$i == 5 ? $V : 0.8}]" }
     puts $o "XP [join $p] gca_col16_ret"
   }
-  puts $o [inst XREF {rblref rwlr eq eqb wref snref vdd vss} rp_ref]
+  puts $o [inst XREF {rblref rwlr eq eqb wref snref vdd vss} [expr {$O(-blocks) eq "ext" ? $REFC : "rp_ref"}]]
   puts $o [inst XSAE [list [expr {$O(-fault) eq "sae_short" ? "rwlr" : "rblrep"}] pc sae iso isob vdd vss] rp_sae]
   if {$O(-fault) eq "sae_short"} { puts $o "* planted fault sae_short: rp_sae driven from the replica word line (replica column bypassed)" }
   set first 1

@@ -15,13 +15,15 @@ XMN E EQ VSS VSS sky130_fd_pr__nfet_01v8 L=@EQNL@ W=@EQNW@ nf=1 m=1
 .ends rp_eq
 * rp_ref: reference generator: NEQ equalizing units on the equalized node E, and a reference gain cell: write
 * device (the cell's pfet_01v8_hvt 0.42/0.25, gate WREF, low = write) from E onto the reference storage node
-* SNREF, read device (the cell's nfet_01v8_lvt, W 0.42, its L stretched to RDL so that it draws a fixed fraction of a
-* stored '1''s read current) between RBLREF and the reference read word line.
+* SNREF, read device (the cell's nfet_01v8_lvt, W RDW, its L stretched to RDL so that it draws a fixed fraction of a
+* stored '1''s read current) between RBLREF and the reference read word line. RDW = 0.42 um per read column that
+* shares the reference line (each adds its rp_iso, latch input and rp_bleq to the line): rp_ref 0.42 (the bench's one
+* column), rp_ref_pair 0.84 (a column pair, the array read test; signoff/cellsets/array_read.tsv).
 * WREF rises (cell floats, with the cell's release kick and read coupling) before EQ turns the equalizers off.
 .subckt rp_ref RBLREF RWLREF EQ EQB WREF SNREF VDD VSS
 @EQINST@
 XMW SNREF WREF E VDD sky130_fd_pr__pfet_01v8_hvt L=0.25 W=0.42 nf=1 m=1
-XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=@RDL@ W=0.42 nf=1 m=1
+XMR RBLREF SNREF RWLREF VSS sky130_fd_pr__nfet_01v8_lvt L=@RDL@ W=@RDW@ nf=1 m=1
 .ends rp_ref
 * rp_sae: sense-enable path from the replica bit line: a load capacitor on RBLREP (nfet gate, CREPW x CREPL, the
 * replica's stand-in for the sense amplifier's input load, which the read and reference lines carry), a NOR2

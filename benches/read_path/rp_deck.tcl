@@ -46,7 +46,7 @@ foreach c $O(-conds) {
 set map {
   rp_pre  {w PREW l =0.15}
   rp_bleq {w BLEQW l =0.15 nf =2}
-  rp_ref  {neq =4 eqpw EQPW eqpl EQPL eqnw EQNW eqnl EQNL ref_ww =0.42 ref_lw =0.25 ref_wr =0.42 ref_lr RDL}
+  rp_ref  {neq =4 eqpw EQPW eqpl EQPL eqnw EQNW eqnl EQNL ref_ww =0.42 ref_lw =0.25 ref_wr RDW ref_lr RDL}
   rp_rep  {rows =16 cell_params =}
   rp_sae  {i1pw I1PW i1pl I1PL i1nw I1NW i1rpw I1RPW i1rnw I1RNW i2pw I2PW i2nw I2NW i2rpw I2RPW i2rnw I2RNW
            i4pw I4PW i4nw I4NW i3pw I3PW i3nw I3NW i5pw I5PW i5nw I5NW crepw CREPW crepl CREPL l =0.15}
@@ -68,7 +68,7 @@ foreach line [lrange [split [string trim [read $f]] \n] 1 end] {
   }
 }
 close $f
-set need {PREW BLEQW EQPW EQPL EQNW EQNL RDL I1PW I1PL I1NW I1RPW I1RNW I2PW I2NW I2RPW I2RNW I4PW I4NW I3PW I3NW I5PW I5NW
+set need {PREW BLEQW EQPW EQPL EQNW EQNL RDL RDW I1PW I1PL I1NW I1RPW I1RNW I2PW I2NW I2RPW I2RNW I4PW I4NW I3PW I3NW I5PW I5NW
   CREPW CREPL ISOW IPREW IPCPW IPCNW CHW CHL}
 foreach k $need { if {![dict exists $S $k]} { die "$cs: no value for $k (give every mapped parameter in its row)" } }
 foreach {k v} $O(-sizes) { if {![dict exists $S $k]} { die "unknown size '$k'" }; dict set S $k $v }

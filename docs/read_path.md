@@ -1,11 +1,73 @@
 # Read path: precharge, reference generator, replica sense enable (issue #9 items 1-3, 5, 6)
 
-Status (session 7): **the session-6 circuit (PMOS precharge) re-measured on the extracted blocks, section "Session 7":
-every read right (60/60 at 27/85 C, 20/20 at -40 C, and every mismatch draw tried), read_margin >= 188.4 mV, read_cycle
-<= 5.28 ns, energy per read <= 13.0 pJ, read-limited retention 102.8 us against the 24.3 us voltage criterion; the '1'
-is read right only through the latch-input lag at sf / high VDD / cold (7.3b).** The session-6 section describes the
-same circuit (its figures reproduced); the sections marked "history" describe the earlier NMOS-precharge circuit and
-do not describe the current read path.
+Status (session 8): **the input isolation now stays closed from SAE through the precharge and the latch inputs are
+precharged to VDD (section "Session 8"): on the extracted blocks every read right (60/60 at 27/85 C), read_margin >= 126.0
+mV, read_cycle <= 5.616 ns, rbl_precharge_time <= 0.711 ns, rbl_eq_residual <= 0.52 mV, sae_delay <= 2.768 ns,
+ref_line_gap >= 40.5 mV; all six rows held by `make`'s specification check.** Sections "Session 7" and "Session 6"
+describe the circuit before this change (its figures are history where they differ); the sections marked "history"
+describe the earlier NMOS-precharge circuit.
+
+## Session 8 (2026-12-16): the isolation gates closed through the precharge; the precharge rows held
+
+**What was wrong (session 7's datasheet).** rbl_precharge_time met 1.5 ns at 9 of 30 conditions and rbl_eq_residual
+was 2.1-11.8 mV: rp_sae reopened rp_iso's transmission gates as soon as PC rose, during the latch's reset, and the
+latch inputs - precharged by NMOS devices to VDD - Vt only - were kicked above VDD by the reset and carried the lines
+with them (up to 144 mV above VDD, unequally).
+
+**Change (two blocks, same ports; layouts regenerated and signed off: rp_sae 338.7 um^2, rp_iso 480.9 um^2, DRC 0/0,
+LVS match, rp_iso's per-row centroid kept):**
+- rp_sae: SAE = NOT NX, NX = NOT N1 (was SAE = NOT ISO), and the isolation control **ISO = NOR(N1, PC)**, ISOB = NOT
+  ISO (was ISO = NOT N1). The gates are open only while PC is low and the sense has not begun: they close with SAE
+  (the nfet one gate delay before it, as before), stay closed through the precharge and the latch reset, and reopen
+  when PC falls, 0.1 ns before the word line. Sizes: ISO NOR N1 pfet 2 in series with PC pfet 4, nfets 1 and 0.42;
+  NX 2/1 (the old ISO inverter's size).
+- rp_iso: the inputs' precharge is a **pfet to VDD** (W 4, two fingers) gated by PCBI = NOT PC from the block's own
+  inverter (2/1, one column on the centre line of the palindrome), in place of the nfet from PC.
+
+**Two variants measured and rejected on the way** (extracted blocks, same bench):
+- The session-7 control (gates reopened by PC) with only the pfet input precharge: rbl_precharge_time >1.60 ns at ss and
+  sf 1.62 V, rbl_eq_residual up to 7.66 mV, and the ss 27 C 1.62 V '0' read did not decide (t_sa > 6.65 ns).
+- ISO = NOR(N1, PC) with a weak NOR (N1 pfet 1, PC pfet 2 in series): a waveform probe (sf 85 C 1.62 V, a 0.93 V '0')
+  showed ISO rising 1.4 ns after PC fell, so the inputs, still ~80 mV above VDD from the reset, joined the lines
+  halfway through the development and lifted RBL_ref by 130 mV. The NOR was widened (above).
+
+**Extracted blocks (held) / schematic blocks (beside)**, extracted 16-row column and sense amplifier, worst over VDD
+1.62/1.8/1.98 V and the two held states (`make rp-ext-bench`, build/measured/read_path_ext.tsv):
+
+| corner | T (C) | read_margin mV | read_cycle ns | rbl_precharge_time ns | rbl_eq_residual mV | sae_delay ns | ref_line_gap mV |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 262.7 / 193.3 | 4.902 / 5.256 | 0.630 / 0.458 | 0.41 / 0.0 | 2.169 / 2.084 | 200.2 / 293.0 |
+| tt | 85 | 268.0 / 159.2 | 4.823 / 5.122 | 0.620 / 0.439 | 0.41 / 0.0 | 2.164 / 2.081 | 229.1 / 234.1 |
+| ss | 27 | 321.0 / 259.5 | 5.616 / 6.524 | 0.711 / 0.504 | 0.48 / 0.0 | 2.768 / 2.778 | 259.6 / 372.9 |
+| ss | 85 | 333.4 / 218.0 | 5.528 / 6.227 | 0.679 / 0.497 | 0.52 / 0.0 | 2.764 / 2.763 | 295.8 / 304.5 |
+| ff | 27 | 204.7 / 141.4 | 4.306 / 4.474 | 0.570 / 0.398 | 0.18 / 0.0 | 1.742 / 1.637 | 146.3 / 229.5 |
+| ff | 85 | 207.1 / 114.4 | 4.27 / 4.421 | 0.553 / 0.392 | 0.18 / 0.0 | 1.747 / 1.646 | 170.6 / 180.5 |
+| sf | 27 | 126.0 / 77.8 | 4.977 / 5.051 | 0.690 / 0.502 | 0.42 / 0.0 | 2.274 / 2.0 | 40.5 / 145.1 |
+| sf | 85 | 138.9 / 60.0 | 4.865 / 4.976 | 0.656 / 0.468 | 0.48 / 0.0 | 2.224 / 2.002 | 86.6 / 107.3 |
+| fs | 27 | 339.0 / 241.0 | 4.96 / 5.598 | 0.591 / 0.413 | 0.31 / 0.0 | 2.172 / 2.258 | 336.0 / 331.3 |
+| fs | 85 | 320.4 / 210.2 | 4.891 / 5.428 | 0.583 / 0.402 | 0.33 / 0.01 | 2.188 / 2.242 | 343.1 / 284.8 |
+
+- Limits: read_margin >= 50 mV, read_cycle <= 10 ns (brief), rbl_precharge_time <= 1.5 ns, rbl_eq_residual <= 5 mV,
+  sae_delay <= 6.85 ns, ref_line_gap > 0 mV. **All 60 rows pass.**
+- Worst cases: read_margin 126.0 mV (sf 27 C 1.98 V, the '1'); read_cycle 5.616 ns (ss 27 C 1.62 V); precharge 0.711 ns
+  (ss 27 C 1.62 V); residual 0.52 mV (ss 85 C 1.8 V); sae_delay 2.768 ns (ss 27 C 1.62 V); ref_line_gap 40.5 mV (sf
+  27 C 1.98 V, the '1' side; session 7: 5.8 mV). Energy per read <= 13.43 pJ (ff 27 C 1.98 V).
+- The lag of the latch inputs behind the lines is gone: in session 7 the '1' at sf 27 C 1.98 V was read with 188 mV at
+  the latch while RBL_ref was only 6 mV from the line; now the latch sees 126 mV with the lines 40.5 mV apart on that
+  side, and the '0' keeps 233-444 mV.
+- Precharge now takes 0.55-0.71 ns (the 1.5 ns budget of read_cycle holds with 0.8 ns to spare); the residual
+  0.18-0.52 mV.
+
+**The new rows are held.** `rp_deck.tcl` measures the precharge after cycle 1 (the last moment, from the restore
+start, at which RBL, RBL_ref or RBL_rep is more than 50 mV off VDD; censored ">1.60" when a line is still out at PC's
+fall), `rp_run.tcl` evaluates it with the residual |RBL - RBL_ref| at release, the replica delay and the reference gap
+(new columns t_pre_meas, eq_res_mV, ref_gap_mV), and `rp_ext.tcl` writes rbl_precharge_time, rbl_eq_residual,
+sae_delay and ref_line_gap rows per corner and temperature beside read_cycle and read_margin in
+build/measured/read_path_ext.tsv, which `make`'s specification check holds (spec/derived/rp_pre.tsv, rp_bleq.tsv,
+rp_sae.tsv, rp_ref.tsv now name this bench; the CACE datasheets run the same bench). The CI form (t_93) asserts
+both precharge rows on every run and catches a new planted fault, **pre_weak** (the precharge pfets at W 0.42): tt 85
+C 1.62 V '0' gives rbl_precharge_time >1.60 ns and rbl_eq_residual 19.47 mV. (A weak precharge on RBL alone is not a
+fault this catches: rp_bleq precharges RBL from RBL_ref's device, 0.455 ns.)
 
 ## Datasheets (CACE, issue #9 item 9)
 

@@ -67,6 +67,7 @@ unchanged (their lift is set by difftap.3).
 | rp_bleq | 0 | 0 | match uniquely | 55.5 | ring, dummies, **centroid** (EA, EB: 0.0 nm apart) |
 | rp_ref (eqnw 0.42, ref_lr 0.37) | 0 | 0 | match uniquely | 320.1 | ring |
 | rp_rep | 0 | 0 | match uniquely | 187.3 | ring |
+| rp_ref_pair (rp_ref with ref_wr 0.84: the reference of a column pair, signoff/cellsets/array_read.tsv; session 8) | 0 | 0 | match uniquely | 355.8 | ring |
 | rp_sae (NOR reset, crepw 4) | 0 | 0 | match uniquely | 258.2 | ring, dummies |
 | rp_iso (lvt TG W 8, kick caps to SAE, tracks RBL INP ISO INN RBLREF; session 8: pfet input precharge + PC inverter) | 0 | 0 | match uniquely | 480.9 | ring, dummies, **centroid_rows** (8 groups, n row and p row) |
 
