@@ -116,32 +116,14 @@ datasheet): CACE 2.5.6 draws the raw SI values under the display unit's label (a
 writes no documentation for a datasheet that fails unless run with `--nofail`: run_cace.sh passes it, publishes,
 and exits 1 when a held limit fails (`--publish-only` republishes the last run without simulating).
 
-**rp_precharge: both held figures FAIL.** rbl_precharge_time meets 1.5 ns at 9 of 30 conditions (1.378 ns best,
-ff 27 C 1.98 V) and is censored (>1.6 ns: a line still more than 50 mV off VDD when PC falls at 8.7 ns) at 13 (every
-ss condition, tt and sf at 1.62 V, sf at 1.8 V, fs 85 C 1.62 V); rbl_eq_residual is 2.1-11.8 mV (sf 85 C 1.62 V), within 5 mV at 9 conditions.
-What the run shows (build/reports/rp_precharge_datasheet.tsv; waveform probe tt 27 C 1.8 V, build/ds, not kept):
-the precharge itself is fast - every line is back near VDD ~0.4 ns after the restore starts - but then the lines are
-**pushed above VDD**, by 62-144 mV (rbl_pre_over; more at high VDD), and are still 17-91 mV off VDD at the end of the
-phase (rbl_pre_dev, most at low VDD, where the pull-back is slowest). In the probe the lines first dip (RBL 1.78 ->
-1.50 V at 7.8 ns) when the isolation gates reopen onto the latch inputs (INP ~0.5-0.9 V after the decision), then
-INP and with it RBL rise past VDD (INP 1.96 V, RBL 1.91 V at 8.3 ns at VDD 1.8 V) and decay back with ~0.4-0.5 ns.
-Nothing in the precharge path drives above VDD; the charge comes from the latch side through the reopened
-transmission gates, and the two inputs are kicked by different amounts (INP - INN = +10 mV at 8.4 ns after a '1'
-read), which the lines carry as the residual.
-**Isolated by one probe** (tt 27 C 1.8 V, fresh-'1' background, the extracted bench with an ideal stand-in that
-holds the isolation gates OFF from the restore start, diagnosis only, build/ds/t1/diag_b): the lines are within 5 mV
-of VDD 0.6 ns after the restore starts and end the phase at VDD + 0.26 / 0.22 mV (residual 0.04 mV), against VDD +
-45 / 38 mV (residual 7.4 mV) with the gates as designed. In the as-designed probe SAE falls 7.5-8.0 ns and the latch
-resets slowly (OUTP 0 -> 1.76 V from 7.8 to 8.7 ns; OUTM peaks at 1.91 V): the lines dip to 1.50 V when the gates
-reopen onto the inputs left at 0.5-0.9 V, then INP/INN and the lines rise past VDD as the latch's internal nodes
-charge back (coupling through the input pair). So both failures come through the reopened isolation gates, not from
-rp_pre or rp_bleq. (With the gates held off the inputs only reach 1.6 V, their own NMOS precharge's VDD - Vt: a fix
-must also bring the inputs to the lines' level.)
-The read that follows is still right with >= 188 mV (rp_sense), because both lines are lifted together and the
-residual is far below the margin; but the read_cycle figure's assumption (t_pre = 1.5 ns, rp_run.tcl) is not met as
-stated, and the residual eats the budget the equalizer was given. Next step (not done): keep the isolation gates
-off until the latch has reset (ISO/ISOB from PC delayed, or from SAE's fall), or precharge the latch inputs
-separately to VDD and reopen the gates only at the next read.
+**rp_precharge (session 8): both held figures pass** at all 30 conditions (build/reports/rp_precharge_datasheet.tsv):
+rbl_precharge_time <= **0.710 ns** (ss 27 C 1.62 V; limit 1.5 ns), rbl_eq_residual <= **0.517 mV** (limit 5 mV); reported:
+RBL_rep - RBL_ref at release <= 1.564 mV, the lines' largest excursion above VDD during the phase 9.9 mV (session 7:
+62-144 mV), their deviation from VDD at its end <= 2.8 mV. These equal `rp_ext.tcl`'s held rows (0.711 ns, 0.52 mV)
+to the last digit of rounding. Cause of session 7's failure and the fix: docs/read_path.md "Session 8" (the
+isolation gates were reopened by PC during the latch reset; the inputs were precharged to VDD - Vt only).
+[history, session 7: rbl_precharge_time met 1.5 ns at 9 of 30 conditions and was censored (>1.6 ns) at 13;
+rbl_eq_residual 2.1-11.8 mV; a probe isolated the reopened isolation gates as the path of the latch reset's kick.]
 
 **rp_sense: every held figure passes** (all 30 conditions, both reads right at each; build/reports/rp_sense_datasheet.tsv):
 
