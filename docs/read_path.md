@@ -125,24 +125,26 @@ isolation gates were reopened by PC during the latch reset; the inputs were prec
 [history, session 7: rbl_precharge_time met 1.5 ns at 9 of 30 conditions and was censored (>1.6 ns) at 13;
 rbl_eq_residual 2.1-11.8 mV; a probe isolated the reopened isolation gates as the path of the latch reset's kick.]
 
-**rp_sense: every held figure passes** (all 30 conditions, both reads right at each; build/reports/rp_sense_datasheet.tsv):
+**rp_sense (session 8): every held figure passes** (all 30 conditions, both reads right at each; build/reports/rp_sense_datasheet.tsv):
 
 | figure | limit | worst (condition) | best | what it tells the user of the block |
 |---|---|---|---|---|
-| read_margin (rp_iso + latch) | >= 50 mV | **188.3 mV** (sf 27 C 1.98 V, the '1') | 387.9 mV (ss 27 C 1.98 V) | differential the latch sees at SAE |
-| read_cycle | <= 10 ns | **5.281 ns** (ss 27 C 1.62 V) | 3.505 ns (ff 27 C 1.98 V) | t_wl + t_dev + t_sa + the 1.5 ns precharge budget |
-| sae_delay (rp_rep + rp_sae) | <= 6.85 ns | **2.701 ns** (ss 85 C 1.62 V) | 1.332 ns (ff 27 C 1.98 V) | RWL to SAE; follows the cell current (ss/sf slow), falls with VDD |
-| ref_line_gap (rp_ref) | > 0 mV | **5.8 mV** (sf 27 C 1.98 V) | 400.2 mV | RBL_ref between the lines at SAE |
-| ref_gap_0 (reported) | - | 302.1 mV (sf 85 C 1.62 V) | 568.0 mV | reference below the '0' line |
-| ref_gap_1 (reported) | - | 5.8 mV (sf 27 C 1.98 V) | 415.3 mV | reference above the '1' line |
-| SNREF at SAE (reported) | - | 1.109 V (sf 27 C 1.62 V) | 1.422 V (ss 85 C 1.98 V) | reference storage node |
-| RBL_ref at SAE (reported) | - | 1.155 V (ff 27 C 1.62 V) | 1.489 V (fs 85 C 1.98 V) | reference line level at the decision |
-| losing output peak (reported) | - | 0.265 V (ss 27 C 1.62 V; VDD/2 = 0.81 V) | 0.016 V | how close a right read came to a glitch |
+| read_margin (rp_iso + latch) | >= 50 mV | **126.7 mV** (sf 27 C 1.98 V, the '1') | 375.6 mV (fs 85 C 1.98 V) | differential the latch sees at SAE |
+| read_cycle | <= 10 ns | **5.620 ns** (ss 27 C 1.62 V) | 3.596 ns (ff 27 C 1.98 V) | t_wl + t_dev + t_sa + the 1.5 ns precharge budget |
+| sae_delay (rp_rep + rp_sae) | <= 6.85 ns | **2.765 ns** (ss 27 C 1.62 V) | 1.378 ns (ff 27 C 1.98 V) | RWL to SAE; follows the cell current (ss/sf slow), falls with VDD |
+| ref_line_gap (rp_ref) | > 0 mV | **40.7 mV** (sf 27 C 1.98 V) | 373.7 mV | RBL_ref between the lines at SAE |
+| ref_gap_0 (reported) | - | 278.3 mV (sf 85 C 1.62 V) | 498.5 mV | reference below the '0' line |
+| ref_gap_1 (reported) | - | 40.7 mV (sf 27 C 1.98 V) | 383.7 mV | reference above the '1' line |
+| SNREF at SAE (reported) | - | 1.111 V (sf 27 C 1.62 V) | 1.425 V (ss 85 C 1.98 V) | reference storage node |
+| RBL_ref at SAE (reported) | - | 1.131 V (sf 27 C 1.62 V) | 1.486 V (fs 85 C 1.98 V) | reference line level at the decision |
+| losing output peak (reported) | - | 0.029 V (fs 85 C 1.98 V; VDD/2 = 0.81-0.99 V) | 0.015 V | how close a right read came to a glitch |
 
-The reference is not centred: it sits 302-568 mV below the '0' line but only 5.8 mV above the '1' line at sf 27 C
-1.98 V (62 mV at 1.8 V; ref_gap_1 plot), where the unselected fresh '1's clamp the line highest; ref_line_gap passes
-its > 0 by 5.8 mV, and the latch still sees 188 mV there through the isolated inputs' lag (section "Session 6"
-below). A slightly weaker reference (longer read L) or an earlier SAE would centre it; the '0' side can afford it.
+CACE's figures equal `rp_ext.tcl`'s held rows within 0.7 mV and 4 ps (read_margin 126.7 against 126.0 mV; CACE's
+ngspice runs without the project's .spiceinit). The reference still sits nearer the '1' line (40.7 mV) than the
+'0' line (>= 278 mV) at sf and high VDD, where the unselected fresh '1's clamp the '1' line; at -40 C, sf 1.98 V, the
+lines cross by 34 mV at SAE (the latch, which samples when the isolation gates close one gate delay earlier, reads the
+'1' right with 117.7 mV; section "Session 8", cold read). [history, session 7: read_margin 188.3 mV, read_cycle
+5.281 ns, ref_line_gap 5.8 mV.]
 
 Earlier status (history): **bench-level design on the extracted column (gc2t with the SN shield, pitch 1.950 x 1.020, write L
 0.19, main 88485ee; re-merged with main 444c439, whose column extraction is the same within 0.01 fF on two supply
