@@ -300,3 +300,14 @@ t_10 160, t_12 37, t_18 86, t_60 41, t_62 75, t_64 49, t_85 119, t_86 46, t_91 5
 sixteen 52 together. Against the same run with the other cores busy (1137 s above, before t_95/t_96): the
 sign-off and the benches are 30-40 % faster on an idle machine. The 20-minute budget of issue #7 holds with
 5.5 minutes to spare.
+
+## Read path, session 8 (2026-12-16; machine shared: two CACE datasheets, the SA datasheet and array-read chains at once, load ~8 on 8 cores)
+| what | wall |
+|---|---|
+| `make rp-ext-bench` (10 decks of 12 two-cycle runs, extracted and schematic blocks, 4 processes) | ~12 min |
+| `make datasheet-rp_precharge` (CACE_JOBS=2) | 15.2 min (session 7: 33.5 min at one job) |
+| `make datasheet-rp_sense` (CACE_JOBS=2) | 23.8 min (session 7: 52 min at one job) |
+| one array-read chain, corner words (write, read, hold, read; 2 columns, every block extracted) | 74-95 s |
+| `tests/t_93_read_path.sh` (now 3 lanes of faults: sae_short, pre_weak) | 43 s (JOBS=2, nets built) |
+| `tests/t_96_array_read.sh` | 215 s (JOBS=2, nets built) |
+| cold read, `rp_ext.tcl -temps -40`, 5 corners x 2 VDD x 2 states, extracted + schematic blocks, 2 processes | ~8 min |

@@ -58,6 +58,25 @@ LVS match, rp_iso's per-row centroid kept):**
 - Precharge now takes 0.55-0.71 ns (the 1.5 ns budget of read_cycle holds with 0.8 ns to spare); the residual
   0.18-0.52 mV.
 
+**Replica delay (RWL to SAE, ns; item 3), extracted blocks**, against VDD 1.62 / 1.8 / 1.98 V (build/rp/ext_bench/ext/summary.tsv):
+
+| corner | 27 C | 85 C |
+|---|---|---|
+| tt | 2.169 / 1.861 / 1.660 | 2.164 / 1.889 / 1.707 |
+| ss | 2.768 / 2.327 / 2.044 | 2.764 / 2.368 / 2.111 |
+| ff | 1.742 / 1.522 / 1.378 | 1.747 / 1.549 / 1.417 |
+| sf | 2.274 / 1.924 / 1.705 | 2.224 / 1.927 / 1.735 |
+| fs | 2.172 / 1.865 / 1.663 | 2.188 / 1.909 / 1.724 |
+
+It tracks the cell current: slowest at ss and sf (slow nfet, the replica cell's read device), 24-26 % shorter at 1.98 V
+than at 1.62 V, nearly flat in temperature (the lvt read device's current barely changes from 27 to 85 C at this
+overdrive). The differential available at SAE is the read_margin column above (>= 126.0 mV).
+
+**Read cycle phases (item 5)** at the worst case, ss 27 C 1.62 V, the '1': t_wl 0.150 ns (2.7 %), replica delay t_dev
+2.766 ns (49.3 %), latch t_sa 1.200 ns (21.4 %), precharge 1.5 ns budget (26.7 %; measured 0.711 ns) = 5.616 ns. The
+goal of 3 ns at ss 85 C 1.62 V is missed (5.528 ns there): the replica delay alone is 2.76 ns. Energy per read (one
+read and its precharge, VDD source): <= 13.43 pJ (ff 27 C 1.98 V), 5.88 pJ at ss 27 C 1.62 V.
+
 **The new rows are held.** `rp_deck.tcl` measures the precharge after cycle 1 (the last moment, from the restore
 start, at which RBL, RBL_ref or RBL_rep is more than 50 mV off VDD; censored ">1.60" when a line is still out at PC's
 fall), `rp_run.tcl` evaluates it with the residual |RBL - RBL_ref| at release, the replica delay and the reference gap
@@ -68,6 +87,14 @@ rp_sae.tsv, rp_ref.tsv now name this bench; the CACE datasheets run the same ben
 both precharge rows on every run and catches a new planted fault, **pre_weak** (the precharge pfets at W 0.42): tt 85
 C 1.62 V '0' gives rbl_precharge_time >1.60 ns and rbl_eq_residual 19.47 mV. (A weak precharge on RBL alone is not a
 fault this catches: rp_bleq precharges RBL from RBL_ref's device, 0.455 ns.)
+
+**Cold read, -40 C (item 6), session 8** (`rp_ext.tcl -temps -40`, every block extracted, tt ss ff sf fs x 1.62 /
+1.98 V x the two held states): **20/20 right**; extracted-block margin >= **117.7 mV** (sf 1.98 V, the '1'; session 7:
+185.6 mV), schematic blocks >= 80.3 mV (sf 1.62 V); read_cycle <= 5.686 ns (ss 1.62 V). On the lines RBL_ref is 34 mV
+below the '1' line at SAE at sf 1.98 V (session 7: 77 mV): the '1' line stops falling where the unselected fresh '1's
+start to conduct, RBL_ref does not, and the two cross between the closing of the isolation nfet (one gate delay before
+SAE, when the latch's inputs are frozen) and SAE's mid-swing, where ref_line_gap is measured; the latch decides on the
+frozen inputs. Every other cold condition keeps the reference between the lines (>= 102.0 mV, ff 1.98 V).
 
 ## Datasheets (CACE, issue #9 item 9)
 
