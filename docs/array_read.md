@@ -52,6 +52,24 @@ the latch inputs at SAE, mV; every bit right in every phase):
 | tt | 27 | 1.8 | cb | after_write | 0 | 4/4 | 311.2 | 363.1 | 3.01 |
 | tt | 27 | 1.8 | cb | after_hold | 2000 | 4/4 | 311.9 | 364.5 | 3.009 |
 
+**`make array-read-corners` at 1.8 V, whole (session 8):** tt ss ff sf fs x 27/85 C x the four patterns (all-0,
+all-1, checkerboard, inverse), the corner words (rows 0 and 15 x both columns), right after the write and after the
+condition's hold: **40 chains, 80 read phases, 320/320 bits right, every phase >= 126.6 mV** (sf 85 C all-0 after the
+753.1 us hold; build/reports/array_read_corners.tsv of that run). Per corner and temperature (worst over the four patterns):
+
+| corner | T (C) | hold = retention (us) | bits right after write / after hold | min margin after write / after hold (mV; pattern of the hold minimum) | t_access max (ns) |
+|---|---|---|---|---|---|
+| tt | 27 | >2000 | 16/16 / 16/16 | 284.7 / 284.5 (all0) | 3.05 |
+| tt | 85 | 416.8 | 16/16 / 16/16 | 263.2 / 256.5 (all0) | 3.06 |
+| ss | 27 | >2000 | 16/16 / 16/16 | 340.6 / 340.4 (all0) | 3.77 |
+| ss | 85 | 708.9 | 16/16 / 16/16 | 313.4 / 287.0 (all0) | 3.78 |
+| ff | 27 | >2000 | 16/16 / 16/16 | 239.9 / 239.7 (all0) | 2.53 |
+| ff | 85 | 83.7 | 16/16 / 16/16 | 226.0 / 225.0 (all0) | 2.56 |
+| sf | 27 | >2000 | 16/16 / 16/16 | 243.5 / 242.0 (all0) | 3.11 |
+| sf | 85 | 753.1 | 16/16 / 16/16 | 256.0 / 126.6 (all0) | 3.09 |
+| fs | 27 | >2000 | 16/16 / 16/16 | 289.7 / 289.5 (all0) | 3.08 |
+| fs | 85 | 27.0 | 16/16 / 16/16 | 263.8 / 263.8 (all0) | 3.11 |
+
 - The '1' side, where a stronger reference pushes RBL_ref towards the '1' line, keeps >= 229.6 mV (sf 27 C 1.98 V
   all-1, the read bench's thinnest '1' condition).
 - `tests/t_96_array_read.sh` (CI: tt ss ff 85 C 1.8 V checkerboard) 17/17: min margin 253.2 mV after the write,
