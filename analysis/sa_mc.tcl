@@ -4,7 +4,7 @@
 #
 #   tclsh analysis/sa_mc.tcl -cell NAME -celldir DIR -extdir DIR -run DIR -out RESULTS.tsv
 #        [-views "ext sch"] [-corners "tt ss ff sf fs"] [-temps "27 85"] [-vdds "1.62 1.8 1.98"]
-#        [-n 200] [-seed 1] [-nbis 6] [-range 0.024] [-tevalb 1.5e-9] [-teval 2e-9] [-cmhi 0.6] [-cmlo 0.85] [-vres 0.05]
+#        [-n 200] [-seed 1] [-nbis 6] [-range 0.024] [-tevalb 1.5e-9] [-teval 2e-9] [-cmhi 0.15] [-cmlo 0.72] [-vres 0.05]
 #        [-grad 0.1] [-edge 1.0] [-eyratio 0.5] [-eywin 5.0] [-saref 2.75] [-ex 10.6]
 #        [-chunk 25] [-tries 10] [-mm 1|0] [-resfull 1] [-fault none|halfA] [-rth 1e12] [-merge 1] [-jobs 2] [-measured FILE]
 #        [-samples FILE]
@@ -28,8 +28,9 @@
 # -mm 0 loads the plain corner (no kit mismatch):
 # the offsets are then the layout-induced part alone (parasitic asymmetry + gradient/edge shifts).
 #
-# Offset = Vd at which the decision flips (INP - INN), bisection at Vcm = VDD - cmhi (near the NMOS precharge
-# level, where the offset is largest): -nbis steps over +/- -range (default 6 over +/-24 mV: 0.75 mV steps, a
+# Offset = Vd at which the decision flips (INP - INN), bisection at Vcm = VDD - cmhi (the top of the common mode
+# the latch sees at SAE behind the PMOS-precharged lines, VDD - 0.15 V, measured on the extracted read bench; the
+# offset grows with the common mode: 8.6 mV at VDD - 0.6 V, 15.1 mV at VDD - 0.15 V, docs/sa.md session 8): -nbis steps over +/- -range (default 6 over +/-24 mV: 0.75 mV steps, a
 # quantisation of 0.22 mV rms against a sigma near 3 mV), each one transient whose decision is read -tevalb
 # after the clock edge (the sign of OUTP - OUTM, settled or still regenerating). Reported per condition: mean,
 # sigma (n-1), 3 sigma, |mean| + 3 sigma (the offset figure: the layout's systematic part is not assumed away), max |Vos|, censored samples.
@@ -48,7 +49,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches spiceinit.tcl]
 array set opt {-views {ext sch} -corners {tt ss ff sf fs} -temps {27 85} -vdds {1.62 1.8 1.98} -n 200 -seed 1
-    -nbis 6 -range 0.024 -teval 2e-9 -tevalb 1.5e-9 -cmhi 0.6 -cmlo 0.85 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
+    -nbis 6 -range 0.024 -teval 2e-9 -tevalb 1.5e-9 -cmhi 0.15 -cmlo 0.72 -vres 0.05 -grad 0.1 -edge 1.0 -eyratio 0.5
     -eywin 5.0 -saref 2.75 -ex 10.6 -chunk 25 -tries 10 -mm 1 -resfull 1 -fault none -rth 1e12 -merge 1 -jobs 2 -measured {} -samples {}
     -celldir {} -extdir {} -cell {} -run {} -out {}}
 foreach {k v} $argv {

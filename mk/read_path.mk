@@ -72,7 +72,7 @@ $(B)/reports/read_path_time.tsv: $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP
 	@$(if $(RP_TIME_SEED),SEED=$(RP_TIME_SEED)) JOBS=$(RP_JOBS) EXTDIR=$(B)/extract benches/read_path/rp_margin_time.sh $(RP)/time \
 	  $(B)/extract/gca_col16/gca_col16_rcx.spice $(RP)/net/col_rcx.spice $(RP)/net/sa_rcx.spice
 	@cp $(RP)/time/crossing.tsv $(B)/reports/read_path_time_cross.tsv
-	@tclsh benches/read_path/rp_time_png.tcl $(RP)/time/margin.tsv 8.6 \
+	@tclsh benches/read_path/rp_time_png.tcl $(RP)/time/margin.tsv 15.1 \
 	  $$(awk -F'\t' '$$2=="a0" && $$3 !~ />/ {print $$3}' $(RP)/time/retention.tsv | sort -g | head -1) $(B)/reports/read_path_time.png $(RP_TIME_XMAX)
 	@cp $(RP)/time/retention.tsv $(B)/reports/read_path_time_retention.tsv
 	@cp $(RP)/time/margin.tsv $@

@@ -16,7 +16,7 @@
 #    reached in the window; a wrong read counts as below the offset).
 # usage: rp_margin_time.sh OUTDIR COL_FULL_RCX.spice COL_RCX_BENCH.spice SA_RCX.spice
 #        env: CORNER (fs) TEMP (85) VDDS ("1.62 1.98") SEED (see 1.) TIMES (us list, each <= HOLD) HOLD (us, 500)
-#             OFFSET_MV (8.6, docs/sa.md) KINDS ("ext blk") EXTDIR (build/extract: the rp_* block extractions) JOBS (2)
+#             OFFSET_MV (15.1: the worst sa_offset_3sigma at the common mode of SAE, docs/sa.md session 8) KINDS ("ext blk") EXTDIR (build/extract: the rp_* block extractions) JOBS (2)
 # Output OUTDIR/: margin.tsv (corner temp_C vdd t_us data sn_V ok margin_mV ok_sch margin_mV_sch vrbl_V vref_V),
 #   crossing.tsv (vdd data read_limited_retention_us [ext] read_limited_retention_us_sch), retention.tsv (vdd cell
 #   tv_us tr_us: the retention bench's voltage and read-current criteria for the same cells), sn.tsv.
@@ -27,7 +27,7 @@ out=$1; src=$2; col=$3; sa=$4
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../.." && pwd)
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT OMP_NUM_THREADS=1
 CORNER=${CORNER:-fs}; TEMP=${TEMP:-85}; VDDS=${VDDS:-1.62 1.98}; HOLD=${HOLD:-500}
-TIMES=${TIMES:-0 2 5 10 15 20 25 30 40 50 75 100 150 200 300 500}; OFFSET_MV=${OFFSET_MV:-8.6}; KINDS=${KINDS:-ext blk}
+TIMES=${TIMES:-0 2 5 10 15 20 25 30 40 50 75 100 150 200 300 500}; OFFSET_MV=${OFFSET_MV:-15.1}; KINDS=${KINDS:-ext blk}
 EXTDIR=${EXTDIR:-$root/build/extract}; JOBS=${JOBS:-2}
 case $CORNER in tt|ss|ff|sf|fs) ;; *) echo "rp_margin_time: unknown corner '$CORNER' (tt ss ff sf fs)" >&2; exit 2;; esac
 [[ "$TEMP" =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || { echo "rp_margin_time: TEMP '$TEMP' must be a number of degrees C" >&2; exit 2; }

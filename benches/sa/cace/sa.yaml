@@ -42,7 +42,7 @@ default_conditions:
 
 parameters:
   sa_offset_3sigma:
-    display: input offset abs(mean) + 3 sigma, 40 fixed-seed MC samples, Vcm = VDD - 0.6 V
+    display: input offset abs(mean) + 3 sigma, 40 fixed-seed MC samples, Vcm = VDD - 0.15 V
     description: bisection on INP - INN (6 steps over +/-24 mV), kit mismatch (CORNER_mm)
     unit: mV
     spec:
@@ -70,7 +70,7 @@ parameters:
       temperature: {enumerate: [27, 85]}
 
   sa_resolve_time:
-    display: CLK to output at VDD/2, 50 mV input of either polarity, Vcm = VDD - 0.6 and VDD - 0.85 V (worst)
+    display: CLK to output at VDD/2, 50 mV input of either polarity, Vcm = VDD - 0.15 and VDD - 0.72 V (worst)
     unit: ns
     spec:
       tres:

@@ -10,8 +10,8 @@ C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".l
 .temp CACE\{temperature\}
 Vdd vdd 0 CACE\{vdd\}
 Vclk clk 0 pulse(0 CACE\{vdd\} 0.1n 50p 50p 2n 20n)
-Vp inp 0 CACE[CACE\{vdd\}-0.6]
-Vn inn 0 CACE[CACE\{vdd\}-0.6]
+Vp inp 0 CACE[CACE\{vdd\}-0.15]
+Vn inn 0 CACE[CACE\{vdd\}-0.15]
 Xd clk inp inn qp qm outp outm vdd 0 sa_strongarm
 Cqp qp 0 5f
 Cqm qm 0 5f
@@ -25,7 +25,7 @@ while k < n
   let sd = k + 1
   setseed $&sd
   mc_source
-  let vcm = CACE\{vdd\} - 0.6
+  let vcm = CACE\{vdd\} - 0.15
   let lo = -0.064
   let hi = 0.064
   let it = 0

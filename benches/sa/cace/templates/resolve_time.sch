@@ -10,16 +10,16 @@ C {devices/code_shown.sym} 0 0 0 0 {name=TESTBENCH only_toplevel=false value=".l
 .temp CACE\{temperature\}
 Vdd vdd 0 CACE\{vdd\}
 Vclk clk 0 pulse(0 CACE\{vdd\} 0.1n 50p 50p 2n 20n)
-Vp inp 0 CACE[CACE\{vdd\}-0.6]
-Vn inn 0 CACE[CACE\{vdd\}-0.6]
+Vp inp 0 CACE[CACE\{vdd\}-0.15]
+Vn inn 0 CACE[CACE\{vdd\}-0.15]
 Xd clk inp inn qp qm outp outm vdd 0 sa_strongarm
 Cqp qp 0 5f
 Cqm qm 0 5f
-* nominal (no mismatch): +/-50 mV at Vcm = VDD - 0.6 and VDD - 0.85 V, CLK at VDD/2 to the correct output at VDD/2, worst (s, written in base units: CACE scales the limit by the unit; 1 us = not resolved)
+* nominal (no mismatch): +/-50 mV at Vcm = VDD - 0.15 and VDD - 0.72 V, CLK at VDD/2 to the correct output at VDD/2, worst (s, written in base units: CACE scales the limit by the unit; 1 us = not resolved)
 .control
 let worst = 0
 foreach pol 1 -1
-  foreach cmo 0.6 0.85
+  foreach cmo 0.15 0.72
     let vcm = CACE\{vdd\} - $cmo
     let vpv = vcm + $pol * 0.025
     let vnv = vcm - $pol * 0.025

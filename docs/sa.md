@@ -7,6 +7,42 @@ Generator `blocks/sa.tcl` (family `sa`, cell `sa_strongarm` in `signoff/cellsets
 `build/reports/sa_mc.tsv` / `build/measured/sa.tsv` after `make sa-mc`; the CI figures in
 `build/test-sa/mc_*.tsv` after `make test`.
 
+## Session 8 (2026-12-16): the offset at the common mode the latch sees
+
+**The rows were benched at the wrong common mode.** The sense amplifier was characterised at Vcm = VDD - 0.6 V
+(offset) and VDD - 0.6 / VDD - 0.85 V (resolve), the input levels behind the NMOS precharge of session 5 (section
+"Topology and why"). Since session 6 the lines precharge to VDD through pfets; on the extracted read bench
+(docs/read_path.md "Session 8", 120 runs) the latch inputs' common mode at SAE spans **VDD - 0.15 V** (a '0' at ss
+85 C 1.62 V: INP 1.641, INN 1.303 V) to **VDD - 0.72 V** (a '1' at ss 27 C 1.98 V). The NMOS input pair has more
+overdrive at the top of that range, and the offset grows with it:
+
+**Extracted cell, N = 200 fixed seeds (1..200), kit mismatch + the layout shifts, bisection at Vcm = VDD - 0.15 V,
+resolve at VDD - 0.15 and VDD - 0.72 V** (`analysis/sa_mc.tcl -views ext -cmhi 0.15 -cmlo 0.72`, run of 2026-12-16):
+
+| corner | T (C) | offset (|mean| + 3 sigma), mV at 1.62 / 1.8 / 1.98 V | sigma, mV (1.98 V) | max |Vos|, mV | t_resolve worst, ns |
+|---|---|---|---|---|---|
+| tt | 27 | 12.592 / 13.450 / 14.235 | 4.709 | 17.625 | 0.745 |
+| tt | 85 | 13.184 / 14.107 / 14.777 | 4.886 | 18.375 | 0.797 |
+| ss | 27 | 12.208 / 13.166 / 14.001 | 4.638 | 17.625 | 0.890 |
+| ss | 85 | 12.666 / 13.615 / 14.506 | 4.794 | 18.375 | 0.898 |
+| ff | 27 | 13.104 / 13.885 / 14.573 | 4.814 | 18.375 | 0.634 |
+| ff | 85 | 13.508 / 14.301 / 14.951 | 4.950 | 18.375 | 0.697 |
+| sf | 27 | 13.007 / 13.946 / 14.532 | 4.802 | 18.375 | 0.736 |
+| sf | 85 | 13.563 / 14.387 / 15.134 | 5.008 | 19.125 | 0.743 |
+| fs | 27 | 12.227 / 13.233 / 13.992 | 4.634 | 17.625 | 0.788 |
+| fs | 85 | 12.750 / 13.673 / 14.536 | 4.805 | 18.375 | 0.845 |
+
+- **sa_offset_3sigma: worst 15.134 mV (sf 85 C 1.98 V)**, 12.2-15.1 mV over the 30 conditions: below the brief's 30 mV,
+  **above the 10 mV goal**; at VDD - 0.6 V the same cell gave 8.6 mV. Mean within 0.13 mV of zero: the layout's
+  systematic part stays small; the rise is sigma (4.0-5.0 mV against ~2.9 mV).
+- sa_resolve (max |Vos| of the 200 samples, the extreme samples then resolving +/-50 mV at both common modes): 15.4-19.1
+  mV, every condition resolved; t_resolve <= 0.898 ns (ss 85 C 1.62 V; limit 1.5 ns).
+- The benches now use the measured range: `analysis/sa_mc.tcl` defaults `-cmhi 0.15 -cmlo 0.72` (so `make sa-mc`,
+  `tests/t_91_sa_mc.sh` and the rows in build/measured/sa.tsv hold the offset at the top of the range), the CACE
+  templates (benches/sa/cace/templates/*.sch) bisect at VDD - 0.15 V and time the resolve at VDD - 0.15 / VDD - 0.72 V,
+  and the read margin over time (docs/read_path.md) is crossed with 15.1 mV instead of 8.6 mV.
+- The sections below describe the session-5 bench at VDD - 0.6 V (history where their figures differ).
+
 ## Topology and why
 
 The input is RBL from an NMOS-precharged bit line against RBL_ref. The precharge device (nfet_01v8, gate at
