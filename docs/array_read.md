@@ -70,6 +70,12 @@ condition's hold: **40 chains, 80 read phases, 320/320 bits right, every phase >
 | fs | 27 | >2000 | 16/16 / 16/16 | 289.7 / 289.5 (all0) | 3.08 |
 | fs | 85 | 27.0 | 16/16 / 16/16 | 263.8 / 263.8 (all0) | 3.11 |
 
+**The same at 1.62 and 1.98 V, 85 C** (`make array-read-corners AR_TEMPS=85 AR_VDDS="1.62 1.98"`; the holds are
+each supply's own worst-of-40 retention): **40 chains, 80 phases, 320/320 bits right, every phase >= 89.4 mV** (sf 1.62 V
+all-0 after the 788.3 us hold). Smallest margin after the hold per corner (1.62 / 1.98 V): tt 234.7 / 275.1, ss 258.9 /
+305.9, ff 205.6 / 246.8, sf 89.4 / 160.0, fs 238.5 / 282.3 mV, every one the all-0 pattern. 27 C at 1.62 / 1.98 V was
+not run as a whole (27 C holds are censored at 2000 us and the 1.8 V run keeps >= 239.7 mV there).
+
 - The '1' side, where a stronger reference pushes RBL_ref towards the '1' line, keeps >= 229.6 mV (sf 27 C 1.98 V
   all-1, the read bench's thinnest '1' condition).
 - `tests/t_96_array_read.sh` (CI: tt ss ff 85 C 1.8 V checkerboard) 17/17: min margin 253.2 mV after the write,
