@@ -303,7 +303,21 @@ with the value named and nothing left behind. Result 2026-12-16 (JOBS=2, pinned 
 helpers' benches, load 12-15): **17/17 PASS**, the fault 2/4 bits right, min margin -195.3 mV.
 
 
-## What is left (not done in this session)
+## What is left (session 8)
+- **16 columns on one reference line** are not built: the reference's read device scales with the columns sharing
+  its line (rp_ref 1, rp_ref_pair 2; ar_chain refuses more). A 16x16 organised as eight column pairs needs eight
+  references, each with its 16-cell load column (the line's matched load) - an area cost (one extra column per pair,
+  rp_ref_pair 355.8 um^2) that the floorplan has to carry; a wider sharing needs its own reference cell, sized against
+  the line's measured load, and the array read at that width.
+- **The full form in full** (`make array-read`: every row, 40 chains) was not run this session; the corner words were run
+  whole at 1.8 V (27 and 85 C) and at 85 C for 1.62 and 1.98 V (above).
+- WWL -0.24 V (the band's worst end) and mismatch cells in the array: see the session-8 screen below if run; the hold
+  is the worst-of-40 cell's retention, the array's cells are nominal.
+- The replica delay path cut short (sae_short) is caught by t_93's read bench, not by this test.
+- `benches/array_read/ret_hold.tsv` is a copy of docs/retention.md's worst-of-40 figures (the full retention set is
+  not run in CI); a change of the retention figures has to be carried into it by hand.
+
+## [history, session 7] What was left
 - **sf 85 C all-0 after the hold is under the read_margin limit (48.2 mV at 1.8 V, 26.5 mV at 1.62 V)**: not fixed (the read path's reference
   centring at sf / the shared reference line's coupling; docs/read_path.md's next knobs: reference L, earlier SAE).
 - **The full form in full**: `make array-read` is 40 chains of every row (~6 h on 2 lanes at this load); run here:

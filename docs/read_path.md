@@ -92,16 +92,16 @@ fault this catches: rp_bleq precharges RBL from RBL_ref's device, 0.455 ns.)
 the Release 2 figure, fs 85 C, seed 31, its storage node from the retention transient on the extracted column, read
 through the extracted blocks at each time; build/reports/read_path_time.tsv, plot docs/read_path_time.png):
 
-| VDD | stored | read-limited retention (margin = SA 3-sigma 8.6 mV), extracted / schematic blocks | voltage criterion (Release 2) | read-current criterion |
+| VDD | stored | read-limited retention (margin = SA 3-sigma offset 15.1 mV, docs/sa.md session 8), extracted / schematic blocks | voltage criterion (Release 2) | read-current criterion |
 |---|---|---|---|---|
-| 1.62 V | '0' | **109.3 us** / 83.7 us | 29.8 us | 75.9 us |
-| 1.98 V | '0' | **106.5 us** / 79.1 us | 24.3 us | 107.3 us |
+| 1.62 V | '0' | **108.4 us** / 83.1 us | 29.8 us | 75.9 us |
+| 1.98 V | '0' | **105.6 us** / 78.5 us | 24.3 us | 107.3 us |
 | 1.62 / 1.98 V | '1' | >500 us / >500 us (censored: the window) | >500 us | >500 us |
 
 The '0' keeps 319-381 mV at the latch up to 50 us, 74.8 / 52.8 mV at 100 us (1.62 / 1.98 V; storage node 1.23 / 1.40 V), and fails
 before 150 us; the '1' keeps >= 289 mV to 500 us. **The storage node's voltage criterion
-(24.3 us), not the read, limits retention**: the read fails 4.4x later (session 7: 102.8 / 106.3 us; the change moved
-it by < 7 %). The 50 mV read_margin limit is crossed just after 100 us at 1.98 V.
+(24.3 us), not the read, limits retention**: the read fails 4.3x later (session 7: 102.8 / 106.3 us with the 8.6 mV
+offset; with 8.6 mV this run gives 109.3 / 106.5 us). The 50 mV read_margin limit is crossed just after 100 us at 1.98 V.
 
 **Cold read, -40 C (item 6), session 8** (`rp_ext.tcl -temps -40`, every block extracted, tt ss ff sf fs x 1.62 /
 1.98 V x the two held states): **20/20 right**; extracted-block margin >= **117.7 mV** (sf 1.98 V, the '1'; session 7:
