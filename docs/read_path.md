@@ -58,6 +58,29 @@ LVS match, rp_iso's per-row centroid kept):**
 - Precharge now takes 0.55-0.71 ns (the 1.5 ns budget of read_cycle holds with 0.8 ns to spare); the residual
   0.18-0.52 mV.
 
+**Architecture and sizes as signed off (session 8; signoff/cellsets/read_path.tsv, array_read.tsv; W / L in um):**
+
+| block | device | model | W / L | why |
+|---|---|---|---|---|
+| rp_pre (one per line: RBL, RBL_ref, RBL_rep) | precharge, gate PCB | pfet_01v8 | 4 / 0.15 | RBL precharges to **VDD**: above the level where unselected fresh '1's (SN = VDD + 0.25 V) clamp a line; an NMOS precharge (VDD - Vt) left a 67 mV read window at ss 1.62 V (session 6) |
+| rp_bleq | 2 equalizers, gate EQB | pfet_01v8 | 2 / 0.15 (2 fingers) | RBL, RBL_ref, RBL_rep start every read from one level |
+| rp_ref | 4 equalizing units | pfet / nfet_01v8 | 2 / 0.5, 0.42 / 2 | the seed thesis's equalizer, duplicated four times (customer); E ~ the weak '0' level, so the reference cell stores a level between a '0' and a '1' |
+| | reference cell write | pfet_01v8_hvt | 0.42 / 0.25 | the cell's own write device, released like a cell (same kick) |
+| | reference cell read | nfet_01v8_lvt | 0.42 (pair: 0.84) / 0.45 | RBL_ref falls slower than a '1' line and faster than a '0' line; W scales with the columns on the line |
+| rp_rep | 16-row replica column, row 5 a strong '1' | the cell | - | RBL_rep falls like a fresh '1' line: SAE tracks the cell current over PVT |
+| rp_sae | NOR2(RBLREP, PC) | pfet / nfet_01v8 | 0.42 / 0.15 in series with 2; 1 and 0.42 | trips at ~0.6-0.7 V of RBL_rep; PC resets the path |
+| | NX, SAE inverters | pfet / nfet_01v8 | 2 / 1, 4 / 2 | SAE = the latch clock |
+| | ISO = NOR2(N1, PC), ISOB | pfet / nfet_01v8 | 2 in series with 4; 1 and 0.42; 2 / 1 | input gates open only from PC's fall to the sense (session 8) |
+| | CREP | nfet_01v8 gate | 4 / 3 | the latch-side load the other lines carry |
+| rp_iso (per column) | transmission gates | nfet_01v8_lvt + pfet_01v8 | 8 / 0.15 (2 fingers), CC row | the latch's kickback stays off the lines; lvt: conducts at the ~1 V line level at 1.62 V |
+| | input precharge to VDD, PC inverter | pfet_01v8; pfet / nfet | 4 / 0.15; 2 / 1 | inputs at the lines' level when the gates reopen (session 8) |
+| | kick-compensation capacitors | nfet_01v8 gate to SAE | 0.84 / 0.15 | keep the inputs' common mode up as the latch starts |
+| sa_strongarm (per column) | StrongARM latch, lvt NMOS input pair | docs/sa.md | 4 / 0.5 x 8 fingers per side, CC with dummies in a guard ring | offset 12.2-15.1 mV 3-sigma at the operating common mode |
+
+Areas (um^2): per column rp_pre 42.4 + rp_bleq 55.5 + rp_iso 480.9 + sa_strongarm 1433.9 = 2012.7; shared per reference
+line rp_ref 344.7 (rp_ref_pair 355.8) + rp_rep 187.3 + rp_sae 338.7 + 2 x rp_pre 84.9 (+ the reference line's 16-cell
+load column).
+
 **Replica delay (RWL to SAE, ns; item 3), extracted blocks**, against VDD 1.62 / 1.8 / 1.98 V (build/rp/ext_bench/ext/summary.tsv):
 
 | corner | 27 C | 85 C |
