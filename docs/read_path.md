@@ -64,7 +64,7 @@ LVS match, rp_iso's per-row centroid kept):**
 |---|---|---|---|---|
 | rp_pre (one per line: RBL, RBL_ref, RBL_rep) | precharge, gate PCB | pfet_01v8 | 4 / 0.15 | RBL precharges to **VDD**: above the level where unselected fresh '1's (SN = VDD + 0.25 V) clamp a line; an NMOS precharge (VDD - Vt) left a 67 mV read window at ss 1.62 V (session 6) |
 | rp_bleq | 2 equalizers, gate EQB | pfet_01v8 | 2 / 0.15 (2 fingers) | RBL, RBL_ref, RBL_rep start every read from one level |
-| rp_ref | 4 equalizing units | pfet / nfet_01v8 | 2 / 0.5, 0.42 / 2 | the seed thesis's equalizer, duplicated four times (customer); E ~ the weak '0' level, so the reference cell stores a level between a '0' and a '1' |
+| rp_ref | 4 equalizing units | pfet / nfet_01v8 | 2 / 0.5, 0.42 / 2 | the seed thesis's equalizer, duplicated four times (customer); the pull-up / pull-down ratio sets E, and the reference cell's storage node sits at 1.11-1.43 V at SAE (rp_sense datasheet): above the weak '0' (0.6-0.9 V written, ~1.2 V at the retention criterion), below a '1' (VDD + 0.25 V) |
 | | reference cell write | pfet_01v8_hvt | 0.42 / 0.25 | the cell's own write device, released like a cell (same kick) |
 | | reference cell read | nfet_01v8_lvt | 0.42 (pair: 0.84) / 0.45 | RBL_ref falls slower than a '1' line and faster than a '0' line; W scales with the columns on the line |
 | rp_rep | 16-row replica column, row 5 a strong '1' | the cell | - | RBL_rep falls like a fresh '1' line: SAE tracks the cell current over PVT |
