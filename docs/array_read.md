@@ -76,6 +76,30 @@ all-0 after the 788.3 us hold). Smallest margin after the hold per corner (1.62 
 305.9, ff 205.6 / 246.8, sf 89.4 / 160.0, fs 238.5 / 282.3 mV, every one the all-0 pattern. 27 C at 1.62 / 1.98 V was
 not run as a whole (27 C holds are censored at 2000 us and the 1.8 V run keeps >= 239.7 mV there).
 
+**WWL at -0.24 V** (the underdrive band's worst end, the level the retention bench writes with; the array read's
+default, -0.3 V, is the band's centre, and the real level shifter holds -0.27..-0.36 V, docs/retention.md), corner
+words, the condition's hold:
+
+| corner | T (C) | VDD | pattern | after write: margin (mV) | hold (us) | after hold: bits, margin (mV), line gap (mV), '0' stored (V) |
+|---|---|---|---|---|---|---|
+| sf | 85 | 1.62 | all0 | 221.0 | 788.3 | 4/4, **36.9**, 48.0, 0.977 |
+| fs | 85 | 1.62 | all0 | 235.5 | 29.8 | 4/4, 235.6, 249.6, 0.602 |
+| tt | 85 | 1.8 | cb | 288.6 | 416.8 | 4/4, 278.1, 309.2, 0.844 |
+| ss | 85 | 1.62 | icb | 309.8 | 743.4 | 4/4, 264.9, 289.0, 0.953 |
+
+- **sf 85 C 1.62 V all-0 after the 788.3 us hold keeps 36.9 mV, under the 50 mV read_margin limit**; every bit is still
+  right, and the margin stays above the latch's 3-sigma offset at that common mode (15.1 mV, docs/sa.md).
+- Hold sweep at that condition: 128.2 mV at 500 us, 83.2 mV at 650 us, 36.9 mV at 788.3 us. So the 50 mV margin
+  is crossed at **~749 us** (interpolated). That is the read-limited retention there, 5 % short of the storage
+  node's 788.3 us, and 31x the chip's 24.3 us (fs 85 C). The margin stays above the offset (15.1 mV) past 788 us.
+- A stronger pair reference does not recover it. The pair reference's read device at W 1.0 and 1.26 (instead of
+  0.84; cells generated, extracted, and put in place of rp_ref_pair for this test) gives 39.2 and 37.9 mV there.
+  - The wider device's gate-source capacitance pulls SNREF down with the word line by as much as its width adds
+    current.
+  - At sf 27 C 1.98 V all-1 the '1' keeps 226.1 / 222.4 mV with these devices.
+  - The limit is the weak '0' itself: at 0.977 V the '0' cell conducts like a weak '1'.
+  - rp_ref_pair stays at 0.84.
+
 - The '1' side, where a stronger reference pushes RBL_ref towards the '1' line, keeps >= 229.6 mV (sf 27 C 1.98 V
   all-1, the read bench's thinnest '1' condition).
 - `tests/t_96_array_read.sh` (CI: tt ss ff 85 C 1.8 V checkerboard) 17/17: min margin 253.2 mV after the write,
@@ -311,8 +335,9 @@ helpers' benches, load 12-15): **17/17 PASS**, the fault 2/4 bits right, min mar
   the line's measured load, and the array read at that width.
 - **The full form in full** (`make array-read`: every row, 40 chains) was not run this session; the corner words were run
   whole at 1.8 V (27 and 85 C) and at 85 C for 1.62 and 1.98 V (above).
-- WWL -0.24 V (the band's worst end) and mismatch cells in the array: see the session-8 screen below if run; the hold
-  is the worst-of-40 cell's retention, the array's cells are nominal.
+- WWL -0.24 V: four conditions run (above); sf 85 C 1.62 V all-0 keeps 36.9 mV after the hold (read-limited
+  retention ~749 us there against the 788.3 us voltage criterion). Mismatch cells in the array: not run (the hold is
+  the worst-of-40 cell's retention, the array's cells are nominal).
 - The replica delay path cut short (sae_short) is caught by t_93's read bench, not by this test.
 - `benches/array_read/ret_hold.tsv` is a copy of docs/retention.md's worst-of-40 figures (the full retention set is
   not run in CI); a change of the retention figures has to be carried into it by hand.
