@@ -6,7 +6,7 @@
 # pinned CACE (signoff/setup.sh) and copies the markdown datasheet and its plots to DOCDIR/sa_datasheet.md and
 # DOCDIR/sa_cace/.
 set -u
-docs=$1; src=${2:-rcx}; shift; [ $# -gt 0 ] && shift; extra=("$@")
+docs=$(mkdir -p "$1" && cd "$1" && pwd); src=${2:-rcx}; shift; [ $# -gt 0 ] && shift; extra=("$@")
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT must be set for CACE}"; export PDK_ROOT PDK=sky130A
 python3 -c "import cace" 2>/dev/null || { echo "run_cace: cace not installed (make setup)" >&2; exit 1; }

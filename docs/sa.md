@@ -41,6 +41,14 @@ resolve at VDD - 0.15 and VDD - 0.72 V** (`analysis/sa_mc.tcl -views ext -cmhi 0
   `tests/t_91_sa_mc.sh` and the rows in build/measured/sa.tsv hold the offset at the top of the range), the CACE
   templates (benches/sa/cace/templates/*.sch) bisect at VDD - 0.15 V and time the resolve at VDD - 0.15 / VDD - 0.72 V,
   and the read margin over time (docs/read_path.md) is crossed with 15.1 mV instead of 8.6 mV.
+- `make sa-mc` re-run with these defaults (both views, N = 200, 60 conditions; build/measured/sa.tsv, held by `make`'s
+  specification check): extracted 14.0-15.1 mV (above), **schematic 16.4-17.2 mV** (kit mismatch only, printed beside;
+  the schematic's per-finger draws against the extracted bench's merged fingers, docs below "Offset: method").
+- **CACE datasheet re-run at the new common modes** (`make datasheet-sa`, 40 seeds on the full C + R per-finger netlist,
+  docs/sa_datasheet.md): sa_offset_3sigma **12.7-15.8 mV** (sf 85 C 1.98 V; CACE now evaluates the row: session 7's
+  "Error" was the YAML boolean), sa_resolve 8.5-11.5 mV, sa_resolve_time 0.432-**0.847 ns** (ss 85 C 1.62 V): all Pass.
+  `benches/sa/cace/run_cace.sh` wrote the published datasheet under its run folder (a relative docs path after its
+  `cd`), which is why session 7 published with PUBLISH_ONLY; the path is made absolute now.
 - The sections below describe the session-5 bench at VDD - 0.6 V (history where their figures differ).
 
 ## Topology and why
