@@ -126,6 +126,26 @@ before 150 us; the '1' keeps >= 289 mV to 500 us. **The storage node's voltage c
 (24.3 us), not the read, limits retention**: the read fails 4.3x later (session 7: 102.8 / 106.3 us with the 8.6 mV
 offset; with 8.6 mV this run gives 109.3 / 106.5 us). The 50 mV read_margin limit is crossed just after 100 us at 1.98 V.
 
+**Reference spread (item 2), re-run on the session-8 blocks** (`rp_mc.tcl`, 40 fixed seeds (1..40) per corner, 27 C
+1.8 V, extracted column; the five corners run side by side with the `make read-path-mc` arguments, then
+`rp_mc_sum.tcl` -> build/reports/read_path_mc.tsv). Sigma of SNREF / of RBL_ref 2.0 ns after the word line, mV:
+
+| corner | 1 equalizer (sch) | 2 (sch) | 4 (sch) | 4, extracted rp_pre + rp_ref + rp_iso |
+|---|---|---|---|---|
+| tt | 6.64 / 6.27 | 8.06 / 7.99 | 6.59 / 6.19 | 4.81 / 9.86 |
+| ss | 6.55 / 5.38 | 7.97 / 6.91 | 6.51 / 5.39 | 4.65 / 8.21 |
+| ff | 6.71 / 7.11 | 8.13 / 8.92 | 6.70 / 6.79 | 4.95 / 10.98 |
+| sf | 6.68 / 6.43 | 7.96 / 8.28 | 6.53 / 6.37 | 4.86 / 10.28 |
+| fs | 6.60 / 6.17 | 8.19 / 7.48 | 6.70 / 5.96 | 4.83 / 9.49 |
+
+- Duplicating the equalizer still does not reduce the spread: 1, 2 and 4 units give 6.5-8.2 mV on SNREF. (Session 7
+  printed 6.4 / 8.2 / 8.5 mV; the 4-unit figure is 6.5-6.7 mV on this run, within the +/-11 % of a 40-sample sigma
+  plus the new draws.)
+- The spread is set downstream of E: by the reference cell's own write-device release and read-device coupling.
+  Averaging E cannot reach those.
+- Worst RBL_ref 3-sigma: 32.9 mV (ff, extracted, 2.0 ns). That is below every '1' gap of the rp_sense datasheet
+  except sf 27 C 1.98 V (40.7 mV gap against 33 mV), and far below the '0' gaps (>= 278 mV).
+
 **Cold read, -40 C (item 6), session 8** (`rp_ext.tcl -temps -40`, every block extracted, tt ss ff sf fs x 1.62 /
 1.98 V x the two held states): **20/20 right**; extracted-block margin >= **117.7 mV** (sf 1.98 V, the '1'; session 7:
 185.6 mV), schematic blocks >= 80.3 mV (sf 1.62 V); read_cycle <= 5.686 ns (ss 1.62 V). On the lines RBL_ref is 34 mV
