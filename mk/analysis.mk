@@ -37,9 +37,11 @@ device-table: $(DEVRAW) analysis/mk_table.tcl
 	@tclsh analysis/mk_table.tcl $(AN)/raw analysis
 
 size-write: $(B)/reports/size_write.txt
-$(B)/reports/size_write.txt: analysis/size_write.tcl analysis/device_table.tsv analysis/device_iv.tsv analysis/read_table.tsv
-	@mkdir -p $(@D) $(B)/measured
-	@tclsh analysis/size_write.tcl -measured $(B)/measured/size_write.tsv > $@.tmp && mv $@.tmp $@ && cat $@
+# one run writes both (grouped target: a parallel make that needs the measured rows first must not find "no rule")
+$(B)/reports/size_write.txt $(B)/measured/size_write.tsv &: analysis/size_write.tcl analysis/device_table.tsv analysis/device_iv.tsv analysis/read_table.tsv
+	@mkdir -p $(B)/reports $(B)/measured
+	@tclsh analysis/size_write.tcl -measured $(B)/measured/size_write.tsv > $(B)/reports/size_write.txt.tmp \
+	  && mv $(B)/reports/size_write.txt.tmp $(B)/reports/size_write.txt && cat $(B)/reports/size_write.txt
 
 cell-tran: $(B)/measured/cell_tran.tsv
 $(B)/measured/cell_tran.tsv: $(B)/benches/bench_cell.spice benches/cell.ctl analysis/cell_tran.tcl $(B)/reports/size_write.txt
