@@ -311,3 +311,8 @@ sign-off and the benches are 30-40 % faster on an idle machine. The 20-minute bu
 | `tests/t_93_read_path.sh` (now 3 lanes of faults: sae_short, pre_weak) | 43 s (JOBS=2, nets built) |
 | `tests/t_96_array_read.sh` | 215 s (JOBS=2, nets built) |
 | cold read, `rp_ext.tcl -temps -40`, 5 corners x 2 VDD x 2 states, extracted + schematic blocks, 2 processes | ~8 min |
+
+## `make test` on 2 pinned cores, session 8 (2026-12-17, clean clone of ca3d47b; the other 6 cores busy with sa-mc, the SA datasheet and array-read chains)
+`taskset -c 2,3 env JOBS=2 CI=true bash .ci/run`: **1026 s (17 min 6 s), 890 passed, 0 failed** (an earlier clean clone of
+3b529a3 the same way: 984 s, 890 passed). t_91 66 s, t_93 31 s (now with the pre_weak fault lane), t_96 161 s. Within
+the 20-minute budget of issue #7 with the machine loaded; the idle figure of session 7 was 873 s.
