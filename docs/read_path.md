@@ -154,6 +154,14 @@ start to conduct, RBL_ref does not, and the two cross between the closing of the
 SAE, when the latch's inputs are frozen) and SAE's mid-swing, where ref_line_gap is measured; the latch decides on the
 frozen inputs. Every other cold condition keeps the reference between the lines (>= 102.0 mV, ff 1.98 V).
 
+**Left open after session 8:**
+- The reference sits nearer the '1' line than the '0' line at sf / high VDD (40.5 mV against >= 278 mV on the
+  bench), and the lines cross at -40 C sf 1.98 V between the latch's sampling and SAE's mid-swing.
+  - The array (rp_ref_pair, two columns per line) is more balanced: '1' >= 229.6 mV, '0' after the hold >= 89.4 mV.
+  - A weaker bench reference would centre the bench, but the array is what the chip uses.
+- The 3 ns read-cycle goal (ss 85 C 1.62 V) is missed at 5.53 ns; the replica delay alone is 2.76 ns.
+- The SA's offset at the operating common mode, 15.1 mV, is above its 10 mV goal (docs/sa.md session 8).
+
 ## Datasheets (CACE, issue #9 item 9)
 
 **[rp_precharge_datasheet.md](rp_precharge_datasheet.md)** (rp_pre + rp_bleq), **[rp_sense_datasheet.md](rp_sense_datasheet.md)**
