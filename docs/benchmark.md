@@ -316,3 +316,10 @@ sign-off and the benches are 30-40 % faster on an idle machine. The 20-minute bu
 `taskset -c 2,3 env JOBS=2 CI=true bash .ci/run`: **1026 s (17 min 6 s), 890 passed, 0 failed** (an earlier clean clone of
 3b529a3 the same way: 984 s, 890 passed). t_91 66 s, t_93 31 s (now with the pre_weak fault lane), t_96 161 s. Within
 the 20-minute budget of issue #7 with the machine loaded; the idle figure of session 7 was 873 s.
+
+## Full `make -j8` on a clean clone, session 8 (2026-12-17)
+Clean clone of the session's main (after the size_write grouped-target fix), `make -j8 JOBS=8 RP_JOBS=8 SA_JOBS=8`
+on the 8-core machine otherwise idle: **46 min 41 s wall, 359 CPU min, rc 0**. Sign-off 99/99 clean, layout check
+333/333, faults 29/29 caught, specification check 339 measured figures, 0 rows not measured, PASS. The sub-jobs'
+own JOBS on top of make's -j8 drove the load to 27 (oversubscribed): a lower `JOBS` would likely be as fast. The
+extracted read-path rows equal the session's own run within 0.6 mV and 4 ps (run-to-run numerics of ngspice).
