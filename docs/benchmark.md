@@ -323,3 +323,10 @@ on the 8-core machine otherwise idle: **46 min 41 s wall, 359 CPU min, rc 0**. S
 333/333, faults 29/29 caught, specification check 339 measured figures, 0 rows not measured, PASS. The sub-jobs'
 own JOBS on top of make's -j8 drove the load to 27 (oversubscribed): a lower `JOBS` would likely be as fast. The
 extracted read-path rows equal the session's own run within 0.6 mV and 4 ps (run-to-run numerics of ngspice).
+
+## `make test` on 2 pinned cores, session 8, final (2026-12-17, clean clone of d68fe02, the machine otherwise idle)
+`taskset -c 0,1 env JOBS=2 CI=true bash .ci/run`: **1395 s (23 min 15 s), 890 passed, 0 failed.** Per test (s): t_10 294,
+t_96 226, t_85 172, t_18 141, t_62 121, t_91 77, t_60 70, t_64 66, t_86 62, t_93 34. Every test is 1.3-1.8x its
+session-7 idle time (t_10 160, t_62 75, t_96 136) with the same scripts except t_93 (+1 fault lane) and t_96: the
+machine itself ran slower this hour (the loaded runs above give 984-1026 s). Within CI's 60-minute limit; over the
+20-minute aim of issue #7 on this run, so the time is watched, not asserted.
