@@ -341,6 +341,10 @@ helpers' benches, load 12-15): **17/17 PASS**, the fault 2/4 bits right, min mar
 - The replica delay path cut short (sae_short) is caught by t_93's read bench, not by this test.
 - `benches/array_read/ret_hold.tsv` is a copy of docs/retention.md's worst-of-40 figures (the full retention set is
   not run in CI); a change of the retention figures has to be carried into it by hand.
+  Checked on 2026-12-17 against a clean-clone `make`'s own full retention run:
+  - build/measured/retention.tsv, worst over VDD per corner and temperature.
+  - All ten worst-over-VDD holds of ret_hold.tsv are equal to it, e.g. fs 85 C 24.3 us and sf 85 C 717.0 us.
+  - The per-VDD holds are not in that file; they come from docs/retention.md's table.
 
 ## [history, session 7] What was left
 - **sf 85 C all-0 after the hold is under the read_margin limit (48.2 mV at 1.8 V, 26.5 mV at 1.62 V)**: not fixed (the read path's reference
