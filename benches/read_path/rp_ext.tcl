@@ -138,7 +138,8 @@ if {$O(-measured) ne ""} {
         sae_delay TD ns "RWL at VDD/2 to SAE at VDD/2, the replica delay"
         ref_line_gap RG mV "RBL_ref between the '0' and '1' lines at SAE (smaller of the two gaps)"
       } {
-        set sv [expr {[info exists ${a}(blk,$c,$t)] ? [set ${a}(blk,$c,$t)] : "-"}]
+        # (not an expr ternary: expr turns a "nan" string into a NaN and fails)
+        set sv -; if {[info exists ${a}(blk,$c,$t)]} { set sv [set ${a}(blk,$c,$t)] }
         set ev [set ${a}(ext,$c,$t)]
         if {$a eq "RG"} { set ev [mf $ev]; if {$sv ne "-"} { set sv [mf $sv] } }
         lappend rows [list $par $c $t $ev $unit benches/read_path/rp_ext.tcl:extracted-blocks $sv [set ${a}V(ext,$c,$t)] \
