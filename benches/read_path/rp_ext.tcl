@@ -74,6 +74,7 @@ foreach kind $O(-kinds) {
 }
 if {$O(-deckonly)} { puts "rp_ext: decks in [join $dirs { }]"; exit 0 }
 source [file join $here rp_jobs.tcl]
+source [file join $here rp_worst.tcl]
 rp_run_decks $dirs $O(-jobs)
 foreach kind $O(-kinds) {
   exec tclsh [file join $here rp_run.tcl] -run [file join $O(-run) $kind] -evalonly 1 -views rcx -corners $O(-corners) \
@@ -99,7 +100,6 @@ puts "rp_ext: -> $O(-out)"
 if {$O(-measured) ne ""} {
   # summary.tsv: view corner temp_C vdd all_ok min_margin_mV read_cycle_ns energy_pJ_max replica_delay_ns
   # t_pre_meas_ns eq_res_mV ref_gap_mV
-  proc rcval {x} { if {$x eq "nan"} { return 1e12 }; if {[string index $x 0] eq ">"} { return [expr {[string range $x 1 end] + 1000}] }; return $x }
   set cens ">8.5"
   foreach kind $O(-kinds) {
     foreach r [rd [file join $O(-run) $kind summary.tsv]] {
@@ -107,14 +107,13 @@ if {$O(-measured) ne ""} {
       set rc [expr {$ok ? $rc : $cens}]
       set mg [expr {$mg < -1e8 ? -1e9 : ($ok ? $mg : min($mg, 0.0))}]
       set k $kind,$c,$t
-      if {![info exists RC($k)] || [rcval $rc] > [rcval $RC($k)]} { set RC($k) $rc; set RCV($k) $vdd }
+      if {![info exists RC($k)] || [rp_rank $rc] > [rp_rank $RC($k)]} { set RC($k) $rc; set RCV($k) $vdd }
       if {![info exists MG($k)] || $mg < $MG($k)} { set MG($k) $mg; set MGV($k) $vdd }
       # the worst (largest / censored / missing) of the times and the residual, the smallest gap; nan loses
-      foreach {a x} [list TD $td TP $tpm EQ $eqres] {
-        if {![info exists ${a}($k)] || [rcval $x] > [rcval [set ${a}($k)]]} { set ${a}($k) $x; set ${a}V($k) $vdd }
+      foreach {a x big} [list TD $td 1 TP $tpm 1 EQ $eqres 1 RG $rgap 0] {
+        set w ""; if {[info exists ${a}($k)]} { set w [set ${a}($k)] }
+        if {[rp_worse $w $x $big]} { set ${a}($k) $x; set ${a}V($k) $vdd }
       }
-      set g [expr {$rgap eq "nan" ? -1e9 : $rgap}]
-      if {![info exists RG($k)] || $g < $RG($k)} { set RG($k) $g; set RGV($k) $vdd }
     }
   }
   proc mf {x} { expr {$x < -1e8 ? "<0" : [format %.1f $x]} }
@@ -141,7 +140,8 @@ if {$O(-measured) ne ""} {
         # (not an expr ternary: expr turns a "nan" string into a NaN and fails)
         set sv -; if {[info exists ${a}(blk,$c,$t)]} { set sv [set ${a}(blk,$c,$t)] }
         set ev [set ${a}(ext,$c,$t)]
-        if {$a eq "RG"} { set ev [mf $ev]; if {$sv ne "-"} { set sv [mf $sv] } }
+        # a missing gap is written "<0" (as read_margin's)
+        if {$a eq "RG"} { foreach v {ev sv} { if {[set $v] eq "nan"} { set $v <0 } elseif {[set $v] ne "-"} { set $v [mf [set $v]] } } }
         lappend rows [list $par $c $t $ev $unit benches/read_path/rp_ext.tcl:extracted-blocks $sv [set ${a}V(ext,$c,$t)] \
           "worst of VDD and stored states; $det"]
       }

@@ -55,6 +55,7 @@ foreach v $O(-views) {
 }
 # ---- run, JOBS at a time
 source [file join $here rp_jobs.tcl]
+source [file join $here rp_worst.tcl]
 rp_run_decks $todo $O(-jobs)
 # ---- evaluate
 proc fmt {f x} { if {$x eq "nan"} { return nan }; format $f $x }
@@ -116,7 +117,6 @@ proc writetsv {file hdr rows} {
 set out [expr {$O(-out) ne "" ? $O(-out) : [file join $O(-run) rows.tsv]}]
 writetsv $out $hdr $rows
 # ---- summary: per view, corner, temperature and VDD (worst over the states)
-proc rcval {x} { if {[string index $x 0] eq ">"} { return [expr {[string range $x 1 end] + 1000}] }; return $x }
 set sum {}
 foreach r $rows {
   lassign $r view corner T vdd data vs vb ok margin dsa vrbl vref vrep twl tdev tsa tpre rc e vsn short tpm eqres rgap
@@ -126,19 +126,16 @@ foreach r $rows {
   dict set m ok [expr {[dict get $m ok] && $ok}]
   if {$margin eq "nan"} { set mg -1e9 } else { set mg $margin }
   if {$mg < [dict get $m margin]} { dict set m margin $mg }
-  if {[rcval $rc] > [rcval [dict get $m rc]]} { dict set m rc $rc }
+  if {[rp_rank $rc] > [rp_rank [dict get $m rc]]} { dict set m rc $rc }
   if {$e ne "nan" && $e > [dict get $m e]} { dict set m e $e }
   if {[string is double -strict $tdev]} {
     if {$tdev < [dict get $m tdev]} { dict set m tdev $tdev }
     if {$tdev > [dict get $m tdevmax]} { dict set m tdevmax $tdev }
   } else { dict set m tdevc $tdev }
   # precharge time: the longest (a censored or missing one wins); residual: the largest; gap: the smallest
-  set w [dict get $m tpm]
-  if {$w eq "" || $tpm eq "nan" || ($w ne "nan" && [rcval $tpm] > [rcval $w])} { dict set m tpm $tpm }
-  set w [dict get $m eqres]
-  if {$w eq "" || $eqres eq "nan" || ($w ne "nan" && $eqres > $w)} { dict set m eqres $eqres }
-  set w [dict get $m rgap]
-  if {$w eq "" || $rgap eq "nan" || ($w ne "nan" && $rgap < $w)} { dict set m rgap $rgap }
+  foreach {key x big} [list tpm $tpm 1 eqres $eqres 1 rgap $rgap 0] {
+    if {[rp_worse [dict get $m $key] $x $big]} { dict set m $key $x }
+  }
   dict set sum $k $m
 }
 set srows {}
@@ -165,7 +162,7 @@ if {$O(-measured) ne ""} {
           lassign $r rv rc_ rt rvdd ok mg rcyc e td
           if {$rv ne $view || $rc_ ne $c || $rt != $t} continue
           set x [expr {$ok ? $rcyc : ">[expr {$O(-tr) + $O(-tpre)}]"}]
-          if {$worst eq "" || [rcval $x] > [rcval $worst]} { set worst $x; set wv $rvdd; set det "min margin $mg mV, all_ok $ok" }
+          if {$worst eq "" || [rp_rank $x] > [rp_rank $worst]} { set worst $x; set wv $rvdd; set det "min margin $mg mV, all_ok $ok" }
         }
         if {$worst eq ""} continue
         # the schematic figures are printed beside the extracted ones (column `schematic`), not held
@@ -192,7 +189,7 @@ if {$O(-measured) ne ""} {
             lassign $r rv rc_ rt rvdd
             if {$rv ne $view || $rc_ ne $c || $rt != $t} continue
             set x [lindex $r $i]
-            if {$w eq "" || $x eq "nan" || ($w ne "nan" && ($big ? [rcval $x] > [rcval $w] : $x < $w))} { set w $x; set wv $rvdd }
+            if {[rp_worse $w $x $big]} { set w $x; set wv $rvdd }
           }
           if {$w eq "nan"} { set w [expr {$big ? ">0" : "<0"}] }
           if {$view eq "rcx"} { lappend mrows [list $par $c $t $w $unit benches/read_path/rp_run.tcl:$view - $wv "worst of VDD and stored states"] }
